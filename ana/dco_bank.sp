@@ -1,0 +1,120 @@
+.subckt dco_bank vdda vss nbias t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 vc tail_a tail_b
+
+* BIAS LINE
+XCBIAS nbias vss cap_cmim w=36u l=36u $ 2 pF, holds the gate line when the tails step at hold release
+
+* BASE
+XNBA tail_a nbias vss vss sg13_lv_nmos w=4.6u l=1.25u ng=4 as=1.219p ad=0.874p ps=9.02u pd=6.12u $ 10 units, band 0 near 310 MHz
+XNBB tail_b nbias vss vss sg13_lv_nmos w=4.6u l=1.25u ng=4 as=1.219p ad=0.874p ps=9.02u pd=6.12u
+XCBA tail_a vc vss vss sg13_lv_nmos w=0.2875u l=7u ng=1 as=0.09775p ad=0.09775p ps=1.255u pd=1.255u $ M_C slice in proportion to the base
+XCBB tail_b vc vss vss sg13_lv_nmos w=0.2875u l=7u ng=1 as=0.09775p ad=0.09775p ps=1.255u pd=1.255u
+
+* THERMOMETER SEGMENTS
+XS0 segment0 t0 vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u $ switch shared by both halves, 15 mV drop
+XN0A tail_a nbias segment0 vss sg13_lv_nmos w=3.6u l=1.25u ng=2 as=1.224p ad=0.684p ps=8.56u pd=4.36u $ 8 units a half
+XN0B tail_b nbias segment0 vss sg13_lv_nmos w=3.6u l=1.25u ng=2 as=1.224p ad=0.684p ps=8.56u pd=4.36u
+XC0A tail_a vc segment0 vss sg13_lv_nmos w=0.225u l=7u ng=1 as=0.0765p ad=0.0765p ps=1.13u pd=1.13u $ M_C slice, about 3 % of the fine range in the middle bands
+XC0B tail_b vc segment0 vss sg13_lv_nmos w=0.225u l=7u ng=1 as=0.0765p ad=0.0765p ps=1.13u pd=1.13u
+
+XS1 segment1 t1 vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+XN1A tail_a nbias segment1 vss sg13_lv_nmos w=3.6u l=1.25u ng=2 as=1.224p ad=0.684p ps=8.56u pd=4.36u
+XN1B tail_b nbias segment1 vss sg13_lv_nmos w=3.6u l=1.25u ng=2 as=1.224p ad=0.684p ps=8.56u pd=4.36u
+XC1A tail_a vc segment1 vss sg13_lv_nmos w=0.225u l=7u ng=1 as=0.0765p ad=0.0765p ps=1.13u pd=1.13u
+XC1B tail_b vc segment1 vss sg13_lv_nmos w=0.225u l=7u ng=1 as=0.0765p ad=0.0765p ps=1.13u pd=1.13u
+
+XS2 segment2 t2 vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+XN2A tail_a nbias segment2 vss sg13_lv_nmos w=3.6u l=1.25u ng=2 as=1.224p ad=0.684p ps=8.56u pd=4.36u
+XN2B tail_b nbias segment2 vss sg13_lv_nmos w=3.6u l=1.25u ng=2 as=1.224p ad=0.684p ps=8.56u pd=4.36u
+XC2A tail_a vc segment2 vss sg13_lv_nmos w=0.225u l=7u ng=1 as=0.0765p ad=0.0765p ps=1.13u pd=1.13u
+XC2B tail_b vc segment2 vss sg13_lv_nmos w=0.225u l=7u ng=1 as=0.0765p ad=0.0765p ps=1.13u pd=1.13u
+
+XS3 segment3 t3 vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+XN3A tail_a nbias segment3 vss sg13_lv_nmos w=3.6u l=1.25u ng=2 as=1.224p ad=0.684p ps=8.56u pd=4.36u
+XN3B tail_b nbias segment3 vss sg13_lv_nmos w=3.6u l=1.25u ng=2 as=1.224p ad=0.684p ps=8.56u pd=4.36u
+XC3A tail_a vc segment3 vss sg13_lv_nmos w=0.225u l=7u ng=1 as=0.0765p ad=0.0765p ps=1.13u pd=1.13u
+XC3B tail_b vc segment3 vss sg13_lv_nmos w=0.225u l=7u ng=1 as=0.0765p ad=0.0765p ps=1.13u pd=1.13u
+
+XS4 segment4 t4 vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+XN4A tail_a nbias segment4 vss sg13_lv_nmos w=3.6u l=1.25u ng=2 as=1.224p ad=0.684p ps=8.56u pd=4.36u
+XN4B tail_b nbias segment4 vss sg13_lv_nmos w=3.6u l=1.25u ng=2 as=1.224p ad=0.684p ps=8.56u pd=4.36u
+XC4A tail_a vc segment4 vss sg13_lv_nmos w=0.225u l=7u ng=1 as=0.0765p ad=0.0765p ps=1.13u pd=1.13u
+XC4B tail_b vc segment4 vss sg13_lv_nmos w=0.225u l=7u ng=1 as=0.0765p ad=0.0765p ps=1.13u pd=1.13u
+
+XS5 segment5 t5 vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+XN5A tail_a nbias segment5 vss sg13_lv_nmos w=3.6u l=1.25u ng=2 as=1.224p ad=0.684p ps=8.56u pd=4.36u
+XN5B tail_b nbias segment5 vss sg13_lv_nmos w=3.6u l=1.25u ng=2 as=1.224p ad=0.684p ps=8.56u pd=4.36u
+XC5A tail_a vc segment5 vss sg13_lv_nmos w=0.225u l=7u ng=1 as=0.0765p ad=0.0765p ps=1.13u pd=1.13u
+XC5B tail_b vc segment5 vss sg13_lv_nmos w=0.225u l=7u ng=1 as=0.0765p ad=0.0765p ps=1.13u pd=1.13u
+
+XS6 segment6 t6 vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+XN6A tail_a nbias segment6 vss sg13_lv_nmos w=3.6u l=1.25u ng=2 as=1.224p ad=0.684p ps=8.56u pd=4.36u
+XN6B tail_b nbias segment6 vss sg13_lv_nmos w=3.6u l=1.25u ng=2 as=1.224p ad=0.684p ps=8.56u pd=4.36u
+XC6A tail_a vc segment6 vss sg13_lv_nmos w=0.225u l=7u ng=1 as=0.0765p ad=0.0765p ps=1.13u pd=1.13u
+XC6B tail_b vc segment6 vss sg13_lv_nmos w=0.225u l=7u ng=1 as=0.0765p ad=0.0765p ps=1.13u pd=1.13u
+
+XS7 segment7 t7 vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+XN7A tail_a nbias segment7 vss sg13_lv_nmos w=3.6u l=1.25u ng=2 as=1.224p ad=0.684p ps=8.56u pd=4.36u
+XN7B tail_b nbias segment7 vss sg13_lv_nmos w=3.6u l=1.25u ng=2 as=1.224p ad=0.684p ps=8.56u pd=4.36u
+XC7A tail_a vc segment7 vss sg13_lv_nmos w=0.225u l=7u ng=1 as=0.0765p ad=0.0765p ps=1.13u pd=1.13u
+XC7B tail_b vc segment7 vss sg13_lv_nmos w=0.225u l=7u ng=1 as=0.0765p ad=0.0765p ps=1.13u pd=1.13u
+
+XS8 segment8 t8 vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+XN8A tail_a nbias segment8 vss sg13_lv_nmos w=3.6u l=1.25u ng=2 as=1.224p ad=0.684p ps=8.56u pd=4.36u
+XN8B tail_b nbias segment8 vss sg13_lv_nmos w=3.6u l=1.25u ng=2 as=1.224p ad=0.684p ps=8.56u pd=4.36u
+XC8A tail_a vc segment8 vss sg13_lv_nmos w=0.225u l=7u ng=1 as=0.0765p ad=0.0765p ps=1.13u pd=1.13u
+XC8B tail_b vc segment8 vss sg13_lv_nmos w=0.225u l=7u ng=1 as=0.0765p ad=0.0765p ps=1.13u pd=1.13u
+
+XS9 segment9 t9 vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+XN9A tail_a nbias segment9 vss sg13_lv_nmos w=3.6u l=1.25u ng=2 as=1.224p ad=0.684p ps=8.56u pd=4.36u
+XN9B tail_b nbias segment9 vss sg13_lv_nmos w=3.6u l=1.25u ng=2 as=1.224p ad=0.684p ps=8.56u pd=4.36u
+XC9A tail_a vc segment9 vss sg13_lv_nmos w=0.225u l=7u ng=1 as=0.0765p ad=0.0765p ps=1.13u pd=1.13u
+XC9B tail_b vc segment9 vss sg13_lv_nmos w=0.225u l=7u ng=1 as=0.0765p ad=0.0765p ps=1.13u pd=1.13u
+
+XS10 segment10 t10 vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+XN10A tail_a nbias segment10 vss sg13_lv_nmos w=3.6u l=1.25u ng=2 as=1.224p ad=0.684p ps=8.56u pd=4.36u
+XN10B tail_b nbias segment10 vss sg13_lv_nmos w=3.6u l=1.25u ng=2 as=1.224p ad=0.684p ps=8.56u pd=4.36u
+XC10A tail_a vc segment10 vss sg13_lv_nmos w=0.225u l=7u ng=1 as=0.0765p ad=0.0765p ps=1.13u pd=1.13u
+XC10B tail_b vc segment10 vss sg13_lv_nmos w=0.225u l=7u ng=1 as=0.0765p ad=0.0765p ps=1.13u pd=1.13u
+
+XS11 segment11 t11 vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+XN11A tail_a nbias segment11 vss sg13_lv_nmos w=3.6u l=1.25u ng=2 as=1.224p ad=0.684p ps=8.56u pd=4.36u
+XN11B tail_b nbias segment11 vss sg13_lv_nmos w=3.6u l=1.25u ng=2 as=1.224p ad=0.684p ps=8.56u pd=4.36u
+XC11A tail_a vc segment11 vss sg13_lv_nmos w=0.225u l=7u ng=1 as=0.0765p ad=0.0765p ps=1.13u pd=1.13u
+XC11B tail_b vc segment11 vss sg13_lv_nmos w=0.225u l=7u ng=1 as=0.0765p ad=0.0765p ps=1.13u pd=1.13u
+
+XS12 segment12 t12 vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+XN12A tail_a nbias segment12 vss sg13_lv_nmos w=3.6u l=1.25u ng=2 as=1.224p ad=0.684p ps=8.56u pd=4.36u
+XN12B tail_b nbias segment12 vss sg13_lv_nmos w=3.6u l=1.25u ng=2 as=1.224p ad=0.684p ps=8.56u pd=4.36u
+XC12A tail_a vc segment12 vss sg13_lv_nmos w=0.225u l=7u ng=1 as=0.0765p ad=0.0765p ps=1.13u pd=1.13u
+XC12B tail_b vc segment12 vss sg13_lv_nmos w=0.225u l=7u ng=1 as=0.0765p ad=0.0765p ps=1.13u pd=1.13u
+
+XS13 segment13 t13 vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+XN13A tail_a nbias segment13 vss sg13_lv_nmos w=3.6u l=1.25u ng=2 as=1.224p ad=0.684p ps=8.56u pd=4.36u
+XN13B tail_b nbias segment13 vss sg13_lv_nmos w=3.6u l=1.25u ng=2 as=1.224p ad=0.684p ps=8.56u pd=4.36u
+XC13A tail_a vc segment13 vss sg13_lv_nmos w=0.225u l=7u ng=1 as=0.0765p ad=0.0765p ps=1.13u pd=1.13u
+XC13B tail_b vc segment13 vss sg13_lv_nmos w=0.225u l=7u ng=1 as=0.0765p ad=0.0765p ps=1.13u pd=1.13u
+
+XS14 segment14 t14 vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+XN14A tail_a nbias segment14 vss sg13_lv_nmos w=3.6u l=1.25u ng=2 as=1.224p ad=0.684p ps=8.56u pd=4.36u
+XN14B tail_b nbias segment14 vss sg13_lv_nmos w=3.6u l=1.25u ng=2 as=1.224p ad=0.684p ps=8.56u pd=4.36u
+XC14A tail_a vc segment14 vss sg13_lv_nmos w=0.225u l=7u ng=1 as=0.0765p ad=0.0765p ps=1.13u pd=1.13u
+XC14B tail_b vc segment14 vss sg13_lv_nmos w=0.225u l=7u ng=1 as=0.0765p ad=0.0765p ps=1.13u pd=1.13u
+
+* BINARY BITS
+XSB0 binary0 b0 vss vss sg13_lv_nmos w=0.375u l=0.13u ng=1 as=0.1275p ad=0.1275p ps=1.43u pd=1.43u
+XNB0A tail_a nbias binary0 vss sg13_lv_nmos w=0.225u l=1.25u ng=1 as=0.0765p ad=0.0765p ps=1.13u pd=1.13u $ half a unit a half, minimum width
+XNB0B tail_b nbias binary0 vss sg13_lv_nmos w=0.225u l=1.25u ng=1 as=0.0765p ad=0.0765p ps=1.13u pd=1.13u
+
+XSB1 binary1 b1 vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
+XNB1A tail_a nbias binary1 vss sg13_lv_nmos w=0.45u l=1.25u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+XNB1B tail_b nbias binary1 vss sg13_lv_nmos w=0.45u l=1.25u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+
+XSB2 binary2 b2 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XNB2A tail_a nbias binary2 vss sg13_lv_nmos w=0.9u l=1.25u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u
+XNB2B tail_b nbias binary2 vss sg13_lv_nmos w=0.9u l=1.25u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u
+
+XSB3 binary3 b3 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XNB3A tail_a nbias binary3 vss sg13_lv_nmos w=1.8u l=1.25u ng=1 as=0.612p ad=0.612p ps=4.28u pd=4.28u
+XNB3B tail_b nbias binary3 vss sg13_lv_nmos w=1.8u l=1.25u ng=1 as=0.612p ad=0.612p ps=4.28u pd=4.28u
+
+.ends

@@ -1,0 +1,27 @@
+#!/usr/bin/env python3
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+
+def main(folder, output):
+    table = np.genfromtxt(Path(folder) / "cycles.csv", delimiter=",", names=True)
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.0), sharex=True, height_ratios=[3, 1])
+    top.plot(table["cycle"], table["error_ps"], marker=".", linewidth=0.8)
+    top.axhline(0, color="grey", linewidth=0.5)
+    top.set_ylabel("t(fb) - t(ref_clk) / ps")
+    top.set_title(f"Transistor loop, N = 12, {Path(folder).name} (schematic)")
+    bottom.step(table["cycle"], table["q"], where="mid")
+    bottom.set_ylabel("q")
+    bottom.set_xlabel("reference cycle")
+    figure.tight_layout()
+    figure.savefig(output, dpi=80)
+
+
+if __name__ == "__main__":
+    main(*sys.argv[1:3])

@@ -1,0 +1,194 @@
+import argparse
+import sys
+import warnings
+
+import numpy as np
+
+# SI units inside (s, V, A, W); the command line prints ps and mW
+NAMES = ("ref_clk", "fb", "q", "pa0", "vdd_supply")
+
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file, one (time, value) pair a vector, as {name: (t, v)}."""
+    if len(set(names)) != len(names):
+        raise ValueError(f"repeated vector name in {names}")
+    try:
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore")  # an empty file fails below
+            data = np.loadtxt(path, ndmin=2)
+    except ValueError as err:
+        raise ValueError(f"{path}: {err}") from None
+    if data.shape[0] < 2:
+        raise ValueError(f"{path}: fewer than two time points")
+    if data.shape[1] != 2 * len(names):
+        raise ValueError(f"{path}: {data.shape[1]} columns, expected {2 * len(names)} for {len(names)} vectors")
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: value not finite")
+    vectors = {}
+    for k, name in enumerate(names):
+        t, v = data[:, 2 * k], data[:, 2 * k + 1]
+        if np.any(np.diff(t) <= 0):
+            raise ValueError(f"{path}: time of {name} does not increase")
+        vectors[name] = (t, v)
+    return vectors
+
+
+def crossings(t, v, level, rising=True):
+    """Times at which v crosses level, linearly interpolated between samples."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    if rising:
+        k = np.flatnonzero((v[:-1] < level) & (v[1:] >= level))
+    else:
+        k = np.flatnonzero((v[:-1] > level) & (v[1:] <= level))
+    return t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+
+
+def reference_period(ref_edges):
+    """Median spacing of the reference edges."""
+    if len(ref_edges) < 2:
+        raise ValueError("fewer than two reference edges")
+    return float(np.median(np.diff(ref_edges)))
+
+
+def phase_errors(ref_edges, fb_edges):
+    """Per reference edge, e = t(fb) - t(ref) to the nearest fb edge, which must lie within half a period."""
+    ref_edges, fb_edges = np.asarray(ref_edges, float), np.asarray(fb_edges, float)
+    half = reference_period(ref_edges) / 2
+    if len(fb_edges) == 0:
+        raise ValueError("no fb edge")
+    nearest = fb_edges[np.abs(fb_edges[None, :] - ref_edges[:, None]).argmin(axis=1)]
+    errors = nearest - ref_edges
+    far = np.flatnonzero(np.abs(errors) >= half)
+    if len(far):
+        raise ValueError(f"no fb edge within half a period of the reference edge at {ref_edges[far[0]]:.6g} s")
+    return errors
+
+
+def count_errors(ref_edges, osc_edges, n):
+    """Whole reference periods whose count of oscillator rising edges is not exactly n."""
+    ref_edges, osc_edges = np.asarray(ref_edges, float), np.asarray(osc_edges, float)
+    if len(ref_edges) < 2 or len(osc_edges) < 2:
+        raise ValueError("fewer than two reference or oscillator edges")
+    # In lock an oscillator edge may sit on a reference edge, where a few ps of jitter would move it between
+    # periods; each counting window is therefore shifted to fall half an oscillator period from the edges.
+    period = np.median(np.diff(osc_edges))
+    first = np.searchsorted(osc_edges, ref_edges)
+    inside = first < len(osc_edges)
+    if not np.any(inside):
+        raise ValueError("no oscillator edge after a reference edge")
+    lag = osc_edges[first[inside]] - ref_edges[inside]
+    mean_lag = np.angle(np.mean(np.exp(2j * np.pi * lag / period))) * period / (2 * np.pi)
+    bounds = ref_edges + mean_lag - period / 2
+    counts = np.diff(np.searchsorted(osc_edges, bounds))
+    return int(np.count_nonzero(counts != n))
+
+
+def decisions(ref_edges, t, q, delay, vdd):
+    """Phase-detector decision of each cycle: q at ref edge + delay, 1 above vdd/2."""
+    at = np.asarray(ref_edges, float) + delay
+    if np.any(at < t[0]) or np.any(at > t[-1]):
+        raise ValueError("a decision sample lies outside the run")
+    return (np.interp(at, t, q) > vdd / 2).astype(int)
+
+
+def sign_errors(errors, decisions, threshold):
+    """Cycles with |e| > threshold whose decision disagrees with the convention q = 1 for e < 0."""
+    errors, decisions = np.asarray(errors, float), np.asarray(decisions)
+    if errors.shape != decisions.shape:
+        raise ValueError(f"{len(errors)} errors against {len(decisions)} decisions")
+    wrong = decisions != (errors < 0)
+    return int(np.count_nonzero(wrong & (np.abs(errors) > threshold)))
+
+
+def supply_power(t, i, vdd, t_from, t_to):
+    """Mean power that the supply delivers over [t_from, t_to], trapezoid rule on -vdd * i."""
+    # ngspice's source current flows into its positive node: negative while the source delivers power.
+    # Current flowing back into the supply counts against the consumption, so no absolute value here.
+    t, i = np.asarray(t, float), np.asarray(i, float)
+    if not t[0] <= t_from < t_to <= t[-1]:
+        raise ValueError(f"power window {t_from:.6g} to {t_to:.6g} s outside the run or empty")
+    inside = (t > t_from) & (t < t_to)
+    tw = np.concatenate(([t_from], t[inside], [t_to]))
+    pw = -vdd * np.interp(tw, t, i)
+    power = float(np.sum((pw[1:] + pw[:-1]) / 2 * np.diff(tw)) / (t_to - t_from))
+    if power <= 0:
+        raise ValueError(f"supply delivers no power ({power:.6g} W): wrong vector or sign")
+    return power
+
+
+def peak_to_peak(values):
+    """Largest value minus smallest."""
+    values = np.asarray(values, float)
+    if values.size == 0:
+        raise ValueError("no values")
+    return float(values.max() - values.min())
+
+
+def settled_start(errors, last):
+    """Size of the first error against the mean of the last `last` errors: the error the loop removed."""
+    errors = np.asarray(errors, float)
+    if len(errors) < last + 1:
+        raise ValueError(f"{len(errors)} errors, need more than {last}")
+    return float(abs(errors[0] - errors[-last:].mean()))
+
+
+def loop_figures(vectors, n, vdd, last, threshold=5e-12, delay=None, t_from=0.0, supplies=("vdd_supply",)):
+    """The loop row's figures from the run's vectors: phase, start, count, sign (s, s, -, -) and power (W)."""
+    missing = [name for name in ("ref_clk", "fb", "q", "pa0", *supplies) if name not in vectors]
+    if missing:
+        raise ValueError(f"vectors missing from the run: {', '.join(missing)}")
+    level = vdd / 2
+    ref = crossings(*vectors["ref_clk"], level)
+    ref = ref[ref >= t_from]
+    if len(ref) < last + 2:
+        raise ValueError(f"{max(len(ref) - 1, 0)} whole reference periods, need more than {last}")
+    period = reference_period(ref)
+    delay = period / 2 if delay is None else delay
+    # Each cycle keeps a whole reference period after it, so that its fb edge, its decision and its shifted
+    # counting window lie inside the run.
+    cycles = ref[:-1]
+    errors = phase_errors(cycles, crossings(*vectors["fb"], level))
+    q = decisions(cycles, *vectors["q"], delay, vdd)
+    settled_from, settled_to = ref[-last - 1], ref[-1]
+    power = sum(supply_power(*vectors[name], vdd, settled_from, settled_to) for name in supplies)
+    return {
+        "phase": peak_to_peak(errors[-last:]),
+        "start": settled_start(errors, last),
+        "count_errors": count_errors(cycles, crossings(*vectors["pa0"], level), n),
+        "sign_errors": sign_errors(errors, q, threshold),
+        "power": power,
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m gelvane.measure", description="Figures of the transistor loop run from its wrdata file.")
+    parser.add_argument("file", help="wrdata file of the loop deck")
+    parser.add_argument("--n", type=int, required=True, help="division ratio")
+    parser.add_argument("--vdd", type=float, required=True, help="supply of the corner, V")
+    parser.add_argument("--last", type=int, default=15, help="settled reference cycles at the end of the run")
+    parser.add_argument("--threshold", type=float, default=5, help="sign errors count beyond this error, ps")
+    parser.add_argument("--delay", type=float, help="decision sample after the reference edge, ns")
+    parser.add_argument("--from", dest="t_from", type=float, default=0, help="ignore reference edges before, ns")
+    parser.add_argument("--names", default=",".join(NAMES), help="vectors of the file in order, comma-separated")
+    parser.add_argument("--supply", default="vdd_supply", help="supply source currents, comma-separated")
+    args = parser.parse_args(argv)
+    try:
+        vectors = read_wrdata(args.file, args.names.split(","))
+        figures = loop_figures(
+            vectors, args.n, args.vdd, args.last, threshold=args.threshold * 1e-12,
+            delay=None if args.delay is None else args.delay * 1e-9, t_from=args.t_from * 1e-9,
+            supplies=args.supply.split(","))
+    except (OSError, ValueError) as err:
+        print(f"measure: {err}", file=sys.stderr)
+        return 1
+    print(f"phase_ps = {figures['phase'] * 1e12:.3f}")
+    print(f"start_ps = {figures['start'] * 1e12:.3f}")
+    print(f"count_errors = {figures['count_errors']}")
+    print(f"sign_errors = {figures['sign_errors']}")
+    print(f"power_mw = {figures['power'] * 1e3:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,293 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from gelvane import measure
+
+ROOT = Path(__file__).resolve().parents[1]
+VDD = 1.2
+T_REF = 20e-9  # 50 MHz
+PS = 1e-12
+
+
+# SYNTHETIC WAVEFORMS
+
+def clock(rises, falls, edge=150e-12):
+    """Piecewise-linear logic signal crossing vdd/2 exactly at the given rise and fall times."""
+    events = sorted([(t, 0.0, VDD) for t in rises] + [(t, VDD, 0.0) for t in falls])
+    t = [0.0]
+    v = [events[0][1]]
+    for te, start, end in events:
+        t += [te - edge / 2, te + edge / 2]
+        v += [start, end]
+    return np.array(t), np.array(v)
+
+
+def write_wrdata(path, signals, t_end):
+    """Signals {name: (t, v)} on one time axis, in ngspice's wrdata layout and number format."""
+    grid = np.unique(np.concatenate([[0.0, t_end]] + [t for t, _ in signals.values()]))
+    columns = []
+    for t, v in signals.values():
+        columns += [grid, np.interp(grid, t, v)]
+    np.savetxt(path, np.column_stack(columns), fmt=" %.8e", delimiter=" ")
+
+
+def ref_edges(cycles, t0=5e-9):
+    return t0 + T_REF * np.arange(cycles)
+
+
+# READING
+
+def test_read_maps_each_pair_to_its_name(tmp_path):
+    t = np.array([0.0, 1e-9, 2e-9])
+    write_wrdata(tmp_path / "run.txt", {"a": (t, [0.0, 0.5, 1.0]), "b": (t, [-3e-3, -4e-3, -5e-3])}, 2e-9)
+    vectors = measure.read_wrdata(tmp_path / "run.txt", ["a", "b"])
+    assert list(vectors) == ["a", "b"]
+    assert np.allclose(vectors["a"][0], t, rtol=0, atol=1e-18)
+    assert np.allclose(vectors["a"][1], [0.0, 0.5, 1.0])
+    assert np.allclose(vectors["b"][1], [-3e-3, -4e-3, -5e-3])
+
+
+def test_read_missing_file_raises(tmp_path):
+    with pytest.raises(OSError):
+        measure.read_wrdata(tmp_path / "absent.txt", ["a"])
+
+
+@pytest.mark.parametrize("text, names", [
+    ("0 0 0 1\n1e-9 0.5 1e-9 abc\n2e-9 1 2e-9 3\n", ["a", "b"]),  # garbled value
+    ("0 0 0 1\n1e-9 0.5 1e-9 2\n2e-9 1 2e-9\n", ["a", "b"]),  # last line cut short
+    ("0 0 0 1\n1e-9 0.5 1e-9 2\n", ["a", "b", "c"]),  # fewer vectors than names
+    ("0 0 0 1\n1e-9 0.5 1e-9 2\n", ["a"]),  # more vectors than names
+    ("0 0 0 1\n1e-9 0.5 1e-9 2\n1e-9 1 1e-9 3\n", ["a", "b"]),  # time repeats
+    ("0 0 0 1\n2e-9 0.5 2e-9 2\n1e-9 1 1e-9 3\n", ["a", "b"]),  # time goes back
+    ("0 0 0 1\n1e-9 nan 1e-9 2\n", ["a", "b"]),  # not a number
+    ("", ["a"]),  # empty
+    ("0 0 0 1\n1e-9 0.5 1e-9 2\n", ["a", "a"]),  # name repeated
+])
+def test_read_bad_file_raises(tmp_path, text, names):
+    (tmp_path / "run.txt").write_text(text)
+    with pytest.raises(ValueError):
+        measure.read_wrdata(tmp_path / "run.txt", names)
+
+
+# EDGES
+
+def test_crossings_interpolate_between_samples():
+    t = np.array([0.0, 1e-9, 3e-9, 4e-9, 7e-9])
+    v = np.array([0.0, 0.4, 1.2, 0.8, 0.0])
+    assert np.allclose(measure.crossings(t, v, 0.6), [1.5e-9], rtol=1e-12)
+    assert np.allclose(measure.crossings(t, v, 0.6, rising=False), [4.75e-9], rtol=1e-12)
+
+
+def test_crossings_keep_rising_and_falling_apart():
+    rises = ref_edges(4)
+    t, v = clock(rises, rises + 6e-9)  # 30 % duty: a swapped edge is 6 ns off
+    assert np.allclose(measure.crossings(t, v, VDD / 2), rises, rtol=0, atol=1e-16)
+    assert np.allclose(measure.crossings(t, v, VDD / 2, rising=False), rises + 6e-9, rtol=0, atol=1e-16)
+
+
+# PHASE ERROR
+
+def test_phase_errors_are_fb_minus_ref():
+    ref = ref_edges(6)
+    offsets = np.array([42.0, -17.0, 3.0, -5.5, 0.25, -120.0]) * PS
+    assert np.allclose(measure.phase_errors(ref, ref + offsets), offsets, rtol=0, atol=1e-18)
+
+
+def test_phase_errors_pick_the_nearest_fb_edge():
+    ref = ref_edges(3)
+    fb = np.sort(np.concatenate([ref + 30 * PS, ref - 9e-9]))  # far edges on the early side
+    assert np.allclose(measure.phase_errors(ref, fb), 30 * PS, rtol=0, atol=1e-18)
+
+
+def test_phase_errors_raise_without_a_near_fb_edge():
+    ref = ref_edges(5)
+    with pytest.raises(ValueError):
+        measure.phase_errors(ref, np.delete(ref + 10 * PS, 2))
+    with pytest.raises(ValueError):
+        measure.phase_errors(ref, ref + 0.6 * T_REF)
+    with pytest.raises(ValueError):
+        measure.phase_errors(ref, np.array([]))
+
+
+# CYCLE COUNT
+
+def oscillator(ref, n, lag):
+    return (ref[0] + lag + np.arange(n * (len(ref) - 1)) * T_REF / n)
+
+
+def test_count_all_periods_right():
+    ref = ref_edges(21)
+    assert measure.count_errors(ref, oscillator(ref, 12, -0.2e-9), 12) == 0
+
+
+def test_count_one_period_missing_a_cycle():
+    ref = ref_edges(21)
+    osc = np.delete(oscillator(ref, 12, -0.2e-9), 12 * 7 + 5)
+    assert measure.count_errors(ref, osc, 12) == 1
+
+
+def test_count_wrong_ratio_in_every_period():
+    ref = ref_edges(21)
+    assert measure.count_errors(ref, oscillator(ref, 11, 0.3e-9), 12) == 20
+    assert measure.count_errors(ref, oscillator(ref, 12, 0.3e-9), 10) == 20
+
+
+def test_count_a_stopped_oscillator():
+    ref = ref_edges(21)
+    assert measure.count_errors(ref, oscillator(ref, 12, 0.3e-9)[:12 * 10], 12) == 10
+
+
+def test_count_edges_jittering_on_the_reference_edges():
+    ref = ref_edges(21)
+    jitter = 2 * PS * (-1.0) ** np.arange(12 * 20)
+    osc = oscillator(ref, 12, 0.0) + jitter
+    assert measure.count_errors(ref, osc, 12) == 0
+    assert measure.count_errors(ref, np.delete(osc, 12 * 3 + 11), 12) == 1
+
+
+# DECISIONS AND SIGN
+
+def test_decisions_sample_late_in_the_cycle():
+    ref = ref_edges(4)
+    # q settles 0.3 ns after each reference edge: 1, 0, 1, 1, from 0 before the first edge
+    t, q = clock([ref[0] + 0.3e-9, ref[2] + 0.3e-9], [ref[1] + 0.3e-9])
+    t, q = np.append(t, ref[-1] + T_REF), np.append(q, VDD)
+    assert list(measure.decisions(ref, t, q, 10e-9, VDD)) == [1, 0, 1, 1]
+    assert list(measure.decisions(ref, t, q, 0.0, VDD)) == [0, 1, 0, 1]
+    with pytest.raises(ValueError):
+        measure.decisions(ref, t, q, 25e-9, VDD)
+
+
+def test_sign_errors_follow_the_convention():
+    errors = np.array([-20, -20, 20, 20, -3, 3, -8, 8]) * PS
+    q = np.array([1, 0, 0, 1, 0, 1, 1, 0])  # wrong: cycles 1, 3 (counted) and 4, 5 (within 5 ps)
+    assert measure.sign_errors(errors, q, 5 * PS) == 2
+    assert measure.sign_errors(errors, 1 - q, 5 * PS) == 4
+    assert measure.sign_errors(errors, q, 2 * PS) == 4
+    with pytest.raises(ValueError):
+        measure.sign_errors(errors, q[:-1], 5 * PS)
+
+
+# POWER
+
+def test_power_of_a_constant_current():
+    t = np.linspace(0, 100e-9, 11)
+    assert measure.supply_power(t, np.full(11, -5e-3), VDD, 0.0, 100e-9) == pytest.approx(6e-3, rel=1e-12)
+
+
+def test_power_rejects_a_swapped_sign():
+    t = np.linspace(0, 100e-9, 11)
+    with pytest.raises(ValueError):
+        measure.supply_power(t, np.full(11, 5e-3), VDD, 0.0, 100e-9)
+
+
+def test_power_counts_current_flowing_back():
+    t = np.linspace(0, 40e-9, 4001)
+    i = -1e-3 + 3e-3 * np.sin(2 * np.pi * 100e6 * t)  # four whole periods, mean -1 mA
+    assert measure.supply_power(t, i, VDD, 0.0, 40e-9) == pytest.approx(1.2e-3, rel=1e-6)
+
+
+def test_power_window_between_samples():
+    t = np.array([0.0, 10e-9, 10.001e-9, 30e-9])
+    i = np.array([-2e-3, -2e-3, -8e-3, -8e-3])
+    # from 5 to 25 ns: 5 ns at 2 mA, 1 ps ramp at 5 mA mean, the rest at 8 mA
+    expected = VDD * (5e-9 * 2e-3 + 1e-12 * 5e-3 + (15e-9 - 1e-12) * 8e-3) / 20e-9
+    assert measure.supply_power(t, i, VDD, 5e-9, 25e-9) == pytest.approx(expected, rel=1e-9)
+    with pytest.raises(ValueError):
+        measure.supply_power(t, i, VDD, 5e-9, 31e-9)
+
+
+# PEAK-TO-PEAK AND START
+
+@pytest.mark.parametrize("values, expected", [
+    ([3, -7, 1], 10), ([1, -7, 3], 10), ([-7, 3], 10), ([3, -7], 10), ([5, 2, 9], 7), ([9, 2, 5], 7), ([4], 0),
+])
+def test_peak_to_peak(values, expected):
+    assert measure.peak_to_peak(values) == expected
+
+
+def test_settled_start():
+    assert measure.settled_start([42, 10, 1, 3, 2], 3) == pytest.approx(40)
+    assert measure.settled_start([-43, -10, 0, -2, -1], 3) == pytest.approx(42)
+    with pytest.raises(ValueError):
+        measure.settled_start([42, 1, 3], 3)
+
+
+# COMMAND LINE
+
+def loop_run(path, cycles=22, wrong_sign_at=None, missing_cycle_at=None):
+    """A locked loop run with known figures: error sequence, decisions, N = 12 oscillator, supply current."""
+    ref = ref_edges(cycles)
+    k = np.arange(cycles - 1)
+    errors = (42 * 0.7 ** k + 3 * (-1.0) ** k - 1) * PS
+    fb = ref[:-1] + errors
+    decide = (errors < 0).astype(int)
+    if wrong_sign_at is not None:
+        decide[wrong_sign_at] ^= 1
+    levels = np.concatenate([[0], decide])
+    q_rise = [ref[c] + 0.3e-9 for c in range(cycles - 1) if levels[c + 1] > levels[c]]
+    q_fall = [ref[c] + 0.3e-9 for c in range(cycles - 1) if levels[c + 1] < levels[c]]
+    osc = oscillator(ref, 12, -0.2e-9)
+    if missing_cycle_at is not None:
+        osc = np.delete(osc, missing_cycle_at)
+    t_end = ref[-1] + 5e-9
+    supply_t = np.array([0.0, ref[4], ref[4] + 1e-12, t_end])
+    supply_i = np.array([-9e-3, -9e-3, -5e-3, -5e-3])  # 6 mW once settled
+    write_wrdata(path, {
+        "ref_clk": clock(ref, ref + T_REF / 2),
+        "fb": clock(fb, fb + 0.3 * T_REF, edge=400e-12),  # slower than ref_clk: only vdd/2 gives e
+        "q": clock(q_rise, q_fall),
+        "pa0": clock(osc, osc + T_REF / 24),
+        "vdd_supply": (supply_t, supply_i),
+    }, t_end)
+    return errors
+
+
+def run_main(path, *extra):
+    return measure.main([str(path), "--n", "12", "--vdd", "1.2", "--last", "15", *extra])
+
+
+def figures(text):
+    return {name.strip(): float(value) for name, value in (line.split("=") for line in text.splitlines())}
+
+
+def test_command_prints_the_loop_figures(tmp_path, capsys):
+    errors = loop_run(tmp_path / "loop.txt", wrong_sign_at=2, missing_cycle_at=12 * 9 + 4) / PS
+    assert run_main(tmp_path / "loop.txt") == 0
+    out = figures(capsys.readouterr().out)
+    assert list(out) == ["phase_ps", "start_ps", "count_errors", "sign_errors", "power_mw"]
+    assert out["phase_ps"] == pytest.approx(max(errors[-15:]) - min(errors[-15:]), abs=0.01)
+    assert out["start_ps"] == pytest.approx(abs(errors[0] - np.mean(errors[-15:])), abs=0.01)
+    assert out["count_errors"] == 1
+    assert out["sign_errors"] == 1
+    assert out["power_mw"] == pytest.approx(6.0, rel=1e-6)
+
+
+def test_command_on_a_clean_run(tmp_path, capsys):
+    loop_run(tmp_path / "loop.txt")
+    assert run_main(tmp_path / "loop.txt") == 0
+    out = figures(capsys.readouterr().out)
+    assert out["count_errors"] == 0 and out["sign_errors"] == 0
+
+
+def test_command_fails_on_a_short_or_broken_run(tmp_path):
+    loop_run(tmp_path / "short.txt", cycles=16)
+    assert run_main(tmp_path / "short.txt") != 0
+    assert run_main(tmp_path / "absent.txt") != 0
+    assert run_main(tmp_path / "short.txt", "--names", "ref_clk,fb,q,osc,vdd_supply") != 0
+
+
+def test_command_runs_as_a_module(tmp_path):
+    loop_run(tmp_path / "loop.txt")
+    ok = subprocess.run([sys.executable, "-m", "gelvane.measure", str(tmp_path / "loop.txt"), "--n", "12",
+                         "--vdd", "1.2", "--last", "15"], cwd=ROOT, capture_output=True, text=True)
+    assert ok.returncode == 0 and "power_mw = 6.0000" in ok.stdout
+    lines = (tmp_path / "loop.txt").read_text().splitlines()
+    (tmp_path / "cut.txt").write_text("\n".join(lines[:-1] + [lines[-1].rsplit(" ", 1)[0]]) + "\n")
+    cut = subprocess.run([sys.executable, "-m", "gelvane.measure", str(tmp_path / "cut.txt"), "--n", "12",
+                          "--vdd", "1.2"], cwd=ROOT, capture_output=True, text=True)
+    assert cut.returncode != 0 and "columns" in cut.stderr
