@@ -1,7 +1,7 @@
 .subckt gelvane_ana vdda vddd vss pd ref_in hold div_rst sel0 sel1
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3
 + d0 d1 d2code d3 d4 d5 d6 prop_en win qbuf_en mux_sel a_dead b_dead
-+ ref_clk q d2 fb ph0 ph90 ph180 ph270 clk_out
++ ref_clk q d2 fb ph0 ph90 ph180 ph270 clk_out vc
 
 * BIAS AND REFERENCE
 Xbias vdda vss pd nbias pbias cgm_bias

@@ -87,9 +87,12 @@ def deck(settings, header, netlist, wrdata, closed):
         lines += [
             f'.include "{ROOT / "bench" / "cosim" / "gv_logic_cosim.sp"}"',
             buffered_pwl("rst_n", [(0, 0), (s["t_reset"], 0), (s["t_reset"] + edge, vdd)]),
-            f"Xlogic vddd vss rst_n ref_clk q d2 fb d0 d1 d2code d3 d4 d5 d6 prop_en win gv_logic_cosim"
+            f"Xlogic vddd vss rst_n ref_clk q d2 fb d0 d1 d2code d3 d4 d5 d6 prop_en win"
+            " preset0 preset1 preset2 preset3 preset4 preset5 preset6 gv_logic_cosim"
             f" k={s['k']} acc_preset={s['acc_preset']} sdm_preset={s['sdm_preset']}",
-            f".ic v(xip.vc)={s['vc_preset']:.6f}",
+            "* RC NODE PRESET: the held code on the logic's preset lines until the ring leaves hold",
+            *(f"V{name} {name} 0 PWL(0 {level} {RELEASE:.6e} {level} {RELEASE + edge:.6e} 0)"
+              for name, level in ((f"preset{bit}", vdd * (s['held'] >> bit & 1)) for bit in range(7))),
         ]
     else:
         code = s["code"]
@@ -102,13 +105,16 @@ def deck(settings, header, netlist, wrdata, closed):
         "* IP",
         "Xip vdda vddd vss pd ref_in hold div_rst sel0 sel1 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14"
         " b0 b1 b2 b3 d0 d1 d2code d3 d4 d5 d6 prop_en win qbuf_en mux_sel a_dead b_dead"
-        " ref_clk q d2 fb ph0 ph90 ph180 ph270 clk_out gelvane_ana",
+        " ref_clk q d2 fb ph0 ph90 ph180 ph270 clk_out vc gelvane_ana",
         "Cclk_out clk_out 0 100f",
         *(f"Cload_{name} {name} 0 100f" for name in ("ph0", "ph90", "ph180", "ph270")),
         ".options method=trap",
         ".control",
+        # The operating point needs ngspice's transient fallback; its default of 10 us from zero failed with the
+        # logic's preset lines in, 100 ns in 100 ps steps settles.
+        "optran 1 1 1 100p 100n 0",
         f"tran {MAX_STEP:.3e} {s['t_stop']:.6e} 0 {MAX_STEP:.3e}",
-        f"wrdata {wrdata} v(ref_in) v(ref_clk) v(fb) v(q) v(xip.pa0) v(xip.vc) i(vvdda) i(vvddd)",
+        f"wrdata {wrdata} v(ref_in) v(ref_clk) v(fb) v(q) v(xip.pa0) v(vc) i(vvdda) i(vvddd)",
         ".endc",
         ".end",
     ]
@@ -233,7 +239,7 @@ def closed(corner, plan, preset_ppm, start_ps, k, cycles):
     t_align = plan["t_align"] + shift
     settings = {
         "vdd": corner.vdd, "band": plan["band"], "k": k, "acc_preset": word << 6,
-        "sdm_preset": 0 if word & 7 >= 4 else 7, "vc_preset": plan["vc"][index],
+        "sdm_preset": 0 if word & 7 >= 4 else 7, "held": held,
         "ref_delay": REF_DELAY + shift,
         # three falling reference edges later the logic takes its first decision, that of the aligned edge
         "t_reset": t_align - 1.75 * PERIOD,

@@ -1,4 +1,5 @@
 .subckt gv_logic_cosim vddd vss rst_n ref_clk q d2 fb dac0 dac1 dac2 dac3 dac4 dac5 dac6 prop_en win
++ preset0 preset1 preset2 preset3 preset4 preset5 preset6
 + k=6 acc_preset=32768 sdm_preset=0
 
 * SETTINGS AS DC LEVELS
@@ -69,14 +70,17 @@ Acell [ dac0_digital dac1_digital dac2_digital dac3_digital dac4_digital dac5_di
 + win_digital ]
 + [ dac0_cell dac1_cell dac2_cell dac3_cell dac4_cell dac5_cell dac6_cell prop_en_cell win_cell ] cell_output
 .model cell_output dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=80e-12 t_fall=80e-12) $ a logic cell's edge
-* toggling lines through kit buffers at transistor level
-Xbuffer_dac0 dac0 dac0_cell vddd vss sg13g2_buf_1 $ smallest buffer: one switch gate a line
-Xbuffer_dac1 dac1 dac1_cell vddd vss sg13g2_buf_1
-Xbuffer_dac2 dac2 dac2_cell vddd vss sg13g2_buf_1
-Xbuffer_dac3 dac3 dac3_cell vddd vss sg13g2_buf_1
-Xbuffer_dac4 dac4 dac4_cell vddd vss sg13g2_buf_1
-Xbuffer_dac5 dac5 dac5_cell vddd vss sg13g2_buf_1
-Xbuffer_dac6 dac6 dac6_cell vddd vss sg13g2_buf_1
+* toggling lines through kit gates at transistor level
+* Each DAC line is ORed with a preset line of the deck. The operating point sees the logic's outputs at 0, so
+* the preset lines carry the code that the logic holds in reset until the logic drives it itself; the deck
+* then drops them. A kit OR gate drives like the buffer it stands for.
+Xbuffer_dac0 dac0 dac0_cell preset0 vddd vss sg13g2_or2_1
+Xbuffer_dac1 dac1 dac1_cell preset1 vddd vss sg13g2_or2_1
+Xbuffer_dac2 dac2 dac2_cell preset2 vddd vss sg13g2_or2_1
+Xbuffer_dac3 dac3 dac3_cell preset3 vddd vss sg13g2_or2_1
+Xbuffer_dac4 dac4 dac4_cell preset4 vddd vss sg13g2_or2_1
+Xbuffer_dac5 dac5 dac5_cell preset5 vddd vss sg13g2_or2_1
+Xbuffer_dac6 dac6 dac6_cell preset6 vddd vss sg13g2_or2_1
 Xbuffer_win win win_cell vddd vss sg13g2_buf_1
 * static line through a kit buffer's output resistance
 XRprop_en prop_en_cell prop_en vss rppd w=0.5u l=2.6u b=0 $ 1.46 kohm: sg13g2_buf_1 pulls down with 1.1, up with 2.0 kohm
