@@ -1,13 +1,22 @@
-PYTHON ?= python3
 CORNER ?= tt
+VENV = build/venv
+PYTHON = $(VENV)/bin/python3
 SIGNOFF_CONFIG = signoff/gelvane.toml
 export TMPDIR ?= /tmp
 
 include rtl/Makefile.inc
 
-.PHONY: all rtl power cosim test loop loop-review signoff corners bringup datasheet clean
+.PHONY: all venv rtl power cosim test loop loop-review signoff corners bringup datasheet clean
 
 all: rtl cosim
+
+# PYTHON PACKAGES
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # LOGIC
 rtl: rtl-lint rtl-synth
@@ -24,16 +33,16 @@ build/logic/gv_loop.vvp: $(RTL_SOURCES) bench/cosim/build.sh
 	bash bench/cosim/build.sh
 
 # TESTS
-test: cosim rtl-test
+test: venv cosim rtl-test
 	$(PYTHON) -m pytest -q tests
 
 # LOOP ON TRANSISTORS
-loop: cosim power
-	signoff sim $(SIGNOFF_CONFIG) loop --corner $(CORNER)
-	$(PYTHON) bench/loop_plot.py build/signoff/gelvane/spec/loop/$(CORNER) doc/plots/lock_$(CORNER).png
+loop: venv cosim power
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim $(SIGNOFF_CONFIG) loop --corner $(CORNER)
+	$(PYTHON) bench/loop_plot.py build/signoff/gelvane.sim.loop/spec/loop/$(CORNER) doc/plots/lock_$(CORNER).png
 
 # Finding 10 of the design review: preset error 0 and +/-40 ppm, both signs of start error, run outside CI.
-loop-review: cosim power
+loop-review: venv cosim power
 	$(PYTHON) bench/loop_review.py --out doc/loop_review.csv
 
 signoff:

@@ -53,7 +53,7 @@ def main():
 
     with ThreadPoolExecutor(len(CASES)) as pool:
         results = list(pool.map(case, CASES))
-    lines = ["corner,preset_ppm,start_ps_set," + ",".join(FIGURES) + ",failure"]
+    lines = ["# written by bench/loop_review.py", "corner,preset_ppm,start_ps_set," + ",".join(FIGURES) + ",failure"]
     for (preset, start), figures, failure in results:
         lines.append(",".join([options.corner, str(preset), str(start)] + [figures.get(name, "") for name in FIGURES]
                               + [failure.replace(",", ";")]))

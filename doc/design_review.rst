@@ -80,13 +80,15 @@ were built. Each row names the test or run that covers it, or says pending with 
      - serious
      - Start error 40 to 45 ps, preset word from a three-word open run in the same command, RC node and SDM
        state preset, at least 60 cycles.
-     - ``bench/loop.py``; ``make loop-review`` runs preset errors 0 and ±40 ppm with both signs of start error
-       outside CI, results in ``doc/loop_review.csv``.
+     - ``bench/loop.py``; the six review runs (preset errors 0 and ±40 ppm, both signs of start error) ran once
+       outside CI, results in ``doc/loop_review.csv``. All kept the cycle count; the start lands 14 ps nearer
+       than set and the detector sits about 25 ps late against fb, so lock_start and lock_sign stay pending.
    * - 11
      - CPU: the band bench as 512 runs and the agreement run together pass 65 minutes of CI.
      - serious
      - Loop deck under 500 devices; benches with CPU budgets; codes stepped in continuous runs.
-     - The loop bench prints devices and cpu_s, recorded in the README. Pending: band bench.
+     - The loop bench prints devices and cpu_s, recorded in the README: 727 devices, over the budget of 500.
+       Pending: band bench.
    * - 12
      - A single-ended first buffer stage of minimum size gives about 2° worst of 16 samples from that stage alone.
      - serious

@@ -87,3 +87,38 @@ and stand in `signoff/pending` or in the README's results where they touch a row
   ("mismatched XSPICE/co-simulator input counts") and ran with the logic's outputs at 0. Fixed by copying the file,
   and the loop command treats that warning as fatal.
 - Two d_cosim instances in one deck crash ngspice. The loop deck has one.
+
+## Loop bench
+
+- The first open runs measured the ring 12 ns after its release and chose a word 0.6 % off. The ring's bias
+  (nbias, kicked by the tail step at release) and the DAC's RC node settle for about 100 ns. Fixed by closing the
+  loop at the ninth reference edge and measuring frequency from 120 ns on; the DAC filter went from 5 to 2.5 pF
+  (τ 51 ns) so that the RC node settles within a few reference cycles.
+- The search for the word crept one code a run, because the short code-search runs see the unsettled ring. Fixed
+  by stepping the three-word run by the local slope.
+- Two open runs at neighbouring codes put their first fb edge half an fb period apart. div456 resets
+  synchronously and was released together with the ring, so the operating point chose its state. Fixed by
+  releasing the divider reset three d2 cycles after the ring.
+- The first closed runs started 2.8 ns away from lock instead of 42 ps. The operating point converges only through
+  ngspice's transient fallback, which ignores `.ic`, and the logic's outputs are 0 there, so the RC node started
+  at 0 V. Fixed by ORing each DAC line with a preset line of the deck that carries the held code until the ring's
+  release, and a 100 ns transient fallback (the default 10 µs one failed with those lines in).
+- The bbpd + proportional-unit bench first read −145 ppm for a +200 ppm step. Its three intervals fell inside the
+  ring's settling after release, whose curvature beat the step. Fixed by deciding from 125 ns on.
+- Open: the loop at tt settles with fb's mid-supply crossing about 25 ps after ref_clk's, not at 0 ps. div456
+  drives fbb one inverter ahead of fb (37 ps at tt), and the StrongARM decides on the crossing of d and db, so in
+  the loop the detector's threshold sits about 25 ps late against fb alone (its own bench, with matched d and
+  db, gives −0.35 ps). 29 decisions in 61 cycles fall on the far side of 5 ps (lock_sign), and a start set at
+  +42 ps, which lands at +28 ps because fb comes 14 ps earlier in the closed run than in the open runs, leaves
+  almost nothing to remove (lock_start). The fix is fb and fbb from equal paths in div456 (or db made inside the
+  bbpd from d with a matched delay), then the loop run again.
+- Open: started at −42 ps (landing at −56 ps) the loop overshoots to +77 ps and has not settled after 61 cycles.
+  At the chosen code the DAC step is about 1100 ppm, 3.5 times the plan's, so the integral step per decision
+  (1/16 word LSB) is 8.6 ppm instead of 2.4 ppm. The integral step must follow the measured DAC gain.
+- Open: the loop deck has about 700 devices and takes about 45 minutes of one core at tt (search 10, closed run
+  35), against the plan's 500 devices and 20 minutes; ngspice spent about 33 ms a time point on it.
+- Open: the 100 ns transient fallback is too short for the DAC's RC node in the open runs. At tt, band 64,
+  code 70, the open runs started with vc 53 mV low and chose their word from a ring that was still speeding up,
+  so the CI run's closed loop started 435 ps early and had not pulled in after 61 cycles. A fallback of 1 µs in
+  1 ns steps gives the same vc in the open and closed decks (0.65494 V in both at that code); it is not yet run
+  through the loop.
