@@ -111,7 +111,8 @@ def deck(settings, header, netlist, wrdata, closed):
         ".options method=trap",
         ".control",
         # The operating point needs ngspice's transient fallback; its default of 10 us from zero failed with the
-        # logic's preset lines in, 100 ns in 100 ps steps settles.
+        # logic's preset lines in. 100 ns in 100 ps steps converges but leaves the DAC's RC node short of its
+        # value in the open runs (doc/failures.md).
         "optran 1 1 1 100p 100n 0",
         f"tran {MAX_STEP:.3e} {s['t_stop']:.6e} 0 {MAX_STEP:.3e}",
         f"wrdata {wrdata} v(ref_in) v(ref_clk) v(fb) v(q) v(xip.pa0) v(vc) i(vvdda) i(vvddd)",
@@ -154,9 +155,7 @@ class Corner:
         edges = edges[edges > settle]
         if len(edges) < 10:
             raise RuntimeError(f"{name}: the ring did not start (band {band}, code {code})")
-        t_vc, vc = signals["vc"]
         return {"band": band, "code": code, "hz": (len(edges) - 1) / (edges[-1] - edges[0]),
-                "vc": float(np.interp(RELEASE, t_vc, vc)),
                 "fb": measure.crossings(*signals["fb"], self.vdd / 2),
                 "ref_clk": measure.crossings(*signals["ref_clk"], self.vdd / 2)}
 
@@ -210,7 +209,7 @@ def choose_word(corner, band, centre):
 
 
 def search(corner):
-    """Band, and three words around the target with their frequency, RC voltage and fb edge at the alignment."""
+    """Band, and three words around the target with their frequency and fb edge at the alignment."""
     band, band_fit = choose_band(corner)
     band, centre = choose_code(corner, band, band_fit)
     _, words = choose_word(corner, band, centre)
@@ -218,7 +217,7 @@ def search(corner):
     # the first fb edge from the alignment on, so that the reference moves later, never before its start
     fb = [float(r["fb"][np.searchsorted(r["fb"], t_align)]) for r in words]
     return {"band": band, "codes": [r["code"] for r in words], "hz": [r["hz"] for r in words],
-            "vc": [r["vc"] for r in words], "fb_align": fb, "t_align": t_align}
+            "fb_align": fb, "t_align": t_align}
 
 
 def closed(corner, plan, preset_ppm, start_ps, k, cycles):
