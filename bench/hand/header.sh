@@ -1,6 +1,8 @@
 #!/usr/bin/env bash
 # Writes a corner header and an ngspice start-up file into a run folder, for decks run by hand.
-# Usage: bench/hand/header.sh CORNER FOLDER   (CORNER: tt, ss_hot, ff_cold)
+# Usage: bench/hand/header.sh CORNER FOLDER
+# CORNER: tt, ss_hot, ff_cold, or a crossing that the specification's ranges allow: ss_cold (slow, cold),
+# ff_hot_low (fast, hot, low supply), ss_bcs and ff_wcs (passives against the transistors).
 set -euo pipefail
 corner=$1
 folder=$2
@@ -9,6 +11,10 @@ case $corner in
   tt)      process=tt; passive=typ; vdd=1.2;  temp=27 ;;
   ss_hot)  process=ss; passive=wcs; vdd=1.14; temp=125 ;;
   ff_cold) process=ff; passive=bcs; vdd=1.26; temp=-40 ;;
+  ss_cold) process=ss; passive=wcs; vdd=1.14; temp=-40 ;;
+  ff_hot_low) process=ff; passive=bcs; vdd=1.14; temp=125 ;;
+  ss_bcs)  process=ss; passive=bcs; vdd=1.14; temp=125 ;;
+  ff_wcs)  process=ff; passive=wcs; vdd=1.26; temp=-40 ;;
   *) echo "unknown corner $corner" >&2; exit 2 ;;
 esac
 mkdir -p "$folder"
