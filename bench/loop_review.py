@@ -9,7 +9,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 LEAVES = ["refrx", "cgm_bias", "dco_cell", "dco_bank", "dco_prop", "dac_r2r", "qbuf", "div2", "div456", "bbpd", "cmux"]
 CASES = [(0, 42), (0, -42), (40, 42), (40, -42), (-40, 42), (-40, -42)]
-FIGURES = ["phase_ps", "start_ps", "count_errors", "sign_errors", "power_mw", "preset_word", "cpu_s"]
+FIGURES = ["phase_ps", "start_ps", "first_error_ps", "settled", "count_errors", "sign_errors", "power_mw",
+           "preset_word", "integral_step", "cpu_s"]
 
 
 def prepare(folder, corner):
@@ -51,7 +52,7 @@ def main():
         except RuntimeError as error:
             return values, {}, str(error)
 
-    with ThreadPoolExecutor(len(CASES)) as pool:
+    with ThreadPoolExecutor(3) as pool:  # three ngspice runs at once on a shared machine
         results = list(pool.map(case, CASES))
     lines = ["# written by bench/loop_review.py", "corner,preset_ppm,start_ps_set," + ",".join(FIGURES) + ",failure"]
     for (preset, start), figures, failure in results:

@@ -132,8 +132,35 @@ def settled_start(errors, last):
     return float(abs(errors[0] - errors[-last:].mean()))
 
 
+def settling(errors, decisions, last, each=3, drift=3e-12):
+    """Whether the run settled: both decisions at least `each` times in the last `last` cycles, and the mean
+    error of the last `last` cycles within `drift` of the mean of the `last` before. Also the drift (s) and
+    the count of ones in the last cycles; a run shorter than 2 * last cycles has not shown that it settled."""
+    errors, decisions = np.asarray(errors, float), np.asarray(decisions)
+    if errors.shape != decisions.shape:
+        raise ValueError(f"{len(errors)} errors against {len(decisions)} decisions")
+    if len(errors) < last + 1:
+        raise ValueError(f"{len(errors)} errors, need more than {last}")
+    ones = int(np.count_nonzero(decisions[-last:]))
+    if len(errors) < 2 * last:
+        return False, float("nan"), ones
+    moved = float(errors[-last:].mean() - errors[-2 * last:-last].mean())
+    steady = abs(moved) <= drift and each <= ones <= last - each
+    return bool(steady), moved, ones
+
+
+def unsettled_start(errors):
+    """Error that an unsettled run removed: the start error less the largest error of the rest of the run."""
+    errors = np.asarray(errors, float)
+    if len(errors) < 2:
+        raise ValueError(f"{len(errors)} errors, need at least 2")
+    return float(abs(errors[0]) - np.abs(errors[1:]).max())
+
+
 def loop_figures(vectors, n, vdd, last, threshold=5e-12, delay=None, t_from=0.0, supplies=("vdd_supply",)):
-    """The loop row's figures from the run's vectors: phase, start, count, sign (s, s, -, -) and power (W)."""
+    """The loop row's figures from the run's vectors: phase, start, count, sign (s, s, -, -) and power (W).
+    phase and start are taken once settled (settling); a run that has not settled reports them over the whole
+    run: phase peak to peak from the start, start as the start error less the largest error after it."""
     missing = [name for name in ("ref_clk", "fb", "q", "pa0", *supplies) if name not in vectors]
     if missing:
         raise ValueError(f"vectors missing from the run: {', '.join(missing)}")
@@ -151,9 +178,15 @@ def loop_figures(vectors, n, vdd, last, threshold=5e-12, delay=None, t_from=0.0,
     q = decisions(cycles, *vectors["q"], delay, vdd)
     settled_from, settled_to = ref[-last - 1], ref[-1]
     power = sum(supply_power(*vectors[name], vdd, settled_from, settled_to) for name in supplies)
+    steady, moved, ones = settling(errors, q, last)
     return {
-        "phase": peak_to_peak(errors[-last:]),
-        "start": settled_start(errors, last),
+        "phase": peak_to_peak(errors[-last:] if steady else errors),
+        "start": settled_start(errors, last) if steady else unsettled_start(errors),
+        "settled": int(steady),
+        "drift": moved,
+        "ones": ones,
+        "errors": errors,
+        "decisions": q,
         "count_errors": count_errors(cycles, crossings(*vectors["pa0"], level), n),
         "sign_errors": sign_errors(errors, q, threshold),
         "power": power,
@@ -187,6 +220,9 @@ def main(argv=None):
     print(f"count_errors = {figures['count_errors']}")
     print(f"sign_errors = {figures['sign_errors']}")
     print(f"power_mw = {figures['power'] * 1e3:.4f}")
+    print(f"settled = {figures['settled']}")
+    print(f"drift_ps = {figures['drift'] * 1e12:.3f}")
+    print(f"ones_last = {figures['ones']}")
     return 0
 
 

@@ -8,6 +8,7 @@ module gv_loop (
   input  logic        d2,          // oscillator / 2
   input  logic        fb,          // divided clock
   input  logic [3:0]  k,           // proportional window, d2 cycles
+  input  logic [7:0]  integral_step = 8'd4,  // narrow integral step, 64 a word LSB: set from the fine gain
   input  logic [15:0] acc_preset,
   input  logic [2:0]  sdm_preset,
   output logic [6:0]  dac,         // dac_r2r d6..d0
@@ -16,7 +17,6 @@ module gv_loop (
 );
 
   localparam logic       NARROW              = 1'b0;
-  localparam logic [7:0] NARROW_BETA         = 8'd4;  // 1/16 word LSB
   localparam logic [5:0] NARROW_PROPORTIONAL = 6'd0;
 
   logic       filter_clock;
@@ -39,7 +39,7 @@ module gv_loop (
     .reset_n           (filter_reset_n),
     .q                 (q),
     .gear              (NARROW),
-    .integral_step     (NARROW_BETA),
+    .integral_step     (integral_step),
     .proportional_step (NARROW_PROPORTIONAL),
     .acc_preset        (acc_preset),
     .word_next         (word_next),

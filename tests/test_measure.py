@@ -1,3 +1,4 @@
+import importlib.util
 import subprocess
 import sys
 from pathlib import Path
@@ -217,13 +218,77 @@ def test_settled_start():
         measure.settled_start([42, 1, 3], 3)
 
 
+# SETTLING
+
+def settled_record(cycles=40):
+    """Pulls in from +42 ps and dithers by +-3 ps around -1 ps; decisions follow the sign."""
+    k = np.arange(cycles)
+    errors = (42 * 0.7 ** k + 3 * (-1.0) ** k - 1) * PS
+    return errors, (errors < 0).astype(int)
+
+
+def test_a_settled_run_passes():
+    errors, q = settled_record()
+    steady, moved, ones = measure.settling(errors, q, 15)
+    assert steady and moved == pytest.approx(np.mean(errors[-15:]) - np.mean(errors[-30:-15]), rel=1e-9)
+    assert ones == np.count_nonzero(errors[-15:] < 0) == 8
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_a_slewing_run_fails(sign):
+    # the ss_hot case: +32 ps growing to +107 ps, one decision only at the end; and its mirror
+    errors = sign * np.linspace(32, 107, 60) * PS
+    q = (errors < 0).astype(int)
+    steady, moved, ones = measure.settling(errors, q, 15)
+    assert not steady and moved == pytest.approx(sign * 15 * 75 / 59 * PS, rel=1e-9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_a_dithering_run_whose_mean_moves_fails(sign):
+    # both decisions in every cycle pair, but the mean walks 0.5 ps a cycle (7.5 ps between the windows)
+    k = np.arange(40)
+    errors = (3 * (-1.0) ** k + sign * 0.5 * k) * PS
+    q = (k % 2).astype(int)
+    steady, moved, _ = measure.settling(errors, q, 15)
+    assert not steady and moved == pytest.approx(sign * 7.5 * PS, rel=1e-9)
+    assert measure.settling(errors - sign * 0.5 * k * PS, q, 15)[0]
+
+
+@pytest.mark.parametrize("ones", [0, 1, 2, 13, 14, 15])
+def test_a_run_with_too_few_of_one_decision_fails(ones):
+    errors = np.zeros(40)
+    q = np.zeros(40, int)
+    q[-ones or len(q):] = 1
+    assert not measure.settling(errors, q, 15)[0]
+    assert measure.settling(errors, q, 15)[2] == ones
+
+
+def test_settling_needs_two_windows():
+    errors, q = settled_record(29)
+    assert not measure.settling(errors, q, 15)[0]
+    with pytest.raises(ValueError):
+        measure.settling(errors[:15], q[:15], 15)
+    with pytest.raises(ValueError):
+        measure.settling(errors, q[:-1], 15)
+
+
+def test_unsettled_start_against_the_largest_later_error():
+    assert measure.unsettled_start(np.array([32, 40, 107, 90]) * PS) == pytest.approx(-75 * PS)
+    assert measure.unsettled_start(np.array([-435, -300, -20]) * PS) == pytest.approx(135 * PS)
+    assert measure.unsettled_start(np.array([42, -3, 8, -5]) * PS) == pytest.approx(34 * PS)
+    assert measure.unsettled_start(np.array([-42, 8, -5, -3]) * PS) == pytest.approx(34 * PS)
+    with pytest.raises(ValueError):
+        measure.unsettled_start(np.array([42 * PS]))
+
+
 # COMMAND LINE
 
-def loop_run(path, cycles=22, wrong_sign_at=None, missing_cycle_at=None):
-    """A locked loop run with known figures: error sequence, decisions, N = 12 oscillator, supply current."""
+def loop_run(path, cycles=36, wrong_sign_at=None, missing_cycle_at=None, slew=0.0):
+    """A locked loop run with known figures: error sequence, decisions, N = 12 oscillator, supply current.
+    slew (ps a cycle) makes the mean walk, as in a loop that has not settled."""
     ref = ref_edges(cycles)
     k = np.arange(cycles - 1)
-    errors = (42 * 0.7 ** k + 3 * (-1.0) ** k - 1) * PS
+    errors = (42 * 0.7 ** k + 3 * (-1.0) ** k - 1 + slew * k) * PS
     fb = ref[:-1] + errors
     decide = (errors < 0).astype(int)
     if wrong_sign_at is not None:
@@ -259,7 +324,9 @@ def test_command_prints_the_loop_figures(tmp_path, capsys):
     errors = loop_run(tmp_path / "loop.txt", wrong_sign_at=2, missing_cycle_at=12 * 9 + 4) / PS
     assert run_main(tmp_path / "loop.txt") == 0
     out = figures(capsys.readouterr().out)
-    assert list(out) == ["phase_ps", "start_ps", "count_errors", "sign_errors", "power_mw"]
+    assert list(out) == ["phase_ps", "start_ps", "count_errors", "sign_errors", "power_mw", "settled", "drift_ps",
+                         "ones_last"]
+    assert out["settled"] == 1
     assert out["phase_ps"] == pytest.approx(max(errors[-15:]) - min(errors[-15:]), abs=0.01)
     assert out["start_ps"] == pytest.approx(abs(errors[0] - np.mean(errors[-15:])), abs=0.01)
     assert out["count_errors"] == 1
@@ -272,6 +339,20 @@ def test_command_on_a_clean_run(tmp_path, capsys):
     assert run_main(tmp_path / "loop.txt") == 0
     out = figures(capsys.readouterr().out)
     assert out["count_errors"] == 0 and out["sign_errors"] == 0
+
+
+@pytest.mark.parametrize("slew", [0.25, -0.25])
+def test_command_reports_an_unsettled_run_whole(tmp_path, capsys, slew):
+    errors = loop_run(tmp_path / "loop.txt", slew=slew) / PS
+    assert run_main(tmp_path / "loop.txt") == 0
+    out = figures(capsys.readouterr().out)
+    assert out["settled"] == 0
+    assert out["drift_ps"] == pytest.approx(np.mean(errors[-15:]) - np.mean(errors[-30:-15]), abs=0.01)
+    assert abs(out["drift_ps"]) > 2
+    assert out["phase_ps"] == pytest.approx(max(errors) - min(errors), abs=0.01)
+    assert out["phase_ps"] > 20
+    assert out["start_ps"] == pytest.approx(abs(errors[0]) - max(abs(errors[1:])), abs=0.01)
+    assert out["start_ps"] < 30
 
 
 def test_command_fails_on_a_short_or_broken_run(tmp_path):
@@ -291,3 +372,23 @@ def test_command_runs_as_a_module(tmp_path):
     cut = subprocess.run([sys.executable, "-m", "gelvane.measure", str(tmp_path / "cut.txt"), "--n", "12",
                           "--vdd", "1.2"], cwd=ROOT, capture_output=True, text=True)
     assert cut.returncode != 0 and "columns" in cut.stderr
+
+
+# LOOP SETTINGS FROM THE FINE GAIN
+
+def loop_module():
+    spec = importlib.util.spec_from_file_location("loop", ROOT / "bench" / "loop.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.mark.parametrize("slope, step", [(1100, 1), (512, 2), (340, 4), (170, 7), (80, 15), (2, 255)])
+def test_integral_step_follows_the_fine_gain(slope, step):
+    assert loop_module().integral_step(slope) == step
+
+
+@pytest.mark.parametrize("slope", [0.0, -340.0, float("nan")])
+def test_integral_step_refuses_a_falling_gain(slope):
+    with pytest.raises(ValueError):
+        loop_module().integral_step(slope)

@@ -1,14 +1,22 @@
 .subckt gv_logic_cosim vddd vss rst_n ref_clk q d2 fb dac0 dac1 dac2 dac3 dac4 dac5 dac6 prop_en win
 + preset0 preset1 preset2 preset3 preset4 preset5 preset6
-+ k=6 acc_preset=32768 sdm_preset=0
++ k=6 integral_step=4 acc_preset=32768 sdm_preset=0
 
 * SETTINGS AS DC LEVELS
-* k, acc_preset, sdm_preset: whole numbers; the logic loads the presets while its reset is low
+* k, integral_step, acc_preset, sdm_preset: whole numbers; the logic loads the presets while its reset is low
 * Bit i of a setting x is floor(x/2^i) - 2*floor(x/2^(i+1)); each level enters through its own bridge.
 Vk0 k0 vss {vdd*(floor(k/1)-2*floor(k/2))}
 Vk1 k1 vss {vdd*(floor(k/2)-2*floor(k/4))}
 Vk2 k2 vss {vdd*(floor(k/4)-2*floor(k/8))}
 Vk3 k3 vss {vdd*(floor(k/8)-2*floor(k/16))}
+Vintegral_step0 integral_step0 vss {vdd*(floor(integral_step/1)-2*floor(integral_step/2))}
+Vintegral_step1 integral_step1 vss {vdd*(floor(integral_step/2)-2*floor(integral_step/4))}
+Vintegral_step2 integral_step2 vss {vdd*(floor(integral_step/4)-2*floor(integral_step/8))}
+Vintegral_step3 integral_step3 vss {vdd*(floor(integral_step/8)-2*floor(integral_step/16))}
+Vintegral_step4 integral_step4 vss {vdd*(floor(integral_step/16)-2*floor(integral_step/32))}
+Vintegral_step5 integral_step5 vss {vdd*(floor(integral_step/32)-2*floor(integral_step/64))}
+Vintegral_step6 integral_step6 vss {vdd*(floor(integral_step/64)-2*floor(integral_step/128))}
+Vintegral_step7 integral_step7 vss {vdd*(floor(integral_step/128)-2*floor(integral_step/256))}
 Vacc_preset0 acc_preset0 vss {vdd*(floor(acc_preset/1)-2*floor(acc_preset/2))}
 Vacc_preset1 acc_preset1 vss {vdd*(floor(acc_preset/2)-2*floor(acc_preset/4))}
 Vacc_preset2 acc_preset2 vss {vdd*(floor(acc_preset/4)-2*floor(acc_preset/8))}
@@ -31,10 +39,13 @@ Vsdm_preset2 sdm_preset2 vss {vdd*(floor(sdm_preset/4)-2*floor(sdm_preset/8))}
 
 * INTO THE LOGIC
 * Vector order is gv_loop's port order, each bus most significant bit first (the Icarus shim's order).
-Athreshold [ rst_n ref_clk q d2 fb k3 k2 k1 k0 acc_preset15 acc_preset14 acc_preset13 acc_preset12 acc_preset11
+Athreshold [ rst_n ref_clk q d2 fb k3 k2 k1 k0 integral_step7 integral_step6 integral_step5 integral_step4
++ integral_step3 integral_step2 integral_step1 integral_step0 acc_preset15 acc_preset14 acc_preset13 acc_preset12 acc_preset11
 + acc_preset10 acc_preset9 acc_preset8 acc_preset7 acc_preset6 acc_preset5 acc_preset4 acc_preset3 acc_preset2
 + acc_preset1 acc_preset0 sdm_preset2 sdm_preset1 sdm_preset0 ]
 + [ rst_n_input_digital ref_clk_digital q_digital d2_digital fb_digital k3_digital k2_digital k1_digital k0_digital
++ integral_step7_digital integral_step6_digital integral_step5_digital integral_step4_digital integral_step3_digital
++ integral_step2_digital integral_step1_digital integral_step0_digital
 + acc_preset15_digital acc_preset14_digital acc_preset13_digital acc_preset12_digital acc_preset11_digital
 + acc_preset10_digital acc_preset9_digital acc_preset8_digital acc_preset7_digital acc_preset6_digital
 + acc_preset5_digital acc_preset4_digital acc_preset3_digital acc_preset2_digital acc_preset1_digital
@@ -55,6 +66,8 @@ Alower [rst_n_raised_digital lower_n_digital] rst_n_logic_digital reset_and
 
 * LOGIC
 Alogic [ rst_n_logic_digital ref_clk_digital q_digital d2_digital fb_digital k3_digital k2_digital k1_digital k0_digital
++ integral_step7_digital integral_step6_digital integral_step5_digital integral_step4_digital integral_step3_digital
++ integral_step2_digital integral_step1_digital integral_step0_digital
 + acc_preset15_digital acc_preset14_digital acc_preset13_digital acc_preset12_digital acc_preset11_digital
 + acc_preset10_digital acc_preset9_digital acc_preset8_digital acc_preset7_digital acc_preset6_digital
 + acc_preset5_digital acc_preset4_digital acc_preset3_digital acc_preset2_digital acc_preset1_digital

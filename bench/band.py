@@ -1,0 +1,342 @@
+#!/usr/bin/env python3
+import csv
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from gelvane import band, measure  # noqa: E402
+
+SEGMENT = 16
+TOP_BAND = 255
+TOP_CODE = 127
+MID_CODE = 64
+CHECKED_BANDS = (0, 64, 128, 192, 255)  # proportional step and fine slope
+
+STEPS = 50  # time steps a ring cycle, at the highest frequency of a run
+MARGIN = 1.15  # on each frequency estimate from the probes
+SERIES_OHMS = 2000  # a kit buffer's output resistance, for every code and control line
+EDGE = 100e-12
+RELEASE = 1e-9  # hold released
+WORKERS = 4
+
+# PROBES: each checked band at DAC mid for a few cycles, to plan time steps and dwells
+PROBE_RUN = 40e-9
+PROBE_CEILING_HZ = 1.5e9
+
+# SWEEPS: one DAC code a run, the band stepped by one every dwell
+CHUNK = 64  # bands a run
+START = 100e-9  # hold release to the first step; the bias and the ring settle
+END_START = 150e-9  # runs that open at band 0 or 255, whose first reading is low_mhz or high_mhz
+SETTLE = 4e-9  # code step to the first measured cycle, and at least SETTLE_CYCLES
+SETTLE_CYCLES = 2
+CYCLES = 8  # measured cycles a stepped band
+START_CYCLES = 16  # measured cycles of a run's first band
+SETTLE_SHARE = 0.35  # largest half difference of the two stepped readings, as a share of the band step
+
+# CHECKED BANDS: proportional unit toggled, then the DAC ramped
+PROP_CYCLES = 16
+RAMP_FLOOR = 80e-9  # at code 0 before the ramp; the DAC's RC node falls towards the bottom codes
+RAMP_CYCLES = 2  # ring cycles a code
+RAMP_TAIL = 60e-9  # at code 127 after the ramp; the RC node catches up with the top codes
+
+
+# NETLIST
+
+def levels(state, vdd):
+    """Voltage of every code and control line in a state {band, code, q, en, hold}."""
+    segments, units = divmod(state["band"], SEGMENT)
+    lines = {f"t{i}": vdd * (i < segments) for i in range(15)}
+    lines.update({f"b{i}": vdd * (units >> i & 1) for i in range(4)})
+    lines.update({f"d{i}": vdd * (state["code"] >> i & 1) for i in range(7)})
+    lines.update(q=vdd * state["q"], en=vdd * state["en"], win=vdd * state["en"], hold=vdd * state["hold"])
+    return lines
+
+
+def line_sources(schedule, vdd):
+    """One PWL source a line through the series resistor, from a schedule [(time, state)] in time order."""
+    steps = [(time, levels(state, vdd)) for time, state in schedule]
+    cards = []
+    for name, level in steps[0][1].items():
+        points = [(0.0, level)]
+        for time, lines in steps[1:]:
+            if lines[name] != points[-1][1]:
+                points += [(time, points[-1][1]), (time + EDGE, lines[name])]
+        pwl = " ".join(f"{time:.5e} {value:.4g}" for time, value in points)
+        cards += [f"V{name} {name}_src 0 PWL({pwl})", f"R{name} {name}_src {name} {SERIES_OHMS}"]
+    return cards
+
+
+def deck(name, schedule, t_stop, t_max, header, netlist, stage_a, vdd):
+    lines = [
+        f"* band run {name}",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{ROOT / "ana" / "dco_wires.sp"}"',
+        f'.include "{ROOT / "ana" / "dco.sp"}"',
+        stage_a,
+        "* SUPPLIES",
+        "Vvdda vdda_src 0 {vdd}", "Rvdda vdda_src vdda 1",
+        "Vvddd vddd_src 0 {vdd}", "Rvddd vddd_src vddd 1",
+        "Vvss vss 0 0",
+        "* BIAS",
+        f"Vpd pd_src 0 0\nRpd pd_src pd {SERIES_OHMS}",
+        "Xbias vdda vss pd nbias pbias cgm_bias",
+        "Cnbias nbias vss 10f",
+        "* DAC",
+        "Xdac vdda vss d0 d1 d2 d3 d4 d5 d6 vc dac_r2r",
+        "Cvc vc vss 10f",
+        "* OSCILLATOR",
+        "Xdco vdda vss nbias t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 vc q en win hold"
+        " r0 r90 r180 r270 dco",
+        "* PHASE BUFFER STAGE A, its outputs on their routes",
+        "Xstage vddd vss r0 r90 r180 r270 pa0 pa90 pa180 pa270 qbuf_stage_a",
+        *(f"Cpa{phase} pa{phase} vss 8f" for phase in (0, 90, 180, 270)),
+        "* CODE AND CONTROL LINES",
+        *line_sources(schedule, vdd),
+        ".options method=trap",
+        ".control",
+        f"tran {t_max:.4e} {t_stop:.5e} 0 {t_max:.4e}",
+        f"wrdata {name}.data v(r0)-v(r180) v(pa0) v(vc)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+VECTORS = ["diff", "pa0", "vc"]
+
+
+# RUNS
+
+class Corner:
+    def __init__(self, folder, header, netlist, vdd):
+        self.folder, self.header, self.netlist, self.vdd = Path(folder), header, netlist, vdd
+        self.stage_a = band.stage_a(Path(netlist).read_text())
+
+    def simulate(self, name, schedule, t_stop, t_max):
+        """Runs one deck and returns its vectors {name: (t, v)}."""
+        text = deck(name, schedule, t_stop, t_max, self.header, self.netlist, self.stage_a, self.vdd)
+        (self.folder / f"{name}.sp").write_text(text)
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, capture_output=True, text=True)
+        log = done.stdout + done.stderr
+        (self.folder / f"{name}.log").write_text(log)
+        fatal = re.search(r"(?mi)^.*(error|timestep too small|aborted).*$", log)
+        if done.returncode or fatal:
+            raise RuntimeError(f"ngspice failed in {name}: {fatal[0] if fatal else done.returncode}")
+        vectors = measure.read_wrdata(self.folder / f"{name}.data", VECTORS)
+        (self.folder / f"{name}.data").unlink()
+        return vectors
+
+
+def state(band_code, code, q=0, en=0, hold=0):
+    return {"band": band_code, "code": code, "q": q, "en": en, "hold": hold}
+
+
+def probe(corner, band_code):
+    """Frequency of a band at DAC mid over the last half of a short run, for planning only."""
+    schedule = [(0.0, state(band_code, MID_CODE, hold=1)), (RELEASE, state(band_code, MID_CODE))]
+    vectors = corner.simulate(f"probe{band_code}", schedule, PROBE_RUN, 1 / (STEPS * PROBE_CEILING_HZ))
+    t, diff = vectors["diff"]
+    hz, _ = band.cycle_frequencies(t, diff, PROBE_RUN / 2, PROBE_RUN)
+    if len(hz) < 4:
+        raise band.RingError(f"band {band_code} ran {len(hz)} cycles in the probe's last {PROBE_RUN / 2e-9:.0f} ns")
+    return float(np.mean(hz))
+
+
+class Plan:
+    """Frequency estimate of every band, from the probes, and the time step and dwell that follow."""
+
+    def __init__(self, probes):
+        bands = np.array(sorted(probes))
+        self.estimate = np.exp(np.interp(np.arange(TOP_BAND + 1), bands, np.log([probes[b] for b in bands])))
+
+    def period(self, band_code):
+        """Longest period that the band can have within the margin."""
+        return MARGIN / self.estimate[band_code]
+
+    def t_max(self, bands):
+        return 1 / (STEPS * MARGIN * self.estimate[list(bands)].max())
+
+    def settle(self, band_code):
+        return max(SETTLE, SETTLE_CYCLES * self.period(band_code))
+
+    def dwell(self, band_code, cycles):
+        return self.settle(band_code) + cycles * self.period(band_code)
+
+
+def sweep(corner, plan, code, first, last, direction):
+    """One run at one DAC code: the band opens one beyond the chunk (or at its end band), settles, then steps
+    through the chunk in the given direction. Readings {kind: {band: (hz, swing)}}, errors [(band, text)]."""
+    if direction > 0:
+        opening = max(first - 1, 0)
+        stepped = list(range(opening + 1, last + 1))
+    else:
+        opening = min(last + 1, TOP_BAND)
+        stepped = list(range(opening - 1, first - 1, -1))
+    start = END_START if opening in (0, TOP_BAND) else START
+    schedule = [(0.0, state(opening, code, hold=1)), (RELEASE, state(opening, code))]
+    windows = [(opening, "settled", RELEASE + start - plan.dwell(opening, START_CYCLES), RELEASE + start, START_CYCLES)]
+    time = RELEASE + start
+    for band_code in stepped:
+        schedule.append((time, state(band_code, code)))
+        windows.append((band_code, "up" if direction > 0 else "down", time + plan.settle(band_code),
+                        time + plan.dwell(band_code, CYCLES), CYCLES))
+        time += plan.dwell(band_code, CYCLES)
+    name = f"sweep{code}_{'up' if direction > 0 else 'down'}{first}"
+    vectors = corner.simulate(name, schedule, time, plan.t_max([opening, *stepped]))
+    t, diff = vectors["diff"]
+    _, pa = vectors["pa0"]
+    _, vc = vectors["vc"]
+    readings, errors = {"settled": {}, "up": {}, "down": {}}, []
+    for band_code, kind, begin, end, cycles in windows:
+        try:
+            readings[kind][band_code] = band.segment(t, diff, pa, corner.vdd, begin, end, cycles)
+        except band.RingError as error:
+            errors.append((band_code, f"DAC {code}, {name}: {error}"))
+    return {"code": code, "readings": readings, "errors": errors, "vc": float(np.median(vc))}
+
+
+def checked(corner, plan, band_code):
+    """One run at a checked band: neutral at DAC mid, the proportional unit toggled q = 0 1 0 1 0, then the DAC
+    stepped to 0 and ramped one code every RAMP_CYCLES cycles to 127."""
+    period = plan.period(band_code)
+    schedule = [(0.0, state(band_code, MID_CODE, hold=1)), (RELEASE, state(band_code, MID_CODE))]
+    time = RELEASE + START
+    windows = [("neutral", time - plan.dwell(band_code, START_CYCLES), time, START_CYCLES)]
+    states = [0, 1, 0, 1, 0]
+    for q in states:
+        schedule.append((time, state(band_code, MID_CODE, q=q, en=1)))
+        windows.append((f"q{q}", time + plan.settle(band_code), time + plan.dwell(band_code, PROP_CYCLES), PROP_CYCLES))
+        time += plan.dwell(band_code, PROP_CYCLES)
+    schedule.append((time, state(band_code, 0)))
+    time += RAMP_FLOOR
+    ramp_from = time
+    for code in range(1, TOP_CODE + 1):
+        schedule.append((time, state(band_code, code)))
+        time += RAMP_CYCLES * period / MARGIN
+    time += RAMP_TAIL
+    vectors = corner.simulate(f"checked{band_code}", schedule, time, plan.t_max([band_code]))
+    t, diff = vectors["diff"]
+    _, pa = vectors["pa0"]
+    _, vc = vectors["vc"]
+    result = {"band": band_code, "errors": []}
+    hz = []
+    for kind, begin, end, cycles in windows:
+        try:
+            hz.append(band.segment(t, diff, pa, corner.vdd, begin, end, cycles)[0])
+        except band.RingError as error:
+            result["errors"].append((band_code, f"checked run: {error}"))
+            return result
+    result["neutral_hz"] = hz[0]
+    result["prop_ppm"] = band.step_ppm(states, hz[1:])
+    cycle_hz, middle = band.cycle_frequencies(t, diff, ramp_from, t[-1])
+    result["ramp"] = (np.interp(middle, t, vc), cycle_hz)
+    return result
+
+
+def run_all(corner):
+    with ThreadPoolExecutor(WORKERS) as pool:
+        probes = dict(zip(CHECKED_BANDS, pool.map(lambda b: probe(corner, b), CHECKED_BANDS)))
+        plan = Plan(probes)
+        jobs = [(checked, (corner, plan, b)) for b in CHECKED_BANDS]
+        for code in (0, TOP_CODE):
+            for first in range(0, TOP_BAND + 1, CHUNK):
+                for direction in (1, -1):
+                    jobs.append((sweep, (corner, plan, code, first, first + CHUNK - 1, direction)))
+        futures = [pool.submit(function, *arguments) for function, arguments in jobs]
+        results = [future.result() for future in futures]
+    return plan, [r for r in results if "code" in r], [r for r in results if "band" in r]
+
+
+# FIGURES
+
+def band_table(sweeps, code):
+    merged = {"settled": {}, "up": {}, "down": {}}
+    for run in sweeps:
+        if run["code"] != code:
+            continue
+        for kind, readings in run["readings"].items():
+            for band_code, (hz, swing) in readings.items():
+                if kind == "settled":
+                    merged[kind].setdefault(band_code, []).append(hz)
+                else:
+                    merged[kind][band_code] = hz
+    hz, residue = band.combine(merged["settled"], merged["up"], merged["down"])
+    if sorted(hz) != list(range(TOP_BAND + 1)):
+        raise RuntimeError(f"DAC {code}: bands missing from the sweep")
+    swing = {}
+    for run in sweeps:
+        if run["code"] == code:
+            for readings in run["readings"].values():
+                for band_code, (_, value) in readings.items():
+                    swing[band_code] = min(value, swing.get(band_code, value))
+    return np.array([hz[b] for b in range(TOP_BAND + 1)]), np.array([residue[b] for b in range(TOP_BAND + 1)]), swing
+
+
+def write_table(path, low, high, low_residue, high_residue):
+    with open(path, "w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(["band", "low_mhz", "high_mhz", "low_residue_mhz", "high_residue_mhz"])
+        for b in range(len(low)):
+            writer.writerow([b, f"{low[b] / 1e6:.4f}", f"{high[b] / 1e6:.4f}",
+                             f"{low_residue[b] / 1e6:.4f}", f"{high_residue[b] / 1e6:.4f}"])
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    corner = Corner(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]))
+    plan, sweeps, checks = run_all(corner)
+
+    errors = [error for run in sweeps + checks for error in run["errors"]]
+    if errors:
+        for band_code, text in sorted(errors):
+            print(f"band {band_code}: {text}", file=sys.stderr)
+        sys.exit(f"{len({b for b, _ in errors})} bands did not run at full swing; no figures")
+
+    low, low_residue, low_swing = band_table(sweeps, 0)
+    high, high_residue, high_swing = band_table(sweeps, TOP_CODE)
+    write_table(folder / "bands.csv", low, high, low_residue, high_residue)
+    loose = sorted(set(band.unsettled(low, low_residue, SETTLE_SHARE)) | set(band.unsettled(high, high_residue, SETTLE_SHARE)))
+    if loose:
+        sys.exit(f"bands {loose}: the readings from below and above differ by more than "
+                 f"{2 * SETTLE_SHARE:.2f} of a band step; no figures")
+
+    vc_low = float(np.median([run["vc"] for run in sweeps if run["code"] == 0]))
+    vc_high = float(np.median([run["vc"] for run in sweeps if run["code"] == TOP_CODE]))
+    ratios = [band.slope_ratio(band.code_slopes(*check["ramp"], vc_low, vc_high)) for check in checks]
+    by_band = {check["band"]: check for check in checks}
+    overlap, worst = band.overlap_pct(low, high)
+
+    figures = {
+        "low_mhz": low[0] / 1e6,
+        "high_mhz": high[TOP_BAND] / 1e6,
+        "overlap_pct": overlap,
+        "reversals": band.reversals(low, high),
+        "overlap_band": worst,
+        "low_mid_mhz": by_band[0]["neutral_hz"] / 1e6,
+        "high_mid_mhz": by_band[TOP_BAND]["neutral_hz"] / 1e6,
+        "prop_ppm_min": min(check["prop_ppm"] for check in checks),
+        "prop_ppm_max": max(check["prop_ppm"] for check in checks),
+        "slope_ratio": max(ratios),
+        "swing_min_mv": min(min(low_swing.values()), min(high_swing.values())) * 1e3,
+        "cpu_s": cpu_seconds(),
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
+
+
+def cpu_seconds():
+    """CPU seconds of this command and the ngspice runs that it waited for."""
+    usage = os.times()
+    return usage.user + usage.system + usage.children_user + usage.children_system
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,224 @@
+#!/usr/bin/env python3
+import argparse
+import collections
+import functools
+import json
+import os
+import sys
+import time
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from model import blocks, fit, loop, noise  # noqa: E402
+from model.plant import Plant, load_tables, nominal_tables  # noqa: E402
+
+DIVIDERS = (8, 10, 12)
+STARTS = 100
+LOCK_LIMIT_US = 40
+RUN_CYCLES = 1 << 16
+LIMIT_CYCLES = 1 << 13
+COLD_CYCLES = 1 << 12         # longer than a start that passes the row
+ALIGN_ERROR_S = 1e-9         # start error after ALIGN, designed bound
+PROBE_SHARE = 0.25           # reference probe rms against the detector's input jitter
+JITTER_N = 12
+
+# SHIPPED SETTINGS, one per N at every corner: narrow window k and the share of cycles that use k + 1,
+# and the gear steps in ppm
+SHIPPED = {
+    8: dict(k=4, share=0),
+    10: dict(k=4, share=0),
+    12: dict(k=4, share=0),
+}
+NARROW_PPM = 1.0
+WIDE_PPM = 12.0
+WIDE_PROP_PPM = 150.0
+
+# Stand-ins while a noise function is missing, said in the output
+PLACEHOLDER_REFERENCE_S = 0.5e-12
+PLACEHOLDER_DETECTOR_S = 0.5e-12
+
+
+@functools.lru_cache(maxsize=None)
+def typical_fine_ppm():
+    return tuple(nominal_tables().fine_ppm)
+
+
+def shipped_gains(n):
+    """Gain registers as shipped: steps in ppm through the typical corner's fine-gain table, the same
+    registers at every corner, since a chip cannot tell its corner."""
+    return loop.Gains(narrow_ppm=NARROW_PPM, wide_ppm=WIDE_PPM, wide_prop_ppm=WIDE_PROP_PPM,
+                      **SHIPPED[n]).fill(np.array(typical_fine_ppm()))
+
+
+# NOISE
+
+def corner_noise(corner, tables, log):
+    """Oscillator noise at the N = 12 lock point and the reference's jitter, from model/noise.py. The other
+    N take the same oscillator with L(f) scaled by their frequency: a ring's tail current, and so its power,
+    follows its frequency, which leaves L(f) proportional to f0 and the time jitter to 1 / f0."""
+    folder = corner.folder / "noise"
+    plant = Plant(tables)
+    band, word = loop.lock_point(plant, JITTER_N, shipped_gains(JITTER_N))
+    osc = noise.oscillator_noise(folder / "oscillator", corner.header, corner.netlist, corner.vdd, band, word // 8)
+    log(f"oscillator at band {band}, code {word // 8}: {osc['f_hz'] / 1e6:.1f} MHz, {osc['power_w'] * 1e3:.2f} mW,"
+        f" L(1 MHz) {osc['white_dbc_1mhz']:.1f} dBc/Hz, flicker corner {osc['flicker_corner_hz'] / 1e3:.0f} kHz,"
+        f" FoM {osc['fom_dbc']:.1f} dBc/Hz")
+    sources = {}
+    for n in DIVIDERS:
+        f_n = n * loop.F_REF
+        sources[n] = {**osc, "f_hz": f_n, "white_dbc_1mhz": osc["white_dbc_1mhz"] + 10 * np.log10(f_n / osc["f_hz"])}
+    if hasattr(noise, "reference_jitter"):
+        reference = noise.reference_jitter(folder / "reference", corner.header, corner.netlist, corner.vdd)
+        log(f"reference and receiver: {reference * 1e12:.3f} ps rms")
+    else:
+        reference = PLACEHOLDER_REFERENCE_S
+        log(f"reference jitter: placeholder {reference * 1e12:.2f} ps rms (model/noise.py has no reference_jitter)")
+    return sources, reference
+
+
+def detector_sigma(corner, log):
+    if hasattr(noise, "detector_noise"):
+        sigma = noise.detector_noise(corner.folder / "noise" / "detector", corner.header, corner.netlist, corner.vdd)
+        log(f"detector: {sigma * 1e12:.3f} ps rms input-referred")
+        return sigma
+    log(f"detector noise: placeholder {PLACEHOLDER_DETECTOR_S * 1e12:.2f} ps rms (model/noise.py has no detector_noise)")
+    return PLACEHOLDER_DETECTOR_S
+
+
+def noise_of(osc, reference):
+    def steps(cycles, seed):
+        return noise.oscillator_phase_steps(osc, loop.F_REF, cycles, seed)
+    return loop.Noise(steps, reference, "oscillator, reference, detector")
+
+
+# FIGURES
+
+def lock_times(tables, n, noise_model, starts=STARTS, seed=1):
+    """Cold starts with the corner's noise over the start phase, the alignment error and the search residual:
+    the band table shifted over one band step about the target, so that SEARCH ends anywhere within a band."""
+    band = int(np.argmin(abs(tables.band_hz - n * loop.F_REF)))
+    step_pct = 100 * abs(tables.band_hz[min(band + 1, 255)] / tables.band_hz[band] - 1)
+    rng = np.random.default_rng(seed)
+    times = []
+    timeouts = collections.Counter()
+    for start in range(starts):
+        shifted = tables.shifted(rng.uniform(-step_pct, step_pct))
+        cold = loop.Loop(Plant(shifted, seed + start), n, shipped_gains(n), noise_model, seed=seed + start)
+        cold.osc_steps = noise_model.oscillator(COLD_CYCLES, seed + start) if noise_model.oscillator else np.zeros(0)
+        cold.phase = rng.uniform(0, n)
+        cycles = cold.cold_start(rng.uniform(-ALIGN_ERROR_S, ALIGN_ERROR_S))
+        times.append(np.inf if cycles is None else cycles * loop.T_REF)
+        timeouts.update(cold.failures)
+    return np.array(times), step_pct, timeouts
+
+
+def worst_lock_us(times):
+    """Worst start, us; a start without the lock flag (inf) prints ten times the specification's limit."""
+    times = np.asarray(times, float)
+    if len(times) == 0 or np.any(np.isnan(times)) or np.any(times <= 0):
+        raise ValueError(f"no usable lock times: {times}")
+    if not np.all(np.isfinite(times)):
+        return 10.0 * LOCK_LIMIT_US
+    return float(np.max(times)) * 1e6
+
+
+def narrow_figures(tables, n, corner_noise_model, seed=1):
+    """Bandwidth, random jitter and the noiseless limit cycle of NARROW at the lock point. The bandwidth is
+    the jitter transfer from a small white probe on the reference edges, on top of every noise source, so
+    that the detector's gain is the one that the corner's noise sets."""
+    plant = Plant(tables, seed)
+    gains = shipped_gains(n)
+    band, word = loop.lock_point(plant, n, gains)
+    errors, _, _ = loop.locked(plant, n, gains, corner_noise_model, 8192, seed, band, word)
+    probe_rms = PROBE_SHARE * float(np.std(errors))
+    probe = np.random.default_rng(seed + 1000).normal(0, probe_rms, RUN_CYCLES)
+    errors, reference, _ = loop.locked(Plant(tables, seed), n, gains, corner_noise_model, RUN_CYCLES, seed, band, word, probe)
+    bw, f, gain = loop.bandwidth(reference, errors + reference)
+    quiet = loop.locked(Plant(replace(tables, bbpd_sigma_s=0.0), seed), n, gains, loop.Noise(), LIMIT_CYCLES, seed,
+                        band, word)[0]
+    # random jitter from a run without the probe
+    errors, reference, _ = loop.locked(Plant(tables, seed + 7), n, gains, corner_noise_model, RUN_CYCLES, seed + 7,
+                                       band, word)
+    output = errors + reference  # fb edge against the ideal clock
+    run_f, run_psd = loop.spectrum(output, output, 4096)
+    return {"band": band, "word": word, "bw_hz": bw, "rj_s": loop.rms_in_band(output),
+            "limit_cycle_s": float(np.std(quiet)), "detector_input_s": float(np.std(errors)), "probe_s": probe_rms,
+            "transfer_f_hz": f.tolist(), "transfer_gain": gain.tolist(),
+            "run_f_hz": run_f.tolist(), "run_psd": run_psd.real.tolist()}
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--hand", metavar="CORNER", help="run by hand at a corner of bench/hand/header.sh")
+    parser.add_argument("--tables-out", help="also write the fitted tables here")
+    parser.add_argument("--reuse", metavar="DIR", help="design iterations only: the model on a finished run's"
+                        " tables.json and noise.json, no simulation")
+    options = parser.parse_args()
+    started = time.time()
+    log = lambda text: print(f"# {text}", flush=True)
+    if options.reuse:
+        folder = Path(options.reuse)
+        tables = load_tables(folder / "tables.json")
+        saved = json.loads((folder / "noise.json").read_text())
+        log(f"model only, on the tables and noise of {folder}")
+        figures(tables, {int(n): osc for n, osc in saved["sources"].items()}, saved["reference_s"], folder, log)
+        return
+
+    if options.hand:
+        corner = blocks.hand_corner(options.hand, ROOT / "build" / "model" / f"bench_{options.hand}")
+    else:
+        corner = blocks.Corner(Path(os.environ["SIGNOFF_DIR"]) / "blocks", os.environ["SIGNOFF_HEADER"],
+                               os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]))
+
+    sigma = detector_sigma(corner, log)
+    tables = fit.measure_tables(corner, sigma, log)
+    (corner.folder / "tables.json").write_text(tables.to_json())
+    if options.tables_out:
+        Path(options.tables_out).write_text(tables.to_json())
+    sources, reference = corner_noise(corner, tables, log)
+    scalars = {n: {key: float(value) for key, value in osc.items() if np.isscalar(value)} for n, osc in sources.items()}
+    (corner.folder / "noise.json").write_text(json.dumps({"sources": scalars, "reference_s": reference}) + "\n")
+    figures(tables, sources, reference, corner.folder, log)
+    usage = os.times()
+    print(f"cpu_s = {usage.user + usage.system + usage.children_user + usage.children_system:.0f}")
+    log(f"wall {time.time() - started:.0f} s")
+
+
+def figures(tables, sources, reference, folder, log):
+    for n in DIVIDERS:
+        times, step_pct, timeouts = lock_times(tables, n, noise_of(sources[n], reference))
+        failed = int(np.sum(~np.isfinite(times)))
+        log(f"N {n}: {len(times)} cold starts, band step {step_pct:.2f} %, {failed} without lock,"
+            f" median {np.median(times) * 1e6:.1f} us, timeouts {dict(timeouts) or 'none'}")
+        print(f"lock_us = {worst_lock_us(times):.3f}")
+    for n in DIVIDERS:
+        gains = SHIPPED[n]
+        try:
+            result = narrow_figures(tables, n, noise_of(sources[n], reference))
+        except RuntimeError as error:
+            # no lock code, so no narrow gear to measure: the row fails on the printed 0
+            log(f"N {n}: {error}; bw_mhz printed as 0")
+            print("bw_mhz = 0")
+            if n == JITTER_N:
+                print("rj_ps = 999")
+            continue
+        log(f"N {n}: k {gains['k']} share {gains['share']}/16, band {result['band']} word {result['word']},"
+            f" detector input {result['detector_input_s'] * 1e12:.2f} ps rms, probe {result['probe_s'] * 1e12:.2f} ps rms")
+        print(f"bw_mhz = {result['bw_hz'] / 1e6:.4f}")
+        if n == JITTER_N:
+            log("rj_ps is an estimate: the model's run with the simulated noise sources, 10 kHz to 25 MHz;"
+                " limit_cycle_ps is the noiseless run's rms error, no random jitter")
+            print(f"rj_ps = {result['rj_s'] * 1e12:.4f}")
+            print(f"limit_cycle_ps = {result['limit_cycle_s'] * 1e12:.4f}")
+            summary = {"f_out_hz": n * loop.F_REF, "oscillator": {k: v for k, v in sources[n].items() if np.isscalar(v)},
+                       "reference_s": reference, "detector_s": tables.bbpd_sigma_s,
+                       **{k: result[k] for k in ("transfer_f_hz", "transfer_gain", "run_f_hz", "run_psd")}}
+            (folder / "noise_summary.json").write_text(json.dumps(summary) + "\n")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,55 @@
+* ring noise, bias points: the ring nodes held at points of the cycle, short-circuit noise current and
+* capacitance of each node
+@CORNER@
+@SETTINGS@
+.include $ROOT/bench/noise/ring_setup.sp
+
+VHOLD holds 0 0
+RHOLD holds hold 2k
+
+* RING NODES HELD
+* each held node's current read as a voltage through a noiseless transresistance of 1 ohm
+Vh0 r0 0 0 ac 0
+Vh90 r90 0 0 ac 0
+Vh180 r180 0 0 ac 0
+Vh270 r270 0 0 ac 0
+Hs0 s0 0 Vh0 1
+Hs90 s90 0 Vh90 1
+Hs180 s180 0 Vh180 1
+Hs270 s270 0 Vh270 1
+
+.control
+set wr_singlescale
+set wr_vecnames
+compose list0 values @LIST0@
+compose list90 values @LIST90@
+compose list180 values @LIST180@
+compose list270 values @LIST270@
+let points = length(list0)
+let k = 0
+let plots = 0
+while k < points
+  alter vh0 dc = list0[k]
+  alter vh90 dc = list90[k]
+  alter vh180 dc = list180[k]
+  alter vh270 dc = list270[k]
+  set kk = "$&k"
+  foreach node 0 90 180 270
+    noise v(s$node) vcore dec 4 1k 1g
+    setplot const
+    let plots = plots + 2
+    let spectrum = plots - 1
+    setplot noise$&spectrum
+    wrdata @NAME@_noise_{$node}_{$kk}.data onoise_spectrum
+    setplot const
+  end
+  alter vh0 ac = 1
+  ac lin 1 @F0@ @F0@
+  wrdata @NAME@_admittance_{$kk}.data i(vh0)
+  alter vh0 ac = 0
+  setplot const
+  let k = k + 1
+end
+echo ring_noise_done
+.endc
+.end

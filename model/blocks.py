@@ -1,0 +1,289 @@
+import os
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+STDCELL = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+SERIES_OHMS = 2000  # a kit buffer's output resistance, for code lines
+EDGE = 100e-12
+RELEASE = 2e-9
+START = 80e-9       # ring, bias and RC node settled after release
+MAX_STEP = 20e-12   # 50 steps a cycle at the top band
+WORKERS = 2
+LEVELS = ("dco.sp", "dco_wires.sp")  # levels above the leaf blocks, which the netlist does not hold
+CELLS = ("refrx", "cgm_bias", "dco_cell", "dco_bank", "dco_prop", "dac_r2r", "qbuf", "div2", "bbpd")
+
+
+class Corner:
+    """Where and how the block decks of one corner run."""
+
+    def __init__(self, folder, header, netlist, vdd):
+        self.folder, self.header, self.netlist, self.vdd = Path(folder), header, netlist, float(vdd)
+        self.folder.mkdir(parents=True, exist_ok=True)
+
+    def run(self, name, body, control, vectors):
+        """Writes and runs one deck; returns the time and each vector of its last analysis."""
+        data = self.folder / f"{name}.data"
+        text = "\n".join([
+            f"* {name}",
+            f'.include "{self.header}"',
+            f'.include "{self.netlist}"',
+            f'.include "{os.path.expandvars(STDCELL)}"',
+            *(f'.include "{ROOT / "ana" / level}"' for level in LEVELS),
+            body,
+            ".options method=trap",
+            ".control",
+            "set wr_singlescale",
+            control,
+            f"wrdata {data} {' '.join(vectors)}",
+            ".endc",
+            ".end",
+        ]) + "\n"
+        (self.folder / f"{name}.sp").write_text(text)
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, capture_output=True, text=True)
+        log = done.stdout + done.stderr
+        (self.folder / f"{name}.log").write_text(log)
+        fatal = re.search(r"(?mi)^.*(error|timestep too small|aborted|no such|unknown subckt).*$", log)
+        if done.returncode or fatal:
+            raise RuntimeError(f"ngspice failed in {name}: {fatal[0] if fatal else done.returncode}")
+        return read_columns(data, vectors)
+
+    def many(self, jobs):
+        with ThreadPoolExecutor(WORKERS) as pool:
+            return list(pool.map(lambda job: job(), jobs))
+
+
+def read_columns(path, vectors):
+    """wrdata with one time scale: time, then one column a vector."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[0] < 10 or data.shape[1] != len(vectors) + 1 or not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: shape {data.shape} or values unusable for {vectors}")
+    t = data[:, 0]
+    if np.any(np.diff(t) <= 0):
+        raise ValueError(f"{path}: time does not increase")
+    return {"time": t, **{name: data[:, k + 1] for k, name in enumerate(vectors)}}
+
+
+def rising(t, v, level):
+    k = np.flatnonzero((v[:-1] < level) & (v[1:] >= level))
+    return t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+
+
+def frequency(edges, start, stop):
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if len(inside) < 3:
+        raise ValueError(f"fewer than 3 edges between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
+    return (len(inside) - 1) / (inside[-1] - inside[0])
+
+
+def pwl(times, levels):
+    """Steps with real edges: level k from times[k] on."""
+    points = [(0.0, levels[0])]
+    for when, level in zip(times[1:], levels[1:]):
+        points += [(when, points[-1][1]), (when + EDGE, level)]
+    return "PWL(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
+
+
+# OSCILLATOR DECK
+# The dco level with cgm_bias and its phase buffers as loads. Code lines step through a kit buffer's output
+# resistance; vc comes from a source through 1 kohm and the DAC's 2.5 pF, a stand-in for dac_r2r whose own
+# transfer is taken from its static run, since its 51 ns pole would make each step five times longer.
+
+def step_times(steps):
+    """Start of each step and the stop time: the first step also holds the start-up."""
+    times = [0.0, START + steps[0][0]]
+    for duration, *_ in steps[1:]:
+        times.append(times[-1] + duration)
+    return times[:-1], times[-1]
+
+
+def oscillator_deck(corner, steps):
+    """steps: [(duration, band, vc, q)]."""
+    vdd = corner.vdd
+    times, stop = step_times(steps)
+    bands = [s[1] for s in steps]
+    lines = [
+        "* SUPPLIES",
+        f"Vvdda vdda_src 0 {vdd}", "Rvdda vdda_src vdda 1",
+        f"Vvddd vddd_src 0 {vdd}", "Rvddd vddd_src vddd 1",
+        "* BIAS",
+        "Vpd pd_src 0 0", f"Rpd pd_src pd {SERIES_OHMS}",
+        "Xbias vdda 0 pd nbias pbias cgm_bias",
+        "* CODE LINES",
+    ]
+    for i in range(15):
+        lines += [f"Vt{i} t{i}_src 0 {pwl(times, [vdd * (i < b // 16) for b in bands])}", f"Rt{i} t{i}_src t{i} {SERIES_OHMS}"]
+    for i in range(4):
+        lines += [f"Vb{i} b{i}_src 0 {pwl(times, [vdd * (b % 16 >> i & 1) for b in bands])}", f"Rb{i} b{i}_src b{i} {SERIES_OHMS}"]
+    lines += [
+        f"Vq q_src 0 {pwl(times, [vdd * s[3] for s in steps])}", f"Rq q_src q {SERIES_OHMS}",
+        f"Ven en_src 0 {vdd}", f"Ren en_src en {SERIES_OHMS}", f"Rwin en_src win {SERIES_OHMS}",
+        f"Vvc vc_src 0 {pwl(times, [s[2] for s in steps])}", "Rvc vc_src vc 1k",
+        "Xvcap vc 0 cap_cmim w=40.8u l=40.8u",
+        f"Vhold hold_src 0 PWL(0 {vdd} {RELEASE:.3e} {vdd} {RELEASE + EDGE:.3e} 0)", f"Rhold hold_src hold {SERIES_OHMS}",
+        "* OSCILLATOR AND ITS BUFFERS",
+        "Xdco vdda 0 nbias t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 vc q en win hold"
+        " r0 r90 r180 r270 dco",
+        "Xqbuf vddd 0 r0 r90 r180 r270 vddd pa0 pa90 pa180 pa270 ph0 ph90 ph180 ph270 qbuf",
+        "Xdiv2 vddd 0 pa0 0 d2 d2b div2",
+        *(f"Cload_{p} {p} 0 100f" for p in ("ph0", "ph90", "ph180", "ph270")),
+        f".ic v(vc)={steps[0][2]}",
+    ]
+    return "\n".join(lines), f"tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}"
+
+
+def oscillator_run(corner, name, steps, settle):
+    """Frequency (Hz) at pa0 over each step but its first settle seconds."""
+    body, control = oscillator_deck(corner, steps)
+    signals = corner.run(name, body, control, ["v(pa0)"])
+    edges = rising(signals["time"], signals["v(pa0)"], corner.vdd / 2)
+    times, stop = step_times(steps)
+    ends = times[1:] + [stop]
+    starts = [end - duration + settle for end, (duration, *_) in zip(ends, steps)]
+    return [frequency(edges, a, b) for a, b in zip(starts, ends)]
+
+
+# DAC DECK
+# Static transfer over all codes, then a full-scale step for the pole, both through kit buffers.
+
+def dac_run(corner):
+    vdd = corner.vdd
+    lines = [
+        f"Vvdda vdda_src 0 {vdd}", "Rvdda vdda_src vdda 1",
+        f"Vvddd vddd_src 0 {vdd}", "Rvddd vddd_src vddd 1",
+        "Vcode code 0 0",
+        f"Vstep step 0 PULSE(0 {vdd} 20n 200p 200p 1 2)",
+    ]
+    for bit in range(7):
+        scale = 2**bit
+        lines += [
+            f"Bin{bit} in{bit} 0 v = min({vdd} * (floor(v(code) / {scale} + 0.5 / {scale}) - 2 * floor(floor(v(code)"
+            f" / {scale} + 0.5 / {scale}) / 2)) + v(step), {vdd})",
+            f"Rin{bit} in{bit} pin{bit} 100",
+            f"Xbuf{bit} d{bit} pin{bit} vddd 0 sg13g2_buf_1",
+        ]
+    lines += [
+        "Xdac vdda 0 d0 d1 d2 d3 d4 d5 d6 vc dac_r2r",
+        "* M_C and M_S gates of the oscillator",
+        "Xload vc 0 cap_cmim w=5.77u l=5.77u",
+    ]
+    data_dc = corner.folder / "dac_dc.data"
+    control = "\n".join(["dc Vcode 0 127 1", f"wrdata {data_dc} v(vc)", "alter Vcode dc = 0", "tran 0.5n 400n 0 0.5n"])
+    signals = corner.run("dac", "\n".join(lines), control, ["v(vc)"])
+    static = read_columns(data_dc, ["v(vc)"])
+    vc = static["v(vc)"]
+    if len(vc) != 128:
+        raise ValueError(f"DAC sweep gave {len(vc)} codes")
+    t, v = signals["time"], signals["v(vc)"]
+    final = vc[127]
+    crossed = rising(t, v, (1 - np.exp(-1)) * final)
+    if len(crossed) == 0:
+        raise ValueError("DAC step never reached 63 % of full scale")
+    return vc, float(crossed[0] - (20e-9 + 100e-12))
+
+
+# DETECTOR DECK
+# The reference through refrx, fb and fbb with real edges through 100 ohm at set errors; q and qb loaded as in
+# the loop. Each decision is the opposite of the one before it, the worst case for the latch's memory.
+
+COARSE_ERRORS_PS = [-40, 40, -24, 24, -12, 12, -6, 6, -3, 3, 0]
+FINE_ERRORS_PS = [-4, 4, -2, 2, -1, 1, -0.5, 0.5, -0.25, 0.25, 0]
+
+
+def reference_lines(vdd, t0, period):
+    return [
+        f"Vvdda vdda_src 0 {vdd}", "Rvdda vdda_src vdda 1",
+        f"Vvddd vddd_src 0 {vdd}", "Rvddd vddd_src vddd 1",
+        "Vpd pd 0 0",
+        f"Vref ref_src 0 PULSE(0 {vdd} {t0 - 0.25e-9:.6e} 0.5n 0.5n {period / 2 - 0.5e-9:.6e} {period:.6e})",
+        "Rref ref_src ref_in 50", "Cpin ref_in 0 1p",
+        "Xrefrx vdda 0 pd ref_in ref_clk refrx",
+        "* bbpd clock input and cmux reference input",
+        "Xc1 cl1 ref_clk vddd 0 sg13g2_inv_2", "Xc2 cl2 ref_clk vddd 0 sg13g2_inv_1",
+    ]
+
+
+def refrx_delay(corner, t0=10e-9, period=20e-9):
+    """Delay of ref_clk's rise after the source's 50 % point, so that the detector run can place fb on it."""
+    control = f"tran 5p {t0 + 2.2 * period:.6e} 0 5p"
+    signals = corner.run("refrx", "\n".join(reference_lines(corner.vdd, t0, period)), control, ["v(ref_clk)"])
+    edges = rising(signals["time"], signals["v(ref_clk)"], corner.vdd / 2)
+    edges = edges[edges > t0 + 0.5 * period]
+    if len(edges) == 0:
+        raise ValueError("refrx gave no rising edge")
+    return float(edges[0] - (t0 + period))
+
+
+def detector_run(corner, name, errors_ps, lag):
+    vdd, period = corner.vdd, 20e-9
+    t0 = 10e-9
+    points, bar = [(0, 0)], [(0, vdd)]
+    for k, e in enumerate(errors_ps):
+        rise = t0 + (k + 1) * period + lag + e * 1e-12
+        for target, low, high in ((points, 0, vdd), (bar, vdd, 0)):
+            target += [(rise - 40e-12, low), (rise + 40e-12, high), (rise + 6e-9, high), (rise + 6e-9 + 80e-12, low)]
+    text = lambda pts: "PWL(" + " ".join(f"{t:.9e} {v:.6g}" for t, v in pts) + ")"
+    stop = t0 + (len(errors_ps) + 1.5) * period
+    lines = [
+        *[line for line in reference_lines(vdd, t0, period) if not line.startswith("Xc") and "bbpd clock" not in line],
+        f"Vd d_src 0 {text(points)}", "Rd d_src fb 100",
+        f"Vdb db_src 0 {text(bar)}", "Rdb db_src fbb 100",
+        "Xbbpd vddd 0 ref_clk fb fbb q qb bbpd",
+        "Xq1 ql1 q vddd 0 sg13g2_inv_1", "Xq2 ql2 q vddd 0 sg13g2_inv_1",
+        "Xb1 bl1 qb vddd 0 sg13g2_inv_1", "Xb2 bl2 qb vddd 0 sg13g2_inv_1",
+        "* cmux's reference input",
+        "Xc2 cl2 ref_clk vddd 0 sg13g2_inv_1",
+    ]
+    control = f"tran 2p {stop:.6e} 0 5p"
+    signals = corner.run(name, "\n".join(lines), control, ["v(ref_clk)", "v(fb)", "v(q)"])
+    t = signals["time"]
+    ref = rising(t, signals["v(ref_clk)"], vdd / 2)
+    fb = rising(t, signals["v(fb)"], vdd / 2)
+    ref = ref[ref > t0 + 0.5 * period][:len(errors_ps)]
+    if len(ref) != len(errors_ps) or len(fb) < len(errors_ps):
+        raise ValueError(f"detector run: {len(ref)} reference and {len(fb)} fb edges for {len(errors_ps)} decisions")
+    errors, decisions = [], []
+    for edge in ref:
+        nearest = fb[np.argmin(abs(fb - edge))]
+        errors.append(nearest - edge)
+        level = np.interp(edge + 5e-9, t, signals["v(q)"])
+        if 0.2 * vdd < level < 0.8 * vdd:
+            raise ValueError(f"detector undecided 5 ns after the edge at {edge * 1e9:.1f} ns: q = {level:.2f} V")
+        decisions.append(int(level > vdd / 2))
+    delay = float(np.median(ref - (t0 + period * np.arange(1, len(ref) + 1))))
+    return np.array(errors), np.array(decisions), delay
+
+
+def threshold(errors, decisions):
+    """e at which q turns from 1 (fb early) to 0: the middle of the span where the decisions disagree."""
+    order = np.argsort(errors)
+    e, q = np.asarray(errors)[order], np.asarray(decisions)[order]
+    if q[0] != 1 or q[-1] != 0:
+        raise ValueError(f"detector does not decide 1 at {e[0] * 1e12:.1f} ps and 0 at {e[-1] * 1e12:.1f} ps")
+    lowest_zero = e[np.flatnonzero(q == 0)[0]]
+    highest_one = e[np.flatnonzero(q == 1)[-1]]
+    return 0.5 * (lowest_zero + highest_one)
+
+
+def hand_corner(corner_name, folder):
+    """A corner for a run by hand: bench/hand/header.sh's header and the leaf blocks of ana/ as the netlist."""
+    folder = Path(folder)
+    subprocess.run([str(ROOT / "bench" / "hand" / "header.sh"), corner_name, str(folder)], check=True)
+    netlist = folder / "netlist.sp"
+    netlist.write_text("".join(f'.include "{ROOT / "ana" / cell}.sp"\n' for cell in CELLS))
+    vdd = float(re.search(r"\.param vdd=(\S+)", (folder / "header.spice").read_text())[1])
+    return Corner(folder, str(folder / "header.spice"), str(netlist), vdd)
+
+
+def detector_threshold(corner):
+    """Coarse sweep, then a fine one about its result; the threshold and the decisions of both."""
+    lag = refrx_delay(corner)
+    errors, decisions, _ = detector_run(corner, "detector_coarse", COARSE_ERRORS_PS, lag)
+    coarse = threshold(errors, decisions)
+    fine_errors, fine_decisions, _ = detector_run(corner, "detector_fine", [coarse * 1e12 + e for e in FINE_ERRORS_PS], lag)
+    errors, decisions = np.append(errors, fine_errors), np.append(decisions, fine_decisions)
+    return threshold(errors, decisions), errors, decisions

@@ -1,0 +1,382 @@
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from model.plant import BANDS, CODES, Plant
+
+F_REF = 50e6
+T_REF = 1 / F_REF
+WORD_BITS = 10
+ACC_SHIFT = 6            # accumulator LSB = 1/64 word LSB
+ACC_MAX = (1 << 16) - 1
+WORD_MAX = (1 << WORD_BITS) - 1
+MID_WORD = 512
+
+# SEQUENCER CONSTANTS (reference cycles), as the logic's sequencer
+START_CYCLES = 100
+SEARCH_START_BAND = 128
+SEARCH_SETTLE = 4        # cycles after a band change before counting
+SEARCH_COUNTS = (32, 32, 32, 32, 64, 64, 64, 64)
+COUNT_LATENCY = 2        # the sampled d2 counter passes two flops
+FREQ_TIMEOUT = 512
+FREQ_GAIN = 1 << 14      # accumulator LSBs of word a d2 count of phase (256 word LSBs)
+FREQ_WINDOW = 256        # cycles averaged for the hand-over word
+FREQ_SPAN = 1            # d2 counts the phase may wander within a window
+FREQ_SLOPE = 8           # half-window phase sums may differ by FREQ_SLOPE N/2
+WIDE_TIMEOUT = 512
+WIDE_WINDOW = 32         # decisions a window of sign changes
+WIDE_CHANGES = 10        # sign changes a window that mark a settled relay
+WIDE_WINDOWS = 2         # such windows in a row
+NARROW_TIMEOUT = 1024
+LOCK_WINDOW = 128
+LOCK_ONES = (48, 80)
+DROP_ONES = (24, 104)
+COUNT_WINDOW = 256
+RAIL_MARGIN = 16
+STATES = ("OFF", "START", "SEARCH", "FREQ", "ALIGN", "WIDE", "NARROW", "LOCKED", "RELOCK", "CAL_FAIL")
+
+
+@dataclass
+class Gains:
+    """Shipped gear settings of one N. Steps are set in ppm and turned into accumulator LSBs per DAC code
+    from a fine-gain table, so that they stay the same in ppm at every code."""
+    k: int                       # narrow proportional window, d2 cycles
+    share: int                   # sixteenths of reference cycles that use k + 1
+    narrow_ppm: float = 1.0      # narrow integral step
+    wide_ppm: float = 12.0       # wide integral step
+    wide_prop_ppm: float = 150.0  # wide digital proportional step
+    freq_kp: float = 1.0         # FREQ: word LSBs a d2 count of error per cycle
+    freq_ki: float = 1 / 16      # FREQ: word LSBs a d2 cycle of accumulated phase
+    table: dict = field(default_factory=dict)  # {group: (narrow, wide, wide_prop) accumulator LSBs}
+
+    def fill(self, fine_ppm):
+        """GAIN0..7: each group of 16 DAC codes gets steps from the table's mean slope over the group."""
+        slope = np.diff(fine_ppm)
+        for group in range(8):
+            codes = slice(16 * group, min(16 * group + 16, CODES - 1))
+            per_acc = max(float(np.mean(slope[codes])), 1.0) / (8 << ACC_SHIFT)  # ppm per accumulator LSB
+            self.table[group] = tuple(int(np.clip(round(ppm / per_acc), 1, 255))
+                                      for ppm in (self.narrow_ppm, self.wide_ppm, self.wide_prop_ppm))
+        return self
+
+    def steps(self, dac):
+        return self.table[min(dac // 16, 7)]
+
+
+@dataclass
+class Noise:
+    """Noise of one corner, seconds: the oscillator's free-running phase steps per reference cycle (a seeded
+    generator), the reference's rms edge jitter at ref_clk, and the detector's (in the plant's table)."""
+    oscillator: object = None    # callable(cycles, seed) -> steps, s
+    reference_s: float = 0.0
+    label: str = "none"
+
+
+class Loop:
+    """One reference cycle per step. e = t(fb) - t(ref_clk) at the detector; the oscillator's phase is
+    counted in its own cycles at each reference edge."""
+
+    def __init__(self, plant, n, gains, noise=None, seed=1, record=False):
+        if n not in (8, 10, 12):
+            raise ValueError(f"N = {n}")
+        self.plant, self.n, self.gains = plant, n, gains
+        self.noise = noise or Noise()
+        self.rng = np.random.default_rng(seed)
+        self.seed = seed
+        self.band = SEARCH_START_BAND
+        self.acc = MID_WORD << ACC_SHIFT
+        self.sdm = 0
+        self.dac = MID_WORD >> 3
+        self.vc = float(self.dac)
+        self.phase = 0.0          # oscillator cycles at the last reference edge
+        self.fb_index = 0         # fb edge expected next, in N cycles
+        self.ref_error = 0.0      # jitter of the last reference edge
+        self.q = 0
+        self.window_acc = 0
+        self.carry_prop = 0.0     # proportional cycles of a window that ran past the next fb edge
+        self.running = True
+        self.cycle = 0
+        self.osc_steps = np.zeros(0)
+        self.record = [] if record else None
+        self.probe = None
+        self.samples = []
+        self.failures = []
+
+    # OSCILLATOR
+
+    def frequency(self, vc, prop=0):
+        return self.plant.frequency_hz(self.band, vc, prop)
+
+    def advance(self, new_dac, prop_dir, window):
+        """Moves to the next reference edge. The DAC takes new_dac half a cycle in (the logic's falling edge);
+        the proportional unit runs prop_dir for `window` d2 cycles from one d2 cycle after the fb edge."""
+        tau = self.plant.tables.dac_tau_s
+        half = T_REF / 2
+        cycles = 0.0
+        vc = self.vc
+        for target in (self.dac, new_dac):
+            # mean of the RC node over the half cycle, then its end value
+            mean = target + (vc - target) * tau / half * (1 - np.exp(-half / tau))
+            cycles += self.frequency(mean) * half
+            vc = self.plant.filter_code(vc, target, half)
+        self.vc, self.dac = vc, new_dac
+        f = self.frequency(self.vc)
+        step = 1e-6 * self.plant.tables.prop_step(self.band)
+        # window in oscillator cycles: 2 a d2 cycle; the part past the next fb edge acts in the next cycle
+        inside = min(window, self.n // 2 - 1)
+        extra = (step / 2) * 2 * (prop_dir * inside) + self.carry_prop
+        self.carry_prop = (step / 2) * 2 * prop_dir * (window - inside)
+        jitter = self.noise.reference_s * self.rng.standard_normal() if self.noise.reference_s else 0.0
+        probe = self.probe[self.cycle] if self.probe is not None and self.cycle < len(self.probe) else 0.0
+        new_ref_error = jitter + probe
+        interval = T_REF + new_ref_error - self.ref_error
+        self.ref_error = new_ref_error
+        osc = self.osc_steps[self.cycle] if self.cycle < len(self.osc_steps) else 0.0
+        # the oscillator's own phase noise: fb later by osc seconds is osc * f cycles fewer
+        self.phase += cycles * interval / T_REF + extra - osc * f
+        self.cycle += 1
+        self.samples.append(int(np.floor(self.phase / 2)))
+        del self.samples[:-COUNT_LATENCY - 2]
+
+    def error(self):
+        """t(fb) - t(ref) of the fb edge nearest this reference edge, s."""
+        f = self.frequency(self.vc)
+        nearest = round(self.phase / self.n)
+        return (nearest * self.n - self.phase) / f
+
+    def d2_count(self):
+        """d2 cycles counted in one reference cycle by the sampled counter, COUNT_LATENCY cycles old."""
+        if len(self.samples) < COUNT_LATENCY + 2:
+            return self.n // 2
+        return self.samples[-1 - COUNT_LATENCY] - self.samples[-2 - COUNT_LATENCY]
+
+    # LOGIC
+
+    def word(self):
+        return self.acc >> ACC_SHIFT
+
+    def sdm_step(self, word):
+        total = self.sdm + (word & 7)
+        self.sdm = total & 7
+        return min((word >> 3) + (total >> 3), CODES - 1)
+
+    def set_word(self, word):
+        word = int(np.clip(word, 0, WORD_MAX))
+        self.acc = (word << ACC_SHIFT) | (self.acc & ((1 << ACC_SHIFT) - 1))
+
+    def window_cycles(self):
+        self.window_acc += self.gains.share
+        longer = self.window_acc >= 16
+        self.window_acc &= 15
+        return self.gains.k + int(longer)
+
+    def bang_bang(self, gear):
+        """One cycle of WIDE or NARROW: decide, step the integral, the SDM and the DAC, run the oscillator."""
+        e = self.error()
+        self.q = self.plant.decide(e)
+        narrow, wide, wide_prop = self.gains.steps(self.dac)
+        beta = narrow if gear == "NARROW" else wide
+        sign = -1 if self.q else 1
+        self.acc = int(np.clip(self.acc + sign * beta, 0, ACC_MAX))
+        word = self.acc >> ACC_SHIFT
+        if gear == "WIDE":
+            word = int(np.clip((self.acc + sign * wide_prop) >> ACC_SHIFT, 0, WORD_MAX))
+        dac = self.sdm_step(word)
+        window = self.window_cycles() if gear == "NARROW" else self.n // 2
+        self.advance(dac, sign, window)
+        if self.record is not None:
+            self.record.append((self.cycle, gear, e, self.q, self.word(), dac, self.band))
+        return e
+
+    # SEQUENCER
+
+    def search(self):
+        """Binary search on the band at the mid word: each step counts d2 against N/2 a reference cycle."""
+        self.acc = MID_WORD << ACC_SHIFT
+        self.step_dac(self.sdm_step(MID_WORD))
+        self.band = SEARCH_START_BAND
+        for step, cycles in enumerate(SEARCH_COUNTS):
+            trial = 0x80 >> step
+            for _ in range(SEARCH_SETTLE):
+                self.step_dac(self.dac)
+                self.d2_count()
+            total = 0
+            for _ in range(cycles):
+                self.step_dac(self.dac)
+                total += self.d2_count()
+            if total > cycles * self.n // 2:
+                self.band &= ~trial
+            self.band |= trial >> 1
+        return self.band
+
+    def step_dac(self, dac):
+        self.advance(dac, 0, 0)
+
+    def frequency_loop(self):
+        """Proportional on the counted phase (integral on the frequency); the word handed over is the mean
+        over a window in which the phase neither wandered nor drifted. False for a railed word or timeout."""
+        base = self.acc
+        phase = 0
+        window, words, first, second = 0, 0, 0, 0
+        phase_start = 0
+        railed = 0
+        for _ in range(FREQ_TIMEOUT):
+            phase = int(np.clip(phase + self.d2_count() - self.n // 2, -2048, 2047))
+            acc = int(np.clip(base - phase * FREQ_GAIN, 0, ACC_MAX))
+            self.acc = acc
+            railed = railed + 1 if acc in (0, ACC_MAX) else 0
+            if railed >= 64:
+                return False
+            deviation = phase - phase_start
+            if abs(deviation) > FREQ_SPAN:
+                window, words, first, second, phase_start = 0, 0, 0, 0, phase
+            elif window == FREQ_WINDOW - 1:
+                drift = second + deviation - first
+                if abs(drift) <= FREQ_SLOPE * self.n // 2:
+                    self.acc = (words + acc) // FREQ_WINDOW
+                    self.step_dac(self.sdm_step(self.word()))
+                    return True
+                window, words, first, second, phase_start = 0, 0, 0, 0, phase
+            else:
+                window += 1
+                words += acc
+                if window <= FREQ_WINDOW // 2:
+                    first += deviation
+                else:
+                    second += deviation
+            self.step_dac(self.sdm_step(self.word()))
+        return False
+
+    def align(self, start_error_s):
+        """Ring and dividers held, released on a reference edge: the next fb edge lands start_error_s late."""
+        self.advance(self.dac, 0, 0)
+        f = self.frequency(self.vc)
+        self.phase = round(self.phase / self.n) * self.n - start_error_s * f
+        self.carry_prop = 0.0
+        self.samples = [int(np.floor(self.phase / 2))] * (COUNT_LATENCY + 2)
+
+    def wide(self):
+        """WIDE until WIDE_WINDOWS windows in a row hold WIDE_CHANGES sign changes."""
+        last, changes, good = self.q, 0, 0
+        for cycle in range(1, WIDE_TIMEOUT + 1):
+            self.bang_bang("WIDE")
+            changes += self.q != last
+            last = self.q
+            if cycle % WIDE_WINDOW == 0:
+                good = good + 1 if changes >= WIDE_CHANGES else 0
+                changes = 0
+                if good >= WIDE_WINDOWS:
+                    return True
+        return False
+
+    def narrow_until_lock(self, timeout=NARROW_TIMEOUT):
+        """NARROW until a frame of two ones windows passes whole: ones, word away from the rails, and the
+        frame's d2 count. Returns the cycles taken, or None."""
+        ones, count, frame_good = 0, 0, True
+        for cycle in range(1, timeout + 1):
+            self.bang_bang("NARROW")
+            ones += self.q
+            count += self.d2_count()
+            frame_good &= RAIL_MARGIN <= self.word() <= WORD_MAX - RAIL_MARGIN
+            if cycle % LOCK_WINDOW == 0:
+                frame_good &= LOCK_ONES[0] <= ones <= LOCK_ONES[1]
+                ones = 0
+            if cycle % COUNT_WINDOW == 0:
+                if frame_good and abs(count - COUNT_WINDOW * self.n // 2) <= 1:
+                    return cycle
+                count, frame_good = 0, True
+        return None
+
+    def cold_start(self, start_error_s):
+        """START to LOCKED; the reference cycles taken, or None for CAL_FAIL (one retry from SEARCH)."""
+        for _ in range(START_CYCLES):
+            self.step_dac(self.dac)
+        self.failures = []
+        for attempt in range(2):
+            self.search()
+            if not self.frequency_loop():
+                self.failures.append("FREQ")
+                continue
+            self.align(start_error_s)
+            if not self.wide():
+                self.failures.append("WIDE")
+                continue
+            if self.narrow_until_lock() is not None:
+                return self.cycle
+            self.failures.append("NARROW")
+        return None
+
+
+# LOCKED RUNS: jitter, bandwidth and limit cycle
+
+def locked(plant, n, gains, noise, cycles, seed, band, word, probe=None, settle=2000):
+    """NARROW from lock at a given band and word; per cycle e, the reference's edge error and the word."""
+    loop = Loop(plant, n, gains, noise, seed)
+    loop.band = band
+    loop.set_word(word)
+    loop.dac = loop.sdm_step(word)
+    loop.vc = float(loop.dac)
+    total = settle + cycles
+    if noise.oscillator is not None:
+        loop.osc_steps = noise.oscillator(total + 1, seed)
+    if probe is not None:
+        loop.probe = np.concatenate([np.zeros(settle), probe])
+    errors, reference, words = np.empty(total), np.empty(total), np.empty(total)
+    for k in range(total):
+        reference[k] = loop.ref_error
+        errors[k] = loop.bang_bang("NARROW")
+        words[k] = loop.word()
+    return errors[settle:], reference[settle:], words[settle:]
+
+
+def lock_point(plant, n, gains=None):
+    """Band and word that a noiseless SEARCH and FREQ hand to the bang-bang gears: the chip's lock code."""
+    from dataclasses import replace
+    quiet = Plant(replace(plant.tables, bbpd_sigma_s=0.0))
+    gains = gains or Gains(k=n // 2, share=0).fill(plant.tables.fine_ppm)
+    model = Loop(quiet, n, gains)
+    model.search()
+    if not model.frequency_loop():
+        raise RuntimeError(f"N = {n}: FREQ does not settle after SEARCH (band {model.band})")
+    return model.band, model.word()
+
+
+def spectrum(x, y, segment=2048):
+    """Welch cross spectrum of two sequences (one sample a reference cycle), Hann window, half overlap."""
+    window = np.hanning(segment)
+    starts = range(0, len(x) - segment + 1, segment // 2)
+    if len(starts) < 2:
+        raise ValueError(f"{len(x)} samples are too few for segments of {segment}")
+    total = 0
+    for s in starts:
+        a = np.fft.rfft(window * (x[s:s + segment] - np.mean(x[s:s + segment])))
+        b = np.fft.rfft(window * (y[s:s + segment] - np.mean(y[s:s + segment])))
+        total = total + np.conj(a) * b
+    scale = 2 / (F_REF * np.sum(window ** 2) * len(starts))
+    return np.fft.rfftfreq(segment, T_REF), total * scale
+
+
+def rms_in_band(x, f_low=10e3, f_high=25e6, segment=None):
+    """rms of x (s) from f_low to f_high, from its one-sided PSD; the segment resolves f_low."""
+    segment = segment or int(2 ** np.ceil(np.log2(2 * F_REF / f_low)))
+    f, psd = spectrum(x, x, segment)
+    band = (f >= f_low) & (f <= f_high)
+    df = f[1] - f[0]
+    return float(np.sqrt(np.sum(psd.real[band]) * df))
+
+
+def bandwidth(reference, output, segment=1024):
+    """-3 dB frequency of the jitter transfer from the reference's edges to the output's."""
+    f, sxy = spectrum(reference, output, segment)
+    _, sxx = spectrum(reference, reference, segment)
+    gain = np.abs(sxy[1:]) / sxx.real[1:]
+    # smooth over five neighbouring bins, then the first fall through 1/sqrt(2) from above
+    gain = np.convolve(gain, np.ones(5) / 5, mode="valid")
+    f = f[3:-2]
+    below = np.flatnonzero((gain[:-1] >= 2 ** -0.5) & (gain[1:] < 2 ** -0.5))
+    if len(below) == 0 or gain[0] < 2 ** -0.5:
+        raise ValueError("the jitter transfer never falls through -3 dB")
+    i = below[0]
+    # interpolate on a log frequency axis
+    a, b = gain[i], gain[i + 1]
+    return float(np.exp(np.log(f[i]) + (a - 2 ** -0.5) / (a - b) * (np.log(f[i + 1]) - np.log(f[i])))), f, gain

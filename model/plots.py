@@ -1,0 +1,75 @@
+import json
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from model import noise  # noqa: E402
+from model.plant import load_tables  # noqa: E402
+
+F_REF = 50e6
+
+
+def tuning(paths, labels, out):
+    """Band table at DAC mid and the fine curves of each corner."""
+    figure, (bands, fine) = plt.subplots(1, 2, figsize=(8, 3.2), dpi=100)
+    for path, label in zip(paths, labels):
+        tables = load_tables(path)
+        line, = bands.plot(np.arange(256), tables.band_hz / 1e6, lw=1, label=label)
+        for band, curve in sorted(tables.fine_bands.items()):
+            fine.plot(np.arange(128), curve / 1e4, lw=1, color=line.get_color())
+            fine.annotate(str(band), (127, curve[-1] / 1e4), fontsize=6, color=line.get_color())
+    for target in (400, 500, 600):
+        bands.axhline(target, color="0.7", lw=0.5)
+    bands.set(xlabel="band code", ylabel="MHz at DAC code 64", title="bands")
+    fine.set(xlabel="DAC code", ylabel="% against code 64", title="fine curves (band noted)")
+    bands.legend(fontsize=7)
+    for axis in (bands, fine):
+        axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+def phase_noise(summary_path, out):
+    """Output phase noise at 600 MHz by source: each source through its own transfer of the model's loop,
+    and the model's noisy run."""
+    summary = json.loads(Path(summary_path).read_text())
+    f = np.array(summary["transfer_f_hz"])
+    gain = np.array(summary["transfer_gain"])
+    f_out = summary["f_out_hz"]
+    osc = summary["oscillator"]
+    to_dbc = lambda time_psd: 10 * np.log10((2 * np.pi * f_out) ** 2 * time_psd / 2)
+    oscillator = noise.phase_noise_dbc(osc, f) + 10 * np.log10(np.abs(1 - gain) ** 2 + 1e-12)
+    # white edge jitter, one sample a reference cycle, through the jitter transfer
+    reference = to_dbc(2 * summary["reference_s"] ** 2 / F_REF * gain ** 2)
+    detector = to_dbc(2 * summary["detector_s"] ** 2 / F_REF * gain ** 2)
+    figure, axis = plt.subplots(figsize=(5.5, 3.4), dpi=100)
+    axis.semilogx(f, noise.phase_noise_dbc(osc, f), color="0.6", lw=0.8, ls="--", label="oscillator, free running")
+    axis.semilogx(f, oscillator, lw=1, label="oscillator in the loop")
+    axis.semilogx(f, reference, lw=1, label="reference and receiver")
+    axis.semilogx(f, detector, lw=1, label="detector")
+    run_f, run_psd = np.array(summary["run_f_hz"]), np.array(summary["run_psd"])
+    keep = run_f > 0
+    axis.semilogx(run_f[keep], to_dbc(run_psd[keep]), color="k", lw=0.8, label="model run, all sources")
+    axis.set(xlabel="offset, Hz", ylabel="dBc/Hz", title=f"phase noise at {f_out / 1e6:.0f} MHz, tt (model estimate)",
+             xlim=(1e4, 2.5e7))
+    axis.grid(alpha=0.3, which="both")
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+if __name__ == "__main__":
+    if sys.argv[1] == "tuning":
+        pairs = sys.argv[3:]
+        tuning(pairs[1::2], pairs[0::2], sys.argv[2])
+    elif sys.argv[1] == "phase-noise":
+        phase_noise(sys.argv[3], sys.argv[2])
+    else:
+        sys.exit("usage: plots.py tuning OUT.png LABEL TABLES.json ... | plots.py phase-noise OUT.png SUMMARY.json")

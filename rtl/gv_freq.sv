@@ -1,0 +1,167 @@
+// Frequency loop: d2 count per reference cycle from the sampled Johnson counter, and the FREQ state's word.
+`timescale 1ps/1ps
+
+module gv_freq #(
+  parameter int WIDTH        = 12,   // Johnson counter flops
+  parameter int GAIN_SHIFT   = 14,   // word step per count of phase, in 1/64 word LSB (256 LSB)
+  parameter int WINDOW       = 256,  // reference cycles averaged for the hand-over word
+  parameter int SPAN         = 1,    // phase counts the window may wander before it restarts
+  parameter int SLOPE        = 8,    // half-window phase sums may differ by SLOPE N/2 (0.05 %)
+  parameter int RAIL_CYCLES  = 64    // word on a rail this long: the target is out of reach
+) (
+  input  logic             clock,       // ref_clk falling edge
+  input  logic             reset_n,
+  input  logic [WIDTH-1:0] code,        // from gv_fcount, asynchronous
+  input  logic [2:0]       half,        // N / 2
+  input  logic             load,        // start the loop from load_value
+  input  logic [15:0]      load_value,  // word in 1/64 LSB
+  input  logic             run,         // FREQ and the reference present
+  output logic [4:0]       count,       // d2 cycles in the last reference cycle
+  output logic [15:0]      word,        // 1/64 LSB; the averaged word once settled
+  output logic             settled,
+  output logic             railed
+);
+
+  localparam int STATES      = 2 * WIDTH;
+  localparam int WINDOW_BITS = $clog2(WINDOW);
+  localparam int SUM_BITS    = 16 + WINDOW_BITS;
+  localparam int HALF_SUM    = $clog2(WINDOW / 2 + 1) + 1;
+
+  // SAMPLING
+  // The code changes one bit per d2 edge, so a sample caught mid-change reads the old or the new value.
+  logic [WIDTH-1:0] first_stage;
+  logic [WIDTH-1:0] second_stage;
+  logic [4:0]       ones;
+  logic [4:0]       value;
+  logic [4:0]       value_last;
+  logic [5:0]       difference;
+
+  always_ff @(posedge clock or negedge reset_n) begin
+    if (!reset_n) begin
+      first_stage  <= '0;
+      second_stage <= '0;
+      value_last   <= 5'd0;
+    end else begin
+      first_stage  <= code;
+      second_stage <= first_stage;
+      value_last   <= value;
+    end
+  end
+
+  always_comb begin
+    ones = 5'd0;
+    for (int bit_index = 0; bit_index < WIDTH; bit_index++) begin
+      ones = ones + {4'd0, second_stage[bit_index]};
+    end
+  end
+
+  assign value      = second_stage[WIDTH-1] ? 5'(STATES) - ones : ones;
+  assign difference = {1'b0, value} - {1'b0, value_last};
+  assign count      = difference[5] ? 5'(difference + 6'(STATES)) : difference[4:0];
+
+  // PHASE
+  logic signed [11:0] phase;
+  logic signed [12:0] phase_sum;
+  logic signed [11:0] phase_next;
+
+  assign phase_sum  = 13'(phase) + 13'(signed'({1'b0, count})) - 13'(signed'({1'b0, half}));
+  assign phase_next = (phase_sum > 13'sd2047)  ? 12'sd2047
+                    : (phase_sum < -13'sd2048) ? -12'sd2048
+                    : phase_sum[11:0];
+
+  // WORD
+  // Proportional on the counted phase, which is integral on the frequency error.
+  logic [15:0]        base;
+  logic signed [27:0] word_wide;
+  logic [15:0]        word_next;
+  logic               word_railed;
+
+  assign word_wide   = 28'(signed'({1'b0, base})) - (28'(phase_next) <<< GAIN_SHIFT);
+  assign word_next   = (word_wide < 0)            ? 16'h0000
+                     : (word_wide > 28'sh00FFFF)  ? 16'hFFFF
+                     : word_wide[15:0];
+  assign word_railed = (word_next == 16'h0000) || (word_next == 16'hFFFF);
+
+  // HAND-OVER WINDOW
+  // The average word over a window in which the phase neither wandered nor drifted holds the frequency
+  // to within the phase resolution of the window, far finer than a single word under the dither.
+  logic [WINDOW_BITS-1:0]    window_cycles;
+  logic [SUM_BITS-1:0]       word_sum;
+  logic [SUM_BITS-1:0]       word_sum_next;
+  logic signed [11:0]        phase_start;
+  logic signed [12:0]        deviation;
+  logic signed [HALF_SUM-1:0] first_sum;
+  logic signed [HALF_SUM-1:0] second_sum;
+  logic signed [HALF_SUM:0]   drift;
+  logic signed [HALF_SUM:0]   drift_limit;
+  logic                      wandered;
+  logic                      window_end;
+  logic [$clog2(RAIL_CYCLES+1)-1:0] rail_cycles;
+
+  assign deviation     = 13'(phase_next) - 13'(phase_start);
+  assign wandered      = (deviation > 13'(SPAN)) || (deviation < -13'(SPAN));
+  assign window_end    = window_cycles == WINDOW_BITS'(WINDOW - 1);
+  assign word_sum_next = word_sum + SUM_BITS'(word_next);
+  assign drift         = (HALF_SUM+1)'(second_sum + HALF_SUM'(deviation))
+                       - (HALF_SUM+1)'(first_sum);
+  assign drift_limit   = (HALF_SUM+1)'(SLOPE * half);
+
+  always_ff @(posedge clock or negedge reset_n) begin
+    if (!reset_n) begin
+      phase         <= 12'sd0;
+      base          <= 16'h8000;
+      word          <= 16'h8000;
+      settled       <= 1'b0;
+      railed        <= 1'b0;
+      rail_cycles   <= '0;
+      window_cycles <= '0;
+      word_sum      <= '0;
+      phase_start   <= 12'sd0;
+      first_sum     <= '0;
+      second_sum    <= '0;
+    end else if (load) begin
+      phase         <= 12'sd0;
+      base          <= load_value;
+      word          <= load_value;
+      settled       <= 1'b0;
+      railed        <= 1'b0;
+      rail_cycles   <= '0;
+      window_cycles <= '0;
+      word_sum      <= '0;
+      phase_start   <= 12'sd0;
+      first_sum     <= '0;
+      second_sum    <= '0;
+    end else if (run && !settled) begin
+      phase <= phase_next;
+      word  <= word_next;
+
+      if (!word_railed)                                  rail_cycles <= '0;
+      else if (rail_cycles == ($bits(rail_cycles))'(RAIL_CYCLES - 1)) railed <= 1'b1;
+      else                                               rail_cycles <= rail_cycles + 1'b1;
+
+      if (wandered) begin
+        window_cycles <= '0;
+        word_sum      <= '0;
+        phase_start   <= phase_next;
+        first_sum     <= '0;
+        second_sum    <= '0;
+      end else if (window_end) begin
+        window_cycles <= '0;
+        word_sum      <= '0;
+        phase_start   <= phase_next;
+        first_sum     <= '0;
+        second_sum    <= '0;
+        if ((drift <= drift_limit) && (drift >= -drift_limit)) begin
+          settled <= 1'b1;
+          word    <= word_sum_next[SUM_BITS-1:WINDOW_BITS];
+        end
+      end else begin
+        window_cycles <= window_cycles + 1'b1;
+        word_sum      <= word_sum_next;
+        if (window_cycles < WINDOW_BITS'(WINDOW / 2)) first_sum  <= first_sum + HALF_SUM'(deviation);
+        else                                          second_sum <= second_sum + HALF_SUM'(deviation);
+      end
+    end
+  end
+
+endmodule

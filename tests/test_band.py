@@ -1,0 +1,214 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from gelvane import band
+
+ROOT = Path(__file__).resolve().parents[1]
+VDD = 1.2
+
+
+def ring(f_hz, cycles, swing=0.4, growth=0.0, buffer_switches=True, steps=50):
+    """Differential ring voltage and the phase buffer's output for a ring at f_hz; growth is the swing's
+    relative rise a cycle."""
+    t = np.arange(int(cycles * steps) + 1) / (steps * f_hz)
+    envelope = swing / 2 * (1 + growth) ** (t * f_hz)
+    diff = envelope * np.sin(2 * np.pi * f_hz * t)
+    pa = np.where(diff > 0, VDD, 0.0) if buffer_switches else np.full_like(t, VDD)
+    return t, diff, pa
+
+
+# SEGMENT
+
+def test_segment_frequency_and_swing():
+    t, diff, pa = ring(500e6, 20)
+    hz, swing = band.segment(t, diff, pa, VDD, 2e-9, t[-1], 8)
+    assert hz == pytest.approx(500e6, rel=1e-4)
+    assert swing == pytest.approx(0.4, rel=0.01)
+
+
+def test_segment_uses_the_last_cycles():
+    t1, d1, p1 = ring(400e6, 10)
+    t2, d2, p2 = ring(600e6, 12)
+    t = np.concatenate((t1, t1[-1] + t2[1:]))
+    diff, pa = np.concatenate((d1, d2[1:])), np.concatenate((p1, p2[1:]))
+    hz, _ = band.segment(t, diff, pa, VDD, 0.0, t[-1], 8)
+    assert hz == pytest.approx(600e6, rel=1e-3)
+
+
+def test_segment_fails_when_the_buffer_does_not_switch():
+    t, diff, pa = ring(500e6, 20, buffer_switches=False)
+    with pytest.raises(band.RingError, match="phase buffer"):
+        band.segment(t, diff, pa, VDD, 0.0, t[-1], 8)
+
+
+def test_segment_fails_on_a_growing_swing():
+    t, diff, pa = ring(500e6, 20, swing=0.05, growth=0.05)
+    with pytest.raises(band.RingError, match="swing moves"):
+        band.segment(t, diff, pa, VDD, 0.0, t[-1], 8)
+
+
+def test_segment_fails_on_a_stopped_ring():
+    t, diff, pa = ring(500e6, 20)
+    with pytest.raises(band.RingError, match="ring cycles"):
+        band.segment(t, diff * 0 + 1e-3, pa, VDD, 0.0, t[-1], 8)
+    with pytest.raises(band.RingError, match="ring cycles"):
+        band.segment(t, diff, pa, VDD, 0.0, 5e-9, 8)
+
+
+def test_segment_outside_the_record():
+    t, diff, pa = ring(500e6, 20)
+    with pytest.raises(ValueError, match="outside"):
+        band.segment(t, diff, pa, VDD, 0.0, t[-1] + 1e-9, 8)
+
+
+def test_cycle_frequencies():
+    t, diff, _ = ring(450e6, 10)
+    hz, middle = band.cycle_frequencies(t, diff, 0.0, t[-1])
+    assert np.allclose(hz, 450e6, rtol=1e-4)
+    assert np.all(np.diff(middle) > 0)
+
+
+# BANDS
+
+def bands(step=10.0, span=20.0, count=8):
+    low = 100 + step * np.arange(count)
+    return low, low + span
+
+
+def test_overlap_known_answer():
+    low, high = bands()
+    assert band.overlap_pct(low, high) == (pytest.approx(50.0), 0)
+
+
+@pytest.mark.parametrize("first, second", [(2, 5), (5, 2)])
+def test_overlap_picks_the_worst_pair_in_either_order(first, second):
+    low, high = bands()
+    low[first + 1:] += 5  # pair (first, first + 1): (20 - 15) / 20 = 25 %
+    high[first + 1:] += 5
+    low[second + 1:] += 2  # pair (second, second + 1): (20 - 12) / 20 = 40 %
+    high[second + 1:] += 2
+    assert band.overlap_pct(low, high) == (pytest.approx(25.0), first)
+
+
+def test_overlap_counts_a_gap_as_negative():
+    low, high = bands()
+    low[4:] += 15
+    high[4:] += 15
+    value, worst = band.overlap_pct(low, high)
+    assert value == pytest.approx(-25.0) and worst == 3
+
+
+def test_overlap_refuses_garbled_rows():
+    low, high = bands()
+    with pytest.raises(ValueError):
+        band.overlap_pct(low, high[:-1])
+    with pytest.raises(ValueError):
+        band.overlap_pct(low[:1], high[:1])
+    high[3] = np.nan
+    with pytest.raises(ValueError):
+        band.overlap_pct(low, high)
+    with pytest.raises(ValueError, match="control range"):
+        band.overlap_pct(*bands(span=-5.0))
+
+
+def test_reversals():
+    low, high = bands()
+    assert band.reversals(low, high) == 0
+    low[3] = low[2] - 1  # low falls from band 2 to 3, high rises
+    high[6] = high[5]  # high flat from band 5 to 6
+    assert band.reversals(low, high) == 2
+    assert band.reversals(high * 0 + 1, high) == 7
+
+
+# PROPORTIONAL STEP AND FINE SLOPE
+
+@pytest.mark.parametrize("step", [200.0, -150.0])
+def test_step_with_drift(step):
+    states = [0, 1, 0, 1, 0]
+    drift = 1 + 50e-6 * np.arange(5)
+    hz = 600e6 * drift * np.where(np.array(states) == 1, 1 - step * 1e-6, 1.0)
+    assert band.step_ppm(states, hz) == pytest.approx(step, abs=0.5)
+
+
+def test_step_refuses_garbled_segments():
+    with pytest.raises(ValueError):
+        band.step_ppm([0, 0, 1], [1.0, 1.0, 1.0])
+    with pytest.raises(ValueError):
+        band.step_ppm([0, 1, 0], [1.0, 1.0])
+
+
+def ramp(curve, vc_low=0.0, vc_high=1.19, points=1000):
+    code = np.linspace(0, 127, points)
+    return vc_low + code / 127 * (vc_high - vc_low), curve(code)
+
+
+def test_slopes_of_a_straight_line():
+    vc, hz = ramp(lambda code: 600e6 * (1 + 300e-6 * code))
+    slopes = band.code_slopes(vc, hz, 0.0, 1.19)
+    assert len(slopes) == 24
+    assert np.allclose(slopes, 300 / (1 + 300e-6 * np.arange(18, 112, 4)), rtol=0.01)
+    assert band.slope_ratio(slopes) == pytest.approx(1.03, abs=0.01)
+
+
+def test_slope_ratio_of_a_steep_region():
+    # 200 ppm a code, 600 ppm a code over codes 72..79
+    vc, hz = ramp(lambda code: 600e6 * (1 + 200e-6 * code + 400e-6 * np.clip(code - 72, 0, 8)))
+    slopes = band.code_slopes(vc, hz, 0.0, 1.19)
+    assert slopes.argmax() in (14, 15)
+    assert band.slope_ratio(slopes) == pytest.approx(3.0, rel=0.03)
+
+
+def test_slope_ratio_of_a_falling_region():
+    vc, hz = ramp(lambda code: 600e6 * (1 + 200e-6 * code - 400e-6 * np.clip(code - 40, 0, 4)))
+    assert band.slope_ratio(band.code_slopes(vc, hz, 0.0, 1.19)) == float("inf")
+
+
+def test_slopes_refuse_a_short_ramp():
+    vc, hz = ramp(lambda code: 600e6 * (1 + 300e-6 * code))
+    inside = vc < 1.19 * 100 / 127
+    with pytest.raises(ValueError, match="codes"):
+        band.code_slopes(vc[inside], hz[inside], 0.0, 1.19)
+    with pytest.raises(ValueError, match="do not rise"):
+        band.code_slopes(vc, hz, 1.19, 0.0)
+
+
+# READINGS FROM BOTH SIDES
+
+def test_combine_prefers_settled_readings():
+    hz, residue = band.combine({0: [100.0, 102.0]}, {0: 90.0, 1: 109.0}, {0: 95.0, 1: 111.0})
+    assert hz == {0: 101.0, 1: 110.0}
+    assert residue == {0: 0.0, 1: 1.0}
+
+
+def test_combine_refuses_a_band_from_one_side():
+    with pytest.raises(ValueError, match="band 1"):
+        band.combine({0: [100.0]}, {1: 109.0}, {})
+
+
+def test_unsettled_bands():
+    hz = np.array([100.0, 110.0, 120.0, 130.0])
+    assert band.unsettled(hz, [0, 1, 2, 5], 0.35) == [3]
+    assert band.unsettled(hz, [5, 2, 1, 0], 0.35) == [0]
+    with pytest.raises(ValueError):
+        band.unsettled(hz, [0, 1], 0.35)
+
+
+# STAGE A OF THE PHASE BUFFER
+
+def test_stage_a_of_the_phase_buffer():
+    text = band.stage_a((ROOT / "ana" / "qbuf.sp").read_text())
+    lines = text.split("\n")
+    assert lines[0] == ".subckt qbuf_stage_a vddd vss r0 r90 r180 r270 pa0 pa90 pa180 pa270"
+    assert len(lines) == 26
+    body = " ".join(lines[1:-1])
+    assert "catch" not in body and "ph0" not in body and " en " not in body
+
+
+def test_stage_a_refuses_a_missing_or_broken_buffer():
+    text = (ROOT / "ana" / "qbuf.sp").read_text()
+    with pytest.raises(ValueError, match="definitions"):
+        band.stage_a(text.replace(".subckt qbuf", ".subckt other"))
+    with pytest.raises(ValueError, match="not driven"):
+        band.stage_a(text.replace("XMN_clock90 pa90", "XMN_clock90 nowhere").replace("XMP_clock90 pa90", "XMP_clock90 nowhere"))

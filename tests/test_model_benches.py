@@ -1,0 +1,56 @@
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def bench(name):
+    spec = importlib.util.spec_from_file_location(f"bench_{name}", ROOT / "bench" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+agree = bench("agree")
+model = bench("model")
+
+
+def test_step_error_known_answer():
+    deck = [42.0, 30.0, 20.0, 10.0]
+    simulated = [42.0, 31.0, 25.5, 9.0]
+    assert agree.step_error_pct(deck, simulated) == pytest.approx(5.5 / 42 * 100)
+    # the worst difference in either order of the records
+    assert agree.step_error_pct(simulated, deck) == pytest.approx(5.5 / 42 * 100)
+
+
+def test_step_error_of_a_negative_step():
+    assert agree.step_error_pct([-40.0, -20.0], [-40.0, -30.0]) == pytest.approx(25.0)
+
+
+@pytest.mark.parametrize("deck, simulated", [
+    ([42.0, 30.0], [42.0]),
+    ([0.2, 0.1], [0.2, 0.1]),
+    ([42.0, float("nan")], [42.0, 1.0]),
+    ([42.0], [42.0]),
+])
+def test_step_error_refuses_bad_records(deck, simulated):
+    with pytest.raises(ValueError):
+        agree.step_error_pct(deck, simulated)
+
+
+def test_worst_lock_time_both_orders():
+    assert model.worst_lock_us([20e-6, 31e-6]) == pytest.approx(31)
+    assert model.worst_lock_us([31e-6, 20e-6]) == pytest.approx(31)
+
+
+def test_a_start_without_lock_fails_the_row():
+    assert model.worst_lock_us([20e-6, np.inf]) > model.LOCK_LIMIT_US
+
+
+@pytest.mark.parametrize("times", [[], [np.nan, 1e-5], [-1e-6]])
+def test_worst_lock_time_refuses_garbage(times):
+    with pytest.raises(ValueError):
+        model.worst_lock_us(times)

@@ -1,0 +1,158 @@
+import numpy as np
+import pytest
+
+from model import loop
+from model.plant import Plant, Tables, nominal_tables
+
+F0 = 600e6
+
+
+def linear_tables(slope_ppm=300.0, prop_ppm=200.0, tau=50e-9, offset=0.0, sigma=0.0):
+    codes = np.arange(128) - 64
+    return Tables(np.full(256, F0), slope_ppm * codes, prop_ppm, tau, offset, sigma)
+
+
+def loop_at(error_s, tables=None, n=12, k=2):
+    """A loop at 600 MHz, code 64, with its fb edge error_s after the reference edge."""
+    tables = tables or linear_tables()
+    model = loop.Loop(Plant(tables), n, loop.Gains(k=k, share=0).fill(tables.fine_ppm))
+    model.dac, model.vc = 64, 64.0
+    model.phase = -error_s * F0
+    return model
+
+
+# OSCILLATOR STEP
+
+def test_proportional_step_per_cycle():
+    model = loop_at(10e-12)
+    assert model.error() == pytest.approx(10e-12)
+    model.advance(64, +1, 2)
+    # 2 d2 cycles = 4 oscillator cycles at +100 ppm: 0.667 ps earlier
+    assert model.error() == pytest.approx(10e-12 - 4 * 100e-6 / F0, abs=1e-16)
+    model.advance(64, -1, 2)
+    assert model.error() == pytest.approx(10e-12, abs=1e-16)
+
+
+def test_window_past_next_fb_edge_acts_a_cycle_later():
+    model = loop_at(0.0)
+    # k = N/2 = 6 opens one d2 cycle after fb: five d2 cycles before the next fb edge, one after it
+    model.advance(64, +1, 6)
+    assert model.error() == pytest.approx(-10 * 100e-6 / F0, abs=1e-16)
+    model.advance(64, 0, 0)
+    assert model.error() == pytest.approx(-12 * 100e-6 / F0, abs=1e-16)
+
+
+def test_dac_acts_half_a_cycle_late_through_its_pole():
+    tau, slope = 50e-9, 300e-6
+    model = loop_at(0.0, linear_tables(slope_ppm=slope * 1e6, tau=tau))
+    model.advance(74, 0, 0)
+    half = loop.T_REF / 2
+    # vc steps by 10 codes at the falling edge, then rises with tau
+    extra_cycles = F0 * slope * 10 * (half - tau * (1 - np.exp(-half / tau)))
+    assert model.error() == pytest.approx(-extra_cycles / F0, rel=2e-3)
+    assert model.vc == pytest.approx(74 - 10 * np.exp(-half / tau))
+
+
+def test_slow_oscillator_walks_late():
+    model = loop_at(0.0, Tables(np.full(256, F0 * (1 - 1e-4)), np.arange(128) - 64.0, 200.0, 50e-9, 0.0, 0.0))
+    model.advance(64, 0, 0)
+    assert model.error() == pytest.approx(12 / (F0 * (1 - 1e-4)) - loop.T_REF, rel=1e-3)
+    assert model.error() > 0
+
+
+# LOGIC
+
+def test_bang_bang_signs():
+    model = loop_at(-20e-12)          # fb early: oscillator fast
+    word = model.word()
+    model.bang_bang("NARROW")
+    assert model.q == 1 and model.acc < word << loop.ACC_SHIFT
+    model = loop_at(+20e-12)
+    model.bang_bang("NARROW")
+    assert model.q == 0 and model.acc > word << loop.ACC_SHIFT
+
+
+def test_sigma_delta_mean():
+    model = loop_at(0.0)
+    codes = [model.sdm_step(70 * 8 + 3) for _ in range(64)]
+    assert np.mean(codes) == pytest.approx(70 + 3 / 8)
+    assert set(codes) == {70, 71}
+
+
+def test_window_share_alternates():
+    model = loop.Loop(Plant(linear_tables()), 12, loop.Gains(k=2, share=4).fill(linear_tables().fine_ppm))
+    windows = [model.window_cycles() for _ in range(16)]
+    assert windows.count(3) == 4 and windows.count(2) == 12
+
+
+def test_gains_follow_the_slope():
+    tables = linear_tables(slope_ppm=256.0)
+    gains = loop.Gains(k=2, share=0, narrow_ppm=2.0).fill(tables.fine_ppm)
+    # 256 ppm a code is 0.5 ppm an accumulator LSB: 2 ppm is 4 LSBs
+    assert gains.steps(64)[0] == 4
+    steeper = loop.Gains(k=2, share=0, narrow_ppm=2.0).fill(2 * tables.fine_ppm)
+    assert steeper.steps(64)[0] == 2
+
+
+# SEQUENCE
+
+def test_cold_start_locks_on_the_stand_in_table():
+    cycles = loop.Loop(Plant(nominal_tables(), 2), 12, loop.Gains(k=2, share=0).fill(nominal_tables().fine_ppm),
+                       seed=2).cold_start(0.2e-9)
+    assert cycles is not None and cycles * loop.T_REF < 40e-6
+
+
+def test_cold_start_fails_out_of_range():
+    tables = nominal_tables().shifted(-60)
+    model = loop.Loop(Plant(tables, 2), 12, loop.Gains(k=2, share=0).fill(tables.fine_ppm), seed=2)
+    assert model.cold_start(0.2e-9) is None
+
+
+def test_no_lock_with_a_stuck_detector():
+    tables = linear_tables(offset=1e-9)   # q = 1 whatever the error
+    model = loop_at(0.0, tables)
+    assert model.narrow_until_lock(512) is None
+
+
+def test_search_ends_near_the_target():
+    tables = nominal_tables()
+    model = loop.Loop(Plant(tables), 10, loop.Gains(k=2, share=0).fill(tables.fine_ppm))
+    band = model.search()
+    target = 500e6
+    assert tables.band_hz[band] <= target * 1.01 and tables.band_hz[min(band + 1, 255)] >= target * 0.99
+
+
+# MEASUREMENTS
+
+def first_order(x, f_c):
+    a = 1 - np.exp(-2 * np.pi * f_c * loop.T_REF)
+    y = np.zeros_like(x)
+    for k in range(1, len(x)):
+        y[k] = y[k - 1] + a * (x[k] - y[k - 1])
+    return y
+
+
+@pytest.mark.parametrize("f_c", [0.7e6, 1.4e6])
+def test_bandwidth_of_a_known_low_pass(f_c):
+    x = np.random.default_rng(5).normal(0, 1e-12, 1 << 15)
+    bw, _, _ = loop.bandwidth(x, first_order(x, f_c))
+    assert bw == pytest.approx(f_c, rel=0.12)
+
+
+def test_bandwidth_fails_on_all_pass_in_reverse():
+    x = np.random.default_rng(5).normal(0, 1e-12, 1 << 14)
+    with pytest.raises(ValueError):
+        loop.bandwidth(x, 0.1 * x)
+
+
+def test_rms_in_band_of_sines():
+    k = np.arange(1 << 16)
+    inside = 3e-12 * np.sin(2 * np.pi * 1e6 * k * loop.T_REF)
+    outside = 3e-12 * np.sin(2 * np.pi * 2e3 * k * loop.T_REF)
+    assert loop.rms_in_band(inside) == pytest.approx(3e-12 / np.sqrt(2), rel=0.05)
+    assert loop.rms_in_band(outside) < 0.3e-12
+
+
+def test_rms_in_band_too_short_fails():
+    with pytest.raises(ValueError):
+        loop.rms_in_band(np.zeros(100))

@@ -1,0 +1,176 @@
+import json
+
+import numpy as np
+import pytest
+
+from model import fit
+from model.blocks import threshold
+from model.plant import Plant, Tables, load_tables, nominal_tables
+
+
+def linear_tables(slope_ppm=300.0, prop_ppm=200.0, tau=50e-9, offset=0.0, sigma=0.0):
+    """600 MHz in every band, fine curve linear in the code."""
+    codes = np.arange(128) - 64
+    return Tables(np.full(256, 600e6), slope_ppm * codes, prop_ppm, tau, offset, sigma)
+
+
+# TABLES
+
+def test_nominal_table_loads():
+    tables = nominal_tables()
+    assert tables.band_hz.shape == (256,) and tables.fine_ppm[64] == 0
+    assert 300e6 < tables.band_hz[-1] < 2e9
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        load_tables(tmp_path / "none.json")
+
+
+@pytest.mark.parametrize("change", [
+    lambda d: d.pop("prop_ppm"),
+    lambda d: d.update(band_hz=d["band_hz"][:-1]),
+    lambda d: d.update(fine_ppm=d["fine_ppm"][:127] + ["nan"]),
+    lambda d: d.update(dac_tau_s=-1e-9),
+    lambda d: d.update(fine_ppm=[p + 5 for p in d["fine_ppm"]]),
+])
+def test_garbled_table_fails(tmp_path, change):
+    data = json.loads(nominal_tables().to_json())
+    change(data)
+    path = tmp_path / "bad.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(ValueError):
+        load_tables(path)
+
+
+def test_truncated_file_fails(tmp_path):
+    path = tmp_path / "cut.json"
+    path.write_text(nominal_tables().to_json()[:500])
+    with pytest.raises(ValueError):
+        load_tables(path)
+
+
+def test_round_trip_keeps_band_curves():
+    tables = linear_tables()
+    curves = Tables(tables.band_hz, tables.fine_ppm, 200.0, 50e-9, 0.0, 0.0, {}, {10: tables.fine_ppm * 2}, {10: 150.0})
+    again = Tables.from_json(curves.to_json())
+    assert again.prop_step(12) == 150.0 and again.fine_curve(200)[0] == pytest.approx(2 * tables.fine_ppm[0])
+
+
+def test_shifted_moves_every_band():
+    tables = nominal_tables()
+    assert np.allclose(tables.shifted(1.0).band_hz, tables.band_hz * 1.01)
+
+
+# PLANT
+
+def test_frequency_and_proportional_sign():
+    plant = Plant(linear_tables())
+    assert plant.frequency_hz(5, 64, 0) == pytest.approx(600e6)
+    assert plant.frequency_hz(5, 65, 0) == pytest.approx(600e6 * (1 + 300e-6))
+    # q = 0 in the window (+1) is faster, by half the step each way
+    assert plant.frequency_hz(5, 64, +1) == pytest.approx(600e6 * (1 + 100e-6))
+    assert plant.frequency_hz(5, 64, -1) == pytest.approx(600e6 * (1 - 100e-6))
+
+
+def test_filter_code_one_time_constant():
+    plant = Plant(linear_tables(tau=50e-9))
+    assert plant.filter_code(0.0, 100, 50e-9) == pytest.approx(100 * (1 - np.exp(-1)))
+    assert plant.filter_code(100.0, 0, 25e-9) == pytest.approx(100 * np.exp(-0.5))
+
+
+def test_decide_sign_and_threshold():
+    plant = Plant(linear_tables(offset=-5e-12))
+    assert plant.decide(-6e-12) == 1   # fb early: oscillator fast
+    assert plant.decide(-4e-12) == 0
+    assert plant.decide(+30e-12) == 0
+
+
+def test_decide_noise_width():
+    plant = Plant(linear_tables(sigma=2e-12), seed=3)
+    ones = np.mean([plant.decide(2e-12) for _ in range(4000)])
+    # P(noise < -2 ps) at sigma 2 ps is 15.9 %; at 1 ps or 4 ps it would be 2.3 % or 30.9 %
+    assert ones == pytest.approx(0.159, abs=0.03)
+
+
+# FIT ON SYNTHETIC TABLES
+
+def linear_units_curve(units):
+    return 300e6 + 2.5e6 * units
+
+
+def test_band_table_recovers_bit_weights():
+    weights = [1.1, 2.0, 3.9, 8.2]
+    low, high = fit.band_plan()
+    measured = {}
+    for band in low + high:
+        segment, bits = divmod(band, 16)
+        measured[band] = linear_units_curve(16 * segment + sum(w for b, w in enumerate(weights) if bits >> b & 1))
+    table, found = fit.band_table(measured)
+    assert np.allclose(found, weights, atol=1e-3)
+    assert table[37] == pytest.approx(linear_units_curve(32 + weights[0] + weights[2]), rel=1e-6)
+    assert table[255] == pytest.approx(measured[255], rel=1e-9)
+
+
+def test_band_table_keeps_dead_band():
+    low, high = fit.band_plan()
+    measured = {band: linear_units_curve(band) for band in low + high}
+    measured[0] = 0.0
+    table, _ = fit.band_table(measured)
+    assert table[0] == 0.0 and table[5] == 0.0 and table[16] == pytest.approx(linear_units_curve(16))
+
+
+def test_band_table_fails_without_rise():
+    low, high = fit.band_plan()
+    measured = {band: 5e8 for band in low + high}
+    with pytest.raises(ValueError):
+        fit.band_table(measured)
+
+
+def test_fine_table_slope_per_code():
+    vc_of_code = np.linspace(0, 1.2, 128)
+    vc = vc_of_code[fit.FINE_CODES]
+    hz = 600e6 * (1 + 0.02 * vc + 0.01 * vc ** 2)
+    curve = fit.fine_table(vc_of_code, vc, hz)
+    exact = 1e6 * ((1 + 0.02 * vc_of_code + 0.01 * vc_of_code ** 2) / (1 + 0.02 * vc_of_code[64] + 0.01 * vc_of_code[64] ** 2) - 1)
+    assert curve[64] == 0
+    assert np.max(abs(curve - exact)) < 20  # of a 37000 ppm range
+    # slope rises with the code: the fit is per code, not one average
+    slope = np.diff(curve)
+    assert slope[120] > 1.5 * slope[5]
+
+
+def test_detector_threshold_both_orders():
+    errors = np.array([-8, 8, -3, 3, -1, 1]) * 1e-12
+    decisions = (errors < -2e-12).astype(int)
+    assert threshold(errors, decisions) == pytest.approx(-2e-12)
+    assert threshold(errors[::-1], decisions[::-1]) == pytest.approx(-2e-12)
+
+
+def test_detector_threshold_wrong_sign_fails():
+    errors = np.array([-8, 8]) * 1e-12
+    with pytest.raises(ValueError):
+        threshold(errors, np.array([0, 1]))
+
+
+def test_proportional_step_under_drift():
+    states = (1, 0, 1, 0, 1, 0, 1, 0)
+    hz = [600e6 * (1 + 200e-6 * (1 - q)) + 30e3 * k for k, q in enumerate(states)]
+    assert fit.proportional_step(hz, states) == pytest.approx(200, rel=0.01)
+    # q states swapped: the sign follows
+    assert fit.proportional_step(hz, [1 - q for q in states]) == pytest.approx(-200, rel=0.01)
+
+
+def test_band_runs_take_the_creep_out():
+    low, high = fit.band_plan()
+    creep = 1e5  # Hz a step
+    weights = [1.0, 2.0, 4.0, 8.0]
+
+    def units(band):
+        segment, bits = divmod(band, 16)
+        return 16 * segment + sum(w for b, w in enumerate(weights) if bits >> b & 1)
+    hz = [linear_units_curve(units(band)) + creep * k for k, band in enumerate(high)]
+    measured = fit.reduce_band_runs(high, hz)
+    level = measured[128]
+    assert measured[130] - level == pytest.approx(2 * 2.5e6, rel=1e-6)
+    assert measured[136] - level == pytest.approx(8 * 2.5e6, rel=1e-6)

@@ -1,0 +1,241 @@
+import numpy as np
+import pytest
+
+from model import noise
+
+X = np.arange(64) / 64
+
+
+def decibels(ratio):
+    return 10 * np.log10(ratio)
+
+
+# ISF AND HAJIMIRI ARITHMETIC
+
+def test_sinusoidal_isf():
+    rms, dc = noise.isf_stats(X, np.sin(2 * np.pi * X))
+    assert rms == pytest.approx(1 / np.sqrt(2), rel=1e-9)
+    assert dc == pytest.approx(0, abs=1e-12)
+
+
+def test_isf_dc_and_uneven_grid():
+    x = np.sort(np.concatenate([X, X[:20] + 0.3 / 64]))
+    rms, dc = noise.isf_stats(x, 0.25 + np.cos(2 * np.pi * x))
+    assert dc == pytest.approx(0.25, rel=1e-3)
+    assert rms == pytest.approx(np.sqrt(0.25 ** 2 + 0.5), rel=1e-3)
+
+
+def test_white_phase_noise_known_value():
+    # 0.25 * 1e-22 / (2 * (100 fC)^2 * (2 pi 1 MHz)^2) = 3.1663e-11, -105.00 dBc/Hz
+    value = decibels(noise.white_phase_noise(0.5, 1e-22, 100e-15, 1e6))
+    assert value == pytest.approx(-104.994, abs=0.01)
+    assert decibels(noise.white_phase_noise(0.5, 1e-22, 200e-15, 1e6)) == pytest.approx(value - 6.02, abs=0.01)
+    assert decibels(noise.white_phase_noise(0.5, 1e-22, 100e-15, 2e6)) == pytest.approx(value - 6.02, abs=0.01)
+
+
+def test_flicker_corner_from_gamma_dc():
+    assert noise.flicker_corner(1e6, 0.1, 0.5) == pytest.approx(40e3)
+    assert noise.flicker_corner(1e6, -0.1, 0.5) == pytest.approx(40e3)
+
+
+def test_fom_textbook():
+    # -100 dBc/Hz at 1 MHz from 1 GHz at 1 mW
+    assert noise.fom(-100, 1e9, 1e6, 1e-3) == pytest.approx(160)
+    assert noise.fom(-100, 1e9, 1e6, 10e-3) == pytest.approx(150)
+    assert noise.fom(-94, 1e9, 2e6, 1e-3) == pytest.approx(147.98, abs=0.01)
+
+
+def test_phase_per_charge_sign():
+    # a kick that makes later edges come 2 ps late is a phase lag
+    assert noise.phase_per_charge(2e-12, 1e-9, 1e-15) == pytest.approx(-2 * np.pi * 2e-3 / 1e-15)
+    assert noise.phase_per_charge(-2e-12, 1e-9, 1e-15) > 0
+
+
+# PHASE FIT
+
+def synthetic_events(period, kicks, steps, cycles=200, drift=0.0):
+    n = np.arange(2 * cycles)
+    times = 1e-9 + n * period / 2 + drift * (n / n[-1]) ** 2 + np.where(n % 2, 3e-12, 0)
+    for at, step in zip(kicks, steps):
+        times = times + np.where(times > at, step, 0)
+    return times, n % 2 == 0
+
+
+@pytest.mark.parametrize("steps", [(1e-12, -2e-12, 0.5e-12), (-2e-12, 0.5e-12, 1e-12)])
+def test_phase_fit_recovers_steps(steps):
+    period = 1.6e-9
+    kicks = [1e-9 + (40 + 50 * k + 0.3) * period for k in range(3)]
+    found, residual = noise.phase_fit(synthetic_events(period, kicks, steps, drift=5e-12), kicks, period, 4)
+    assert found == pytest.approx(steps, abs=1e-15)
+    assert residual < 1e-15
+
+
+def test_phase_fit_refuses_missing_crossing():
+    period = 1.6e-9
+    times, rising = synthetic_events(period, [1e-7], [1e-12])
+    with pytest.raises(ValueError):
+        noise.phase_fit((np.delete(times, 50), np.delete(rising, 50)), [1e-7], period, 4)
+
+
+# OSCILLATOR FIGURES FROM SYNTHETIC RUNS
+
+def ring_record(f0=600e6, lag=0.25, drift=0.0, cycles=200):
+    t = np.arange(0, 250e-9, 1 / f0 / 200)
+    phase = f0 * t * (1 + drift * t / t[-1])
+    v = {node: 0.6 + 0.25 * np.sin(2 * np.pi * (phase - shift))
+         for node, shift in zip(noise.RING_NODES, (0, lag, 0.5, lag + 0.5))}
+    return {"t": t, "v": v, "i_core": np.full(len(t), 1e-3), "i_kick": np.zeros(len(t))}
+
+
+@pytest.mark.parametrize("lag", [0.2, 0.3])
+def test_free_running(lag):
+    ring = noise.free_running(ring_record(lag=lag), 1.2)
+    assert ring["f_hz"] == pytest.approx(600e6, rel=1e-6)
+    assert ring["lags"]["r90"] == pytest.approx(lag, abs=1e-4)
+    assert ring["power_w"] == pytest.approx(1.2e-3, rel=1e-6)
+    assert ring["swing_v"] == pytest.approx(0.5, rel=1e-3)
+
+
+def test_free_running_refuses_unsettled_ring():
+    with pytest.raises(RuntimeError):
+        noise.free_running(ring_record(drift=2e-3), 1.2)
+
+
+def test_free_running_refuses_stopped_ring():
+    record = ring_record()
+    record["v"] = {node: np.full(len(record["t"]), 0.6) for node in noise.RING_NODES}
+    with pytest.raises(RuntimeError):
+        noise.free_running(record, 1.2)
+
+
+def ring_inputs(dc=0.0, white=1e-22, flicker=1e-16):
+    ring = {"f_hz": 1e9, "power_w": 1e-3, "swing_v": 1.0, "phase_x": X,
+            "lags": {"r0": 0.0, "r90": 0.25, "r180": 0.5, "r270": 0.75}}
+    q_max = 100e-15
+    sensitivity = (np.sin(2 * np.pi * X) + dc) / q_max
+    nodes = {node: np.full(len(X), white) for node in noise.RING_NODES}
+    flickers = {node: np.full(len(X), flicker) for node in noise.RING_NODES}
+    capacitance = np.full(len(X), 2 * q_max)  # q_max = C * swing / 2
+    return ring, X, sensitivity, 0.0, nodes, flickers, capacitance
+
+
+def test_hajimiri_white_and_corner():
+    osc = noise.hajimiri(*ring_inputs(dc=0.1))
+    white = 4 * noise.white_phase_noise(np.sqrt(0.5 + 0.01), 1e-22, 100e-15, 1e6)
+    assert osc["white_dbc_1mhz"] == pytest.approx(decibels(white), abs=0.01)
+    assert osc["isf_rms"] == pytest.approx(np.sqrt(0.51), rel=1e-6)
+    assert osc["isf_dc"] == pytest.approx(0.1, rel=1e-6)
+    assert osc["flicker_corner_hz"] == pytest.approx(noise.flicker_corner(1e6, 0.1, np.sqrt(0.51)), rel=1e-6)
+    assert osc["fom_dbc"] == pytest.approx(noise.fom(osc["white_dbc_1mhz"], 1e9, 1e6, 1e-3))
+
+
+def test_hajimiri_odd_isf_has_no_flicker():
+    assert noise.hajimiri(*ring_inputs(dc=0.0))["flicker_corner_hz"] == pytest.approx(0, abs=1e-3)
+
+
+def test_hajimiri_refuses_silent_ring():
+    with pytest.raises(RuntimeError):
+        noise.hajimiri(*ring_inputs(white=0.0))
+
+
+# PHASE NOISE, JITTER AND STEPS
+
+OSC = {"f_hz": 600e6, "white_dbc_1mhz": -95.0, "flicker_corner_hz": 300e3}
+
+
+def test_phase_noise_slopes():
+    high = noise.phase_noise_dbc(OSC, [30e6, 300e6])
+    low = noise.phase_noise_dbc(OSC, [30, 300])
+    assert high[1] - high[0] == pytest.approx(-20, abs=0.1)
+    assert low[1] - low[0] == pytest.approx(-30, abs=0.1)
+    assert noise.phase_noise_dbc(OSC, [1e6])[0] == pytest.approx(-95 + decibels(1.3), abs=1e-6)
+
+
+def test_phase_noise_refuses_zero_offset():
+    with pytest.raises(ValueError):
+        noise.phase_noise_dbc(OSC, [0.0, 1e6])
+
+
+def test_rms_jitter_white():
+    osc = dict(OSC, flicker_corner_hz=0.0)
+    l0 = 10 ** (-95 / 10)
+    expected = np.sqrt(2 * l0 * 1e12 * (1 / 10e3 - 1 / 25e6)) / (2 * np.pi * 600e6)
+    assert noise.rms_jitter(osc, 10e3, 25e6) == pytest.approx(expected, rel=1e-3)
+    assert noise.rms_jitter(osc, 10e3, 25e6, highpass_hz=1e6) < 0.2 * expected
+
+
+def test_phase_steps_white_rms():
+    osc = dict(OSC, flicker_corner_hz=0.0)
+    steps = noise.oscillator_phase_steps(osc, 50e6, 1 << 16, seed=3)
+    expected = 1e6 / 600e6 * np.sqrt(10 ** (-95 / 10) / 50e6)  # per-cycle step of white FM
+    assert np.std(steps) == pytest.approx(expected, rel=0.03)
+    assert abs(np.mean(steps)) < 0.05 * expected
+
+
+def test_phase_steps_against_spectrum_with_flicker():
+    cycles = 1 << 15
+    steps = noise.oscillator_phase_steps(OSC, 50e6, cycles, seed=7)
+    f = np.fft.rfftfreq(cycles, 1 / 50e6)[1:]
+    expected = np.sqrt(np.sum(noise.step_spectrum(OSC, 50e6, f)) * f[0])
+    assert np.std(steps) == pytest.approx(expected, rel=0.05)
+    # steps accumulate to a phase whose wander follows the flicker: later halves are not a copy of the first
+    assert np.corrcoef(steps[:-1], steps[1:])[0, 1] > 0.0
+
+
+def test_phase_steps_seeded():
+    first = noise.oscillator_phase_steps(OSC, 50e6, 1000, seed=1)
+    assert np.array_equal(first, noise.oscillator_phase_steps(OSC, 50e6, 1000, seed=1))
+    assert not np.array_equal(first, noise.oscillator_phase_steps(OSC, 50e6, 1000, seed=2))
+    assert len(first) == 1000
+
+
+# .NOISE SPECTRA AND NGSPICE OUTPUT
+
+def test_split_spectrum():
+    f = np.logspace(3, 9, 25)
+    white, flicker = noise.split_spectrum(f, 1e-22 + 3e-16 / f)
+    assert white == pytest.approx(1e-22 + 3e-16 / 1e9, rel=1e-9)
+    assert flicker == pytest.approx(3e-16, rel=1e-3)
+
+
+def test_split_spectrum_refuses_short_sweep():
+    f = np.logspace(3, 7, 17)
+    with pytest.raises(ValueError):
+        noise.split_spectrum(f, 1e-22 + 3e-16 / f)
+
+
+def test_read_table(tmp_path):
+    path = tmp_path / "good.data"
+    path.write_text(" frequency onoise\n 1e3 2e-12\n 1e4 1e-12\n")
+    assert noise.read_table(path, 2)[1, 1] == pytest.approx(1e-12)
+    with pytest.raises(FileNotFoundError):
+        noise.read_table(tmp_path / "missing.data", 2)
+    (tmp_path / "garbled.data").write_text(" frequency onoise\n 1e3 2e-12\n 1e4 nan\n")
+    with pytest.raises(ValueError):
+        noise.read_table(tmp_path / "garbled.data", 2)
+    (tmp_path / "text.data").write_text(" frequency onoise\n 1e3 two\n")
+    with pytest.raises(ValueError):
+        noise.read_table(tmp_path / "text.data", 2)
+    with pytest.raises(ValueError):
+        noise.read_table(path, 3)
+    (tmp_path / "empty.data").write_text(" frequency onoise\n")
+    with pytest.raises(ValueError):
+        noise.read_table(tmp_path / "empty.data", 2)
+
+
+def test_simulate_fails_loudly(tmp_path):
+    good = "* divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 1k\n.control\nop\necho divider_done\n.endc\n.end\n"
+    noise.simulate(tmp_path, "good", good, "divider_done")
+    with pytest.raises(RuntimeError):
+        noise.simulate(tmp_path, "marker", good, "other_marker")
+    broken = good.replace("R2 b 0 1k", "R2 b 0 1k\nXbad b 0 nosuchcell")
+    with pytest.raises(RuntimeError):
+        noise.simulate(tmp_path, "broken", broken, "divider_done")
+
+
+def test_corner_lines_refuse_missing_files(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* corner\n")
+    assert str(header) in noise.corner_lines(header, [header])
+    with pytest.raises(FileNotFoundError):
+        noise.corner_lines(tmp_path / "nokit.spice", [header])
