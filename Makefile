@@ -48,7 +48,21 @@ loop-review: venv cosim power
 signoff:
 	signoff run $(SIGNOFF_CONFIG)
 
-corners bringup datasheet:
+# LOOP SWEEP outside CI: the transistor loop at each N and corner, about 20 min of a core each. Each run
+# appends its figures, or why it failed, to doc/corners.csv; signoff's table of the rows goes to doc/corners.md.
+# One case: make corners CORNERS=tt RATIOS=8
+CORNERS ?= tt,ss_hot,ff_cold
+RATIOS ?= 8,10,12
+CORNER_JOBS ?= 3
+corners: venv cosim power
+	PATH=$(abspath $(VENV))/bin:$$PATH LOOP_JOBS=1 LOOP_RECORD=$(abspath doc/corners.csv) \
+	  signoff sim $(SIGNOFF_CONFIG) loop --corner $(CORNERS) --at n=$(RATIOS) -j $(CORNER_JOBS) \
+	  --out build/corners | tee build/corners.log
+	{ echo "# Loop sweep: corners $(CORNERS), N $(RATIOS) (schematic)"; echo; \
+	  echo "Rows as signoff judged them; each run's figures in doc/corners.csv."; echo; \
+	  cat build/corners/spec/table.md; } > doc/corners.md
+
+bringup datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 clean:

@@ -18,7 +18,7 @@ from model.plant import Plant  # noqa: E402
 N = 12
 START_PS = 42.0
 CYCLES = 40
-JOBS = 2
+JOBS = 1  # ngspice runs at once
 
 
 def bench_module(name):

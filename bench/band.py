@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import csv
 import os
 import re
@@ -13,38 +14,47 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from gelvane import band, measure  # noqa: E402
 
+# The oscillator's levels above the leaf blocks come from ANA; GELVANE_ROOT points it at a copy of the project.
+ANA = Path(os.environ.get("GELVANE_ROOT", ROOT)).resolve() / "ana"
+LEAVES = ["cgm_bias", "dco_cell", "dco_bank", "dco_prop", "dac_r2r", "qbuf"]
+
 SEGMENT = 16
 TOP_BAND = 255
 TOP_CODE = 127
 MID_CODE = 64
 CHECKED_BANDS = (0, 64, 128, 192, 255)  # proportional step and fine slope
 
-STEPS = 50  # time steps a ring cycle, at the highest frequency of a run
+STEPS = 30  # time steps a ring cycle at the fastest band; trap reads about 0.3 % low there, less below
 MARGIN = 1.15  # on each frequency estimate from the probes
-SERIES_OHMS = 2000  # a kit buffer's output resistance, for every code and control line
+KIT_BUFFER = "sg13g2_buf_1"  # drives a line that changes within a run, from the bench's digital supply
+SERIES = "rppd w=1u l=7.5u b=0"  # about 2 kohm, a kit buffer's output resistance, on a line static in a run
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/nokit")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 EDGE = 100e-12
 RELEASE = 1e-9  # hold released
-WORKERS = 4
+WORKERS = int(os.environ.get("BAND_WORKERS", 4))  # ngspice runs at once
 
 # PROBES: each checked band at DAC mid for a few cycles, to plan time steps and dwells
-PROBE_RUN = 40e-9
+PROBE_RUN = 60e-9
 PROBE_CEILING_HZ = 1.5e9
 
-# SWEEPS: one DAC code a run, the band stepped by one every dwell
-CHUNK = 64  # bands a run
+# SWEEPS: one DAC code a run, the band stepped by one every dwell. One time step for every sweep of a corner,
+# so that trap's small frequency error moves smoothly with the band and no pair of bands sees a jump in it.
+CHUNK = 128  # bands a run
 START = 100e-9  # hold release to the first step; the bias and the ring settle
 END_START = 150e-9  # runs that open at band 0 or 255, whose first reading is low_mhz or high_mhz
-SETTLE = 4e-9  # code step to the first measured cycle, and at least SETTLE_CYCLES
-SETTLE_CYCLES = 2
-CYCLES = 8  # measured cycles a stepped band
+SETTLE = 1e-9  # code step to the first measured cycle, and at least SETTLE_CYCLES
+SETTLE_CYCLES = 2  # the first cycle after a step is off by half a band step; the slow part cancels up and down
+CYCLES = 5  # measured cycles a stepped band; with the settling, 8 cycles a band
 START_CYCLES = 16  # measured cycles of a run's first band
 SETTLE_SHARE = 0.35  # largest half difference of the two stepped readings, as a share of the band step
 
 # CHECKED BANDS: proportional unit toggled, then the DAC ramped
-PROP_CYCLES = 16
-RAMP_FLOOR = 80e-9  # at code 0 before the ramp; the DAC's RC node falls towards the bottom codes
+PROP_STATES = [0, 1, 0, 1, 0, 1, 0]  # three q = 1 segments, each between two q = 0 ones
+PROP_CYCLES = 40  # a cycle's frequency scatters by about 100 ppm in the transient; 40 bring a segment to 20 ppm
+RAMP_FLOOR = 150e-9  # at code 0 before the ramp; the DAC's RC node (about 45 ns at tt) falls to the bottom codes
 RAMP_CYCLES = 2  # ring cycles a code
-RAMP_TAIL = 60e-9  # at code 127 after the ramp; the RC node catches up with the top codes
+RAMP_TAIL = 120e-9  # at code 127 after the ramp; the RC node catches up with the top codes
+SLOPE_CODES = 8  # codes a slope window: 16 cycles, so the cycle scatter moves a slope by about 10 ppm a code
 
 
 # NETLIST
@@ -60,7 +70,8 @@ def levels(state, vdd):
 
 
 def line_sources(schedule, vdd):
-    """One PWL source a line through the series resistor, from a schedule [(time, state)] in time order."""
+    """Every code and control line from a schedule [(time, state)] in time order: a line that changes in the
+    run through a kit buffer driven by a PWL logic level, a static one from its level through a kit resistor."""
     steps = [(time, levels(state, vdd)) for time, state in schedule]
     cards = []
     for name, level in steps[0][1].items():
@@ -68,8 +79,11 @@ def line_sources(schedule, vdd):
         for time, lines in steps[1:]:
             if lines[name] != points[-1][1]:
                 points += [(time, points[-1][1]), (time + EDGE, lines[name])]
-        pwl = " ".join(f"{time:.5e} {value:.4g}" for time, value in points)
-        cards += [f"V{name} {name}_src 0 PWL({pwl})", f"R{name} {name}_src {name} {SERIES_OHMS}"]
+        if len(points) == 1:
+            cards += [f"V{name} {name}_src 0 {level:.4g}", f"XR{name} {name}_src {name} vss {SERIES}"]
+        else:
+            pwl = " ".join(f"{time:.5e} {value:.4g}" for time, value in points)
+            cards += [f"V{name} {name}_in 0 PWL({pwl})", f"XB{name} {name} {name}_in vddd vss {KIT_BUFFER}"]
     return cards
 
 
@@ -78,15 +92,16 @@ def deck(name, schedule, t_stop, t_max, header, netlist, stage_a, vdd):
         f"* band run {name}",
         f'.include "{header}"',
         f'.include "{netlist}"',
-        f'.include "{ROOT / "ana" / "dco_wires.sp"}"',
-        f'.include "{ROOT / "ana" / "dco.sp"}"',
+        f'.include "{STDCELLS}"',
+        f'.include "{ANA / "dco_wires.sp"}"',
+        f'.include "{ANA / "dco.sp"}"',
         stage_a,
         "* SUPPLIES",
         "Vvdda vdda_src 0 {vdd}", "Rvdda vdda_src vdda 1",
         "Vvddd vddd_src 0 {vdd}", "Rvddd vddd_src vddd 1",
         "Vvss vss 0 0",
         "* BIAS",
-        f"Vpd pd_src 0 0\nRpd pd_src pd {SERIES_OHMS}",
+        f"Vpd pd_src 0 0\nXRpd pd_src pd vss {SERIES}",
         "Xbias vdda vss pd nbias pbias cgm_bias",
         "Cnbias nbias vss 10f",
         "* DAC",
@@ -102,7 +117,8 @@ def deck(name, schedule, t_stop, t_max, header, netlist, stage_a, vdd):
         *line_sources(schedule, vdd),
         ".options method=trap",
         ".control",
-        f"tran {t_max:.4e} {t_stop:.5e} 0 {t_max:.4e}",
+        "set num_threads=1",
+        f"tran {t_max:.4e} {t_stop + 2 * t_max:.6e} 0 {t_max:.4e}",  # the last window ends inside the record
         f"wrdata {name}.data v(r0)-v(r180) v(pa0) v(vc)",
         ".endc",
         ".end",
@@ -118,7 +134,7 @@ VECTORS = ["diff", "pa0", "vc"]
 class Corner:
     def __init__(self, folder, header, netlist, vdd):
         self.folder, self.header, self.netlist, self.vdd = Path(folder), header, netlist, vdd
-        self.stage_a = band.stage_a(Path(netlist).read_text())
+        self.stage_a = band.stage_a(band.expand_includes(Path(netlist)))
 
     def simulate(self, name, schedule, t_stop, t_max):
         """Runs one deck and returns its vectors {name: (t, v)}."""
@@ -168,7 +184,8 @@ class Plan:
         return max(SETTLE, SETTLE_CYCLES * self.period(band_code))
 
     def dwell(self, band_code, cycles):
-        return self.settle(band_code) + cycles * self.period(band_code)
+        """Settling, then room for cycles + 1 rising edges."""
+        return self.settle(band_code) + (cycles + 1) * self.period(band_code)
 
 
 def sweep(corner, plan, code, first, last, direction):
@@ -190,7 +207,7 @@ def sweep(corner, plan, code, first, last, direction):
                         time + plan.dwell(band_code, CYCLES), CYCLES))
         time += plan.dwell(band_code, CYCLES)
     name = f"sweep{code}_{'up' if direction > 0 else 'down'}{first}"
-    vectors = corner.simulate(name, schedule, time, plan.t_max([opening, *stepped]))
+    vectors = corner.simulate(name, schedule, time, plan.t_max(range(TOP_BAND + 1)))
     t, diff = vectors["diff"]
     _, pa = vectors["pa0"]
     _, vc = vectors["vc"]
@@ -210,7 +227,7 @@ def checked(corner, plan, band_code):
     schedule = [(0.0, state(band_code, MID_CODE, hold=1)), (RELEASE, state(band_code, MID_CODE))]
     time = RELEASE + START
     windows = [("neutral", time - plan.dwell(band_code, START_CYCLES), time, START_CYCLES)]
-    states = [0, 1, 0, 1, 0]
+    states = PROP_STATES
     for q in states:
         schedule.append((time, state(band_code, MID_CODE, q=q, en=1)))
         windows.append((f"q{q}", time + plan.settle(band_code), time + plan.dwell(band_code, PROP_CYCLES), PROP_CYCLES))
@@ -245,11 +262,12 @@ def run_all(corner):
     with ThreadPoolExecutor(WORKERS) as pool:
         probes = dict(zip(CHECKED_BANDS, pool.map(lambda b: probe(corner, b), CHECKED_BANDS)))
         plan = Plan(probes)
-        jobs = [(checked, (corner, plan, b)) for b in CHECKED_BANDS]
+        jobs = []  # the long sweeps first, so that the workers end together
         for code in (0, TOP_CODE):
             for first in range(0, TOP_BAND + 1, CHUNK):
                 for direction in (1, -1):
                     jobs.append((sweep, (corner, plan, code, first, first + CHUNK - 1, direction)))
+        jobs += [(checked, (corner, plan, b)) for b in CHECKED_BANDS]
         futures = [pool.submit(function, *arguments) for function, arguments in jobs]
         results = [future.result() for future in futures]
     return plan, [r for r in results if "code" in r], [r for r in results if "band" in r]
@@ -289,9 +307,28 @@ def write_table(path, low, high, low_residue, high_residue):
                              f"{low_residue[b] / 1e6:.4f}", f"{high_residue[b] / 1e6:.4f}"])
 
 
+def hand_corner(name, folder):
+    """A corner for a run by hand: bench/hand/header.sh's header and the leaf blocks of ANA as the netlist."""
+    folder.mkdir(parents=True, exist_ok=True)
+    subprocess.run([str(ROOT / "bench" / "hand" / "header.sh"), name, str(folder)], check=True)
+    netlist = folder / "netlist.sp"
+    netlist.write_text("".join(f'.include "{ANA / cell}.sp"\n' for cell in LEAVES))
+    vdd = float(re.search(r"\.param vdd=(\S+)", (folder / "header.spice").read_text())[1])
+    return Corner(folder, str(folder / "header.spice"), str(netlist), vdd)
+
+
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    corner = Corner(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]))
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--hand", metavar="CORNER", help="run by hand at a corner of bench/hand/header.sh")
+    parser.add_argument("--folder", help="run folder of a run by hand")
+    options = parser.parse_args()
+    if options.hand:
+        folder = Path(options.folder or ROOT / "build" / "band" / options.hand)
+        corner = hand_corner(options.hand, folder)
+    else:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        corner = Corner(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                        float(os.environ["SIGNOFF_VDD"]))
     plan, sweeps, checks = run_all(corner)
 
     errors = [error for run in sweeps + checks for error in run["errors"]]
@@ -310,8 +347,9 @@ def main():
 
     vc_low = float(np.median([run["vc"] for run in sweeps if run["code"] == 0]))
     vc_high = float(np.median([run["vc"] for run in sweeps if run["code"] == TOP_CODE]))
-    ratios = [band.slope_ratio(band.code_slopes(*check["ramp"], vc_low, vc_high)) for check in checks]
     by_band = {check["band"]: check for check in checks}
+    ratios = {b: band.slope_ratio(band.code_slopes(*by_band[b]["ramp"], vc_low, vc_high, width=SLOPE_CODES))
+              for b in CHECKED_BANDS}
     overlap, worst = band.overlap_pct(low, high)
 
     figures = {
@@ -324,7 +362,11 @@ def main():
         "high_mid_mhz": by_band[TOP_BAND]["neutral_hz"] / 1e6,
         "prop_ppm_min": min(check["prop_ppm"] for check in checks),
         "prop_ppm_max": max(check["prop_ppm"] for check in checks),
-        "slope_ratio": max(ratios),
+        "slope_ratio": max(ratios.values()),
+        **{f"slope_ratio_b{b}": ratios[b] for b in CHECKED_BANDS},
+        **{f"prop_ppm_b{b}": by_band[b]["prop_ppm"] for b in CHECKED_BANDS},
+        "vc_low": vc_low,
+        "vc_high": vc_high,
         "swing_min_mv": min(min(low_swing.values()), min(high_swing.values())) * 1e3,
         "cpu_s": cpu_seconds(),
     }

@@ -99,10 +99,15 @@ def reset_test(work):
         return None
     (work / "reset.log").write_text(ran.stdout + ran.stderr)
     try:
-        return figures.reset_unknowns(ran.stdout)
+        unknowns = figures.reset_unknowns(ran.stdout)
     except figures.Garbled as error:
         print(f"reset test: {error}", file=sys.stderr)
         return None
+    if ran.returncode and unknowns == 0:
+        # known outputs, but not the reset codes
+        print(f"reset test failed:\n{ran.stdout}", file=sys.stderr)
+        return None
+    return unknowns
 
 
 def main():

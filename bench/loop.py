@@ -6,6 +6,7 @@ import re
 import shutil
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -17,12 +18,12 @@ from gelvane import measure, netlist  # noqa: E402
 
 DECK = ROOT / "bench" / "loop.sp"
 SEARCH_DECK = ROOT / "bench" / "loop_search.sp"
-N = 12
+N = 12  # the division ratio of a run unless SIGNOFF_N sets another (make corners: 8, 10, 12)
 F_REF = 50e6
 TARGET_HZ = N * F_REF
 PERIOD = 1 / F_REF
 MAX_STEP = 33e-12  # 50 steps an oscillator cycle; the same in every run, so open and closed runs agree
-CLOSED_CYCLES = 45
+CLOSED_CYCLES = 40
 LAST = 15
 RELEASE = 2e-9  # ring and div2 leave hold (loop.sp)
 REF_DELAY = 5e-9  # first rising edge of the reference source in the open runs
@@ -77,15 +78,18 @@ VECTORS = ["ref_in", "ref_clk", "fb", "q", "pa0", "vc", "idda", "iddd"]
 # CORNER
 
 class Corner:
-    def __init__(self, folder, header, cells, vdd, jobs=3):
+    def __init__(self, folder, header, cells, vdd, jobs=3, n=N):
+        if n not in (8, 10, 12):
+            raise ValueError(f"division ratio {n}: the divider has 8, 10 and 12")
         self.folder, self.header, self.cells, self.vdd, self.jobs = Path(folder), header, cells, vdd, jobs
+        self.n, self.target_hz = n, n * F_REF
 
     def loop_run(self, name, params):
         """bench/loop.sp with the given parameters, in its own folder beside the logic image."""
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
         copy_logic(folder)
-        settings = {"max_step": f"{MAX_STEP:.4g}", **params}
+        settings = {"n_div": self.n, "max_step": f"{MAX_STEP:.4g}", **params}
         data = simulate(folder, "loop", render(DECK, settings, self.header, self.cells, "loop.data"))
         return measure.read_wrdata(data, VECTORS)
 
@@ -135,9 +139,9 @@ def choose_band(corner):
     """Band nearest the target at DAC mid, from a quadratic through three bands."""
     runs = corner.many(corner.search_run, [(f"band{b}", b, 64) for b in (48, 128, 208)])
     fit = np.polyfit([r["band"] for r in runs], [r["hz"] for r in runs], 2)
-    roots = [x.real for x in np.roots(fit - np.array([0, 0, TARGET_HZ])) if abs(x.imag) < 1e-9 and -20 <= x.real <= 275]
+    roots = [x.real for x in np.roots(fit - np.array([0, 0, corner.target_hz])) if abs(x.imag) < 1e-9 and -20 <= x.real <= 275]
     if not roots:
-        raise RuntimeError(f"no band reaches {TARGET_HZ / 1e6:.0f} MHz at DAC mid: {[round(r['hz'] / 1e6, 1) for r in runs]}")
+        raise RuntimeError(f"no band reaches {corner.target_hz / 1e6:.0f} MHz at DAC mid: {[round(r['hz'] / 1e6, 1) for r in runs]}")
     return int(np.clip(round(roots[0]), 0, 255)), fit
 
 
@@ -147,7 +151,7 @@ def choose_code(corner, band, band_fit):
     for _ in range(4):
         coarse = corner.many(corner.search_run, [(f"code{band}_{c}", band, c) for c in (32, 64, 96)])
         fit = np.polyfit([r["code"] for r in coarse], [r["hz"] for r in coarse], 2)
-        roots = [x.real for x in np.roots(fit - np.array([0, 0, TARGET_HZ])) if abs(x.imag) < 1e-9 and -64 <= x.real <= 192]
+        roots = [x.real for x in np.roots(fit - np.array([0, 0, corner.target_hz])) if abs(x.imag) < 1e-9 and -64 <= x.real <= 192]
         if not roots:
             raise RuntimeError(f"band {band}: no DAC code near the target, {[round(r['hz'] / 1e6, 2) for r in coarse]}")
         code = min(roots, key=lambda x: abs(x - 64))
@@ -156,10 +160,10 @@ def choose_code(corner, band, band_fit):
             low, high = fine[0]["hz"], fine[1]["hz"]
             if high <= low:
                 raise RuntimeError(f"frequency does not rise with the DAC code at band {band}: {low}, {high}")
-            return band, int(np.clip(round(int(code) + (TARGET_HZ - low) / (high - low)), 2, 125)), high - low
+            return band, int(np.clip(round(int(code) + (corner.target_hz - low) / (high - low)), 2, 125)), high - low
         # Move by the bands that the missing part of the fine range is worth, at least one.
         step = np.polyval(np.polyder(band_fit), band)
-        missing = np.polyval(fit, 4 if code < 4 else 123) - TARGET_HZ
+        missing = np.polyval(fit, 4 if code < 4 else 123) - corner.target_hz
         band = int(np.clip(band - np.sign(missing) * max(1, round(abs(missing / step))), 0, 255))
     raise RuntimeError("no band and DAC code found for the target")
 
@@ -172,7 +176,7 @@ def choose_word(corner, band, centre, gain):
     for _ in range(4):
         if centre not in done:
             done[centre] = corner.word_run(band, centre, t_align)
-        centre = int(np.clip(centre + round((TARGET_HZ - done[centre]["hz"]) / gain), 1, 126))
+        centre = int(np.clip(centre + round((corner.target_hz - done[centre]["hz"]) / gain), 1, 126))
         wanted = [c for c in (centre - 1, centre, centre + 1) if c not in done]
         for run in corner.many(corner.word_run, [(band, c, t_align) for c in wanted]):
             done[run["code"]] = run
@@ -180,7 +184,7 @@ def choose_word(corner, band, centre, gain):
         hz = np.array([r["hz"] for r in words])
         if not np.all(np.diff(hz) > 0):
             raise RuntimeError(f"frequency does not rise with the DAC code at band {band}: {hz}")
-        if hz[0] <= TARGET_HZ <= hz[-1]:
+        if hz[0] <= corner.target_hz <= hz[-1]:
             return words
         gain = (hz[-1] - hz[0]) / 2
     raise RuntimeError(f"no three codes at band {band} bracket the target")
@@ -194,11 +198,24 @@ def search(corner):
     words = choose_word(corner, band, centre, gain)
     t_align = float(words[1]["ref_clk"][ALIGN_EDGE])
     # the first fb edge from the alignment on, so that the reference moves later, never before its start
-    fb = [float(r["fb"][np.searchsorted(r["fb"], t_align)]) for r in words]
+    fb = [next_edge(r["fb"], t_align) for r in words]
     hz = [r["hz"] for r in words]
-    slope_ppm = (hz[2] - hz[0]) / 2 / TARGET_HZ * 1e6
+    slope_ppm = (hz[2] - hz[0]) / 2 / corner.target_hz * 1e6
     return {"band": band, "codes": [r["code"] for r in words], "hz": hz, "fb_align": fb, "t_align": t_align,
             "slope_ppm_per_code": slope_ppm, "integral_step": integral_step(slope_ppm)}
+
+
+def next_edge(edges, t):
+    """The first edge at or after t; past the end of the open run (which stops 2 ns after the alignment), the
+    last edge carried on by whole periods of the last two intervals."""
+    edges = np.asarray(edges, float)
+    if len(edges) < 3 or np.any(np.diff(edges) <= 0):
+        raise ValueError(f"{len(edges)} fb edges: need three rising ones in order")
+    later = edges[edges >= t]
+    if len(later):
+        return float(later[0])
+    period = (edges[-1] - edges[-3]) / 2
+    return float(edges[-1] + np.ceil((t - edges[-1]) / period) * period)
 
 
 def integral_step(slope_ppm_per_code):
@@ -213,7 +230,7 @@ def integral_step(slope_ppm_per_code):
 def closed(corner, plan, preset_ppm, start_ps, k, cycles):
     """The closed run from the plan's preset, its figures and the per-cycle phase error and decisions."""
     codes, hz = np.array(plan["codes"], float), np.array(plan["hz"])
-    code = float(np.interp(TARGET_HZ * (1 + preset_ppm * 1e-6), hz, codes, left=np.nan, right=np.nan))
+    code = float(np.interp(corner.target_hz * (1 + preset_ppm * 1e-6), hz, codes, left=np.nan, right=np.nan))
     if np.isnan(code):
         raise RuntimeError(f"a preset error of {preset_ppm} ppm lies outside the three codes")
     word = int(round(code * 8))
@@ -233,13 +250,13 @@ def closed(corner, plan, preset_ppm, start_ps, k, cycles):
         "t_stop": f"{t_align + (cycles + 0.5) * PERIOD:.6g}"})
 
     t_from = t_align - 1e-9
-    figures = measure.loop_figures(signals, N, corner.vdd, LAST, t_from=t_from, supplies=("idda", "iddd"))
+    figures = measure.loop_figures(signals, corner.n, corner.vdd, LAST, t_from=t_from, supplies=("idda", "iddd"))
     errors, decisions = figures["errors"], figures["decisions"]
     write_cycles(corner.folder / "cycles.csv", errors, decisions)
     logic_mw = logic_power()
     deck = corner.folder / "closed" / "loop.sp"
     return {
-        "band": plan["band"], "preset_word": word, "preset_ppm": preset_ppm, "start_set_ps": start_ps, "k": k,
+        "n": corner.n, "band": plan["band"], "preset_word": word, "preset_ppm": preset_ppm, "start_set_ps": start_ps, "k": k,
         "integral_step": plan["integral_step"], "slope_ppm_per_code": plan["slope_ppm_per_code"],
         "phase_ps": figures["phase"] * 1e12, "start_ps": figures["start"] * 1e12,
         "first_error_ps": errors[0] * 1e12, "settled": figures["settled"], "drift_ps": figures["drift"] * 1e12,
@@ -283,31 +300,75 @@ def block_versions():
             for name in ("bbpd", "div456", "dco_prop")}
 
 
+def ratio(text):
+    """A division ratio from the command line or SIGNOFF_N, which signoff prints as a float (8.0)."""
+    value = float(text)
+    if value != int(value):
+        raise ValueError(f"division ratio {text} is not whole")
+    return int(value)
+
+
 def main():
     parser = argparse.ArgumentParser()
+    parser.add_argument("--n", type=ratio, default=ratio(os.environ.get("SIGNOFF_N", str(N))),
+                        help="division ratio; signoff sim --at n=8,10,12 sets SIGNOFF_N")
     parser.add_argument("--preset-ppm", type=float, default=0.0, help="frequency error of the preset word")
     parser.add_argument("--start-ps", type=float, default=42.0, help="start error t(fb) - t(ref_clk)")
-    parser.add_argument("--k", type=int, default=N // 2, help="proportional window, d2 cycles")
+    parser.add_argument("--k", type=int, help="proportional window, d2 cycles (default N / 2)")
     parser.add_argument("--cycles", type=int, default=CLOSED_CYCLES, help="reference cycles after alignment")
     parser.add_argument("--jobs", type=int, default=int(os.environ.get("LOOP_JOBS", "3")),
                         help="ngspice runs at once in the search")
     parser.add_argument("--plan-out", help="write the search's result here and stop (review runs)")
     parser.add_argument("--plan-in", help="take the search's result from here (review runs)")
+    parser.add_argument("--record", default=os.environ.get("LOOP_RECORD"),
+                        help="append this run's figures, or why it failed, to this CSV file (make corners)")
     options = parser.parse_args()
+    k = options.n // 2 if options.k is None else options.k
+    try:
+        figures = run(options, k)
+    except Exception as failure:
+        if options.record:
+            record(options.record, options.n, k, {}, f"failed: {type(failure).__name__}: {failure}")
+        raise
+    if options.record and figures:
+        record(options.record, options.n, k, figures, "measured")
 
+
+def run(options, k):
+    """The search (or the given plan) and the closed run; prints the figures and returns them."""
     corner = Corner(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                    float(os.environ["SIGNOFF_VDD"]), options.jobs)
+                    float(os.environ["SIGNOFF_VDD"]), options.jobs, options.n)
     plan = json.loads(Path(options.plan_in).read_text()) if options.plan_in else search(corner)
     (corner.folder / "plan.json").write_text(json.dumps(plan, indent=1) + "\n")
     if options.plan_out:
         Path(options.plan_out).write_text(json.dumps(plan, indent=1) + "\n")
-        return
-    figures = closed(corner, plan, options.preset_ppm, options.start_ps, options.k, options.cycles)
+        return None
+    figures = closed(corner, plan, options.preset_ppm, options.start_ps, k, options.cycles)
     for name, value in {**figures, **block_versions()}.items():
         if isinstance(value, list):
             continue
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     print(f"cpu_s = {corner_cpu():.0f}")
+    return figures
+
+
+RECORD = ["date", "corner", "n", "k", "settled", "phase_ps", "start_ps", "count_errors", "sign_errors", "power_mw",
+          "band", "preset_word", "integral_step", "cpu_s", "result"]
+
+
+def record(path, n, k, figures, result):
+    """One line for this run, measured or failed, appended in a single write: the runs of a sweep share the file."""
+    values = {**figures, "date": time.strftime("%Y-%m-%d %H:%M", time.gmtime()),
+              "corner": os.environ.get("SIGNOFF_CORNER", ""), "n": n, "k": k, "cpu_s": round(corner_cpu()),
+              "result": " ".join(result.replace(",", ";").split())}
+    cells = [f"{values[name]:.2f}" if isinstance(values.get(name), float) else str(values.get(name, ""))
+             for name in RECORD]
+    path = Path(path)
+    if not path.exists() or path.stat().st_size == 0:
+        with open(path, "a") as out:
+            out.write(",".join(RECORD) + "\n")
+    with open(path, "a") as out:
+        out.write(",".join(cells) + "\n")
 
 
 if __name__ == "__main__":

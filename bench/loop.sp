@@ -1,9 +1,10 @@
-* gelvane loop: the analog top level on transistors, the loop logic through d_cosim, N = 12
+* gelvane loop: the analog top level on transistors, the loop logic through d_cosim, N = 8, 10 or 12
 * By hand: bench/cosim/build.sh FOLDER, then bench/hand/run.sh tt bench/loop.sp FOLDER.
 * bench/loop.py sets the parameters below for each run. With t_reset past t_stop the logic stays in reset and
 * holds the DAC at the preset code: that is an open run, on the same deck and the same time origin.
 
 * RUN PARAMETERS
+.param n_div=12
 .param band=64
 .param held=70
 .param acc_preset=35840
@@ -94,12 +95,12 @@ Rb2 b2_src b2 2k
 Vb3 b3_src 0 {vdd*(floor(units/8)-2*floor(units/16))}
 Rb3 b3_src b3 2k
 
-* SEQUENCER LINES: N = 12, phases on, loop side of the mux
+* SEQUENCER LINES: divider select (00 N = 8, 01 N = 10, 10 N = 12), phases on, loop side of the mux
 Vpd pd_src 0 0
 Rpd pd_src pd 2k
-Vsel0 sel0_src 0 0
+Vsel0 sel0_src 0 {n_div == 10 ? vdd : 0}
 Rsel0 sel0_src sel0 2k
-Vsel1 sel1_src 0 {vdd}
+Vsel1 sel1_src 0 {n_div == 12 ? vdd : 0}
 Rsel1 sel1_src sel1 2k
 Vqbuf_en qbuf_en_src 0 {vdd}
 Rqbuf_en qbuf_en_src qbuf_en 2k

@@ -37,11 +37,6 @@ NARROW_PPM = 1.0
 WIDE_PPM = 12.0
 WIDE_PROP_PPM = 150.0
 
-# Stand-ins while a noise function is missing, said in the output
-PLACEHOLDER_REFERENCE_S = 0.5e-12
-PLACEHOLDER_DETECTOR_S = 0.5e-12
-
-
 @functools.lru_cache(maxsize=None)
 def typical_fine_ppm():
     return tuple(nominal_tables().fine_ppm)
@@ -67,26 +62,21 @@ def corner_noise(corner, tables, log):
     log(f"oscillator at band {band}, code {word // 8}: {osc['f_hz'] / 1e6:.1f} MHz, {osc['power_w'] * 1e3:.2f} mW,"
         f" L(1 MHz) {osc['white_dbc_1mhz']:.1f} dBc/Hz, flicker corner {osc['flicker_corner_hz'] / 1e3:.0f} kHz,"
         f" FoM {osc['fom_dbc']:.1f} dBc/Hz")
+    print(f"osc_fom_dbc = {osc['fom_dbc']:.2f}")
+    print(f"osc_power_mw = {osc['power_w'] * 1e3:.3f}")
     sources = {}
     for n in DIVIDERS:
         f_n = n * loop.F_REF
         sources[n] = {**osc, "f_hz": f_n, "white_dbc_1mhz": osc["white_dbc_1mhz"] + 10 * np.log10(f_n / osc["f_hz"])}
-    if hasattr(noise, "reference_jitter"):
-        reference = noise.reference_jitter(folder / "reference", corner.header, corner.netlist, corner.vdd)
-        log(f"reference and receiver: {reference * 1e12:.3f} ps rms")
-    else:
-        reference = PLACEHOLDER_REFERENCE_S
-        log(f"reference jitter: placeholder {reference * 1e12:.2f} ps rms (model/noise.py has no reference_jitter)")
+    reference = noise.reference_jitter(folder / "reference", corner.header, corner.netlist, corner.vdd)
+    log(f"reference and receiver: {reference * 1e12:.3f} ps rms")
     return sources, reference
 
 
 def detector_sigma(corner, log):
-    if hasattr(noise, "detector_noise"):
-        sigma = noise.detector_noise(corner.folder / "noise" / "detector", corner.header, corner.netlist, corner.vdd)
-        log(f"detector: {sigma * 1e12:.3f} ps rms input-referred")
-        return sigma
-    log(f"detector noise: placeholder {PLACEHOLDER_DETECTOR_S * 1e12:.2f} ps rms (model/noise.py has no detector_noise)")
-    return PLACEHOLDER_DETECTOR_S
+    sigma = noise.detector_noise(corner.folder / "noise" / "detector", corner.header, corner.netlist, corner.vdd)
+    log(f"detector: {sigma * 1e12:.3f} ps rms input-referred")
+    return sigma
 
 
 def noise_of(osc, reference):
@@ -97,23 +87,38 @@ def noise_of(osc, reference):
 
 # FIGURES
 
+def search_residual_pct(tables, n):
+    """Frequency error, %, at DAC mid of the band that a noiseless SEARCH picks on the corner's own table."""
+    quiet = loop.Loop(Plant(replace(tables, bbpd_sigma_s=0.0)), n, shipped_gains(n))
+    band = quiet.search()
+    return 100 * (tables.band_hz[band] / (n * loop.F_REF) - 1)
+
+
 def lock_times(tables, n, noise_model, starts=STARTS, seed=1):
-    """Cold starts with the corner's noise over the start phase, the alignment error and the search residual:
-    the band table shifted over one band step about the target, so that SEARCH ends anywhere within a band."""
+    """Cold starts with the corner's noise over the start phase, the alignment error and the search residual.
+    The first start runs the corner's own table, whose SEARCH leaves the measured residual; the others shift
+    the table by up to the larger of one band step about the target and that residual, so that SEARCH ends
+    anywhere within a band and the measured residual is covered. Returns the times, the band step, the
+    measured residual, the largest residual the starts met (%) and the timeouts."""
     band = int(np.argmin(abs(tables.band_hz - n * loop.F_REF)))
     step_pct = 100 * abs(tables.band_hz[min(band + 1, 255)] / tables.band_hz[band] - 1)
+    measured = search_residual_pct(tables, n)
+    span = max(step_pct, abs(measured))
     rng = np.random.default_rng(seed)
-    times = []
+    times, met = [], 0.0
     timeouts = collections.Counter()
     for start in range(starts):
-        shifted = tables.shifted(rng.uniform(-step_pct, step_pct))
+        shifted = tables.shifted(rng.uniform(-span, span) if start else 0.0)
         cold = loop.Loop(Plant(shifted, seed + start), n, shipped_gains(n), noise_model, seed=seed + start)
         cold.osc_steps = noise_model.oscillator(COLD_CYCLES, seed + start) if noise_model.oscillator else np.zeros(0)
         cold.phase = rng.uniform(0, n)
         cycles = cold.cold_start(rng.uniform(-ALIGN_ERROR_S, ALIGN_ERROR_S))
         times.append(np.inf if cycles is None else cycles * loop.T_REF)
+        met = max(met, abs(100 * (shifted.band_hz[cold.band] / (n * loop.F_REF) - 1)))
         timeouts.update(cold.failures)
-    return np.array(times), step_pct, timeouts
+    if met < abs(measured) - 1e-9:
+        raise RuntimeError(f"N = {n}: starts met a search residual of {met:.2f} %, below the measured {measured:.2f} %")
+    return np.array(times), step_pct, measured, met, timeouts
 
 
 def worst_lock_us(times):
@@ -190,9 +195,10 @@ def main():
 
 def figures(tables, sources, reference, folder, log):
     for n in DIVIDERS:
-        times, step_pct, timeouts = lock_times(tables, n, noise_of(sources[n], reference))
+        times, step_pct, measured, met, timeouts = lock_times(tables, n, noise_of(sources[n], reference))
         failed = int(np.sum(~np.isfinite(times)))
-        log(f"N {n}: {len(times)} cold starts, band step {step_pct:.2f} %, {failed} without lock,"
+        log(f"N {n}: {len(times)} cold starts, band step {step_pct:.2f} %, search residual {measured:+.2f} %"
+            f" (starts met up to {met:.2f} %), {failed} without lock,"
             f" median {np.median(times) * 1e6:.1f} us, timeouts {dict(timeouts) or 'none'}")
         print(f"lock_us = {worst_lock_us(times):.3f}")
     for n in DIVIDERS:

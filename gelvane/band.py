@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 
 from gelvane.measure import crossings
@@ -158,6 +160,18 @@ def slope_ratio(slopes):
     if slopes.size == 0 or not np.all(np.isfinite(slopes)):
         raise ValueError("no finite slopes")
     return float(slopes.max() / slopes.min()) if slopes.min() > 0 else float("inf")
+
+
+def expand_includes(path):
+    """Text of a netlist with its .include lines replaced by the files they name (one level)."""
+    parts = []
+    for line in Path(path).read_text().split("\n"):
+        words = line.split(maxsplit=1)
+        if words and words[0].lower() == ".include":
+            parts.append(Path(words[1].strip().strip('"').strip("'")).read_text())
+        else:
+            parts.append(line)
+    return "\n".join(parts)
 
 
 def stage_a(text, name="qbuf", stage="qbuf_stage_a"):

@@ -13,7 +13,7 @@ EDGE = 100e-12
 RELEASE = 2e-9
 START = 80e-9       # ring, bias and RC node settled after release
 MAX_STEP = 20e-12   # 50 steps a cycle at the top band
-WORKERS = 2
+WORKERS = int(os.environ.get("MODEL_JOBS", "1"))  # ngspice runs at once
 LEVELS = ("dco.sp", "dco_wires.sp")  # levels above the leaf blocks, which the netlist does not hold
 CELLS = ("refrx", "cgm_bias", "dco_cell", "dco_bank", "dco_prop", "dac_r2r", "qbuf", "div2", "bbpd")
 
@@ -37,6 +37,7 @@ class Corner:
             body,
             ".options method=trap",
             ".control",
+            "set num_threads=1",
             "set wr_singlescale",
             control,
             f"wrdata {data} {' '.join(vectors)}",

@@ -9,6 +9,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "bench" / "noise"
+JOBS = int(os.environ.get("MODEL_JOBS", "1"))  # ngspice runs at once
 
 RING_NODES = ("r0", "r90", "r180", "r270")
 BIAS_POINTS = 24            # bias points over one cycle for .noise
@@ -252,7 +253,7 @@ def kick_isf(folder, corner, vdd, band, code, ring, t_step):
             kicks.append((first + (j * KICK_SPACING + phase) * period, KICK_CHARGE))
         plans.append((f"ring_kicks{run}", kicks))
     t_stop = first + (KICKS // 2 * KICK_SPACING + KICK_SKIP + 4) * period
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(JOBS) as pool:
         runs = list(pool.map(lambda plan: ring_run(folder, corner, vdd, band, code, plan[0], t_stop, t_step,
                                                    plan[1]), plans))
     x, sensitivity, residuals = [], [], []
@@ -314,7 +315,7 @@ def oscillator_noise(folder, header, netlist, vdd, band, code):
     probe = ring_run(folder, corner, vdd, band, code, "ring_free", SETTLE + 40e-9, PROBE_STEP)
     ring = free_running(probe, vdd)
     t_step = 1 / ring["f_hz"] / STEPS_PER_CYCLE
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(JOBS) as pool:
         isf_job = pool.submit(kick_isf, folder, corner, vdd, band, code, ring, t_step)
         noise_job = pool.submit(ring_bias_noise, folder, corner, vdd, band, code, ring)
         x, sensitivity, residual = isf_job.result()
@@ -517,7 +518,7 @@ def reference_jitter(folder, header, netlist, vdd):
     held = {node: np.interp(times, t, nodes[node]) for node in REFRX_NODES}
     nets = {node: net.format(k="") for node, net in REFRX_NODES.items()}
     fields = dict(held_fields(nets, held), CORNER=corner, SETTINGS=settings_line(vdd))
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(JOBS) as pool:
         kick_job = pool.submit(refrx_run, folder, corner, vdd, "refrx_kicks", jobs, edge + 0.3e-9)
         noise_job = pool.submit(event_noise, folder, "refrx_noise", "refrx_noise.sp", fields, list(REFRX_NODES),
                                 len(times))
@@ -542,15 +543,15 @@ BBPD_CLOCK = 1e-9                            # clock's 50 % point
 BBPD_TIMINGS = np.arange(-50, 51, 2) * 1e-12  # fb against clk, probe copies
 BBPD_CHARGE = 0.05e-15                       # about 0.1 ps of input timing at the sense nodes
 BBPD_GAIN_MV = 20e-3                         # observed when 1 ps of timing gives this differential
-BBPD_FIRST_KICK = -300e-12                   # the input RC holds a kick about 100 ps
-BBPD_KICK_STEP = 10e-12
+BBPD_FIRST_KICK = -600e-12                   # the latch's side nodes hold a kick some 300 ps and more
+BBPD_KICK_STEP = 20e-12                      # the sensitivities are smooth on this grid
 BBPD_DECIDED = 2.5e-9                        # q read this long after the clock
 BBPD_SLOW = 3e-12                            # copies nearer the threshold may still be resolving then
 
 
 def bbpd_run(folder, corner, vdd, name, jobs, vectors, t_stop):
     fields = {"CORNER": corner, "NAME": name, "COPIES": copies("bbpd_copy.sp", jobs), "VECTORS": " ".join(vectors),
-              "SETTINGS": settings_line(vdd, tclk=BBPD_CLOCK, tstep=EVENT_STEP / 2, tstop=t_stop)}
+              "SETTINGS": settings_line(vdd, tclk=BBPD_CLOCK, tstep=EVENT_STEP, tstop=t_stop)}
     simulate(folder, name, fill("bbpd_tran.sp", fields), "bbpd_tran_done")
     data = read_table(Path(folder) / f"{name}.data", 1 + len(vectors))
     return data[:, 0], {vector: data[:, 1 + j] for j, vector in enumerate(vectors)}
@@ -608,7 +609,7 @@ def detector_noise(folder, header, netlist, vdd):
     vectors = [f"v(xpd{job['K']}.{side})" for job in jobs for side in ("od", "odb")]
     fields = dict(held_fields({node: net.format(k="") for node, net in nodes.items()}, held),
                   CORNER=corner, SETTINGS=settings_line(vdd))
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(JOBS) as pool:
         kick_job = pool.submit(bbpd_run, folder, corner, vdd, "bbpd_kicks", jobs, vectors, observe + 20e-12)
         noise_job = pool.submit(event_noise, folder, "bbpd_noise", "bbpd_noise.sp", fields, list(BBPD_NODES),
                                 len(times))

@@ -14,7 +14,7 @@ NOMINAL = Path(__file__).with_name("tables_tt.json")
 class Tables:
     band_hz: np.ndarray       # 256 frequencies at DAC code 64
     fine_ppm: np.ndarray      # 128 values, frequency at each DAC code against code 64
-    prop_ppm: float           # step between the two q states of the proportional unit
+    prop_ppm: float           # step from q = 1 to q = 0 in the window; negative if the unit's sign is swapped
     dac_tau_s: float          # DAC filter time constant
     bbpd_offset_s: float      # t(fb) - t(ref) at which q is equally likely 0 or 1
     bbpd_sigma_s: float       # random decision width
@@ -33,7 +33,7 @@ class Tables:
         if abs(fine[MID_CODE]) > 1e-6:
             raise ValueError(f"fine table is not relative to code {MID_CODE}: {fine[MID_CODE]} ppm there")
         scalars = (self.prop_ppm, self.dac_tau_s, self.bbpd_offset_s, self.bbpd_sigma_s)
-        if not all(np.isfinite(scalars)) or self.prop_ppm <= 0 or self.dac_tau_s <= 0 or self.bbpd_sigma_s < 0:
+        if not all(np.isfinite(scalars)) or self.prop_ppm == 0 or self.dac_tau_s <= 0 or self.bbpd_sigma_s < 0:
             raise ValueError(f"bad scalar figures {scalars}")
         object.__setattr__(self, "band_hz", band)
         object.__setattr__(self, "fine_ppm", fine)
@@ -41,7 +41,7 @@ class Tables:
         if any(c.shape != (CODES,) or not np.all(np.isfinite(c)) for c in curves.values()):
             raise ValueError("a band's fine curve is not 128 finite values")
         steps = {int(b): float(v) for b, v in self.prop_bands.items()}
-        if any(not np.isfinite(v) or v <= 0 for v in steps.values()):
+        if any(not np.isfinite(v) or v == 0 for v in steps.values()):
             raise ValueError(f"bad proportional steps {steps}")
         object.__setattr__(self, "fine_bands", curves)
         object.__setattr__(self, "prop_bands", steps)

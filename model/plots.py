@@ -65,11 +65,24 @@ def phase_noise(summary_path, out):
     figure.savefig(out)
 
 
+CORNERS = ("tt", "ss_hot", "ff_cold")
+
+
+def from_run(run, out):
+    """Both plots from a model run's folder (signoff's spec/model, one subfolder a corner)."""
+    run, out = Path(run), Path(out)
+    tables = [run / corner / "blocks" / "tables.json" for corner in CORNERS]
+    missing = [str(path) for path in tables if not path.is_file()]
+    summary = run / "tt" / "blocks" / "noise_summary.json"
+    if missing or not summary.is_file():
+        raise FileNotFoundError(f"model run incomplete: {missing + ([] if summary.is_file() else [str(summary)])}")
+    out.mkdir(parents=True, exist_ok=True)
+    tuning(tables, CORNERS, out / "tuning_curves.png")
+    phase_noise(summary, out / "phase_noise_tt.png")
+
+
 if __name__ == "__main__":
-    if sys.argv[1] == "tuning":
-        pairs = sys.argv[3:]
-        tuning(pairs[1::2], pairs[0::2], sys.argv[2])
-    elif sys.argv[1] == "phase-noise":
-        phase_noise(sys.argv[3], sys.argv[2])
-    else:
-        sys.exit("usage: plots.py tuning OUT.png LABEL TABLES.json ... | plots.py phase-noise OUT.png SUMMARY.json")
+    if len(sys.argv) not in (2, 3):
+        sys.exit("usage: python3 model/plots.py RUN [OUT]  (RUN: build/signoff/gelvane.sim.model/spec/model,"
+                 " OUT: doc/plots)")
+    from_run(sys.argv[1], sys.argv[2] if len(sys.argv) == 3 else ROOT / "doc" / "plots")

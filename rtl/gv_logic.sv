@@ -54,11 +54,13 @@ module gv_logic (
   logic [7:0]      band;
   logic [15:0]     freq_word;
   logic            gear;
+  logic            pull;
   logic [3:0]      k;
   logic [2:0]      half;
   logic            pd_request;
   logic            hold_request;
   logic            div_rst_request;
+  logic            div_rst_released;
   logic            filter_run_request;
   logic            sdm_run_request;
   logic            filter_run;
@@ -75,6 +77,8 @@ module gv_logic (
   logic [11:0]     code;
   logic [23:0]     gain_now;
   logic [7:0]      integral_step;
+  logic [5:0]      proportional_step;
+  logic [6:0]      pull_step;
   logic [9:0]      filter_word;
   logic [9:0]      sdm_word;
   logic [9:0]      word_taken;
@@ -146,6 +150,7 @@ module gv_logic (
     .band            (band),
     .freq_word       (freq_word),
     .gear            (gear),
+    .pull            (pull),
     .k               (k),
     .sel             (sel),
     .half            (half),
@@ -177,7 +182,7 @@ module gv_logic (
     .sdm_run_request    (sdm_run_request),
     .pd                 (pd),
     .hold               (hold),
-    .div_rst            (div_rst),
+    .div_rst            (div_rst_released),
     .filter_run         (filter_run),
     .sdm_run            (sdm_run)
   );
@@ -195,7 +200,12 @@ module gv_logic (
 
   // GAINS AT THE CURRENT DAC CODE
   assign gain_now             = gain[dac[6:4]];
-  assign integral_step        = gear ? gain_now[15:8] : gain_now[7:0];
+  assign integral_step        = pull ? 8'd0 : gear ? gain_now[15:8] : gain_now[7:0];
+  // The pull-in step is 16 wide proportional steps (32 LSB, about 0.13 % at reset), well above the residual
+  // that FREQ hands over, and scales with the gain table like the other steps.
+  assign pull_step            = 7'(({1'b0, gain_now[23:16]} + 9'd2) >> 2);
+  assign proportional_step    = pull ? (pull_step[6] ? 6'd63 : pull_step[5:0])
+                                     : 6'(({1'b0, gain_now[23:16]} + 9'd32) >> 6);  // nearest word LSB
 
   // FILTER AND MODULATOR
   gv_filter filter (
@@ -204,7 +214,7 @@ module gv_logic (
     .q                 (q),
     .gear              (gear),
     .integral_step     (integral_step),
-    .proportional_step (6'(({1'b0, gain_now[23:16]} + 9'd32) >> 6)),  // nearest word LSB
+    .proportional_step (proportional_step),
     .acc_preset        (freq_word),
     .word_next         (filter_word),
     .prop_en           (filter_prop_en)
@@ -233,6 +243,14 @@ module gv_logic (
     .code    (code)
   );
 
+  gv_divider_start divider_start (
+    .clock   (d2),
+    .reset_n (divided_reset_n),
+    .request (div_rst_released),
+    .half    (half),
+    .div_rst (div_rst)
+  );
+
   gv_window window_unit (
     .clock   (d2),
     .reset_n (divided_reset_n),
@@ -246,12 +264,12 @@ module gv_logic (
     .LOOSE_LIMIT (LOR_LOOSE_LIMIT),
     .CLEAR       (LOR_CLEAR)
   ) watchdog (
-    .clock   (d2),
-    .reset_n (divided_reset_n),
-    .toggle  (toggle),
-    .near_target    (near_target),
-    .half    (half),
-    .lor     (lor)
+    .clock       (d2),
+    .reset_n     (divided_reset_n),
+    .toggle      (toggle),
+    .near_target (near_target),
+    .half        (half),
+    .lor         (lor)
   );
 
   // OUTPUTS

@@ -30,7 +30,8 @@ module gv_release (
   end
 
   // RING START ON THE REFERENCE EDGE
-  // hold and div_rst fall together, so ring, div2 and div456 start from their held state on this edge.
+  // hold and div_rst fall together; the ring and div2 start from their held state on this edge, and
+  // gv_divider_start keeps div456 in reset for a few more d2 cycles.
   always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n) begin
       div_rst    <= 1'b1;

@@ -15,6 +15,7 @@ module gv_seq (
   output logic [7:0]       band,
   output logic [15:0]      freq_word,         // 1/64 LSB: the modulator's word in FREQ, the filter's preset after
   output logic             gear,              // 1 wide
+  output logic             pull,              // WIDE before its first sign change: proportional only
   output logic [3:0]       k,                 // proportional window, d2 cycles
   output logic [1:0]       sel,
   output logic [2:0]       half,              // N / 2 of sel
@@ -49,8 +50,9 @@ module gv_seq (
   localparam int FREQ_RAIL       = 64;    // word on a rail this long: saturated
   localparam int FREQ_TIMEOUT    = 512;
   localparam int ALIGN_CYCLES    = 5;     // ring held from the second, released on the last
+  localparam int PULL_TIMEOUT    = 1536;  // 10 ns of phase (a return from holdover) at 7 ps a cycle
   localparam int WIDE_WINDOW     = 32;
-  localparam int WIDE_CHANGES    = 4;     // detector sign changes a window: relay period of 16 or less
+  localparam int WIDE_CHANGES    = 10;    // detector sign changes a window that mark a settled relay
   localparam int WIDE_WINDOWS    = 2;     // such windows in a row end WIDE
   localparam int WIDE_TIMEOUT    = 512;
   localparam int NARROW_TIMEOUT  = 1024;
@@ -84,6 +86,8 @@ module gv_seq (
   logic        freq_load;
   logic [15:0] freq_load_value;
   logic [1:0]  lor_stages;
+  logic        q_last;
+  logic        pulling;
 
   logic [4:0]  count;
   logic        search_done;
@@ -158,7 +162,7 @@ module gv_seq (
   ) gearshift (
     .clock   (clock),
     .reset_n (reset_n),
-    .enable  ((state == WIDE) && (cycles >= 11'd2)),
+    .enable  ((state == WIDE) && !pull && (cycles >= 11'd2)),
     .q       (q),
     .ready   (shift_ready)
   );
@@ -195,6 +199,7 @@ module gv_seq (
   );
 
   assign gear        = state == WIDE;
+  assign pull        = gear && pulling;
   assign count_value = ((state == NARROW) || (state == LOCKED)) ? lock_count : search_count;
 
   // SEQUENCER
@@ -204,7 +209,7 @@ module gv_seq (
     case (state)
       SEARCH:  timed_out = cycles == 11'(SEARCH_TIMEOUT - 1);
       FREQ:    timed_out = cycles == 11'(FREQ_TIMEOUT - 1);
-      WIDE:    timed_out = cycles == 11'(WIDE_TIMEOUT - 1);
+      WIDE:    timed_out = cycles == 11'((pull ? PULL_TIMEOUT : WIDE_TIMEOUT) - 1);
       NARROW:  timed_out = cycles == 11'(NARROW_TIMEOUT - 1);
       default: timed_out = 1'b0;
     endcase
@@ -217,13 +222,15 @@ module gv_seq (
       holdover        <= 1'b0;
       retry_used      <= 1'b0;
       retried         <= 1'b0;
+      pulling         <= 1'b1;
+      q_last          <= 1'b0;
       relock_pending  <= 1'b0;
       search_start    <= 1'b0;
       freq_load       <= 1'b0;
       freq_load_value <= 16'h8000;
       sel             <= 2'd2;
       k               <= 4'd0;
-      near_target            <= 1'b0;
+      near_target     <= 1'b0;
       mux_sel         <= 1'b0;
       qbuf_en         <= 1'b0;
       pd_request      <= 1'b0;  // pd waits for the mux; see gv_release
@@ -245,6 +252,8 @@ module gv_seq (
       if (cycles != 11'h7FF) cycles <= cycles + 1'b1;
       search_start <= 1'b0;
       freq_load    <= 1'b0;
+      q_last       <= q;
+      if (state != WIDE) pulling <= 1'b1;
       if (relock_request) relock_pending <= 1'b1;
 
       // WINDOW LENGTH
@@ -300,7 +309,7 @@ module gv_seq (
               if (search_done && (cycles > 11'(SEARCH_PRELUDE))) begin
                 state           <= FREQ;
                 cycles          <= 11'd0;
-                near_target            <= 1'b1;
+                near_target     <= 1'b1;
                 sdm_run         <= 1'b1;
                 freq_load       <= 1'b1;
                 freq_load_value <= 16'h8000;
@@ -316,14 +325,8 @@ module gv_seq (
             end else if (freq_load) begin
               give_up = 1'b0;
             end else if (freq_railed) begin
-              // an end band whose word saturates cannot reach the target
-              if (!holdover && ((band == 8'd0) || (band == 8'd255))) begin
-                state    <= CAL_FAIL;
-                cal_fail <= 1'b1;
-                give_up  = 1'b0;
-              end else begin
-                give_up = 1'b1;
-              end
+              // a saturated word cannot reach the target: retry once like any timeout
+              give_up = 1'b1;
             end else if (freq_settled) begin
               state  <= holdover ? WIDE : ALIGN;
               cycles <= 11'd0;
@@ -351,6 +354,11 @@ module gv_seq (
           WIDE: begin
             // the first decision worth taking is that of the first aligned fb edge
             if (cycles == 11'd1) filter_run <= 1'b1;
+            // PULL-IN: the first sign change ends it and restarts the gear's own timeout
+            if (pulling && (cycles >= 11'd3) && (q != q_last)) begin
+              pulling <= 1'b0;
+              cycles <= 11'd0;
+            end
             if (shift_ready) begin
               state  <= NARROW;
               cycles <= 11'd0;

@@ -6,11 +6,11 @@ module gv_watchdog #(
   parameter int LOOSE_LIMIT  = 30,  // d2 cycles when the ring is not yet near its target (SEARCH)
   parameter int CLEAR        = 16   // good periods that clear LOR
 ) (
-  input  logic       clock,    // d2
-  input  logic       reset_n,  // from the domain synchroniser
-  input  logic       toggle,   // flips each reference cycle, asynchronous
+  input  logic       clock,        // d2
+  input  logic       reset_n,      // from the domain synchroniser
+  input  logic       toggle,       // flips each reference cycle, asynchronous
   input  logic       near_target,  // ring near its target, asynchronous and quasi-static
-  input  logic [2:0] half,     // N / 2, changes only while near_target is low
+  input  logic [2:0] half,         // N / 2, changes only while near_target is low
   output logic       lor
 );
 
@@ -28,10 +28,10 @@ module gv_watchdog #(
   always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n) begin
       toggle_stages <= 3'b000;
-      target_stages   <= 2'b00;
+      target_stages <= 2'b00;
     end else begin
       toggle_stages <= {toggle_stages[1:0], toggle};
-      target_stages   <= {target_stages[0], near_target};
+      target_stages <= {target_stages[0], near_target};
     end
   end
 

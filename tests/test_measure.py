@@ -392,3 +392,66 @@ def test_integral_step_follows_the_fine_gain(slope, step):
 def test_integral_step_refuses_a_falling_gain(slope):
     with pytest.raises(ValueError):
         loop_module().integral_step(slope)
+
+
+# DIVISION RATIO AND THE SWEEP'S RECORD
+
+@pytest.mark.parametrize("text, n", [("8.0", 8), ("10", 10), ("12.0", 12)])
+def test_ratio_reads_signoffs_float(text, n):
+    assert loop_module().ratio(text) == n
+
+
+@pytest.mark.parametrize("text", ["10.5", "ten", ""])
+def test_ratio_refuses_a_broken_value(text):
+    with pytest.raises(ValueError):
+        loop_module().ratio(text)
+
+
+@pytest.mark.parametrize("n, target", [(8, 400e6), (10, 500e6), (12, 600e6)])
+def test_corner_targets_n_times_the_reference(tmp_path, n, target):
+    assert loop_module().Corner(tmp_path, "h", "c", 1.2, 1, n).target_hz == target
+
+
+def test_corner_refuses_a_ratio_the_divider_lacks(tmp_path):
+    with pytest.raises(ValueError):
+        loop_module().Corner(tmp_path, "h", "c", 1.2, 1, 9)
+
+
+def test_render_sets_the_divider_select(tmp_path):
+    loop = loop_module()
+    text = loop.render(loop.DECK, {"n_div": 10}, "header.spice", "cells.spice", "x.data")
+    assert ".param n_div=10\n" in text and text.count("n_div=") == 1
+    with pytest.raises(RuntimeError):
+        loop.render(loop.DECK, {"no_such": 1}, "header.spice", "cells.spice", "x.data")
+
+
+def test_record_keeps_measured_and_failed_runs(tmp_path, monkeypatch):
+    loop = loop_module()
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_hot")
+    path = tmp_path / "corners.csv"
+    loop.record(path, 8, 4, {"phase_ps": 12.345, "settled": 1, "count_errors": 0}, "measured")
+    loop.record(path, 10, 5, {}, "failed: RuntimeError: no band reaches 500 MHz, at DAC mid")
+    lines = path.read_text().splitlines()
+    assert lines[0] == ",".join(loop.RECORD) and len(lines) == 3
+    rows = [dict(zip(loop.RECORD, line.split(","))) for line in lines[1:]]
+    assert [r["n"] for r in rows] == ["8", "10"] and rows[0]["phase_ps"] == "12.35" and rows[0]["corner"] == "ss_hot"
+    assert rows[1]["phase_ps"] == "" and rows[1]["result"].startswith("failed: RuntimeError: no band")
+    assert all(len(line.split(",")) == len(loop.RECORD) for line in lines)
+
+
+def test_next_edge_inside_the_run():
+    assert loop_module().next_edge(np.array([96.0, 116.0, 136.0, 156.0]) * 1e-9, 145e-9) == pytest.approx(156e-9)
+    assert loop_module().next_edge(np.array([96.0, 116.0, 136.0]) * 1e-9, 116e-9) == pytest.approx(116e-9)
+
+
+def test_next_edge_carried_past_the_run():
+    # the run stops before the next fb edge: one period of the last two intervals (20.02 ns) later
+    edges = np.array([96.45, 116.47, 136.49]) * 1e-9
+    assert loop_module().next_edge(edges, 145.56e-9) == pytest.approx(156.51e-9, abs=1e-15)
+    assert loop_module().next_edge(edges, 160e-9) == pytest.approx(176.53e-9, abs=1e-15)
+
+
+@pytest.mark.parametrize("edges", [[], [136e-9], [96e-9, 116e-9], [136e-9, 116e-9, 96e-9]])
+def test_next_edge_refuses_too_few_or_disordered_edges(edges):
+    with pytest.raises(ValueError):
+        loop_module().next_edge(edges, 145e-9)

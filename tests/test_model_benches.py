@@ -54,3 +54,23 @@ def test_a_start_without_lock_fails_the_row():
 def test_worst_lock_time_refuses_garbage(times):
     with pytest.raises(ValueError):
         model.worst_lock_us(times)
+
+
+def test_search_residual_follows_a_shift():
+    from model.plant import nominal_tables
+    tables = nominal_tables()
+    base = model.search_residual_pct(tables, 12)
+    band = int(np.argmin(abs(tables.band_hz - 600e6)))
+    step = 100 * (tables.band_hz[band + 1] / tables.band_hz[band] - 1)
+    assert abs(base) <= 1.5 * step
+    # a small shift that keeps the band moves the residual by the shift, with its sign
+    shift = 0.1 * step
+    moved = model.search_residual_pct(tables.shifted(shift), 12)
+    assert moved - base == pytest.approx(shift * (1 + base / 100), abs=0.02 * step)
+
+
+def test_cold_starts_cover_the_measured_residual():
+    from model import loop
+    from model.plant import nominal_tables
+    times, step, measured, met, _ = model.lock_times(nominal_tables(), 10, loop.Noise(), starts=3)
+    assert len(times) == 3 and met >= abs(measured) and step > 0

@@ -174,3 +174,11 @@ def test_band_runs_take_the_creep_out():
     level = measured[128]
     assert measured[130] - level == pytest.approx(2 * 2.5e6, rel=1e-6)
     assert measured[136] - level == pytest.approx(8 * 2.5e6, rel=1e-6)
+
+
+def test_swapped_proportional_sign_is_kept_and_zero_refused():
+    tables = linear_tables()
+    swapped = Tables(tables.band_hz, tables.fine_ppm, -200.0, 50e-9, 0.0, 0.0)
+    assert Plant(swapped).frequency_hz(10, 64, 1) < Plant(swapped).frequency_hz(10, 64, -1)
+    with pytest.raises(ValueError):
+        Tables(tables.band_hz, tables.fine_ppm, 0.0, 50e-9, 0.0, 0.0)

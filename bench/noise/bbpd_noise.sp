@@ -21,6 +21,7 @@ Cqb qb 0 10f
 @HELD@
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 @LISTS@

@@ -14,6 +14,7 @@ Vsupply vddd 0 {vsupply}
 .tran {tstep} {tstop} 0 {tstep}
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run

@@ -24,6 +24,7 @@ Xwire clk 0 cap_cmim w=2.58u l=2.58u
 @HELD@
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 @LISTS@

@@ -16,6 +16,7 @@ Vpd pd 0 0
 .tran {tstep} {tstop} 0 {tstep}
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run

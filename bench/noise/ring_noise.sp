@@ -19,6 +19,7 @@ Hs180 s180 0 Vh180 1
 Hs270 s270 0 Vh270 1
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 compose list0 values @LIST0@

@@ -14,6 +14,7 @@ RHOLD holds hold 2k
 .tran {tstep} {tstop} 0 {tstep}
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run

@@ -264,10 +264,11 @@ module tb_gv_logic;
     @(negedge ref_clk);
     ref_running = 1'b0;
     stop_time   = last_ref_rise;
-    frozen_dac  = dac;
     wait (lor);
     #1;
-    flag_time = $realtime;
+    // the falling edge that stopped the reference still clocked the filter once
+    frozen_dac = dac;
+    flag_time  = $realtime;
     stop_time = last_ref_rise;
     $display("lor_periods = %0.2f", (flag_time - stop_time) / ref_period);
     check("LOR within 8 reference periods", (flag_time - stop_time) / ref_period <= 8.0);
@@ -344,6 +345,13 @@ module tb_gv_logic;
     plant.shift = 0.0;
     force plant.q = 1'b0;
     apb_write(6'h00, 32'h5, error);
+    // the flag of the previous case stands until START
+    cycles = 0;
+    while (cal_fail && cycles < 20) begin
+      @(posedge ref_clk);
+      cycles++;
+    end
+    check("stuck detector: cal_fail clears on enable", !cal_fail);
     cycles = 0;
     while (!cal_fail && cycles < 8000) begin
       @(posedge ref_clk);

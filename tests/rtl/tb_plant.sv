@@ -26,12 +26,11 @@ module tb_plant (
   real tau_cycles    = 2.5;     // DAC filter
   real shift         = 0.0;     // every band moved by this fraction
   real q_delay_ps    = 300.0;
-  real start_error_ps = 0.0;   // added to the first fb edge after a release
+  real start_error_ps = 0.0;   // added to the ring start after a release
 
   real vc_code       = 64.0;
   real last_fb_rise  = 0.0;
   real next_edge     = 0.0;
-  int  divide_count  = 0;
   int  band;
 
   always_comb begin
@@ -52,15 +51,14 @@ module tb_plant (
   end
 
   // RING AND DIV2
-  // Held, d2 stays low; the first d2 rise comes two oscillator periods after release, so the first fb
-  // rise comes N periods after it, on the next reference edge when the frequency is right.
+  // Held, d2 stays low; the first d2 rise comes one oscillator period after release.
   initial begin
     d2 = 1'b0;
     forever begin
       if (pd !== 1'b0 || hold !== 1'b0) begin
         d2 = 1'b0;
         wait (pd === 1'b0 && hold === 1'b0);
-        next_edge = $realtime + 2e12 / oscillator_hz() + start_error_ps;
+        next_edge = $realtime + 1e12 / oscillator_hz() + start_error_ps;
       end
       #(next_edge - $realtime);
       if (pd === 1'b0 && hold === 1'b0) begin
@@ -71,31 +69,25 @@ module tb_plant (
   end
 
   // DIV456
-  // Held in reset, the first fb rise comes N / 2 d2 cycles after the ring starts; fb is high for
-  // about half of each period.
-  logic wrapped = 1'b0;
+  // The transistor counter: state0 <= next, state1 <= state0, state2 <= state1 on d2 rising,
+  // next = !(rst | state1 & (!sel1 | !state0) | state2 & (sel0 | sel1)), fb = state1.
+  logic [2:0] divider = 3'b000;
+  logic       divider_next;
 
-  always @(posedge d2 or posedge hold) begin
-    if (div_rst || hold) begin
-      divide_count = 0;
-      wrapped      = 1'b0;
-      fb           = 1'b0;
-    end else begin
-      divide_count = (divide_count == 3 + int'(sel)) ? 0 : divide_count + 1;
-      if (divide_count == 0) wrapped = 1'b1;
-      fb = wrapped && (divide_count < (5 + int'(sel)) / 2);
-      if (fb && divide_count == 0) last_fb_rise = $realtime;
-    end
+  assign divider_next = !(div_rst || divider[1] && (!sel[1] || !divider[0]) || divider[2] && (sel[0] || sel[1]));
+
+  always @(posedge d2) begin
+    divider <= {divider[1], divider[0], divider_next};
+    if (divider[0] && !divider[1]) last_fb_rise = $realtime;
   end
+
+  assign fb = divider[1];
 
   // BBPD: q = 1 when fb rose before the reference edge
   always @(posedge ref_clk) begin
     q <= #(q_delay_ps) fb;
   end
 
-  initial begin
-    fb = 1'b0;
-    q  = 1'b0;
-  end
+  initial q = 1'b0;
 
 endmodule
