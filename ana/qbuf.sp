@@ -2,10 +2,10 @@
 
 * STAGE A, PAIR 0/180
 * Each latch side is driven by the inverse ring node, so sense0 flips where r0 crosses r180.
-XMN_sense0 sense0 r180 vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u $ same gate as the kit inv_1 the ring was sized for
-XMP_sense0 sense0 r180 vddd vddd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u $ same gate as the kit inv_1 the ring was sized for
-XMN_sense180 sense180 r0 vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
-XMP_sense180 sense180 r0 vddd vddd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+XMN_sense0 sense0 r180 vss vss sg13_lv_nmos w=2.96u l=0.13u ng=1 as=1.006p ad=1.006p ps=6.6u pd=6.6u $ 4x the kit inv_1: its Vt mismatch on the slow 0.5 V input gave 35 ps of delay at inv_1 size
+XMP_sense0 sense0 r180 vddd vddd sg13_lv_pmos w=4.48u l=0.13u ng=1 as=1.523p ad=1.523p ps=9.64u pd=9.64u $ 4x the inv_1, same ratio and minimum length to keep the duty; about 12 fF on each ring node
+XMN_sense180 sense180 r0 vss vss sg13_lv_nmos w=2.96u l=0.13u ng=1 as=1.006p ad=1.006p ps=6.6u pd=6.6u
+XMP_sense180 sense180 r0 vddd vddd sg13_lv_pmos w=4.48u l=0.13u ng=1 as=1.523p ad=1.523p ps=9.64u pd=9.64u
 XMN_latch0 sense0 sense180 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak, the input side must win at 0.4 V swing
 XMP_latch0 sense0 sense180 vddd vddd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u $ weak, the input side must win at 0.4 V swing
 XMN_latch180 sense180 sense0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -17,10 +17,10 @@ XMN_clock180 pa180 sense0 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0
 XMP_clock180 pa180 sense0 vddd vddd sg13_lv_pmos w=3.75u l=0.13u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
 
 * STAGE A, PAIR 90/270
-XMN_sense90 sense90 r270 vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u $ same gate as the kit inv_1 the ring was sized for
-XMP_sense90 sense90 r270 vddd vddd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u $ same gate as the kit inv_1 the ring was sized for
-XMN_sense270 sense270 r90 vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
-XMP_sense270 sense270 r90 vddd vddd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+XMN_sense90 sense90 r270 vss vss sg13_lv_nmos w=2.96u l=0.13u ng=1 as=1.006p ad=1.006p ps=6.6u pd=6.6u $ as stage A 0/180
+XMP_sense90 sense90 r270 vddd vddd sg13_lv_pmos w=4.48u l=0.13u ng=1 as=1.523p ad=1.523p ps=9.64u pd=9.64u
+XMN_sense270 sense270 r90 vss vss sg13_lv_nmos w=2.96u l=0.13u ng=1 as=1.006p ad=1.006p ps=6.6u pd=6.6u
+XMP_sense270 sense270 r90 vddd vddd sg13_lv_pmos w=4.48u l=0.13u ng=1 as=1.523p ad=1.523p ps=9.64u pd=9.64u
 XMN_latch90 sense90 sense270 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak, the input side must win at 0.4 V swing
 XMP_latch90 sense90 sense270 vddd vddd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u $ weak, the input side must win at 0.4 V swing
 XMN_latch270 sense270 sense90 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u

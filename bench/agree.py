@@ -86,7 +86,8 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist, vdd = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"])
     corner = blocks.Corner(folder / "blocks", header, netlist, vdd)
-    tables = fit.measure_tables(corner, model_bench.detector_sigma(corner, log), log)
+    # the transistor deck's devices are silent in transient: the model decides without detector noise
+    tables = fit.measure_tables(corner, 0.0, log)
     (corner.folder / "tables.json").write_text(tables.to_json())
 
     deck_corner = loop_bench.Corner(folder / "loop", header, netlist, vdd, JOBS)

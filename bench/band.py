@@ -87,14 +87,13 @@ def line_sources(schedule, vdd):
     return cards
 
 
-def deck(name, schedule, t_stop, t_max, header, netlist, stage_a, vdd):
+def deck(name, schedule, t_stop, t_max, header, netlist, levels, stdcells, stage_a, vdd):
     lines = [
         f"* band run {name}",
         f'.include "{header}"',
         f'.include "{netlist}"',
-        f'.include "{STDCELLS}"',
-        f'.include "{ANA / "dco_wires.sp"}"',
-        f'.include "{ANA / "dco.sp"}"',
+        stdcells,
+        f'.include "{levels}"',
         stage_a,
         "* SUPPLIES",
         "Vvdda vdda_src 0 {vdd}", "Rvdda vdda_src vdda 1",
@@ -134,11 +133,18 @@ VECTORS = ["diff", "pa0", "vc"]
 class Corner:
     def __init__(self, folder, header, netlist, vdd):
         self.folder, self.header, self.netlist, self.vdd = Path(folder), header, netlist, vdd
-        self.stage_a = band.stage_a(band.expand_includes(Path(netlist)))
+        cells = band.expand_includes(Path(netlist))
+        self.stage_a = band.stage_a(cells)
+        # the kit buffer from the kit's cells, unless the netlist brings its own copy
+        self.stdcells = "" if f".subckt {KIT_BUFFER}" in cells.lower() else f'.include "{STDCELLS}"'
+        # the levels above the leaf blocks, read once, so that every run of the bench sees the same oscillator
+        self.levels = self.folder / "dco_levels.sp"
+        self.levels.write_text((ANA / "dco_wires.sp").read_text() + "\n" + (ANA / "dco.sp").read_text())
 
     def simulate(self, name, schedule, t_stop, t_max):
         """Runs one deck and returns its vectors {name: (t, v)}."""
-        text = deck(name, schedule, t_stop, t_max, self.header, self.netlist, self.stage_a, self.vdd)
+        text = deck(name, schedule, t_stop, t_max, self.header, self.netlist, self.levels, self.stdcells,
+                    self.stage_a, self.vdd)
         (self.folder / f"{name}.sp").write_text(text)
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, capture_output=True, text=True)
         log = done.stdout + done.stderr
@@ -217,6 +223,7 @@ def sweep(corner, plan, code, first, last, direction):
             readings[kind][band_code] = band.segment(t, diff, pa, corner.vdd, begin, end, cycles)
         except band.RingError as error:
             errors.append((band_code, f"DAC {code}, {name}: {error}"))
+            print(f"band {band_code}: {errors[-1][1]}", file=sys.stderr, flush=True)
     return {"code": code, "readings": readings, "errors": errors, "vc": float(np.median(vc))}
 
 
@@ -250,6 +257,7 @@ def checked(corner, plan, band_code):
             hz.append(band.segment(t, diff, pa, corner.vdd, begin, end, cycles)[0])
         except band.RingError as error:
             result["errors"].append((band_code, f"checked run: {error}"))
+            print(f"band {band_code}: {result['errors'][-1][1]}", file=sys.stderr, flush=True)
             return result
     result["neutral_hz"] = hz[0]
     result["prop_ppm"] = band.step_ppm(states, hz[1:])
@@ -312,7 +320,7 @@ def hand_corner(name, folder):
     folder.mkdir(parents=True, exist_ok=True)
     subprocess.run([str(ROOT / "bench" / "hand" / "header.sh"), name, str(folder)], check=True)
     netlist = folder / "netlist.sp"
-    netlist.write_text("".join(f'.include "{ANA / cell}.sp"\n' for cell in LEAVES))
+    netlist.write_text("\n".join((ANA / f"{cell}.sp").read_text() for cell in LEAVES))
     vdd = float(re.search(r"\.param vdd=(\S+)", (folder / "header.spice").read_text())[1])
     return Corner(folder, str(folder / "header.spice"), str(netlist), vdd)
 
@@ -332,46 +340,57 @@ def main():
     plan, sweeps, checks = run_all(corner)
 
     errors = [error for run in sweeps + checks for error in run["errors"]]
+    vc_low = float(np.median([run["vc"] for run in sweeps if run["code"] == 0]))
+    vc_high = float(np.median([run["vc"] for run in sweeps if run["code"] == TOP_CODE]))
+    by_band = {check["band"]: check for check in checks if not check["errors"]}
+    ratios = {b: band.slope_ratio(band.code_slopes(*by_band[b]["ramp"], vc_low, vc_high, width=SLOPE_CODES))
+              for b in by_band}
+    extra = {
+        **({"low_mid_mhz": by_band[0]["neutral_hz"] / 1e6} if 0 in by_band else {}),
+        **({"high_mid_mhz": by_band[TOP_BAND]["neutral_hz"] / 1e6} if TOP_BAND in by_band else {}),
+        **({"prop_ppm_min": min(c["prop_ppm"] for c in by_band.values()),
+            "prop_ppm_max": max(c["prop_ppm"] for c in by_band.values()),
+            "slope_ratio": max(ratios.values())} if by_band else {}),
+        **{f"slope_ratio_b{b}": ratios[b] for b in sorted(by_band)},
+        **{f"prop_ppm_b{b}": by_band[b]["prop_ppm"] for b in sorted(by_band)},
+        "vc_low": vc_low,
+        "vc_high": vc_high,
+    }
     if errors:
-        for band_code, text in sorted(errors):
-            print(f"band {band_code}: {text}", file=sys.stderr)
-        sys.exit(f"{len({b for b, _ in errors})} bands did not run at full swing; no figures")
+        # no row figure from a run where a band stopped or fell short of full swing
+        stopped = {code: sorted({b for run in sweeps if run["code"] == code for b, _ in run["errors"]})
+                   for code in (0, TOP_CODE)}
+        show({"stopped_dac0": len(stopped[0]), "stopped_dac127": len(stopped[TOP_CODE]),
+              **({"stopped_dac0_top": stopped[0][-1]} if stopped[0] else {}),
+              **({"stopped_dac127_top": stopped[TOP_CODE][-1]} if stopped[TOP_CODE] else {}),
+              "stopped_checked": sum(1 for c in checks if c["errors"]), **extra, "cpu_s": cpu_seconds()})
+        sys.exit(f"{len({b for b, _ in errors})} bands did not run at full swing; no row figures")
 
     low, low_residue, low_swing = band_table(sweeps, 0)
     high, high_residue, high_swing = band_table(sweeps, TOP_CODE)
     write_table(folder / "bands.csv", low, high, low_residue, high_residue)
     loose = sorted(set(band.unsettled(low, low_residue, SETTLE_SHARE)) | set(band.unsettled(high, high_residue, SETTLE_SHARE)))
     if loose:
+        show({**extra, "cpu_s": cpu_seconds()})
         sys.exit(f"bands {loose}: the readings from below and above differ by more than "
-                 f"{2 * SETTLE_SHARE:.2f} of a band step; no figures")
-
-    vc_low = float(np.median([run["vc"] for run in sweeps if run["code"] == 0]))
-    vc_high = float(np.median([run["vc"] for run in sweeps if run["code"] == TOP_CODE]))
-    by_band = {check["band"]: check for check in checks}
-    ratios = {b: band.slope_ratio(band.code_slopes(*by_band[b]["ramp"], vc_low, vc_high, width=SLOPE_CODES))
-              for b in CHECKED_BANDS}
+                 f"{2 * SETTLE_SHARE:.2f} of a band step; no row figures")
     overlap, worst = band.overlap_pct(low, high)
-
-    figures = {
+    show({
         "low_mhz": low[0] / 1e6,
         "high_mhz": high[TOP_BAND] / 1e6,
         "overlap_pct": overlap,
         "reversals": band.reversals(low, high),
         "overlap_band": worst,
-        "low_mid_mhz": by_band[0]["neutral_hz"] / 1e6,
-        "high_mid_mhz": by_band[TOP_BAND]["neutral_hz"] / 1e6,
-        "prop_ppm_min": min(check["prop_ppm"] for check in checks),
-        "prop_ppm_max": max(check["prop_ppm"] for check in checks),
-        "slope_ratio": max(ratios.values()),
-        **{f"slope_ratio_b{b}": ratios[b] for b in CHECKED_BANDS},
-        **{f"prop_ppm_b{b}": by_band[b]["prop_ppm"] for b in CHECKED_BANDS},
-        "vc_low": vc_low,
-        "vc_high": vc_high,
+        "residue_max": float(max(np.max(low_residue / band.local_steps(low)), np.max(high_residue / band.local_steps(high)))),
+        **extra,
         "swing_min_mv": min(min(low_swing.values()), min(high_swing.values())) * 1e3,
         "cpu_s": cpu_seconds(),
-    }
+    })
+
+
+def show(figures):
     for name, value in figures.items():
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}", flush=True)
 
 
 def cpu_seconds():

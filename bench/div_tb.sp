@@ -48,6 +48,7 @@ let vdd_value = @vsupply[dc]
 let fin_value = 600e6
 let t_in = 1/fin_value
 let t_release = 21.4*t_in
+let skew_ps = 0
 foreach code 0 1 2
   if $code = 0
     alter vsel0 dc = 0
@@ -77,19 +78,31 @@ foreach code 0 1 2
   meas tran fbb_rise trig v(fbb) val=lo rise=2 from=t_release targ v(fbb) val=hi rise=2 from=t_release
   meas tran fbb_fall trig v(fbb) val=hi fall=2 from=t_release targ v(fbb) val=lo fall=2 from=t_release
   meas tran fbb_cross when v(fbb)=half fall=2 from=t_release
+  meas tran fbb_up when v(fbb)=half rise=2 from=t_release
   let fb_rise_ps = 1e12*fb_rise
   let fb_fall_ps = 1e12*fb_fall
   let fbb_rise_ps = 1e12*fbb_rise
   let fbb_fall_ps = 1e12*fbb_fall
   let fbb_skew_ps = 1e12*(fbb_cross - t_up2)
+  let fbb_skew_fall_ps = 1e12*(fbb_up - t_down2)
+  if abs(fbb_skew_ps) gt abs(skew_ps)
+    let skew_ps = fbb_skew_ps
+  end
+  if abs(fbb_skew_fall_ps) gt abs(skew_ps)
+    let skew_ps = fbb_skew_fall_ps
+  end
   meas tran d2_first when v(d2)=half rise=1
   let d2_first_cycles = d2_first/t_in
   meas tran supply_current avg i(vsupply) from=t_release to=90n
   let div_power_mw = -1e3*supply_current*vdd_value
   let sel_code = $code
   echo "sel_code = $code"
-  print count first_edge_cycles fb_duty_pct fb_rise_ps fb_fall_ps fbb_rise_ps fbb_fall_ps fbb_skew_ps d2_first_cycles div_power_mw
+  print count first_edge_cycles fb_duty_pct fb_rise_ps fb_fall_ps fbb_rise_ps fbb_fall_ps fbb_skew_ps fbb_skew_fall_ps d2_first_cycles div_power_mw
+  set skew_keep = "$&skew_ps"
   destroy all
+  let skew_ps = $skew_keep
 end
+* worst fbb crossing against fb, both edges, all three selects
+print skew_ps
 .endc
 .end

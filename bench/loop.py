@@ -23,14 +23,16 @@ F_REF = 50e6
 TARGET_HZ = N * F_REF
 PERIOD = 1 / F_REF
 MAX_STEP = 33e-12  # 50 steps an oscillator cycle; the same in every run, so open and closed runs agree
-CLOSED_CYCLES = 40
+CLOSED_CYCLES = 55  # pull-in of a 42 ps start at about 2 ps a cycle, then the two windows of LAST that settling compares
 LAST = 15
 RELEASE = 2e-9  # ring and div2 leave hold (loop.sp)
 REF_DELAY = 5e-9  # first rising edge of the reference source in the open runs
-# The ring's bias settles for about 100 ns after release, so the loop is closed at a later reference edge,
-# ALIGN_EDGE (counted from 0), and the open runs measure frequency over the settled part only.
+# The ring's release kicks the DAC's RC node, which settles with a time constant of 55 to 90 ns, still about
+# 1 mV (100 ppm) short at the alignment. The loop is closed at reference edge ALIGN_EDGE (counted from 0); the open
+# runs measure the frequency over the last two reference periods before it and carry vc's remaining move, from
+# its means over three windows of two periods, through the Hz a volt of the held codes.
 ALIGN_EDGE = 7
-SETTLED = 100e-9
+WINDOW = 2 * PERIOD
 SEARCH_RUN = 40e-9
 INTEGRAL_PPM = 2.4  # narrow integral step a decision
 ACC_LSB_PER_CODE = 8 * 64  # a DAC code is 8 words, a word 64 accumulator LSBs
@@ -113,10 +115,13 @@ class Corner:
             "t_reset": "1", "t_stop": f"{t_align + 2e-9:.6g}"})
         t, pa0 = signals["pa0"]
         edges = measure.crossings(t, pa0, self.vdd / 2)
-        edges = edges[(edges > SETTLED) & (edges < t_align)]
+        edges = edges[(edges > t_align - WINDOW) & (edges < t_align)]
         if len(edges) < 10:
             raise RuntimeError(f"word{code}: the ring did not run (band {band})")
-        return {"code": code, "hz": (len(edges) - 1) / (edges[-1] - edges[0]),
+        bounds = t_align - WINDOW * np.arange(3, -1, -1)
+        return {"code": code, "hz_open": (len(edges) - 1) / (edges[-1] - edges[0]),
+                "vc": measure.window_mean(*signals["vc"], bounds[2], bounds[3]),
+                "vc_shift": measure.settling_remainder(*signals["vc"], bounds),
                 "fb": measure.crossings(*signals["fb"], self.vdd / 2),
                 "ref_clk": measure.crossings(*signals["ref_clk"], self.vdd / 2)}
 
@@ -141,7 +146,7 @@ def choose_band(corner):
     fit = np.polyfit([r["band"] for r in runs], [r["hz"] for r in runs], 2)
     roots = [x.real for x in np.roots(fit - np.array([0, 0, corner.target_hz])) if abs(x.imag) < 1e-9 and -20 <= x.real <= 275]
     if not roots:
-        raise RuntimeError(f"no band reaches {corner.target_hz / 1e6:.0f} MHz at DAC mid: {[round(r['hz'] / 1e6, 1) for r in runs]}")
+        raise RuntimeError(f"no band reaches {corner.target_hz / 1e6:.0f} MHz at DAC mid: {[round(float(r['hz']) / 1e6, 1) for r in runs]}")
     return int(np.clip(round(roots[0]), 0, 255)), fit
 
 
@@ -153,7 +158,7 @@ def choose_code(corner, band, band_fit):
         fit = np.polyfit([r["code"] for r in coarse], [r["hz"] for r in coarse], 2)
         roots = [x.real for x in np.roots(fit - np.array([0, 0, corner.target_hz])) if abs(x.imag) < 1e-9 and -64 <= x.real <= 192]
         if not roots:
-            raise RuntimeError(f"band {band}: no DAC code near the target, {[round(r['hz'] / 1e6, 2) for r in coarse]}")
+            raise RuntimeError(f"band {band}: no DAC code near the target, {[round(float(r['hz']) / 1e6, 2) for r in coarse]}")
         code = min(roots, key=lambda x: abs(x - 64))
         if 4 <= code <= 123:
             fine = corner.many(corner.search_run, [(f"fine{band}_{c}", band, c) for c in (int(code), int(code) + 1)])
@@ -169,25 +174,50 @@ def choose_code(corner, band, band_fit):
 
 
 def choose_word(corner, band, centre, gain):
-    """Three held codes around the target on the loop deck itself. The search deck runs faster than the
-    whole IP over its short window, so one run at its code first gives the offset, then its neighbours."""
+    """Three held codes around the target on the loop deck itself, with their settled frequency. The search
+    deck runs faster than the whole IP, so its code is only the first guess; the next come from the secant of
+    the two runs nearest the target, until the nearest code repeats; then its neighbours."""
     t_align = REF_DELAY + ALIGN_EDGE * PERIOD
     done = {}
-    for _ in range(4):
+    for _ in range(6):
         if centre not in done:
             done[centre] = corner.word_run(band, centre, t_align)
-        centre = int(np.clip(centre + round((corner.target_hz - done[centre]["hz"]) / gain), 1, 126))
-        wanted = [c for c in (centre - 1, centre, centre + 1) if c not in done]
+        hz = settled_hz(done)
+        if len(done) >= 2:
+            a, b = sorted(done, key=lambda c: abs(hz[c] - corner.target_hz))[:2]
+            gain = (hz[a] - hz[b]) / (a - b)
+            if not gain > 0:
+                raise RuntimeError(f"frequency does not rise with the DAC code at band {band}: {hz}")
+        step = int(np.clip(centre + round((corner.target_hz - hz[centre]) / gain), 1, 126))
+        if step == centre:
+            break
+        centre = step
+    # the neighbours; a target beyond one of them (the first step rounds with the search deck's gain) moves on
+    for _ in range(3):
+        wanted = [c for c in (centre - 1, centre + 1) if c not in done]
         for run in corner.many(corner.word_run, [(band, c, t_align) for c in wanted]):
             done[run["code"]] = run
-        words = [done[c] for c in (centre - 1, centre, centre + 1)]
-        hz = np.array([r["hz"] for r in words])
-        if not np.all(np.diff(hz) > 0):
-            raise RuntimeError(f"frequency does not rise with the DAC code at band {band}: {hz}")
-        if hz[0] <= corner.target_hz <= hz[-1]:
+        hz = settled_hz(done)
+        words = [{**done[c], "hz": hz[c]} for c in (centre - 1, centre, centre + 1)]
+        values = np.array([w["hz"] for w in words])
+        if not np.all(np.diff(values) > 0):
+            raise RuntimeError(f"frequency does not rise with the DAC code at band {band}: {values}")
+        if values[0] <= corner.target_hz <= values[-1]:
             return words
-        gain = (hz[-1] - hz[0]) / 2
-    raise RuntimeError(f"no three codes at band {band} bracket the target")
+        centre = int(np.clip(centre + (1 if corner.target_hz > values[-1] else -1), 1, 126))
+    raise RuntimeError(f"codes {centre - 1} to {centre + 1} at band {band} miss the target: {values}")
+
+
+def settled_hz(runs):
+    """Each open run's frequency with vc's remaining move carried through the Hz a volt of all the runs (a line
+    through frequency against vc); a single run stays as measured."""
+    codes = sorted(runs)
+    hz_per_volt = 0.0
+    if len(codes) >= 2:
+        hz_per_volt = np.polyfit([runs[c]["vc"] for c in codes], [runs[c]["hz_open"] for c in codes], 1)[0]
+        if not hz_per_volt > 0:
+            raise RuntimeError(f"frequency does not rise with vc: {hz_per_volt:.4g} Hz/V")
+    return {c: runs[c]["hz_open"] + runs[c]["vc_shift"] * hz_per_volt for c in codes}
 
 
 def search(corner):
@@ -199,10 +229,11 @@ def search(corner):
     t_align = float(words[1]["ref_clk"][ALIGN_EDGE])
     # the first fb edge from the alignment on, so that the reference moves later, never before its start
     fb = [next_edge(r["fb"], t_align) for r in words]
-    hz = [r["hz"] for r in words]
+    hz = [float(r["hz"]) for r in words]
     slope_ppm = (hz[2] - hz[0]) / 2 / corner.target_hz * 1e6
     return {"band": band, "codes": [r["code"] for r in words], "hz": hz, "fb_align": fb, "t_align": t_align,
-            "slope_ppm_per_code": slope_ppm, "integral_step": integral_step(slope_ppm)}
+            "slope_ppm_per_code": slope_ppm, "integral_step": integral_step(slope_ppm),
+            "hz_open": [float(r["hz_open"]) for r in words], "vc_shift_mv": [float(r["vc_shift"]) * 1e3 for r in words]}
 
 
 def next_edge(edges, t):

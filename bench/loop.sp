@@ -1,7 +1,10 @@
 * gelvane loop: the analog top level on transistors, the loop logic through d_cosim, N = 8, 10 or 12
-* By hand: bench/cosim/build.sh FOLDER, then bench/hand/run.sh tt bench/loop.sp FOLDER.
 * bench/loop.py sets the parameters below for each run. With t_reset past t_stop the logic stays in reset and
 * holds the DAC at the preset code: that is an open run, on the same deck and the same time origin.
+* By hand, the defaults below being the closed run of bench/loop.py at tt (plan.json, closed/loop.sp):
+*   bench/cosim/build.sh FOLDER && bench/hand/run.sh tt bench/loop.sp FOLDER
+*   python3 -m gelvane.measure FOLDER/loop.data --n 12 --vdd 1.2 --names ref_in,ref_clk,fb,q,pa0,vc,idda,iddd
+*     --supply idda,iddd --from FROM    (FROM in ns: the alignment less 1 ns, t_reset + 34)
 
 * RUN PARAMETERS
 .param n_div=12

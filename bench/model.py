@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import collections
-import functools
 import json
 import os
 import sys
@@ -14,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model import blocks, fit, loop, noise  # noqa: E402
-from model.plant import Plant, load_tables, nominal_tables  # noqa: E402
+from model.plant import Plant, load_tables  # noqa: E402
 
 DIVIDERS = (8, 10, 12)
 STARTS = 100
@@ -28,8 +27,11 @@ JITTER_N = 12
 
 # SHIPPED SETTINGS, one per N at every corner: narrow window k and the share of cycles that use k + 1,
 # and the gear steps in ppm
+# k against the tt block runs: a longer window holds the ring's flicker closer (less jitter, fewer lock
+# windows lost) but raises the bandwidth with the unit's step (301, 281, 173 ppm at the bands of N = 8, 10,
+# 12); k = 4 at N = 12 gives 1.3 MHz and 10 ps, k = 5 already 2.3 MHz
 SHIPPED = {
-    8: dict(k=4, share=0),
+    8: dict(k=3, share=0),
     10: dict(k=4, share=0),
     12: dict(k=4, share=0),
 }
@@ -37,27 +39,33 @@ NARROW_PPM = 1.0
 WIDE_PPM = 12.0
 WIDE_PROP_PPM = 150.0
 
-@functools.lru_cache(maxsize=None)
-def typical_fine_ppm():
-    return tuple(nominal_tables().fine_ppm)
+# GAIN0..7 AS SHIPPED, one set per N and the same at every corner, since a chip cannot tell its corner:
+# (narrow, wide, wide proportional) accumulator LSBs for each group of 16 DAC codes, from NARROW_PPM, WIDE_PPM
+# and WIDE_PROP_PPM through the tt fine curve of each N's lock band (loop.Gains.fill; tt block runs of ana/
+# as of this revision, bands 32, 34 and 63). Group 0's slope is below 1 ppm a code, so its steps saturate.
+SHIPPED_GAIN = {
+    8: [(255, 255, 255), (7, 85, 255), (3, 32, 255), (1, 13, 161), (1, 7, 81), (1, 9, 116), (2, 23, 255), (3, 32, 255)],
+    10: [(255, 255, 255), (8, 102, 255), (3, 34, 255), (1, 13, 167), (1, 6, 78), (1, 9, 116), (2, 24, 255), (3, 30, 255)],
+    12: [(255, 255, 255), (8, 95, 255), (3, 33, 255), (1, 13, 162), (1, 6, 75), (1, 13, 158), (3, 31, 255), (4, 44, 255)],
+}
 
 
 def shipped_gains(n):
-    """Gain registers as shipped: steps in ppm through the typical corner's fine-gain table, the same
-    registers at every corner, since a chip cannot tell its corner."""
-    return loop.Gains(narrow_ppm=NARROW_PPM, wide_ppm=WIDE_PPM, wide_prop_ppm=WIDE_PROP_PPM,
-                      **SHIPPED[n]).fill(np.array(typical_fine_ppm()))
+    gains = loop.Gains(narrow_ppm=NARROW_PPM, wide_ppm=WIDE_PPM, wide_prop_ppm=WIDE_PROP_PPM, **SHIPPED[n])
+    gains.table = dict(enumerate(SHIPPED_GAIN[n]))
+    return gains
 
 
 # NOISE
 
 def corner_noise(corner, tables, log):
-    """Oscillator noise at the N = 12 lock point and the reference's jitter, from model/noise.py. The other
+    """Oscillator noise at the N = 12 lock band and the reference's jitter, from model/noise.py. The other
     N take the same oscillator with L(f) scaled by their frequency: a ring's tail current, and so its power,
     follows its frequency, which leaves L(f) proportional to f0 and the time jitter to 1 / f0."""
     folder = corner.folder / "noise"
     plant = Plant(tables)
-    band, word = loop.lock_point(plant, JITTER_N, shipped_gains(JITTER_N))
+    # the ring at the code that FREQ hands over, a few hundred ppm from lock: the same noise
+    band, word = loop.handover_point(plant, JITTER_N, shipped_gains(JITTER_N))
     osc = noise.oscillator_noise(folder / "oscillator", corner.header, corner.netlist, corner.vdd, band, word // 8)
     log(f"oscillator at band {band}, code {word // 8}: {osc['f_hz'] / 1e6:.1f} MHz, {osc['power_w'] * 1e3:.2f} mW,"
         f" L(1 MHz) {osc['white_dbc_1mhz']:.1f} dBc/Hz, flicker corner {osc['flicker_corner_hz'] / 1e3:.0f} kHz,"
@@ -85,6 +93,26 @@ def noise_of(osc, reference):
     return loop.Noise(steps, reference, "oscillator, reference, detector")
 
 
+def by_source(tables, n, noise_model, band, word, seed=1):
+    """Output phase spectra (s^2/Hz a reference-cycle sample) of runs with one noise source each, and of the
+    noiseless run (limit cycle and sigma-delta): the loop is not linear, so these show each source's share,
+    not terms that add up to the run with all of them."""
+    quiet_tables = replace(tables, bbpd_sigma_s=0.0)
+    runs = {
+        "oscillator": (quiet_tables, loop.Noise(noise_model.oscillator, 0.0, "oscillator")),
+        "reference and receiver": (quiet_tables, loop.Noise(None, noise_model.reference_s, "reference")),
+        "detector": (tables, loop.Noise()),
+        "limit cycle and sigma-delta": (quiet_tables, loop.Noise()),
+    }
+    spectra = {}
+    for name, (run_tables, run_noise) in runs.items():
+        errors, reference, _ = loop.locked(Plant(run_tables, seed + 7), n, shipped_gains(n), run_noise, RUN_CYCLES,
+                                           seed + 7, band, word)
+        f, psd = loop.spectrum(errors + reference, errors + reference, 4096)
+        spectra[name] = psd.real.tolist()
+    return f.tolist(), spectra
+
+
 # FIGURES
 
 def search_residual_pct(tables, n):
@@ -103,7 +131,8 @@ def lock_times(tables, n, noise_model, starts=STARTS, seed=1):
     band = int(np.argmin(abs(tables.band_hz - n * loop.F_REF)))
     step_pct = 100 * abs(tables.band_hz[min(band + 1, 255)] / tables.band_hz[band] - 1)
     measured = search_residual_pct(tables, n)
-    span = max(step_pct, abs(measured))
+    # a search that ends on a band that does not run (-100 %) leaves no residual to cover: its starts fail
+    span = max(step_pct, abs(measured)) if measured > -100 else step_pct
     rng = np.random.default_rng(seed)
     times, met = [], 0.0
     timeouts = collections.Counter()
@@ -116,7 +145,7 @@ def lock_times(tables, n, noise_model, starts=STARTS, seed=1):
         times.append(np.inf if cycles is None else cycles * loop.T_REF)
         met = max(met, abs(100 * (shifted.band_hz[cold.band] / (n * loop.F_REF) - 1)))
         timeouts.update(cold.failures)
-    if met < abs(measured) - 1e-9:
+    if measured > -100 and met < abs(measured) - 1e-9:
         raise RuntimeError(f"N = {n}: starts met a search residual of {met:.2f} %, below the measured {measured:.2f} %")
     return np.array(times), step_pct, measured, met, timeouts
 
@@ -142,7 +171,14 @@ def narrow_figures(tables, n, corner_noise_model, seed=1):
     probe_rms = PROBE_SHARE * float(np.std(errors))
     probe = np.random.default_rng(seed + 1000).normal(0, probe_rms, RUN_CYCLES)
     errors, reference, _ = loop.locked(Plant(tables, seed), n, gains, corner_noise_model, RUN_CYCLES, seed, band, word, probe)
-    bw, f, gain = loop.bandwidth(reference, errors + reference)
+    try:
+        bw, f, gain = loop.bandwidth(reference, errors + reference)
+    except ValueError as error:
+        # no -3 dB point: the output does not follow the reference, so the narrow gear has no bandwidth
+        bw, (f, gain) = 0.0, loop.transfer(reference, errors + reference)
+        failure = str(error)
+    else:
+        failure = None
     quiet = loop.locked(Plant(replace(tables, bbpd_sigma_s=0.0), seed), n, gains, loop.Noise(), LIMIT_CYCLES, seed,
                         band, word)[0]
     # random jitter from a run without the probe
@@ -150,7 +186,7 @@ def narrow_figures(tables, n, corner_noise_model, seed=1):
                                        band, word)
     output = errors + reference  # fb edge against the ideal clock
     run_f, run_psd = loop.spectrum(output, output, 4096)
-    return {"band": band, "word": word, "bw_hz": bw, "rj_s": loop.rms_in_band(output),
+    return {"band": band, "word": word, "bw_hz": bw, "bw_failure": failure, "rj_s": loop.rms_in_band(output),
             "limit_cycle_s": float(np.std(quiet)), "detector_input_s": float(np.std(errors)), "probe_s": probe_rms,
             "transfer_f_hz": f.tolist(), "transfer_gain": gain.tolist(),
             "run_f_hz": run_f.tolist(), "run_psd": run_psd.real.tolist()}
@@ -206,7 +242,7 @@ def figures(tables, sources, reference, folder, log):
         try:
             result = narrow_figures(tables, n, noise_of(sources[n], reference))
         except RuntimeError as error:
-            # no lock code, so no narrow gear to measure: the row fails on the printed 0
+            # no lock code, so no narrow gear to measure: the rows fail on the printed 0 and 999
             log(f"N {n}: {error}; bw_mhz printed as 0")
             print("bw_mhz = 0")
             if n == JITTER_N:
@@ -214,13 +250,17 @@ def figures(tables, sources, reference, folder, log):
             continue
         log(f"N {n}: k {gains['k']} share {gains['share']}/16, band {result['band']} word {result['word']},"
             f" detector input {result['detector_input_s'] * 1e12:.2f} ps rms, probe {result['probe_s'] * 1e12:.2f} ps rms")
+        if result["bw_failure"]:
+            log(f"N {n}: {result['bw_failure']}; bw_mhz printed as 0")
         print(f"bw_mhz = {result['bw_hz'] / 1e6:.4f}")
         if n == JITTER_N:
             log("rj_ps is an estimate: the model's run with the simulated noise sources, 10 kHz to 25 MHz;"
                 " limit_cycle_ps is the noiseless run's rms error, no random jitter")
             print(f"rj_ps = {result['rj_s'] * 1e12:.4f}")
             print(f"limit_cycle_ps = {result['limit_cycle_s'] * 1e12:.4f}")
+            source_f, spectra = by_source(tables, n, noise_of(sources[n], reference), result["band"], result["word"])
             summary = {"f_out_hz": n * loop.F_REF, "oscillator": {k: v for k, v in sources[n].items() if np.isscalar(v)},
+                       "source_f_hz": source_f, "source_psd": spectra,
                        "reference_s": reference, "detector_s": tables.bbpd_sigma_s,
                        **{k: result[k] for k in ("transfer_f_hz", "transfer_gain", "run_f_hz", "run_psd")}}
             (folder / "noise_summary.json").write_text(json.dumps(summary) + "\n")

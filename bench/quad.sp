@@ -11,7 +11,7 @@ quad: oscillator with its phase buffers near 600 MHz, quadrature error of the fo
 .include $ROOT/ana/div2.sp
 
 * band: the first guess of the band search in the control block; the DAC sits at mid code
-.param band=64 dac=64
+.param band=68 dac=64
 .csparam band_start={band}
 
 * SUPPLIES, oscillator and buffers apart, each through 1 ohm

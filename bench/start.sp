@@ -119,13 +119,14 @@ Cph270 ph270 0 100f
 .control
 set num_threads=1
 set noaskquit
+let failed = 0
 
 * CASE 0: ENABLE AT BAND 0; CASE 1: ENABLE AT BAND 255; CASE 2: SUPPLY RAMP AT BAND 0
-* time step: 30 or more a cycle at the case's band; each run ends 200 ns after hold's release
+* time step: 30 or more a cycle at the case's band; each run ends 150 ns after hold's release
 foreach case 0 1 2
   if $case = 0
     set tmax = 80p
-    set tstop = 520n
+    set tstop = 470n
     let origin = 20n
     let release = 320n
   end
@@ -133,8 +134,8 @@ foreach case 0 1 2
     alterparam band = 255
     alterparam code = 127
     reset
-    set tmax = 25p
-    set tstop = 520n
+    set tmax = 30p
+    set tstop = 470n
     let origin = 20n
     let release = 320n
   end
@@ -144,7 +145,7 @@ foreach case 0 1 2
     alterparam mode = 1
     reset
     set tmax = 80p
-    set tstop = 1.6u
+    set tstop = 1.55u
     let origin = 100n
     let release = 1.4u
   end
@@ -162,7 +163,8 @@ foreach case 0 1 2
   meas tran swing_last max diff from=$&late_to to=$&tend
   meas tran pa_low min v(pa0) from=$&late_to to=$&tend
   meas tran pa_high max v(pa0) from=$&late_to to=$&tend
-  meas tran period trig diff val=0 rise=2 from=$&late_to targ diff val=0 rise=3 from=$&late_to
+  let swing_mv = 2e3 * swing_last
+  print swing_mv
 
   * BIAS: nbias within 2 % of its final level, which must come before hold's release
   let nbias_end = v(nbias)[last]
@@ -170,44 +172,48 @@ foreach case 0 1 2
   meas tran t_bias when v(nbias)=$&nbias_near rise=last
   let bias_us = (t_bias - origin) * 1e6
   print bias_us
-  if t_bias gt release
-    echo "error: case $case released hold before the bias had settled"
-    quit 1
-  end
 
-  * A ring that has not settled, or whose swing does not switch the phase buffer, leaves no figure.
+  * A case whose bias settles after hold's release, or whose ring does not reach a steady swing that switches
+  * the phase buffer, leaves no start figure and fails the deck.
   let moving = abs(swing_last - swing_late) gt 0.05 * swing_last
   let small = (pa_low gt 0.1 * vdd_end) or (pa_high lt 0.9 * vdd_end)
-  if moving or small
-    echo "error: case $case did not reach a steady swing that switches the phase buffer"
-    quit 1
-  end
-
-  * FULL SWING: from the end of the last window of 1.5 periods whose peak stays under 0.9 of the settled one,
-  * the first rise through 0.9 of it
-  let full = 0.9 * swing_last
-  let width = 1.5 * period
-  let from = origin
-  let short_end = origin
-  while from + width lt tend
-    let to = from + width
-    meas tran peak max diff from=$&from to=$&to
-    if peak lt full
-      let short_end = to
-    end
-    let from = to
-  end
-  meas tran t_full when diff=$&full rise=1 from=$&short_end
-  let start_us = (t_full - origin) * 1e6
-  if $case = 2
-    let ramp_us = start_us
-    print ramp_us
+  if t_bias gt release
+    echo "error: case $case released hold before the bias had settled"
+    let failed = failed + 1
   else
-    let dco_us = start_us
-    print dco_us
+    if moving or small
+      echo "error: case $case did not reach a steady swing that switches the phase buffer"
+      let failed = failed + 1
+    else
+      * FULL SWING: from the end of the last window of 1.5 periods whose peak stays under 0.9 of the settled
+      * one, the first rise through 0.9 of it
+      meas tran period trig diff val=0 rise=2 from=$&late_to targ diff val=0 rise=3 from=$&late_to
+      let full = 0.9 * swing_last
+      let width = 1.5 * period
+      let from = origin
+      let short_end = origin
+      while from + width lt tend
+        let to = from + width
+        meas tran peak max diff from=$&from to=$&to
+        if peak lt full
+          let short_end = to
+        end
+        let from = to
+      end
+      meas tran t_full when diff=$&full rise=1 from=$&short_end
+      let start_us = (t_full - origin) * 1e6
+      if $case = 2
+        let ramp_us = start_us
+        print ramp_us
+      else
+        let dco_us = start_us
+        print dco_us
+      end
+    end
   end
-  let swing_mv = 2e3 * swing_last
-  print swing_mv
+end
+if failed gt 0
+  quit 1
 end
 .endc
 .end

@@ -116,6 +116,33 @@ def supply_power(t, i, vdd, t_from, t_to):
     return power
 
 
+def window_mean(t, v, t_from, t_to):
+    """Mean of v over [t_from, t_to], trapezoid rule."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    if not t[0] <= t_from < t_to <= t[-1]:
+        raise ValueError(f"window {t_from:.6g} to {t_to:.6g} s outside the run or empty")
+    inside = (t > t_from) & (t < t_to)
+    tw = np.concatenate(([t_from], t[inside], [t_to]))
+    vw = np.interp(tw, t, v)
+    return float(np.sum((vw[1:] + vw[:-1]) / 2 * np.diff(tw)) / (t_to - t_from))
+
+
+def settling_remainder(t, v, bounds, still=20e-6):
+    """Move still to come of a node settling as one exponential, from its means over three equal windows
+    (bounds: four times): the last mean's distance to the final value, final minus last. A node that moved less
+    than `still` over the last window step counts as settled (0); one that does not settle raises."""
+    if len(bounds) != 4 or np.any(np.diff(bounds) <= 0) or np.ptp(np.diff(bounds)) > 1e-3 * (bounds[1] - bounds[0]):
+        raise ValueError(f"need three equal windows in order, got bounds {bounds}")
+    means = [window_mean(t, v, bounds[k], bounds[k + 1]) for k in range(3)]
+    first, second = means[0] - means[1], means[1] - means[2]
+    if abs(second) < still:
+        return 0.0
+    ratio = second / first if first else np.inf
+    if not 0 < ratio < 0.9:
+        raise ValueError(f"node not settling: window means {means}")
+    return float(-second * ratio / (1 - ratio))
+
+
 def peak_to_peak(values):
     """Largest value minus smallest."""
     values = np.asarray(values, float)

@@ -329,8 +329,8 @@ def locked(plant, n, gains, noise, cycles, seed, band, word, probe=None, settle=
     return errors[settle:], reference[settle:], words[settle:]
 
 
-def lock_point(plant, n, gains=None):
-    """Band and word that a noiseless SEARCH and FREQ hand to the bang-bang gears: the chip's lock code."""
+def handover_point(plant, n, gains=None):
+    """Band and word that a noiseless SEARCH and FREQ hand to the bang-bang gears."""
     from dataclasses import replace
     quiet = Plant(replace(plant.tables, bbpd_sigma_s=0.0))
     gains = gains or Gains(k=n // 2, share=0).fill(plant.tables.fine_ppm)
@@ -338,6 +338,19 @@ def lock_point(plant, n, gains=None):
     model.search()
     if not model.frequency_loop():
         raise RuntimeError(f"N = {n}: FREQ does not settle after SEARCH (band {model.band})")
+    return model.band, model.word()
+
+
+def lock_point(plant, n, gains=None):
+    """Band and word at the lock flag of a noiseless cold start: the chip's lock code. FREQ alone hands over
+    a word some hundreds of ppm off, which NARROW's small steps would take thousands of cycles to pull in."""
+    from dataclasses import replace
+    quiet = Plant(replace(plant.tables, bbpd_sigma_s=0.0))
+    gains = gains or Gains(k=n // 2, share=0).fill(plant.tables.fine_ppm)
+    model = Loop(quiet, n, gains)
+    if model.cold_start(0.0) is None:
+        raise RuntimeError(f"N = {n}: a noiseless cold start ends without lock ({', '.join(model.failures)},"
+                           f" band {model.band})")
     return model.band, model.word()
 
 
@@ -365,14 +378,18 @@ def rms_in_band(x, f_low=10e3, f_high=25e6, segment=None):
     return float(np.sqrt(np.sum(psd.real[band]) * df))
 
 
-def bandwidth(reference, output, segment=1024):
-    """-3 dB frequency of the jitter transfer from the reference's edges to the output's."""
+def transfer(reference, output, segment=1024):
+    """Jitter transfer |S_xy| / S_xx from the reference's edges to the output's, smoothed over five bins."""
     f, sxy = spectrum(reference, output, segment)
     _, sxx = spectrum(reference, reference, segment)
     gain = np.abs(sxy[1:]) / sxx.real[1:]
-    # smooth over five neighbouring bins, then the first fall through 1/sqrt(2) from above
-    gain = np.convolve(gain, np.ones(5) / 5, mode="valid")
-    f = f[3:-2]
+    return f[3:-2], np.convolve(gain, np.ones(5) / 5, mode="valid")
+
+
+def bandwidth(reference, output, segment=1024):
+    """-3 dB frequency of the jitter transfer from the reference's edges to the output's: the first fall
+    through 1/sqrt(2) from above."""
+    f, gain = transfer(reference, output, segment)
     below = np.flatnonzero((gain[:-1] >= 2 ** -0.5) & (gain[1:] < 2 ** -0.5))
     if len(below) == 0 or gain[0] < 2 ** -0.5:
         raise ValueError("the jitter transfer never falls through -3 dB")

@@ -37,28 +37,23 @@ def tuning(paths, labels, out):
 
 
 def phase_noise(summary_path, out):
-    """Output phase noise at 600 MHz by source: each source through its own transfer of the model's loop,
-    and the model's noisy run."""
+    """Output phase noise at 600 MHz: the free-running oscillator, the model's runs with one source each and
+    with all of them (one-sided time spectra of the fb edge, as L(f) of the output clock)."""
     summary = json.loads(Path(summary_path).read_text())
-    f = np.array(summary["transfer_f_hz"])
-    gain = np.array(summary["transfer_gain"])
     f_out = summary["f_out_hz"]
-    osc = summary["oscillator"]
-    to_dbc = lambda time_psd: 10 * np.log10((2 * np.pi * f_out) ** 2 * time_psd / 2)
-    oscillator = noise.phase_noise_dbc(osc, f) + 10 * np.log10(np.abs(1 - gain) ** 2 + 1e-12)
-    # white edge jitter, one sample a reference cycle, through the jitter transfer
-    reference = to_dbc(2 * summary["reference_s"] ** 2 / F_REF * gain ** 2)
-    detector = to_dbc(2 * summary["detector_s"] ** 2 / F_REF * gain ** 2)
+    to_dbc = lambda time_psd: 10 * np.log10((2 * np.pi * f_out) ** 2 * np.asarray(time_psd) / 2 + 1e-30)
     figure, axis = plt.subplots(figsize=(5.5, 3.4), dpi=100)
-    axis.semilogx(f, noise.phase_noise_dbc(osc, f), color="0.6", lw=0.8, ls="--", label="oscillator, free running")
-    axis.semilogx(f, oscillator, lw=1, label="oscillator in the loop")
-    axis.semilogx(f, reference, lw=1, label="reference and receiver")
-    axis.semilogx(f, detector, lw=1, label="detector")
+    f = np.array(summary["source_f_hz"])
+    keep = f > 0
+    axis.semilogx(f[keep], noise.phase_noise_dbc(summary["oscillator"], f[keep]), color="0.6", lw=0.8, ls="--",
+                  label="oscillator, free running")
+    for name, psd in summary["source_psd"].items():
+        axis.semilogx(f[keep], to_dbc(np.array(psd)[keep]), lw=0.8, label=f"{name} alone")
     run_f, run_psd = np.array(summary["run_f_hz"]), np.array(summary["run_psd"])
     keep = run_f > 0
-    axis.semilogx(run_f[keep], to_dbc(run_psd[keep]), color="k", lw=0.8, label="model run, all sources")
+    axis.semilogx(run_f[keep], to_dbc(run_psd[keep]), color="k", lw=1, label="all sources")
     axis.set(xlabel="offset, Hz", ylabel="dBc/Hz", title=f"phase noise at {f_out / 1e6:.0f} MHz, tt (model estimate)",
-             xlim=(1e4, 2.5e7))
+             xlim=(1e4, 2.5e7), ylim=(-170, -60))
     axis.grid(alpha=0.3, which="both")
     axis.legend(fontsize=7)
     figure.tight_layout()
@@ -69,20 +64,23 @@ CORNERS = ("tt", "ss_hot", "ff_cold")
 
 
 def from_run(run, out):
-    """Both plots from a model run's folder (signoff's spec/model, one subfolder a corner)."""
+    """Both plots from a model run's folder (signoff's spec/model, one subfolder a corner): the tuning curves
+    of the corners that the run holds, tt among them, and the phase noise at tt."""
     run, out = Path(run), Path(out)
-    tables = [run / corner / "blocks" / "tables.json" for corner in CORNERS]
-    missing = [str(path) for path in tables if not path.is_file()]
+    found = [(corner, run / corner / "blocks" / "tables.json") for corner in CORNERS]
+    found = [(corner, path) for corner, path in found if path.is_file()]
     summary = run / "tt" / "blocks" / "noise_summary.json"
-    if missing or not summary.is_file():
-        raise FileNotFoundError(f"model run incomplete: {missing + ([] if summary.is_file() else [str(summary)])}")
+    if not found or found[0][0] != "tt" or not summary.is_file():
+        raise FileNotFoundError(f"{run}: no finished tt model run (tables.json and noise_summary.json)")
     out.mkdir(parents=True, exist_ok=True)
-    tuning(tables, CORNERS, out / "tuning_curves.png")
+    tuning([path for _, path in found], [corner for corner, _ in found], out / "tuning_curves.png")
     phase_noise(summary, out / "phase_noise_tt.png")
+    return [corner for corner, _ in found]
 
 
 if __name__ == "__main__":
     if len(sys.argv) not in (2, 3):
         sys.exit("usage: python3 model/plots.py RUN [OUT]  (RUN: build/signoff/gelvane.sim.model/spec/model,"
                  " OUT: doc/plots)")
-    from_run(sys.argv[1], sys.argv[2] if len(sys.argv) == 3 else ROOT / "doc" / "plots")
+    corners = from_run(sys.argv[1], sys.argv[2] if len(sys.argv) == 3 else ROOT / "doc" / "plots")
+    print(f"tuning curves of {', '.join(corners)}; phase noise at tt")

@@ -1,3 +1,4 @@
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -212,3 +213,78 @@ def test_stage_a_refuses_a_missing_or_broken_buffer():
         band.stage_a(text.replace(".subckt qbuf", ".subckt other"))
     with pytest.raises(ValueError, match="not driven"):
         band.stage_a(text.replace("XMN_clock90 pa90", "XMN_clock90 nowhere").replace("XMP_clock90 pa90", "XMP_clock90 nowhere"))
+
+
+def test_expand_includes(tmp_path):
+    (tmp_path / "qbuf.sp").write_text((ROOT / "ana" / "qbuf.sp").read_text())
+    netlist = tmp_path / "netlist.sp"
+    netlist.write_text(f'* leaves\n.include "{tmp_path / "qbuf.sp"}"\n')
+    assert band.stage_a(band.expand_includes(netlist)).startswith(".subckt qbuf_stage_a ")
+    netlist.write_text(f".include {tmp_path / 'missing.sp'}\n")
+    with pytest.raises(FileNotFoundError):
+        band.expand_includes(netlist)
+
+
+# THE BENCH ON A SYNTHETIC RING
+
+def bench_module():
+    import importlib.util
+
+    spec = importlib.util.spec_from_file_location("band_bench", ROOT / "bench" / "band.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+class SyntheticCorner:
+    """A ring whose frequency follows the code lines at once: 300 MHz at band 0, x3 over the bands, +3 % over the
+    DAC, +-100 ppm from q; the ring stops in `stopped` bands at DAC 0."""
+    vdd = VDD
+
+    def __init__(self, stopped=()):
+        self.stopped = set(stopped)
+
+    def simulate(self, name, schedule, t_stop, t_max):
+        t = np.arange(0, t_stop + 2 * t_max, t_max)
+        k = np.searchsorted([time for time, _ in schedule], t, side="right") - 1
+        states = [state for _, state in schedule]
+        f = np.array([300e6 * 3 ** (s["band"] / 255) * (1 + 0.03 * s["code"] / 127)
+                      * (1 + (100e-6 if s["q"] == 0 else -100e-6) * s["en"]) for s in states])[k]
+        amplitude = np.array([0.01 if s["band"] in self.stopped and s["code"] == 0 else 0.75 for s in states])[k]
+        diff = amplitude * np.sin(2 * np.pi * np.cumsum(f) * t_max)
+        code = np.array([s["code"] for s in states])[k]
+        return {"diff": (t, diff), "pa0": (t, np.where(diff > 0.05, VDD, 0.0)), "vc": (t, code / 127 * 1.19)}
+
+
+def run_bench(monkeypatch, tmp_path, corner):
+    bench = bench_module()
+    monkeypatch.setattr(bench, "Corner", lambda *args: corner)
+    monkeypatch.setattr(bench, "WORKERS", 1)
+    monkeypatch.setattr(sys, "argv", ["band.py"])
+    for name, value in dict(SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER="-", SIGNOFF_NETLIST="-", SIGNOFF_VDD="1.2").items():
+        monkeypatch.setenv(name, value)
+    bench.main()
+
+
+def printed(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
+
+
+def test_bench_known_answers(monkeypatch, tmp_path, capsys):
+    run_bench(monkeypatch, tmp_path, SyntheticCorner())
+    figures = printed(capsys.readouterr().out)
+    assert figures["low_mhz"] == pytest.approx(300.0, rel=1e-3)
+    assert figures["high_mhz"] == pytest.approx(927.0, rel=1e-3)
+    assert figures["overlap_pct"] == pytest.approx((1.03 - 3 ** (1 / 255)) / 0.03 * 100, abs=1.0)
+    assert figures["reversals"] == 0
+    assert figures["prop_ppm_min"] == pytest.approx(200, abs=2) and figures["prop_ppm_max"] == pytest.approx(200, abs=2)
+    assert figures["slope_ratio"] < 1.3
+
+
+def test_bench_fails_on_a_stopped_band(monkeypatch, tmp_path, capsys):
+    with pytest.raises(SystemExit) as stop:
+        run_bench(monkeypatch, tmp_path, SyntheticCorner(stopped={0, 1, 2}))
+    assert "no row figures" in str(stop.value)
+    figures = printed(capsys.readouterr().out)
+    assert figures["stopped_dac0"] == 3 and figures["stopped_dac0_top"] == 2
+    assert "low_mhz" not in figures and "overlap_pct" not in figures

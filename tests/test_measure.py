@@ -455,3 +455,80 @@ def test_next_edge_carried_past_the_run():
 def test_next_edge_refuses_too_few_or_disordered_edges(edges):
     with pytest.raises(ValueError):
         loop_module().next_edge(edges, 145e-9)
+
+
+# SETTLING OF THE DAC NODE IN THE OPEN RUNS
+
+def exponential(final, step, tau, t_end=150e-9):
+    t = np.linspace(0, t_end, 3001)
+    return t, final + step * np.exp(-t / tau)
+
+
+@pytest.mark.parametrize("step", [6e-3, -6e-3])
+def test_settling_remainder_of_one_exponential(step):
+    t, v = exponential(0.66, step, 60e-9)
+    bounds = np.array([25, 65, 105, 145]) * 1e-9
+    last = measure.window_mean(t, v, 105e-9, 145e-9)
+    assert measure.settling_remainder(t, v, bounds) == pytest.approx(0.66 - last, rel=1e-3)
+    assert np.sign(measure.settling_remainder(t, v, bounds)) == -np.sign(step)
+
+
+def test_settling_remainder_of_a_settled_node_is_zero():
+    t = np.linspace(0, 150e-9, 301)
+    assert measure.settling_remainder(t, np.full_like(t, 0.66), np.array([25, 65, 105, 145]) * 1e-9) == 0
+
+
+@pytest.mark.parametrize("v", [lambda t: 0.66 + 1e5 * t, lambda t: 0.66 + 1e-3 * np.sin(2 * np.pi * t / 80e-9)])
+def test_settling_remainder_refuses_a_node_that_does_not_settle(v):
+    t = np.linspace(0, 150e-9, 3001)
+    with pytest.raises(ValueError):
+        measure.settling_remainder(t, v(t), np.array([25, 65, 105, 145]) * 1e-9)
+
+
+@pytest.mark.parametrize("bounds", [[25, 65, 105], [25, 65, 100, 145], [25, 105, 65, 145], [25, 65, 105, 160]])
+def test_settling_remainder_refuses_bad_windows(bounds):
+    t, v = exponential(0.66, 6e-3, 60e-9)
+    with pytest.raises(ValueError):
+        measure.settling_remainder(t, v, np.array(bounds) * 1e-9)
+
+
+def test_window_mean():
+    t = np.array([0.0, 1.0, 2.0])
+    assert measure.window_mean(t, np.array([0.0, 2.0, 2.0]), 0.5, 1.5) == pytest.approx(1.75)
+    with pytest.raises(ValueError):
+        measure.window_mean(t, t, 1.5, 2.5)
+
+
+def test_settled_hz_carries_vc_through_hz_per_volt():
+    loop = loop_module()
+    runs = {c: {"hz_open": 600e6 + 7e5 * (c - 70), "vc": 0.66 + 0.01 * (c - 70), "vc_shift": -1e-3} for c in (69, 70, 71)}
+    hz = loop.settled_hz(runs)
+    assert hz[70] == pytest.approx(600e6 - 7e4) and hz[71] - hz[69] == pytest.approx(1.4e6)
+    assert loop.settled_hz({70: runs[70]})[70] == 600e6
+    runs[71]["hz_open"] = 598e6
+    with pytest.raises(RuntimeError):
+        loop.settled_hz(runs)
+
+
+class FakeCorner:
+    """Open runs of a ring whose settled frequency rises 0.28 MHz a code and reaches 600 MHz at code 72.1."""
+    target_hz = 600e6
+
+    def __init__(self, offset_codes=0.0):
+        self.runs, self.offset = [], offset_codes
+
+    def word_run(self, band, code, t_align):
+        self.runs.append(code)
+        hz = 600e6 + 0.28e6 * (code - 72.1 - self.offset)
+        return {"code": code, "hz_open": hz + 30e3, "vc": 0.6 + 0.01 * code, "vc_shift": -1e-3}
+
+    def many(self, function, jobs):
+        return [function(*job) for job in jobs]
+
+
+@pytest.mark.parametrize("first, gain", [(71, 0.7e6), (61, 0.39e6), (80, 0.28e6)])
+def test_choose_word_brackets_the_target(first, gain):
+    corner = FakeCorner()
+    words = loop_module().choose_word(corner, 202, first, gain)
+    assert [w["code"] for w in words] == [71, 72, 73]
+    assert words[0]["hz"] <= 600e6 <= words[2]["hz"] and len(corner.runs) == len(set(corner.runs)) <= 6

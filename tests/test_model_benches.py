@@ -74,3 +74,17 @@ def test_cold_starts_cover_the_measured_residual():
     from model.plant import nominal_tables
     times, step, measured, met, _ = model.lock_times(nominal_tables(), 10, loop.Noise(), starts=3)
     assert len(times) == 3 and met >= abs(measured) and step > 0
+
+
+def test_noise_by_source_puts_the_oscillator_where_it_was_added(monkeypatch):
+    from model import loop
+    from model.plant import Plant, nominal_tables
+    monkeypatch.setattr(model, "RUN_CYCLES", 8192)
+    tables = nominal_tables()
+    band, word = loop.lock_point(Plant(tables), 12, model.shipped_gains(12))
+    osc = {"f_hz": 600e6, "white_dbc_1mhz": -95.0, "flicker_corner_hz": 1e6}
+    f, spectra = model.by_source(tables, 12, model.noise_of(osc, 0.1e-12), band, word)
+    low = (np.array(f) > 2e4) & (np.array(f) < 3e5)
+    alone = {name: np.mean(np.array(psd)[low]) for name, psd in spectra.items()}
+    assert alone["oscillator"] > 10 * alone["limit cycle and sigma-delta"]
+    assert alone["oscillator"] > 10 * alone["reference and receiver"]
