@@ -14,10 +14,8 @@ XRSN inn outn vss rppd w=0.5u l=5u b=0
 XMLN outn outp tail vss sg13_lv_nmos w=28u l=0.26u ng=4 as=7.42p ad=5.32p ps=44.12u pd=29.52u $ negative conductance above the resistor load at band 0
 XMLP outp outn tail vss sg13_lv_nmos w=28u l=0.26u ng=4 as=7.42p ad=5.32p ps=44.12u pd=29.52u
 
-* SWITCHED LATCH
-XMXN outn outp switched vdda sg13_lv_pmos w=0.5u l=0.26u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ about 2 % of the fine range
-XMXP outp outn switched vdda sg13_lv_pmos w=0.5u l=0.26u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMS switched vc vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one switch for both sides, off at vc = vdd
+* FINE CONTROL
+* vc stays on the port list; M_C and M_P sit beside the tails in dco_bank
 
 * NODE CAPACITANCE
 XCL outp outn cap_cmim w=8.5u l=8.5u $ sets the band range, less sensitive to wiring than device capacitance

@@ -28,7 +28,7 @@ STEPS = 30  # time steps a ring cycle at the fastest band; trap reads about 0.3 
 MARGIN = 1.15  # on each frequency estimate from the probes
 KIT_BUFFER = "sg13g2_buf_1"  # drives a line that changes within a run, from the bench's digital supply
 SERIES = "rppd w=1u l=7.5u b=0"  # about 2 kohm, a kit buffer's output resistance, on a line static in a run
-STDCELLS = Path(os.environ.get("PDK_ROOT", "/nokit")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/nokit")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 EDGE = 100e-12
 RELEASE = 1e-9  # hold released
 WORKERS = int(os.environ.get("BAND_WORKERS", 4))  # ngspice runs at once
@@ -117,6 +117,7 @@ def deck(name, schedule, t_stop, t_max, header, netlist, levels, stdcells, stage
         ".options method=trap",
         ".control",
         "set num_threads=1",
+        "set numdgt=12",
         f"tran {t_max:.4e} {t_stop + 2 * t_max:.6e} 0 {t_max:.4e}",  # the last window ends inside the record
         f"wrdata {name}.data v(r0)-v(r180) v(pa0) v(vc)",
         ".endc",
@@ -152,9 +153,31 @@ class Corner:
         fatal = re.search(r"(?mi)^.*(error|timestep too small|aborted).*$", log)
         if done.returncode or fatal:
             raise RuntimeError(f"ngspice failed in {name}: {fatal[0] if fatal else done.returncode}")
-        vectors = measure.read_wrdata(self.folder / f"{name}.data", VECTORS)
+        data = self.folder / f"{name}.data"
+        drop_repeated_times(data)
+        vectors = measure.read_wrdata(data, VECTORS)
         (self.folder / f"{name}.data").unlink()
         return vectors
+
+
+def drop_repeated_times(path):
+    """ngspice may step by less than its printed resolution at a breakpoint and write one time twice; the later
+    of two such rows stays. Any other fault of the file is left for the reader to find."""
+    lines = Path(path).read_text().splitlines()
+    kept, last = [], None
+    for line in lines:
+        words = line.split()
+        try:
+            time = float(words[0])
+        except (IndexError, ValueError):
+            kept.append(line)
+            continue
+        if last is not None and time == last[0]:
+            kept[last[1]] = line
+            continue
+        last = (time, len(kept))
+        kept.append(line)
+    Path(path).write_text("\n".join(kept) + "\n")
 
 
 def state(band_code, code, q=0, en=0, hold=0):
@@ -228,8 +251,8 @@ def sweep(corner, plan, code, first, last, direction):
 
 
 def checked(corner, plan, band_code):
-    """One run at a checked band: neutral at DAC mid, the proportional unit toggled q = 0 1 0 1 0, then the DAC
-    stepped to 0 and ramped one code every RAMP_CYCLES cycles to 127."""
+    """One run at a checked band: neutral at DAC mid, the proportional unit toggled through PROP_STATES, then the
+    DAC stepped to 0 and ramped one code every RAMP_CYCLES cycles to 127."""
     period = plan.period(band_code)
     schedule = [(0.0, state(band_code, MID_CODE, hold=1)), (RELEASE, state(band_code, MID_CODE))]
     time = RELEASE + START
@@ -369,7 +392,8 @@ def main():
     low, low_residue, low_swing = band_table(sweeps, 0)
     high, high_residue, high_swing = band_table(sweeps, TOP_CODE)
     write_table(folder / "bands.csv", low, high, low_residue, high_residue)
-    loose = sorted(set(band.unsettled(low, low_residue, SETTLE_SHARE)) | set(band.unsettled(high, high_residue, SETTLE_SHARE)))
+    loose = sorted(set(band.unsettled(low, low_residue, SETTLE_SHARE))
+                   | set(band.unsettled(high, high_residue, SETTLE_SHARE)))
     if loose:
         show({**extra, "cpu_s": cpu_seconds()})
         sys.exit(f"bands {loose}: the readings from below and above differ by more than "
@@ -381,7 +405,8 @@ def main():
         "overlap_pct": overlap,
         "reversals": band.reversals(low, high),
         "overlap_band": worst,
-        "residue_max": float(max(np.max(low_residue / band.local_steps(low)), np.max(high_residue / band.local_steps(high)))),
+        "residue_max": float(max(np.max(low_residue / band.local_steps(low)),
+                                 np.max(high_residue / band.local_steps(high)))),
         **extra,
         "swing_min_mv": min(min(low_swing.values()), min(high_swing.values())) * 1e3,
         "cpu_s": cpu_seconds(),

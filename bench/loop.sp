@@ -4,19 +4,19 @@
 * By hand, the defaults below being the closed run of bench/loop.py at tt (plan.json, closed/loop.sp):
 *   bench/cosim/build.sh FOLDER && bench/hand/run.sh tt bench/loop.sp FOLDER
 *   python3 -m gelvane.measure FOLDER/loop.data --n 12 --vdd 1.2 --names ref_in,ref_clk,fb,q,pa0,vc,idda,iddd
-*     --supply idda,iddd --from FROM    (FROM in ns: the alignment less 1 ns, t_reset + 34)
+*     --supply idda,iddd --from 157.684    (the alignment less 1 ns: t_reset + 34 ns)
 
 * RUN PARAMETERS
 .param n_div=12
-.param band=64
-.param held=70
-.param acc_preset=35840
-.param sdm_preset=7
+.param band=77
+.param held=72
+.param acc_preset=36608
+.param sdm_preset=0
 .param k=6
-.param integral_step=4
-.param ref_delay=5n
-.param t_reset=132n
-.param t_stop=200n
+.param integral_step=1
+.param ref_delay=18.1653n
+.param t_reset=123.684n
+.param t_stop=968.684n
 .param max_step=33p
 
 * FIXED TIMES

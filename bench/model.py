@@ -28,11 +28,11 @@ JITTER_N = 12
 # SHIPPED SETTINGS, one per N at every corner: narrow window k and the share of cycles that use k + 1,
 # and the gear steps in ppm
 # k against the tt block runs: a longer window holds the ring's flicker closer (less jitter, fewer lock
-# windows lost) but raises the bandwidth with the unit's step (301, 281, 173 ppm at the bands of N = 8, 10,
-# 12); k = 4 at N = 12 gives 1.3 MHz and 10 ps, k = 5 already 2.3 MHz
+# windows lost) but raises the bandwidth with the unit's step (334, 256, 191 ppm at the tt lock bands of
+# N = 8, 10, 12); N = 10 at k = 4 gives 3.2 MHz, at k = 3 1.7 MHz; N = 12 at k = 4 1.7 MHz and 5 ps
 SHIPPED = {
     8: dict(k=3, share=0),
-    10: dict(k=4, share=0),
+    10: dict(k=3, share=0),
     12: dict(k=4, share=0),
 }
 NARROW_PPM = 1.0

@@ -3,7 +3,8 @@ qbuf from a quadrature ring stand-in, phases loaded, en toggled across the perio
 .include $ROOT/ana/div2.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.param freq=600e6 swing=0.7 common=0.6
+* swing and common mode of the ring nodes at 600 MHz, tt (bench/quad.sp: 0.40 to 0.90 V)
+.param freq=600e6 swing=0.5 common=0.65
 .param period={1/freq}
 * en steps every 4 3/16 periods: eight offsets inside the period for each direction
 .param start=30n step={4.1875*period}

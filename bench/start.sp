@@ -16,10 +16,10 @@ start: enable to full ring swing at band 0 (DAC 0) and band 255 (DAC 127), and s
 * the ramp's end (origin of ramp_us: the ramp's start, supply at 0 V).
 * A noiseless transient needs hold: a ring released before its tails carry current decays to its balanced point,
 * which only noise would leave.
+* band 0 at DAC 0 is the slowest and weakest ring, band 255 at DAC 127 the fastest.
 .param mode=0 band=0 code=0
 .param ten=20n thold=300n tramp=100n
 .param trelease={mode == 0 ? ten + thold : tramp + 1u + thold}
-* band 0 at DAC 0 is the slowest and weakest ring, band 255 at DAC 127 the fastest.
 
 * SUPPLY
 * Both supplies come up together; every logic line follows the supply of its driver.
@@ -123,6 +123,7 @@ let failed = 0
 
 * CASE 0: ENABLE AT BAND 0; CASE 1: ENABLE AT BAND 255; CASE 2: SUPPLY RAMP AT BAND 0
 * time step: 30 or more a cycle at the case's band; each run ends 150 ns after hold's release
+* origin and release repeat the parameters: ten, trelease
 foreach case 0 1 2
   if $case = 0
     set tmax = 80p

@@ -22,33 +22,34 @@ were built. Each row names the test or run that covers it, or says pending with 
      - fatal
      - FREQ (a counter loop on the word) and ALIGN (hold ring and dividers, release on a reference edge) between
        SEARCH and WIDE.
-     - Pending: model lock_us over 100 seeded starts and logic cases for each N. The loop bench already starts
-       its ring by ALIGN's hold and release.
+     - Logic bench cases ``cold_start_n8``, ``cold_start_n10``, ``cold_start_n12`` (the RTL around the model's
+       plant) and model ``lock_us`` over 100 seeded starts for each N. The loop bench starts its ring by ALIGN's
+       hold and release.
    * - 2
      - The wide gear's integral step against the proportional step, with the DAC lag, grows a limit cycle of
        ±2200 ppm.
      - fatal
      - Wide gear as a digital proportional term plus a small integral step, sized with the DAC pole counted;
        gear change on sign-change density.
-     - Pending: logic case "wide gear started in lock". gv_filter has the gear and step ports.
+     - Logic bench case ``wide_in_lock`` (integral swing under 100 ppm); see also Q9.
    * - 3
      - The sequencer had no timeout, so a failed acquisition gave neither lock nor CAL_FAIL.
      - serious
      - Timeouts on every state, one retry from SEARCH, then CAL_FAIL.
-     - Pending: logic case with an oscillator model that cannot reach the target.
+     - Logic bench case ``unreachable_target`` (CAL_FAIL after one retry); ``tb_gv_logic`` "stuck detector".
    * - 4
      - Lock held while a drifting word rails and the loop slips a cycle every 250 cycles.
      - serious
      - Lock and drop rules on decision balance, word margin and the d2 count.
-     - Pending: logic cases with the band table shifted 1 % after lock and the reference at 40 MHz.
+     - Logic bench cases ``band_shift_after_lock`` and ``reference_40mhz`` (lock drops within two windows).
    * - 5
      - Bandwidth scales with the square of the proportional gain, so one fixed gain cannot hold 0.5 to 2 MHz
        over corners and N.
      - fatal
      - The proportional unit acts only in a window of k d2 cycles after each fb rise (gv_window); k per N from a
        register. The unit keeps its 0.02 % step.
-     - gv_window in the RTL testbench (widths for k = 0 to 9). Pending: model bw_mhz at 3 corners and 3 N, and
-       the band bench's prop_ppm_min/max.
+     - gv_window in the RTL testbench (widths for k = 0 to 9); model ``bw_mhz`` at each corner and N; the band
+       bench's prop_ppm_min/max (see Q5).
    * - 6
      - q = 1 (oscillator fast) was wired to the unit's up input, so the phase ran away 2 ps a cycle.
      - fatal (as drawn)
@@ -66,15 +67,16 @@ were built. Each row names the test or run that covers it, or says pending with 
      - At ss_hot the search refuses a corner that the word can still reach.
      - serious
      - An unbracketed end band still goes through FREQ; CAL_FAIL only if the word saturates there.
-     - Pending: logic cases at 0.5 % inside and outside the end band.
+     - Logic bench cases ``end_band_reachable`` (0.5 % inside band 255 locks) and ``unreachable_target``
+       (0.5 % outside gives CAL_FAIL).
    * - 9
      - Stopping the ring before the mux has left it freezes clk_out; an asynchronous clear cuts a pulse in
        flight.
      - serious
      - cmux clears a side asynchronously only through that side's dead input; the disable sequence moves the mux
        to bypass first.
-     - ``bench/mux.sp`` (row mux_pulse) with 8 select phases and a dead-side case. Pending: the disable sequence
-       in the logic.
+     - ``bench/mux.sp`` (row mux_pulse) with 8 select phases and a dead-side case; logic bench case
+       ``disable_sequence``.
    * - 10
      - A 30 ps start leaves no margin on lock_start; a 50 ps start fails at −60 ppm preset error.
      - serious
@@ -98,12 +100,13 @@ were built. Each row names the test or run that covers it, or says pending with 
      - start_up measured from a 1 µs supply ramp cannot be under 1 µs.
      - minor
      - Origin at enable with the supply up; the ramp case must only start.
-     - Pending: start bench. cgm_bias starts from a 1 µs ramp at every corner (``bench/cgm_bias_tb.sp``).
+     - ``bench/start.sp`` prints dco_us from enable and the ramp case apart. cgm_bias starts from a 1 µs ramp at
+       every corner and crossing (``bench/cgm_bias_tb.sp``, ``doc/crossings.md``).
    * - 14
      - The jitter budget counted a noiseless bang-bang dither as random jitter.
      - minor
      - Random jitter from the model run with noise sources; the noiseless limit cycle is printed apart.
-     - Pending: model rj_ps.
+     - Model ``rj_ps`` from the run with noise sources; ``limit_cycle_ps`` printed apart.
    * - S1
      - The phase gates took an enable from the reference domain unsynchronised; on some parts it meets a latch
        just as its phase rises, and the first pulse is short.
@@ -115,19 +118,114 @@ were built. Each row names the test or run that covers it, or says pending with 
      - serious
      - The model bench uses one shipped k per N at every corner; finer gain steps by alternating two window
        lengths between reference cycles.
-     - Pending: model bw_mhz (rule kept with the model's entry in ``signoff/pending``).
+     - The logic has one k per N with a share of cycles at k + 1 (gv_share, registers WIN8, WIN10, WIN12); the
+       model bench ships k = 3, 3, 4 at every corner (``bw_mhz``).
    * - S3
      - A retry after loss of reference runs the band search with the outputs still on the loop.
      - serious
      - Every entry to SEARCH, retries included, first completes RELOCK's switch to bypass and phase gating.
-     - Pending: logic case "reference returns after drift".
+     - Logic bench cases ``relock_divider_change`` and ``lor_return_after_drift``; ``tb_gv_logic`` checks the
+       mux and phase gates on every SEARCH cycle.
    * - S4
      - A reference lost during ALIGN stops d2 and the state timeout, so LOR never rises.
      - serious
      - A one-shot of about 40 ns (rppd and cap_cmim) releases ring and dividers without a reference edge.
-     - Pending: logic case "loss during ALIGN".
+     - Pending in ``signoff/pending``: the one-shot is analog and not built. Logic bench case ``lor_in_align``
+       passes with the one-shot modelled in its harness only.
    * - S5
      - a_dead = lor clears the bypass enable while a returning reference pulse is high, a 0.3 ns pulse.
      - serious
      - Assert a_dead only when lor is high and the loop side is selected.
-     - Pending: the logic that drives a_dead, and a short reference pause in the mux bench.
+     - The logic drives a_dead as lor and the loop side selected (checked each cycle in every logic case);
+       ``bench/mux.sp`` has a reference that misses three edges in bypass and returns (``pause_pulse_pct``
+       100.3 to 100.7 % at the three corners; 4.2 % with a_dead = lor, hand run at tt).
+
+Review of the first loop
+------------------------
+
+The first transistor loop was reviewed as netlists and waveforms, with each block's shortest bench run at two
+crossings. Findings Q1 to Q11 follow. Figures are schematic unless they say model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Q1
+     - Unsettled runs passed the lock rows: at tt the run started 435 ps early and still slewed after 61 cycles,
+       at ss_hot the error grew from +32 to +107 ps, and both read about 14 ps peak to peak.
+     - fatal
+     - The lock figures come from the last 15 cycles only if the run settled (each decision at least 3 times in
+       them, mean error within 3 ps of the 15 before); else they cover the whole run. The preset carries the DAC
+       node's remaining move into the open runs' frequency.
+     - ``tests/test_measure.py`` (a slewing record fails, a settled one passes, a dithering one whose mean moves
+       fails); bench ``loop`` prints ``settled`` and ``drift_ps`` at each corner.
+   * - Q2
+     - div456 drove fbb one inverter ahead of fb (37 ps), so the loop settled about 25 ps late against fb.
+     - serious
+     - fb and fbb from two equal slaves with matched clocks, own drivers and a cross-coupled keeper.
+     - ``bench/div_tb.sp`` prints ``skew_ps``: 1.97, 3.02, 2.04 ps at tt, ss_hot, ff_cold and at most 3.33 ps
+       at the crossings.
+   * - Q3
+     - The detector's rppd trim cancels its sense lag at tt only; at ss, 1.14 V, −40 °C q sat at mid-rail.
+     - fatal
+     - A short sense lag from a local clock buffer with a tracking data trim. Open: the version that meets the
+       offset decides 1 ps in 1.08 ns, and the one that decides in 0.25 ns is not yet retuned.
+     - ``bench/bbpd_tb.sp``, clocked through refrx from 0.3 ns and 2 ns edges, prints offset, memory, decision time
+       and decisions at full swing. Pending (``bbpd_q3``, lock_sign).
+   * - Q4
+     - The fine slope varied 3.5 : 1 over codes, so the integral step was 3.5 times the plan's.
+     - fatal
+     - M_S and its latch replaced by a long PMOS into each tail (gate vc) scaled with the band, and a shorter M_C.
+       Gains set in ppm from the fine-gain table (GAIN0 to GAIN7); the model fits the slope per code.
+     - Band bench's slope ratio over codes 16 to 111 (scratch runs of its checked-band functions: 1.72 to 2.26 at
+       tt, up to 2.60 at ss_hot, 1.77 to 1.88 at ff_cold). Pending (``dco_open_faults``).
+   * - Q5
+     - The proportional step changed sign near band 171, and ss_hot locked at band 201.
+     - fatal
+     - Each half of the unit is steered between its tail and a dump, with a dummy half on the tail when the real
+       one is dumped; slices grow with the segment.
+     - Band bench's ``prop_ppm_min``/``prop_ppm_max`` (scratch: 172 to 197 ppm at tt, 113 to 202 at ss_hot, 271 to
+       381 at ff_cold, against 180 to 220); ``bench/prop_sign.sp`` 139.8 ppm at band 64, tt. Pending.
+   * - Q6
+     - Band 0 did not start at the crossings and sat at threshold at ss_hot.
+     - serious
+     - Open: the cell needs a load that scales with the band current (``doc/failures.md``).
+     - Bench ``start`` (bands 0 and 255) and the band bench, which fails when a band falls short of full swing;
+       crossing runs in ``doc/crossings.md``. Pending (band rows, start_up).
+   * - Q7
+     - The loop cost 22 to 45 minutes of one core a corner, and the CI run 96 minutes.
+     - serious
+     - Search on the oscillator and DAC alone (``bench/loop_search.sp``), 50 steps a cycle, secant word search,
+       1 µs operating-point fallback.
+     - Bench ``loop`` prints ``cpu_s`` (1752 to 2522 s on a loaded machine, 596 to 758 s at low load); the CI time
+       is in the README. Pending.
+   * - Q8
+     - The loop deck existed only as Python strings.
+     - minor
+     - ``bench/loop.sp`` is a plain ngspice deck; the command sets its parameters and measures.
+     - Run by hand at ff_cold through ``bench/hand/run.sh`` (ngspice exit 0), and ``python3 -m gelvane.measure``
+       on the bench's data file printed the bench's figures.
+   * - Q9
+     - WIDE's digital term was 1096 ppm at the measured slope, a ±26 ps relay cycle.
+     - serious
+     - WIDE in ppm through GAIN0 to GAIN7 (proportional 2 LSB, integral 9/64 LSB), after a proportional-only
+       pull-in that ends on the first sign change.
+     - Logic bench case ``wide_in_lock``: integral swing ±31.8 ppm (limit 100), phase 31.5 ps peak to peak, model
+       plant.
+   * - Q10
+     - The core runs at 0.85 mW while the jitter budget assumed 4 mW.
+     - serious
+     - FoM measured: 159 to 160 dBc/Hz at 0.83 to 0.96 mW (model bench, ISF kicks and ``.noise``), above the 156
+       of rev 3, so the core was not scaled. Its flicker corner near 2 MHz makes it the whole of rj.
+     - Model bench ``osc_fom_dbc``, ``osc_power_mw`` and ``rj_ps``; ``doc/plots/phase_noise_tt.png``.
+   * - Q11
+     - The model's seeded starts covered ±1.2 %, while the residual reached 2.7 % at ff_cold, N = 8.
+     - minor
+     - Each N's first start runs the corner's own table; the others shift the table by up to the larger of one
+       band step and the measured residual, and the bench fails if the residual is not covered.
+     - ``tests/test_model_benches.py``; model ``lock_us``.

@@ -261,7 +261,8 @@ def run_bench(monkeypatch, tmp_path, corner):
     monkeypatch.setattr(bench, "Corner", lambda *args: corner)
     monkeypatch.setattr(bench, "WORKERS", 1)
     monkeypatch.setattr(sys, "argv", ["band.py"])
-    for name, value in dict(SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER="-", SIGNOFF_NETLIST="-", SIGNOFF_VDD="1.2").items():
+    for name, value in dict(SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER="-", SIGNOFF_NETLIST="-",
+                            SIGNOFF_VDD="1.2").items():
         monkeypatch.setenv(name, value)
     bench.main()
 
@@ -288,3 +289,15 @@ def test_bench_fails_on_a_stopped_band(monkeypatch, tmp_path, capsys):
     figures = printed(capsys.readouterr().out)
     assert figures["stopped_dac0"] == 3 and figures["stopped_dac0_top"] == 2
     assert "low_mhz" not in figures and "overlap_pct" not in figures
+
+
+def test_repeated_times_are_dropped(tmp_path):
+    bench = bench_module()
+    data = tmp_path / "run.data"
+    data.write_text("0 1 0 5\n1e-9 2 1e-9 6\n1e-9 3 1e-9 7\n2e-9 4 2e-9 8\n")
+    bench.drop_repeated_times(data)
+    assert data.read_text().split("\n")[1:3] == ["1e-9 3 1e-9 7", "2e-9 4 2e-9 8"]
+    data.write_text("0 1 0 5\n2e-9 2 2e-9 6\n1e-9 3 1e-9 7\n")  # time running back is not a repeat
+    bench.drop_repeated_times(data)
+    with pytest.raises(ValueError, match="does not increase"):
+        bench.measure.read_wrdata(data, ["a", "b"])

@@ -30,18 +30,19 @@ neutral) and steps the integral down. The logic captures q on the falling edge o
 | folder | contents |
 |---|---|
 | `ana/` | one subcircuit a file: the eleven leaf blocks, the `dco` level, the top level `gelvane_ana` and the estimated wire loads (`*_wires`) |
-| `rtl/` | loop logic: `gv_filter`, `gv_sdm`, `gv_window`, `gv_sync` and the top `gv_loop` that the loop deck runs through d_cosim |
-| `bench/` | ngspice decks of the blocks, the loop command (`loop.py`), the d_cosim fragment (`cosim/`), bench aids (`behav/`, `hand/`) |
-| `gelvane/` | measurement code of the loop run |
+| `rtl/` | the logic: top `gv_logic` (register port, sequencer, search, FREQ, filter with its gears and sigma-delta, lock detector, watchdog) and `gv_loop`, the loop part that the transistor loop deck runs through d_cosim |
+| `model/` | the sampled loop model, its block fits and noise |
+| `bench/` | ngspice decks of the blocks, the loop deck (`loop.sp`) and its command (`loop.py`), the model, band and logic commands, the d_cosim fragment (`cosim/`), bench aids (`behav/`, `hand/`) |
+| `gelvane/` | measurement code of the loop and band runs |
 | `flow/` | synthesis and power scripts of the logic |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items (`pending`) |
-| `tests/` | pytest tests, the RTL testbench, test inputs in `tests/cases/` |
-| `doc/` | design review table, design failures, plots |
+| `tests/` | pytest tests, the RTL testbenches, the cocotb cases (`logic/`), planted faults (`faults/`) |
+| `doc/` | design review table, design failures, crossing runs, loop sweeps, plots |
 
 ## Required tools
 
 ngspice 45 with XSPICE and d_cosim (Icarus 13 through `ivlng`), Icarus Verilog 13, Verilator 5, Yosys with
-read_slang, OpenSTA (`sta`), Python 3.11, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`. `signoff` judges the
+read_slang, OpenSTA (`sta`), Python 3.11 with the packages of `requirements.txt` (numpy, scipy, matplotlib, pytest, cocotb; `make venv` installs them), the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`. `signoff` judges the
 design against the specification's rows; its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
 
@@ -49,29 +50,57 @@ design against the specification's rows; its last line is the verdict, and only 
 
 | command | what it does |
 |---|---|
-| `make test` | builds the logic for d_cosim, runs the RTL testbench and the pytest tests; this is the test command of CI |
+| `make test` | builds the logic for d_cosim, runs the RTL testbenches (loop, whole logic, reset) and the pytest tests; this is the test command of CI |
 | `make loop` | runs the whole loop on transistors at tt (`CORNER=` for another) and writes `doc/plots/lock_tt.png` |
-| `make rtl` | lint and synthesis of the logic |
+| `make corners` | the loop at each N and corner (`CORNERS=`, `RATIOS=` for fewer), appended to `doc/corners.csv`, failures too |
+| `make rtl` | lint of the whole logic and synthesis to kit cells |
 | `make power` | logic power from OpenSTA at the typical Liberty |
 | `make loop-review` | the loop at preset errors 0 and ±40 ppm and both signs of start error (outside CI) |
 | `make signoff` | `signoff run signoff/gelvane.toml`, every check |
 
-`make corners`, `make bringup` and `make datasheet` are not built yet and stand in `signoff/pending`.
-On a fresh machine `make test` and `make loop` do all the set-up: they install the Python packages of
-`requirements.txt` into `build/venv` and build the logic first. `.ci/run` runs `make test` and then `signoff run`.
+`make bringup` and `make datasheet` are not built yet and stand in `signoff/pending`. The crossing runs are hand
+runs (`bench/hand/run.sh CORNER DECK FOLDER`), recorded in `doc/crossings.md`. The band bench
+(`python3 bench/band.py --hand CORNER`) and the agreement bench (`bench/agree.py`) run by hand; they are not yet in
+the sign-off configuration (see `signoff/pending`). On a fresh machine `make test` and `make loop` do all the
+set-up: they install the Python packages of `requirements.txt` into `build/venv` and build the logic first.
+`.ci/run` runs `make test` and then `signoff run`.
 
-## Parts not built yet
+## Logic
 
-The sequencer, band search, wide gear, lock detector, register block and watchdog, the loop model, the drawn
-oscillator core and the bring-up code come next; `signoff/pending` lists each. Rules that they must keep, from
-the second review of the plan:
+The logic runs on ref_clk, except the free-running Gray counter, the proportional window and the watchdog, which
+run on the divided oscillator clock d2. After enable the sequencer goes START, SEARCH (binary band search by
+frequency count), FREQ (a counter loop on the integral word), ALIGN (ring and dividers held and released on a
+reference edge), WIDE (a proportional-only pull-in, then the wide gear), NARROW and LOCKED. Every state has a
+timeout; expiry, or a word railed in FREQ, gives one retry from SEARCH and then CAL_FAIL. A divider change acts
+only through RELOCK, and every entry to SEARCH first puts the clock mux on bypass and gates the phases. Loss of
+reference is flagged by the watchdog after three missing reference periods; it freezes the codes through a kit
+clock gate and holds the outputs on the loop. A reference lost during ALIGN stops d2, so a one-shot of about 40 ns
+(rppd and cap_cmim) must release the ring and dividers; it is not built yet and stands in `signoff/pending`.
 
-- The bandwidth is met with one shipped window length k per N at every corner, since a chip cannot tell its
-  corner; finer gain steps come from alternating two window lengths between reference cycles.
-- Every entry to SEARCH, retries included, first switches the clock mux to bypass and gates the phases.
-- A one-shot of about 40 ns (rppd and cap_cmim) releases ring and dividers if the reference dies during ALIGN.
-- a_dead is asserted only when lor is high and the loop side is selected, so a returning reference pulse passes
-  whole in bypass.
+Synthesised to kit cells (`make rtl`, typical Liberty): 3329 cells and 58 109 µm² for `gv_logic`, with 619 flops
+and one clock gate; 310 cells and 4 541 µm² for `gv_loop`. It has not been through the kit's OpenROAD flow yet.
+
+The register port is APB on ref_clk (paddr[5:0], 32-bit data, pready always high). A write to a read-only
+register, an address that is not word-aligned, or nsel = 3 is refused with pslverr and changes nothing. Reads
+never fail; an unmapped word reads 0.
+
+| address | name | access | bits | reset |
+|---|---|---|---|---|
+| 0x00 | CTRL | RW | 0 enable; 2:1 nsel (0: N = 8, 1: N = 10, 2: N = 12) | 0x0000_0004 |
+| 0x04 | STATUS | RO | 0 lock; 1 lor; 2 cal_fail; 7:4 state; 8 mux_sel (1 = loop); 9 retried | 0 |
+| 0x08 | BAND | RO | 7:0 band code | 128 |
+| 0x0C | WORD | RO | 9:0 integral word; 22:16 DAC code | 512, 64 |
+| 0x10 | WIN8 | RW | 3:0 k, proportional window in d2 cycles; 7:4 share, cycles in 16 that use k + 1 | 0x02 |
+| 0x14 | WIN10 | RW | as WIN8, for N = 10 | 0x82 |
+| 0x18 | WIN12 | RW | as WIN8, for N = 12 | 0x03 |
+| 0x1C | COUNT | RO | 15:0 d2 count of the last lock frame (NARROW, LOCKED) or of the last search step | 0 |
+| 0x20–0x3C | GAIN0–GAIN7 | RW | gains for DAC codes 16 i to 16 i + 15, in 1/64 word LSB: 7:0 narrow integral; 15:8 wide integral; 23:16 wide proportional (whole LSB) | 0x80_09_04 |
+
+State codes: 0 OFF, 1 START, 2 SEARCH, 3 FREQ, 4 ALIGN, 5 WIDE, 6 NARROW, 7 LOCKED, 8 RELOCK, 9 CAL_FAIL.
+Writing a new nsel while enabled starts RELOCK. Writing enable = 0 sends the mux to bypass at once, gates the
+phases four cycles later and powers down two cycles after that. The window and gain registers are written from
+the model's shipped settings (window k = 3, 3 and 4 for N = 8, 10 and 12, the same at every corner); their reset
+values are not those settings.
 
 ## Results
 

@@ -18,14 +18,35 @@ and stand in `signoff/pending` or in the README's results where they touch a row
 - Open: band step above 0.8 % below band 40 (2.3 % at band 0). The cell's frequency goes as the square root of
   the tail current, so the 3:1 range needs a 9:1 current ratio and the base can only be about 10 units a half.
   The 3.8 % fine range still covers the step.
-- Open: band 0 at ss_hot sits at the start-up threshold (4.5 mV swing). The tail latch cannot beat the R_s
-  conductance at 0.17 mA, and a larger base moves band 0 at ff_cold above 392 MHz.
-- Open: the proportional step has the wrong sign at band 255 (−164 ppm). The frequency depends on tail
-  capacitance (−45 ppm/fF at band 255, +10 ppm/fF at band 64) and the unit's side nodes (about 6 fF) hang on the
-  tails only when switched in. The side-node capacitance must stay on the tails in every state. The same effect
-  puts neutral 17 ppm off midway at band 64.
-- Open: the fine range falls below 3 % above band 128 (1.4 % at band 255), since M_S and M_C both lose effect at
-  high tail current.
+- Open (review finding Q6): band 0 does not reach full swing at any corner (tt: 43 mV on r0, steady over 300 ns)
+  and does not start at ss_hot, ff_hot_low and ss_bcs; band 255 at the highest control voltage does not start at
+  ff_wcs (`doc/crossings.md`). At 80 µA a cell the swing is about the tail current times R_s (2.6 kΩ) and the PMOS
+  pair is not current-limited. A 10 kΩ R_s gives full swing at band 0 (0.84 V differential at tt, 225 MHz) but
+  latches the ring at band 255 at ff_cold and ff_wcs; a 12 µm PMOS pair avoids the latch but drops band 255 to
+  640 MHz at tt. The cell needs a load that scales with the band current.
+- The proportional step had the wrong sign at band 255 (−155 ppm, +209 ppm at band 64, tt). The frequency
+  depends on tail capacitance (−45 ppm/fF at band 255, +10 ppm/fF at band 64) and the unit's side nodes (about
+  6 fF) hung on the tails only when switched in. Fixed by steering each half of the unit between its tail and a
+  dump, with a dummy half of the same drains taking the tail when the real one is dumped (one switch each way),
+  so the tail capacitance no longer depends on the state.
+- With the side nodes fixed the step still fell from 146 ppm (band 64) to 76 ppm (band 255) at tt, since the
+  ring's frequency goes as I^0.45 at band 64 and I^0.28 at band 255. Fixed by slices that grow with the segment:
+  172 to 197 ppm at tt over bands 64 to 255 (scratch runs of the band bench's checked-band functions).
+- Open (Q5): the step is positive everywhere but spans 113 to 381 ppm over the corners (ss_hot low, ff_cold high)
+  against 180 to 220 ppm. The ring's gain against current moves with the corner, and a fixed current ratio
+  cannot hold ±10 %.
+- The fine slope varied 14 : 1 at band 64, tt. M_S is a switch: the switched latch's whole effect (2.5 %) fell
+  where M_S turns off (vc 0.45 to 0.65 V), and below 0.3 V nothing moved the frequency. Fixed by M_P, a long PMOS
+  from vdda into each tail with its gate on vc, scaled with the band like M_C; M_S and its latch are gone.
+- The slope then dipped at vc 0.3 to 0.45 V at bands 192 and 255 (17 ppm a code against 150 at vc 0.1), since
+  the long M_C put its channel on the tail when it entered triode. Fixed with the same W/L at a third of the area,
+  and a stronger M_C and weaker M_P from segment 8 up.
+- Open (Q4): the slope ratio over codes 16 to 111 is 1.72 to 2.26 at tt, up to 2.60 at ss_hot and 1.77 to 1.88
+  at ff_cold, against 2 : 1. With M_S gone the fine range fell from 4.4 % to 2.4 % at band 64, tt (1.8 % at
+  ss_hot), which the band overlap at the low bands must be checked against.
+- Open (Q10): the core takes 0.85 mW at band 64 near 610 MHz (`bench/dco_tb.sp`, tt), against the 4 mW of the
+  budget. The model bench measured its FoM at 159 to 160 dBc/Hz (above the 156 of rev 3), but its flicker
+  corner near 2 MHz makes it the whole of the random jitter. It has not been scaled up.
 
 ## DAC, bias and reference receiver
 
@@ -57,6 +78,21 @@ and stand in `signoff/pending` or in the README's results where they touch a row
   latch was kept.
 - Open: qbuf duty moves 3.3 % per 100 mV of ring common mode (53.2 % at 0.5 V, 46.6 % at 0.7 V), from the
   single-ended threshold of the pa inverters.
+- The quadrature error was 2.1 to 11.3° over 16 mismatch samples at tt (9 over 4°, bench `quad`). The stage A
+  sense inverters were the size of a kit inv_1 and are driven by the ring's 0.5 V swing, so their threshold and
+  current mismatch became delay (in one sample the ring's own crossings were within 1° of 90, the sense nodes
+  7.5° off). Fixed by sense inverters 4 times wider at the same length: 0.77 to 4.05°.
+- Open: sample 10 of the quad bench still reads 4.05° against 4°.
+- A longer channel in stage A (8 times the gate area at 0.26 µm) gave 0.78 to 4.75° but moved the phase duty to
+  35 to 37 %, below the 40 % pulse limit. Not kept.
+- Open: the wider sense inverters load each ring node with about 12 fF more (band 64 fell from 604 to about
+  590 MHz at tt), and the phase duty on the ring is now 40.5 to 42.2 % (44 to 48 % before), close to the 40 % pulse
+  limit, since their threshold sits below the ring's 0.67 V common mode.
+- div456 drove fbb one inverter ahead of fb (37 ps at tt). A first fix, two equal slaves on one master node, gave
+  −69 and +80 ps, since the slave pass gates' PMOS opened an inverter later than their NMOS and the fbb copy was
+  driven from the fb copy. Fixed by local slave clocks of equal delay, a separate driver for each slave on a quiet
+  input and a cross-coupled keeper on the two hold nodes: skew 1.97, 3.02 and 2.04 ps (tt, ss_hot, ff_cold) and
+  at most 3.33 ps at the crossings.
 
 ## Phase detector and clock mux
 
@@ -65,10 +101,15 @@ and stand in `signoff/pending` or in the README's results where they touch a row
 - A NAND latch on the sense outputs loaded them by its held state, a memory of 8 to 11 ps. Fixed with isolation
   inverters and a ratioed set/clear latch (0.6 ps).
 - q edges near 300 ps, with the set devices too weak against the keeper. Fixed with 3 µm set/clear devices.
-- Open: the bbpd decides a 1 ps difference in 1.27 ns at tt against the plan's 1 ns. The input RC keeps the inputs
-  moving 150 ps after the edge and fights regeneration near threshold.
-- Open: the bbpd offset is +8.6 ps at ss_hot and −8.8 ps at ff_cold. The rppd delay follows the resistor corner
-  and the sense lag follows the transistor corner.
+- Open (Q3): the bbpd with its rppd trim does not decide a 1 ps error to full swing at tt, and its offset, clocked
+  through refrx with fb from a divider-like driver, is −16.6 ps at tt, −6.3 ps at ss_hot and below −18 ps at
+  ff_cold (`bench/bbpd_tb.sp`, 0.3 ns edge). The earlier bench's fixed fb edge had hidden this. The rppd delay
+  follows the resistor corner and the sense lag the transistor corner.
+- A local clock buffer alone leaves the StrongARM's own sense lag as offset (+45 ps at tt), since it decides 35 to
+  45 ps after its clock while the data move. A data trim of plain inverters crossed into the pair tracks the lag
+  (−0.2 ps tt, +0.55 ss_hot, +1.31 ff_cold), but when the data change during evaluation the losing side stalls
+  near mid-rail and a 1 ps error needs 1.08 ns. A small NMOS latch pair from the sense nodes to the tail decides
+  in 0.25 ns but moves the offset to −5.7 ps at tt. Not yet retuned, so not installed.
 - The cmux bench's `meas ... from=` re-found the previous crossing at ff_cold and ended its edge loop early,
   hiding the dead-side case. Fixed by retrying 30 ps later.
 
@@ -105,20 +146,67 @@ and stand in `signoff/pending` or in the README's results where they touch a row
   release, and a 100 ns transient fallback (the default 10 µs one failed with those lines in).
 - The bbpd + proportional-unit bench first read −145 ppm for a +200 ppm step. Its three intervals fell inside the
   ring's settling after release, whose curvature beat the step. Fixed by deciding from 125 ns on.
-- Open: the loop at tt settles with fb's mid-supply crossing about 25 ps after ref_clk's, not at 0 ps. div456
-  drives fbb one inverter ahead of fb (37 ps at tt), and the StrongARM decides on the crossing of d and db, so in
-  the loop the detector's threshold sits about 25 ps late against fb alone (its own bench, with matched d and
-  db, gives −0.35 ps). 29 decisions in 61 cycles fall on the far side of 5 ps (lock_sign), and a start set at
-  +42 ps, which lands at +28 ps because fb comes 14 ps earlier in the closed run than in the open runs, leaves
-  almost nothing to remove (lock_start). The fix is fb and fbb from equal paths in div456 (or db made inside the
-  bbpd from d with a matched delay), then the loop run again.
-- Open: started at −42 ps (landing at −56 ps) the loop overshoots to +77 ps and has not settled after 61 cycles.
-  At the chosen code the DAC step is about 1100 ppm, 3.5 times the plan's, so the integral step per decision
-  (1/16 word LSB) is 8.6 ppm instead of 2.4 ppm. The integral step must follow the measured DAC gain.
-- Open: the loop deck has about 700 devices and takes about 45 minutes of one core at tt (search 10, closed run
-  35), against the plan's 500 devices and 20 minutes; ngspice spent about 33 ms a time point on it.
-- Open: the 100 ns transient fallback is too short for the DAC's RC node in the open runs. At tt, band 64,
-  code 70, the open runs started with vc 53 mV low and chose their word from a ring that was still speeding up,
-  so the CI run's closed loop started 435 ps early and had not pulled in after 61 cycles. A fallback of 1 µs in
-  1 ns steps gives the same vc in the open and closed decks (0.65494 V in both at that code); it is not yet run
-  through the loop.
+- The loop at tt settled with fb's mid-supply crossing about 25 ps after ref_clk's, since div456 drove fbb one
+  inverter ahead of fb and the StrongARM decides on the crossing of d and db. div456 now drives both from equal
+  paths (above).
+- Started at −42 ps the loop overshot to +77 ps, since the DAC step at the chosen code was about 1100 ppm and the
+  integral step of 1/16 word LSB was 8.6 ppm instead of 2.4. The loop logic now takes the integral step in 1/64
+  word LSB as an input, set from the measured DAC gain at the lock code.
+- The 100 ns transient fallback was too short for the DAC's RC node: the open runs chose their word from a ring
+  still speeding up, and the CI run's closed loop started 435 ps early and had not pulled in after 61 cycles,
+  while its last 15 errors spanned only 13.5 ps (review finding Q1). Fixed by a 1 µs fallback in 1 ns steps, and
+  the lock figures now come from the last 15 cycles only if the run settled.
+- The ring's release still kicks the RC node, which is 0.4 to 1.1 mV off its final value at the alignment (about
+  110 ppm at tt and ff_cold), so the preset put the ring 100 ppm slow and the closed runs slewed for all 40 cycles
+  with q = 0. Fixed by carrying vc's remaining move, from its means over three windows of two reference periods,
+  through the Hz a volt of the held codes into each open run's frequency.
+- The open runs took the fb edge at the alignment from a run that stops 2 ns after the aligned reference edge, while
+  fb leads that edge by about 9 ns, so every corner failed on a missing edge. Fixed by carrying the last fb edge on
+  by whole periods of its last two intervals.
+- The word search's first step rounded to no move at ss_hot, and codes 70 to 72 missed 600 MHz. Fixed by secant
+  steps on the loop deck's own open runs, with the neighbours moving on until they bracket the target.
+- With 40 cycles after alignment the pull-in alone took 20 to 27 cycles, so the two 15-cycle windows that the
+  settling test compares could not both follow it. The closed run lasts 55 cycles.
+- Open (lock_sign): the loop now settles 9 ps early against fb at tt and 20 ps early at ff_cold, where the
+  detector's decision flips (Q3), so every settled cycle beyond −5 ps counts as a wrong-sign decision.
+- Open (Q7): the loop costs 1752 to 2522 CPU seconds a corner on a machine loaded to 11 on 8 cores (596 and 758 s
+  at load 3), against 20 minutes.
+- Open: at ss_hot no band reached 600 MHz in the loop deck (366, 510 and 585 MHz at bands 48, 128 and 208, DAC
+  mid) once the phase buffer's sense inverters grew, before the new oscillator was in.
+
+## Logic
+
+- ALIGN left the loop 5 ns (N = 12) to 7.5 ns (N = 8) from lock, not the 1 ns of the plan, and no cold start
+  locked in the first run of the logic bench (14 of 15 cases failed). div456 starts from zero and raises fb on the
+  second d2 rise that sees its reset low, so with hold and div_rst released together fb first rose three
+  oscillator periods after the release. The testbench plant had an ideal divider and hid this. Fixed by
+  `gv_divider_start` (div_rst held for N/2 − 1 more d2 rises), a proportional-only pull-in at the start of WIDE
+  (16 wide proportional steps, integral frozen until the first sign change) and a testbench plant that is the
+  transistor counter. Cold starts now lock in 24.2 to 27.4 µs (logic bench, nominal tt tables).
+- The return of the reference after a loss in lock went FREQ, WIDE, then timed out and retried from SEARCH with
+  the mux in bypass. Without ALIGN the phase is anywhere in the period and WIDE's relay pulls in a few ps a cycle.
+  Fixed by the same pull-in; the return now relocks in 917 cycles with the outputs on the loop throughout.
+- A saturated word in FREQ at an end band went to CAL_FAIL without the retry that every other timeout gets.
+  Fixed: a railed word gives one retry from SEARCH, then CAL_FAIL.
+- With the pull-in first added, NARROW fell into a slow ±130 ps relay orbit at band 255 of the old testbench plant
+  and timed out. The orbit went away with the counter plant and `gv_divider_start`; the wide gear's exit is the
+  model's rule (two windows of 32 cycles with 10 sign changes each).
+- The d2-domain flops stayed unknown in the first reset test with rst_n low from time zero and the ring stopped,
+  since an asynchronous reset in RTL acts on an edge. The test drives rst_n unknown and then low, as a pin does
+  through the supply ramp, and holds it for 16 reference cycles.
+- Two checks of `tb_gv_logic` were wrong, not the logic: "stuck detector" read the CAL_FAIL flag of the previous
+  case, and "codes held while the reference is away" compared with the code before the last falling reference
+  edge, which still clocks the filter once. Both now wait for the right moment.
+
+## Loop model
+
+- The model's narrow-gear figures were taken during pull-in: the lock point was the word that FREQ hands over,
+  about 400 ppm from lock, and the "locked" run still walked (limit cycle 39 ps rms). Fixed: the lock point is
+  the band and word at the lock flag of a noiseless cold start; the noiseless limit cycle is now 1 to 2 ps rms.
+- A narrow window of N/4 (the logic's reset value) lets the ring's flicker wander the loop: on the tt fit k = 2 or
+  3 gives 20 to 47 ps rms and loses the lock window in 6 to 12 of 50 starts. The shipped windows are k = 3, 3, 4
+  (N = 8, 10, 12), the largest that keep the bandwidth under 2 MHz at tt.
+- Open: at tt the bands below 32 do not switch the phase buffer (Q6), so SEARCH cannot bracket 400 MHz, N = 8
+  cannot lock and lock_us reads 400 µs (the run's end) for N = 8.
+- Open: at N = 12 the lock code sat on the steep part of the old fine slope (about 1000 ppm a code), and WIDE timed
+  out in 27 to 51 of 100 starts. This fit was made before the oscillator of Q4 and Q5 was in.

@@ -1,0 +1,63 @@
+# Crossing runs
+
+Each block's shortest bench was run once outside CI at the crossings that the specification's ranges allow, besides
+tt, ss_hot and ff_cold: ss_cold (ss transistors, wcs passives, 1.14 V, −40 °C), ff_hot_low (ff, bcs, 1.14 V, 125 °C),
+ss_bcs (ss transistors on bcs passives, 1.14 V, 125 °C) and ff_wcs (ff transistors on wcs passives, 1.26 V, −40 °C).
+The corners are defined in `bench/hand/header.sh`; every run is `bench/hand/run.sh CORNER DECK DIR` on the
+schematic (junction areas, estimated wire loads), ngspice 45. The oscillator rows are `bench/dco_tb.sp` with the
+band and control voltage set as named. A failing row stays here and in `signoff/pending` until it is mended.
+
+| block | bench | corner | figures | verdict | run |
+|---|---|---|---|---|---|
+| div456 | div_tb | ss_cold | count 8/10/12, skew_ps 2.89, fb_rise_ps 59.0, fb_fall_ps 45.3 | pass (skew <= 5, edges <= 80 ps) | `bench/hand/run.sh ss_cold bench/div_tb.sp DIR`, schematic |
+| div456 | div_tb | ff_hot_low | count 8/10/12, skew_ps 3.33, fb_rise_ps 48.8, fb_fall_ps 43.3 | pass | `bench/hand/run.sh ff_hot_low bench/div_tb.sp DIR`, schematic |
+| div456 | div_tb | ss_bcs | count 8/10/12, skew_ps 3.02, fb_rise_ps 66.5, fb_fall_ps 54.0 | pass | `bench/hand/run.sh ss_bcs bench/div_tb.sp DIR`, schematic |
+| div456 | div_tb | ff_wcs | count 8/10/12, skew_ps 2.04, fb_rise_ps 37.0, fb_fall_ps 31.5 | pass | `bench/hand/run.sh ff_wcs bench/div_tb.sp DIR`, schematic |
+| refrx | refrx_tb | ss_cold | duty 50.3/50.7 %, tr 64.6/79.8 ps, tf 62.9/76.9 ps, delay 229/773 ps (0.3/2 ns edges), pd 5.3 nA, pd clk 17 mV | pass (edges < 100 ps) | `bench/hand/run.sh ss_cold bench/refrx_tb.sp DIR`, schematic |
+| refrx | refrx_tb | ff_hot_low | duty 50.2/50.4 %, tr 54.0/74.6 ps, tf 54.7/71.5 ps, delay 175/500 ps, pd 406 nA, pd clk 16.5 mV | pass; pd current is leakage at 125 C | `bench/hand/run.sh ff_hot_low bench/refrx_tb.sp DIR`, schematic |
+| refrx | refrx_tb | ss_bcs | duty 50.3/50.8 %, tr 71.2/93.3 ps, tf 71.8/90.2 ps, delay 220/654 ps, pd 41 nA, pd clk 20 mV | pass | `bench/hand/run.sh ss_bcs bench/refrx_tb.sp DIR`, schematic |
+| refrx | refrx_tb | ff_wcs | duty 50.2/50.5 %, tr 42.2/57.0 ps, tf 41.4/53.9 ps, delay 162/518 ps, pd 11.8 nA, pd clk 16 mV | pass | `bench/hand/run.sh ff_wcs bench/refrx_tb.sp DIR`, schematic |
+| cgm_bias | cgm_bias_tb | ss_cold | starts after ramp and pd release; i_nbias 39.3 uA, i_pbias 39.3 uA, 0.090 mW, pd 0.02 nA, ramp start 0.96 us, pd start 110 ns | pass | `bench/hand/run.sh ss_cold bench/cgm_bias_tb.sp DIR`, schematic |
+| cgm_bias | cgm_bias_tb | ff_hot_low | starts both; 49.0 / 50.1 uA, 0.114 mW, pd 478 nA, pd start 88 ns | pass; pd current is leakage at 125 C | `bench/hand/run.sh ff_hot_low bench/cgm_bias_tb.sp DIR`, schematic |
+| cgm_bias | cgm_bias_tb | ss_bcs | starts both; 39.6 / 40.8 uA, 0.092 mW, pd 64 nA, pd start 101 ns | pass | `bench/hand/run.sh ss_bcs bench/cgm_bias_tb.sp DIR`, schematic |
+| cgm_bias | cgm_bias_tb | ff_wcs | starts both; 42.1 / 41.3 uA, 0.106 mW, pd 0.7 nA, pd start 79 ns | pass | `bench/hand/run.sh ff_wcs bench/cgm_bias_tb.sp DIR`, schematic |
+| bbpd | bbpd_tb | ss_cold | offset_ps 0.75 fast / 3.94 slow, memory_ps 15.6, decide_ns 1E+09, decisions_ok 0 (5 wrong or undecided of 12 reads per edge) | fail (Q3 open; main tree's rppd-trim bbpd) | `bench/hand/run.sh ss_cold bench/bbpd_tb.sp DIR`, schematic |
+| bbpd | bbpd_tb | ff_hot_low | offset_ps -15.4 fast / -13.4 slow, memory_ps 0.31, decide_ns 1E+09, decisions_ok 0 | fail (Q3 open) | `bench/hand/run.sh ff_hot_low bench/bbpd_tb.sp DIR`, schematic |
+| bbpd | bbpd_tb | ss_bcs | offset_ps 4.25 fast / 7.75 slow, memory_ps 0.16, decide_ns 1E+09, decisions_ok 0 | fail (Q3 open) | `bench/hand/run.sh ss_bcs bench/bbpd_tb.sp DIR`, schematic |
+| bbpd | bbpd_tb | ff_wcs | offset_ps at the search bound -20 (both edges), decide_ns 1E+09, decisions_ok 0 | fail (Q3 open) | `bench/hand/run.sh ff_wcs bench/bbpd_tb.sp DIR`, schematic |
+| dco | dco_tb.sp (band 0, vc 0) | tt | f_mhz 311.9, idd_ma 0.179, r0 0.715 to 0.740 V | runs, swing short | `bench/hand/run.sh tt` on dco_tb.sp with band=0 vc=0, DIR |
+| dco | dco_tb.sp (band 255, vc vdd) | tt | f_mhz 948.2, idd_ma 1.771, r0 0.167 to 0.950 V | starts, full swing | `bench/hand/run.sh tt` on dco_tb.sp with band=255 vc=vdd, DIR |
+| dco | dco_tb.sp (band 0, vc 0) | ss_hot | f_mhz 0.0, idd_ma 0.168, r0 0.680 to 0.683 V | does not start | `bench/hand/run.sh ss_hot` on dco_tb.sp with band=0 vc=0, DIR |
+| dco | dco_tb.sp (band 255, vc vdd) | ss_hot | f_mhz 667.1, idd_ma 1.239, r0 0.161 to 0.856 V | starts, full swing | `bench/hand/run.sh ss_hot` on dco_tb.sp with band=255 vc=vdd, DIR |
+| dco | dco_tb.sp (band 255, vc vdd) | ff_cold | f_mhz 1244.3, idd_ma 2.295, r0 0.228 to 1.047 V | starts, full swing | `bench/hand/run.sh ff_cold` on dco_tb.sp with band=255 vc=vdd, DIR |
+| dco | dco_tb.sp (band 0, vc 0) | ff_cold | f_mhz 376.2, idd_ma 0.189, r0 0.774 to 0.838 V | runs, swing short | `bench/hand/run.sh ff_cold` on dco_tb.sp with band=0 vc=0, DIR |
+| dco | dco_tb.sp (band 0, vc 0) | ss_cold | f_mhz 291.1, idd_ma 0.147, r0 0.566 to 0.643 V | runs, swing short | `bench/hand/run.sh ss_cold` on dco_tb.sp with band=0 vc=0, DIR |
+| dco | dco_tb.sp (band 255, vc vdd) | ss_cold | f_mhz 877.0, idd_ma 1.460, r0 0.101 to 0.892 V | starts, full swing | `bench/hand/run.sh ss_cold` on dco_tb.sp with band=255 vc=vdd, DIR |
+| dco | dco_tb.sp (band 0, vc 0) | ff_hot_low | f_mhz 0.0, idd_ma 0.193, r0 0.769 to 0.774 V | does not start | `bench/hand/run.sh ff_hot_low` on dco_tb.sp with band=0 vc=0, DIR |
+| dco | dco_tb.sp (band 255, vc vdd) | ff_hot_low | f_mhz 870.3, idd_ma 1.678, r0 0.223 to 0.890 V | starts, full swing | `bench/hand/run.sh ff_hot_low` on dco_tb.sp with band=255 vc=vdd, DIR |
+| dco | dco_tb.sp (band 0, vc 0) | ss_bcs | f_mhz 0.0, idd_ma 0.168, r0 0.681 to 0.682 V | does not start | `bench/hand/run.sh ss_bcs` on dco_tb.sp with band=0 vc=0, DIR |
+| dco | dco_tb.sp (band 255, vc vdd) | ss_bcs | f_mhz 746.0, idd_ma 1.211, r0 0.183 to 0.814 V | starts, full swing | `bench/hand/run.sh ss_bcs` on dco_tb.sp with band=255 vc=vdd, DIR |
+| dco | dco_tb.sp (band 255, vc vdd) | ff_wcs | f_mhz 0.0, idd_ma 2.255, r0 0.224 to 0.224 V | does not start | `bench/hand/run.sh ff_wcs` on dco_tb.sp with band=255 vc=vdd, DIR |
+| dco | dco_tb.sp (band 0, vc 0) | ff_wcs | f_mhz 328.9, idd_ma 0.190, r0 0.752 to 0.865 V | runs, swing short | `bench/hand/run.sh ff_wcs` on dco_tb.sp with band=0 vc=0, DIR |
+| qbuf | qbuf_tb | ss_cold | duty ph 42.3 %, pa 57.4 %, error 0.000 deg, rise 198 ps, shortest pulse 42.2 %, 0.60 mW | pulse meets 40 %; duty outside 50 ± 3 % | `bench/hand/run.sh ss_cold bench/qbuf_tb.sp DIR` |
+| cmux | mux | ss_cold | shortest pulse 43.6 %, pause pulse 100.8 %, resume 37.5 ns, 37 uW | meets mux_pulse | `bench/hand/run.sh ss_cold bench/mux.sp DIR` |
+| dac_r2r | dac_tb | ss_cold | LSB 8.91 mV, DNL 0.005, INL 0.024 LSB, smallest step 0.999 LSB, tau 62.9 ns, 33 uW max | meets (monotonic, DNL ≤ 0.5) | `bench/hand/run.sh ss_cold bench/dac_tb.sp DIR` |
+| div2 | div_tb | ss_cold | counts 8/10/12, fb duty 40.0-50.0 %, edges ≤ 59 ps, fbb skew 2.9 ps | meets (÷8/10/12 at d2, skew ≤ 5 ps) | `bench/hand/run.sh ss_cold bench/div_tb.sp DIR` |
+| qbuf | qbuf_tb | ff_hot_low | duty ph 43.8 %, pa 56.5 %, error 0.000 deg, rise 146 ps, shortest pulse 43.7 %, 0.85 mW | pulse meets 40 %; duty outside 50 ± 3 % | `bench/hand/run.sh ff_hot_low bench/qbuf_tb.sp DIR` |
+| cmux | mux | ff_hot_low | shortest pulse 47.4 %, pause pulse 100.2 %, resume 37.4 ns, 41 uW | meets mux_pulse | `bench/hand/run.sh ff_hot_low bench/mux.sp DIR` |
+| dac_r2r | dac_tb | ff_hot_low | LSB 8.91 mV, DNL 0.056, INL 0.094 LSB, smallest step 0.944 LSB, tau 43.6 ns, 40 uW max | meets (monotonic, DNL ≤ 0.5) | `bench/hand/run.sh ff_hot_low bench/dac_tb.sp DIR` |
+| div2 | div_tb | ff_hot_low | counts 8/10/12, fb duty 40.0-50.0 %, edges ≤ 49 ps, fbb skew 3.3 ps | meets (÷8/10/12 at d2, skew ≤ 5 ps) | `bench/hand/run.sh ff_hot_low bench/div_tb.sp DIR` |
+| qbuf | qbuf_tb | ss_bcs | duty ph 42.5 %, pa 57.5 %, error 0.001 deg, rise 222 ps, shortest pulse 42.4 %, 0.64 mW | pulse meets 40 %; duty outside 50 ± 3 % | `bench/hand/run.sh ss_bcs bench/qbuf_tb.sp DIR` |
+| cmux | mux | ss_bcs | shortest pulse 43.9 %, pause pulse 100.7 %, resume 37.5 ns, 38 uW | meets mux_pulse | `bench/hand/run.sh ss_bcs bench/mux.sp DIR` |
+| dac_r2r | dac_tb | ss_bcs | LSB 8.91 mV, DNL 0.159, INL 0.080 LSB, smallest step 0.841 LSB, tau 43.8 ns, 39 uW max | meets (monotonic, DNL ≤ 0.5) | `bench/hand/run.sh ss_bcs bench/dac_tb.sp DIR` |
+| div2 | div_tb | ss_bcs | counts 8/10/12, fb duty 40.0-50.0 %, edges ≤ 67 ps, fbb skew 3.0 ps | meets (÷8/10/12 at d2, skew ≤ 5 ps) | `bench/hand/run.sh ss_bcs bench/div_tb.sp DIR` |
+| qbuf | qbuf_tb | ff_wcs | duty ph 48.8 %, pa 51.3 %, error 0.000 deg, rise 111 ps, shortest pulse 48.8 %, 0.92 mW | meets | `bench/hand/run.sh ff_wcs bench/qbuf_tb.sp DIR` |
+| cmux | mux | ff_wcs | shortest pulse 47.3 %, pause pulse 100.3 %, resume 37.3 ns, 48 uW | meets mux_pulse | `bench/hand/run.sh ff_wcs bench/mux.sp DIR` |
+| dac_r2r | dac_tb | ff_wcs | LSB 9.84 mV, DNL 0.110, INL 0.074 LSB, smallest step 0.995 LSB, tau 62.6 ns, 41 uW max | meets (monotonic, DNL ≤ 0.5) | `bench/hand/run.sh ff_wcs bench/dac_tb.sp DIR` |
+| div2 | div_tb | ff_wcs | counts 8/10/12, fb duty 40.0-50.0 %, edges ≤ 37 ps, fbb skew 2.0 ps | meets (÷8/10/12 at d2, skew ≤ 5 ps) | `bench/hand/run.sh ff_wcs bench/div_tb.sp DIR` |
+
+The detector rows are the detector with its rppd input trim (review finding Q3 is open), measured by the bench that
+clocks it through refrx from 0.3 ns and 2 ns edges. The oscillator rows show finding Q6: band 0 runs with a short
+swing or does not start at three crossings and at ss_hot, and band 255 at the highest control voltage does not start
+at ff_wcs. The phase buffer's duty of 42 to 44 % at three crossings is outside the plan's 50 ± 3 % but its shortest
+pulse stays above 40 %.
