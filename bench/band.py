@@ -12,7 +12,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from gelvane import band, measure  # noqa: E402
+from gelvane import band, measure, spice  # noqa: E402
 
 # The oscillator's levels above the leaf blocks come from ANA; GELVANE_ROOT points it at a copy of the project.
 ANA = Path(os.environ.get("GELVANE_ROOT", ROOT)).resolve() / "ana"
@@ -146,13 +146,7 @@ class Corner:
         """Runs one deck and returns its vectors {name: (t, v)}."""
         text = deck(name, schedule, t_stop, t_max, self.header, self.netlist, self.levels, self.stdcells,
                     self.stage_a, self.vdd)
-        (self.folder / f"{name}.sp").write_text(text)
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, capture_output=True, text=True)
-        log = done.stdout + done.stderr
-        (self.folder / f"{name}.log").write_text(log)
-        fatal = re.search(r"(?mi)^.*(error|timestep too small|aborted).*$", log)
-        if done.returncode or fatal:
-            raise RuntimeError(f"ngspice failed in {name}: {fatal[0] if fatal else done.returncode}")
+        spice.run_batch(self.folder, name, text)
         data = self.folder / f"{name}.data"
         drop_repeated_times(data)
         vectors = measure.read_wrdata(data, VECTORS)

@@ -4,7 +4,6 @@ import json
 import os
 import re
 import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -14,7 +13,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from gelvane import measure, netlist  # noqa: E402
+from gelvane import measure, netlist, spice  # noqa: E402
 
 DECK = ROOT / "bench" / "loop.sp"
 SEARCH_DECK = ROOT / "bench" / "loop_search.sp"
@@ -62,15 +61,8 @@ def render(template, params, header, cells, data):
 
 def simulate(folder, name, text):
     """One ngspice run in folder; its data file."""
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
     # A missing or mismatched logic image only warns, and the run goes on with the logic's outputs at 0.
-    fatal = re.search(r"(?mi)^(?!OSDI\(debug\)).*(error|timestep too small|aborted|mismatched xspice).*$", log)
-    if done.returncode or fatal:
-        raise RuntimeError(f"ngspice failed in {folder / name}: {fatal[0] if fatal else done.returncode}")
+    spice.run_batch(folder, name, text, fatal=("mismatched xspice",))
     return folder / f"{name}.data"
 
 

@@ -6,6 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
+from gelvane import spice
+
 ROOT = Path(__file__).resolve().parents[1]
 STDCELL = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 SERIES_OHMS = 2000  # a kit buffer's output resistance, for code lines
@@ -44,13 +46,7 @@ class Corner:
             ".endc",
             ".end",
         ]) + "\n"
-        (self.folder / f"{name}.sp").write_text(text)
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, capture_output=True, text=True)
-        log = done.stdout + done.stderr
-        (self.folder / f"{name}.log").write_text(log)
-        fatal = re.search(r"(?mi)^.*(error|timestep too small|aborted|no such|unknown subckt).*$", log)
-        if done.returncode or fatal:
-            raise RuntimeError(f"ngspice failed in {name}: {fatal[0] if fatal else done.returncode}")
+        spice.run_batch(self.folder, name, text, fatal=("no such", "unknown subckt"))
         return read_columns(data, vectors)
 
     def many(self, jobs):

@@ -1,11 +1,12 @@
 import json
 import os
 import re
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
+
+from gelvane import spice
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "bench" / "noise"
@@ -52,16 +53,7 @@ def fill(template, fields):
 
 def simulate(folder, name, text, marker):
     """Runs one deck in the run folder; raises unless ngspice ran through and printed marker."""
-    folder = Path(folder)
-    (folder / f"{name}.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    fatal = re.search(r"(?mi)^.*(error|timestep too small|aborted|singular matrix|no such vector).*$", log)
-    if done.returncode or fatal or marker not in log:
-        reason = fatal[0] if fatal else f"exit {done.returncode}" if done.returncode else f"no '{marker}'"
-        raise RuntimeError(f"ngspice failed in {folder / name}.sp: {reason}")
-    return log
+    return spice.run_batch(folder, name, text, fatal=("singular matrix", "no such vector"), marker=marker)
 
 
 def read_table(path, columns):
