@@ -113,6 +113,8 @@ Cph270 ph270 0 100f
 
 .options method=trap
 .control
+* Some mismatch draws fail gmin and source stepping: a 1 us transient operating point in 1 ns steps instead.
+optran 1 1 1 1n 1u 0
 let half = @vsupd[dc] / 2
 let target = 600e6
 * BAND SEARCH: each run is a whole measurement; the band moves by the measured slope until the ring is

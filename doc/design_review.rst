@@ -202,8 +202,8 @@ crossings. Findings Q1 to Q11 follow. Figures are schematic unless they say mode
      - serious
      - Search on the oscillator and DAC alone (``bench/loop_search.sp``), 50 steps a cycle, secant word search,
        1 µs operating-point fallback.
-     - Bench ``loop`` prints ``cpu_s`` (1752 to 2522 s on a loaded machine, 596 to 758 s at low load); the CI time
-       is in the README. Pending.
+     - Bench ``loop`` prints ``cpu_s`` (1795 to 2525 s a corner in the last sign-off run, 868 devices; 596 to
+       758 s at low load on the earlier blocks); the CI time is in the README. Pending (``loop_q7_cpu``).
    * - Q8
      - The loop deck existed only as Python strings.
      - minor
@@ -220,8 +220,9 @@ crossings. Findings Q1 to Q11 follow. Figures are schematic unless they say mode
    * - Q10
      - The core runs at 0.85 mW while the jitter budget assumed 4 mW.
      - serious
-     - FoM measured: 159 to 160 dBc/Hz at 0.83 to 0.96 mW (model bench, ISF kicks and ``.noise``), above the 156
-       of rev 3, so the core was not scaled. Its flicker corner near 2 MHz makes it the whole of rj.
+     - FoM measured by the model bench (ISF kicks and ``.noise``): 159.4 dBc/Hz at 0.85 mW (tt), 159.8 at 1.21 mW
+       (ss_hot), 158.4 at 0.66 mW (ff_cold), above the 156 of rev 3, so the core was not scaled. Its flicker
+       corner near 2 MHz makes it the whole of rj, which is 26.6 ps at tt (pending ``osc_q10_power``, jitter).
      - Model bench ``osc_fom_dbc``, ``osc_power_mw`` and ``rj_ps``; ``doc/plots/phase_noise_tt.png``.
    * - Q11
      - The model's seeded starts covered ±1.2 %, while the residual reached 2.7 % at ff_cold, N = 8.

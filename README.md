@@ -110,36 +110,52 @@ have no bench yet stand in `signoff/pending`.
 
 ### Rows of the specification
 
-The loop and mux figures below come from the CI run of `.ci/run` on a clean clone of commit 61da0f7 (`signoff
-run signoff/gelvane.toml`, bench `loop` and bench `mux` at tt, ss_hot and ff_cold), schematic. That run ended
-SIGNOFF FAIL only because two pending rows (lock_corners, lock_count) had nothing failing under them; they were
-removed.
+The figures below come from `signoff run signoff/gelvane.toml` on the working tree that this results table was
+committed with (the same benches, seeds and blocks as CI; every bench at tt, ss_hot and ff_cold, quad's 16 samples
+at tt). The loop, mux, start and quad figures are schematic (ngspice); the model figures are the loop model's,
+fitted from block runs that the model bench made at that corner. The quad figures are those of the rerun after
+the quad deck gained its transient operating point (`signoff sim signoff/gelvane.toml quad -j 8`), since sample 7
+of the first run failed its operating point (`doc/failures.md`).
 
-| row | limit | tt | ss_hot | ff_cold | status |
-|---|---|---|---|---|---|
-| lock_typical, `loop.phase_ps` | ≤ 20 ps | 13.5 | | | within the row, but the tt run did not lock (below) |
-| power, `loop.power_mw` | ≤ 20 mW | 2.10 (1.85 from the supplies over the last 15 cycles, 0.255 logic from OpenSTA) | | | met |
-| lock_corners, `loop.phase_ps` | ≤ 20 ps | 13.5 | 14.2 | 9.5 | within the row; tt and ss_hot had not settled |
-| lock_start, `loop.start_ps` | ≥ 30 ps | 304.0 | 65.5 | 10.9 | pending (ff_cold) |
-| lock_count, `loop.count_errors` | 0 | 0 | 0 | 0 | met |
-| lock_sign, `loop.sign_errors` | 0 | 0 | 27 | 21 | pending (ss_hot, ff_cold) |
-| mux_pulse, `mux.min_pulse_pct` | ≥ 40 % | 45.4 | 43.9 | 47.3 | met (bench `mux`, `signoff sim` at each corner) |
-| all other rows | | | | | pending, no bench yet |
+| row | figure | limit | tt | ss_hot | ff_cold | status |
+|---|---|---|---|---|---|---|
+| lock_typical | `loop.phase_ps` | ≤ 20 ps | 49.4 (not settled) | | | pending |
+| lock_corners | `loop.phase_ps` | ≤ 20 ps | 49.4 (not settled) | 6.61 | 18.0 | pending (tt) |
+| lock_start | `loop.start_ps` | ≥ 30 ps | −0.29 (not settled) | 36.5 | 61.9 | pending (tt) |
+| lock_count | `loop.count_errors` | 0 | 0 | 0 | 0 | met |
+| lock_sign | `loop.sign_errors` | 0 | 9 | 0 | 33 | pending (detector, Q3) |
+| power | `loop.power_mw` | ≤ 20 mW | 2.29 (1.98 analog, 0.31 logic from OpenSTA) | | | met |
+| mux_pulse | `mux.min_pulse_pct` | ≥ 40 % | 45.4 | 43.9 | 47.3 | met |
+| quadrature | `quad.error_deg`, worst of 16 | ≤ 4° | 2.80 (sample 8; 0.27 to 2.80) | | | met; stretch (≤ 2°) missed by 7 of 16 |
+| start_up | `start.dco_us` | ≤ 1 µs | no value | no value | no value | pending (band 0, Q6) |
+| lock_time | `model.lock_us`, each N | ≤ 40 µs | 400 / 400 / 400 | 400 / 400 / 400 | 400 / 400 / 400 | pending |
+| bandwidth | `model.bw_mhz`, N = 8 / 10 / 12 | 0.5 to 2 MHz | 1.31 / 0.67 / 0.77 | 1.36 / 1.40 / 0.28 | 0 / 0 / 0.75 | pending |
+| jitter | `model.rj_ps`, 600 MHz | ≤ 15 ps | 26.6 (estimate) | | | pending |
+| loss_of_reference | `logic.lor_periods` | ≤ 8 | 4.92 (no corners) | | | met |
+| logic_bench, logic_cases | `logic.failures`, `logic.cases` | 0, ≥ 10 | 0 of 15 | | | met |
+| logic_reset | `logic.reset_unknowns` | 0 | 0 | | | met |
+| band rows, agreement | | | | | | pending, bench not in the configuration |
+| slack rows | | | | | | pending, no flow yet |
 
-Only ff_cold locked in that run (near +7 ps, `doc/plots` has no plot of it). At tt the open runs' operating point
-came from a 100 ns transient fallback, too short for the DAC's RC node (τ = 51 ns), so the preset word was chosen
-from a ring whose vc was still 53 mV low. The closed run started 435 ps early and was still pulling in after 61
-cycles, slowly enough that the last 15 errors span only 13.5 ps (`doc/plots/lock_tt.png`). At ss_hot the
-detector's threshold sits about 50 ps late against fb and the run was still moving. The fix for the fallback
-(1 µs in 1 ns steps, which gives the same vc in open and closed decks) is known but not yet run through the loop;
-`doc/failures.md` has both. The runs with a correct preset are the review runs below.
+The start bench prints dco_us = 0.300 µs for band 255 at DAC 127 at all three corners, but band 0 at DAC 0 never
+switches the phase buffer (1 mV of swing at tt, none at ss_hot, 176 mV at ff_cold), so the deck stops without a
+row figure. The model's lock_us of 400 µs is the run's end: at tt and ff_cold the bands near 400 MHz do not run, and
+elsewhere 16 to 77 of 100 starts time out in WIDE or NARROW. Its other figures at tt: oscillator FoM 159.4 dBc/Hz at
+0.85 mW, noiseless limit cycle 0.73 ps rms (not random jitter), bandwidth and jitter as above with the shipped
+windows k = 3, 3, 4. The phase noise by source is `doc/plots/phase_noise_tt.png` and the model's tuning curves at
+the three corners `doc/plots/tuning_curves.png` (both drawn by `model/plots.py` from this run's model folders).
 
-The loop decks have 727 devices. The command printed cpu_s = 5902 at tt, 3282 at ss_hot and 4766 at ff_cold: CPU
-of the search's open runs (three at a time) and the closed run, on a machine that six review runs shared. The plan's
-budget was 500 devices and 20 minutes: both are missed. The whole `.ci/run` took about 96 minutes on 8 cores in
-that run.
+The loop at tt locks in phase, a relay between −10 and +3 ps, but q = 1 comes only 2 times in the last 15 cycles
+and the settling test rejects the run: the middle of the proportional unit's two states sits about 155 ppm slow of
+the preset, and the integral is still walking after 55 cycles (`doc/failures.md`). At ss_hot (band 223) and
+ff_cold (band 34) the runs settled. The loop decks have 868 devices; cpu_s was 2525 (tt), 1795 (ss_hot) and 2257
+(ff_cold), search included, on a machine shared with one other simulation, against the 20 minutes of the plan.
+The lock transients of these runs are `doc/plots/lock_tt.png`, `lock_ss_hot.png` and `lock_ff_cold.png` (drawn by
+`bench/loop_plot.py` from each run's folder).
 
-### Review runs of the loop (design review finding 10, outside CI)
+The whole `.ci/run` took CI_MINUTES minutes on 8 cores.
+
+### Review runs of the loop (design review finding 10, outside CI, blocks before the Q2, Q4 and Q5 repairs)
 
 `bench/loop_review.py` (the script behind `make loop-review`) ran the six closed runs at tt once, side by side,
 from one search made with `bench/loop.py`'s own search functions (band 63, codes 74 to 76); `doc/loop_review.csv`

@@ -82,7 +82,10 @@ and stand in `signoff/pending` or in the README's results where they touch a row
   sense inverters were the size of a kit inv_1 and are driven by the ring's 0.5 V swing, so their threshold and
   current mismatch became delay (in one sample the ring's own crossings were within 1° of 90, the sense nodes
   7.5° off). Fixed by sense inverters 4 times wider at the same length: 0.77 to 4.05°.
-- Open: sample 10 of the quad bench still reads 4.05° against 4°.
+- With the repaired oscillator in, the mismatch draws move: the sign-off run of the working tree read 0.27 to
+  2.80° over 15 samples, and sample 7 stopped because its operating point failed gmin and source stepping
+  ("trouble with node vdda"), so the deck printed no error_deg. Fixed by a 1 µs transient operating point in 1 ns
+  steps (`optran`), as the loop deck has: sample 7 then reads 1.68° (its run.sp rerun by hand with the change).
 - A longer channel in stage A (8 times the gate area at 0.26 µm) gave 0.78 to 4.75° but moved the phase duty to
   35 to 37 %, below the 40 % pulse limit. Not kept.
 - Open: the wider sense inverters load each ring node with about 12 fF more (band 64 fell from 604 to about
@@ -110,6 +113,17 @@ and stand in `signoff/pending` or in the README's results where they touch a row
   (−0.2 ps tt, +0.55 ss_hot, +1.31 ff_cold), but when the data change during evaluation the losing side stalls
   near mid-rail and a 1 ps error needs 1.08 ns. A small NMOS latch pair from the sense nodes to the tail decides
   in 0.25 ns but moves the offset to −5.7 ps at tt. Not yet retuned, so not installed.
+- With the latch pair, the input pair's drains floated during reset: at ff_cold, after one q = 1 decision, every
+  e = −30 ps edge read 0, since the off side's drain stayed low and the wrong output fell first. Fixed in the
+  candidate by a 0.3 µm PMOS precharge on those drains; the threshold then moved +7.8 ps and the middle data stage
+  went back to 0.6/1.2 µm.
+- Open (Q3): the candidate's threshold follows the reference edge, about 0.19 ps per ps of clock rise time: 3.4 to
+  4 ps between the 0.3 ns and the 2 ns source edges. A first clock stage skewed low with a 6.8 µm gate load to
+  restore its delay brings the corners together (−2.01/+1.48 ps tt, −1.45/+2.57 ss_hot, −0.26/+2.88 ff_cold, fast
+  and slow edge; memory at most 0.16 ps; a decision on the right side of the threshold reaches full swing in 0.25
+  to 0.72 ns), but a ±1 ps case still lands on the wrong side at one edge at every corner. Without the load the
+  spread is 2.3 ps (a scan of the bench's circuit), so the delay belongs in the data path, not on the clock.
+  Not installed (hand runs of `bench/bbpd_tb.sp` on a copy).
 - The cmux bench's `meas ... from=` re-found the previous crossing at ff_cold and ended its edge loop early,
   hiding the dead-side case. Fixed by retrying 30 ps later.
 
@@ -167,6 +181,14 @@ and stand in `signoff/pending` or in the README's results where they touch a row
   steps on the loop deck's own open runs, with the neighbours moving on until they bracket the target.
 - With 40 cycles after alignment the pull-in alone took 20 to 27 cycles, so the two 15-cycle windows that the
   settling test compares could not both follow it. The closed run lasts 55 cycles.
+- Open (lock_typical): with the repaired oscillator the tt run locks in phase (a relay between −10 and +3 ps)
+  but q = 1 comes only once in six or seven cycles, 2 times in the last 15, so the settling test rejects it and
+  phase_ps reads 49.4 ps over the whole run (sign-off run of the working tree). The error falls 2.3 ps a cycle
+  while q = 0 and rises 8.5 ps on q = 1. The middle of the unit's two states is thus about 155 ppm slow of the
+  preset, which the open runs set with the unit at neutral, and the step between the states is about 540 ppm in
+  the loop against 170 ppm in the band runs at tt (not yet explained). The integral, at 2.6 ppm a decision, needs
+  about 80 cycles to take up 155 ppm. The preset must be set with the unit at its mid-state, or the run made
+  longer, and the step in the loop deck measured.
 - Open (lock_sign): the loop now settles 9 ps early against fb at tt and 20 ps early at ff_cold, where the
   detector's decision flips (Q3), so every settled cycle beyond −5 ps counts as a wrong-sign decision.
 - Open (Q7): the loop costs 1752 to 2522 CPU seconds a corner on a machine loaded to 11 on 8 cores (596 and 758 s
