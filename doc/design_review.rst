@@ -202,7 +202,7 @@ crossings. Findings Q1 to Q11 follow. Figures are schematic unless they say mode
      - serious
      - Search on the oscillator and DAC alone (``bench/loop_search.sp``), 50 steps a cycle, secant word search,
        1 µs operating-point fallback.
-     - Bench ``loop`` prints ``cpu_s`` (1795 to 2525 s a corner in the last sign-off run, 868 devices; 596 to
+     - Bench ``loop`` prints ``cpu_s`` (1820 to 2493 s a corner in the CI run, 868 devices, and 53 minutes for the whole ``.ci/run``; 596 to
        758 s at low load on the earlier blocks); the CI time is in the README. Pending (``loop_q7_cpu``).
    * - Q8
      - The loop deck existed only as Python strings.

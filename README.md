@@ -110,12 +110,11 @@ have no bench yet stand in `signoff/pending`.
 
 ### Rows of the specification
 
-The figures below come from `signoff run signoff/gelvane.toml` on the working tree that this results table was
-committed with (the same benches, seeds and blocks as CI; every bench at tt, ss_hot and ff_cold, quad's 16 samples
-at tt). The loop, mux, start and quad figures are schematic (ngspice); the model figures are the loop model's,
-fitted from block runs that the model bench made at that corner. The quad figures are those of the rerun after
-the quad deck gained its transient operating point (`signoff sim signoff/gelvane.toml quad -j 8`), since sample 7
-of the first run failed its operating point (`doc/failures.md`).
+The figures below come from the CI run of `.ci/run` on a clean clone of commit 9604c59 (`signoff run
+signoff/gelvane.toml`, every bench at tt, ss_hot and ff_cold, quad's 16 samples at tt), which ended SIGNOFF OPEN;
+a sign-off run of the same tree before it printed the same loop, model, mux, start and logic figures. The loop, mux, start and quad figures are schematic (ngspice); the model figures are the loop model's,
+fitted from block runs that the model bench made at that corner. In the earlier sign-off run, sample 7 of the quad bench failed
+its operating point; the deck now takes a transient operating point (`doc/failures.md`).
 
 | row | figure | limit | tt | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
@@ -134,8 +133,12 @@ of the first run failed its operating point (`doc/failures.md`).
 | loss_of_reference | `logic.lor_periods` | ≤ 8 | 4.92 (no corners) | | | met |
 | logic_bench, logic_cases | `logic.failures`, `logic.cases` | 0, ≥ 10 | 0 of 15 | | | met |
 | logic_reset | `logic.reset_unknowns` | 0 | 0 | | | met |
-| band rows, agreement | | | | | | pending, bench not in the configuration |
+| agreement | `agree.step_error_pct` | ≤ 20 % | 680 (hand run, deck not settled) | | | pending, bench not in the configuration |
+| band rows | | | | | | pending, bench not in the configuration |
 | slack rows | | | | | | pending, no flow yet |
+
+The agreement figure is a hand run at tt (`signoff sim` of bench `agree` on a copy of the configuration with that
+bench added; 2856 CPU s, 76 minutes of wall time at one simulation at a time), not part of the sign-off run.
 
 The start bench prints dco_us = 0.300 µs for band 255 at DAC 127 at all three corners, but band 0 at DAC 0 never
 switches the phase buffer (1 mV of swing at tt, none at ss_hot, 176 mV at ff_cold), so the deck stops without a
@@ -146,14 +149,15 @@ windows k = 3, 3, 4. The phase noise by source is `doc/plots/phase_noise_tt.png`
 the three corners `doc/plots/tuning_curves.png` (both drawn by `model/plots.py` from this run's model folders).
 
 The loop at tt locks in phase, a relay between −10 and +3 ps, but q = 1 comes only 2 times in the last 15 cycles
-and the settling test rejects the run: the middle of the proportional unit's two states sits about 155 ppm slow of
-the preset, and the integral is still walking after 55 cycles (`doc/failures.md`). At ss_hot (band 223) and
-ff_cold (band 34) the runs settled. The loop decks have 868 devices; cpu_s was 2525 (tt), 1795 (ss_hot) and 2257
-(ff_cold), search included, on a machine shared with one other simulation, against the 20 minutes of the plan.
-The lock transients of these runs are `doc/plots/lock_tt.png`, `lock_ss_hot.png` and `lock_ff_cold.png` (drawn by
+and the settling test rejects the run: every change of q knocks the ring 6 to 9 ps slow, since the proportional
+unit's dumped halves sit near 0.7 V and bring that charge onto the 0.33 V tails (`doc/failures.md`). At ss_hot (band 223) and
+ff_cold (band 34) the runs settled. The loop decks have 868 devices; cpu_s was 2287, 1820 and 2493 (tt, ss_hot, ff_cold) in the CI
+run, search included, against the 20 minutes of the plan.
+The lock transients of the sign-off run before CI (the same figures) are `doc/plots/lock_tt.png`, `lock_ss_hot.png` and `lock_ff_cold.png` (drawn by
 `bench/loop_plot.py` from each run's folder).
 
-The whole `.ci/run` took CI_MINUTES minutes on 8 cores.
+The whole `.ci/run` took 53 minutes on 8 cores (the plan's budget is 45), with one other simulation beside it
+for part of the time.
 
 ### Review runs of the loop (design review finding 10, outside CI, blocks before the Q2, Q4 and Q5 repairs)
 
@@ -178,15 +182,16 @@ lock_start and lock_sign, and from −42 ps the loop overshoots to +77 ps (`doc/
 ### Blocks at tt (plan budgets, not rows)
 
 Figures from the block benches under `bench/`, run by hand with `bench/hand/run.sh tt BENCH FOLDER`, schematic.
+Rows marked earlier were run on the blocks before this revision and are kept where the block did not change.
 
 | block | bench | figure |
 |---|---|---|
-| dco | `dco_tb.sp` | band 0 to 255 at vc mid: 313.8 to 932.3 MHz; band 64 at vc 0 / mid / vdd: 590.5 / 599.2 / 616.9 MHz; core 0.85 mW at 600 MHz; 180 devices |
-| dco_prop with bbpd | `prop_sign.sp` | q = 1 at e = −30 ps, q = 0 at e = +30 ps; step between q states +209 ppm at band 64 |
-| dac_r2r | `dac_tb.sp` | vc at codes 0 / 64 / 127: 0 / 600.0 / 1190.6 mV; worst DNL 0.010 LSB; 0.04 mW |
-| cgm_bias | `cgm_bias_tb.sp` | 50.0 µA in each diode; 0.12 mW; starts from pd release in 88 ns and from a 1 µs supply ramp (also at ss_hot, ff_cold) |
-| refrx | `refrx_tb.sp` | duty 50.2 %, edges 54 / 53 ps, 0.015 mW with 0.3 ns input edges; 72 / 68 ps with 2 ns edges |
-| qbuf | `qbuf_tb.sp` | duty 49.9 %, quadrature error 0.002° (no mismatch), 0.66 mW with 4 × 100 fF; shortest pulse while en moves 49.9 % |
-| div2, div456 | `div_tb.sp` | counts 8 / 10 / 12; fb edges 48 / 40 ps; 0.045 mW at 600 MHz |
-| bbpd | `bbpd_tb.sp` | offset −0.35 ps, memory 0.62 ps; decides 1 ps in 1.27 ns (plan: 1 ns, missed) |
-| logic | `make rtl power` | 243 kit cells, 3824 µm²; 0.255 mW at the typical Liberty, activity stated in `flow/power.tcl` |
+| dco | `dco_tb.sp` | band 64 at vc mid: 610.5 MHz at 0.85 mW; band 255 at vc vdd: 948.2 MHz; band 0 at vc 0: 311.9 MHz with a short swing (r0 0.715 to 0.740 V); about 290 devices |
+| dco_prop with bbpd | `prop_sign.sp` | q = 1 at e = −30 ps, q = 0 at e = +30 ps; step between q states 139.8 ppm at band 64 |
+| dac_r2r | `dac_tb.sp` | vc at codes 0 / 64 / 127: 0 / 600.0 / 1190.6 mV; worst DNL 0.010 LSB; 0.04 mW (earlier) |
+| cgm_bias | `cgm_bias_tb.sp` | 50.0 µA in each diode; 0.12 mW; starts from pd release in 88 ns and from a 1 µs supply ramp (earlier) |
+| refrx | `refrx_tb.sp` | duty 50.2 %, edges 54 / 53 ps, 0.015 mW with 0.3 ns input edges; 72 / 68 ps with 2 ns edges (earlier) |
+| qbuf | `qbuf_tb.sp` | duty 45.8 %, 0.74 mW with 4 × 100 fF, on a ring stand-in of 0.5 V swing at 0.65 V common mode |
+| div2, div456 | `div_tb.sp` | counts 8 / 10 / 12; fb/fbb skew 1.97 ps (3.02 ss_hot, 2.04 ff_cold) |
+| bbpd | `bbpd_tb.sp` | clocked through refrx: offset −16.6 / −13.6 ps with 0.3 / 2 ns source edges, memory 0.79 ps; a 1 ps error never reaches full swing (review finding Q3, open) |
+| logic | `make rtl power` | `gv_logic` 3329 kit cells, 58 109 µm²; `gv_loop` 310 cells, 4 541 µm², 0.31 mW at the typical Liberty (activity stated in `flow/power.tcl`) |

@@ -182,13 +182,19 @@ and stand in `signoff/pending` or in the README's results where they touch a row
 - With 40 cycles after alignment the pull-in alone took 20 to 27 cycles, so the two 15-cycle windows that the
   settling test compares could not both follow it. The closed run lasts 55 cycles.
 - Open (lock_typical): with the repaired oscillator the tt run locks in phase (a relay between −10 and +3 ps)
-  but q = 1 comes only once in six or seven cycles, 2 times in the last 15, so the settling test rejects it and
-  phase_ps reads 49.4 ps over the whole run (sign-off run of the working tree). The error falls 2.3 ps a cycle
-  while q = 0 and rises 8.5 ps on q = 1. The middle of the unit's two states is thus about 155 ppm slow of the
-  preset, which the open runs set with the unit at neutral, and the step between the states is about 540 ppm in
-  the loop against 170 ppm in the band runs at tt (not yet explained). The integral, at 2.6 ppm a decision, needs
-  about 80 cycles to take up 155 ppm. The preset must be set with the unit at its mid-state, or the run made
-  longer, and the step in the loop deck measured.
+  but has not settled after 55 cycles (settled = 0, q = 1 only 2 times in the last 15; phase_ps 49.4 over the
+  whole run, sign-off run of the working tree). After pull-in the error fell 2.3 ps a cycle while q = 0 and jumped
+  +7 then +4 ps after each q = 1, which came once in 6 to 8 cycles. Cause: the proportional unit's dump switches
+  hold a dumped half at vdda less one Vt (0.71 V for the real half, 0.845 V for the dummy) while the tails sit at
+  0.33 V. Each change of q puts that charge onto the tails, and the ring lags by 6 to 9 ps, always toward slow:
+  2 to 3 reference cycles of the unit's whole static step. The dummy halves keep the tail capacitance the same in
+  every state, but not its charge. `bench/prop_sign.sp` and the band runs measure frequency from 1.5 ns after
+  each change, so they could not see it. The SDM dither (vc's mean moves 0.04 to 0.45 mV across those cycles) and
+  the integral (2.6 ppm a decision) were ruled out from the run's data. Fix proposed: the dump switches go to a
+  node held at the tails' level (an NMOS follower from vdda, 0.15/0.26 µm at 21 µA from nbias, 0.34 pF); in a
+  scratch run of ring, bias and unit (band 69, tt) a change of q then knocks the ring by 0.6 ps instead of 9.0 and
+  6.4 ps. Not yet run in the loop, and its tracking over band and corner (the tails fall toward 0.15 V at the top
+  bands) is not checked.
 - Open (lock_sign): the loop now settles 9 ps early against fb at tt and 20 ps early at ff_cold, where the
   detector's decision flips (Q3), so every settled cycle beyond −5 ps counts as a wrong-sign decision.
 - Open (Q7): the loop costs 1752 to 2522 CPU seconds a corner on a machine loaded to 11 on 8 cores (596 and 758 s
@@ -228,6 +234,9 @@ and stand in `signoff/pending` or in the README's results where they touch a row
 - A narrow window of N/4 (the logic's reset value) lets the ring's flicker wander the loop: on the tt fit k = 2 or
   3 gives 20 to 47 ps rms and loses the lock window in 6 to 12 of 50 starts. The shipped windows are k = 3, 3, 4
   (N = 8, 10, 12), the largest that keep the bandwidth under 2 MHz at tt.
+- Open (agreement): the first run of the agree bench at tt (by hand through `signoff sim` on a configuration with
+  the bench added, 2856 CPU s) gave step_error_pct = 680 %: the loop deck had not settled, since each change of q
+  knocks the ring 6 to 9 ps slow (proportional unit, above), which the model does not have.
 - Open: at tt the bands below 32 do not switch the phase buffer (Q6), so SEARCH cannot bracket 400 MHz, N = 8
   cannot lock and lock_us reads 400 µs (the run's end) for N = 8.
 - Open: at N = 12 the lock code sat on the steep part of the old fine slope (about 1000 ppm a code), and WIDE timed
