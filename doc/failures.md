@@ -193,8 +193,11 @@ and stand in `signoff/pending` or in the README's results where they touch a row
   the integral (2.6 ppm a decision) were ruled out from the run's data. Fix proposed: the dump switches go to a
   node held at the tails' level (an NMOS follower from vdda, 0.15/0.26 µm at 21 µA from nbias, 0.34 pF); in a
   scratch run of ring, bias and unit (band 69, tt) a change of q then knocks the ring by 0.6 ps instead of 9.0 and
-  6.4 ps. Not yet run in the loop, and its tracking over band and corner (the tails fall toward 0.15 V at the top
-  bands) is not checked.
+  6.4 ps. The loop at tt with that unit (`signoff sim signoff/gelvane.toml loop --corner tt` on a copy of the
+  tree with the follower in `ana/dco_prop.sp`, schematic) settled: phase_ps 1.70, start_ps 47.1, 7 ones in the
+  last 15 cycles, count_errors 0, sign_errors 17 (the detector's threshold, Q3), 2.32 mW. It is not yet in the
+  product: its tracking over band and corner (the tails fall toward 0.15 V at the top bands) is not checked and
+  it has not been through the other corners and benches.
 - Open (lock_sign): the loop now settles 9 ps early against fb at tt and 20 ps early at ff_cold, where the
   detector's decision flips (Q3), so every settled cycle beyond −5 ps counts as a wrong-sign decision.
 - Open (Q7): the loop costs 1752 to 2522 CPU seconds a corner on a machine loaded to 11 on 8 cores (596 and 758 s
