@@ -6,7 +6,7 @@ export TMPDIR ?= /tmp
 
 include rtl/Makefile.inc
 
-.PHONY: all venv rtl power cosim test loop loop-review signoff corners bringup datasheet clean
+.PHONY: all venv rtl power cosim test loop loop-review kick signoff corners bringup datasheet clean
 
 all: rtl cosim
 
@@ -44,6 +44,13 @@ loop: venv cosim power
 # Finding 10 of the design review: preset error 0 and +/-40 ppm, both signs of start error, run outside CI.
 loop-review: venv cosim power
 	$(PYTHON) bench/loop_review.py --out doc/loop_review.csv
+
+# Phase kick of the proportional unit at each change of q, by hand outside CI (KICK_CORNERS=, KICK_BANDS= for fewer)
+KICK_CORNERS ?= tt,ss_hot,ff_cold
+KICK_BANDS ?= 64,128,255
+KICK_JOBS ?= 8
+kick: venv
+	$(PYTHON) bench/prop_kick.py --corners $(KICK_CORNERS) --bands $(KICK_BANDS) --out build/kick -j $(KICK_JOBS)
 
 signoff:
 	signoff run $(SIGNOFF_CONFIG)

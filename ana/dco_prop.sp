@@ -116,13 +116,50 @@ XGN11 bin bout vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1
 * TAIL A: THE REAL OR THE DUMMY HALF, THE OTHER ONE ON THE DUMP
 XTA tail_a ain sidea vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ one switch each way, so the tail sees the same two drains in every state
 XTA0 tail_a aout sidea0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XUA vdda aout sidea vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ dump: the half keeps its current, so the bias sees a constant load
-XUA0 vdda ain sidea0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XUA park aout sidea vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ dump: the half keeps its current, so the bias sees a constant load
+XUA0 park ain sidea0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * TAIL B
 XTB tail_b bin sideb vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XTB0 tail_b bout sideb0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XUB vdda bout sideb vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XUB0 vdda bin sideb0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XUB park bout sideb vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XUB0 park bin sideb0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* PARK: the dump node held at the tails' level, so a half moved onto a tail brings no charge with it
+* A replica of the cell's conducting input device (gate high, same length) runs at the tails' current density:
+* a base current plus one leg a bank segment, so the park level follows the tails down as the band rises.
+XPF vdda vdda park vss sg13_lv_nmos w=0.15u l=0.26u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ follower from vdda: park = vdda - vgs, the input pair's own length
+XPK park nbias vss vss sg13_lv_nmos w=0.74u l=1u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u $ 18 uA base: vgs of the follower at the tails' level at band 0
+XCP park vss cap_cmim w=15u l=15u $ 0.34 pF: the half's step of charge moves park by under 2 mV
+XPS0P pleg0 t0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ leg switch, on with bank segment k
+XPN0 park nbias pleg0 vss sg13_lv_nmos w=0.15u l=2.08u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ one leg a segment: the tails' fall over band (0.33 V at band 64, 0.27 V at 128, tt)
+XPS1P pleg1 t1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPN1 park nbias pleg1 vss sg13_lv_nmos w=0.15u l=2.08u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPS2P pleg2 t2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPN2 park nbias pleg2 vss sg13_lv_nmos w=0.15u l=2.08u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPS3P pleg3 t3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPN3 park nbias pleg3 vss sg13_lv_nmos w=0.15u l=2.08u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPS4P pleg4 t4 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPN4 park nbias pleg4 vss sg13_lv_nmos w=0.15u l=2.08u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPS5P pleg5 t5 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPN5 park nbias pleg5 vss sg13_lv_nmos w=0.15u l=2.08u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPS6P pleg6 t6 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPN6 park nbias pleg6 vss sg13_lv_nmos w=0.15u l=2.08u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPS7P pleg7 t7 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPN7 park nbias pleg7 vss sg13_lv_nmos w=0.15u l=2.08u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPS8P pleg8 t8 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPN8 park nbias pleg8 vss sg13_lv_nmos w=0.15u l=2.08u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPS9P pleg9 t9 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPN9 park nbias pleg9 vss sg13_lv_nmos w=0.15u l=2.08u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPS10P pleg10 t10 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPN10 park nbias pleg10 vss sg13_lv_nmos w=0.15u l=2.08u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPS11P pleg11 t11 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPN11 park nbias pleg11 vss sg13_lv_nmos w=0.15u l=2.08u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPS12P pleg12 t12 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPN12 park nbias pleg12 vss sg13_lv_nmos w=0.15u l=2.08u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPS13P pleg13 t13 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPN13 park nbias pleg13 vss sg13_lv_nmos w=0.15u l=2.08u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPS14P pleg14 t14 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPN14 park nbias pleg14 vss sg13_lv_nmos w=0.15u l=2.08u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 .ends

@@ -7,6 +7,7 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+from time import monotonic
 
 import numpy as np
 
@@ -22,10 +23,11 @@ SEGMENT = 16
 TOP_BAND = 255
 TOP_CODE = 127
 MID_CODE = 64
-CHECKED_BANDS = (0, 64, 128, 192, 255)  # proportional step and fine slope
+PROP_BANDS = (0, 64, 128, 192, 255)  # proportional step at DAC mid
+RAMP_BANDS = (64, 255)  # fine slope: the band of the lock codes at tt, and the top
 
-STEPS = 30  # time steps a ring cycle at the fastest band; trap reads about 0.3 % low there, less below
-MARGIN = 1.15  # on each frequency estimate from the probes
+STEPS = 18  # fixed time steps a ring cycle at a zone's fastest band (DAC mid); trap reads about 1 % low there
+MARGIN = 1.08  # on each period estimate from the probes, for the dwells
 KIT_BUFFER = "sg13g2_buf_1"  # drives a line that changes within a run, from the bench's digital supply
 SERIES = "rppd w=1u l=7.5u b=0"  # about 2 kohm, a kit buffer's output resistance, on a line static in a run
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/nokit")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -34,26 +36,33 @@ RELEASE = 1e-9  # hold released
 WORKERS = int(os.environ.get("BAND_WORKERS", 4))  # ngspice runs at once
 
 # PROBES: each checked band at DAC mid for a few cycles, to plan time steps and dwells
-PROBE_RUN = 60e-9
-PROBE_CEILING_HZ = 1.5e9
+PROBE_BANDS = (0, 16, 64, 128, 192, 255)
+LOW_STEP = 0.97  # a band's frequency against the next one's, at most, below the lowest band that ran in a probe
+LOW_FLOOR = 0.5  # and no lower than this share of that band: the whole table spans about 3 : 1
+PROBE_RUN = 40e-9
+PROBE_CEILING_HZ = 1.2e9
 
-# SWEEPS: one DAC code a run, the band stepped by one every dwell. One time step for every sweep of a corner,
-# so that trap's small frequency error moves smoothly with the band and no pair of bands sees a jump in it.
-CHUNK = 128  # bands a run
-START = 100e-9  # hold release to the first step; the bias and the ring settle
-END_START = 150e-9  # runs that open at band 0 or 255, whose first reading is low_mhz or high_mhz
-SETTLE = 1e-9  # code step to the first measured cycle, and at least SETTLE_CYCLES
-SETTLE_CYCLES = 2  # the first cycle after a step is off by half a band step; the slow part cancels up and down
-CYCLES = 5  # measured cycles a stepped band; with the settling, 8 cycles a band
-START_CYCLES = 16  # measured cycles of a run's first band
-SETTLE_SHARE = 0.35  # largest half difference of the two stepped readings, as a share of the band step
+# SWEEPS: one DAC code a run, the band stepped by one every dwell, up through a zone and down through it. A zone
+# has one time step for its four runs, from its fastest band; zones share their end band, so that every pair of
+# adjacent bands is judged inside one zone, where trap's small frequency error moves smoothly with the band.
+ZONE = 64  # bands a zone
+START = 80e-9  # hold release to the first step; the bias and the ring settle
+END_START = 150e-9  # runs that open at band 0 or 255, whose settled reading is that band's
+SETTLE_CYCLES = 1.5  # code step to the measured cycles: the cycle that holds the step is off by half a band step
+CYCLES = 2  # measured cycles a stepped band
+START_CYCLES = 12  # measured cycles of a run's opening band
+# After a step the bias line recovers over about 100 ns, so a stepped band reads behind, by up to 0.91 of a band
+# step at tt; the mean of the readings from below and above came within 0.17 of a step (0.06 %) of rings held
+# 400 ns at bands 65, 96 and 127 (DAC 0, tt, same time step). Above 1.5 steps of lag the mean is not trusted.
+SETTLE_SHARE = 1.5
 
-# CHECKED BANDS: proportional unit toggled, then the DAC ramped
-PROP_STATES = [0, 1, 0, 1, 0, 1, 0]  # three q = 1 segments, each between two q = 0 ones
-PROP_CYCLES = 40  # a cycle's frequency scatters by about 100 ppm in the transient; 40 bring a segment to 20 ppm
-RAMP_FLOOR = 150e-9  # at code 0 before the ramp; the DAC's RC node (about 45 ns at tt) falls to the bottom codes
+# CHECKED BANDS: proportional unit toggled at DAC mid; DAC ramped from code 0
+PROP_START = 80e-9  # hold release to the first toggle
+PROP_STATES = [0, 1, 0, 1, 0]  # two q = 1 segments, each between two q = 0 ones
+PROP_CYCLES = 20  # a segment's frequency to about 6 ppm
+RAMP_START = 100e-9  # hold release to the ramp at code 0; the ring's release drift fades before code 16
 RAMP_CYCLES = 2  # ring cycles a code
-RAMP_TAIL = 120e-9  # at code 127 after the ramp; the RC node catches up with the top codes
+RAMP_TAIL = 60e-9  # at code 127 after the ramp; the DAC's RC node (about 50 ns) passes code 112
 SLOPE_CODES = 8  # codes a slope window: 16 cycles, so the cycle scatter moves a slope by about 10 ppm a code
 
 
@@ -114,7 +123,7 @@ def deck(name, schedule, t_stop, t_max, header, netlist, levels, stdcells, stage
         *(f"Cpa{phase} pa{phase} vss 8f" for phase in (0, 90, 180, 270)),
         "* CODE AND CONTROL LINES",
         *line_sources(schedule, vdd),
-        ".options method=trap",
+        ".options method=trap trtol=40",  # every step at t_max: trap's error moves smoothly with the frequency
         ".control",
         "set num_threads=1",
         "set numdgt=12",
@@ -146,32 +155,16 @@ class Corner:
         """Runs one deck and returns its vectors {name: (t, v)}."""
         text = deck(name, schedule, t_stop, t_max, self.header, self.netlist, self.levels, self.stdcells,
                     self.stage_a, self.vdd)
+        before = os.times()
         spice.run_batch(self.folder, name, text)
+        used = os.times()
         data = self.folder / f"{name}.data"
-        drop_repeated_times(data)
         vectors = measure.read_wrdata(data, VECTORS)
-        (self.folder / f"{name}.data").unlink()
+        data.unlink()
+        print(f"run {name}: {len(vectors['diff'][0])} points, {t_max * 1e12:.1f} ps step, "
+              f"{used.children_user + used.children_system - before.children_user - before.children_system:.0f} "
+              f"CPU s (this and the runs that ended meanwhile)", file=sys.stderr, flush=True)
         return vectors
-
-
-def drop_repeated_times(path):
-    """ngspice may step by less than its printed resolution at a breakpoint and write one time twice; the later
-    of two such rows stays. Any other fault of the file is left for the reader to find."""
-    lines = Path(path).read_text().splitlines()
-    kept, last = [], None
-    for line in lines:
-        words = line.split()
-        try:
-            time = float(words[0])
-        except (IndexError, ValueError):
-            kept.append(line)
-            continue
-        if last is not None and time == last[0]:
-            kept[last[1]] = line
-            continue
-        last = (time, len(kept))
-        kept.append(line)
-    Path(path).write_text("\n".join(kept) + "\n")
 
 
 def state(band_code, code, q=0, en=0, hold=0):
@@ -179,41 +172,58 @@ def state(band_code, code, q=0, en=0, hold=0):
 
 
 def probe(corner, band_code):
-    """Frequency of a band at DAC mid over the last half of a short run, for planning only."""
+    """Frequency of a band at DAC mid over the last half of a short run, for planning only; None where the ring
+    does not run there (a failure that the sweeps then report)."""
     schedule = [(0.0, state(band_code, MID_CODE, hold=1)), (RELEASE, state(band_code, MID_CODE))]
     vectors = corner.simulate(f"probe{band_code}", schedule, PROBE_RUN, 1 / (STEPS * PROBE_CEILING_HZ))
     t, diff = vectors["diff"]
-    hz, _ = band.cycle_frequencies(t, diff, PROBE_RUN / 2, PROBE_RUN)
-    if len(hz) < 4:
-        raise band.RingError(f"band {band_code} ran {len(hz)} cycles in the probe's last {PROBE_RUN / 2e-9:.0f} ns")
+    try:
+        hz, _ = band.cycle_frequencies(t, diff, PROBE_RUN / 2, PROBE_RUN)
+    except band.RingError:
+        hz = []
+    if len(hz) < 4 or np.ptp(diff[t > PROBE_RUN / 2]) < 0.1 * corner.vdd:
+        print(f"probe: band {band_code} does not run at DAC mid", file=sys.stderr, flush=True)
+        return None
     return float(np.mean(hz))
 
 
 class Plan:
-    """Frequency estimate of every band, from the probes, and the time step and dwell that follow."""
+    """Frequency estimate of every band, from the probes, and the time steps and dwells that follow."""
 
     def __init__(self, probes):
-        bands = np.array(sorted(probes))
-        self.estimate = np.exp(np.interp(np.arange(TOP_BAND + 1), bands, np.log([probes[b] for b in bands])))
+        bands = np.array(sorted(b for b, hz in probes.items() if hz))
+        if len(bands) < 2:
+            raise RuntimeError(f"the ring ran in {len(bands)} of the {len(probes)} probes; no plan")
+        logs = np.log([probes[b] for b in bands])
+        everywhere = np.arange(TOP_BAND + 1)
+        self.estimate = np.exp(np.interp(everywhere, bands, logs))
+        # below the lowest band that ran, steps of 3 %: slower than the band table, so longer dwells
+        below = everywhere < bands[0]
+        self.estimate[below] = np.exp(logs[0]) * np.maximum(LOW_STEP ** (bands[0] - everywhere[below]), LOW_FLOOR)
 
     def period(self, band_code):
         """Longest period that the band can have within the margin."""
         return MARGIN / self.estimate[band_code]
 
     def t_max(self, bands):
-        return 1 / (STEPS * MARGIN * self.estimate[list(bands)].max())
+        return 1 / (STEPS * self.estimate[list(bands)].max())
 
     def settle(self, band_code):
-        return max(SETTLE, SETTLE_CYCLES * self.period(band_code))
+        return SETTLE_CYCLES * self.period(band_code)
 
     def dwell(self, band_code, cycles):
         """Settling, then room for cycles + 1 rising edges."""
         return self.settle(band_code) + (cycles + 1) * self.period(band_code)
 
 
-def sweep(corner, plan, code, first, last, direction):
-    """One run at one DAC code: the band opens one beyond the chunk (or at its end band), settles, then steps
-    through the chunk in the given direction. Readings {kind: {band: (hz, swing)}}, errors [(band, text)]."""
+def zones():
+    """(first, last) band of each zone; neighbours share their end band."""
+    return [(first, min(first + ZONE, TOP_BAND)) for first in range(0, TOP_BAND, ZONE)]
+
+
+def sweep_schedule(plan, code, first, last, direction):
+    """States and reading windows of one sweep: the band opens one beyond the zone (or at its end band),
+    settles, then steps through the zone in the given direction."""
     if direction > 0:
         opening = max(first - 1, 0)
         stepped = list(range(opening + 1, last + 1))
@@ -222,114 +232,156 @@ def sweep(corner, plan, code, first, last, direction):
         stepped = list(range(opening - 1, first - 1, -1))
     start = END_START if opening in (0, TOP_BAND) else START
     schedule = [(0.0, state(opening, code, hold=1)), (RELEASE, state(opening, code))]
-    windows = [(opening, "settled", RELEASE + start - plan.dwell(opening, START_CYCLES), RELEASE + start, START_CYCLES)]
+    # an opening band slower than its estimate has fewer cycles in the window, and is then short, never earlier
+    windows = [(opening, "settled", max(RELEASE, RELEASE + start - plan.dwell(opening, START_CYCLES)), RELEASE + start,
+                START_CYCLES)]
     time = RELEASE + start
     for band_code in stepped:
         schedule.append((time, state(band_code, code)))
         windows.append((band_code, "up" if direction > 0 else "down", time + plan.settle(band_code),
                         time + plan.dwell(band_code, CYCLES), CYCLES))
         time += plan.dwell(band_code, CYCLES)
+    return schedule, windows, time
+
+
+def sweep(corner, plan, code, first, last, direction):
+    """One run at one DAC code through a zone. Readings {kind: {band: (hz, swing)}}, and the bands short of
+    full swing {band: text}."""
+    schedule, windows, time = sweep_schedule(plan, code, first, last, direction)
     name = f"sweep{code}_{'up' if direction > 0 else 'down'}{first}"
-    vectors = corner.simulate(name, schedule, time, plan.t_max(range(TOP_BAND + 1)))
+    vectors = corner.simulate(name, schedule, time, plan.t_max(range(first, last + 1)))
     t, diff = vectors["diff"]
     _, pa = vectors["pa0"]
     _, vc = vectors["vc"]
-    readings, errors = {"settled": {}, "up": {}, "down": {}}, []
+    readings, short = {"settled": {}, "up": {}, "down": {}}, {}
     for band_code, kind, begin, end, cycles in windows:
         try:
             readings[kind][band_code] = band.segment(t, diff, pa, corner.vdd, begin, end, cycles)
         except band.RingError as error:
-            errors.append((band_code, f"DAC {code}, {name}: {error}"))
-            print(f"band {band_code}: {errors[-1][1]}", file=sys.stderr, flush=True)
-    return {"code": code, "readings": readings, "errors": errors, "vc": float(np.median(vc))}
+            short[band_code] = f"DAC {code}, {name}: {error}"
+            print(f"band {band_code}: {short[band_code]}", file=sys.stderr, flush=True)
+    return {"kind": "sweep", "code": code, "zone": (first, last), "readings": readings, "short": short,
+            "vc": float(np.median(vc))}
 
 
-def checked(corner, plan, band_code):
-    """One run at a checked band: neutral at DAC mid, the proportional unit toggled through PROP_STATES, then the
-    DAC stepped to 0 and ramped one code every RAMP_CYCLES cycles to 127."""
-    period = plan.period(band_code)
+def prop_run(corner, plan, band_code):
+    """The proportional unit toggled through PROP_STATES at DAC mid, after a neutral stretch."""
     schedule = [(0.0, state(band_code, MID_CODE, hold=1)), (RELEASE, state(band_code, MID_CODE))]
-    time = RELEASE + START
-    windows = [("neutral", time - plan.dwell(band_code, START_CYCLES), time, START_CYCLES)]
-    states = PROP_STATES
-    for q in states:
+    time = RELEASE + PROP_START
+    windows = [(time - plan.dwell(band_code, START_CYCLES), time, START_CYCLES)]
+    for q in PROP_STATES:
         schedule.append((time, state(band_code, MID_CODE, q=q, en=1)))
-        windows.append((f"q{q}", time + plan.settle(band_code), time + plan.dwell(band_code, PROP_CYCLES), PROP_CYCLES))
+        windows.append((time + plan.settle(band_code), time + plan.dwell(band_code, PROP_CYCLES), PROP_CYCLES))
         time += plan.dwell(band_code, PROP_CYCLES)
-    schedule.append((time, state(band_code, 0)))
-    time += RAMP_FLOOR
+    vectors = corner.simulate(f"prop{band_code}", schedule, time, plan.t_max([band_code]))
+    t, diff = vectors["diff"]
+    _, pa = vectors["pa0"]
+    result = {"kind": "prop", "band": band_code}
+    try:
+        hz = [band.segment(t, diff, pa, corner.vdd, begin, end, cycles)[0] for begin, end, cycles in windows]
+    except band.RingError as error:
+        result["error"] = f"band {band_code}, proportional run: {error}"
+        print(result["error"], file=sys.stderr, flush=True)
+        return result
+    result["neutral_hz"] = hz[0]
+    result["prop_ppm"] = band.step_ppm(PROP_STATES, hz[1:])
+    return result
+
+
+def ramp_run(corner, plan, band_code):
+    """The DAC from code 0 (its operating point) ramped one code every RAMP_CYCLES cycles to 127: each ring
+    cycle's frequency against vc."""
+    schedule = [(0.0, state(band_code, 0, hold=1)), (RELEASE, state(band_code, 0))]
+    time = RELEASE + RAMP_START
     ramp_from = time
     for code in range(1, TOP_CODE + 1):
         schedule.append((time, state(band_code, code)))
-        time += RAMP_CYCLES * period / MARGIN
+        time += RAMP_CYCLES * plan.period(band_code) / MARGIN
     time += RAMP_TAIL
-    vectors = corner.simulate(f"checked{band_code}", schedule, time, plan.t_max([band_code]))
+    vectors = corner.simulate(f"ramp{band_code}", schedule, time, plan.t_max([band_code]))
     t, diff = vectors["diff"]
-    _, pa = vectors["pa0"]
     _, vc = vectors["vc"]
-    result = {"band": band_code, "errors": []}
-    hz = []
-    for kind, begin, end, cycles in windows:
-        try:
-            hz.append(band.segment(t, diff, pa, corner.vdd, begin, end, cycles)[0])
-        except band.RingError as error:
-            result["errors"].append((band_code, f"checked run: {error}"))
-            print(f"band {band_code}: {result['errors'][-1][1]}", file=sys.stderr, flush=True)
-            return result
-    result["neutral_hz"] = hz[0]
-    result["prop_ppm"] = band.step_ppm(states, hz[1:])
-    cycle_hz, middle = band.cycle_frequencies(t, diff, ramp_from, t[-1])
+    result = {"kind": "ramp", "band": band_code}
+    try:
+        cycle_hz, middle = band.cycle_frequencies(t, diff, ramp_from, t[-1])
+    except band.RingError as error:
+        result["error"] = f"band {band_code}, ramp run: {error}"
+        print(result["error"], file=sys.stderr, flush=True)
+        return result
     result["ramp"] = (np.interp(middle, t, vc), cycle_hz)
     return result
 
 
 def run_all(corner):
     with ThreadPoolExecutor(WORKERS) as pool:
-        probes = dict(zip(CHECKED_BANDS, pool.map(lambda b: probe(corner, b), CHECKED_BANDS)))
+        probes = dict(zip(PROBE_BANDS, pool.map(lambda b: probe(corner, b), PROBE_BANDS)))
         plan = Plan(probes)
-        jobs = []  # the long sweeps first, so that the workers end together
-        for code in (0, TOP_CODE):
-            for first in range(0, TOP_BAND + 1, CHUNK):
+        jobs = []
+        for first, last in zones():
+            for code in (0, TOP_CODE):
                 for direction in (1, -1):
-                    jobs.append((sweep, (corner, plan, code, first, first + CHUNK - 1, direction)))
-        jobs += [(checked, (corner, plan, b)) for b in CHECKED_BANDS]
-        futures = [pool.submit(function, *arguments) for function, arguments in jobs]
+                    _, _, duration = sweep_schedule(plan, code, first, last, direction)
+                    jobs.append((duration / plan.t_max(range(first, last + 1)), sweep,
+                                 (corner, plan, code, first, last, direction)))
+        for b in PROP_BANDS:
+            duration = PROP_START + len(PROP_STATES) * plan.dwell(b, PROP_CYCLES)
+            jobs.append((duration / plan.t_max([b]), prop_run, (corner, plan, b)))
+        for b in RAMP_BANDS:
+            duration = RAMP_START + TOP_CODE * RAMP_CYCLES / plan.estimate[b] + RAMP_TAIL
+            jobs.append((duration / plan.t_max([b]), ramp_run, (corner, plan, b)))
+        jobs.sort(key=lambda job: -job[0])  # the longest first, so that the workers end together
+        print(f"plan: {len(jobs)} runs, about {sum(job[0] for job in jobs) / 1e3:.0f}k time points",
+              file=sys.stderr, flush=True)
+        futures = [pool.submit(function, *arguments) for _, function, arguments in jobs]
         results = [future.result() for future in futures]
-    return plan, [r for r in results if "code" in r], [r for r in results if "band" in r]
+    return plan, results
 
 
 # FIGURES
 
-def band_table(sweeps, code):
+def zone_table(sweeps, code, first, last):
+    """Each band of a zone at one DAC code: frequency and the half difference of its stepped readings (NaN where
+    a reading of the band at that code is short of full swing), and the least swing."""
+    runs = [run for run in sweeps if run["code"] == code and run["zone"] == (first, last)]
+    short = {b for run in sweeps if run["code"] == code for b in run["short"]}
     merged = {"settled": {}, "up": {}, "down": {}}
-    for run in sweeps:
-        if run["code"] != code:
-            continue
+    swing = []
+    for run in runs:
         for kind, readings in run["readings"].items():
-            for band_code, (hz, swing) in readings.items():
-                if kind == "settled":
-                    merged[kind].setdefault(band_code, []).append(hz)
-                else:
-                    merged[kind][band_code] = hz
+            for band_code, (hz, value) in readings.items():
+                if first <= band_code <= last and band_code not in short:
+                    swing.append(value)
+                    if kind == "settled":
+                        merged[kind].setdefault(band_code, []).append(hz)
+                    else:
+                        merged[kind][band_code] = hz
     hz, residue = band.combine(merged["settled"], merged["up"], merged["down"])
-    if sorted(hz) != list(range(TOP_BAND + 1)):
-        raise RuntimeError(f"DAC {code}: bands missing from the sweep")
-    swing = {}
-    for run in sweeps:
-        if run["code"] == code:
-            for readings in run["readings"].values():
-                for band_code, (_, value) in readings.items():
-                    swing[band_code] = min(value, swing.get(band_code, value))
-    return np.array([hz[b] for b in range(TOP_BAND + 1)]), np.array([residue[b] for b in range(TOP_BAND + 1)]), swing
+    bands = range(first, last + 1)
+    missing = [b for b in bands if b not in hz and b not in short]
+    if missing:
+        raise RuntimeError(f"DAC {code}: bands {missing} missing from the sweeps")
+    return (np.array([hz.get(b, np.nan) for b in bands]), np.array([residue.get(b, np.nan) for b in bands]),
+            min(swing, default=np.nan))
 
 
-def write_table(path, low, high, low_residue, high_residue):
+def loose_bands(hz, residue, first):
+    """Bands of a zone whose stepped readings differ from their mean by more than SETTLE_SHARE of the local band
+    step (between the nearest bands at full swing), and the largest such share."""
+    running = np.flatnonzero(np.isfinite(hz))
+    if len(running) < 2:
+        return [], 0.0
+    shares = residue[running] / band.local_steps(hz[running])
+    return [first + int(b) for b in running[shares > SETTLE_SHARE]], float(shares.max())
+
+
+def write_table(path, rows):
     with open(path, "w", newline="") as stream:
         writer = csv.writer(stream)
-        writer.writerow(["band", "low_mhz", "high_mhz", "low_residue_mhz", "high_residue_mhz"])
-        for b in range(len(low)):
-            writer.writerow([b, f"{low[b] / 1e6:.4f}", f"{high[b] / 1e6:.4f}",
-                             f"{low_residue[b] / 1e6:.4f}", f"{high_residue[b] / 1e6:.4f}"])
+        writer.writerow(["zone", "band", "low_mhz", "high_mhz", "low_residue_mhz", "high_residue_mhz"])
+        for zone, first, low, high, low_residue, high_residue in rows:
+            for k in range(len(low)):
+                writer.writerow([zone, first + k, *(f"{x / 1e6:.4f}" for x in (low[k], high[k], low_residue[k],
+                                                                             high_residue[k]))])
 
 
 def hand_corner(name, folder):
@@ -340,6 +392,33 @@ def hand_corner(name, folder):
     netlist.write_text("\n".join((ANA / f"{cell}.sp").read_text() for cell in LEAVES))
     vdd = float(re.search(r"\.param vdd=(\S+)", (folder / "header.spice").read_text())[1])
     return Corner(folder, str(folder / "header.spice"), str(netlist), vdd)
+
+
+def checked_figures(results, vc_low, vc_high):
+    """Unjudged figures of the proportional and ramp runs."""
+    props = {r["band"]: r for r in results if r["kind"] == "prop" and "error" not in r}
+    ratios, slopes = {}, {}
+    for r in results:
+        if r["kind"] == "ramp" and "error" not in r:
+            try:
+                slopes[r["band"]] = band.code_slopes(*r["ramp"], vc_low, vc_high, width=SLOPE_CODES)
+                ratios[r["band"]] = band.slope_ratio(slopes[r["band"]])
+            except ValueError as error:
+                print(f"band {r['band']}, ramp run: {error}", file=sys.stderr, flush=True)
+    failed = sum(1 for r in results if r["kind"] in ("prop", "ramp") and "error" in r) + \
+        sum(1 for r in results if r["kind"] == "ramp" and "error" not in r and r["band"] not in ratios)
+    return {
+        **({"low_mid_mhz": props[0]["neutral_hz"] / 1e6} if 0 in props else {}),
+        **({"high_mid_mhz": props[TOP_BAND]["neutral_hz"] / 1e6} if TOP_BAND in props else {}),
+        **({"prop_ppm_min": min(r["prop_ppm"] for r in props.values()),
+            "prop_ppm_max": max(r["prop_ppm"] for r in props.values())} if props else {}),
+        **{f"prop_ppm_b{b}": props[b]["prop_ppm"] for b in sorted(props)},
+        **({"slope_ratio": max(ratios.values())} if ratios else {}),
+        **{f"slope_ratio_b{b}": ratios[b] for b in sorted(ratios)},
+        **{f"slope_min_b{b}": float(slopes[b].min()) for b in sorted(ratios)},  # ppm a code
+        **{f"slope_max_b{b}": float(slopes[b].max()) for b in sorted(ratios)},
+        "checked_failed": failed,
+    }
 
 
 def main():
@@ -354,62 +433,67 @@ def main():
         folder = Path(os.environ["SIGNOFF_DIR"])
         corner = Corner(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                         float(os.environ["SIGNOFF_VDD"]))
-    plan, sweeps, checks = run_all(corner)
-
-    errors = [error for run in sweeps + checks for error in run["errors"]]
+    wall = monotonic()
+    plan, results = run_all(corner)
+    sweeps = [r for r in results if r["kind"] == "sweep"]
     vc_low = float(np.median([run["vc"] for run in sweeps if run["code"] == 0]))
     vc_high = float(np.median([run["vc"] for run in sweeps if run["code"] == TOP_CODE]))
-    by_band = {check["band"]: check for check in checks if not check["errors"]}
-    ratios = {b: band.slope_ratio(band.code_slopes(*by_band[b]["ramp"], vc_low, vc_high, width=SLOPE_CODES))
-              for b in by_band}
-    extra = {
-        **({"low_mid_mhz": by_band[0]["neutral_hz"] / 1e6} if 0 in by_band else {}),
-        **({"high_mid_mhz": by_band[TOP_BAND]["neutral_hz"] / 1e6} if TOP_BAND in by_band else {}),
-        **({"prop_ppm_min": min(c["prop_ppm"] for c in by_band.values()),
-            "prop_ppm_max": max(c["prop_ppm"] for c in by_band.values()),
-            "slope_ratio": max(ratios.values())} if by_band else {}),
-        **{f"slope_ratio_b{b}": ratios[b] for b in sorted(by_band)},
-        **{f"prop_ppm_b{b}": by_band[b]["prop_ppm"] for b in sorted(by_band)},
-        "vc_low": vc_low,
-        "vc_high": vc_high,
-    }
-    if errors:
-        # no row figure from a run where a band stopped or fell short of full swing
-        stopped = {code: sorted({b for run in sweeps if run["code"] == code for b, _ in run["errors"]})
-                   for code in (0, TOP_CODE)}
-        show({"stopped_dac0": len(stopped[0]), "stopped_dac127": len(stopped[TOP_CODE]),
-              **({"stopped_dac0_top": stopped[0][-1]} if stopped[0] else {}),
-              **({"stopped_dac127_top": stopped[TOP_CODE][-1]} if stopped[TOP_CODE] else {}),
-              "stopped_checked": sum(1 for c in checks if c["errors"]), **extra, "cpu_s": cpu_seconds()})
-        sys.exit(f"{len({b for b, _ in errors})} bands did not run at full swing; no row figures")
 
-    low, low_residue, low_swing = band_table(sweeps, 0)
-    high, high_residue, high_swing = band_table(sweeps, TOP_CODE)
-    write_table(folder / "bands.csv", low, high, low_residue, high_residue)
-    loose = sorted(set(band.unsettled(low, low_residue, SETTLE_SHARE))
-                   | set(band.unsettled(high, high_residue, SETTLE_SHARE)))
+    # BANDS, zone by zone: a band short of full swing at a DAC end has no frequency there
+    short = {code: sorted({b for run in sweeps if run["code"] == code for b in run["short"]}) for code in (0, TOP_CODE)}
+    rows, reversals, overlaps, loose, share_max, swing_min = [], 0, [], [], 0.0, np.inf
+    for zone, (first, last) in enumerate(zones()):
+        low, low_residue, low_swing = zone_table(sweeps, 0, first, last)
+        high, high_residue, high_swing = zone_table(sweeps, TOP_CODE, first, last)
+        rows.append((zone, first, low, high, low_residue, high_residue))
+        reversals += band.reversals(low, high)
+        overlaps.append(band.pair_overlaps(low, high))
+        for hz, residue in ((low, low_residue), (high, high_residue)):
+            bands, share = loose_bands(hz, residue, first)
+            loose += bands
+            share_max = max(share_max, share)
+        swing_min = min(swing_min, low_swing, high_swing)
+    write_table(folder / "bands.csv", rows)
+    overlaps = np.concatenate(overlaps)
+    lows = {first + k: hz for _, first, low, _, _, _ in rows for k, hz in enumerate(low) if np.isfinite(hz)}
+    highs = {first + k: hz for _, first, _, high, _, _ in rows for k, hz in enumerate(high) if np.isfinite(hz)}
+    figures = {}
+    # the rows are band 0 at the lowest code and band 255 at the highest: without them at full swing no row figure,
+    # only the extreme of the bands that run, unjudged
+    if lows:
+        low_band = min(lows, key=lows.get)
+        figures.update({"low_mhz" if 0 in lows else "low_running_mhz": lows[low_band] / 1e6, "low_band": low_band})
+    if highs:
+        high_band = max(highs, key=highs.get)
+        figures.update({"high_mhz" if 255 in highs else "high_running_mhz": highs[high_band] / 1e6,
+                        "high_band": high_band})
+    running = np.isfinite(overlaps)
+    if running.all():
+        # a pair with a band short of full swing has no overlap: over all pairs only when every band runs
+        figures.update(overlap_pct=float(overlaps.min()), overlap_band=int(overlaps.argmin()))
+    elif running.any():
+        figures.update(overlap_running_pct=float(overlaps[running].min()),
+                       overlap_running_band=int(np.flatnonzero(running)[overlaps[running].argmin()]))
+    figures.update(reversals=reversals, short_pairs=int(np.count_nonzero(~running)),
+                   short_dac0=len(short[0]), short_dac127=len(short[TOP_CODE]),
+                   **({"short_dac0_top": short[0][-1]} if short[0] else {}),
+                   **({"short_dac127_top": short[TOP_CODE][-1]} if short[TOP_CODE] else {}),
+                   residue_max=share_max, swing_min_mv=swing_min * 1e3)
+    figures.update(checked_figures(results, vc_low, vc_high))
+    figures.update(vc_low=vc_low, vc_high=vc_high, wall_s=monotonic() - wall, cpu_s=cpu_seconds())
     if loose:
-        show({**extra, "cpu_s": cpu_seconds()})
-        sys.exit(f"bands {loose}: the readings from below and above differ by more than "
+        # the mean of the two stepped readings is not trusted where they part by more than SETTLE_SHARE
+        for name in ("low_mhz", "high_mhz", "overlap_pct", "reversals"):
+            figures.pop(name, None)
+        show(figures)
+        sys.exit(f"bands {sorted(set(loose))}: the readings from below and above differ by more than "
                  f"{2 * SETTLE_SHARE:.2f} of a band step; no row figures")
-    overlap, worst = band.overlap_pct(low, high)
-    show({
-        "low_mhz": low[0] / 1e6,
-        "high_mhz": high[TOP_BAND] / 1e6,
-        "overlap_pct": overlap,
-        "reversals": band.reversals(low, high),
-        "overlap_band": worst,
-        "residue_max": float(max(np.max(low_residue / band.local_steps(low)),
-                                 np.max(high_residue / band.local_steps(high)))),
-        **extra,
-        "swing_min_mv": min(min(low_swing.values()), min(high_swing.values())) * 1e3,
-        "cpu_s": cpu_seconds(),
-    })
+    show(figures)
 
 
 def show(figures):
     for name, value in figures.items():
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}", flush=True)
+        print(f"{name} = {value}" if isinstance(value, (int, np.integer)) else f"{name} = {value:.4f}", flush=True)
 
 
 def cpu_seconds():

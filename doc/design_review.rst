@@ -163,7 +163,9 @@ crossings. Findings Q1 to Q11 follow. Figures are schematic unless they say mode
        them, mean error within 3 ps of the 15 before); else they cover the whole run. The preset carries the DAC
        node's remaining move into the open runs' frequency.
      - ``tests/test_measure.py`` (a slewing record fails, a settled one passes, a dithering one whose mean moves
-       fails); bench ``loop`` prints ``settled`` and ``drift_ps`` at each corner.
+       fails); bench ``loop`` prints ``settled`` and ``drift_ps`` at each corner: settled at tt, ss_hot and ff_cold
+       (drift −0.53, 0.14 and 0.07 ps; phase_ps 2.48, 2.27 and 4.44) in the sign-off run of the tree with the
+       parked dump node, after the tt run of 9604c59 was rejected as not settled.
    * - Q2
      - div456 drove fbb one inverter ahead of fb (37 ps), so the loop settled about 25 ps late against fb.
      - serious
@@ -182,28 +184,36 @@ crossings. Findings Q1 to Q11 follow. Figures are schematic unless they say mode
      - fatal
      - M_S and its latch replaced by a long PMOS into each tail (gate vc) scaled with the band, and a shorter M_C.
        Gains set in ppm from the fine-gain table (GAIN0 to GAIN7); the model fits the slope per code.
-     - Band bench's slope ratio over codes 16 to 111 (scratch runs of its checked-band functions: 1.72 to 2.26 at
-       tt, up to 2.60 at ss_hot, 1.77 to 1.88 at ff_cold). Pending (``dco_open_faults``).
+     - Band bench's ``slope_ratio_b64`` and ``slope_ratio_b255`` over codes 16 to 111: with the parked dump node
+       23.8 at band 64 and a falling region at band 255 (down to −65 ppm a code) at tt, 4.08 and 3.19 at ff_cold
+       (``signoff sim`` of bench band); earlier scratch runs of its checked-band functions gave 1.72 to 2.60.
+       Pending (``osc_q4_slope``).
    * - Q5
      - The proportional step changed sign near band 171, and ss_hot locked at band 201.
      - fatal
      - Each half of the unit is steered between its tail and a dump, with a dummy half on the tail when the real
        one is dumped; slices grow with the segment.
-     - Band bench's ``prop_ppm_min``/``prop_ppm_max`` (scratch: 172 to 197 ppm at tt, 113 to 202 at ss_hot, 271 to
-       381 at ff_cold, against 180 to 220); ``bench/prop_sign.sp`` 139.8 ppm at band 64, tt. Pending.
+     - Band bench's ``prop_ppm_min``/``prop_ppm_max``: 254 to 263 ppm at tt and 348 to 509 ppm at ff_cold over
+       bands 64 to 255 (``signoff sim`` of bench band on the tree with the parked dump node), against 180 to 220;
+       ``make kick`` (``bench/prop_kick.py``): 146 to 245 ppm at ss_hot, and the kick at each change of q, which the
+       parked dump node brought from 6 to 9 ps down to at most 2.42 ps at bands 64 to 255 at the three corners.
+       Pending (``osc_q5_step``).
    * - Q6
      - Band 0 did not start at the crossings and sat at threshold at ss_hot.
      - serious
      - Open: the cell needs a load that scales with the band current (``doc/failures.md``).
-     - Bench ``start`` (bands 0 and 255) and the band bench, which fails when a band falls short of full swing;
-       crossing runs in ``doc/crossings.md``. Pending (band rows, start_up).
+     - Bench ``start`` (bands 0 and 255) and the band bench, which gives no row figure while band 0 or 255 falls
+       short of full swing (bands 0 to 9 short at tt, 0 to 15 at ff_cold); crossing runs in ``doc/crossings.md``.
+       Pending (band rows, start_up, ``osc_q6_start``).
    * - Q7
      - The loop cost 22 to 45 minutes of one core a corner, and the CI run 96 minutes.
      - serious
      - Search on the oscillator and DAC alone (``bench/loop_search.sp``), 50 steps a cycle, secant word search,
        1 µs operating-point fallback.
-     - Bench ``loop`` prints ``cpu_s`` (1820 to 2493 s a corner in the CI run, 868 devices, and 53 minutes for the whole ``.ci/run``; 596 to
-       758 s at low load on the earlier blocks); the CI time is in the README. Pending (``loop_q7_cpu``).
+     - Bench ``loop`` prints ``cpu_s`` (2374, 1559 and 2346 s at tt, ss_hot and ff_cold in the sign-off run of the
+       tree with the parked dump node, 901 devices; 1820 to 2493 s in the CI run of 9604c59, and 53 minutes for the
+       whole ``.ci/run``; 596 to 758 s at low load on the earlier blocks); the CI time is in the README. Pending
+       (``loop_q7_cpu``).
    * - Q8
      - The loop deck existed only as Python strings.
      - minor

@@ -91,10 +91,16 @@ def unsettled(hz, residue, share):
     return [int(band) for band in np.flatnonzero(residue > share * local_steps(hz))]
 
 
-def checked_pair(low, high):
+def paired_rows(low, high):
+    """low and high as float rows of equal length, at least two bands; NaN allowed (a band short of full swing)."""
     low, high = np.asarray(low, float), np.asarray(high, float)
     if low.ndim != 1 or low.shape != high.shape or len(low) < 2:
         raise ValueError(f"need equal rows of at least two bands, got {low.shape} and {high.shape}")
+    return low, high
+
+
+def checked_pair(low, high):
+    low, high = paired_rows(low, high)
     if not (np.all(np.isfinite(low)) and np.all(np.isfinite(high))):
         raise ValueError("frequency not finite")
     return low, high
@@ -103,19 +109,30 @@ def checked_pair(low, high):
 def overlap_pct(low, high):
     """Least overlap of adjacent bands, (f_high(b) - f_low(b + 1)) / (f_high(b) - f_low(b)) in %, and the
     band b where it falls. low and high are each band's frequencies at the lowest and highest control code."""
-    low, high = checked_pair(low, high)
-    span = high - low
-    if np.any(span[:-1] <= 0):
-        raise ValueError(f"control range not positive at band {int(np.flatnonzero(span[:-1] <= 0)[0])}")
-    overlap = (high[:-1] - low[1:]) / span[:-1] * 100
+    overlap = pair_overlaps(*checked_pair(low, high))
     worst = int(np.argmin(overlap))
     return float(overlap[worst]), worst
 
 
+def pair_overlaps(low, high):
+    """Overlap of each adjacent pair in %, as overlap_pct, NaN where a band of the pair has no frequency at a
+    DAC end (short of full swing there)."""
+    low, high = paired_rows(low, high)
+    span = high - low
+    bad = np.isfinite(span[:-1]) & (span[:-1] <= 0)
+    if np.any(bad):
+        raise ValueError(f"control range not positive at band {int(np.flatnonzero(bad)[0])}")
+    with np.errstate(invalid="ignore"):
+        return (high[:-1] - low[1:]) / span[:-1] * 100
+
+
 def reversals(low, high):
-    """Adjacent pairs whose lowest or highest frequency does not rise with the code."""
-    low, high = checked_pair(low, high)
-    return int(np.count_nonzero((np.diff(low) <= 0) | (np.diff(high) <= 0)))
+    """Adjacent pairs whose lowest or highest frequency does not rise with the code; a pair with a band that
+    has no frequency at a DAC end (NaN: short of full swing there) does not rise."""
+    low, high = paired_rows(low, high)
+    with np.errstate(invalid="ignore"):
+        rises = (np.diff(low) > 0) & (np.diff(high) > 0)
+    return int(np.count_nonzero(~rises))
 
 
 def step_ppm(states, hz):

@@ -24,6 +24,13 @@ def read_wrdata(path, names):
         raise ValueError(f"{path}: {data.shape[1]} columns, expected {2 * len(names)} for {len(names)} vectors")
     if not np.all(np.isfinite(data)):
         raise ValueError(f"{path}: value not finite")
+    # ngspice may step by less than its printed resolution at a breakpoint and write one time twice: the later
+    # of two such rows stays; a time that runs back still fails below
+    times = data[:, 0::2]
+    repeated = np.all(times[1:] == times[:-1], axis=1)
+    data = data[np.append(~repeated, True)]
+    if data.shape[0] < 2:
+        raise ValueError(f"{path}: fewer than two time points")
     vectors = {}
     for k, name in enumerate(names):
         t, v = data[:, 2 * k], data[:, 2 * k + 1]
@@ -182,6 +189,29 @@ def unsettled_start(errors):
     if len(errors) < 2:
         raise ValueError(f"{len(errors)} errors, need at least 2")
     return float(abs(errors[0]) - np.abs(errors[1:]).max())
+
+
+def phase_kick(ref_cross, pulse_cross, on, off, settle=8e-9):
+    """Static step (ppm, positive when the pulsed run is slower) and the phase kick (s, positive: later) at each
+    change of q, from the ring's zero crossings in a reference run and a run with one q pulse from on to off, the two
+    alike before on. The step is the slope of the crossings' delay from settle after on to settle before off; a kick
+    is that line's distance from the delay before on (on) or after off plus settle (off)."""
+    ref_cross, pulse_cross = np.asarray(ref_cross, float), np.asarray(pulse_cross, float)
+    n = min(len(ref_cross), len(pulse_cross))
+    t, delay = ref_cross[:n], pulse_cross[:n] - ref_cross[:n]
+    before = t < on
+    during = (t > on + settle) & (t < off - settle)
+    after = t > off + settle
+    for name, part in (("before", before), ("during", during), ("after", after)):
+        if np.count_nonzero(part) < 5:
+            raise ValueError(f"fewer than 5 crossings {name} the pulse")
+    period = float(np.median(np.diff(t)))
+    if np.any(np.abs(delay[before]) > period / 4):
+        raise ValueError("the runs part before the pulse: crossings not paired")
+    slope, offset = np.polyfit(t[during] - on, delay[during], 1)
+    kick_on = offset - float(delay[before].mean())
+    kick_off = float(delay[after].mean()) - (offset + slope * (off - on))
+    return float(slope * 1e6), float(kick_on), float(kick_off)
 
 
 def loop_figures(vectors, n, vdd, last, threshold=5e-12, delay=None, t_from=0.0, supplies=("vdd_supply",)):

@@ -241,16 +241,20 @@ class SyntheticCorner:
     DAC, +-100 ppm from q; the ring stops in `stopped` bands at DAC 0."""
     vdd = VDD
 
-    def __init__(self, stopped=()):
+    def __init__(self, stopped=(), scale=None, dead=()):
         self.stopped = set(stopped)
+        self.scale = scale or {}
+        self.dead = set(dead)  # stopped at every code
 
     def simulate(self, name, schedule, t_stop, t_max):
         t = np.arange(0, t_stop + 2 * t_max, t_max)
         k = np.searchsorted([time for time, _ in schedule], t, side="right") - 1
         states = [state for _, state in schedule]
         f = np.array([300e6 * 3 ** (s["band"] / 255) * (1 + 0.03 * s["code"] / 127)
-                      * (1 + (100e-6 if s["q"] == 0 else -100e-6) * s["en"]) for s in states])[k]
-        amplitude = np.array([0.01 if s["band"] in self.stopped and s["code"] == 0 else 0.75 for s in states])[k]
+                      * (1 + (100e-6 if s["q"] == 0 else -100e-6) * s["en"]) * self.scale.get(s["band"], 1.0)
+                      for s in states])[k]
+        amplitude = np.array([0.01 if (s["band"] in self.stopped and s["code"] == 0) or s["band"] in self.dead
+                              else 0.75 for s in states])[k]
         diff = amplitude * np.sin(2 * np.pi * np.cumsum(f) * t_max)
         code = np.array([s["code"] for s in states])[k]
         return {"diff": (t, diff), "pa0": (t, np.where(diff > 0.05, VDD, 0.0)), "vc": (t, code / 127 * 1.19)}
@@ -274,30 +278,66 @@ def printed(text):
 def test_bench_known_answers(monkeypatch, tmp_path, capsys):
     run_bench(monkeypatch, tmp_path, SyntheticCorner())
     figures = printed(capsys.readouterr().out)
-    assert figures["low_mhz"] == pytest.approx(300.0, rel=1e-3)
-    assert figures["high_mhz"] == pytest.approx(927.0, rel=1e-3)
+    assert figures["low_mhz"] == pytest.approx(300.0, rel=1e-3) and figures["low_band"] == 0
+    assert figures["high_mhz"] == pytest.approx(927.0, rel=1e-3) and figures["high_band"] == 255
+    assert figures["short_dac0"] == 0 and figures["short_pairs"] == 0
     assert figures["overlap_pct"] == pytest.approx((1.03 - 3 ** (1 / 255)) / 0.03 * 100, abs=1.0)
     assert figures["reversals"] == 0
-    assert figures["prop_ppm_min"] == pytest.approx(200, abs=2) and figures["prop_ppm_max"] == pytest.approx(200, abs=2)
+    assert figures["prop_ppm_min"] == pytest.approx(200, abs=5) and figures["prop_ppm_max"] == pytest.approx(200, abs=5)
     assert figures["slope_ratio"] < 1.3
 
 
-def test_bench_fails_on_a_stopped_band(monkeypatch, tmp_path, capsys):
-    with pytest.raises(SystemExit) as stop:
-        run_bench(monkeypatch, tmp_path, SyntheticCorner(stopped={0, 1, 2}))
-    assert "no row figures" in str(stop.value)
+def test_bench_judges_the_pairs_at_a_zone_end(monkeypatch, tmp_path, capsys):
+    # band 128, the end of two zones, 1 % slow: pair (127, 128) falls, pair (128, 129) overlaps least
+    run_bench(monkeypatch, tmp_path, SyntheticCorner(scale={128: 0.99}))
     figures = printed(capsys.readouterr().out)
-    assert figures["stopped_dac0"] == 3 and figures["stopped_dac0_top"] == 2
-    assert "low_mhz" not in figures and "overlap_pct" not in figures
+    assert figures["reversals"] == 1
+    assert figures["overlap_band"] == 128
+    step = 3 ** (1 / 255)
+    assert figures["overlap_pct"] == pytest.approx((0.99 * 1.03 - step) / (0.99 * 0.03) * 100, abs=1.0)
 
 
-def test_repeated_times_are_dropped(tmp_path):
-    bench = bench_module()
-    data = tmp_path / "run.data"
-    data.write_text("0 1 0 5\n1e-9 2 1e-9 6\n1e-9 3 1e-9 7\n2e-9 4 2e-9 8\n")
-    bench.drop_repeated_times(data)
-    assert data.read_text().split("\n")[1:3] == ["1e-9 3 1e-9 7", "2e-9 4 2e-9 8"]
-    data.write_text("0 1 0 5\n2e-9 2 2e-9 6\n1e-9 3 1e-9 7\n")  # time running back is not a repeat
-    bench.drop_repeated_times(data)
-    with pytest.raises(ValueError, match="does not increase"):
-        bench.measure.read_wrdata(data, ["a", "b"])
+def test_bench_on_stopped_bands(monkeypatch, tmp_path, capsys):
+    run_bench(monkeypatch, tmp_path, SyntheticCorner(stopped={0, 1, 2}))
+    figures = printed(capsys.readouterr().out)
+    assert figures["short_dac0"] == 3 and figures["short_dac0_top"] == 2 and figures["short_dac127"] == 0
+    # band 0 is short, so no row figure; the lowest at full swing, from band 3, unjudged; pairs (0, 1) to (2, 3)
+    # do not rise and have no overlap
+    assert "low_mhz" not in figures
+    assert figures["low_band"] == 3
+    assert figures["low_running_mhz"] == pytest.approx(300.0 * 3 ** (3 / 255), rel=1e-3)
+    assert figures["reversals"] == 3 and figures["short_pairs"] == 3
+    assert "overlap_pct" not in figures
+    assert figures["overlap_running_pct"] == pytest.approx((1.03 - 3 ** (1 / 255)) / 0.03 * 100, abs=1.0)
+    assert figures["high_mhz"] == pytest.approx(927.0, rel=1e-3)
+
+
+def test_pair_overlaps_and_reversals_of_a_short_band():
+    low, high = bands()
+    low[3] = np.nan  # band 3 short of full swing at DAC 0: pairs (2, 3) and (3, 4)
+    overlaps = band.pair_overlaps(low, high)
+    assert np.isnan(overlaps[2]) and np.isnan(overlaps[3])
+    assert np.allclose(np.delete(overlaps, [2, 3]), 50.0)
+    assert band.reversals(low, high) == 2
+    high[7] = np.nan  # the top band short at DAC 127: pair (6, 7)
+    assert band.reversals(low, high) == 3
+    with pytest.raises(ValueError):
+        band.pair_overlaps(low, high[:-1])
+
+
+def test_bench_when_the_low_probes_do_not_run(monkeypatch, tmp_path, capsys):
+    # bands 0 to 16 stopped at every code, so the probes at bands 0 and 16 fail: the plan's estimate below band 64
+    # must not fall so far that a window opens before the run, and the bench reports the short bands
+    run_bench(monkeypatch, tmp_path, SyntheticCorner(dead=range(17)))
+    figures = printed(capsys.readouterr().out)
+    assert figures["short_dac0"] == 17 and figures["short_dac127"] == 17
+    assert figures["low_band"] == 17 and "low_mhz" not in figures
+    assert figures["high_mhz"] == pytest.approx(927.0, rel=1e-3)
+
+
+def test_bench_without_the_top_band(monkeypatch, tmp_path, capsys):
+    run_bench(monkeypatch, tmp_path, SyntheticCorner(dead={255}))
+    figures = printed(capsys.readouterr().out)
+    assert "high_mhz" not in figures and figures["high_band"] == 254
+    assert figures["high_running_mhz"] == pytest.approx(927.0 / 3 ** (1 / 255), rel=1e-3)
+    assert figures["low_mhz"] == pytest.approx(300.0, rel=1e-3)

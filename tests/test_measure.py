@@ -52,6 +52,14 @@ def test_read_maps_each_pair_to_its_name(tmp_path):
     assert np.allclose(vectors["b"][1], [-3e-3, -4e-3, -5e-3])
 
 
+def test_read_keeps_the_later_of_two_rows_at_one_time(tmp_path):
+    (tmp_path / "run.txt").write_text("0 0 0 5\n1e-9 1 1e-9 6\n1e-9 2 1e-9 7\n2e-9 3 2e-9 8\n")
+    vectors = measure.read_wrdata(tmp_path / "run.txt", ["a", "b"])
+    assert np.array_equal(vectors["a"][0], [0.0, 1e-9, 2e-9])
+    assert np.array_equal(vectors["a"][1], [0.0, 2.0, 3.0])
+    assert np.array_equal(vectors["b"][1], [5.0, 7.0, 8.0])
+
+
 def test_read_missing_file_raises(tmp_path):
     with pytest.raises(OSError):
         measure.read_wrdata(tmp_path / "absent.txt", ["a"])
@@ -62,7 +70,8 @@ def test_read_missing_file_raises(tmp_path):
     ("0 0 0 1\n1e-9 0.5 1e-9 2\n2e-9 1 2e-9\n", ["a", "b"]),  # last line cut short
     ("0 0 0 1\n1e-9 0.5 1e-9 2\n", ["a", "b", "c"]),  # fewer vectors than names
     ("0 0 0 1\n1e-9 0.5 1e-9 2\n", ["a"]),  # more vectors than names
-    ("0 0 0 1\n1e-9 0.5 1e-9 2\n1e-9 1 1e-9 3\n", ["a", "b"]),  # time repeats
+    ("0 0 0 1\n1e-9 0.5 1e-9 2\n1e-9 1 2e-9 3\n", ["a", "b"]),  # one vector's time repeats, the other's not
+    ("0 0 0 1\n0 0.5 0 2\n", ["a", "b"]),  # one time point once the repeat is dropped
     ("0 0 0 1\n2e-9 0.5 2e-9 2\n1e-9 1 1e-9 3\n", ["a", "b"]),  # time goes back
     ("0 0 0 1\n1e-9 nan 1e-9 2\n", ["a", "b"]),  # not a number
     ("", ["a"]),  # empty
@@ -532,3 +541,36 @@ def test_choose_word_brackets_the_target(first, gain):
     words = loop_module().choose_word(corner, 202, first, gain)
     assert [w["code"] for w in words] == [71, 72, 73]
     assert words[0]["hz"] <= 600e6 <= words[2]["hz"] and len(corner.runs) == len(set(corner.runs)) <= 6
+
+
+# PHASE KICK OF THE PROPORTIONAL UNIT
+
+def kicked(step_ppm, kick_on, kick_off, on=120e-9, off=160e-9, period=1.6e-9, end=220e-9):
+    """Ring crossings of a reference run and of a run slowed by step_ppm from on to off, kicked at each change."""
+    ref = np.arange(2e-9, end, period)
+    delay = np.where(ref < on, 0.0, np.where(ref < off, kick_on + step_ppm * 1e-6 * (ref - on),
+                                               kick_on + step_ppm * 1e-6 * (off - on) + kick_off))
+    return ref, ref + delay
+
+
+def test_phase_kick_known_answer():
+    step, on, off = measure.phase_kick(*kicked(180, 6 * PS, 1.5 * PS), 120e-9, 160e-9)
+    assert step == pytest.approx(180, abs=0.5)
+    assert on == pytest.approx(6 * PS, abs=0.05 * PS)
+    assert off == pytest.approx(1.5 * PS, abs=0.05 * PS)
+
+
+def test_phase_kick_signs_and_order():
+    # a faster pulsed run and kicks toward early, the two kicks swapped
+    step, on, off = measure.phase_kick(*kicked(-90, 1.5 * PS, -6 * PS), 120e-9, 160e-9)
+    assert step == pytest.approx(-90, abs=0.5)
+    assert on == pytest.approx(1.5 * PS, abs=0.05 * PS)
+    assert off == pytest.approx(-6 * PS, abs=0.05 * PS)
+
+
+def test_phase_kick_refuses_unpaired_or_short_runs():
+    ref, pulsed = kicked(180, 0, 0)
+    with pytest.raises(ValueError, match="not paired"):
+        measure.phase_kick(ref, pulsed[1:], 120e-9, 160e-9)
+    with pytest.raises(ValueError, match="after the pulse"):
+        measure.phase_kick(ref[ref < 150e-9], pulsed[pulsed < 150e-9], 120e-9, 160e-9)

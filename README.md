@@ -55,6 +55,7 @@ design against the specification's rows; its last line is the verdict, and only 
 | `make corners` | the loop at each N and corner (`CORNERS=`, `RATIOS=` for fewer), appended to `doc/corners.csv`, failures too |
 | `make rtl` | lint of the whole logic and synthesis to kit cells |
 | `make power` | logic power from OpenSTA at the typical Liberty |
+| `make kick` | the proportional unit's phase kick at each change of q and its static step (`KICK_CORNERS=`, `KICK_BANDS=`; outside CI) |
 | `make loop-review` | the loop at preset errors 0 and ±40 ppm and both signs of start error (outside CI) |
 | `make signoff` | `signoff run signoff/gelvane.toml`, every check |
 
@@ -110,54 +111,65 @@ have no bench yet stand in `signoff/pending`.
 
 ### Rows of the specification
 
-The figures below come from the CI run of `.ci/run` on a clean clone of commit 9604c59 (`signoff run
-signoff/gelvane.toml`, every bench at tt, ss_hot and ff_cold, quad's 16 samples at tt), which ended SIGNOFF OPEN;
-a sign-off run of the same tree before it printed the same loop, model, mux, start and logic figures. The loop, mux, start and quad figures are schematic (ngspice); the model figures are the loop model's,
-fitted from block runs that the model bench made at that corner. In the earlier sign-off run, sample 7 of the quad bench failed
-its operating point; the deck now takes a transient operating point (`doc/failures.md`).
+Unless a cell says otherwise, the figures below come from one sign-off run of the working tree that first held the
+parked dump node of the proportional unit and the band bench (`signoff run signoff/gelvane.toml -j 8`, every bench
+at tt, ss_hot and ff_cold, quad's 16 samples at tt; it ended SIGNOFF FAIL on the quadrature row, now pending). In
+that run, at a load near 20 on 8 cores, the band, start and model benches passed their time-outs without figures;
+the band figures come from `signoff sim signoff/gelvane.toml band --corner tt,ss_hot,ff_cold` on the same tree,
+and the model figures (marked 9604c59) from the CI run of commit 9604c59, before the parked dump node. Loop,
+mux, start, quad and band figures are schematic (ngspice); model figures are the loop model's.
 
 | row | figure | limit | tt | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
-| lock_typical | `loop.phase_ps` | ≤ 20 ps | 49.4 (not settled) | | | pending |
-| lock_corners | `loop.phase_ps` | ≤ 20 ps | 49.4 (not settled) | 6.61 | 18.0 | pending (tt) |
-| lock_start | `loop.start_ps` | ≥ 30 ps | −0.29 (not settled) | 36.5 | 61.9 | pending (tt) |
+| lock_typical | `loop.phase_ps` | ≤ 20 ps | 2.48 (settled) | | | met |
+| lock_corners | `loop.phase_ps` | ≤ 20 ps | 2.48 | 2.27 | 4.44 | met |
+| lock_start | `loop.start_ps` | ≥ 30 ps | 48.1 | 39.5 | 68.1 | met |
 | lock_count | `loop.count_errors` | 0 | 0 | 0 | 0 | met |
-| lock_sign | `loop.sign_errors` | 0 | 9 | 0 | 33 | pending (detector, Q3) |
-| power | `loop.power_mw` | ≤ 20 mW | 2.29 (1.98 analog, 0.31 logic from OpenSTA) | | | met |
+| lock_sign | `loop.sign_errors` | 0 | 9 | 0 | 22 | pending (detector, Q3) |
+| power | `loop.power_mw` | ≤ 20 mW | 2.32 (2.01 analog, 0.31 logic from OpenSTA) | | | met |
 | mux_pulse | `mux.min_pulse_pct` | ≥ 40 % | 45.4 | 43.9 | 47.3 | met |
-| quadrature | `quad.error_deg`, worst of 16 | ≤ 4° | 2.80 (sample 8; 0.27 to 2.80) | | | met; stretch (≤ 2°) missed by 7 of 16 |
+| quadrature | `quad.error_deg`, worst of 16 | ≤ 4° | 4.04 (sample 12; 0.14 to 4.04) | | | pending; stretch (≤ 2°) missed by 10 of 16 |
 | start_up | `start.dco_us` | ≤ 1 µs | no value | no value | no value | pending (band 0, Q6) |
-| lock_time | `model.lock_us`, each N | ≤ 40 µs | 400 / 400 / 400 | 400 / 400 / 400 | 400 / 400 / 400 | pending |
-| bandwidth | `model.bw_mhz`, N = 8 / 10 / 12 | 0.5 to 2 MHz | 1.31 / 0.67 / 0.77 | 1.36 / 1.40 / 0.28 | 0 / 0 / 0.75 | pending |
-| jitter | `model.rj_ps`, 600 MHz | ≤ 15 ps | 26.6 (estimate) | | | pending |
+| band_low | `band.low_mhz` | ≤ 400 MHz | no value (bands 0 to 9 short; 357 at band 10) | no value (bench fault, mended, not rerun) | no value (bands 0 to 15 short; 489 at band 16) | pending (Q6) |
+| band_high | `band.high_mhz` | ≥ 600 MHz | 909 | no value (as above) | no value (readings not trusted at bands 111 to 191) | pending |
+| band_overlap | `band.overlap_pct` | ≥ 20 % | not measured (short bands) | no value | not measured | pending (Q6) |
+| band_order | `band.reversals` | 0 | 10 (short bands) | no value | no value | pending (Q6) |
+| lock_time | `model.lock_us`, each N | ≤ 40 µs | 400 / 400 / 400 (9604c59) | 400 / 400 / 400 (9604c59) | 400 / 400 / 400 (9604c59) | pending |
+| bandwidth | `model.bw_mhz`, N = 8 / 10 / 12 | 0.5 to 2 MHz | 1.31 / 0.67 / 0.77 (9604c59) | 1.36 / 1.40 / 0.28 (9604c59) | 0 / 0 / 0.75 (9604c59) | pending |
+| jitter | `model.rj_ps`, 600 MHz | ≤ 15 ps | 26.6 (estimate, 9604c59) | | | pending |
 | loss_of_reference | `logic.lor_periods` | ≤ 8 | 4.92 (no corners) | | | met |
 | logic_bench, logic_cases | `logic.failures`, `logic.cases` | 0, ≥ 10 | 0 of 15 | | | met |
 | logic_reset | `logic.reset_unknowns` | 0 | 0 | | | met |
-| agreement | `agree.step_error_pct` | ≤ 20 % | 680 (hand run, deck not settled) | | | pending, bench not in the configuration |
-| band rows | | | | | | pending, bench not in the configuration |
+| agreement | `agree.step_error_pct` | ≤ 20 % | 680 (hand run before the parked dump node, deck not settled) | | | pending, bench not in the configuration |
 | slack rows | | | | | | pending, no flow yet |
 
 The agreement figure is a hand run at tt (`signoff sim` of bench `agree` on a copy of the configuration with that
 bench added; 2856 CPU s, 76 minutes of wall time at one simulation at a time), not part of the sign-off run.
 
+The loop settles at all three corners now that the proportional unit parks its dumped halves at the tails' level:
+before, every change of q knocked the ring 6 to 9 ps slow and the tt run never settled (`doc/failures.md`). With
+the parked node the kick is at most 2.42 ps at bands 64 to 255 at the three corners (`make kick`, schematic).
+The runs locked at band 69 (tt), 223 (ss_hot) and 34 (ff_cold), N = 12, and the settling test passed at each
+(drift −0.53, 0.14 and 0.07 ps). sign_errors stay at 9 (tt) and 22 (ff_cold): the loop settles where the
+detector's decision flips (Q3). The loop decks have 901 devices; cpu_s was 2374, 1559 and 2346.
+The lock transients `doc/plots/lock_tt.png`, `lock_ss_hot.png` and `lock_ff_cold.png` are drawn by
+`bench/loop_plot.py` from each run's folder.
+
 The start bench prints dco_us = 0.300 µs for band 255 at DAC 127 at all three corners, but band 0 at DAC 0 never
 switches the phase buffer (1 mV of swing at tt, none at ss_hot, 176 mV at ff_cold), so the deck stops without a
-row figure. The model's lock_us of 400 µs is the run's end: at tt and ff_cold the bands near 400 MHz do not run, and
-elsewhere 16 to 77 of 100 starts time out in WIDE or NARROW. Its other figures at tt: oscillator FoM 159.4 dBc/Hz at
-0.85 mW, noiseless limit cycle 0.73 ps rms (not random jitter), bandwidth and jitter as above with the shipped
-windows k = 3, 3, 4. The phase noise by source is `doc/plots/phase_noise_tt.png` and the model's tuning curves at
-the three corners `doc/plots/tuning_curves.png` (both drawn by `model/plots.py` from this run's model folders).
+row figure. The band bench (4 ngspice runs at once, 2378 CPU s and 1764 s wall at tt, 2508 and 1801 s at
+ff_cold) finds the same short bands at the bottom; at ss_hot its plan failed on the dead low bands (mended since,
+not rerun); at ff_cold its readings from below and above part by more than its trust limit in the upper middle
+bands, so it gives no row figures there (`doc/failures.md`). Its proportional step is 254 to 263 ppm at tt and
+348 to 509 ppm at ff_cold (bands 64 to 255).
 
-The loop at tt locks in phase, a relay between −10 and +3 ps, but q = 1 comes only 2 times in the last 15 cycles
-and the settling test rejects the run: every change of q knocks the ring 6 to 9 ps slow, since the proportional
-unit's dumped halves sit near 0.7 V and bring that charge onto the 0.33 V tails (`doc/failures.md`). At ss_hot (band 223) and
-ff_cold (band 34) the runs settled. The loop decks have 868 devices; cpu_s was 2287, 1820 and 2493 (tt, ss_hot, ff_cold) in the CI
-run, search included, against the 20 minutes of the plan.
-The lock transients of the sign-off run before CI (the same figures) are `doc/plots/lock_tt.png`, `lock_ss_hot.png` and `lock_ff_cold.png` (drawn by
-`bench/loop_plot.py` from each run's folder).
+In the CI run of 9604c59 the model's lock_us of 400 µs was the run's end: at tt and ff_cold the bands near
+400 MHz do not run, and elsewhere 16 to 77 of 100 starts time out in WIDE or NARROW. Its other figures at tt:
+oscillator FoM 159.4 dBc/Hz at 0.85 mW, noiseless limit cycle 0.73 ps rms (not random jitter). The phase noise by
+source is `doc/plots/phase_noise_tt.png` and the tuning curves at the three corners `doc/plots/tuning_curves.png`
+(both drawn by `model/plots.py` from that run's model folders).
 
-The whole `.ci/run` took 53 minutes on 8 cores (the plan's budget is 45), with one other simulation beside it
-for part of the time.
+The whole `.ci/run` took 53 minutes on 8 cores at 9604c59 (the plan's budget is 45), before the band bench joined it.
 
 ### Review runs of the loop (design review finding 10, outside CI, blocks before the Q2, Q4 and Q5 repairs)
 

@@ -44,6 +44,14 @@ and stand in `signoff/pending` or in the README's results where they touch a row
 - Open (Q4): the slope ratio over codes 16 to 111 is 1.72 to 2.26 at tt, up to 2.60 at ss_hot and 1.77 to 1.88
   at ff_cold, against 2 : 1. With M_S gone the fine range fell from 4.4 % to 2.4 % at band 64, tt (1.8 % at
   ss_hot), which the band overlap at the low bands must be checked against.
+- Each change of q knocked the ring 6 to 9 ps toward slow (found in the loop run, see Loop bench): the dump
+  switches held a dumped half near 0.7 V while the tails sit near 0.33 V. Fixed by parking the dump node at the
+  tails' level: an NMOS follower from vdda of the input pair's length (0.15/0.26 µm) at an 18 µA base current,
+  one 0.15/2.08 µm leg a bank segment so that the level falls with the tails as the band rises, and 0.34 pF.
+  `make kick` (`bench/prop_kick.py`, one 40 ns q pulse against a run without it, schematic) at bands 64, 128,
+  192 and 255: kicks −0.08 to −1.35 ps at tt, −0.17 to −1.02 ps at ss_hot and −0.30 to −2.42 ps at ff_cold
+  (park 0 to 32 mV below the tail). Band 0 sits apart: park 21 mV above the tail at tt (+1.61 ps) and 53 mV at
+  ff_cold (+4.10 ps), and band 0 does not run at ss_hot (Q6); the loop does not lock at band 0 at any corner.
 - Open (Q10): the core takes 0.85 mW at band 64 near 610 MHz (`bench/dco_tb.sp`, tt), against the 4 mW of the
   budget. The model bench measured its FoM at 159 to 160 dBc/Hz (above the 156 of rev 3), but its flicker
   corner near 2 MHz makes it the whole of the random jitter. It has not been scaled up.
@@ -143,6 +151,46 @@ and stand in `signoff/pending` or in the README's results where they touch a row
   and the loop command treats that warning as fatal.
 - Two d_cosim instances in one deck crash ngspice. The loop deck has one.
 
+## Band bench
+
+- A corner took 5781 CPU s (41 min on 3 workers, tt): one time step for the whole corner (32 ps, about 100 steps
+  a cycle at band 0), 8 cycles a band, ngspice rejecting 1019 of 5296 time points of a 200 ns sweep (5 Newton
+  iterations an accepted point), and five checked bands with 40-cycle segments and 270 ns of ramp floor and tail.
+  Fix: zones of 64 bands, each with its own fixed step (18 a cycle at the zone's fastest band, `trtol=40` so that
+  no step is rejected); each adjacent pair is judged inside one zone (neighbouring zones share their end band);
+  1.5 periods of settling and 2 measured cycles a band; fine-slope ramps at bands 64 and 255 only.
+- With the shorter dwell the up and down readings of a band part by up to 0.91 band step (the bias line recovers
+  for about 100 ns after each step), so the old trust limit of 0.35 step failed every run. The bench takes the mean
+  of the two; against rings held 400 ns at one band (same time step, DAC 0, tt) the mean was within 0.17 band step
+  (0.06 % of f) at bands 65, 96 and 127 (scratch runs calling the bench's functions, schematic). The limit is now
+  1.5 steps.
+- The probe of band 0 at DAC mid found no oscillation in 40 ns (tt), and a line through the probes above
+  over-estimated band 0 (410 against about 310 MHz), which would have given its dwell too few cycles. Fix: a probe
+  at band 16, and an estimate falling 3 % a band below the lowest probe that runs.
+- A band short of full swing stopped the bench without row figures. Now that band has no frequency at that DAC
+  end: `band_order` counts its pairs as not rising, `band_overlap` is not measured (the least overlap over the
+  running pairs is printed unjudged), and `low_mhz`/`high_mhz` come from the bands at full swing, with the band
+  printed.
+- In the first sign-off run with the band bench (working tree, every bench at three corners on 8 cores, load near
+  20) all three corners hit the 30-minute time-out after 27 to 29 of their 29 runs (the same bench took 792 s
+  alone at tt). The configuration now doubles every time-out (patience 2), 60 minutes for the band bench; a run of the band bench alone at the three corners (`signoff sim`,
+  3 cores for the bench, 4 ngspice runs a corner) took 1764 s wall and 2378 CPU s at tt, 1801 s and 2508 CPU s at
+  ff_cold. It is still over its 15-minute budget (loop_q7_cpu).
+- At ss_hot the probes at bands 0 and 16 found no ring, so the plan's estimate below band 64 fell 3 % a band to
+  about 14 % of band 64; the opening window of band 0 then began before the run and the bench stopped with a
+  ValueError. Fix: the estimate stops at half of the lowest band that ran (the table spans about 3 : 1), and an
+  opening window never begins before the hold release (pytest case with bands 0 to 16 dead).
+- Open: at ff_cold the readings from below and above part by more than 1.5 band steps at bands 111 to 191
+  (largest 6.1 steps): the band step there is near 2.5 MHz (0.25 %) and the dwell about 5 ns, so the lag behind
+  the DAC's RC node and bias line is worth more steps than at tt. The bench then prints no row figures at ff_cold.
+  Longer dwells at the fast bands would cost about twice the corner's time; not yet done.
+- `low_mhz` and `high_mhz` came from the slowest and fastest bands at full swing, so a run whose band 0 did not
+  swing still printed a `low_mhz` (357 MHz from band 10 at tt) that met its row. The rows are band 0 at the lowest
+  code and band 255 at the highest: without that band at full swing the bench now prints `low_running_mhz` or
+  `high_running_mhz`, unjudged, and no row figure.
+- `drop_repeated_times` lived in `bench/band.py`; it is now part of `gelvane.measure.read_wrdata`, which the loop
+  and model benches use too.
+
 ## Loop bench
 
 - The first open runs measured the ring 12 ns after its release and chose a word 0.6 % off. The ring's bias
@@ -190,14 +238,16 @@ and stand in `signoff/pending` or in the README's results where they touch a row
   2 to 3 reference cycles of the unit's whole static step. The dummy halves keep the tail capacitance the same in
   every state, but not its charge. `bench/prop_sign.sp` and the band runs measure frequency from 1.5 ns after
   each change, so they could not see it. The SDM dither (vc's mean moves 0.04 to 0.45 mV across those cycles) and
-  the integral (2.6 ppm a decision) were ruled out from the run's data. Fix proposed: the dump switches go to a
+  the integral (2.6 ppm a decision) were ruled out from the run's data. Fix (now in the unit, see Oscillator): the dump switches go to a
   node held at the tails' level (an NMOS follower from vdda, 0.15/0.26 µm at 21 µA from nbias, 0.34 pF); in a
   scratch run of ring, bias and unit (band 69, tt) a change of q then knocks the ring by 0.6 ps instead of 9.0 and
   6.4 ps. The loop at tt with that unit (`signoff sim signoff/gelvane.toml loop --corner tt` on a copy of the
   tree with the follower in `ana/dco_prop.sp`, schematic) settled: phase_ps 1.70, start_ps 47.1, 7 ones in the
-  last 15 cycles, count_errors 0, sign_errors 17 (the detector's threshold, Q3), 2.32 mW. It is not yet in the
-  product: its tracking over band and corner (the tails fall toward 0.15 V at the top bands) is not checked and
-  it has not been through the other corners and benches.
+  last 15 cycles, count_errors 0, sign_errors 17 (the detector's threshold, Q3), 2.32 mW. The unit now holds a
+  replica leg a segment so that the park level follows the tails over band.
+- Three loop runs on copies of the tree with that unit ran ngspice to the end and then stopped without figures:
+  the copies had no `build/logic/power.log`, and the loop command needs the logic's power. `make loop` and
+  `.ci/run` make it first; a copy has to run `make power` too.
 - Open (lock_sign): the loop now settles 9 ps early against fb at tt and 20 ps early at ff_cold, where the
   detector's decision flips (Q3), so every settled cycle beyond −5 ps counts as a wrong-sign decision.
 - Open (Q7): the loop costs 1752 to 2522 CPU seconds a corner on a machine loaded to 11 on 8 cores (596 and 758 s
