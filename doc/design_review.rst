@@ -185,16 +185,17 @@ crossings. Findings Q1 to Q11 follow. Figures are schematic unless they say mode
      - M_S and its latch replaced by a long PMOS into each tail (gate vc) scaled with the band, and a shorter M_C.
        Gains set in ppm from the fine-gain table (GAIN0 to GAIN7); the model fits the slope per code.
      - Band bench's ``slope_ratio_b64`` and ``slope_ratio_b255`` over codes 16 to 111: with the parked dump node
-       23.8 at band 64 and a falling region at band 255 (down to −65 ppm a code) at tt, 4.08 and 3.19 at ff_cold
-       (``signoff sim`` of bench band); earlier scratch runs of its checked-band functions gave 1.72 to 2.60.
+       23.8 at band 64 and a falling region at band 255 (down to −65 ppm a code) at tt, 2.14 and a falling region
+       (down to −32 ppm a code) at ss_hot, 4.08 and 3.19 at ff_cold (CI run of 09a3468); earlier scratch runs of
+       its checked-band functions gave 1.72 to 2.60.
        Pending (``osc_q4_slope``).
    * - Q5
      - The proportional step changed sign near band 171, and ss_hot locked at band 201.
      - fatal
      - Each half of the unit is steered between its tail and a dump, with a dummy half on the tail when the real
        one is dumped; slices grow with the segment.
-     - Band bench's ``prop_ppm_min``/``prop_ppm_max``: 254 to 263 ppm at tt and 348 to 509 ppm at ff_cold over
-       bands 64 to 255 (``signoff sim`` of bench band on the tree with the parked dump node), against 180 to 220;
+     - Band bench's ``prop_ppm_min``/``prop_ppm_max`` over bands 64 to 255: 254 to 263 ppm at tt, 164 to 250 at
+       ss_hot and 348 to 509 at ff_cold (CI run of 09a3468), against 180 to 220;
        ``make kick`` (``bench/prop_kick.py``): 146 to 245 ppm at ss_hot, and the kick at each change of q, which the
        parked dump node brought from 6 to 9 ps down to at most 2.42 ps at bands 64 to 255 at the three corners.
        Pending (``osc_q5_step``).
@@ -203,16 +204,17 @@ crossings. Findings Q1 to Q11 follow. Figures are schematic unless they say mode
      - serious
      - Open: the cell needs a load that scales with the band current (``doc/failures.md``).
      - Bench ``start`` (bands 0 and 255) and the band bench, which gives no row figure while band 0 or 255 falls
-       short of full swing (bands 0 to 9 short at tt, 0 to 15 at ff_cold); crossing runs in ``doc/crossings.md``.
+       short of full swing (bands 0 to 9 short at tt, 0 to 35 at ss_hot, 0 to 15 at ff_cold, CI run of 09a3468);
+       crossing runs in ``doc/crossings.md``.
        Pending (band rows, start_up, ``osc_q6_start``).
    * - Q7
      - The loop cost 22 to 45 minutes of one core a corner, and the CI run 96 minutes.
      - serious
      - Search on the oscillator and DAC alone (``bench/loop_search.sp``), 50 steps a cycle, secant word search,
        1 µs operating-point fallback.
-     - Bench ``loop`` prints ``cpu_s`` (2374, 1559 and 2346 s at tt, ss_hot and ff_cold in the sign-off run of the
-       tree with the parked dump node, 901 devices; 1820 to 2493 s in the CI run of 9604c59, and 53 minutes for the
-       whole ``.ci/run``; 596 to 758 s at low load on the earlier blocks); the CI time is in the README. Pending
+     - Bench ``loop`` prints ``cpu_s`` (2073, 1299 and 2097 s at tt, ss_hot and ff_cold in the CI run of 09a3468,
+       901 devices, and 63 minutes for the whole ``.ci/run`` with the band bench in it; 1820 to 2493 s and 53
+       minutes at 9604c59; 596 to 758 s at low load on the earlier blocks); the CI time is in the README. Pending
        (``loop_q7_cpu``).
    * - Q8
      - The loop deck existed only as Python strings.
@@ -231,8 +233,10 @@ crossings. Findings Q1 to Q11 follow. Figures are schematic unless they say mode
      - The core runs at 0.85 mW while the jitter budget assumed 4 mW.
      - serious
      - FoM measured by the model bench (ISF kicks and ``.noise``): 159.4 dBc/Hz at 0.85 mW (tt), 159.8 at 1.21 mW
-       (ss_hot), 158.4 at 0.66 mW (ff_cold), above the 156 of rev 3, so the core was not scaled. Its flicker
-       corner near 2 MHz makes it the whole of rj, which is 26.6 ps at tt (pending ``osc_q10_power``, jitter).
+       (ss_hot), 158.4 at 0.66 mW (ff_cold) at 9604c59, above the 156 of rev 3, so the core was not scaled; rj was
+       26.6 ps at tt then. With the parked dump node (CI run of 09a3468): 159.2 dBc/Hz at 0.88 mW, rj 9.42 ps at
+       tt, which meets the jitter row; the flicker corner is 2.0 MHz at tt and 4.8 MHz at ff_cold (pending
+       ``osc_q10_power``).
      - Model bench ``osc_fom_dbc``, ``osc_power_mw`` and ``rj_ps``; ``doc/plots/phase_noise_tt.png``.
    * - Q11
      - The model's seeded starts covered ±1.2 %, while the residual reached 2.7 % at ff_cold, N = 8.

@@ -111,13 +111,11 @@ have no bench yet stand in `signoff/pending`.
 
 ### Rows of the specification
 
-Unless a cell says otherwise, the figures below come from one sign-off run of the working tree that first held the
-parked dump node of the proportional unit and the band bench (`signoff run signoff/gelvane.toml -j 8`, every bench
-at tt, ss_hot and ff_cold, quad's 16 samples at tt; it ended SIGNOFF FAIL on the quadrature row, now pending). In
-that run, at a load near 20 on 8 cores, the band, start and model benches passed their time-outs without figures;
-the band figures come from `signoff sim signoff/gelvane.toml band --corner tt,ss_hot,ff_cold` on the same tree,
-and the model figures (marked 9604c59) from the CI run of commit 9604c59, before the parked dump node. Loop,
-mux, start, quad and band figures are schematic (ngspice); model figures are the loop model's.
+The figures below come from the CI run of `.ci/run` on a clean clone of commit 09a3468 (`signoff run
+signoff/gelvane.toml`, every bench at tt, ss_hot and ff_cold, quad's 16 samples at tt), which ended SIGNOFF OPEN
+in 63 minutes on 8 cores. A sign-off run of the tree before its last bench fixes printed the same loop, mux, start,
+quad and logic figures. Loop, mux, start, quad and band figures are schematic (ngspice); model figures are the loop
+model's, fitted from block runs that the model bench made at that corner.
 
 | row | figure | limit | tt | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
@@ -130,13 +128,13 @@ mux, start, quad and band figures are schematic (ngspice); model figures are the
 | mux_pulse | `mux.min_pulse_pct` | ≥ 40 % | 45.4 | 43.9 | 47.3 | met |
 | quadrature | `quad.error_deg`, worst of 16 | ≤ 4° | 4.04 (sample 12; 0.14 to 4.04) | | | pending; stretch (≤ 2°) missed by 10 of 16 |
 | start_up | `start.dco_us` | ≤ 1 µs | no value | no value | no value | pending (band 0, Q6) |
-| band_low | `band.low_mhz` | ≤ 400 MHz | no value (bands 0 to 9 short; 357 at band 10) | no value (bench fault, mended, not rerun) | no value (bands 0 to 15 short; 489 at band 16) | pending (Q6) |
-| band_high | `band.high_mhz` | ≥ 600 MHz | 909 | no value (as above) | no value (readings not trusted at bands 111 to 191) | pending |
-| band_overlap | `band.overlap_pct` | ≥ 20 % | not measured (short bands) | no value | not measured | pending (Q6) |
-| band_order | `band.reversals` | 0 | 10 (short bands) | no value | no value | pending (Q6) |
-| lock_time | `model.lock_us`, each N | ≤ 40 µs | 400 / 400 / 400 (9604c59) | 400 / 400 / 400 (9604c59) | 400 / 400 / 400 (9604c59) | pending |
-| bandwidth | `model.bw_mhz`, N = 8 / 10 / 12 | 0.5 to 2 MHz | 1.31 / 0.67 / 0.77 (9604c59) | 1.36 / 1.40 / 0.28 (9604c59) | 0 / 0 / 0.75 (9604c59) | pending |
-| jitter | `model.rj_ps`, 600 MHz | ≤ 15 ps | 26.6 (estimate, 9604c59) | | | pending |
+| band_low | `band.low_mhz` | ≤ 400 MHz | no value (bands 0 to 9 short; 357 at band 10) | no value (bands 0 to 35 short; 331 at band 36) | no value (bands 0 to 15 short; 489 at band 16) | pending (Q6) |
+| band_high | `band.high_mhz` | ≥ 600 MHz | 909 | 617 | no value (readings not trusted at bands 111 to 191) | pending (ff_cold) |
+| band_overlap | `band.overlap_pct` | ≥ 20 % | not measured (short bands) | not measured | not measured | pending (Q6) |
+| band_order | `band.reversals` | 0 | 10 (short bands) | 36 (short bands) | no value | pending (Q6) |
+| lock_time | `model.lock_us`, each N | ≤ 40 µs | 400 / 400 / 400 | 400 / 400 / 400 | 400 / 400 / 400 | pending |
+| bandwidth | `model.bw_mhz`, N = 8 / 10 / 12 | 0.5 to 2 MHz | 0 / 1.32 / 1.41 | 0 / 1.41 / 0.31 | 0 / 0 / 0.69 | pending |
+| jitter | `model.rj_ps`, 600 MHz | ≤ 15 ps | 9.42 (estimate) | | | met; stretch (≤ 12 ps) met |
 | loss_of_reference | `logic.lor_periods` | ≤ 8 | 4.92 (no corners) | | | met |
 | logic_bench, logic_cases | `logic.failures`, `logic.cases` | 0, ≥ 10 | 0 of 15 | | | met |
 | logic_reset | `logic.reset_unknowns` | 0 | 0 | | | met |
@@ -148,28 +146,29 @@ bench added; 2856 CPU s, 76 minutes of wall time at one simulation at a time), n
 
 The loop settles at all three corners now that the proportional unit parks its dumped halves at the tails' level:
 before, every change of q knocked the ring 6 to 9 ps slow and the tt run never settled (`doc/failures.md`). With
-the parked node the kick is at most 2.42 ps at bands 64 to 255 at the three corners (`make kick`, schematic).
-The runs locked at band 69 (tt), 223 (ss_hot) and 34 (ff_cold), N = 12, and the settling test passed at each
-(drift −0.53, 0.14 and 0.07 ps). sign_errors stay at 9 (tt) and 22 (ff_cold): the loop settles where the
-detector's decision flips (Q3). The loop decks have 901 devices; cpu_s was 2374, 1559 and 2346.
-The lock transients `doc/plots/lock_tt.png`, `lock_ss_hot.png` and `lock_ff_cold.png` are drawn by
-`bench/loop_plot.py` from each run's folder.
+the parked node the kick is at most 2.42 ps at bands 64 to 255 at the three corners (`make kick`, schematic,
+outside CI). The runs locked at band 69 (tt), 223 (ss_hot) and 34 (ff_cold), N = 12, and the settling test passed
+at each (drift −0.53, 0.14 and 0.07 ps). sign_errors stay at 9 (tt) and 22 (ff_cold): the loop settles where the
+detector's decision flips (Q3). The loop decks have 901 devices; cpu_s was 2073, 1299 and 2097. The lock
+transients `doc/plots/lock_tt.png`, `lock_ss_hot.png` and `lock_ff_cold.png` are drawn by `bench/loop_plot.py`
+from the folders of the sign-off run before CI (the same figures).
 
 The start bench prints dco_us = 0.300 µs for band 255 at DAC 127 at all three corners, but band 0 at DAC 0 never
 switches the phase buffer (1 mV of swing at tt, none at ss_hot, 176 mV at ff_cold), so the deck stops without a
-row figure. The band bench (4 ngspice runs at once, 2378 CPU s and 1764 s wall at tt, 2508 and 1801 s at
-ff_cold) finds the same short bands at the bottom; at ss_hot its plan failed on the dead low bands (mended since,
-not rerun); at ff_cold its readings from below and above part by more than its trust limit in the upper middle
-bands, so it gives no row figures there (`doc/failures.md`). Its proportional step is 254 to 263 ppm at tt and
-348 to 509 ppm at ff_cold (bands 64 to 255).
+row figure. The band bench (4 ngspice runs at once; 2426, 2233 and 2547 CPU s and 1308, 1295 and 1339 s of wall
+time at tt, ss_hot and ff_cold) finds the same short bands at the bottom; at ff_cold its readings from below and
+above part by more than its trust limit in the upper middle bands, so it gives no row figures there
+(`doc/failures.md`). Its proportional step is 254 to 263 ppm at tt, 164 to 250 ppm at ss_hot and 348 to 509 ppm
+at ff_cold (bands 64 to 255).
 
-In the CI run of 9604c59 the model's lock_us of 400 µs was the run's end: at tt and ff_cold the bands near
-400 MHz do not run, and elsewhere 16 to 77 of 100 starts time out in WIDE or NARROW. Its other figures at tt:
-oscillator FoM 159.4 dBc/Hz at 0.85 mW, noiseless limit cycle 0.73 ps rms (not random jitter). The phase noise by
-source is `doc/plots/phase_noise_tt.png` and the tuning curves at the three corners `doc/plots/tuning_curves.png`
-(both drawn by `model/plots.py` from that run's model folders).
+The model's lock_us of 400 µs is the run's end: at N = 8 (and N = 10 at ff_cold) a noiseless cold start ends
+without lock, since the bands near 400 MHz do not run (Q6); elsewhere 5 to 51 of 100 starts time out in WIDE or
+NARROW (median 29 to 42 µs). Its other figures at tt: oscillator FoM 159.2 dBc/Hz at 0.88 mW (flicker corner
+2.0 MHz), noiseless limit cycle 0.91 ps rms (not random jitter), rj 9.42 ps at N = 12 with the shipped windows.
+The phase noise by source `doc/plots/phase_noise_tt.png` and the tuning curves `doc/plots/tuning_curves.png` are
+from the CI run of 9604c59 (drawn by `model/plots.py`), before the parked dump node; not redrawn since.
 
-The whole `.ci/run` took 53 minutes on 8 cores at 9604c59 (the plan's budget is 45), before the band bench joined it.
+The whole `.ci/run` took 63 minutes on 8 cores (the plan's budget is 45): 53 minutes before the band bench joined it.
 
 ### Review runs of the loop (design review finding 10, outside CI, blocks before the Q2, Q4 and Q5 repairs)
 
