@@ -129,7 +129,7 @@ XUB0 park bin sideb0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps
 * A replica of the cell's conducting input device (gate high, same length) runs at the tails' current density:
 * a base current plus one leg a bank segment, so the park level follows the tails down as the band rises.
 XPF vdda vdda park vss sg13_lv_nmos w=0.15u l=0.26u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ follower from vdda: park = vdda - vgs, the input pair's own length
-XPK park nbias vss vss sg13_lv_nmos w=0.74u l=1u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u $ 18 uA base: vgs of the follower at the tails' level at band 0
+XPK park nbias vss vss sg13_lv_nmos w=0.74u l=1u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u $ 18 uA base: park within 28 mV of the tails at bands 0 to 255, tt (make kick)
 XCP park vss cap_cmim w=15u l=15u $ 0.34 pF: the half's step of charge moves park by under 2 mV
 XPS0P pleg0 t0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ leg switch, on with bank segment k
 XPN0 park nbias pleg0 vss sg13_lv_nmos w=0.15u l=2.08u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ one leg a segment: the tails' fall over band (0.33 V at band 64, 0.27 V at 128, tt)

@@ -9,7 +9,6 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -54,6 +53,7 @@ def main(argv=None):
     args = ap.parse_args(argv)
     cases = [(c, int(b)) for c in args.corners.split(",") for b in args.bands.split(",")]
     out = Path(args.out).resolve()
+
     def guarded(cb):
         try:
             return case(out / f"{cb[0]}_b{cb[1]}", *cb)

@@ -113,8 +113,8 @@ have no bench yet stand in `signoff/pending`.
 
 The figures below come from the CI run of `.ci/run` on a clean clone of commit 09a3468 (`signoff run
 signoff/gelvane.toml`, every bench at tt, ss_hot and ff_cold, quad's 16 samples at tt), which ended SIGNOFF OPEN
-in 63 minutes on 8 cores. A sign-off run of the tree before its last bench fixes printed the same loop, mux, start,
-quad and logic figures. Loop, mux, start, quad and band figures are schematic (ngspice); model figures are the loop
+in 63 minutes on 8 cores. A sign-off run of the tree before its last bench fixes printed the same loop, mux, quad
+and logic figures (its start, band and model benches passed their time-outs). Loop, mux, start, quad and band figures are schematic (ngspice); model figures are the loop
 model's, fitted from block runs that the model bench made at that corner.
 
 | row | figure | limit | tt | ss_hot | ff_cold | status |

@@ -52,6 +52,10 @@ and stand in `signoff/pending` or in the README's results where they touch a row
   192 and 255: kicks −0.08 to −1.35 ps at tt, −0.17 to −1.02 ps at ss_hot and −0.30 to −2.42 ps at ff_cold
   (park 0 to 32 mV below the tail). Band 0 sits apart: park 21 mV above the tail at tt (+1.61 ps) and 53 mV at
   ff_cold (+4.10 ps), and band 0 does not run at ss_hot (Q6); the loop does not lock at band 0 at any corner.
+- Open: with the parked dump node the quadrature row failed at 4.04° (sample 12 of 16 fixed-seed mismatch
+  samples at tt; 0.14 to 4.04°, three more above 3.6°), where the set before gave 0.27 to 2.80°. The unit's 48
+  new devices change every sample's draws, and the park node is shared by both halves; which of the two moved the
+  worst sample is not yet found.
 - Open (Q10): the core takes 0.85 mW at band 64 near 610 MHz (`bench/dco_tb.sp`, tt), against the 4 mW of the
   budget. The model bench measured its FoM at 159 to 160 dBc/Hz (above the 156 of rev 3), but its flicker
   corner near 2 MHz makes it the whole of the random jitter. It has not been scaled up.
