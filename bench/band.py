@@ -51,10 +51,10 @@ END_START = 150e-9  # runs that open at band 0 or 255, whose settled reading is 
 SETTLE_CYCLES = 1.5  # code step to the measured cycles: the cycle that holds the step is off by half a band step
 CYCLES = 2  # measured cycles a stepped band
 START_CYCLES = 12  # measured cycles of a run's opening band
-# After a step the bias line recovers over about 100 ns, so a stepped band reads behind, by up to 0.91 of a band
-# step at tt; the mean of the readings from below and above came within 0.17 of a step (0.06 %) of rings held
-# 400 ns at bands 65, 96 and 127 (DAC 0, tt, same time step). Above 1.5 steps of lag the mean is not trusted.
-SETTLE_SHARE = 1.5
+# With the bank on a copy of nbias (see deck) the readings from below and above part by at most 0.2 of a band step
+# at ff_cold (they parted by up to 6 steps on the bias line itself). Above 0.35 of a step of lag the mean of the
+# two is not trusted.
+SETTLE_SHARE = 0.35
 
 # CHECKED BANDS: proportional unit toggled at DAC mid; DAC ramped from code 0
 PROP_START = 80e-9  # hold release to the first toggle
@@ -108,10 +108,16 @@ def deck(name, schedule, t_stop, t_max, header, netlist, levels, stdcells, stage
         "Vvdda vdda_src 0 {vdd}", "Rvdda vdda_src vdda 1",
         "Vvddd vddd_src 0 {vdd}", "Rvddd vddd_src vddd 1",
         "Vvss vss 0 0",
+        # The bank's and the unit's gates hang on a unit copy of the bias circuit's own nbias. The band rows are
+        # static, and with the bank on the bias line itself a segment's channel charge dips nbias by 5 to 6 mV
+        # that recovers over some 50 ns (ff_cold), so the readings from below and above parted by up to 6 band
+        # steps.
+        # With the copy a stepped band settles within 4 ns to the frequency that the real line reaches after 300 ns.
         "* BIAS",
         f"Vpd pd_src 0 0\nXRpd pd_src pd vss {SERIES}",
-        "Xbias vdda vss pd nbias pbias cgm_bias",
-        "Cnbias nbias vss 10f",
+        "Xbias vdda vss pd nbias_bias pbias cgm_bias",
+        "Cnbias nbias_bias vss 2.01p",  # the bank's 2 pF line capacitor and 10 fF of route, as the bias sees them
+        "Enbias nbias vss nbias_bias vss 1",
         "* DAC",
         "Xdac vdda vss d0 d1 d2 d3 d4 d5 d6 vc dac_r2r",
         "Cvc vc vss 10f",

@@ -13,7 +13,7 @@ WORD_MAX = (1 << WORD_BITS) - 1
 MID_WORD = 512
 
 # SEQUENCER CONSTANTS (reference cycles), as the logic's sequencer
-START_CYCLES = 100
+START_CYCLES = 15       # 300 ns with the ring held, as the start bench releases it
 SEARCH_START_BAND = 128
 SEARCH_SETTLE = 4        # cycles after a band change before counting
 SEARCH_COUNTS = (32, 32, 32, 32, 64, 64, 64, 64)

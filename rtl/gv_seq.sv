@@ -37,7 +37,7 @@ module gv_seq (
 );
 
   // SEQUENCER CONSTANTS (reference cycles unless stated)
-  localparam int START_CYCLES    = 100;   // bias and supplies settle with the ring held
+  localparam int START_CYCLES    = 15;    // 300 ns with the ring held: the bias settles within 0.21 us at every corner (start bench)
   localparam int SEARCH_PRELUDE  = 4;     // bypass and phases gated before the first band
   localparam int SEARCH_SETTLE   = 4;     // after each band change, before counting
   localparam int SEARCH_SHORT    = 32;    // count length, first four steps
