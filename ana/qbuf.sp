@@ -1,35 +1,46 @@
 .subckt qbuf vddd vss r0 r90 r180 r270 en pa0 pa90 pa180 pa270 ph0 ph90 ph180 ph270
 
 * STAGE A, PAIR 0/180
-* Each latch side is driven by the inverse ring node, so sense0 flips where r0 crosses r180.
-XMN_sense0 sense0 r180 vss vss sg13_lv_nmos w=2.96u l=0.13u ng=1 as=1.006p ad=1.006p ps=6.6u pd=6.6u $ 4x the kit inv_1: its Vt mismatch on the slow 0.5 V input gave 35 ps of delay at inv_1 size
-XMP_sense0 sense0 r180 vddd vddd sg13_lv_pmos w=4.48u l=0.13u ng=1 as=1.523p ad=1.523p ps=9.64u pd=9.64u $ 4x the inv_1, same ratio and minimum length to keep the duty; about 12 fF on each ring node
-XMN_sense180 sense180 r0 vss vss sg13_lv_nmos w=2.96u l=0.13u ng=1 as=1.006p ad=1.006p ps=6.6u pd=6.6u
-XMP_sense180 sense180 r0 vddd vddd sg13_lv_pmos w=4.48u l=0.13u ng=1 as=1.523p ad=1.523p ps=9.64u pd=9.64u
-XMN_latch0 sense0 sense180 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak, the input side must win at 0.4 V swing
-XMP_latch0 sense0 sense180 vddd vddd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u $ weak, the input side must win at 0.4 V swing
+* Two current-mirror comparators, one for each sign of r0 - r180: sense0 pulls up through the mirror while r0
+* is above r180 and down while r180 is above r0, so it flips near the crossing of the two nodes, whatever their
+* common mode (single-ended inverters here turned each cell's common mode into edge time: 2.9 deg at tt with
+* no mismatch, 7.5 deg in one mismatch draw). Both NMOS sources sit on vss.
+XMN_ref0 mirror0 r0 vss vss sg13_lv_nmos w=4u l=0.26u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ the pair's Vt mismatch (about 5 mV between the two) over the 2.7 V/ns differential slope is stage A's edge error; 2u gave 1.2 deg per 24 mV of common-mode difference between the cells, 4u 0.6; about 20 fF on each ring node (band 68: 598 MHz at tt, 615 with the inverters)
+XMP_ref0 mirror0 mirror0 vddd vddd sg13_lv_pmos w=4u l=0.26u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ diode of the mirror, 2 x Lmin for its match
+XMP_out0 sense0 mirror0 vddd vddd sg13_lv_pmos w=8u l=0.26u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ 1 : 2 mirror: the rise through the mirror matches the fall through the NMOS (1 : 1 gave 45 % duty, 1 : 1.5 without the latch 46 to 48 %)
+XMN_out0 sense0 r180 vss vss sg13_lv_nmos w=4u l=0.26u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ the pair's other half, equal to the reference side
+XMN_ref180 mirror180 r180 vss vss sg13_lv_nmos w=4u l=0.26u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMP_ref180 mirror180 mirror180 vddd vddd sg13_lv_pmos w=4u l=0.26u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMP_out180 sense180 mirror180 vddd vddd sg13_lv_pmos w=8u l=0.26u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XMN_out180 sense180 r0 vss vss sg13_lv_nmos w=4u l=0.26u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMN_latch0 sense0 sense180 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak: holds the pair complementary; 1u/1.5u raised the common-mode error from 0.6 to 0.9 deg per 24 mV, none let the sense rise follow each cell's edge (up to 5.7 deg)
+XMP_latch0 sense0 sense180 vddd vddd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
 XMN_latch180 sense180 sense0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMP_latch180 sense180 sense0 vddd vddd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
 * ungated outputs; they also clock the gates, so the latch carries no heavy load
-XMN_clock0 pa0 sense180 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ a gate input, its flops, div2 and a cmux input
-XMP_clock0 pa0 sense180 vddd vddd sg13_lv_pmos w=3.75u l=0.13u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
-XMN_clock180 pa180 sense0 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
-XMP_clock180 pa180 sense0 vddd vddd sg13_lv_pmos w=3.75u l=0.13u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
+XMN_clock0 pa0 sense180 vss vss sg13_lv_nmos w=5u l=0.26u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u $ its fall starts ph: 2 x Lmin halves the kit's 2 nm length mismatch (1.5 % of current at 0.13 um); drives a gate input, its flops, div2 and a cmux input
+XMP_clock0 pa0 sense180 vddd vddd sg13_lv_pmos w=7.5u l=0.13u ng=2 as=2.55p ad=1.425p ps=16.36u pd=8.26u $ rise as fast as the fall: 3.75u gave 53 % ph duty at tt
+XMN_clock180 pa180 sense0 vss vss sg13_lv_nmos w=5u l=0.26u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
+XMP_clock180 pa180 sense0 vddd vddd sg13_lv_pmos w=7.5u l=0.13u ng=2 as=2.55p ad=1.425p ps=16.36u pd=8.26u
 
 * STAGE A, PAIR 90/270
-XMN_sense90 sense90 r270 vss vss sg13_lv_nmos w=2.96u l=0.13u ng=1 as=1.006p ad=1.006p ps=6.6u pd=6.6u $ as stage A 0/180
-XMP_sense90 sense90 r270 vddd vddd sg13_lv_pmos w=4.48u l=0.13u ng=1 as=1.523p ad=1.523p ps=9.64u pd=9.64u
-XMN_sense270 sense270 r90 vss vss sg13_lv_nmos w=2.96u l=0.13u ng=1 as=1.006p ad=1.006p ps=6.6u pd=6.6u
-XMP_sense270 sense270 r90 vddd vddd sg13_lv_pmos w=4.48u l=0.13u ng=1 as=1.523p ad=1.523p ps=9.64u pd=9.64u
-XMN_latch90 sense90 sense270 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak, the input side must win at 0.4 V swing
-XMP_latch90 sense90 sense270 vddd vddd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u $ weak, the input side must win at 0.4 V swing
+XMN_ref90 mirror90 r90 vss vss sg13_lv_nmos w=4u l=0.26u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMP_ref90 mirror90 mirror90 vddd vddd sg13_lv_pmos w=4u l=0.26u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMP_out90 sense90 mirror90 vddd vddd sg13_lv_pmos w=8u l=0.26u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XMN_out90 sense90 r270 vss vss sg13_lv_nmos w=4u l=0.26u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMN_ref270 mirror270 r270 vss vss sg13_lv_nmos w=4u l=0.26u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMP_ref270 mirror270 mirror270 vddd vddd sg13_lv_pmos w=4u l=0.26u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMP_out270 sense270 mirror270 vddd vddd sg13_lv_pmos w=8u l=0.26u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XMN_out270 sense270 r90 vss vss sg13_lv_nmos w=4u l=0.26u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMN_latch90 sense90 sense270 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as pair 0/180
+XMP_latch90 sense90 sense270 vddd vddd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
 XMN_latch270 sense270 sense90 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMP_latch270 sense270 sense90 vddd vddd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
 * ungated outputs; they also clock the gates, so the latch carries no heavy load
-XMN_clock90 pa90 sense270 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ a gate input, its flops, div2 and a cmux input
-XMP_clock90 pa90 sense270 vddd vddd sg13_lv_pmos w=3.75u l=0.13u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
-XMN_clock270 pa270 sense90 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
-XMP_clock270 pa270 sense90 vddd vddd sg13_lv_pmos w=3.75u l=0.13u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
+XMN_clock90 pa90 sense270 vss vss sg13_lv_nmos w=5u l=0.26u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u $ as pair 0/180
+XMP_clock90 pa90 sense270 vddd vddd sg13_lv_pmos w=7.5u l=0.13u ng=2 as=2.55p ad=1.425p ps=16.36u pd=8.26u
+XMN_clock270 pa270 sense90 vss vss sg13_lv_nmos w=5u l=0.26u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
+XMP_clock270 pa270 sense90 vddd vddd sg13_lv_pmos w=7.5u l=0.13u ng=2 as=2.55p ad=1.425p ps=16.36u pd=8.26u
 
 
 * PHASE 0: en RETIMED ON THE FALLING EDGE OF pa0

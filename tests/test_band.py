@@ -202,7 +202,7 @@ def test_stage_a_of_the_phase_buffer():
     text = band.stage_a((ROOT / "ana" / "qbuf.sp").read_text())
     lines = text.split("\n")
     assert lines[0] == ".subckt qbuf_stage_a vddd vss r0 r90 r180 r270 pa0 pa90 pa180 pa270"
-    assert len(lines) == 26
+    assert len(lines) == 34
     body = " ".join(lines[1:-1])
     assert "catch" not in body and "ph0" not in body and " en " not in body
 
