@@ -4,8 +4,8 @@
 XCBIAS nbias vss cap_cmim w=36u l=36u $ 2 pF, holds the gate line when the tails step at hold release
 
 * BASE
-XNBA tail_a nbias vss vss sg13_lv_nmos w=4.6u l=1.25u ng=4 as=1.219p ad=0.874p ps=9.02u pd=6.12u $ 10 units, band 0 near 310 MHz
-XNBB tail_b nbias vss vss sg13_lv_nmos w=4.6u l=1.25u ng=4 as=1.219p ad=0.874p ps=9.02u pd=6.12u
+XNBA tail_a nbias vss vss sg13_lv_nmos w=3.68u l=1.25u ng=4 as=0.975p ad=0.699p ps=7.64u pd=5.2u $ 8 units: the cell's low-band pull-down adds current, band 0 at vc 0 stays under 392 MHz at ff_cold
+XNBB tail_b nbias vss vss sg13_lv_nmos w=3.68u l=1.25u ng=4 as=0.975p ad=0.699p ps=7.64u pd=5.2u
 XCBA tail_a vc vss vss sg13_lv_nmos w=0.15u l=3.65u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ M_C slice in proportion to the base, short: little channel on the tail in triode
 XCBB tail_b vc vss vss sg13_lv_nmos w=0.15u l=3.65u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XPBA tail_a vc vdda vdda sg13_lv_pmos w=0.24u l=4u ng=1 as=0.0816p ad=0.0816p ps=1.16u pd=1.16u $ M_P: takes current from the cell below vc 0.75 V, the low codes' slope

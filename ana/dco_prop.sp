@@ -126,40 +126,18 @@ XUB park bout sideb vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=
 XUB0 park bin sideb0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * PARK: the dump node held at the tails' level, so a half moved onto a tail brings no charge with it
-* A replica of the cell's conducting input device (gate high, same length) runs at the tails' current density:
-* a base current plus one leg a bank segment, so the park level follows the tails down as the band rises.
-XPF vdda vdda park vss sg13_lv_nmos w=0.15u l=0.26u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ follower from vdda: park = vdda - vgs, the input pair's own length
-XPK park nbias vss vss sg13_lv_nmos w=0.74u l=1u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u $ 18 uA base: park within 28 mV of the tails at bands 0 to 255, tt (make kick)
-XCP park vss cap_cmim w=15u l=15u $ 0.34 pF: the half's step of charge moves park by under 2 mV
-XPS0P pleg0 t0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ leg switch, on with bank segment k
-XPN0 park nbias pleg0 vss sg13_lv_nmos w=0.15u l=2.08u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ one leg a segment: the tails' fall over band (0.33 V at band 64, 0.27 V at 128, tt)
-XPS1P pleg1 t1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XPN1 park nbias pleg1 vss sg13_lv_nmos w=0.15u l=2.08u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XPS2P pleg2 t2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XPN2 park nbias pleg2 vss sg13_lv_nmos w=0.15u l=2.08u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XPS3P pleg3 t3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XPN3 park nbias pleg3 vss sg13_lv_nmos w=0.15u l=2.08u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XPS4P pleg4 t4 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XPN4 park nbias pleg4 vss sg13_lv_nmos w=0.15u l=2.08u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XPS5P pleg5 t5 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XPN5 park nbias pleg5 vss sg13_lv_nmos w=0.15u l=2.08u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XPS6P pleg6 t6 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XPN6 park nbias pleg6 vss sg13_lv_nmos w=0.15u l=2.08u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XPS7P pleg7 t7 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XPN7 park nbias pleg7 vss sg13_lv_nmos w=0.15u l=2.08u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XPS8P pleg8 t8 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XPN8 park nbias pleg8 vss sg13_lv_nmos w=0.15u l=2.08u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XPS9P pleg9 t9 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XPN9 park nbias pleg9 vss sg13_lv_nmos w=0.15u l=2.08u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XPS10P pleg10 t10 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XPN10 park nbias pleg10 vss sg13_lv_nmos w=0.15u l=2.08u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XPS11P pleg11 t11 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XPN11 park nbias pleg11 vss sg13_lv_nmos w=0.15u l=2.08u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XPS12P pleg12 t12 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XPN12 park nbias pleg12 vss sg13_lv_nmos w=0.15u l=2.08u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XPS13P pleg13 t13 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XPN13 park nbias pleg13 vss sg13_lv_nmos w=0.15u l=2.08u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XPS14P pleg14 t14 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XPN14 park nbias pleg14 vss sg13_lv_nmos w=0.15u l=2.08u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* A unity-gain amplifier drives park to the mean of the two tails, read through a resistor from each: the tails'
+* ripple is at twice the ring frequency and in opposite phase, so it cancels at the middle. A follower from vdda
+* (the set before) moves with vdda one to one where the tails move by about half, and missed them by 60 to 90 mV
+* between ss_hot and ff_cold at band 0 (doc/failures.md).
+XRTA tail_a tailmean vss rppd w=0.5u l=97.5u b=0 $ 50 kohm: under 1 uA of ripple between the tails, no dc load on them
+XRTB tail_b tailmean vss rppd w=0.5u l=97.5u b=0
+XCTM tailmean vss cap_cmim w=10u l=10u $ 0.15 pF with the 25 kohm of the pair: a 4 ns mean of what ripple is left
+XOT otail mirror vdda vdda sg13_lv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 6 uA from the slice mirror's 1 uA: sources both dumped halves' slices (under 2 uA at band 255) with margin
+XOP omirror tailmean otail otail sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ PMOS input pair, 3 uA each, body on its source for headroom at band 0, ff_cold (tail 0.56 V at 1.26 V): park within -4 to +18 mV of the tails at bands 0 to 255, tt, ss_hot, ff_cold (make kick)
+XON park park otail otail sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMM omirror omirror vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mirror load, long for a low offset; park reads up to 18 mV high at the 0.14 V tails of band 255
+XMO park omirror vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCP park vss cap_cmim w=15u l=15u $ 0.34 pF: the amplifier's only pole, and the half's step of charge moves park by under 2 mV
 
 .ends
