@@ -13,18 +13,18 @@ band and control voltage set as named. A failing row stays here and in `signoff/
 | div456 | div_tb | ff_hot_low | count 8/10/12, skew_ps 3.33, fb_rise_ps 48.8, fb_fall_ps 43.3 | pass | `bench/hand/run.sh ff_hot_low bench/div_tb.sp DIR`, schematic |
 | div456 | div_tb | ss_bcs | count 8/10/12, skew_ps 3.02, fb_rise_ps 66.5, fb_fall_ps 54.0 | pass | `bench/hand/run.sh ss_bcs bench/div_tb.sp DIR`, schematic |
 | div456 | div_tb | ff_wcs | count 8/10/12, skew_ps 2.04, fb_rise_ps 37.0, fb_fall_ps 31.5 | pass | `bench/hand/run.sh ff_wcs bench/div_tb.sp DIR`, schematic |
-| refrx | refrx_tb | ss_cold | duty 50.3/50.7 %, tr 64.6/79.8 ps, tf 62.9/76.9 ps, delay 229/773 ps (0.3/2 ns edges), pd 5.3 nA, pd clk 17 mV | pass (edges < 100 ps) | `bench/hand/run.sh ss_cold bench/refrx_tb.sp DIR`, schematic |
-| refrx | refrx_tb | ff_hot_low | duty 50.2/50.4 %, tr 54.0/74.6 ps, tf 54.7/71.5 ps, delay 175/500 ps, pd 406 nA, pd clk 16.5 mV | pass; pd current is leakage at 125 C | `bench/hand/run.sh ff_hot_low bench/refrx_tb.sp DIR`, schematic |
-| refrx | refrx_tb | ss_bcs | duty 50.3/50.8 %, tr 71.2/93.3 ps, tf 71.8/90.2 ps, delay 220/654 ps, pd 41 nA, pd clk 20 mV | pass | `bench/hand/run.sh ss_bcs bench/refrx_tb.sp DIR`, schematic |
-| refrx | refrx_tb | ff_wcs | duty 50.2/50.5 %, tr 42.2/57.0 ps, tf 41.4/53.9 ps, delay 162/518 ps, pd 11.8 nA, pd clk 16 mV | pass | `bench/hand/run.sh ff_wcs bench/refrx_tb.sp DIR`, schematic |
+| refrx | refrx_tb | ss_cold | duty 50.2/50.6 %, tr 66.1/66.1 ps, tf 52.7/52.8 ps, delay 322/831 ps (0.3/2 ns edges), pd 3.5 nA, pd clk 0.05 mV | pass (edges < 100 ps) | `bench/hand/run.sh ss_cold bench/refrx_tb.sp DIR`, schematic |
+| refrx | refrx_tb | ff_hot_low | duty 50.2/50.3 %, tr 49.8/49.9 ps, tf 45.1/45.4 ps, delay 229/511 ps, pd 346 nA, pd clk 0.09 mV | pass (edges < 100 ps); pd current is leakage at 125 C | `bench/hand/run.sh ff_hot_low bench/refrx_tb.sp DIR`, schematic |
+| refrx | refrx_tb | ss_bcs | duty 50.2/50.7 %, tr 70.7/70.9 ps, tf 59.0/59.2 ps, delay 313/697 ps, pd 32 nA, pd clk 0.04 mV | pass (edges < 100 ps) | `bench/hand/run.sh ss_bcs bench/refrx_tb.sp DIR`, schematic |
+| refrx | refrx_tb | ff_wcs | duty 50.1/50.4 %, tr 39.6/39.7 ps, tf 33.9/33.9 ps, delay 205/522 ps, pd 10.5 nA, pd clk 0.11 mV | pass (edges < 100 ps) | `bench/hand/run.sh ff_wcs bench/refrx_tb.sp DIR`, schematic |
 | cgm_bias | cgm_bias_tb | ss_cold | starts after ramp and pd release; i_nbias 39.3 uA, i_pbias 39.3 uA, 0.090 mW, pd 0.02 nA, ramp start 0.96 us, pd start 110 ns | pass | `bench/hand/run.sh ss_cold bench/cgm_bias_tb.sp DIR`, schematic |
 | cgm_bias | cgm_bias_tb | ff_hot_low | starts both; 49.0 / 50.1 uA, 0.114 mW, pd 478 nA, pd start 88 ns | pass; pd current is leakage at 125 C | `bench/hand/run.sh ff_hot_low bench/cgm_bias_tb.sp DIR`, schematic |
 | cgm_bias | cgm_bias_tb | ss_bcs | starts both; 39.6 / 40.8 uA, 0.092 mW, pd 64 nA, pd start 101 ns | pass | `bench/hand/run.sh ss_bcs bench/cgm_bias_tb.sp DIR`, schematic |
 | cgm_bias | cgm_bias_tb | ff_wcs | starts both; 42.1 / 41.3 uA, 0.106 mW, pd 0.7 nA, pd start 79 ns | pass | `bench/hand/run.sh ff_wcs bench/cgm_bias_tb.sp DIR`, schematic |
-| bbpd | bbpd_tb | ss_cold | offset_ps 0.75 fast / 3.94 slow, memory_ps 15.6, decide_ns 1E+09, decisions_ok 0 (5 wrong or undecided of 12 reads per edge) | fail (Q3 open; main tree's rppd-trim bbpd) | `bench/hand/run.sh ss_cold bench/bbpd_tb.sp DIR`, schematic |
-| bbpd | bbpd_tb | ff_hot_low | offset_ps -15.4 fast / -13.4 slow, memory_ps 0.31, decide_ns 1E+09, decisions_ok 0 | fail (Q3 open) | `bench/hand/run.sh ff_hot_low bench/bbpd_tb.sp DIR`, schematic |
-| bbpd | bbpd_tb | ss_bcs | offset_ps 4.25 fast / 7.75 slow, memory_ps 0.16, decide_ns 1E+09, decisions_ok 0 | fail (Q3 open) | `bench/hand/run.sh ss_bcs bench/bbpd_tb.sp DIR`, schematic |
-| bbpd | bbpd_tb | ff_wcs | offset_ps at the search bound -20 (both edges), decide_ns 1E+09, decisions_ok 0 | fail (Q3 open) | `bench/hand/run.sh ff_wcs bench/bbpd_tb.sp DIR`, schematic |
+| bbpd | bbpd_tb | ss_cold | offset_ps 0.025 fast / 0.025 slow, memory_ps 0.15, decide_ns 0.84, decisions_ok 1 | pass | `bench/hand/run.sh ss_cold bench/bbpd_tb.sp DIR`, schematic |
+| bbpd | bbpd_tb | ff_hot_low | offset_ps 0.27 fast / 0.25 slow, memory_ps 0, decide_ns 0.48, decisions_ok 1 | pass | `bench/hand/run.sh ff_hot_low bench/bbpd_tb.sp DIR`, schematic |
+| bbpd | bbpd_tb | ss_bcs | offset_ps 0.25 fast / 0.27 slow, memory_ps 0.16, decide_ns 0.78, decisions_ok 1 | pass | `bench/hand/run.sh ss_bcs bench/bbpd_tb.sp DIR`, schematic |
+| bbpd | bbpd_tb | ff_wcs | offset_ps 0.20 fast / 0.225 slow, memory_ps 0.17, decide_ns 0.38, decisions_ok 1 | pass | `bench/hand/run.sh ff_wcs bench/bbpd_tb.sp DIR`, schematic |
 | dco | dco_tb.sp (band 0, vc 0) | tt | f_mhz 311.9, idd_ma 0.179, r0 0.715 to 0.740 V | runs, swing short | `bench/hand/run.sh tt` on dco_tb.sp with band=0 vc=0, DIR |
 | dco | dco_tb.sp (band 255, vc vdd) | tt | f_mhz 948.2, idd_ma 1.771, r0 0.167 to 0.950 V | starts, full swing | `bench/hand/run.sh tt` on dco_tb.sp with band=255 vc=vdd, DIR |
 | dco | dco_tb.sp (band 0, vc 0) | ss_hot | f_mhz 0.0, idd_ma 0.168, r0 0.680 to 0.683 V | does not start | `bench/hand/run.sh ss_hot` on dco_tb.sp with band=0 vc=0, DIR |
@@ -56,8 +56,9 @@ band and control voltage set as named. A failing row stays here and in `signoff/
 | dac_r2r | dac_tb | ff_wcs | LSB 9.84 mV, DNL 0.110, INL 0.074 LSB, smallest step 0.995 LSB, tau 62.6 ns, 41 uW max | meets (monotonic, DNL ≤ 0.5) | `bench/hand/run.sh ff_wcs bench/dac_tb.sp DIR` |
 | div2 | div_tb | ff_wcs | counts 8/10/12, fb duty 40.0-50.0 %, edges ≤ 37 ps, fbb skew 2.0 ps | meets (÷8/10/12 at d2, skew ≤ 5 ps) | `bench/hand/run.sh ff_wcs bench/div_tb.sp DIR` |
 
-The detector rows are the detector with its rppd input trim (review finding Q3 is open), measured by the bench that
-clocks it through refrx from 0.3 ns and 2 ns edges. The oscillator rows show finding Q6: band 0 runs with a short
+The detector rows are the mutex (race) detector of the Q3 rework behind refrx's restoring output stage, measured by
+the bench that clocks it through refrx from 0.3 ns and 2 ns edges; the bench uses no kit passive, so ss_bcs reads as
+ss_hot and ff_wcs as ff_cold. The refrx rows are that receiver. The oscillator rows show finding Q6: band 0 runs with a short
 swing or does not start at three crossings and at ss_hot, and band 255 at the highest control voltage does not start
 at ff_wcs. The phase buffer's duty of 42 to 44 % at three crossings is outside the plan's 50 ± 3 % but its shortest
 pulse stays above 40 %.

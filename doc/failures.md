@@ -136,6 +136,22 @@ and stand in `signoff/pending` or in the README's results where they touch a row
   to 0.72 ns), but a ±1 ps case still lands on the wrong side at one edge at every corner. Without the load the
   spread is 2.3 ps (a scan of the bench's circuit), so the delay belongs in the data path, not on the clock.
   Not installed (hand runs of `bench/bbpd_tb.sp` on a copy).
+- Q3, race detector clocked through refrx (after the race rework of the Q3 branch): the threshold moved 1.3 to
+  2.7 ps between refrx's 0.3 ns and 2 ns source edges, since refrx's NOR drove ref_clk directly and its edge
+  followed the input slope (tt: 57 against 76 ps rise; clk pin to the detector's ck 35.1 against 37.2 ps,
+  a scratch screen of the bench's circuit). Fixed in refrx: a small NOR, then a pre-inverter and a last inverter
+  that set ref_clk's edge by their own devices; the two source edges now part by 0.01 to 0.13 ps at every corner
+  (screen) and by at most 0.03 ps in the bench. refrx's delay grows by about 65 ps, common to every edge.
+- With that output at 7.2/4.4 µm and the fbb PMOS trim at 0.30 µm the threshold sat at −1.56 ps at ss_cold and
+  −0.28 ps at ff_cold (`bench/bbpd_tb.sp`, schematic): a faster clk edge moves the slow corners most. A 25 %
+  weaker last inverter moves the threshold +3.1 ps at ss_cold, +2.2 ss_hot, +1.6 tt, +1.0 ff_cold (screen). Fixed
+  with 6.2/3.8 µm: offset 0.025 to 0.27 ps, memory at most 0.17 ps, ±1 ps decided to full swing in 0.38 to
+  0.84 ns at all 7 corners, both source edges (decisions_ok 1). The threshold now depends on ref_clk's load at
+  0.32 ps/fF at ss_cold and 0.08 ps/fF at ff_cold (screen, 12 against 15 fF on ref_clk): the route must keep the
+  benched load (two inv_2, 12 fF and the detector) within about 2 fF, or the last inverter is resized with it.
+  With the real cmux in place of the bench's inv_2 mux stand-in (a scratch copy of the bench) the offset is 0.67,
+  0.53, 0.39 and 0.37 ps at ss_cold, ss_hot, tt and ff_cold (memory at most 0.16 ps, decisions_ok 1): centred
+  on the stand-in, the real load leaves 0.25 ps of margin at ss_cold. Re-centre once the top-level load is drawn.
 - The cmux bench's `meas ... from=` re-found the previous crossing at ff_cold and ended its edge loop early,
   hiding the dead-side case. Fixed by retrying 30 ps later.
 
