@@ -119,6 +119,10 @@ Cph270 ph270 0 100f
 .control
 set num_threads=1
 set noaskquit
+* With the bias off at the start every tail and the park amplifier float: at ff_cold the band 255 case failed gmin
+* and source stepping and the default transient operating point. A 1 us transient operating point in 1 ns steps, as
+* in the quad and loop decks.
+optran 1 1 1 1n 1u 0
 let failed = 0
 
 * CASE 0: ENABLE AT BAND 0; CASE 1: ENABLE AT BAND 255; CASE 2: SUPPLY RAMP AT BAND 0
