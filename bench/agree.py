@@ -30,18 +30,19 @@ def bench_module(name):
 
 def anchored(tables, plan):
     """The fitted tables with the lock band's frequency scaled onto the transistor search's open run at the
-    middle held code. A step response moves by 0.02 ps a cycle for each ppm of frequency error, far below
-    what the block benches resolve between them, so only the frequency is anchored: the fine slope, the
+    held code nearest the target. A step response moves by 0.02 ps a cycle for each ppm of frequency error, far
+    below what the block benches resolve between them, so only the frequency is anchored: the fine slope, the
     proportional step, the pole and the detector stay the fit's. Returns the scale and the ratio of the
-    open runs' fine slope to the fit's, for the record."""
+    open runs' fine slope (first to last held code) to the fit's, for the record."""
     band = plan["band"]
     codes, hz = np.array(plan["codes"], float), np.array(plan["hz"])
     plant = Plant(tables)
     model_hz = np.array([plant.frequency_hz(band, c, 0) for c in codes])
-    scale = hz[1] / model_hz[1]
+    near = int(np.argmin(abs(hz - N * loop.F_REF)))
+    scale = hz[near] / model_hz[near]
     band_hz = tables.band_hz.copy()
     band_hz[band] *= scale
-    slope_ratio = (hz[2] - hz[0]) / hz[1] / ((model_hz[2] - model_hz[0]) / model_hz[1])
+    slope_ratio = (hz[-1] - hz[0]) / hz[near] / ((model_hz[-1] - model_hz[0]) / model_hz[near])
     return replace(tables, band_hz=band_hz), scale, slope_ratio
 
 

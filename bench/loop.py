@@ -60,7 +60,7 @@ def render(template, params, header, cells, data):
 
 
 def simulate(folder, name, text):
-    """One ngspice run in folder; its data file."""
+    """One ngspice run in folder; its data file (a deck that KLU cannot solve runs again with SPARSE: spice.py)."""
     # A missing or mismatched logic image only warns, and the run goes on with the logic's outputs at 0.
     spice.run_batch(folder, name, text, fatal=("mismatched xspice",))
     return folder / f"{name}.data"
@@ -143,8 +143,8 @@ def choose_band(corner):
 
 
 def choose_code(corner, band, band_fit):
-    """DAC code of the target in the chosen band, and the local gain (Hz a code); a band whose fine range
-    misses the target moves the band on."""
+    """DAC code of the target in the chosen band, from a quadratic through three codes, and that quadratic (Hz
+    against code, search deck); a band whose fine range misses the target moves the band on."""
     for _ in range(4):
         coarse = corner.many(corner.search_run, [(f"code{band}_{c}", band, c) for c in (32, 64, 96)])
         fit = np.polyfit([r["code"] for r in coarse], [r["hz"] for r in coarse], 2)
@@ -153,11 +153,10 @@ def choose_code(corner, band, band_fit):
             raise RuntimeError(f"band {band}: no DAC code near the target, {[round(float(r['hz']) / 1e6, 2) for r in coarse]}")
         code = min(roots, key=lambda x: abs(x - 64))
         if 4 <= code <= 123:
-            fine = corner.many(corner.search_run, [(f"fine{band}_{c}", band, c) for c in (int(code), int(code) + 1)])
-            low, high = fine[0]["hz"], fine[1]["hz"]
-            if high <= low:
-                raise RuntimeError(f"frequency does not rise with the DAC code at band {band}: {low}, {high}")
-            return band, int(np.clip(round(int(code) + (corner.target_hz - low) / (high - low)), 2, 125)), high - low
+            if not np.polyval(np.polyder(fit), code) > 0:
+                raise RuntimeError(f"frequency does not rise with the DAC code at band {band}: "
+                                   f"{[round(float(r['hz']) / 1e6, 3) for r in coarse]}")
+            return band, int(np.clip(round(code), 2, 125)), fit
         # Move by the bands that the missing part of the fine range is worth, at least one.
         step = np.polyval(np.polyder(band_fit), band)
         missing = np.polyval(fit, 4 if code < 4 else 123) - corner.target_hz
@@ -165,39 +164,66 @@ def choose_code(corner, band, band_fit):
     raise RuntimeError("no band and DAC code found for the target")
 
 
-def choose_word(corner, band, centre, gain):
-    """Three held codes around the target on the loop deck itself, with their settled frequency. The search
-    deck runs faster than the whole IP, so its code is only the first guess; the next come from the secant of
-    the two runs nearest the target, until the nearest code repeats; then its neighbours."""
+def scaled_code(curve, hz, code, target_hz):
+    """The code at which the search deck's curve (Hz against code), scaled onto the loop deck's settled
+    frequency hz at code, reaches the target; the search deck's shape holds within 0.01 % over the three codes
+    of the CI run of 09a3468 at each corner, its level 0.2 to 0.8 % above the loop deck's (doc/failures.md,
+    loop bench). None where the scaled curve does not reach the target or does not rise there."""
+    scaled = np.asarray(curve, float) * hz / np.polyval(curve, code)
+    roots = [x.real for x in np.roots(scaled - np.array([0, 0, target_hz])) if abs(x.imag) < 1e-9
+             and np.polyval(np.polyder(scaled), x.real) > 0]
+    if not roots:
+        return None
+    return int(np.clip(round(min(roots, key=lambda x: abs(x - code))), 1, 126))
+
+
+def choose_word(corner, band, code, curve, span_ppm=0.0):
+    """The two neighbouring held codes whose settled frequencies on the loop deck itself bracket the target,
+    and more codes outward until they span the target +- span_ppm. The search deck runs faster than the whole
+    IP and measures its ring before it settles, so its code is only the first guess: the next is where its
+    curve, scaled onto the open run nearest the target, reaches the target, else one code from that run
+    toward the target, always inside the bracket found so far."""
     t_align = REF_DELAY + ALIGN_EDGE * PERIOD
+    target = corner.target_hz
     done = {}
-    for _ in range(6):
-        if centre not in done:
-            done[centre] = corner.word_run(band, centre, t_align)
-        hz = settled_hz(done)
-        if len(done) >= 2:
-            a, b = sorted(done, key=lambda c: abs(hz[c] - corner.target_hz))[:2]
-            gain = (hz[a] - hz[b]) / (a - b)
-            if not gain > 0:
-                raise RuntimeError(f"frequency does not rise with the DAC code at band {band}: {hz}")
-        step = int(np.clip(centre + round((corner.target_hz - hz[centre]) / gain), 1, 126))
-        if step == centre:
+    for _ in range(8):
+        done[code] = corner.word_run(band, code, t_align)
+        hz = rising(done, band)
+        below = [c for c in done if hz[c] < target]
+        above = [c for c in done if hz[c] >= target]
+        low, high = (max(below) if below else 0), (min(above) if above else 127)
+        if below and above and high - low <= 1:
             break
-        centre = step
-    # the neighbours; a target beyond one of them (the first step rounds with the search deck's gain) moves on
-    for _ in range(3):
-        wanted = [c for c in (centre - 1, centre + 1) if c not in done]
-        for run in corner.many(corner.word_run, [(band, c, t_align) for c in wanted]):
+        nearest = min(done, key=lambda c: abs(hz[c] - target))
+        step = scaled_code(curve, hz[nearest], nearest, target)
+        if step is None or step in done:
+            step = nearest + (1 if hz[nearest] < target else -1)
+        code = int(np.clip(step, low + 1, high - 1))
+        if code in done or not 1 <= code <= 126:
+            raise RuntimeError(f"band {band}: no new code between {low} and {high}: {hz}")
+    else:
+        raise RuntimeError(f"band {band}: no two neighbouring codes bracket the target: {hz}")
+    codes = sorted({low, high})
+    # the span that a review's preset error needs, outward one code at a time
+    for _ in range(8):
+        hz = rising(done, band)
+        wanted = [c for c in (codes[0] - 1,) if hz[codes[0]] > target * (1 - span_ppm * 1e-6) and c >= 1]
+        wanted += [c for c in (codes[-1] + 1,) if hz[codes[-1]] < target * (1 + span_ppm * 1e-6) and c <= 126]
+        if not wanted:
+            return [{**done[c], "hz": hz[c]} for c in codes]
+        for run in corner.many(corner.word_run, [(band, c, t_align) for c in wanted if c not in done]):
             done[run["code"]] = run
-        hz = settled_hz(done)
-        words = [{**done[c], "hz": hz[c]} for c in (centre - 1, centre, centre + 1)]
-        values = np.array([w["hz"] for w in words])
-        if not np.all(np.diff(values) > 0):
-            raise RuntimeError(f"frequency does not rise with the DAC code at band {band}: {values}")
-        if values[0] <= corner.target_hz <= values[-1]:
-            return words
-        centre = int(np.clip(centre + (1 if corner.target_hz > values[-1] else -1), 1, 126))
-    raise RuntimeError(f"codes {centre - 1} to {centre + 1} at band {band} miss the target: {values}")
+        codes = sorted(codes + wanted)
+    raise RuntimeError(f"codes {codes[0]} to {codes[-1]} at band {band} do not span +-{span_ppm} ppm")
+
+
+def rising(runs, band):
+    """settled_hz of the runs, which must rise with the code."""
+    hz = settled_hz(runs)
+    values = [hz[c] for c in sorted(hz)]
+    if not np.all(np.diff(values) > 0):
+        raise RuntimeError(f"frequency does not rise with the DAC code at band {band}: {hz}")
+    return hz
 
 
 def settled_hz(runs):
@@ -212,17 +238,18 @@ def settled_hz(runs):
     return {c: runs[c]["hz_open"] + runs[c]["vc_shift"] * hz_per_volt for c in codes}
 
 
-def search(corner):
-    """Band, three held codes around the target with their frequency and fb edge at the alignment, and the
-    loop settings that follow from the measured fine gain."""
+def search(corner, span_ppm=0.0):
+    """Band, the held codes around the target with their frequency and fb edge at the alignment, and the
+    loop settings that follow from the fine gain measured between the two codes that bracket the target."""
     band, band_fit = choose_band(corner)
-    band, centre, gain = choose_code(corner, band, band_fit)
-    words = choose_word(corner, band, centre, gain)
-    t_align = float(words[1]["ref_clk"][ALIGN_EDGE])
+    band, centre, curve = choose_code(corner, band, band_fit)
+    words = choose_word(corner, band, centre, curve, span_ppm)
+    t_align = float(words[0]["ref_clk"][ALIGN_EDGE])
     # the first fb edge from the alignment on, so that the reference moves later, never before its start
     fb = [next_edge(r["fb"], t_align) for r in words]
     hz = [float(r["hz"]) for r in words]
-    slope_ppm = (hz[2] - hz[0]) / 2 / corner.target_hz * 1e6
+    pair = max(k for k in range(len(hz) - 1) if hz[k] <= corner.target_hz)
+    slope_ppm = (hz[pair + 1] - hz[pair]) / corner.target_hz * 1e6
     return {"band": band, "codes": [r["code"] for r in words], "hz": hz, "fb_align": fb, "t_align": t_align,
             "slope_ppm_per_code": slope_ppm, "integral_step": integral_step(slope_ppm),
             "hz_open": [float(r["hz_open"]) for r in words], "vc_shift_mv": [float(r["vc_shift"]) * 1e3 for r in words]}
@@ -255,7 +282,7 @@ def closed(corner, plan, preset_ppm, start_ps, k, cycles):
     codes, hz = np.array(plan["codes"], float), np.array(plan["hz"])
     code = float(np.interp(corner.target_hz * (1 + preset_ppm * 1e-6), hz, codes, left=np.nan, right=np.nan))
     if np.isnan(code):
-        raise RuntimeError(f"a preset error of {preset_ppm} ppm lies outside the three codes")
+        raise RuntimeError(f"a preset error of {preset_ppm} ppm lies outside the held codes {plan['codes']} (loop.py --span-ppm)")
     word = int(round(code * 8))
 
     # Until the logic leaves reset it holds the DAC at word[9:3] + (sdm_preset < word[2:0]): the nearest code,
@@ -341,6 +368,8 @@ def main():
     parser.add_argument("--cycles", type=int, default=CLOSED_CYCLES, help="reference cycles after alignment")
     parser.add_argument("--jobs", type=int, default=int(os.environ.get("LOOP_JOBS", "3")),
                         help="ngspice runs at once in the search")
+    parser.add_argument("--span-ppm", type=float, default=0.0,
+                        help="held codes to span the target by this much, for a preset error (review runs)")
     parser.add_argument("--plan-out", help="write the search's result here and stop (review runs)")
     parser.add_argument("--plan-in", help="take the search's result from here (review runs)")
     parser.add_argument("--record", default=os.environ.get("LOOP_RECORD"),
@@ -361,7 +390,7 @@ def run(options, k):
     """The search (or the given plan) and the closed run; prints the figures and returns them."""
     corner = Corner(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                     float(os.environ["SIGNOFF_VDD"]), options.jobs, options.n)
-    plan = json.loads(Path(options.plan_in).read_text()) if options.plan_in else search(corner)
+    plan = json.loads(Path(options.plan_in).read_text()) if options.plan_in else search(corner, options.span_ppm)
     (corner.folder / "plan.json").write_text(json.dumps(plan, indent=1) + "\n")
     if options.plan_out:
         Path(options.plan_out).write_text(json.dumps(plan, indent=1) + "\n")

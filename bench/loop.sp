@@ -146,12 +146,18 @@ Cph90 ph90 0 100f
 Cph180 ph180 0 100f
 Cph270 ph270 0 100f
 
-.options method=trap
+* KLU: the same equations as the default SPARSE, factored 9 times faster on this deck; load is then 90 % of the
+* run (a CI open run at tt: 170 to 96 CPU s, frequency within 0.2 ppm, fb edge within 0.1 ps; doc/failures.md).
+* Where KLU stops on a singular matrix in the operating point, gelvane/spice.py runs the deck again with SPARSE.
+.options method=trap klu
 .tran {max_step} {t_stop} 0 {max_step}
 .control
-* The operating point converges only through the transient fallback: 1 us in 1 ns steps brings the DAC's RC
-* node (tau 51 ns) to its value; 100 ns left it 53 mV short.
+* The operating point often fails gmin and source stepping and converges through the transient fallback: 1 us in
+* 1 ns steps brings the DAC's RC node (tau 51 ns) to its value; 100 ns left it 53 mV short.
 optran 1 1 1 1n 1u 0
+* only the vectors written below: the same data to the last digit, less than half the memory (an open run 185 to
+* 81 MB; the closed run kept every one of its 2859 vectors at 40000 points)
+save v(ref_in) v(ref_clk) v(fb) v(q) v(xip.pa0) v(vc) i(vvdda) i(vvddd)
 * d_cosim would cut trtol to 1 for the whole circuit, twice the time points; the analog default stands
 set xtrtol=7
 * wrdata keeps 10 digits: times near 1 us to 0.1 fs

@@ -42,7 +42,9 @@ def main():
     top = ROOT / options.folder
     plan = Path(options.plan).resolve() if options.plan else top / "plan.json"
     if not options.plan:
-        run(prepare(top / "search", options.corner), "--plan-out", plan)
+        # held codes that span the largest preset error of the cases
+        run(prepare(top / "search", options.corner), "--plan-out", plan,
+            "--span-ppm", max(abs(preset) for preset, _ in CASES))
 
     def case(values):
         preset, start = values

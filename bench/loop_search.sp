@@ -123,7 +123,8 @@ Cph90 ph90 0 100f
 Cph180 ph180 0 100f
 Cph270 ph270 0 100f
 
-.options method=trap
+* KLU as in bench/loop.sp (a CI search run at tt: 18.4 to 13.9 CPU s)
+.options method=trap klu
 .tran {max_step} {t_stop} 0 {max_step}
 .control
 optran 1 1 1 1n 1u 0

@@ -3,12 +3,33 @@ import subprocess
 from pathlib import Path
 
 FATAL = ("error", "timestep too small", "aborted")
+# KLU, where a deck's options ask for it, factors the same equations as SPARSE several times faster, but in
+# the operating point of some runs it meets a singular matrix at a resistor's internal node and stops with a
+# time step too small, or warns of one where a deck holds that warning fatal (doc/failures.md, loop bench);
+# SPARSE then solves the same deck.
+KLU = re.compile(r"(?mi)^(\.options?\s[^\n]*?)\bklu\b")
 
 
 def run_batch(folder, name, text, fatal=(), marker=None):
     """Writes NAME.sp in folder, runs ngspice on it in batch mode and returns its log. Raises when ngspice exits
-    non-zero, prints a line with a fatal word (FATAL and fatal), or leaves out marker."""
+    non-zero, prints a line with a fatal word (FATAL and fatal), or leaves out marker. A deck with KLU in its
+    options that fails on a time step too small or a singular matrix runs once more with SPARSE; the KLU deck and log stay beside it
+    as NAME.klu.sp and NAME.klu.log."""
     folder = Path(folder)
+    try:
+        return run_once(folder, name, text, fatal, marker)
+    except RuntimeError:
+        sparse, found = KLU.subn(r"\1sparse", text)
+        log = folder / f"{name}.log"
+        if not found or not log.exists() or not re.search(r"timestep too small|singular matrix", log.read_text().lower()):
+            raise
+        (folder / f"{name}.sp").replace(folder / f"{name}.klu.sp")
+        log.replace(folder / f"{name}.klu.log")
+        return run_once(folder, name, sparse, fatal, marker)
+
+
+def run_once(folder, name, text, fatal=(), marker=None):
+    """One ngspice run of text as NAME.sp in folder; its log (see run_batch)."""
     (folder / f"{name}.sp").write_text(text)
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr

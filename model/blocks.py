@@ -37,7 +37,7 @@ class Corner:
             f'.include "{os.path.expandvars(STDCELL)}"',
             *(f'.include "{ROOT / "ana" / level}"' for level in LEVELS),
             body,
-            ".options method=trap",
+            ".options method=trap klu",  # KLU: the default SPARSE's equations, a faster factorisation (bench/loop.sp)
             ".control",
             "set num_threads=1",
             "set wr_singlescale",
@@ -165,8 +165,12 @@ def dac_run(corner):
         ]
     lines += [
         "Xdac vdda 0 d0 d1 d2 d3 d4 d5 d6 vc dac_r2r",
-        "* M_C and M_S gates of the oscillator",
-        "Xload vc 0 cap_cmim w=5.77u l=5.77u",
+        "* vc's load: the oscillator's bank, whose fine core draws current from vc through R_F, with its bias; the",
+        "* code lines low and the tails held at a running level",
+        "Vpd pd 0 0",
+        "Xbias vdda 0 pd nbias pbias cgm_bias",
+        "Vtail tail 0 0.3",
+        "Xbank vdda 0 nbias " + " ".join(["0"] * 19) + " vc tail tail dco_bank",
     ]
     data_dc = corner.folder / "dac_dc.data"
     control = "\n".join(["dc Vcode 0 127 1", f"wrdata {data_dc} v(vc)", "alter Vcode dc = 0", "tran 0.5n 400n 0 0.5n"])

@@ -535,12 +535,45 @@ class FakeCorner:
         return [function(*job) for job in jobs]
 
 
-@pytest.mark.parametrize("first, gain", [(71, 0.7e6), (61, 0.39e6), (80, 0.28e6)])
-def test_choose_word_brackets_the_target(first, gain):
+# the search deck's curve: 0.5 % faster than the loop deck and 10 % flatter, as in the CI run of 09a3468
+SEARCH_CURVE = np.polyfit([32, 64, 96], [1.005 * (600e6 + 0.252e6 * (c - 72.1)) for c in (32, 64, 96)], 2)
+
+
+@pytest.mark.parametrize("first", [71, 61, 80, 44, 100])
+def test_choose_word_brackets_the_target(first):
     corner = FakeCorner()
-    words = loop_module().choose_word(corner, 202, first, gain)
-    assert [w["code"] for w in words] == [71, 72, 73]
-    assert words[0]["hz"] <= 600e6 <= words[2]["hz"] and len(corner.runs) == len(set(corner.runs)) <= 6
+    words = loop_module().choose_word(corner, 202, first, SEARCH_CURVE)
+    assert [w["code"] for w in words] == [72, 73]
+    assert words[0]["hz"] < 600e6 <= words[1]["hz"] and len(corner.runs) == len(set(corner.runs)) <= 4
+
+
+def test_choose_word_from_a_code_next_to_the_target():
+    # a single run lacks vc's remaining move (no Hz a volt yet), so 72 first reads 2 kHz above the target
+    corner = FakeCorner()
+    assert [w["code"] for w in loop_module().choose_word(corner, 202, 73, SEARCH_CURVE)] == [72, 73]
+    assert corner.runs == [73, 72]
+
+
+def test_choose_word_spans_a_review_preset():
+    corner = FakeCorner()
+    words = loop_module().choose_word(corner, 202, 72, SEARCH_CURVE, span_ppm=1000)
+    hz = [w["hz"] for w in words]
+    assert hz[0] <= 600e6 * (1 - 1e-3) and hz[-1] >= 600e6 * (1 + 1e-3)
+    assert [w["code"] for w in words] == list(range(words[0]["code"], words[-1]["code"] + 1))
+
+
+def test_choose_word_refuses_a_falling_ring():
+    class Falling(FakeCorner):
+        def word_run(self, band, code, t_align):
+            run = super().word_run(band, code, t_align)
+            return {**run, "hz_open": 1.2e9 - run["hz_open"], "vc": 1.2 - run["vc"]}
+    with pytest.raises(RuntimeError):
+        loop_module().choose_word(Falling(), 202, 60, SEARCH_CURVE)
+
+
+@pytest.mark.parametrize("hz, code, expected", [(600e6 + 0.28e6 * (60 - 72.1), 60, 73), (600e6, 72, 72)])
+def test_scaled_code_reaches_the_target(hz, code, expected):
+    assert loop_module().scaled_code(SEARCH_CURVE, hz, code, 600e6) == expected
 
 
 # PHASE KICK OF THE PROPORTIONAL UNIT

@@ -11,6 +11,8 @@ case "$(cat "$2")" in
   *fails*) echo "Error: unknown model"; exit 0 ;;
   *stops*) echo "doAnalyses: TRAN:  Timestep too small" ;;
   *crashes*) exit 3 ;;
+  *klu*) echo "Warning: singular matrix:  check node n.xr.nr1#i2"; echo "Error: Transient op failed, timestep too small" ;;
+  *sparse*) echo "done = 2" ;;
 esac
 """
 
@@ -47,3 +49,24 @@ def test_a_missing_marker_fails(fake_ngspice):
 def test_an_extra_fatal_word_fails(fake_ngspice):
     with pytest.raises(RuntimeError, match="done = 1"):
         spice.run_batch(fake_ngspice, "extra", "* quiet\n", fatal=("done",))
+
+
+@pytest.mark.parametrize("options", [".options method=trap klu", ".option method=trap reltol=1e-4 klu"])
+def test_a_klu_deck_that_stops_runs_again_with_sparse(fake_ngspice, options):
+    log = spice.run_batch(fake_ngspice, "solver", f"* deck\n{options}\n.end\n", marker="done = ")
+    assert "done = 2" in log
+    assert options.replace("klu", "sparse") in (fake_ngspice / "solver.sp").read_text()
+    assert "timestep too small" in (fake_ngspice / "solver.klu.log").read_text()
+    assert options in (fake_ngspice / "solver.klu.sp").read_text()
+
+
+def test_a_klu_deck_failing_on_a_singular_matrix_warning_runs_again(fake_ngspice):
+    log = spice.run_batch(fake_ngspice, "held", "* deck\n.option method=trap klu\n", fatal=("singular matrix",),
+                          marker="done = ")
+    assert "done = 2" in log and "singular matrix" in (fake_ngspice / "held.klu.log").read_text()
+
+
+def test_a_sparse_deck_that_stops_is_not_run_again(fake_ngspice):
+    with pytest.raises(RuntimeError):
+        spice.run_batch(fake_ngspice, "stops", "* stops\n.options method=trap\n")
+    assert not (fake_ngspice / "stops.klu.log").exists()

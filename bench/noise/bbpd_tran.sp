@@ -10,7 +10,8 @@ Vsupply vddd 0 {vsupply}
 * DETECTORS
 @COPIES@
 
-.option method=trap reltol=1e-4
+* KLU: the same equations as the default SPARSE, a faster factorisation (bench/loop.sp); .noise keeps SPARSE
+.option method=trap reltol=1e-4 klu
 .tran {tstep} {tstop} 0 {tstep}
 
 .control
