@@ -270,10 +270,15 @@ def sweep(corner, plan, code, first, last, direction):
             "vc": float(np.median(vc))}
 
 
+def prop_start(plan, band_code):
+    """Hold release to the first toggle: PROP_START, or longer where the neutral window needs it (a slow band 0)."""
+    return max(PROP_START, plan.dwell(band_code, START_CYCLES))
+
+
 def prop_run(corner, plan, band_code):
     """The proportional unit toggled through PROP_STATES at DAC mid, after a neutral stretch."""
     schedule = [(0.0, state(band_code, MID_CODE, hold=1)), (RELEASE, state(band_code, MID_CODE))]
-    time = RELEASE + PROP_START
+    time = RELEASE + prop_start(plan, band_code)
     windows = [(time - plan.dwell(band_code, START_CYCLES), time, START_CYCLES)]
     for q in PROP_STATES:
         schedule.append((time, state(band_code, MID_CODE, q=q, en=1)))
@@ -330,7 +335,7 @@ def run_all(corner):
                     jobs.append((duration / plan.t_max(range(first, last + 1)), sweep,
                                  (corner, plan, code, first, last, direction)))
         for b in PROP_BANDS:
-            duration = PROP_START + len(PROP_STATES) * plan.dwell(b, PROP_CYCLES)
+            duration = prop_start(plan, b) + len(PROP_STATES) * plan.dwell(b, PROP_CYCLES)
             jobs.append((duration / plan.t_max([b]), prop_run, (corner, plan, b)))
         for b in RAMP_BANDS:
             duration = RAMP_START + TOP_CODE * RAMP_CYCLES / plan.estimate[b] + RAMP_TAIL

@@ -175,10 +175,14 @@ crossings. Findings Q1 to Q11 follow. Figures are schematic unless they say mode
    * - Q3
      - The detector's rppd trim cancels its sense lag at tt only; at ss, 1.14 V, −40 °C q sat at mid-rail.
      - fatal
-     - A short sense lag from a local clock buffer with a tracking data trim. Open: the version that meets the
-       offset decides 1 ps in 1.08 ns, and the one that decides in 0.25 ns is not yet retuned.
-     - ``bench/bbpd_tb.sp``, clocked through refrx from 0.3 ns and 2 ns edges, prints offset, memory, decision time
-       and decisions at full swing. Pending (``bbpd_q3``, lock_sign).
+     - No resistor trim: the reference and fb edges race through like skewed pairs into a NAND mutex with a
+       metastability filter, which writes a small latch inside a window after the reference edge, so the sense
+       lag is common to both sides. refrx ends in restoring stages, so that the clk edge no longer follows the
+       source edge (its thresholds for 0.3 ns and 2 ns source edges within 0.03 ps, against 1.3 to 2.7 ps before).
+     - ``bench/bbpd_tb.sp``, clocked through refrx from 0.3 ns and 2 ns edges, hand runs at the seven corners:
+       offset 0.09 / 0.10 ps at tt, 0.03 to 0.27 ps elsewhere, memory at most 0.17 ps, ±1 ps decided to full
+       swing within 0.84 ns, ``decisions_ok`` 1 at every corner (``doc/crossings.md``). The loop's ``sign_errors``
+       (lock_sign) is the test in the loop.
    * - Q4
      - The fine slope varied 3.5 : 1 over codes, so the integral step was 3.5 times the plan's.
      - fatal

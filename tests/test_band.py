@@ -341,3 +341,13 @@ def test_bench_without_the_top_band(monkeypatch, tmp_path, capsys):
     assert "high_mhz" not in figures and figures["high_band"] == 254
     assert figures["high_running_mhz"] == pytest.approx(927.0 / 3 ** (1 / 255), rel=1e-3)
     assert figures["low_mhz"] == pytest.approx(300.0, rel=1e-3)
+
+
+def test_proportional_run_opens_after_the_release_on_a_slow_band_0():
+    # band 0 at 150 MHz (ss_hot): its neutral window of 12 cycles (104 ns) is longer than PROP_START, so the first
+    # toggle moves later rather than the window opening before the run
+    bench = bench_module()
+    plan = bench.Plan({0: 150e6, 255: 900e6})
+    assert plan.dwell(0, bench.START_CYCLES) > bench.PROP_START
+    assert bench.prop_start(plan, 0) - plan.dwell(0, bench.START_CYCLES) >= 0
+    assert bench.prop_start(plan, 255) == bench.PROP_START

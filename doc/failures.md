@@ -41,9 +41,32 @@ and stand in `signoff/pending` or in the README's results where they touch a row
 - The slope then dipped at vc 0.3 to 0.45 V at bands 192 and 255 (17 ppm a code against 150 at vc 0.1), since
   the long M_C put its channel on the tail when it entered triode. Fixed with the same W/L at a third of the area,
   and a stronger M_C and weaker M_P from segment 8 up.
-- Open (Q4): the slope ratio over codes 16 to 111 is 1.72 to 2.26 at tt, up to 2.60 at ss_hot and 1.77 to 1.88
+- Superseded (Q4, see the next note): the slope ratio over codes 16 to 111 was 1.72 to 2.26 at tt, up to 2.60 at ss_hot and 1.77 to 1.88
   at ff_cold, against 2 : 1. With M_S gone the fine range fell from 4.4 % to 2.4 % at band 64, tt (1.8 % at
   ss_hot), which the band overlap at the low bands must be checked against.
+- (Q4) With M_C and M_P on vc the slope ratio over codes 16 to 111 was 1.72 to 3.77 at tt, 1.52 to 2.26 at
+  ss_hot and 2.21 to 5.21 at ff_cold (bands 0, 64, 128, 192, 255; a hand deck of five dco instances, each with
+  its own cgm_bias, vc ramped 4 to 5 ns a code through the DAC's 20 kΩ, 8-code windows; schematic). Band 0
+  peaked near code 72 (739 ppm a code at tt, 999 at ff_cold), where M_P turns off as M_C turns on; from band
+  128 up the slope fell from code 50 on (190 to 68 ppm at band 255, tt): M_C enters triode on a tail at 0.15 to
+  0.3 V, so its current stops following vc and the channel it gains sits on the tail, which slows the ring
+  there. Fixed by a resistive transconductor: vc through R_F (rppd 150 kΩ) into a PMOS diode held by a 5 µA
+  sink from nbias, copied by PMOS slices into the tails (saturated at every band, gates moving tens of mV), and
+  a fixed NMOS slice from nbias a segment that keeps codes 0 and 127 near where they were. Same deck: ratio 1.11
+  to 1.17 at tt, 1.13 to 1.17 at ss_hot, 1.09 to 1.24 at ff_cold (band 64 not measured, see below; band 128 read
+  2.26 with 17 time steps a cycle, step scatter, and 1.16 with 18 at 1.35 GHz); fine range 3.6 to 5.0 %.
+  Band step against fine range, codes 0 and 127 held: 0→1 2.21 % against 5.13 % at tt (2.35 against 5.64 at
+  ss_hot, 1.96 against 4.55 at ff_cold), 64→65 0.67 against 5.33 (0.59 against 5.08 at ss_hot; 128→129 0.41
+  against 5.53 at ff_cold), 254→255 0.10 against 3.62 (0.10 against 4.26; 0.15 against 4.10). Band 0 at code 0
+  is 375 MHz at ff_cold, band 255 at code 127 621 MHz at ss_hot. R_F loads vc: at tt its range is 0.067 to
+  1.132 V and the DAC's time constant falls from 51 to about 44 ns.
+- Band 64 did not start at ff_cold with the new fine control on the candidate cell's 16 µm R_s PMOS (common-mode
+  latch within 40 ns of hold release, started at code 0, 64 or 127; with M_C and M_P on vc it latched when
+  started at code 64 and ran from codes 0 and 127), so the cell's start margin was the cause; neither 0.6 times
+  the PMOS current nor a sink-only control started it. With the 24 µm R_s PMOS below, the same hand deck started
+  at code 64 runs bands 48, 64, 80 and 128 at ff_cold (band 64 705 MHz) and at ff_wcs (574 MHz), and the slope
+  ratio is 1.12 to 1.15 at tt and 1.09 to 1.15 at ff_cold over bands 0 to 255, band 0 at code 0 at 364 MHz at
+  ff_cold (schematic).
 - Each change of q knocked the ring 6 to 9 ps toward slow (found in the loop run, see Loop bench): the dump
   switches held a dumped half near 0.7 V while the tails sit near 0.33 V. Fixed by parking the dump node at the
   tails' level: an NMOS follower from vdda of the input pair's length (0.15/0.26 µm) at an 18 µA base current,
@@ -52,6 +75,36 @@ and stand in `signoff/pending` or in the README's results where they touch a row
   192 and 255: kicks −0.08 to −1.35 ps at tt, −0.17 to −1.02 ps at ss_hot and −0.30 to −2.42 ps at ff_cold
   (park 0 to 32 mV below the tail). Band 0 sits apart: park 21 mV above the tail at tt (+1.61 ps) and 53 mV at
   ff_cold (+4.10 ps), and band 0 does not run at ss_hot (Q6); the loop does not lock at band 0 at any corner.
+- The candidate cell (40 kΩ rppd R_s with a tail-gated 16 µm PMOS, 16 µm tail latch, 8-unit base) stopped at
+  mid and high bands: in a scratch scan (`runs/` of the q6b copy: vc 0.6 V, q 0, 20 ns after hold release,
+  schematic) band 64 never started at ff_cold, nor bands 128 to 255 at ff_wcs; in `make kick` ff_cold band 64 gave
+  too few crossings. The dead state reads as the common-mode latch (r0 = r180 = 1.02 V, tail_a 0.51 V; r90 and r270
+  were not saved), not a stopped symmetric ring:
+  the stage whose outputs are both high carries its tail current through its own tail latch, whose gates are on
+  those outputs, so its tail stays near 0.5 V and the tail-gated PMOS gets only vsg ≈ 0.5 V. The latch breaks
+  only if the four R_s (all between the two stages' outputs in that state) carry more than the low stage's tail
+  current. A 20 µm tail latch made it worse (band 64 also latched at ff_wcs: it raises the high stage's tail), and
+  a PMOS gated by the opposite input instead of the tail as well (bands 64 to 255 latched at ff_wcs). Fixed with
+  a 24 µm R_s PMOS: all six bands 0, 16, 64, 128, 192, 255 run at ff_wcs, ff_cold, ss_hot and tt (scan), and
+  `bench/dco_ends.sp` starts band 0 at vc 0 and band 255 at vc vdd at all seven corners (band 0 at most
+  387.1 MHz at ff_cold, band 255 at least 640.4 MHz at ss_hot; 669 MHz with 16 µm; with the park amplifier below,
+  387.8, 640.4 and ff_wcs 350.3 / 1200.1 MHz). 32 µm also runs, 2 to 3 % slower. Core at band 64, tt: 1.03 mW
+  (0.854 mA, 602.8 MHz, the q6 copy's band-64 deck).
+- With that cell the follower that parks the dump node missed the tails at band 0 (kick −9.6 ps at tt and
+  −21.7 ps at ss_hot with the candidate; park 138 and 184 mV below the tail). A refit of its base and legs
+  (0.31/1 µm base, 0.15/0.95 µm legs, from a DC replica) gave +2.54 ps at tt, −3.78 ps at ss_hot and +4.06 ps at
+  ff_cold at band 0 (`make kick`, schematic): the follower's level moves with vdda one to one while the tails
+  move by about half, so park spans 166 mV from ss_hot to ff_cold at band 0 where the tails span 82 mV, and the
+  kick there is 70 to 120 fs/mV. Fixed by a unity-gain amplifier (PMOS input pair, 6 µA from the slice mirror)
+  that drives park to the mean of the two tails through 2 × 50 kΩ and 0.15 pF; the follower, its base and the
+  15 legs with their switches are gone (8 devices for 32). `make kick` (schematic) at bands 0, 16, 64, 128, 192 and
+  255: kicks −0.58 to +0.63 ps at tt, −0.80 to +0.57 ps at ss_hot and −0.59 to +1.79 ps at ff_cold (park −4 to
+  +18 mV from the tail, highest at band 255); every case runs with and without the pulse.
+- Open: the static step at band 0, ss_hot is −30 ppm (`make kick`; −21 ppm from the frequency with q held at 0
+  and at 1, 191.24 MHz, scratch scan), with the park matched to 4 mV and the candidate's 16 µm R_s PMOS as well
+  (−23 ppm): dumping the halves makes the ring faster there. Band 16 gives +68 ppm and band 64 +135 ppm at
+  ss_hot; tt and ff_cold are positive at every band (182 to 328 ppm). Without the R_s PMOS band 0 does not start at
+  ss_hot, so it cannot simply go; the cause in the cell is not yet found.
 - Open: with the parked dump node the quadrature row failed at 4.04° (sample 12 of 16 fixed-seed mismatch
   samples at tt; 0.14 to 4.04°, three more above 3.6°), where the set before gave 0.27 to 2.80°. The unit's 48
   new devices change every sample's draws, and the park node is shared by both halves; which of the two moved the
@@ -59,6 +112,12 @@ and stand in `signoff/pending` or in the README's results where they touch a row
 - Open (Q10): the core takes 0.85 mW at band 64 near 610 MHz (`bench/dco_tb.sp`, tt), against the 4 mW of the
   budget. The model bench measured its FoM at 159 to 160 dBc/Hz (above the 156 of rev 3), but its flicker
   corner near 2 MHz makes it the whole of the random jitter. It has not been scaled up.
+
+- The start bench's band 255 case at ff_cold stopped before its first time point with the new cell and park
+  amplifier: with the bias off at the start every tail and the amplifier's nodes float, gmin and source stepping
+  failed and the default transient operating point diverged to NaN. The quad and loop decks' transient operating
+  point (1 µs in 1 ns steps, `optran 1 1 1 1n 1u 0`) converges in the same deck with no change to the circuit
+  (hand run, ff_cold: dco_us 0.301). The bench now uses it.
 
 ## DAC, bias and reference receiver
 
@@ -108,6 +167,23 @@ and stand in `signoff/pending` or in the README's results where they touch a row
   driven from the fb copy. Fixed by local slave clocks of equal delay, a separate driver for each slave on a quiet
   input and a cross-coupled keeper on the two hold nodes: skew 1.97, 3.02 and 2.04 ps (tt, ss_hot, ff_cold) and
   at most 3.33 ps at the crossings.
+- With the candidate cell (NMOS latch to vss, 40 kΩ R_s and PMOS; ring 0.28 to 1.00 V at tt), main's stage A
+  gave 2.88° with no mismatch and 2.6 to 7.5° over mismatch seeds 1 to 3 (hand runs of `bench/quad.sp` at a fixed
+  band, tt, schematic), ph duty 38.7 to 39.9 %. Cause: the single-ended sense inverters switch near 0.55 V, so
+  each ring node's level became edge time: cell A's outputs sat 13 mV above cell B's (10 ps, 2.2°), and mismatch
+  moves each node's level. Fixed by stage A as two current-mirror comparators a pair (NMOS pair 4u/0.26 µm on
+  vss, PMOS mirror 1 : 2), which flip near the crossing whatever the common mode, the weak latch kept, the clock
+  NMOS at 5u/0.26 µm (the kit's 2 nm length mismatch is 1.5 % of current at 0.13 µm) and the clock PMOS at 7.5u
+  for equal pa edges. Quad bench, tt, 16 samples, schematic: 0.19 to 3.45° (sample 11); ph duty 50.2 to 50.5 %
+  at tt, 51.6 % at ss_hot, 47.6 to 48.0 % at ff_cold near 600 MHz with no mismatch. This closes the two open
+  duty notes above. Tried and dropped: a 1 : 1 mirror (45 % duty), a stronger latch, a tail NMOS, a biased tail
+  and no latch (up to 5.7° in one draw: the mirror's rise then follows each cell's edge shape).
+- The hold devices XH0 (NMOS 6u) and XH180 (PMOS 3u) loaded only cell A's outputs, which gave the ring ±0.8° of
+  alternating error at tt with no mismatch and about 0.9° in the mean of the 16 samples. Fixed by two off dummies
+  of the same sizes on r90 and r270 (XD90, XD270 in ana/dco.sp): the ring's own error 0.13° and the phases 0.12°
+  (hand run, tt, no mismatch, schematic).
+- Open: qbuf takes 2.17 mW at tt in `bench/qbuf_tb.sp` (budget 2) and the ring bench's vddd reads 4.03 mW with
+  the loads at ff_cold; stage A now loads each ring node with about 20 fF (band 68: 598 MHz at tt, 615 with main's stage A).
 
 ## Phase detector and clock mux
 
@@ -200,10 +276,18 @@ and stand in `signoff/pending` or in the README's results where they touch a row
   about 14 % of band 64; the opening window of band 0 then began before the run and the bench stopped with a
   ValueError. Fix: the estimate stops at half of the lowest band that ran (the table spans about 3 : 1), and an
   opening window never begins before the hold release (pytest case with bands 0 to 16 dead).
-- Open: at ff_cold the readings from below and above part by more than 1.5 band steps at bands 111 to 191
-  (largest 6.1 steps): the band step there is near 2.5 MHz (0.25 %) and the dwell about 5 ns, so the lag behind
-  the DAC's RC node and bias line is worth more steps than at tt. The bench then prints no row figures at ff_cold.
-  Longer dwells at the fast bands would cost about twice the corner's time; not yet done.
+- At ff_cold the readings from below and above parted by more than 1.5 band steps at bands 111 to 191 (largest
+  6.1 steps, CI run of 09a3468) and the bench printed no row figures. Cause: the lag was the bias line's, not the
+  ring's. A hand run of the bench's deck at ff_cold (DAC 127, one segment switched on at band 128 to 144) showed
+  the ring stepping within a cycle from 941 to 967 MHz and then creeping to 985.6 MHz over some 70 ns, while nbias
+  dipped 5.6 mV and recovered: turning a segment on forms the channels of its current sources, whose charge comes
+  from nbias, and the bias circuit restores it slowly. With a stepped band every 5 ns the sweeps ran up to 6 band
+  steps behind. Fix: the bench's bank and unit hang on a unit copy (a VCVS) of the bias circuit's own nbias, which
+  keeps its 2 pF load. The band rows are static; on the copy the same step settles within 4 ns to 985.5 MHz, the
+  level the real line reaches after 300 ns (985.6). The band bench alone at ff_cold (`signoff sim`, schematic):
+  residue at most 0.20 of a band step, so the trust limit went back from 1.5 to 0.35 of a step. The recovery is
+  real: the sequencer waits 4 reference cycles (80 ns) after each band change before it counts, and a count of 32
+  or 64 cycles averages the rest.
 - `low_mhz` and `high_mhz` came from the slowest and fastest bands at full swing, so a run whose band 0 did not
   swing still printed a `low_mhz` (357 MHz from band 10 at tt) that met its row. The rows are band 0 at the lowest
   code and band 255 at the highest: without that band at full swing the bench now prints `low_running_mhz` or
@@ -270,8 +354,42 @@ and stand in `signoff/pending` or in the README's results where they touch a row
   `.ci/run` make it first; a copy has to run `make power` too.
 - Open (lock_sign): the loop now settles 9 ps early against fb at tt and 20 ps early at ff_cold, where the
   detector's decision flips (Q3), so every settled cycle beyond −5 ps counts as a wrong-sign decision.
-- Open (Q7): the loop costs 1752 to 2522 CPU seconds a corner on a machine loaded to 11 on 8 cores (596 and 758 s
-  at load 3), against 20 minutes.
+- Q7, the loop's cost: the CI run of 09a3468 took 2008 CPU s at tt (printed; 2073 in the review), 1252 at ss_hot
+  and 2274 at ff_cold: 8 to 11 search runs, 4 or 5 open runs of the loop deck (147 ns, 4660 points each) and the
+  closed run (about 40000 points). Every time point is held at 33 ps by the 50-steps-a-cycle rule and only 2 % of
+  the steps are rejected, so the cost is per point: in a hand run of the CI's tt open run (word77) SPARSE took
+  169.5 CPU s, 48 of them in the operating point (gmin and source stepping fail, then the transient fallback),
+  27.5 in factoring and 84 in loading the devices (4.3 iterations a point). Fixes: (1) KLU in both decks: 96.0 CPU s,
+  factoring 3.0 s, frequency within 0.17 ppm and fb edge within 0.1 ps of SPARSE; the search deck 18.4 to 13.9 s.
+  (2) KLU met a singular matrix at an rppd's internal node in the stepping of one search run at tt (code 64 of
+  band 69), whose transient fallback then started from NaN and stopped, timestep too small; skipping the stepping
+  (optran 0 0 0) rescued that run but failed XSPICE's second operating point on the loop deck, so
+  `gelvane/spice.py` now runs such a deck again with SPARSE and keeps the KLU log as NAME.klu.log. (3) The search
+  deck's code curve, scaled onto one open run, reaches the loop deck's codes (its level is 0.17 to 0.83 % high,
+  its shape within 0.01 % over the codes near lock): the two fine search runs are gone, each next open run goes
+  where the scaled curve reaches the target, and the open runs stop at the two neighbouring codes that bracket
+  the target (the SDM dithers between exactly those two, so the integral step now comes from their slope;
+  `--span-ppm` adds codes for the review's preset errors). (4) Only the written vectors are saved: the same data
+  to the last digit, less than half the memory. At tt (`make loop`, schematic, load 6 to 8 on 8 cores): cpu_s
+  1214 against 2008, 6 search runs and 4 open runs (44, 80, 76, 77), the same band, codes and preset word as the
+  CI run, phase_ps 2.97 (CI 2.48), start_ps 47.94 (48.10), settled with drift −0.31 ps (−0.53), count_errors 0,
+  sign_errors 9 (9), power_mw 2.322 (2.321). The closed run is now 57 % of the cost (about 700 s at tt) and
+  cannot shrink without changing the test: the pull-in from 42 ps (the start row needs 30 ps removed) takes 20 to
+  26 cycles and the settling test two windows of 15 after it (in the CI records it first passes at cycle 50 at
+  tt, 47 at ss_hot, 46 at ff_cold). Moving the alignment one edge earlier was not tried: the ring's frequency a reference period still
+  falls 65 ppm from the sixth to the seventh period at tt (CI word77: 600.414, 600.175, 600.061, 600.022 MHz),
+  a settling faster than vc's and not carried by vc's remaining move (5.6 kHz), so an earlier alignment would
+  start the loop further from its preset.
+  At ss_hot and ff_cold (`signoff sim`, schematic, two at a time, load 5 to 9): cpu_s 1054 (CI 1252) and 1513
+  (CI 2274); 3 and 4 open runs (ff_cold 69, 78, 77, 76: the scaled curve overshot by one code); integral step 9
+  at ss_hot (CI 10), 3 at ff_cold (3); phase_ps 2.38 (2.27) and 4.49 (4.44), start_ps 39.53 (39.52) and 64.60
+  (68.05), settled both, count_errors 0, sign_errors 0 (0) and 24 (22), power_mw 2.436 and 2.542 (2.435, 2.540).
+  Open: tt and ff_cold stay above 1200 CPU s; ff_cold's loop deck costs about 1.45 times tt's a run.
+- Model bench with KLU (tt, schematic): the detector's noise runs and the block runs to tables.json took 192 and
+  989 s of wall against 444 and 1715 in the CI run, with the same printed figures; the run then stopped in the
+  ring's free run, where KLU warned of a singular matrix that model/noise.py holds fatal (128 s, no gain on the
+  ring). KLU stays in model/blocks.py and bbpd_tran.sp, out of ring_tran.sp and refrx_tran.sp, and such a
+  failure now runs again with SPARSE. The whole model bench has not run since.
 - Open: at ss_hot no band reached 600 MHz in the loop deck (366, 510 and 585 MHz at bands 48, 128 and 208, DAC
   mid) once the phase buffer's sense inverters grew, before the new oscillator was in.
 
@@ -298,6 +416,10 @@ and stand in `signoff/pending` or in the README's results where they touch a row
 - Two checks of `tb_gv_logic` were wrong, not the logic: "stuck detector" read the CAL_FAIL flag of the previous
   case, and "codes held while the reference is away" compared with the code before the last falling reference
   edge, which still clocks the filter once. Both now wait for the right moment.
+- START held the ring for 100 reference cycles (2 µs) after power-down release, longer than the start_up row's
+  1 µs from enable, while the start bench releases hold 300 ns after enable once the bias has settled (within
+  0.21 µs at every corner). Fixed: START is 15 cycles (300 ns) in `gv_seq` and in the model's sequencer; the
+  logic bench still passes its 15 cases (`signoff sim ... logic`, failures 0, lor_periods 4.92).
 
 ## Loop model
 
