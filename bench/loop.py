@@ -177,6 +177,14 @@ def scaled_code(curve, hz, code, target_hz):
     return int(np.clip(round(min(roots, key=lambda x: abs(x - code))), 1, 126))
 
 
+class OutOfBand(RuntimeError):
+    """The loop deck's end code misses the target: the search deck's level (0.2 to 0.8 % above the loop deck's) put
+    it inside the band's fine range when it is not."""
+    def __init__(self, band, direction, hz):
+        super().__init__(f"band {band}: the loop deck's end code misses the target: {hz}")
+        self.direction = direction
+
+
 def choose_word(corner, band, code, curve, span_ppm=0.0):
     """The two neighbouring held codes whose settled frequencies on the loop deck itself bracket the target,
     and more codes outward until they span the target +- span_ppm. The search deck runs faster than the whole
@@ -200,6 +208,10 @@ def choose_word(corner, band, code, curve, span_ppm=0.0):
             step = nearest + (1 if hz[nearest] < target else -1)
         code = int(np.clip(step, low + 1, high - 1))
         if code in done or not 1 <= code <= 126:
+            if not above and 126 in done:
+                raise OutOfBand(band, 1, hz)
+            if not below and 1 in done:
+                raise OutOfBand(band, -1, hz)
             raise RuntimeError(f"band {band}: no new code between {low} and {high}: {hz}")
     else:
         raise RuntimeError(f"band {band}: no two neighbouring codes bracket the target: {hz}")
@@ -243,7 +255,11 @@ def search(corner, span_ppm=0.0):
     loop settings that follow from the fine gain measured between the two codes that bracket the target."""
     band, band_fit = choose_band(corner)
     band, centre, curve = choose_code(corner, band, band_fit)
-    words = choose_word(corner, band, centre, curve, span_ppm)
+    try:
+        words = choose_word(corner, band, centre, curve, span_ppm)
+    except OutOfBand as miss:  # once, to the neighbouring band on the side of the target
+        band, centre, curve = choose_code(corner, band + miss.direction, band_fit)
+        words = choose_word(corner, band, centre, curve, span_ppm)
     t_align = float(words[0]["ref_clk"][ALIGN_EDGE])
     # the first fb edge from the alignment on, so that the reference moves later, never before its start
     fb = [next_edge(r["fb"], t_align) for r in words]

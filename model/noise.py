@@ -528,8 +528,10 @@ def reference_jitter(folder, header, netlist, vdd):
 
 # DETECTOR
 
-BBPD_NODES = {"dd": "xpd{k}.dd", "ddb": "xpd{k}.ddb", "tail": "xpd{k}.tail", "xd": "xpd{k}.xd",
-              "xdb": "xpd{k}.xdb", "od": "xpd{k}.od", "odb": "xpd{k}.odb"}
+# The race: the clock's and fb's sharpening stages, then the mutex, whose two outputs decide
+BBPD_NODES = {"ckn": "xpd{k}.ckn", "ck": "xpd{k}.ck", "dn": "xpd{k}.dn", "dk": "xpd{k}.dk",
+              "ga": "xpd{k}.ga", "gb": "xpd{k}.gb", "xa": "xpd{k}.xa", "xb": "xpd{k}.xb"}
+BBPD_DECISION = ("ga", "gb")
 BBPD_INPUTS = {"clk": "clk{k}", "d": "d{k}", "db": "db{k}"}
 BBPD_CLOCK = 1e-9                            # clock's 50 % point
 BBPD_TIMINGS = np.arange(-50, 51, 2) * 1e-12  # fb against clk, probe copies
@@ -585,7 +587,7 @@ def detector_noise(folder, header, netlist, vdd):
     if np.any(far & (q > 0.1 * vdd) & (q < 0.9 * vdd)):
         raise RuntimeError(f"detector has not decided {BBPD_DECIDED * 1e9:.1f} ns after the clock: q = {np.round(q, 3)}")
     def differential(k, signals):
-        return signals[f"v(xpd{k}.od)"] - signals[f"v(xpd{k}.odb)"]
+        return signals[f"v(xpd{k}.{BBPD_DECISION[0]})"] - signals[f"v(xpd{k}.{BBPD_DECISION[1]})"]
     step = BBPD_TIMINGS[high] - BBPD_TIMINGS[low]
     observe = observation_time(t, differential(low, v), differential(high, v), BBPD_GAIN_MV * step / 1e-12)
     times = BBPD_CLOCK + np.arange(BBPD_FIRST_KICK, observe - BBPD_CLOCK, BBPD_KICK_STEP)
@@ -598,7 +600,7 @@ def detector_noise(folder, header, netlist, vdd):
             k = len(jobs)
             jobs.append(dict(base, K=k, NODE=net.format(k=k), WAVE=triangle(at, BBPD_CHARGE)))
             plan[k] = (node, j)
-    vectors = [f"v(xpd{job['K']}.{side})" for job in jobs for side in ("od", "odb")]
+    vectors = [f"v(xpd{job['K']}.{side})" for job in jobs for side in BBPD_DECISION]
     fields = dict(held_fields({node: net.format(k="") for node, net in nodes.items()}, held),
                   CORNER=corner, SETTINGS=settings_line(vdd))
     with ThreadPoolExecutor(JOBS) as pool:

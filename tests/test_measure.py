@@ -562,6 +562,15 @@ def test_choose_word_spans_a_review_preset():
     assert [w["code"] for w in words] == list(range(words[0]["code"], words[-1]["code"] + 1))
 
 
+@pytest.mark.parametrize("offset, direction", [(60.0, 1), (-80.0, -1)])
+def test_choose_word_reports_a_band_that_misses_the_target(offset, direction):
+    # the target sits beyond code 126 (or below code 1) of this band's loop deck: the next band up (down) is due
+    loop = loop_module()
+    with pytest.raises(loop.OutOfBand) as miss:
+        loop.choose_word(FakeCorner(offset_codes=offset), 36, 100 if direction > 0 else 20, SEARCH_CURVE)
+    assert miss.value.direction == direction
+
+
 def test_choose_word_refuses_a_falling_ring():
     class Falling(FakeCorner):
         def word_run(self, band, code, t_align):
