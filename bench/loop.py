@@ -35,6 +35,9 @@ WINDOW = 2 * PERIOD
 SEARCH_RUN = 40e-9
 INTEGRAL_PPM = 2.4  # narrow integral step a decision
 ACC_LSB_PER_CODE = 8 * 64  # a DAC code is 8 words, a word 64 accumulator LSBs
+# The codes where the fine slope holds (Q4: codes 16 to 111); a band whose target code falls outside moves on. At
+# code 110 of band 77 (tt) the loop did not settle: its error grew from 47 to 82 ps with q at 0 throughout.
+CODES = (16, 111)
 START_CLOSED_AT = 1.75  # reference periods before the alignment that the logic leaves reset
 
 
@@ -96,7 +99,7 @@ class Corner:
         t, pa0 = measure.read_wrdata(data, ["pa0", "vc"])["pa0"]
         edges = measure.crossings(t, pa0, self.vdd / 2)
         edges = edges[edges > RELEASE + 10e-9]
-        if len(edges) < 10:
+        if len(edges) < 5:  # 4 periods in the 28 ns after the release's settling: a ring of 150 MHz or more
             raise RuntimeError(f"{name}: the ring did not start (band {band}, code {code})")
         return {"band": band, "code": code, "hz": (len(edges) - 1) / (edges[-1] - edges[0])}
 
@@ -152,14 +155,14 @@ def choose_code(corner, band, band_fit):
         if not roots:
             raise RuntimeError(f"band {band}: no DAC code near the target, {[round(float(r['hz']) / 1e6, 2) for r in coarse]}")
         code = min(roots, key=lambda x: abs(x - 64))
-        if 4 <= code <= 123:
+        if CODES[0] <= code <= CODES[1]:
             if not np.polyval(np.polyder(fit), code) > 0:
                 raise RuntimeError(f"frequency does not rise with the DAC code at band {band}: "
                                    f"{[round(float(r['hz']) / 1e6, 3) for r in coarse]}")
             return band, int(np.clip(round(code), 2, 125)), fit
         # Move by the bands that the missing part of the fine range is worth, at least one.
         step = np.polyval(np.polyder(band_fit), band)
-        missing = np.polyval(fit, 4 if code < 4 else 123) - corner.target_hz
+        missing = np.polyval(fit, CODES[0] if code < CODES[0] else CODES[1]) - corner.target_hz
         band = int(np.clip(band - np.sign(missing) * max(1, round(abs(missing / step))), 0, 255))
     raise RuntimeError("no band and DAC code found for the target")
 

@@ -187,30 +187,34 @@ crossings. Findings Q1 to Q11 follow. Figures are schematic unless they say mode
      - The fine slope varied 3.5 : 1 over codes, so the integral step was 3.5 times the plan's.
      - fatal
      - M_S and its latch replaced by a long PMOS into each tail (gate vc) scaled with the band, and a shorter M_C.
-       Gains set in ppm from the fine-gain table (GAIN0 to GAIN7); the model fits the slope per code.
-     - Band bench's ``slope_ratio_b64`` and ``slope_ratio_b255`` over codes 16 to 111: with the parked dump node
-       23.8 at band 64 and a falling region at band 255 (down to −65 ppm a code) at tt, 2.14 and a falling region
-       (down to −32 ppm a code) at ss_hot, 4.08 and 3.19 at ff_cold (CI run of 09a3468); earlier scratch runs of
-       its checked-band functions gave 1.72 to 2.60.
+       Gains set in ppm from the fine-gain table (GAIN0 to GAIN7); the model fits the slope per code; the loop
+       bench runs the loop only where its target code lies within codes 16 to 111. A transconductor (vc through
+       150 kΩ into a held PMOS diode, copied into the tails) gave 1.09 to 1.24 : 1 in a hand deck but lagged the
+       band bench by up to 4 band steps and the DAC's settling, and was taken out (``doc/failures.md``).
+     - Band bench's ``slope_ratio_b64`` and ``slope_ratio_b255`` over codes 16 to 111 (sign-off run of the
+       working tree before CI, schematic): 4.28 at band 64 and a falling region at band 255 (down to −61.7 ppm a
+       code) at tt, 3.29 and a falling region (down to −4.5 ppm a code) at ss_hot, 3.35 and 3.73 at ff_cold.
        Pending (``osc_q4_slope``).
    * - Q5
      - The proportional step changed sign near band 171, and ss_hot locked at band 201.
      - fatal
      - Each half of the unit is steered between its tail and a dump, with a dummy half on the tail when the real
-       one is dumped; slices grow with the segment.
-     - Band bench's ``prop_ppm_min``/``prop_ppm_max`` over bands 64 to 255: 254 to 263 ppm at tt, 164 to 250 at
-       ss_hot and 348 to 509 at ff_cold (CI run of 09a3468), against 180 to 220;
-       ``make kick`` (``bench/prop_kick.py``): 146 to 245 ppm at ss_hot, and the kick at each change of q, which the
-       parked dump node brought from 6 to 9 ps down to at most 2.42 ps at bands 64 to 255 at the three corners.
-       Pending (``osc_q5_step``).
+       one is dumped; slices grow with the segment; the dumped halves sit on a node that an amplifier holds at
+       the mean of the two tails.
+     - Band bench's ``prop_ppm_b0`` to ``prop_ppm_b255`` (sign-off run of the working tree before CI, schematic):
+       195.6 to 263.1 ppm at tt, 15.0 (band 0) to 262.7 at ss_hot and 294.6 to 360.0 at ff_cold, against 180
+       to 220; ``make kick`` (``bench/prop_kick.py``): kicks at each change of q −0.80 to +1.79 ps at bands 0
+       to 255 at the three corners. Pending (``osc_q5_step``).
    * - Q6
      - Band 0 did not start at the crossings and sat at threshold at ss_hot.
      - serious
-     - Open: the cell needs a load that scales with the band current (``doc/failures.md``).
-     - Bench ``start`` (bands 0 and 255) and the band bench, which gives no row figure while band 0 or 255 falls
-       short of full swing (bands 0 to 9 short at tt, 0 to 35 at ss_hot, 0 to 15 at ff_cold, CI run of 09a3468);
-       crossing runs in ``doc/crossings.md``.
-       Pending (band rows, start_up, ``osc_q6_start``).
+     - R_s is a 40 kΩ rppd with a 24 µm PMOS beside it whose gate is on the tail, so the load scales with the band
+       current; a 1.25/1 µm latch to vss takes the low side below the tail at band 0; the tail latch is 16 µm and
+       the base 8 units.
+     - Bench ``start``: ``dco_us`` 0.30 µs at tt, ss_hot and ff_cold for band 0 at DAC 0 and band 255 at DAC 127;
+       ``bench/dco_ends.sp`` at the seven corners, every one starting and switching the phase buffer
+       (``doc/crossings.md``); band bench: no band short of full swing at the three corners (sign-off run of the
+       working tree before CI, schematic).
    * - Q7
      - The loop cost 22 to 45 minutes of one core a corner, and the CI run 96 minutes.
      - serious

@@ -202,7 +202,7 @@ Rows marked earlier were run on the blocks before this revision and are kept whe
 | dac_r2r | `dac_tb.sp` | vc at codes 0 / 64 / 127: 0 / 600.0 / 1190.6 mV; worst DNL 0.010 LSB; 0.04 mW (earlier) |
 | cgm_bias | `cgm_bias_tb.sp` | 50.0 µA in each diode; 0.12 mW; starts from pd release in 88 ns and from a 1 µs supply ramp (earlier) |
 | refrx | `refrx_tb.sp` | duty 50.2 %, edges 53 / 43 ps, delay 252 ps, 0.014 mW with 0.3 ns input edges; edges 53 / 43 ps, delay 607 ps with 2 ns edges; pd: ref_clk below 0.1 mV |
-| qbuf | `qbuf_tb.sp` | duty 45.8 %, 0.74 mW with 4 × 100 fF, on a ring stand-in of 0.5 V swing at 0.65 V common mode |
+| qbuf | `quad.sp` | stage A compares each ring pair: ph0 duty 49.7 to 51.0 % over the 16 samples at tt, 47.9 to 52.3 % at the four crossings (no mismatch); 2.17 mW with 4 × 100 fF in `qbuf_tb.sp` (budget 2 mW), whose sine stand-in no longer matches the ring's levels |
 | div2, div456 | `div_tb.sp` | counts 8 / 10 / 12; fb/fbb skew 1.97 ps (3.02 ss_hot, 2.04 ff_cold) |
 | bbpd | `bbpd_tb.sp` | clocked through refrx: offset 0.09 / 0.10 ps with 0.3 / 2 ns source edges, memory 0 ps, ±1 ps decided to full swing in 0.53 ns; 0.03 to 0.27 ps, memory ≤ 0.17 ps, ≤ 0.84 ns at the other six corners (doc/crossings.md) |
 | logic | `make rtl power` | `gv_logic` 3329 kit cells, 58 109 µm²; `gv_loop` 310 cells, 4 541 µm², 0.31 mW at the typical Liberty (activity stated in `flow/power.tcl`) |

@@ -25,20 +25,20 @@ band and control voltage set as named. A failing row stays here and in `signoff/
 | bbpd | bbpd_tb | ff_hot_low | offset_ps 0.27 fast / 0.25 slow, memory_ps 0, decide_ns 0.48, decisions_ok 1 | pass | `bench/hand/run.sh ff_hot_low bench/bbpd_tb.sp DIR`, schematic |
 | bbpd | bbpd_tb | ss_bcs | offset_ps 0.25 fast / 0.27 slow, memory_ps 0.16, decide_ns 0.78, decisions_ok 1 | pass | `bench/hand/run.sh ss_bcs bench/bbpd_tb.sp DIR`, schematic |
 | bbpd | bbpd_tb | ff_wcs | offset_ps 0.20 fast / 0.225 slow, memory_ps 0.17, decide_ns 0.38, decisions_ok 1 | pass | `bench/hand/run.sh ff_wcs bench/bbpd_tb.sp DIR`, schematic |
-| dco | dco_tb.sp (band 0, vc 0) | tt | f_mhz 311.9, idd_ma 0.179, r0 0.715 to 0.740 V | runs, swing short | `bench/hand/run.sh tt` on dco_tb.sp with band=0 vc=0, DIR |
-| dco | dco_tb.sp (band 255, vc vdd) | tt | f_mhz 948.2, idd_ma 1.771, r0 0.167 to 0.950 V | starts, full swing | `bench/hand/run.sh tt` on dco_tb.sp with band=255 vc=vdd, DIR |
-| dco | dco_tb.sp (band 0, vc 0) | ss_hot | f_mhz 0.0, idd_ma 0.168, r0 0.680 to 0.683 V | does not start | `bench/hand/run.sh ss_hot` on dco_tb.sp with band=0 vc=0, DIR |
-| dco | dco_tb.sp (band 255, vc vdd) | ss_hot | f_mhz 667.1, idd_ma 1.239, r0 0.161 to 0.856 V | starts, full swing | `bench/hand/run.sh ss_hot` on dco_tb.sp with band=255 vc=vdd, DIR |
-| dco | dco_tb.sp (band 255, vc vdd) | ff_cold | f_mhz 1244.3, idd_ma 2.295, r0 0.228 to 1.047 V | starts, full swing | `bench/hand/run.sh ff_cold` on dco_tb.sp with band=255 vc=vdd, DIR |
-| dco | dco_tb.sp (band 0, vc 0) | ff_cold | f_mhz 376.2, idd_ma 0.189, r0 0.774 to 0.838 V | runs, swing short | `bench/hand/run.sh ff_cold` on dco_tb.sp with band=0 vc=0, DIR |
-| dco | dco_tb.sp (band 0, vc 0) | ss_cold | f_mhz 291.1, idd_ma 0.147, r0 0.566 to 0.643 V | runs, swing short | `bench/hand/run.sh ss_cold` on dco_tb.sp with band=0 vc=0, DIR |
-| dco | dco_tb.sp (band 255, vc vdd) | ss_cold | f_mhz 877.0, idd_ma 1.460, r0 0.101 to 0.892 V | starts, full swing | `bench/hand/run.sh ss_cold` on dco_tb.sp with band=255 vc=vdd, DIR |
-| dco | dco_tb.sp (band 0, vc 0) | ff_hot_low | f_mhz 0.0, idd_ma 0.193, r0 0.769 to 0.774 V | does not start | `bench/hand/run.sh ff_hot_low` on dco_tb.sp with band=0 vc=0, DIR |
-| dco | dco_tb.sp (band 255, vc vdd) | ff_hot_low | f_mhz 870.3, idd_ma 1.678, r0 0.223 to 0.890 V | starts, full swing | `bench/hand/run.sh ff_hot_low` on dco_tb.sp with band=255 vc=vdd, DIR |
-| dco | dco_tb.sp (band 0, vc 0) | ss_bcs | f_mhz 0.0, idd_ma 0.168, r0 0.681 to 0.682 V | does not start | `bench/hand/run.sh ss_bcs` on dco_tb.sp with band=0 vc=0, DIR |
-| dco | dco_tb.sp (band 255, vc vdd) | ss_bcs | f_mhz 746.0, idd_ma 1.211, r0 0.183 to 0.814 V | starts, full swing | `bench/hand/run.sh ss_bcs` on dco_tb.sp with band=255 vc=vdd, DIR |
-| dco | dco_tb.sp (band 255, vc vdd) | ff_wcs | f_mhz 0.0, idd_ma 2.255, r0 0.224 to 0.224 V | does not start | `bench/hand/run.sh ff_wcs` on dco_tb.sp with band=255 vc=vdd, DIR |
-| dco | dco_tb.sp (band 0, vc 0) | ff_wcs | f_mhz 328.9, idd_ma 0.190, r0 0.752 to 0.865 V | runs, swing short | `bench/hand/run.sh ff_wcs` on dco_tb.sp with band=0 vc=0, DIR |
+| dco | dco_ends.sp (band 0, vc 0) | tt | f_mhz 280.2, swing 1040 mV differential peak to peak, sense inverter -0.001 to 1.193 V | starts, sense inverter switches | `bench/hand/run.sh tt bench/dco_ends.sp DIR`, schematic |
+| dco | dco_ends.sp (band 255, vc vdd) | tt | f_mhz 944.4, swing 1295 mV differential peak to peak, sense inverter -0.009 to 1.213 V | starts, sense inverter switches | `bench/hand/run.sh tt bench/dco_ends.sp DIR`, schematic |
+| dco | dco_ends.sp (band 0, vc 0) | ss_hot | f_mhz 217.4, swing 905 mV differential peak to peak, sense inverter -0.000 to 1.130 V | starts, sense inverter switches | `bench/hand/run.sh ss_hot bench/dco_ends.sp DIR`, schematic |
+| dco | dco_ends.sp (band 255, vc vdd) | ss_hot | f_mhz 638.2, swing 1189 mV differential peak to peak, sense inverter -0.000 to 1.150 V | starts, sense inverter switches | `bench/hand/run.sh ss_hot bench/dco_ends.sp DIR`, schematic |
+| dco | dco_ends.sp (band 0, vc 0) | ff_cold | f_mhz 386.2, swing 1086 mV differential peak to peak, sense inverter -0.001 to 1.248 V | starts, sense inverter switches | `bench/hand/run.sh ff_cold bench/dco_ends.sp DIR`, schematic |
+| dco | dco_ends.sp (band 255, vc vdd) | ff_cold | f_mhz 1305.4, swing 1308 mV differential peak to peak, sense inverter -0.018 to 1.270 V | starts, sense inverter switches | `bench/hand/run.sh ff_cold bench/dco_ends.sp DIR`, schematic |
+| dco | dco_ends.sp (band 0, vc 0) | ss_cold | f_mhz 224.3, swing 1173 mV differential peak to peak, sense inverter -0.005 to 1.147 V | starts, sense inverter switches | `bench/hand/run.sh ss_cold bench/dco_ends.sp DIR`, schematic |
+| dco | dco_ends.sp (band 255, vc vdd) | ss_cold | f_mhz 824.4, swing 1364 mV differential peak to peak, sense inverter -0.009 to 1.181 V | starts, sense inverter switches | `bench/hand/run.sh ss_cold bench/dco_ends.sp DIR`, schematic |
+| dco | dco_ends.sp (band 0, vc 0) | ff_hot_low | f_mhz 310.6, swing 728 mV differential peak to peak, sense inverter 0.000 to 1.006 V | starts, sense inverter switches | `bench/hand/run.sh ff_hot_low bench/dco_ends.sp DIR`, schematic |
+| dco | dco_ends.sp (band 255, vc vdd) | ff_hot_low | f_mhz 880.6, swing 1040 mV differential peak to peak, sense inverter 0.010 to 1.141 V | starts, sense inverter switches | `bench/hand/run.sh ff_hot_low bench/dco_ends.sp DIR`, schematic |
+| dco | dco_ends.sp (band 0, vc 0) | ss_bcs | f_mhz 241.5, swing 902 mV differential peak to peak, sense inverter -0.000 to 1.129 V | starts, sense inverter switches | `bench/hand/run.sh ss_bcs bench/dco_ends.sp DIR`, schematic |
+| dco | dco_ends.sp (band 255, vc vdd) | ss_bcs | f_mhz 701.5, swing 1197 mV differential peak to peak, sense inverter -0.001 to 1.151 V | starts, sense inverter switches | `bench/hand/run.sh ss_bcs bench/dco_ends.sp DIR`, schematic |
+| dco | dco_ends.sp (band 0, vc 0) | ff_wcs | f_mhz 348.9, swing 1089 mV differential peak to peak, sense inverter -0.001 to 1.249 V | starts, sense inverter switches | `bench/hand/run.sh ff_wcs bench/dco_ends.sp DIR`, schematic |
+| dco | dco_ends.sp (band 255, vc vdd) | ff_wcs | f_mhz 1196.2, swing 1297 mV differential peak to peak, sense inverter -0.016 to 1.270 V | starts, sense inverter switches | `bench/hand/run.sh ff_wcs bench/dco_ends.sp DIR`, schematic |
 | qbuf | qbuf_tb | ss_cold | duty ph 42.3 %, pa 57.4 %, error 0.000 deg, rise 198 ps, shortest pulse 42.2 %, 0.60 mW | pulse meets 40 %; duty outside 50 ± 3 % | `bench/hand/run.sh ss_cold bench/qbuf_tb.sp DIR` |
 | cmux | mux | ss_cold | shortest pulse 43.6 %, pause pulse 100.8 %, resume 37.5 ns, 37 uW | meets mux_pulse | `bench/hand/run.sh ss_cold bench/mux.sp DIR` |
 | dac_r2r | dac_tb | ss_cold | LSB 8.91 mV, DNL 0.005, INL 0.024 LSB, smallest step 0.999 LSB, tau 62.9 ns, 33 uW max | meets (monotonic, DNL ≤ 0.5) | `bench/hand/run.sh ss_cold bench/dac_tb.sp DIR` |
@@ -52,13 +52,19 @@ band and control voltage set as named. A failing row stays here and in `signoff/
 | dac_r2r | dac_tb | ss_bcs | LSB 8.91 mV, DNL 0.159, INL 0.080 LSB, smallest step 0.841 LSB, tau 43.8 ns, 39 uW max | meets (monotonic, DNL ≤ 0.5) | `bench/hand/run.sh ss_bcs bench/dac_tb.sp DIR` |
 | div2 | div_tb | ss_bcs | counts 8/10/12, fb duty 40.0-50.0 %, edges ≤ 67 ps, fbb skew 3.0 ps | meets (÷8/10/12 at d2, skew ≤ 5 ps) | `bench/hand/run.sh ss_bcs bench/div_tb.sp DIR` |
 | qbuf | qbuf_tb | ff_wcs | duty ph 48.8 %, pa 51.3 %, error 0.000 deg, rise 111 ps, shortest pulse 48.8 %, 0.92 mW | meets | `bench/hand/run.sh ff_wcs bench/qbuf_tb.sp DIR` |
+| qbuf with dco | quad.sp, no mismatch | ss_cold | band 118, 598.3 MHz, ph0 duty 50.8 %, I/Q error 0.13 deg | meets (duty 50 ± 3 %) | `bench/hand/run.sh ss_cold bench/quad.sp DIR`, schematic |
+| qbuf with dco | quad.sp, no mismatch | ff_hot_low | band 84, 599.6 MHz, ph0 duty 52.1 %, I/Q error 0.08 deg | meets (duty 50 ± 3 %) | `bench/hand/run.sh ff_hot_low bench/quad.sp DIR`, schematic |
+| qbuf with dco | quad.sp, no mismatch | ss_bcs | band 187, 599.0 MHz, ph0 duty 52.2 %, I/Q error 0.12 deg | meets (duty 50 ± 3 %) | `bench/hand/run.sh ss_bcs bench/quad.sp DIR`, schematic |
+| qbuf with dco | quad.sp, no mismatch | ff_wcs | band 63, 599.7 MHz, ph0 duty 47.9 %, I/Q error 0.18 deg | meets (duty 50 ± 3 %) | `bench/hand/run.sh ff_wcs bench/quad.sp DIR`, schematic |
 | cmux | mux | ff_wcs | shortest pulse 47.3 %, pause pulse 100.3 %, resume 37.3 ns, 48 uW | meets mux_pulse | `bench/hand/run.sh ff_wcs bench/mux.sp DIR` |
 | dac_r2r | dac_tb | ff_wcs | LSB 9.84 mV, DNL 0.110, INL 0.074 LSB, smallest step 0.995 LSB, tau 62.6 ns, 41 uW max | meets (monotonic, DNL ≤ 0.5) | `bench/hand/run.sh ff_wcs bench/dac_tb.sp DIR` |
 | div2 | div_tb | ff_wcs | counts 8/10/12, fb duty 40.0-50.0 %, edges ≤ 37 ps, fbb skew 2.0 ps | meets (÷8/10/12 at d2, skew ≤ 5 ps) | `bench/hand/run.sh ff_wcs bench/div_tb.sp DIR` |
 
 The detector rows are the mutex (race) detector of the Q3 rework behind refrx's restoring output stage, measured by
 the bench that clocks it through refrx from 0.3 ns and 2 ns edges; the bench uses no kit passive, so ss_bcs reads as
-ss_hot and ff_wcs as ff_cold. The refrx rows are that receiver. The oscillator rows show finding Q6: band 0 runs with a short
-swing or does not start at three crossings and at ss_hot, and band 255 at the highest control voltage does not start
-at ff_wcs. The phase buffer's duty of 42 to 44 % at three crossings is outside the plan's 50 ± 3 % but its shortest
-pulse stays above 40 %.
+ss_hot and ff_wcs as ff_cold. The refrx rows are that receiver. The oscillator rows are the cell of the Q6 repair (40 kΩ R_s with a tail-gated
+24 µm PMOS, a 1.25/1 µm latch to vss, the parked unit with its amplifier) with the bias stand-in of
+`bench/dco_ends.sp` (50 µA into a diode): band 0 at vc 0 and band 255 at vc vdd start at all seven corners and the
+phase buffer's sense inverter switches (at ff_hot_low band 0 only to 1.006 V of 1.14 V). The qbuf rows are the
+single-ended stage A before its rework and its sine stand-in; the reworked phase buffer was run at the crossings
+through the quad deck (below).

@@ -50,7 +50,7 @@ and stand in `signoff/pending` or in the README's results where they touch a row
   peaked near code 72 (739 ppm a code at tt, 999 at ff_cold), where M_P turns off as M_C turns on; from band
   128 up the slope fell from code 50 on (190 to 68 ppm at band 255, tt): M_C enters triode on a tail at 0.15 to
   0.3 V, so its current stops following vc and the channel it gains sits on the tail, which slows the ring
-  there. Fixed by a resistive transconductor: vc through R_F (rppd 150 kΩ) into a PMOS diode held by a 5 µA
+  there. Tried, and not kept (see two notes on): a resistive transconductor, vc through R_F (rppd 150 kΩ) into a PMOS diode held by a 5 µA
   sink from nbias, copied by PMOS slices into the tails (saturated at every band, gates moving tens of mV), and
   a fixed NMOS slice from nbias a segment that keeps codes 0 and 127 near where they were. Same deck: ratio 1.11
   to 1.17 at tt, 1.13 to 1.17 at ss_hot, 1.09 to 1.24 at ff_cold (band 64 not measured, see below; band 128 read
@@ -67,6 +67,15 @@ and stand in `signoff/pending` or in the README's results where they touch a row
   at code 64 runs bands 48, 64, 80 and 128 at ff_cold (band 64 705 MHz) and at ff_wcs (574 MHz), and the slope
   ratio is 1.12 to 1.15 at tt and 1.09 to 1.15 at ff_cold over bands 0 to 255, band 0 at code 0 at 364 MHz at
   ff_cold (schematic).
+- Open (Q4): the transconductor failed in the sign-off run of the merged tree (signoff run on the working tree,
+  schematic) and the bank went back to M_C and M_P on vc. The band bench's readings from below and above parted
+  by up to 4.0 band steps at tt (0.75 at ff_cold), at the bands next to each segment boundary (63/64, 95/96,
+  ... 237 to 242): turning a segment's PMOS slice on moves the channel charge of its gate onto xfine, a node of
+  some 20 kΩ, which recovers over tens of ns while the bench steps a band every 4 to 5 ns. The loop bench at tt
+  stopped because vc did not settle in its open run (means over three windows of two reference periods 0.4089,
+  0.4091, 0.4093 V), and its ramp gave slope ratios near 2.0 where the slower hand deck gave 1.15. The fine core
+  needs a low-impedance xfine (a larger diode current, or slices whose channel does not change as their
+  segment switches) before it can come back.
 - Each change of q knocked the ring 6 to 9 ps toward slow (found in the loop run, see Loop bench): the dump
   switches held a dumped half near 0.7 V while the tails sit near 0.33 V. Fixed by parking the dump node at the
   tails' level: an NMOS follower from vdda of the input pair's length (0.15/0.26 µm) at an 18 µA base current,
@@ -288,6 +297,9 @@ and stand in `signoff/pending` or in the README's results where they touch a row
   residue at most 0.20 of a band step, so the trust limit went back from 1.5 to 0.35 of a step. The recovery is
   real: the sequencer waits 4 reference cycles (80 ns) after each band change before it counts, and a count of 32
   or 64 cycles averages the rest.
+- At ss_hot the proportional run of band 0 stopped the bench: the probe found band 0 near 150 MHz, and its neutral
+  window of 12 cycles (106 ns) began 25 ns before the run, since the first toggle came a fixed 80 ns after hold's
+  release. The first toggle now comes after that window (pytest case with band 0 at 150 MHz).
 - `low_mhz` and `high_mhz` came from the slowest and fastest bands at full swing, so a run whose band 0 did not
   swing still printed a `low_mhz` (357 MHz from band 10 at tt) that met its row. The rows are band 0 at the lowest
   code and band 255 at the highest: without that band at full swing the bench now prints `low_running_mhz` or
@@ -393,6 +405,11 @@ and stand in `signoff/pending` or in the README's results where they touch a row
 - Open: at ss_hot no band reached 600 MHz in the loop deck (366, 510 and 585 MHz at bands 48, 128 and 208, DAC
   mid) once the phase buffer's sense inverters grew, before the new oscillator was in.
 
+- At ff_cold the search deck put the target inside band 36's fine range (code 86 at 583.1 MHz, code 126 at
+  592.9 MHz on the loop deck) and the open runs then found no code that reached 600 MHz, which stopped the bench.
+  The loop deck runs 0.2 to 0.8 % below the search deck. Now an end code that misses the target moves the search
+  once to the neighbouring band on the target's side (pytest cases, both directions).
+
 ## Logic
 
 - ALIGN left the loop 5 ns (N = 12) to 7.5 ns (N = 8) from lock, not the 1 ns of the plan, and no cold start
@@ -423,6 +440,10 @@ and stand in `signoff/pending` or in the README's results where they touch a row
 
 ## Loop model
 
+- The model bench stopped at every corner in the detector's noise runs ("no such vector xpd0.dd"): its nodes were
+  the StrongARM's. The kicks and the held bias points now sit on the race's nodes (the clock's and fb's
+  sharpening stages, the mutex and its pull-downs), and the decision is read between the mutex's two outputs. A run
+  of the detector's noise alone at tt (schematic): 0.15 ps rms.
 - The model's narrow-gear figures were taken during pull-in: the lock point was the word that FREQ hands over,
   about 400 ppm from lock, and the "locked" run still walked (limit cycle 39 ps rms). Fixed: the lock point is
   the band and word at the lock flag of a noiseless cold start; the noiseless limit cycle is now 1 to 2 ps rms.
