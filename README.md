@@ -111,64 +111,48 @@ have no bench yet stand in `signoff/pending`.
 
 ### Rows of the specification
 
-The figures below come from the CI run of `.ci/run` on a clean clone of commit 09a3468 (`signoff run
-signoff/gelvane.toml`, every bench at tt, ss_hot and ff_cold, quad's 16 samples at tt), which ended SIGNOFF OPEN
-in 63 minutes on 8 cores. A sign-off run of the tree before its last bench fixes printed the same loop, mux, quad
-and logic figures (its start, band and model benches passed their time-outs). Loop, mux, start, quad and band figures are schematic (ngspice); model figures are the loop
-model's, fitted from block runs that the model bench made at that corner.
+The figures below come from a sign-off run of the tree of commit 871bfe5 before its last loop-bench fix (`signoff
+run signoff/gelvane.toml -j 8` on the working tree, every bench at tt, ss_hot and ff_cold, quad's 16 samples at
+tt), which ended SIGNOFF FAIL on the loop and model benches; the CI run of 871bfe5 reruns them. Loop, mux, start,
+quad and band figures are schematic (ngspice); model figures are the loop model's, fitted from block runs that the
+model bench made at that corner.
 
 | row | figure | limit | tt | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
-| lock_typical | `loop.phase_ps` | ≤ 20 ps | 2.48 (settled) | | | met |
-| lock_corners | `loop.phase_ps` | ≤ 20 ps | 2.48 | 2.27 | 4.44 | met |
-| lock_start | `loop.start_ps` | ≥ 30 ps | 48.1 | 39.5 | 68.1 | met |
-| lock_count | `loop.count_errors` | 0 | 0 | 0 | 0 | met |
-| lock_sign | `loop.sign_errors` | 0 | 9 | 0 | 22 | pending (detector, Q3) |
-| power | `loop.power_mw` | ≤ 20 mW | 2.32 (2.01 analog, 0.31 logic from OpenSTA) | | | met |
+| lock_typical | `loop.phase_ps` | ≤ 20 ps | 81.7 (not settled; band 77, target at code 110) | | | pending |
+| lock_corners | `loop.phase_ps` | ≤ 20 ps | 81.7 (not settled) | no figure (search check) | 9.36 (settled, band 37) | pending |
+| lock_start | `loop.start_ps` | ≥ 30 ps | −81.7 | no figure | 38.4 | pending |
+| lock_count | `loop.count_errors` | 0 | 0 | no figure | 0 | pending |
+| lock_sign | `loop.sign_errors` | 0 | 0 (unsettled run) | no figure | 0 | pending |
+| power | `loop.power_mw` | ≤ 20 mW | 3.98 (3.68 analog, 0.31 logic from OpenSTA) | | | pending while the tt loop is open |
 | mux_pulse | `mux.min_pulse_pct` | ≥ 40 % | 45.4 | 43.9 | 47.3 | met |
-| quadrature | `quad.error_deg`, worst of 16 | ≤ 4° | 4.04 (sample 12; 0.14 to 4.04) | | | pending; stretch (≤ 2°) missed by 10 of 16 |
-| start_up | `start.dco_us` | ≤ 1 µs | no value | no value | no value | pending (band 0, Q6) |
-| band_low | `band.low_mhz` | ≤ 400 MHz | no value (bands 0 to 9 short; 357 at band 10) | no value (bands 0 to 35 short; 331 at band 36) | no value (bands 0 to 15 short; 489 at band 16) | pending (Q6) |
-| band_high | `band.high_mhz` | ≥ 600 MHz | 909 | 617 | no value (readings not trusted at bands 111 to 191) | pending (ff_cold) |
-| band_overlap | `band.overlap_pct` | ≥ 20 % | not measured (short bands) | not measured | not measured | pending (Q6) |
-| band_order | `band.reversals` | 0 | 10 (short bands) | 36 (short bands) | no value | pending (Q6) |
-| lock_time | `model.lock_us`, each N | ≤ 40 µs | 400 / 400 / 400 | 400 / 400 / 400 | 400 / 400 / 400 | pending |
-| bandwidth | `model.bw_mhz`, N = 8 / 10 / 12 | 0.5 to 2 MHz | 0 / 1.32 / 1.41 | 0 / 1.41 / 0.31 | 0 / 0 / 0.69 | pending |
-| jitter | `model.rj_ps`, 600 MHz | ≤ 15 ps | 9.42 (estimate) | | | met; stretch (≤ 12 ps) met |
+| quadrature | `quad.error_deg`, worst of 16 | ≤ 4° | 2.23 (sample 5; duty 49.7 to 51.0 %) | | | met; stretch (≤ 2°) missed by 2 of 16 |
+| start_up | `start.dco_us` | ≤ 1 µs | 0.301 | 0.302 | 0.301 | met |
+| band_low | `band.low_mhz` | ≤ 400 MHz | 257.6 | 175.0 | 365.5 | met |
+| band_high | `band.high_mhz` | ≥ 600 MHz | 888.4 | 580.5 | 1246.9 | pending (ss_hot) |
+| band_overlap | `band.overlap_pct` | ≥ 20 % | 39.4 (band 7) | 1.8 (band 7) | 63.4 (band 14) | pending (ss_hot) |
+| band_order | `band.reversals` | 0 | 0 | 0 | 0 | met |
+| lock_time | `model.lock_us`, each N | ≤ 40 µs | 400 / 400 / 400 (6 to 11 of 100 starts time out) | no figure | no figure | pending |
+| bandwidth | `model.bw_mhz`, N = 8 / 10 / 12 | 0.5 to 2 MHz | 1.49 / 1.63 / 1.61 | no figure | no figure | pending (ss_hot, ff_cold) |
+| jitter | `model.rj_ps`, 600 MHz | ≤ 15 ps | 4.65 (estimate) | | | met; stretch (≤ 12 ps) met |
 | loss_of_reference | `logic.lor_periods` | ≤ 8 | 4.92 (no corners) | | | met |
 | logic_bench, logic_cases | `logic.failures`, `logic.cases` | 0, ≥ 10 | 0 of 15 | | | met |
 | logic_reset | `logic.reset_unknowns` | 0 | 0 | | | met |
-| agreement | `agree.step_error_pct` | ≤ 20 % | 680 (hand run before the parked dump node, deck not settled) | | | pending, bench not in the configuration |
+| agreement | `agree.step_error_pct` | ≤ 20 % | 680 (hand run before the parked dump node) | | | pending, bench not in the configuration |
 | slack rows | | | | | | pending, no flow yet |
 
-The agreement figure is a hand run at tt (`signoff sim` of bench `agree` on a copy of the configuration with that
-bench added; 2856 CPU s, 76 minutes of wall time at one simulation at a time), not part of the sign-off run.
-
-The loop settles at all three corners now that the proportional unit parks its dumped halves at the tails' level:
-before, every change of q knocked the ring 6 to 9 ps slow and the tt run never settled (`doc/failures.md`). With
-the parked node the kick is at most 2.42 ps at bands 64 to 255 at the three corners (`make kick`, schematic,
-outside CI). The runs locked at band 69 (tt), 223 (ss_hot) and 34 (ff_cold), N = 12, and the settling test passed
-at each (drift −0.53, 0.14 and 0.07 ps). sign_errors stay at 9 (tt) and 22 (ff_cold): the loop settles where the
-detector's decision flips (Q3). The loop decks have 901 devices; cpu_s was 2073, 1299 and 2097. The lock
-transients `doc/plots/lock_tt.png`, `lock_ss_hot.png` and `lock_ff_cold.png` are drawn by `bench/loop_plot.py`
-from the folders of the sign-off run before CI (the same figures).
-
-The start bench prints dco_us = 0.300 µs for band 255 at DAC 127 at all three corners, but band 0 at DAC 0 never
-switches the phase buffer (1 mV of swing at tt, none at ss_hot, 176 mV at ff_cold), so the deck stops without a
-row figure. The band bench (4 ngspice runs at once; 2426, 2233 and 2547 CPU s and 1308, 1295 and 1339 s of wall
-time at tt, ss_hot and ff_cold) finds the same short bands at the bottom; at ff_cold its readings from below and
-above part by more than its trust limit in the upper middle bands, so it gives no row figures there
-(`doc/failures.md`). Its proportional step is 254 to 263 ppm at tt, 164 to 250 ppm at ss_hot and 348 to 509 ppm
-at ff_cold (bands 64 to 255).
-
-The model's lock_us of 400 µs is the run's end: at N = 8 (and N = 10 at ff_cold) a noiseless cold start ends
-without lock, since the bands near 400 MHz do not run (Q6); elsewhere 5 to 51 of 100 starts time out in WIDE or
-NARROW (median 29 to 42 µs). Its other figures at tt: oscillator FoM 159.2 dBc/Hz at 0.88 mW (flicker corner
-2.0 MHz), noiseless limit cycle 0.91 ps rms (not random jitter), rj 9.42 ps at N = 12 with the shipped windows.
-The phase noise by source `doc/plots/phase_noise_tt.png` and the tuning curves `doc/plots/tuning_curves.png` are
-from the CI run of 9604c59 (drawn by `model/plots.py`), before the parked dump node; not redrawn since.
-
-The whole `.ci/run` took 63 minutes on 8 cores (the plan's budget is 45): 53 minutes before the band bench joined it.
+Every band starts now (review finding Q6): the cell's R_s is a 40 kΩ rppd with a tail-gated PMOS beside it and a
+small latch to vss, and the start bench reaches full swing 0.30 µs after enable for band 0 at DAC 0 and band 255
+at DAC 127 at all three corners (`bench/dco_ends.sp` starts both at the seven corners, `doc/crossings.md`). At
+ss_hot the top band now reaches only 580.5 MHz. The detector (Q3) meets its offset (at most 0.27 ps) and decides
+1 ps within 0.84 ns at the seven corners through the reworked receiver. The loop at tt placed its target at code
+110 of band 77 and did not settle, in the CI run as well (the bench's new 16 to 111 window admits code 110); at ss_hot its
+band search stopped on a start check that needed 10 edges in 28 ns (now 5). The model stops at ss_hot (no band
+reaches 600 MHz) and at ff_cold (a singular matrix in the ring's `.noise` run). Model figures at tt: oscillator FoM
+161.6 dBc/Hz at 1.09 mW (band 76, flicker corner 2.1 MHz), noiseless limit cycle 0.71 ps rms. The plots in
+`doc/plots` are from earlier runs (lock transients from the CI run of 09a3468, phase noise and tuning curves from
+9604c59) and are not redrawn for this tree. The loop took 1221 CPU s at tt and 1726 at ff_cold, the band bench 2208
+to 2548 CPU s a corner; the whole sign-off run about 67 minutes on 8 cores with other runs beside it.
 
 ### Review runs of the loop (design review finding 10, outside CI, blocks before the Q2, Q4 and Q5 repairs)
 
