@@ -35,8 +35,9 @@ WINDOW = 2 * PERIOD
 SEARCH_RUN = 40e-9
 INTEGRAL_PPM = 2.4  # narrow integral step a decision
 ACC_LSB_PER_CODE = 8 * 64  # a DAC code is 8 words, a word 64 accumulator LSBs
-# The codes where the fine slope holds (Q4: codes 16 to 111); a band whose target code falls outside moves on. At
-# code 110 of band 77 (tt) the loop did not settle: its error grew from 47 to 82 ps with q at 0 throughout.
+# The codes over which Q4 asks the fine slope to hold (16 to 111); a band whose target code falls outside moves on.
+# This window does not cure the tt miss: code 110 of band 77 lies inside it, and the loop there did not settle (its
+# error grew from 47 to 82 ps with q at 0 throughout; osc_q4_slope).
 CODES = (16, 111)
 START_CLOSED_AT = 1.75  # reference periods before the alignment that the logic leaves reset
 
