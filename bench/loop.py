@@ -26,18 +26,20 @@ CLOSED_CYCLES = 55  # pull-in of a 42 ps start at about 2 ps a cycle, then the t
 LAST = 15
 RELEASE = 2e-9  # ring and div2 leave hold (loop.sp)
 REF_DELAY = 5e-9  # first rising edge of the reference source in the open runs
-# The ring's release kicks the DAC's RC node, which settles with a time constant of 55 to 90 ns, still about
-# 1 mV (100 ppm) short at the alignment. The loop is closed at reference edge ALIGN_EDGE (counted from 0); the open
-# runs measure the frequency over the last two reference periods before it and carry vc's remaining move, from
-# its means over three windows of two periods, through the Hz a volt of the held codes.
-ALIGN_EDGE = 7
+# The ring's release kicks the bias line and the DAC's RC node: at tt, band 77, nbias rises 26 mV and recovers in
+# about 150 ns, vc rises 5.6 mV and settles with a time constant of 51 ns (a 600 ns open run at code 110: the ring
+# runs 2070 ppm fast at 60 ns, 240 ppm slow at 140 ns, and 300 ppm slow from 160 ns on). Edge 7 (145 ns) left the
+# open runs 60 to 80 ppm above their settled frequency, and the closed run then started 300 ppm slow against the
+# target with the integral path at 2.4 ppm a decision (doc/failures.md, loop bench). The loop is closed at
+# reference edge ALIGN_EDGE (counted from 0), 265 ns; the open runs measure the frequency over the last two reference
+# periods before it and carry vc's remaining move, from its means over three windows of two periods, through the Hz
+# a volt of the held codes.
+ALIGN_EDGE = 13
 WINDOW = 2 * PERIOD
 SEARCH_RUN = 40e-9
 INTEGRAL_PPM = 2.4  # narrow integral step a decision
 ACC_LSB_PER_CODE = 8 * 64  # a DAC code is 8 words, a word 64 accumulator LSBs
 # The codes over which Q4 asks the fine slope to hold (16 to 111); a band whose target code falls outside moves on.
-# This window does not cure the tt miss: code 110 of band 77 lies inside it, and the loop there did not settle (its
-# error grew from 47 to 82 ps with q at 0 throughout; osc_q4_slope).
 CODES = (16, 111)
 START_CLOSED_AT = 1.75  # reference periods before the alignment that the logic leaves reset
 
@@ -146,13 +148,14 @@ def choose_band(corner):
     return int(np.clip(round(roots[0]), 0, 255)), fit
 
 
-def choose_code(corner, band, band_fit):
-    """DAC code of the target in the chosen band, from a quadratic through three codes, and that quadratic (Hz
-    against code, search deck); a band whose fine range misses the target moves the band on."""
+def choose_code(corner, band, band_fit, target_hz=None):
+    """DAC code of the target (by default the corner's) in the chosen band, from a quadratic through three codes,
+    and that quadratic (Hz against code, search deck); a band whose fine range misses the target moves the band on."""
+    target_hz = corner.target_hz if target_hz is None else target_hz
     for _ in range(4):
         coarse = corner.many(corner.search_run, [(f"code{band}_{c}", band, c) for c in (32, 64, 96)])
         fit = np.polyfit([r["code"] for r in coarse], [r["hz"] for r in coarse], 2)
-        roots = [x.real for x in np.roots(fit - np.array([0, 0, corner.target_hz])) if abs(x.imag) < 1e-9 and -64 <= x.real <= 192]
+        roots = [x.real for x in np.roots(fit - np.array([0, 0, target_hz])) if abs(x.imag) < 1e-9 and -64 <= x.real <= 192]
         if not roots:
             raise RuntimeError(f"band {band}: no DAC code near the target, {[round(float(r['hz']) / 1e6, 2) for r in coarse]}")
         code = min(roots, key=lambda x: abs(x - 64))
@@ -163,7 +166,7 @@ def choose_code(corner, band, band_fit):
             return band, int(np.clip(round(code), 2, 125)), fit
         # Move by the bands that the missing part of the fine range is worth, at least one.
         step = np.polyval(np.polyder(band_fit), band)
-        missing = np.polyval(fit, CODES[0] if code < CODES[0] else CODES[1]) - corner.target_hz
+        missing = np.polyval(fit, CODES[0] if code < CODES[0] else CODES[1]) - target_hz
         band = int(np.clip(band - np.sign(missing) * max(1, round(abs(missing / step))), 0, 255))
     raise RuntimeError("no band and DAC code found for the target")
 
@@ -189,17 +192,18 @@ class OutOfBand(RuntimeError):
         self.direction = direction
 
 
-def choose_word(corner, band, code, curve, span_ppm=0.0):
+def choose_word(corner, band, code, curve, span_ppm=0.0, done=None):
     """The two neighbouring held codes whose settled frequencies on the loop deck itself bracket the target,
     and more codes outward until they span the target +- span_ppm. The search deck runs faster than the whole
     IP and measures its ring before it settles, so its code is only the first guess: the next is where its
     curve, scaled onto the open run nearest the target, reaches the target, else one code from that run
-    toward the target, always inside the bracket found so far."""
+    toward the target, always inside the bracket found so far. done: open runs of this band already made."""
     t_align = REF_DELAY + ALIGN_EDGE * PERIOD
     target = corner.target_hz
-    done = {}
+    done = dict(done or {})
     for _ in range(8):
-        done[code] = corner.word_run(band, code, t_align)
+        if code not in done:
+            done[code] = corner.word_run(band, code, t_align)
         hz = rising(done, band)
         below = [c for c in done if hz[c] < target]
         above = [c for c in done if hz[c] >= target]
@@ -259,8 +263,9 @@ def search(corner, span_ppm=0.0):
     loop settings that follow from the fine gain measured between the two codes that bracket the target."""
     band, band_fit = choose_band(corner)
     band, centre, curve = choose_code(corner, band, band_fit)
+    band, centre, curve, done = loop_level(corner, band, band_fit, centre, curve)
     try:
-        words = choose_word(corner, band, centre, curve, span_ppm)
+        words = choose_word(corner, band, centre, curve, span_ppm, done)
     except OutOfBand as miss:  # once, to the neighbouring band on the side of the target
         band, centre, curve = choose_code(corner, band + miss.direction, band_fit)
         words = choose_word(corner, band, centre, curve, span_ppm)
@@ -273,6 +278,21 @@ def search(corner, span_ppm=0.0):
     return {"band": band, "codes": [r["code"] for r in words], "hz": hz, "fb_align": fb, "t_align": t_align,
             "slope_ppm_per_code": slope_ppm, "integral_step": integral_step(slope_ppm),
             "hz_open": [float(r["hz_open"]) for r in words], "vc_shift_mv": [float(r["vc_shift"]) * 1e3 for r in words]}
+
+
+def loop_level(corner, band, band_fit, code, curve):
+    """One open run at the search's code. The search deck's 40 ns fall within the bias's recovery from the ring's
+    release, so it runs faster than the loop deck (1.3 % at tt, band 77, in the CI run of 871bfe5, where the search's
+    code 28 was 110 on the loop deck). Where the search's curve scaled onto this run puts the target outside CODES,
+    the band and code are chosen again for the target over the ratio of the two decks. Returns band, code, curve and
+    the open runs of that band already made."""
+    first = corner.word_run(band, code, REF_DELAY + ALIGN_EDGE * PERIOD)
+    target_code = scaled_code(curve, first["hz_open"], code, corner.target_hz)
+    if target_code is not None and CODES[0] <= target_code <= CODES[1]:
+        return band, target_code, curve, {code: first}
+    level = first["hz_open"] / np.polyval(curve, code)
+    new_band, centre, curve = choose_code(corner, band, band_fit, corner.target_hz / level)
+    return new_band, centre, curve, ({code: first} if new_band == band else {})
 
 
 def next_edge(edges, t):

@@ -52,8 +52,12 @@ def fill(template, fields):
 
 
 def simulate(folder, name, text, marker):
-    """Runs one deck in the run folder; raises unless ngspice ran through and printed marker."""
-    return spice.run_batch(folder, name, text, fatal=("singular matrix", "no such vector"), marker=marker)
+    """Runs one deck in the run folder; raises unless ngspice ran through and printed marker, and unless every
+    operating point converged by gmin or source stepping. A singular matrix inside the stepping is not held
+    fatal: at ff_cold the DAC's R-2R taps met one in a gmin step of ring_noise.sp and source stepping then
+    converged (doc/failures.md, model bench). The transient fallback, which follows a failed source stepping,
+    would leave a floating node where it happens to stop, so that is fatal."""
+    return spice.run_batch(folder, name, text, fatal=("source stepping failed", "no such vector"), marker=marker)
 
 
 def read_table(path, columns):

@@ -616,3 +616,47 @@ def test_phase_kick_refuses_unpaired_or_short_runs():
         measure.phase_kick(ref, pulsed[1:], 120e-9, 160e-9)
     with pytest.raises(ValueError, match="after the pulse"):
         measure.phase_kick(ref[ref < 150e-9], pulsed[pulsed < 150e-9], 120e-9, 160e-9)
+
+
+class DeckPair:
+    """A ring whose loop deck gives 600 MHz at band 77, code code0 (0.75 % a band, 150 ppm a code), and whose search
+    deck runs 1.3 % faster, as at tt in the CI run of 871bfe5."""
+    target_hz = 600e6
+
+    def __init__(self, search_level=1.013, code0=118):
+        self.level, self.code0, self.word_runs = search_level, code0, []
+
+    def loop_hz(self, band, code):
+        return 600e6 * (1 + 0.0075 * (band - 77) + 150e-6 * (code - self.code0))
+
+    def search_run(self, name, band, code):
+        return {"band": band, "code": code, "hz": self.level * self.loop_hz(band, code)}
+
+    def word_run(self, band, code, t_align):
+        self.word_runs.append((band, code))
+        return {"code": code, "hz_open": self.loop_hz(band, code), "vc": 0.6 + 0.01 * code, "vc_shift": 0.0}
+
+    def many(self, function, jobs):
+        return [function(*job) for job in jobs]
+
+
+def test_loop_level_moves_the_band_when_the_decks_differ():
+    loop = loop_module()
+    corner = DeckPair()
+    band_fit = np.polyfit([48, 128, 208], [corner.level * corner.loop_hz(b, 64) for b in (48, 128, 208)], 2)
+    band, code, curve = loop.choose_code(corner, 77, band_fit)
+    assert band == 77 and code < 40  # the search deck's code: far below the loop deck's 118
+    band, centre, curve, done = loop.loop_level(corner, band, band_fit, code, curve)
+    assert band == 78 and loop.CODES[0] <= centre <= loop.CODES[1] and done == {}
+    assert abs(corner.loop_hz(band, centre) / 600e6 - 1) < 300e-6
+    assert corner.word_runs == [(77, code)]
+
+
+@pytest.mark.parametrize("level", [1.0, 1.0004, 0.9996])
+def test_loop_level_keeps_a_band_whose_decks_agree(level):
+    loop = loop_module()
+    corner = DeckPair(level, code0=64)
+    band_fit = np.polyfit([48, 128, 208], [corner.loop_hz(b, 64) for b in (48, 128, 208)], 2)
+    band, code, curve = loop.choose_code(corner, 77, band_fit)
+    band, centre, curve, done = loop.loop_level(corner, band, band_fit, code, curve)
+    assert band == 77 and abs(corner.loop_hz(band, centre) / 600e6 - 1) < 100e-6 and list(done) == [code]

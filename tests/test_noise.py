@@ -231,6 +231,10 @@ def test_simulate_fails_loudly(tmp_path):
     broken = good.replace("R2 b 0 1k", "R2 b 0 1k\nXbad b 0 nosuchcell")
     with pytest.raises(RuntimeError):
         noise.simulate(tmp_path, "broken", broken, "divider_done")
+    # a node held only by capacitors and a current source: singular, and solved only by the transient fallback
+    floating = "* floating\nV1 a 0 1\nC1 a b 1p\nC2 b c 1p\nR1 c 0 1k\nI1 b 0 1u\n.control\nop\necho divider_done\n.endc\n.end\n"
+    with pytest.raises(RuntimeError, match="source stepping failed"):
+        noise.simulate(tmp_path, "floating", floating, "divider_done")
 
 
 def test_corner_lines_refuse_missing_files(tmp_path):

@@ -409,6 +409,16 @@ and stand in `signoff/pending` or in the README's results where they touch a row
   592.9 MHz on the loop deck) and the open runs then found no code that reached 600 MHz, which stopped the bench.
   The loop deck runs 0.2 to 0.8 % below the search deck. Now an end code that misses the target moves the search
   once to the neighbouring band on the target's side (pytest cases, both directions).
+- At tt the loop did not settle in the CI run of 871bfe5 (band 77, code 110, schematic): its error grew from 47 to
+  127 ps over 55 cycles with q at 0 throughout, the ring 145 ppm slow at first and the integral path closing that
+  at 2.4 ppm a decision. Cause: the open runs measured the ring while the bias was still recovering from the
+  ring's release. A 600 ns open run at code 110 (hand run, tt) shows nbias 26 mV high just after the release,
+  back within 0.1 mV by 140 ns; the ring 2070 ppm fast at 60 ns, 240 ppm slow at 140 ns and 300 ppm slow from
+  160 ns on. The alignment at edge 7 (145 ns) read the code as 60 ppm below the target when it was 300 ppm below.
+  The search deck, 40 ns long, sat inside the same recovery, 1.3 % above the loop deck (its code 28 was the loop
+  deck's 110). Fixed: the loop is closed at edge 13 (265 ns), and one open run at the search's code gives the two
+  decks' ratio; where the target's code on the loop deck falls outside 16 to 111, the band and code are chosen
+  again for the target over that ratio (pytest cases: a 1.3 % ratio moves the band; equal decks keep it).
 
 ## Logic
 
@@ -439,6 +449,12 @@ and stand in `signoff/pending` or in the README's results where they touch a row
   logic bench still passes its 15 cases (`signoff sim ... logic`, failures 0, lor_periods 4.92).
 
 ## Loop model
+
+- At ff_cold the model bench stopped in the ring's noise run (CI run of 871bfe5): ngspice warned of a singular
+  matrix at the DAC's R-2R tap in a gmin step of one held point, and model/noise.py held that warning fatal; the
+  same operating point then converged by source stepping, and the deck printed its end marker. Fixed: a singular
+  matrix inside the stepping is not fatal; a failed source stepping is, since the transient fallback that follows
+  it leaves a floating node where it stops (pytest: a node held only by capacitors fails).
 
 - The model bench stopped at every corner in the detector's noise runs ("no such vector xpd0.dd"): its nodes were
   the StrongARM's. The kicks and the held bias points now sit on the race's nodes (the clock's and fb's
