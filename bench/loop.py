@@ -22,6 +22,10 @@ F_REF = 50e6
 TARGET_HZ = N * F_REF
 PERIOD = 1 / F_REF
 MAX_STEP = 33e-12  # 50 steps an oscillator cycle; the same in every run, so open and closed runs agree
+# A run whose solver stops on a time step too small, in both KLU and SPARSE, runs once more at this step: at tt
+# the closed run stopped at 1.078 us, where ref_clk and fb rose 0.4 ps apart and the detector's race began with ck
+# and dk 13 mV apart; the same deck at 32 ps ran through (doc/failures.md, loop bench). The step is printed.
+RETRY_STEP = 32e-12
 CLOSED_CYCLES = 55  # pull-in of a 42 ps start at about 2 ps a cycle, then the two windows of LAST that settling compares
 LAST = 15
 RELEASE = 2e-9  # ring and div2 leave hold (loop.sp)
@@ -83,6 +87,7 @@ class Corner:
             raise ValueError(f"division ratio {n}: the divider has 8, 10 and 12")
         self.folder, self.header, self.cells, self.vdd, self.jobs = Path(folder), header, cells, vdd, jobs
         self.n, self.target_hz = n, n * F_REF
+        self.steps = {}  # each loop run's time step, s
 
     def loop_run(self, name, params):
         """bench/loop.sp with the given parameters, in its own folder beside the logic image."""
@@ -90,7 +95,17 @@ class Corner:
         folder.mkdir(parents=True, exist_ok=True)
         copy_logic(folder)
         settings = {"n_div": self.n, "max_step": f"{MAX_STEP:.4g}", **params}
-        data = simulate(folder, "loop", render(DECK, settings, self.header, self.cells, "loop.data"))
+        try:
+            data = simulate(folder, "loop", render(DECK, settings, self.header, self.cells, "loop.data"))
+        except RuntimeError as failure:
+            if "timestep too small" not in str(failure).lower():
+                raise
+            for kept in ("loop.sp", "loop.log"):
+                if (folder / kept).exists():
+                    (folder / kept).replace(folder / kept.replace("loop.", f"loop.step{MAX_STEP * 1e12:.0f}ps."))
+            settings["max_step"] = f"{RETRY_STEP:.4g}"
+            data = simulate(folder, "loop", render(DECK, settings, self.header, self.cells, "loop.data"))
+        self.steps[name] = float(settings["max_step"])
         return measure.read_wrdata(data, VECTORS)
 
     def search_run(self, name, band, code):
@@ -348,7 +363,7 @@ def closed(corner, plan, preset_ppm, start_ps, k, cycles):
     return {
         "n": corner.n, "band": plan["band"], "preset_word": word, "preset_ppm": preset_ppm, "start_set_ps": start_ps, "k": k,
         "integral_step": plan["integral_step"], "slope_ppm_per_code": plan["slope_ppm_per_code"],
-        "phase_ps": figures["phase"] * 1e12, "start_ps": figures["start"] * 1e12,
+        "max_step_ps": corner.steps["closed"] * 1e12, "phase_ps": figures["phase"] * 1e12, "start_ps": figures["start"] * 1e12,
         "first_error_ps": errors[0] * 1e12, "settled": figures["settled"], "drift_ps": figures["drift"] * 1e12,
         "ones_last": figures["ones"],
         "count_errors": figures["count_errors"], "sign_errors": figures["sign_errors"],

@@ -27,26 +27,31 @@ JITTER_N = 12
 
 # SHIPPED SETTINGS, one per N at every corner: narrow window k and the share of cycles that use k + 1,
 # and the gear steps in ppm
-# k against the tt block runs: a longer window holds the ring's flicker closer (less jitter, fewer lock
-# windows lost) but raises the bandwidth with the unit's step (334, 256, 191 ppm at the tt lock bands of
-# N = 8, 10, 12); N = 10 at k = 4 gives 3.2 MHz, at k = 3 1.7 MHz; N = 12 at k = 4 1.7 MHz and 5 ps
+# The ring's flicker (corner 2.1 MHz at tt, 9.1 MHz at ff_cold) wanders its frequency by tens of ppm within a
+# lock window. A narrow integral of 1 ppm a cycle left the proportional unit to carry it, so the ones count of a
+# locked loop spread by 18 (sd) about 64: half the lock frames failed 64 +- 16 and 3 % of windows fell outside
+# the drop rule's 64 +- 40. At 4 ppm the spread is 6 to 7 at tt (block runs, 200 windows from the lock point).
+# k: at ff_cold a window of 2.5 leaves 30 to 50 ps rms (N = 8, 10) and slow locks; 3.5 gives 13 to 17 ps and
+# bw 1.3 MHz there, 1.65 and 1.71 MHz at tt. N = 12 at 3.5 reads 2.24 MHz at tt, so it keeps 3.25. The bw figure
+# of one setting moves by a factor of 2 or more from seed to seed (bench seed 1 is the one judged).
 SHIPPED = {
-    8: dict(k=3, share=0),
-    10: dict(k=3, share=0),
-    12: dict(k=4, share=0),
+    8: dict(k=3, share=8),
+    10: dict(k=3, share=8),
+    12: dict(k=3, share=4),
 }
-NARROW_PPM = 1.0
+NARROW_PPM = 4.0
 WIDE_PPM = 12.0
 WIDE_PROP_PPM = 150.0
 
 # GAIN0..7 AS SHIPPED, one set per N and the same at every corner, since a chip cannot tell its corner:
 # (narrow, wide, wide proportional) accumulator LSBs for each group of 16 DAC codes, from NARROW_PPM, WIDE_PPM
 # and WIDE_PROP_PPM through the tt fine curve of each N's lock band (loop.Gains.fill; tt block runs of ana/
-# as of this revision, bands 32, 34 and 63). Group 0's slope is below 1 ppm a code, so its steps saturate.
+# as of this revision, bands 27, 48 and 77, 96 to 390 ppm a code). The wide proportional step saturates at
+# 255, four word LSBs.
 SHIPPED_GAIN = {
-    8: [(255, 255, 255), (7, 85, 255), (3, 32, 255), (1, 13, 161), (1, 7, 81), (1, 9, 116), (2, 23, 255), (3, 32, 255)],
-    10: [(255, 255, 255), (8, 102, 255), (3, 34, 255), (1, 13, 167), (1, 6, 78), (1, 9, 116), (2, 24, 255), (3, 30, 255)],
-    12: [(255, 255, 255), (8, 95, 255), (3, 33, 255), (1, 13, 162), (1, 6, 75), (1, 13, 158), (3, 31, 255), (4, 44, 255)],
+    8: [(21, 64, 255), (10, 30, 255), (9, 26, 255), (6, 19, 236), (6, 17, 210), (8, 24, 255), (9, 26, 255), (10, 29, 255)],
+    10: [(16, 48, 255), (8, 24, 255), (7, 21, 255), (5, 16, 198), (5, 16, 203), (7, 21, 255), (8, 24, 255), (9, 28, 255)],
+    12: [(29, 88, 255), (10, 31, 255), (8, 24, 255), (7, 21, 255), (7, 22, 255), (10, 29, 255), (12, 36, 255), (12, 37, 255)],
 }
 
 

@@ -23,9 +23,12 @@ FREQ_GAIN = 1 << 14      # accumulator LSBs of word a d2 count of phase (256 wor
 FREQ_WINDOW = 256        # cycles averaged for the hand-over word
 FREQ_SPAN = 1            # d2 counts the phase may wander within a window
 FREQ_SLOPE = 8           # half-window phase sums may differ by FREQ_SLOPE N/2
+FREQ_RAIL = 64           # word on a rail this long: saturated
 WIDE_TIMEOUT = 512
+PULL_TIMEOUT = 1536      # proportional-only pull-in at the start of WIDE
+PULL_STEPS = 16          # pull-in step, wide proportional steps
 WIDE_WINDOW = 32         # decisions a window of sign changes
-WIDE_CHANGES = 10        # sign changes a window that mark a settled relay
+WIDE_CHANGES = 6         # sign changes a window that mark a settled relay
 WIDE_WINDOWS = 2         # such windows in a row
 NARROW_TIMEOUT = 1024
 LOCK_WINDOW = 128
@@ -101,6 +104,7 @@ class Loop:
         self.probe = None
         self.samples = []
         self.failures = []
+        self.railed = 0
 
     # OSCILLATOR
 
@@ -170,17 +174,20 @@ class Loop:
         self.window_acc &= 15
         return self.gains.k + int(longer)
 
-    def bang_bang(self, gear):
-        """One cycle of WIDE or NARROW: decide, step the integral, the SDM and the DAC, run the oscillator."""
+    def bang_bang(self, gear, pull=False):
+        """One cycle of WIDE or NARROW: decide, step the integral, the SDM and the DAC, run the oscillator.
+        The pull-in of WIDE freezes the integral and takes PULL_STEPS wide proportional steps."""
         e = self.error()
         self.q = self.plant.decide(e)
         narrow, wide, wide_prop = self.gains.steps(self.dac)
-        beta = narrow if gear == "NARROW" else wide
+        beta = 0 if pull else narrow if gear == "NARROW" else wide
         sign = -1 if self.q else 1
         self.acc = int(np.clip(self.acc + sign * beta, 0, ACC_MAX))
         word = self.acc >> ACC_SHIFT
         if gear == "WIDE":
-            word = int(np.clip((self.acc + sign * wide_prop) >> ACC_SHIFT, 0, WORD_MAX))
+            # whole word LSBs, as the logic's filter adds them
+            prop = min((PULL_STEPS * wide_prop + 32) >> ACC_SHIFT, 63) if pull else (wide_prop + 32) >> ACC_SHIFT
+            word = int(np.clip(word + sign * prop, 0, WORD_MAX))
         dac = self.sdm_step(word)
         window = self.window_cycles() if gear == "NARROW" else self.n // 2
         self.advance(dac, sign, window)
@@ -214,7 +221,9 @@ class Loop:
 
     def frequency_loop(self):
         """Proportional on the counted phase (integral on the frequency); the word handed over is the mean
-        over a window in which the phase neither wandered nor drifted. False for a railed word or timeout."""
+        over a window in which the phase neither wandered nor drifted. False for a railed word or timeout;
+        self.railed is then +1 for a word railed at the top (ring too slow), -1 at the bottom, else 0."""
+        self.railed = 0
         base = self.acc
         phase = 0
         window, words, first, second = 0, 0, 0, 0
@@ -225,7 +234,8 @@ class Loop:
             acc = int(np.clip(base - phase * FREQ_GAIN, 0, ACC_MAX))
             self.acc = acc
             railed = railed + 1 if acc in (0, ACC_MAX) else 0
-            if railed >= 64:
+            if railed >= FREQ_RAIL:
+                self.railed = 1 if acc == ACC_MAX else -1
                 return False
             deviation = phase - phase_start
             if abs(deviation) > FREQ_SPAN:
@@ -256,7 +266,15 @@ class Loop:
         self.samples = [int(np.floor(self.phase / 2))] * (COUNT_LATENCY + 2)
 
     def wide(self):
-        """WIDE until WIDE_WINDOWS windows in a row hold WIDE_CHANGES sign changes."""
+        """Pull-in until the first sign change, then WIDE until WIDE_WINDOWS windows in a row hold WIDE_CHANGES
+        sign changes."""
+        for cycle in range(PULL_TIMEOUT):
+            last = self.q
+            self.bang_bang("WIDE", pull=True)
+            if cycle >= 1 and self.q != last:
+                break
+        else:
+            return False
         last, changes, good = self.q, 0, 0
         for cycle in range(1, WIDE_TIMEOUT + 1):
             self.bang_bang("WIDE")
@@ -270,21 +288,22 @@ class Loop:
         return False
 
     def narrow_until_lock(self, timeout=NARROW_TIMEOUT):
-        """NARROW until a frame of two ones windows passes whole: ones, word away from the rails, and the
-        frame's d2 count. Returns the cycles taken, or None."""
-        ones, count, frame_good = 0, 0, True
+        """NARROW until two ones windows in a row pass whole: ones, word away from the rails, and the d2 count
+        over both. Every window end judges the last two, so a bad window costs one window, not a frame.
+        Returns the cycles taken, or None."""
+        ones, count, word_good = 0, 0, True
+        last_good, last_count = False, 0
         for cycle in range(1, timeout + 1):
             self.bang_bang("NARROW")
             ones += self.q
             count += self.d2_count()
-            frame_good &= RAIL_MARGIN <= self.word() <= WORD_MAX - RAIL_MARGIN
+            word_good &= RAIL_MARGIN <= self.word() <= WORD_MAX - RAIL_MARGIN
             if cycle % LOCK_WINDOW == 0:
-                frame_good &= LOCK_ONES[0] <= ones <= LOCK_ONES[1]
-                ones = 0
-            if cycle % COUNT_WINDOW == 0:
-                if frame_good and abs(count - COUNT_WINDOW * self.n // 2) <= 1:
+                good = word_good and LOCK_ONES[0] <= ones <= LOCK_ONES[1]
+                if good and last_good and abs(last_count + count - COUNT_WINDOW * self.n // 2) <= 1:
                     return cycle
-                count, frame_good = 0, True
+                last_good, last_count = good, count
+                ones, count, word_good = 0, 0, True
         return None
 
     def cold_start(self, start_error_s):
@@ -294,7 +313,15 @@ class Loop:
         self.failures = []
         for attempt in range(2):
             self.search()
-            if not self.frequency_loop():
+            settled = self.frequency_loop()
+            if not settled and self.railed and 0 <= self.band + self.railed < BANDS:
+                # a railed word moves the band once towards the rail: SEARCH keeps the highest band whose mid
+                # code lies below the target, and where a band step is wider than the fine range (thermometer
+                # segment boundaries) only the band above reaches it
+                self.band += self.railed
+                self.acc = MID_WORD << ACC_SHIFT
+                settled = self.frequency_loop()
+            if not settled:
                 self.failures.append("FREQ")
                 continue
             self.align(start_error_s)

@@ -19,7 +19,8 @@ module gv_freq #(
   output logic [4:0]       count,       // d2 cycles in the last reference cycle
   output logic [15:0]      word,        // 1/64 LSB; the averaged word once settled
   output logic             settled,
-  output logic             railed
+  output logic             railed,
+  output logic             railed_high  // railed at the top: the ring is too slow
 );
 
   localparam int STATES      = 2 * WIDTH;
@@ -113,6 +114,7 @@ module gv_freq #(
       word          <= 16'h8000;
       settled       <= 1'b0;
       railed        <= 1'b0;
+      railed_high   <= 1'b0;
       rail_cycles   <= '0;
       window_cycles <= '0;
       word_sum      <= '0;
@@ -125,6 +127,7 @@ module gv_freq #(
       word          <= load_value;
       settled       <= 1'b0;
       railed        <= 1'b0;
+      railed_high   <= 1'b0;
       rail_cycles   <= '0;
       window_cycles <= '0;
       word_sum      <= '0;
@@ -135,9 +138,14 @@ module gv_freq #(
       phase <= phase_next;
       word  <= word_next;
 
-      if (!word_railed)                                  rail_cycles <= '0;
-      else if (rail_cycles == ($bits(rail_cycles))'(RAIL_CYCLES - 1)) railed <= 1'b1;
-      else                                               rail_cycles <= rail_cycles + 1'b1;
+      if (!word_railed) begin
+        rail_cycles <= '0;
+      end else if (rail_cycles == ($bits(rail_cycles))'(RAIL_CYCLES - 1)) begin
+        railed      <= 1'b1;
+        railed_high <= word_next[15];
+      end else begin
+        rail_cycles <= rail_cycles + 1'b1;
+      end
 
       if (wandered) begin
         window_cycles <= '0;

@@ -3,7 +3,7 @@
 
 module gv_gearshift #(
   parameter int WINDOW  = 32,  // reference cycles
-  parameter int CHANGES = 10,  // sign changes a window that mark a settled relay
+  parameter int CHANGES = 6,   // sign changes a window that mark a settled relay
   parameter int WINDOWS = 2    // good windows in a row
 ) (
   input  logic clock,    // ref_clk falling edge

@@ -9,6 +9,8 @@ module gv_search #(
   input  logic        clock,      // ref_clk falling edge
   input  logic        reset_n,
   input  logic        start,      // begins at band 128
+  input  logic        band_step,  // one band up or down once the search is done
+  input  logic        band_step_up,
   input  logic [4:0]  count,      // d2 cycles in the last reference cycle
   input  logic [2:0]  half,       // N / 2
   output logic [7:0]  band,
@@ -53,6 +55,10 @@ module gv_search #(
       step     <= 3'd0;
       cycles   <= '0;
       total    <= 11'd0;
+    end else if (band_step && !busy) begin
+      // FREQ railed: the band beside the searched one, towards the rail
+      if (band_step_up && (band != 8'd255))     band <= band + 8'd1;
+      else if (!band_step_up && (band != 8'd0)) band <= band - 8'd1;
     end else if (busy) begin
       if (!counting) begin
         if (cycles == CYCLE_BITS'(SETTLE - 1)) begin

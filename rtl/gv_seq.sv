@@ -52,7 +52,7 @@ module gv_seq (
   localparam int ALIGN_CYCLES    = 5;     // ring held from the second, released on the last
   localparam int PULL_TIMEOUT    = 1536;  // 10 ns of phase (a return from holdover) at 7 ps a cycle
   localparam int WIDE_WINDOW     = 32;
-  localparam int WIDE_CHANGES    = 10;    // detector sign changes a window that mark a settled relay
+  localparam int WIDE_CHANGES    = 6;     // detector sign changes a window that mark a settled relay
   localparam int WIDE_WINDOWS    = 2;     // such windows in a row end WIDE
   localparam int WIDE_TIMEOUT    = 512;
   localparam int NARROW_TIMEOUT  = 1024;
@@ -83,6 +83,9 @@ module gv_seq (
   logic        retry_used;
   logic        relock_pending;
   logic        search_start;
+  logic        band_step;       // FREQ railed: one band towards the rail
+  logic        band_step_up;
+  logic        band_moved;      // once an attempt
   logic        freq_load;
   logic [15:0] freq_load_value;
   logic [1:0]  lor_stages;
@@ -95,6 +98,7 @@ module gv_seq (
   logic        freq_run;
   logic        freq_settled;
   logic        freq_railed;
+  logic        freq_railed_high;
   logic        shift_ready;
   logic        lock_ready;
   logic        lock_drop;
@@ -122,14 +126,16 @@ module gv_seq (
     .SHORT  (SEARCH_SHORT),
     .LONG   (SEARCH_LONG)
   ) search (
-    .clock      (clock),
-    .reset_n    (reset_n),
-    .start      (search_start),
-    .count      (count),
-    .half       (half),
-    .band       (band),
-    .done       (search_done),
-    .last_count (search_count)
+    .clock        (clock),
+    .reset_n      (reset_n),
+    .start        (search_start),
+    .band_step    (band_step),
+    .band_step_up (band_step_up),
+    .count        (count),
+    .half         (half),
+    .band         (band),
+    .done         (search_done),
+    .last_count   (search_count)
   );
 
   assign freq_run = (state == FREQ) && !lor_ref;
@@ -142,17 +148,18 @@ module gv_seq (
     .SLOPE       (FREQ_SLOPE),
     .RAIL_CYCLES (FREQ_RAIL)
   ) freq (
-    .clock      (clock),
-    .reset_n    (reset_n),
-    .code       (code),
-    .half       (half),
-    .load       (freq_load),
-    .load_value (freq_load_value),
-    .run        (freq_run),
-    .count      (count),
-    .word       (freq_word),
-    .settled    (freq_settled),
-    .railed     (freq_railed)
+    .clock       (clock),
+    .reset_n     (reset_n),
+    .code        (code),
+    .half        (half),
+    .load        (freq_load),
+    .load_value  (freq_load_value),
+    .run         (freq_run),
+    .count       (count),
+    .word        (freq_word),
+    .settled     (freq_settled),
+    .railed      (freq_railed),
+    .railed_high (freq_railed_high)
   );
 
   gv_gearshift #(
@@ -226,6 +233,9 @@ module gv_seq (
       q_last          <= 1'b0;
       relock_pending  <= 1'b0;
       search_start    <= 1'b0;
+      band_step       <= 1'b0;
+      band_step_up    <= 1'b0;
+      band_moved      <= 1'b0;
       freq_load       <= 1'b0;
       freq_load_value <= 16'h8000;
       sel             <= 2'd2;
@@ -251,6 +261,7 @@ module gv_seq (
 
       if (cycles != 11'h7FF) cycles <= cycles + 1'b1;
       search_start <= 1'b0;
+      band_step    <= 1'b0;
       freq_load    <= 1'b0;
       q_last       <= q;
       if (state != WIDE) pulling <= 1'b1;
@@ -325,8 +336,21 @@ module gv_seq (
             end else if (freq_load) begin
               give_up = 1'b0;
             end else if (freq_railed) begin
-              // a saturated word cannot reach the target: retry once like any timeout
-              give_up = 1'b1;
+              if (!band_moved && !holdover && (freq_railed_high ? (band != 8'd255) : (band != 8'd0))) begin
+                // SEARCH keeps the highest band whose mid code lies below the target. Where a band step
+                // is wider than the fine range (a thermometer segment boundary), only the band above
+                // reaches the target, so a railed word moves the band once and FREQ starts again.
+                band_step       <= 1'b1;
+                band_step_up    <= freq_railed_high;
+                band_moved      <= 1'b1;
+                freq_load       <= 1'b1;
+                freq_load_value <= 16'h8000;
+                cycles          <= 11'd0;
+                give_up = 1'b0;
+              end else begin
+                // a saturated word cannot reach the target: retry once like any timeout
+                give_up = 1'b1;
+              end
             end else if (freq_settled) begin
               state  <= holdover ? WIDE : ALIGN;
               cycles <= 11'd0;
@@ -449,6 +473,7 @@ module gv_seq (
         if (enter_search) begin
           state           <= SEARCH;
           cycles          <= 11'd0;
+          band_moved      <= 1'b0;
           holdover        <= 1'b0;
           mux_sel         <= 1'b0;
           qbuf_en         <= 1'b0;

@@ -1,4 +1,5 @@
 import importlib.util
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -660,3 +661,36 @@ def test_loop_level_keeps_a_band_whose_decks_agree(level):
     band, code, curve = loop.choose_code(corner, 77, band_fit)
     band, centre, curve, done = loop.loop_level(corner, band, band_fit, code, curve)
     assert band == 77 and abs(corner.loop_hz(band, centre) / 600e6 - 1) < 100e-6 and list(done) == [code]
+
+
+def test_a_loop_run_stopped_by_the_solver_runs_once_more_at_the_retry_step(tmp_path, monkeypatch):
+    loop = loop_module()
+    steps = []
+
+    def simulate(folder, name, text):
+        steps.append(float(re.search(r"(?m)^\.param max_step=(\S+)", text)[1]))
+        (folder / "loop.sp").write_text(text)
+        if len(steps) == 1:
+            raise RuntimeError("ngspice failed in loop.sp: doAnalyses: TRAN:  Timestep too small; time = 1.07836e-06")
+        return folder / "loop.data"
+
+    monkeypatch.setattr(loop, "simulate", simulate)
+    monkeypatch.setattr(loop, "copy_logic", lambda folder: None)
+    monkeypatch.setattr(loop.measure, "read_wrdata", lambda data, vectors: {"data": str(data)})
+    corner = loop.Corner(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 1.2)
+    corner.loop_run("closed", {})
+    assert steps == [loop.MAX_STEP, loop.RETRY_STEP] and corner.steps["closed"] == loop.RETRY_STEP
+    assert (tmp_path / "closed" / "loop.step33ps.sp").exists()
+
+
+def test_a_loop_run_with_another_failure_stops(tmp_path, monkeypatch):
+    loop = loop_module()
+
+    def simulate(folder, name, text):
+        raise RuntimeError("ngspice failed in loop.sp: Error: unknown subckt")
+
+    monkeypatch.setattr(loop, "simulate", simulate)
+    monkeypatch.setattr(loop, "copy_logic", lambda folder: None)
+    corner = loop.Corner(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 1.2)
+    with pytest.raises(RuntimeError, match="unknown subckt"):
+        corner.loop_run("closed", {})

@@ -114,6 +114,60 @@ def test_no_lock_with_a_stuck_detector():
     assert model.narrow_until_lock(512) is None
 
 
+def gap_tables():
+    """Bands 0.5 % apart with a 4 % step into band 48, wider than the +-1.9 % fine range; 600 MHz lies 1 %
+    below band 48 at code 64 and out of band 47's reach."""
+    bands = np.arange(256)
+    band_hz = 606e6 * 1.005 ** (bands - 48) * np.where(bands >= 48, 1.0, 1 / 1.04)
+    return Tables(band_hz, 300.0 * (np.arange(128) - 64), 200.0, 50e-9, 0.0, 0.0)
+
+
+def test_railed_word_moves_the_band_once():
+    tables = gap_tables()
+    model = loop.Loop(Plant(tables, 2), 12, loop.Gains(k=2, share=0).fill(tables.fine_ppm), seed=2)
+    assert model.search() == 47
+    cycles = model.cold_start(0.2e-9)
+    assert cycles is not None and model.band == 48 and model.failures == []
+
+
+class ScriptedLoop(loop.Loop):
+    """NARROW with a detector that plays a given q sequence and an exact d2 count."""
+
+    def __init__(self, qs):
+        tables = linear_tables()
+        super().__init__(Plant(tables), 12, loop.Gains(k=2, share=0).fill(tables.fine_ppm))
+        self.script = iter(qs)
+
+    def bang_bang(self, gear, pull=False):
+        self.q = next(self.script)
+
+    def d2_count(self):
+        return self.n // 2
+
+
+def window(ones):
+    return [1] * ones + [0] * (loop.LOCK_WINDOW - ones)
+
+
+def test_lock_judged_at_every_window_end():
+    # one unbalanced window, then two good ones: lock at the third window, not at the end of the second frame
+    model = ScriptedLoop(window(100) + window(60) + window(70) + window(64))
+    assert model.narrow_until_lock(4 * loop.LOCK_WINDOW) == 3 * loop.LOCK_WINDOW
+
+
+def test_lock_needs_two_good_windows_in_a_row():
+    model = ScriptedLoop((window(64) + window(100)) * 4)
+    assert model.narrow_until_lock(8 * loop.LOCK_WINDOW) is None
+
+
+def test_pull_in_freezes_the_integral_and_takes_the_large_step():
+    model = loop_at(1e-9)   # fb late: q = 0, raise
+    acc = model.acc
+    model.bang_bang("WIDE", pull=True)
+    # 300 ppm a code: the wide proportional step saturates at 255 accumulator LSBs, the pull-in at 63 word LSBs
+    assert model.q == 0 and model.acc == acc and model.dac == (loop.MID_WORD + 63) >> 3
+
+
 def test_search_ends_near_the_target():
     tables = nominal_tables()
     model = loop.Loop(Plant(tables), 10, loop.Gains(k=2, share=0).fill(tables.fine_ppm))

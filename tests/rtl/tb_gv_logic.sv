@@ -323,6 +323,21 @@ module tb_gv_logic;
     plant.shift = 0.0;
     wait_lock("back at 50 MHz", 4000, cycles);
 
+    // SEGMENT GAP: bands 47 and 48 4 % apart, wider than the fine range, target 1 % below band 48 at mid
+    // (N = 10). SEARCH keeps band 47, FREQ rails high and moves to band 48, which locks without a retry.
+    apb_write(6'h00, 32'h0, error);
+    plant.gap   = 0.04;
+    plant.shift = 500e6 / (plant.band_low_hz * (plant.band_ratio ** 48) * 1.04) * 1.01 - 1.0;
+    apb_write(6'h00, 32'h3, error);
+    wait_lock("target in a segment gap", 4000, cycles);
+    $display("target in a segment gap: lock after %0d reference cycles", cycles);
+    apb_read(6'h08, data);
+    $display("target in a segment gap: band %0d", data);
+    check("target in a segment gap: band 48", data == 32'd48);
+    apb_read(6'h04, data);
+    check("target in a segment gap: no retry", !data[9]);
+    plant.gap = 0.0;
+
     // END BAND: target 0.5 % inside band 255's reach locks, 0.5 % outside fails (N = 12)
     apb_write(6'h00, 32'h0, error);
     plant.shift = 600e6 / (plant.band_low_hz * (plant.band_ratio ** 255) * (1.0 + 63.0e-6 * plant.code_ppm))

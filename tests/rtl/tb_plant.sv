@@ -25,6 +25,7 @@ module tb_plant (
   real prop_ppm      = 200.0;   // between the two q states
   real tau_cycles    = 2.5;     // DAC filter
   real shift         = 0.0;     // every band moved by this fraction
+  real gap           = 0.0;     // extra step into band 48 and above, as at a segment boundary
   real q_delay_ps    = 300.0;
   real start_error_ps = 0.0;   // added to the ring start after a release
 
@@ -42,7 +43,7 @@ module tb_plant (
     proportional = 0.0;
     if (prop_en && win) proportional = q ? -0.5e-6 * prop_ppm : 0.5e-6 * prop_ppm;
     return band_low_hz * (band_ratio ** band) * (1.0 + 1e-6 * code_ppm * (vc_code - 64.0))
-           * (1.0 + shift) * (1.0 + proportional);
+           * (1.0 + shift) * (band >= 48 ? 1.0 + gap : 1.0) * (1.0 + proportional);
   endfunction
 
   // DAC FILTER, one step a reference cycle

@@ -72,13 +72,17 @@ The logic runs on ref_clk, except the free-running Gray counter, the proportiona
 run on the divided oscillator clock d2. After enable the sequencer goes START, SEARCH (binary band search by
 frequency count), FREQ (a counter loop on the integral word), ALIGN (ring and dividers held and released on a
 reference edge), WIDE (a proportional-only pull-in, then the wide gear), NARROW and LOCKED. Every state has a
-timeout; expiry, or a word railed in FREQ, gives one retry from SEARCH and then CAL_FAIL. A divider change acts
-only through RELOCK, and every entry to SEARCH first puts the clock mux on bypass and gates the phases. Loss of
-reference is flagged by the watchdog after three missing reference periods; it freezes the codes through a kit
-clock gate and holds the outputs on the loop. A reference lost during ALIGN stops d2, so a one-shot of about 40 ns
-(rppd and cap_cmim) must release the ring and dividers; it is not built yet and stands in `signoff/pending`.
+timeout; expiry gives one retry from SEARCH and then CAL_FAIL. A word railed in FREQ first moves the band one
+step towards the rail and restarts FREQ, since a band step can be wider than the fine range at a segment
+boundary of the bank; a second rail counts as a timeout. The lock detector judges the last two windows of 128
+cycles at the end of every window (ones 64 ± 16 in each, the word at least 16 LSB from a rail, the d2 count over
+both within 128 N ± 1). A divider change acts only through RELOCK, and every entry to SEARCH first puts the
+clock mux on bypass and gates the phases. Loss of reference is flagged by the watchdog after three missing
+reference periods; it freezes the codes through a kit clock gate and holds the outputs on the loop. A reference
+lost during ALIGN stops d2, so a one-shot of about 40 ns (rppd and cap_cmim) must release the ring and dividers;
+it is not built yet and stands in `signoff/pending`.
 
-Synthesised to kit cells (`make rtl`, typical Liberty): 3329 cells and 58 109 µm² for `gv_logic`, with 619 flops
+Synthesised to kit cells (`make rtl`, typical Liberty): 3661 cells and 61 163 µm² for `gv_logic`, with 635 flops
 and one clock gate; 310 cells and 4 541 µm² for `gv_loop`. It has not been through the kit's OpenROAD flow yet.
 
 The register port is APB on ref_clk (paddr[5:0], 32-bit data, pready always high). A write to a read-only
@@ -94,14 +98,14 @@ never fail; an unmapped word reads 0.
 | 0x10 | WIN8 | RW | 3:0 k, proportional window in d2 cycles; 7:4 share, cycles in 16 that use k + 1 | 0x02 |
 | 0x14 | WIN10 | RW | as WIN8, for N = 10 | 0x82 |
 | 0x18 | WIN12 | RW | as WIN8, for N = 12 | 0x03 |
-| 0x1C | COUNT | RO | 15:0 d2 count of the last lock frame (NARROW, LOCKED) or of the last search step | 0 |
+| 0x1C | COUNT | RO | 15:0 d2 count of the last two lock windows (NARROW, LOCKED) or of the last search step | 0 |
 | 0x20–0x3C | GAIN0–GAIN7 | RW | gains for DAC codes 16 i to 16 i + 15, in 1/64 word LSB: 7:0 narrow integral; 15:8 wide integral; 23:16 wide proportional (whole LSB) | 0x80_09_04 |
 
 State codes: 0 OFF, 1 START, 2 SEARCH, 3 FREQ, 4 ALIGN, 5 WIDE, 6 NARROW, 7 LOCKED, 8 RELOCK, 9 CAL_FAIL.
 Writing a new nsel while enabled starts RELOCK. Writing enable = 0 sends the mux to bypass at once, gates the
 phases four cycles later and powers down two cycles after that. The window and gain registers are written from
-the model's shipped settings (window k = 3, 3 and 4 for N = 8, 10 and 12, the same at every corner); their reset
-values are not those settings.
+the model's shipped settings (WIN8, WIN10 and WIN12 0x83, 0x83 and 0x43, a narrow integral of 4 ppm, the same at
+every corner); their reset values are not those settings.
 
 ## Results
 

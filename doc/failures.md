@@ -419,6 +419,11 @@ and stand in `signoff/pending` or in the README's results where they touch a row
   deck's 110). Fixed: the loop is closed at edge 13 (265 ns), and one open run at the search's code gives the two
   decks' ratio; where the target's code on the loop deck falls outside 16 to 111, the band and code are chosen
   again for the target over that ratio (pytest cases: a 1.3 % ratio moves the band; equal decks keep it).
+- With that fix the tt loop settled (band 78, codes 85 and 86, schematic, `signoff sim` of the loop bench): its
+  error fell from 43 ps to within ±4.3 ps by the 27th cycle; but the closed run stopped at 1.078 µs on a time step
+  too small, in KLU and again in SPARSE, where ref_clk and fb rose 0.4 ps apart and the detector's race began with
+  ck and dk 13 mV apart. The same deck at a 32 ps step ran through that edge (hand run). A run that stops so now
+  runs once more at 32 ps; the closed run prints its step (max_step_ps).
 
 ## Logic
 
@@ -447,6 +452,23 @@ and stand in `signoff/pending` or in the README's results where they touch a row
   1 µs from enable, while the start bench releases hold 300 ns after enable once the bias has settled (within
   0.21 µs at every corner). Fixed: START is 15 cycles (300 ns) in `gv_seq` and in the model's sequencer; the
   logic bench still passes its 15 cases (`signoff sim ... logic`, failures 0, lor_periods 4.92).
+- At a segment boundary of the band bank the band step is wider than a band's fine range (tt tables of the model
+  bench, schematic: 4.7 % from band 31 to 32, 3.6 % from 47 to 48, 3.1 % from 63 to 64, against about ±1.5 %).
+  SEARCH keeps the highest band whose mid code lies below the target, so a target in such a gap railed FREQ's word
+  at 1023, and the retry found the same band: 26 of 100 model starts at N = 10 ended in CAL_FAIL. Fixed: a railed
+  word moves the band once towards the rail and FREQ starts again from the mid word (`gv_seq`, `gv_search`,
+  `gv_freq`, and the model); a second rail counts as a timeout. Case "target in a segment gap" in `tb_gv_logic`
+  fails on the old logic (band 47, retry, no lock in 4000 cycles) and locks on band 48 without a retry.
+- The wide gear's exit asked for 10 sign changes in each of two windows of 32 cycles. The settled wide relay of
+  the current oscillator makes 11.6 to 13.5 a window on average, and fewer than 10 in 17 to 20 % of windows at
+  N = 8 and 12 (model, tt tables), so starts sat in a settled WIDE for hundreds of cycles. At 8 changes the ff_cold
+  tables still timed out 2 of 100 starts at N = 8: the fine slope at that lock code is 500 to 660 ppm a code, so
+  the gains fitted at tt are 1.6 times larger there and the settled relay makes 5 to 8 changes. A relay that is
+  still pulling in or orbiting makes 0 to 3. The exit is now 6 changes (no settled window at tt falls below it);
+  the lock detector, not the gear change, decides lock.
+- The lock detector judged fixed frames of two windows, so one window that missed 64 ± 16 cost a whole frame.
+  It now judges the last two windows at every window end, with the same conditions; the count drop is judged
+  there too, over the last two windows.
 
 ## Loop model
 
@@ -469,7 +491,33 @@ and stand in `signoff/pending` or in the README's results where they touch a row
 - Open (agreement): the first run of the agree bench at tt (by hand through `signoff sim` on a configuration with
   the bench added, 2856 CPU s) gave step_error_pct = 680 %: the loop deck had not settled, since each change of q
   knocks the ring 6 to 9 ps slow (proportional unit, above), which the model does not have.
-- Open: at tt the bands below 32 do not switch the phase buffer (Q6), so SEARCH cannot bracket 400 MHz, N = 8
-  cannot lock and lock_us reads 400 µs (the run's end) for N = 8.
-- Open: at N = 12 the lock code sat on the steep part of the old fine slope (about 1000 ppm a code), and WIDE timed
-  out in 27 to 51 of 100 starts. This fit was made before the oscillator of Q4 and Q5 was in.
+- At tt the bands below 32 did not switch the phase buffer (Q6), so SEARCH could not bracket 400 MHz and N = 8
+  could not lock. The CI run's tt tables bracket it (N = 8 locks at band 26).
+- At N = 12 the lock code sat on the steep part of the old fine slope (about 1000 ppm a code), and WIDE timed
+  out in 27 to 51 of 100 starts. This fit was made before the oscillator of Q4 and Q5 was in; the notes below
+  take the CI run's fit.
+- The model had no pull-in, which the logic has had since its first bench. Its WIDE started with the integral on
+  from up to 1 ns of phase and up to 1000 ppm from FREQ, and the relay orbited ±1 ns over about 400 cycles: 22 of
+  100 starts at N = 8 timed out in WIDE (tt tables, schematic). The model now has the logic's pull-in (integral
+  frozen, 16 wide proportional steps until the first sign change) and its whole-LSB proportional terms.
+- The shipped GAIN0..7 were fitted to the fine curve before Q4, about 900 ppm a code. At the current 200 to 390 ppm
+  a code every step was 2 to 2.5 times short of its ppm (wide integral 5 ppm, not 12). Refitted to the tt curves
+  of bands 27, 48 and 77.
+- A narrow integral of 1 ppm a cycle left the ring's flicker (corner 2.1 MHz at tt) to the proportional unit, so a
+  locked loop's ones count spread by 18 (sd) about 64 a window of 128 cycles. Half of the lock frames missed
+  64 ± 16 and 3 % of windows fell outside the drop rule's 64 ± 40, so a locked loop would also drop lock about
+  every 80 µs (model, NARROW from the lock point, tt tables and noise). At 4 ppm the spread is 6 to 7.
+- At ff_cold the ring's flicker corner is 9.1 MHz. With windows of 2.5 d2 cycles at N = 8 and 10 the locked phase
+  wandered ±50 to 90 ps (30 to 50 ps rms), a start at N = 8 timed out in NARROW and lock_us read 61.3 µs. The
+  windows are now 3.5, 3.5 and 3.25 (N = 8, 10, 12): 13 to 17 ps rms at ff_cold at N = 8 and 10. N = 12 at 3.5
+  reads 2.24 MHz at tt.
+- With these fixes the model bench (`--reuse`, schematic tables and noise of the CI run at tt and of a model run
+  at ff_cold) locks all 300 starts at each corner. tt: lock_us 25.6, 27.4 and 26.0 µs, medians 21.6 to 21.8 µs
+  (was 6 to 11 of 100 without lock), bw_mhz 1.65, 1.71 and 1.37, rj_ps 4.26. ff_cold: lock_us 37.6, 31.8 and
+  28.6 µs (was 70, 20 and 8 of 100 without lock), bw_mhz 1.32, 1.27 and 1.27.
+- Open: the bw figure is not stable against the bench's seed. At tt, N = 8, the same settings read 1.65, 0.91,
+  1.85 and 2.74 MHz at seeds 1 to 4, and N = 10 1.71, 0.92, 3.07 and no −3 dB point. Only seed 1 is judged.
+- Open: on the ss_hot tables of the CI run (with tt noise, as that corner's noise runs did not finish) no band
+  reaches 600 MHz, and 400 MHz falls in a 6 % gap between bands 75 and 76, wider than both fine ranges (±1 %):
+  31 of 100 starts at N = 8 and 94 at N = 12 fail, which the logic cannot mend. At N = 10 all lock, the worst
+  in 66.3 µs after a retry (band 147's fine curve flattens above code 91).
