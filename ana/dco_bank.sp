@@ -164,19 +164,19 @@ XW14B tail_b t14 inject14b vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.1
 
 * BINARY BITS
 XSB0 binary0 b0 vss vss sg13_lv_nmos w=0.375u l=0.13u ng=1 as=0.1275p ad=0.1275p ps=1.43u pd=1.43u
-XNB0A tail_a nbias binary0 vss sg13_lv_nmos w=0.225u l=1.25u ng=1 as=0.0765p ad=0.0765p ps=1.13u pd=1.13u $ half a unit a half, minimum width
-XNB0B tail_b nbias binary0 vss sg13_lv_nmos w=0.225u l=1.25u ng=1 as=0.0765p ad=0.0765p ps=1.13u pd=1.13u
+XNB0A tail_a nbias binary0 vss sg13_lv_nmos w=0.235u l=1.25u ng=1 as=0.0799p ad=0.0799p ps=1.15u pd=1.15u $ half a unit a half; the four bits are trimmed to one step of 0.98 of a segment's sixteenth (0.225 um gave 6 % under its share, from the narrow channel), so a segment boundary steps by about a quarter of a bit at code 0 at ff_cold, where the segment's M_P slice takes its share
+XNB0B tail_b nbias binary0 vss sg13_lv_nmos w=0.235u l=1.25u ng=1 as=0.0799p ad=0.0799p ps=1.15u pd=1.15u
 
 XSB1 binary1 b1 vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
-XNB1A tail_a nbias binary1 vss sg13_lv_nmos w=0.45u l=1.25u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
-XNB1B tail_b nbias binary1 vss sg13_lv_nmos w=0.45u l=1.25u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+XNB1A tail_a nbias binary1 vss sg13_lv_nmos w=0.465u l=1.25u ng=1 as=0.1581p ad=0.1581p ps=1.61u pd=1.61u $ one unit, trimmed as b0
+XNB1B tail_b nbias binary1 vss sg13_lv_nmos w=0.465u l=1.25u ng=1 as=0.1581p ad=0.1581p ps=1.61u pd=1.61u
 
 XSB2 binary2 b2 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XNB2A tail_a nbias binary2 vss sg13_lv_nmos w=0.9u l=1.25u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u
-XNB2B tail_b nbias binary2 vss sg13_lv_nmos w=0.9u l=1.25u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u
+XNB2A tail_a nbias binary2 vss sg13_lv_nmos w=0.91u l=1.25u ng=1 as=0.3094p ad=0.3094p ps=2.5u pd=2.5u $ two units, trimmed as b0
+XNB2B tail_b nbias binary2 vss sg13_lv_nmos w=0.91u l=1.25u ng=1 as=0.3094p ad=0.3094p ps=2.5u pd=2.5u
 
 XSB3 binary3 b3 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XNB3A tail_a nbias binary3 vss sg13_lv_nmos w=1.8u l=1.25u ng=1 as=0.612p ad=0.612p ps=4.28u pd=4.28u
-XNB3B tail_b nbias binary3 vss sg13_lv_nmos w=1.8u l=1.25u ng=1 as=0.612p ad=0.612p ps=4.28u pd=4.28u
+XNB3A tail_a nbias binary3 vss sg13_lv_nmos w=1.745u l=1.25u ng=1 as=0.5933p ad=0.5933p ps=4.17u pd=4.17u $ four units, trimmed as b0 (1.8 um with the short lower bits: 7 to 8 overlap 1.8 % at ss_hot; with bits at a full sixteenth code 0 at ff_cold fell at segment boundaries)
+XNB3B tail_b nbias binary3 vss sg13_lv_nmos w=1.745u l=1.25u ng=1 as=0.5933p ad=0.5933p ps=4.17u pd=4.17u
 
 .ends

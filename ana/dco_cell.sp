@@ -3,7 +3,7 @@
 * INVERTER PAIR
 XMPN outn inp vdda vdda sg13_lv_pmos w=24u l=0.26u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u $ carries the top band current with the tail above 0.15 V
 XMPP outp inn vdda vdda sg13_lv_pmos w=24u l=0.26u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
-XMNN outn inp tail vss sg13_lv_nmos w=8u l=0.26u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ 2 x Lmin for flicker
+XMNN outn inp tail vss sg13_lv_nmos w=8u l=0.26u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ 2 x Lmin for flicker; 10 um ran band 255 7 % faster at ss_hot but held bands 128 to 255 in the common-mode latch at ff_cold
 XMNP outp inn tail vss sg13_lv_nmos w=8u l=0.26u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
 * INPUT TO OUTPUT RESISTORS
@@ -32,6 +32,6 @@ XMLP outp outn tail vss sg13_lv_nmos w=16u l=0.26u ng=4 as=4.24p ad=3.04p ps=26.
 * vc stays on the port list; M_C and M_P sit beside the tails in dco_bank
 
 * NODE CAPACITANCE
-XCL outp outn cap_cmim w=8.5u l=8.5u $ sets the band range, less sensitive to wiring than device capacitance
+XCL outp outn cap_cmim w=7.5u l=7.5u $ sets the band range, less sensitive to wiring than device capacitance; 7.5 um puts band 255 at ss_hot near 640 MHz with the 41 uA bias (8.5 um: 587 MHz)
 
 .ends

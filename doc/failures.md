@@ -128,6 +128,32 @@ and stand in `signoff/pending` or in the README's results where they touch a row
   point (1 µs in 1 ns steps, `optran 1 1 1 1n 1u 0`) converges in the same deck with no change to the circuit
   (hand run, ff_cold: dco_us 0.301). The bench now uses it.
 
+- (band_high, band_overlap) The band bench read band 255 at 580.5 MHz at ss_hot and an overlap of 1.8 % at band 7
+  (CI run of 871bfe5, schematic). Hand decks of the bench's circuit (cgm_bias, DAC, stage A, one band and code a case): band 255's
+  tails sit at 0.14 V, where the bank gives 500 µA of the 870 µA it gives saturated, but the pull-down sets the top,
+  not the current: a 12 µm ring NMOS ran band 255 11 % faster with the tail 7 mV higher, and 9 % less bias cost the
+  top 1 % and band 0 7 %. The overlap miss was the binary bits: a DC ladder of the bank (tails held at 0.46 V, vc at
+  the DAC's ends, ss_hot) gave b0 and b1 (0.225 and 0.45 µm) 6 % under their share against 0.6 % for b3, so band 7 to
+  8 stepped 1.29 bits. Fixed by the bits trimmed to one step of 0.98 of a segment's sixteenth (b0 0.235, b1 0.465, b2
+  0.91, b3 1.745 µm), XRS 12.95 to 16.5 µm (41, 34 and 40 µA at tt, ss_hot and ff_cold against 50, 37 and 55: the step
+  falls against the base's fine range, which is not on nbias, and the bias spreads less over the corners), XCL 8.5 to
+  7.5 µm for the top, and dco_prop's slices and dummies at 0.765 of their width. Band bench (schematic): ss_hot low
+  188.1, high 639.0 MHz, overlap 27.5 % (band 15), prop 122 to 195 ppm over bands 64 to 255; ff_cold low 368.5, high
+  1242.1 MHz, overlap 72.5 %, prop 298 to 389 ppm; tt low 266.0, high 949.0 MHz, overlap 56.6 %, prop 176 to 224 ppm;
+  no reversals. bench/dco_ends.sp starts bands 0 and 255 at full swing at all seven corners, and so does its copy with
+  cgm_bias in place of the 50 µA stand-in (its inverter loads are lighter than stage A's; ss_hot 208.1 and 680.2 MHz,
+  ff_cold 406.6 and 1360.6 MHz).
+- Tried on the way: a 10 µm ring NMOS (band 255 7 % faster at ss_hot) held bands 128 to 255 in the common-mode latch
+  at ff_cold (the band bench's sweeps from 191 and 255 down, and a hand start at either band); 12 µm held band 0
+  there. Bits at a full sixteenth (b0 0.24 to b3 1.79 µm): at code 0 at ff_cold each segment boundary stepped −0.36 to
+  +0.13 MHz, since the new segment's M_P slice takes back about a bit there (the shorter bits before left 1.2 to 2.7 MHz),
+  and the bench read bands 64 and 128 as loose and gave no figures. Slices at 0.85: 410 ppm at band 192, ff_cold; the
+  7.5 µm capacitor and the lower bias had raised the ff_cold step at bands 192 and 255 from 360 and 332 to 453 ppm
+  with the slices as they were.
+- Open: the boundary step at code 0, ff_cold is about a quarter of a bit (DC ladder; residue_max 0.33 against the 0.35
+  the bench trusts), and the overlap at ss_hot is least at band 15 to 16 (27.5 %), where the M_P slice takes back less
+  and the boundary step is the larger: the two corners pull against each other through the bits' total.
+
 ## DAC, bias and reference receiver
 
 - One inverter a bit gave a vc that falls with the code, and two inverters a bit with a seven-section ladder and a
