@@ -15,10 +15,10 @@ VSUPPLY supply 0 {vdd}
 RSUPPLY supply vdda 1
 VLOAD vload 0 {vdd}
 
-* BIAS STAND-IN FOR CGM_BIAS
-VBIAS biassupply 0 {vdd}
-IBIAS biassupply nbias 50u
-XDIODE nbias nbias 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* BIAS: the project's cgm_bias, whose current moves with the corner (41, 34 and 40 uA at tt, ss_hot and ff_cold)
+.include $ROOT/ana/cgm_bias.sp
+VPD pd 0 0
+XBIAS vdda 0 pd nbias pbias cgm_bias
 
 * CODE LINES
 VT0 t0drive 0 {floor(band/16) > 0 ? vdd : 0}
@@ -85,6 +85,8 @@ XLOAD270 sense270 r270 vload 0 sg13g2_inv_1
 
 .control
 set noaskquit
+* the bias's start-up leaves the operating point to the transient fallback, as in the start bench
+optran 1 1 1 1n 1u 0
 foreach case 0 1
   if $case = 1
     alterparam band = 255
@@ -108,6 +110,7 @@ foreach case 0 1
   meas tran s_lo min v(sense0) from=30n to=40n
   meas tran s_hi max v(sense0) from=30n to=40n
   meas tran tail_avg avg v(xdco.tail_a) from=30n to=40n
+  meas tran nbias_avg avg v(nbias) from=30n to=40n
   meas tran r180_avg avg v(r180) from=30n to=40n
   meas tran r90_avg avg v(r90) from=30n to=40n
   meas tran tailb_avg avg v(xdco.tail_b) from=30n to=40n
