@@ -18,11 +18,13 @@ from model.plant import Plant, load_tables  # noqa: E402
 DIVIDERS = (8, 10, 12)
 STARTS = 100
 LOCK_LIMIT_US = 40
-RUN_CYCLES = 1 << 16
+RUN_CYCLES = 1 << 16         # jitter and noise-by-source runs
+BW_CYCLES = 1 << 20          # the probe's run: at 2^16 the -3 dB point of one setting read 0.9 to 2.7 MHz by seed
 LIMIT_CYCLES = 1 << 13
 COLD_CYCLES = 1 << 12         # longer than a start that passes the row
 ALIGN_ERROR_S = 1e-9         # start error after ALIGN, designed bound
-PROBE_SHARE = 0.25           # reference probe rms against the detector's input jitter
+PROBE_SHARE = 0.5            # reference probe rms against the detector's input jitter: adds at most 12 % to it,
+                             # and leaves the coherence at the output 0.01 to 0.06 (a quarter of it at 0.25)
 JITTER_N = 12
 
 # SHIPPED SETTINGS, one per N at every corner: narrow window k and the share of cycles that use k + 1,
@@ -31,15 +33,21 @@ JITTER_N = 12
 # lock window. A narrow integral of 1 ppm a cycle left the proportional unit to carry it, so the ones count of a
 # locked loop spread by 18 (sd) about 64: half the lock frames failed 64 +- 16 and 3 % of windows fell outside
 # the drop rule's 64 +- 40. At 4 ppm the spread is 6 to 7 at tt (block runs, 200 windows from the lock point).
-# k: at ff_cold a window of 2.5 leaves 30 to 50 ps rms (N = 8, 10) and slow locks; 3.5 gives 13 to 17 ps and
-# bw 1.3 MHz there, 1.65 and 1.71 MHz at tt. N = 12 at 3.5 reads 2.24 MHz at tt, so it keeps 3.25. The bw figure
-# of one setting moves by a factor of 2 or more from seed to seed (bench seed 1 is the one judged).
+# The bang-bang gain follows 1 / (detector input rms): 3 to 4 ps at tt, 15 to 45 ps at ff_cold, where the flicker
+# is not tracked. One window reads 2 to 2.4 times the bandwidth at tt that it reads at ff_cold (banded transfer,
+# 2^20 cycles), so no window puts both inside 0.8 to 1.6 MHz; the windows centre them on the row's 0.5 to 2.
+# k: N = 8 and 10 at 3.5 read 3.0 and 3.3 MHz at tt. At 5 ppm, N = 8 at 2.625 reads 1.5 MHz at tt and 0.68 at
+# ff_cold; N = 10 at 2.5 reads 1.57 and 0.79 (at 2.625: 1.74 at tt, and 34 us to lock at ff_cold). N = 12 at
+# 3.25 reads 1.4 at tt and 1.2 at ff_cold.
+# narrow integral: 5 ppm. At 4 ppm one of 100 starts at ff_cold, N = 8, timed out in NARROW with a window under
+# 2.875 (lock 62 us): the flicker spoils the lock windows' ones count. 6 ppm puts every ff_cold lock under 32 us,
+# but the integral's peaking doubles the locked error there (43 to 53 ps rms); 8 ppm loses lock there.
 SHIPPED = {
-    8: dict(k=3, share=8),
-    10: dict(k=3, share=8),
+    8: dict(k=2, share=10),
+    10: dict(k=2, share=8),
     12: dict(k=3, share=4),
 }
-NARROW_PPM = 4.0
+NARROW_PPM = 5.0
 WIDE_PPM = 12.0
 WIDE_PROP_PPM = 150.0
 
@@ -49,9 +57,9 @@ WIDE_PROP_PPM = 150.0
 # as of this revision, bands 27, 48 and 77, 96 to 390 ppm a code). The wide proportional step saturates at
 # 255, four word LSBs.
 SHIPPED_GAIN = {
-    8: [(21, 64, 255), (10, 30, 255), (9, 26, 255), (6, 19, 236), (6, 17, 210), (8, 24, 255), (9, 26, 255), (10, 29, 255)],
-    10: [(16, 48, 255), (8, 24, 255), (7, 21, 255), (5, 16, 198), (5, 16, 203), (7, 21, 255), (8, 24, 255), (9, 28, 255)],
-    12: [(29, 88, 255), (10, 31, 255), (8, 24, 255), (7, 21, 255), (7, 22, 255), (10, 29, 255), (12, 36, 255), (12, 37, 255)],
+    8: [(27, 64, 255), (12, 30, 255), (11, 26, 255), (8, 19, 236), (7, 17, 210), (10, 24, 255), (11, 26, 255), (12, 29, 255)],
+    10: [(20, 48, 255), (10, 24, 255), (9, 21, 255), (7, 16, 198), (7, 16, 203), (9, 21, 255), (10, 24, 255), (12, 28, 255)],
+    12: [(37, 88, 255), (13, 31, 255), (10, 24, 255), (9, 21, 255), (9, 22, 255), (12, 29, 255), (15, 36, 255), (16, 37, 255)],
 }
 
 
@@ -168,14 +176,16 @@ def worst_lock_us(times):
 def narrow_figures(tables, n, corner_noise_model, seed=1):
     """Bandwidth, random jitter and the noiseless limit cycle of NARROW at the lock point. The bandwidth is
     the jitter transfer from a small white probe on the reference edges, on top of every noise source, so
-    that the detector's gain is the one that the corner's noise sets."""
+    that the detector's gain is the one that the corner's noise sets. The transfer is read in third-octave
+    bands of a run of BW_CYCLES and its -3 dB point from a fit near the crossing (model/loop.py bandwidth()):
+    seeds 1 to 4 then agree within 8 % at tt and ff_cold."""
     plant = Plant(tables, seed)
     gains = shipped_gains(n)
     band, word = loop.lock_point(plant, n, gains)
     errors, _, _ = loop.locked(plant, n, gains, corner_noise_model, 8192, seed, band, word)
     probe_rms = PROBE_SHARE * float(np.std(errors))
-    probe = np.random.default_rng(seed + 1000).normal(0, probe_rms, RUN_CYCLES)
-    errors, reference, _ = loop.locked(Plant(tables, seed), n, gains, corner_noise_model, RUN_CYCLES, seed, band, word, probe)
+    probe = np.random.default_rng(seed + 1000).normal(0, probe_rms, BW_CYCLES)
+    errors, reference, _ = loop.locked(Plant(tables, seed), n, gains, corner_noise_model, BW_CYCLES, seed, band, word, probe)
     try:
         bw, f, gain = loop.bandwidth(reference, errors + reference)
     except ValueError as error:

@@ -405,22 +405,80 @@ def rms_in_band(x, f_low=10e3, f_high=25e6, segment=None):
     return float(np.sqrt(np.sum(psd.real[band]) * df))
 
 
-def transfer(reference, output, segment=1024):
-    """Jitter transfer |S_xy| / S_xx from the reference's edges to the output's, smoothed over five bins."""
+BAND_FRACTION = 3        # bands of the jitter transfer, per octave
+BAND_BINS = 4            # bins a band at least: below 1 MHz a third of an octave holds fewer at segments of 1024
+BAND_LOW_HZ = 100e3      # lowest band edge
+FIT_OCTAVES = 1.0        # bands each side of the -3 dB crossing that its fit takes
+
+
+def _checked(reference, output, segment):
+    reference, output = np.asarray(reference, float), np.asarray(output, float)
+    if reference.ndim != 1 or reference.shape != output.shape:
+        raise ValueError(f"reference {reference.shape} and output {output.shape} are not two runs of one length")
+    if len(reference) < 4 * segment:
+        raise ValueError(f"{len(reference)} samples are too few for segments of {segment}")
+    if not (np.all(np.isfinite(reference)) and np.all(np.isfinite(output))):
+        raise ValueError("the runs hold a NaN or an infinity")
+    if np.std(reference) == 0:
+        raise ValueError("the reference run is flat: no probe to follow")
+    return reference, output
+
+
+def bands(reference, output, segment=1024, fraction=BAND_FRACTION):
+    """Jitter transfer from the reference's edges to the output's in 1/fraction-octave bands of at least
+    BAND_BINS bins: the cross and the auto spectra are each summed over a band before their ratio,
+    |sum S_xy| / sum S_xx. The probe is small against the loop's own noise (coherence 0.01 to 0.06 in the
+    model's runs), so one bin's ratio scatters by tens of %; the band's sum averages bins times segments.
+    Returns each band's geometric mean frequency, its gain and the inverse variance of its log gain,
+    2 n g / (1 - g) for n bins times segments at coherence g."""
+    reference, output = _checked(reference, output, segment)
     f, sxy = spectrum(reference, output, segment)
     _, sxx = spectrum(reference, reference, segment)
-    gain = np.abs(sxy[1:]) / sxx.real[1:]
-    return f[3:-2], np.convolve(gain, np.ones(5) / 5, mode="valid")
+    _, syy = spectrum(output, output, segment)
+    segments = (len(reference) - segment) // (segment // 2) + 1
+    edges = BAND_LOW_HZ * 2 ** (np.arange(0, np.ceil(fraction * np.log2(f[-1] / BAND_LOW_HZ)) + 1) / fraction)
+    centres, gains, weights = [], [], []
+    first = np.searchsorted(f, BAND_LOW_HZ)
+    for edge in edges[1:]:
+        last = np.searchsorted(f, edge)
+        if last - first >= BAND_BINS:
+            cross, auto, out = np.sum(sxy[first:last]), np.sum(sxx.real[first:last]), np.sum(syy.real[first:last])
+            coherence = min(abs(cross) ** 2 / (auto * out), 1 - 1e-9) if out > 0 else 1 - 1e-9
+            centres.append(float(np.exp(np.mean(np.log(f[first:last])))))
+            gains.append(abs(cross) / auto)
+            weights.append(2 * (last - first) * segments * coherence / (1 - coherence))
+            first = last
+    return np.array(centres), np.array(gains), np.array(weights)
 
 
-def bandwidth(reference, output, segment=1024):
-    """-3 dB frequency of the jitter transfer from the reference's edges to the output's: the first fall
-    through 1/sqrt(2) from above."""
-    f, gain = transfer(reference, output, segment)
-    below = np.flatnonzero((gain[:-1] >= 2 ** -0.5) & (gain[1:] < 2 ** -0.5))
-    if len(below) == 0 or gain[0] < 2 ** -0.5:
+def transfer(reference, output, segment=1024, fraction=BAND_FRACTION):
+    """Banded jitter transfer (bands() above): band frequencies and gains."""
+    return bands(reference, output, segment, fraction)[:2]
+
+
+def bandwidth(reference, output, segment=1024, fraction=BAND_FRACTION, span=FIT_OCTAVES):
+    """-3 dB frequency of the jitter transfer from the reference's edges to the output's. The bands (above)
+    decide that the transfer starts above 1/sqrt(2) and falls through it; the figure is the crossing of a
+    quadratic in log gain against log frequency, fitted (inverse-variance weights) to the bands within `span`
+    octaves of the first band crossing: near -3 dB the transfer of the bang-bang loop falls only 2 to 3 dB an
+    octave, so 5 % of scatter in one band would move a crossing read between two bands by 10 to 15 %. Raises
+    ValueError if the transfer never falls through -3 dB or the fit leaves the span."""
+    f, gain, weight = bands(reference, output, segment, fraction)
+    level = np.log(2 ** -0.5)
+    log_gain = np.log(np.maximum(gain, 1e-30))
+    below = np.flatnonzero((log_gain[:-1] >= level) & (log_gain[1:] < level))
+    if len(below) == 0 or log_gain[0] < level:
         raise ValueError("the jitter transfer never falls through -3 dB")
     i = below[0]
-    # interpolate on a log frequency axis
-    a, b = gain[i], gain[i + 1]
-    return float(np.exp(np.log(f[i]) + (a - 2 ** -0.5) / (a - b) * (np.log(f[i + 1]) - np.log(f[i])))), f, gain
+    a, b = log_gain[i], log_gain[i + 1]
+    rough = np.log(f[i]) + (a - level) / (a - b) * (np.log(f[i + 1]) - np.log(f[i]))
+    u = np.log(f) - rough
+    near = np.abs(u) <= span * np.log(2)
+    if np.count_nonzero(near) < 4:
+        return float(np.exp(rough)), f, gain
+    fit = np.polynomial.Polynomial.fit(u[near], log_gain[near] - level, 2, w=np.sqrt(weight[near]))
+    roots = [r.real for r in fit.roots() if abs(r.imag) < 1e-12 and abs(r.real) <= span * np.log(2)
+             and fit.deriv()(r.real) < 0]
+    if not roots:
+        raise ValueError("the fit of the jitter transfer does not fall through -3 dB near the bands' crossing")
+    return float(np.exp(rough + min(roots, key=abs))), f, gain

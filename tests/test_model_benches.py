@@ -88,3 +88,11 @@ def test_noise_by_source_puts_the_oscillator_where_it_was_added(monkeypatch):
     alone = {name: np.mean(np.array(psd)[low]) for name, psd in spectra.items()}
     assert alone["oscillator"] > 10 * alone["limit cycle and sigma-delta"]
     assert alone["oscillator"] > 10 * alone["reference and receiver"]
+
+
+def test_shipped_narrow_gains_follow_the_narrow_ppm():
+    # GAIN0..7 come from one fine curve a N, so each group's narrow step stands to its wide step as the ppm do
+    # (within a word LSB of rounding): a change of NARROW_PPM without a refit of the table fails here
+    for n, table in model.SHIPPED_GAIN.items():
+        for narrow, wide, _ in table:
+            assert abs(narrow - wide * model.NARROW_PPM / model.WIDE_PPM) <= 1, (n, narrow, wide)

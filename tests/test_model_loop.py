@@ -178,7 +178,7 @@ def test_search_ends_near_the_target():
 
 # MEASUREMENTS
 
-def first_order(x, f_c):
+def one_pole(x, f_c):
     a = 1 - np.exp(-2 * np.pi * f_c * loop.T_REF)
     y = np.zeros_like(x)
     for k in range(1, len(x)):
@@ -186,17 +186,62 @@ def first_order(x, f_c):
     return y
 
 
-@pytest.mark.parametrize("f_c", [0.7e6, 1.4e6])
-def test_bandwidth_of_a_known_low_pass(f_c):
-    x = np.random.default_rng(5).normal(0, 1e-12, 1 << 15)
-    bw, _, _ = loop.bandwidth(x, first_order(x, f_c))
-    assert bw == pytest.approx(f_c, rel=0.12)
+def exact_3db(f_c, poles):
+    """-3 dB frequency of `poles` cascaded one_pole filters, from their z-domain response."""
+    a = 1 - np.exp(-2 * np.pi * f_c * loop.T_REF)
+    f = np.linspace(1e3, loop.F_REF / 2, 200001)
+    z = np.exp(2j * np.pi * f * loop.T_REF)
+    gain = np.abs(a / (1 - (1 - a) / z)) ** poles
+    return f[np.argmax(gain < 2 ** -0.5)]
 
 
-def test_bandwidth_fails_on_all_pass_in_reverse():
+def probed(f_c, poles, seed=5, cycles=1 << 17, noise=1.0):
+    """A white probe through `poles` one-pole low-passes, with independent noise at the output (noise times
+    the probe's rms): the coherence that the model's runs meet is low."""
+    rng = np.random.default_rng(seed)
+    x = rng.normal(0, 1e-12, cycles)
+    y = x
+    for _ in range(poles):
+        y = one_pole(y, f_c)
+    return x, y + rng.normal(0, noise * 1e-12, cycles)
+
+
+@pytest.mark.parametrize("f_c, poles", [(0.7e6, 1), (1.4e6, 1), (2.5e6, 1), (1.0e6, 2), (2.0e6, 2)])
+def test_bandwidth_of_a_known_low_pass(f_c, poles):
+    x, y = probed(f_c, poles)
+    bw, _, _ = loop.bandwidth(x, y)
+    assert bw == pytest.approx(exact_3db(f_c, poles), rel=0.10)
+
+
+@pytest.mark.parametrize("poles", [1, 2])
+def test_bandwidth_tells_a_factor_of_two(poles):
+    x, y = probed(2.0e6, poles)
+    bw, _, _ = loop.bandwidth(x, y)
+    assert bw != pytest.approx(exact_3db(1.0e6, poles), rel=0.10)
+    assert bw == pytest.approx(2 * exact_3db(1.0e6, poles), rel=0.25)
+
+
+def test_bandwidth_agrees_across_seeds_at_low_coherence():
+    readings = [loop.bandwidth(*probed(1.0e6, 1, seed, noise=3.0))[0] for seed in (1, 2, 3, 4)]
+    assert max(readings) / min(readings) < 1.3
+
+
+@pytest.mark.parametrize("scale", [1.0, 0.1])
+def test_bandwidth_fails_without_a_fall_through_3db(scale):
     x = np.random.default_rng(5).normal(0, 1e-12, 1 << 14)
     with pytest.raises(ValueError):
-        loop.bandwidth(x, 0.1 * x)
+        loop.bandwidth(x, scale * x)
+
+
+@pytest.mark.parametrize("case", ["empty", "short", "lengths", "nan", "flat", "two-dimensional"])
+def test_bandwidth_fails_on_garbled_runs(case):
+    x = np.random.default_rng(5).normal(0, 1e-12, 1 << 14)
+    y = one_pole(x, 1e6)
+    runs = {"empty": (np.zeros(0), np.zeros(0)), "short": (x[:1000], y[:1000]), "lengths": (x, y[:-1]),
+            "nan": (x, np.where(np.arange(len(y)) == 77, np.nan, y)), "flat": (np.zeros_like(x), y),
+            "two-dimensional": (x.reshape(2, -1), y.reshape(2, -1))}
+    with pytest.raises(ValueError):
+        loop.bandwidth(*runs[case])
 
 
 def test_rms_in_band_of_sines():

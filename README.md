@@ -104,7 +104,7 @@ never fail; an unmapped word reads 0.
 State codes: 0 OFF, 1 START, 2 SEARCH, 3 FREQ, 4 ALIGN, 5 WIDE, 6 NARROW, 7 LOCKED, 8 RELOCK, 9 CAL_FAIL.
 Writing a new nsel while enabled starts RELOCK. Writing enable = 0 sends the mux to bypass at once, gates the
 phases four cycles later and powers down two cycles after that. The window and gain registers are written from
-the model's shipped settings (WIN8, WIN10 and WIN12 0x83, 0x83 and 0x43, a narrow integral of 4 ppm, the same at
+the model's shipped settings (WIN8, WIN10 and WIN12 0xA2, 0x82 and 0x43, a narrow integral of 5 ppm, the same at
 every corner); their reset values are not those settings.
 
 ## Results

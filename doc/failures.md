@@ -541,8 +541,31 @@ and stand in `signoff/pending` or in the README's results where they touch a row
   at ff_cold) locks all 300 starts at each corner. tt: lock_us 25.6, 27.4 and 26.0 µs, medians 21.6 to 21.8 µs
   (was 6 to 11 of 100 without lock), bw_mhz 1.65, 1.71 and 1.37, rj_ps 4.26. ff_cold: lock_us 37.6, 31.8 and
   28.6 µs (was 70, 20 and 8 of 100 without lock), bw_mhz 1.32, 1.27 and 1.27.
-- Open: the bw figure is not stable against the bench's seed. At tt, N = 8, the same settings read 1.65, 0.91,
-  1.85 and 2.74 MHz at seeds 1 to 4, and N = 10 1.71, 0.92, 3.07 and no −3 dB point. Only seed 1 is judged.
+- The bw figure was not stable against the bench's seed: at tt, N = 8, one setting read 1.65, 0.91, 1.85 and
+  2.74 MHz at seeds 1 to 4, and N = 10 1.71, 0.92, 3.07 and no −3 dB point. Cause: the probe is small against
+  the loop's own noise (coherence 0.01 to 0.06 from 0.5 to 4 MHz), so the ratio of one bin, smoothed over five,
+  scattered by ±30 %, and near −3 dB the transfer falls only 2 to 3 dB an octave, so the first bin to dip read
+  as the crossing. Third-octave bands alone (2^18 cycles, probe 0.5) still read 0.96 to 3.20 MHz. Fixed
+  (model/loop.py bands() and bandwidth()): cross and auto spectra summed over third-octave bands of at least
+  4 bins, a probe run of 2^20 cycles at half the detector's input rms, and the crossing of a weighted quadratic
+  (log gain on log frequency, weights from each band's coherence) over an octave each side. Seeds 1 to 4 of
+  the old settings at tt, N = 8: 3.00, 2.75, 3.02 and 2.76 MHz. The model bench takes about 140 s longer a
+  corner (`--reuse` at tt: 40 s before, 178 s after, two runs sharing the cores).
+- With a figure that holds, the shipped windows (3.5, 3.5, 3.25) read 3.0, 3.3 and 1.3 MHz at tt, above the
+  row's 2 MHz at N = 8 and 10 (ff_cold: 1.05, 1.05, 1.07); the earlier 1.65 and 1.71 were low draws. The
+  bang-bang gain follows 1 / (detector input rms), 3 to 4 ps at tt and 15 to 45 ps at ff_cold where the ring's
+  flicker is not tracked, so one window reads 2 to 2.4 times the bandwidth at tt that it reads at ff_cold: no
+  register set puts both corners inside 0.8 to 1.6 MHz. Smaller windows at 4 ppm: at N = 8 a window of 2.5 to
+  2.75 read 1.3 to 1.8 MHz at tt and 0.63 to 0.77 at ff_cold, but one of 100 starts at ff_cold timed out in
+  NARROW (lock 61 to 64 µs). A narrow integral of 2 or 3 ppm lets ff_cold's flicker wander further (bw 0.55 to
+  0.62); 6 ppm brings every ff_cold lock under 32 µs but doubles the locked error there (43 to 53 ps rms, gain
+  2.0 at 0.4 MHz); 8 ppm loses lock at ff_cold (k = 2.5: 990 ps rms). Shipped now: windows 2.625, 2.5 and 3.25
+  (WIN8, WIN10, WIN12 = 0xA2, 0x82, 0x43), narrow integral 5 ppm (GAIN0..7 refitted). Model bench `--reuse`,
+  schematic tables and noise (CI run at tt, model run at ff_cold), N = 8 / 10 / 12: tt lock_us 25.6 / 25.3 /
+  23.3, bw_mhz 1.49 / 1.57 / 1.42, rj_ps 4.32; ff_cold lock_us 30.5 / 31.8 / 29.4, bw_mhz 0.68 / 0.79 / 1.16;
+  all 600 starts lock. Seeds 1 to 4 agree within 8 % of their mean at every N and both corners. Open: ff_cold
+  at N = 8 and 10 sits under the 0.8 MHz aim (the row's limit is 0.5), and its locked error is 30 to 90 ps rms
+  (not a row there; tt's is 4.3 ps); ss_hot has no noise runs to judge.
 - Open: on the ss_hot tables of the CI run (with tt noise, as that corner's noise runs did not finish) no band
   reaches 600 MHz, and 400 MHz falls in a 6 % gap between bands 75 and 76, wider than both fine ranges (±1 %):
   31 of 100 starts at N = 8 and 94 at N = 12 fail, which the logic cannot mend. At N = 10 all lock, the worst
