@@ -34,17 +34,18 @@ Ren on_src en 2k
 Rwin on_src win 2k
 
 * CLOCK AND DATA WITH REAL EDGES
-* The reference rises every 20 ns. fb rises 30 ps before the edge at 125 ns (fb early: oscillator fast),
-* 30 ps after the edge at 145 ns (fb late: slow) and 30 ps before the edge at 165 ns again. The ring's bias
-* settles for about 100 ns after release; comparing the middle interval with the mean of its neighbours
-* removes what is left of that drift.
+* The reference rises every 20 ns. fb rises 30 ps before the edge at 325 ns (fb early: oscillator fast),
+* 30 ps after the edge at 345 ns (fb late: slow) and 30 ps before the edge at 365 ns again. The ring's release
+* kicks the bias line, which recovers over about 150 ns (with the 41 uA bias, the edges at 125 to 165 ns read
+* a step of 82 ppm where the kick bench reads 189: doc/failures.md); comparing the middle interval with the mean
+* of its neighbours removes what is left of that drift.
 Vclk clk_src 0 PULSE(0 {vdd} 4.96n 80p 80p 9.92n 20n)
 Rclk clk_src clk 100
-Vd d_src 0 PWL(0 0 124.89n 0 124.97n {vdd} 134n {vdd} 134.08n 0 144.99n 0 145.07n {vdd} 154n {vdd} 154.08n 0
-+ 164.89n 0 164.97n {vdd} 174n {vdd} 174.08n 0)
+Vd d_src 0 PWL(0 0 324.89n 0 324.97n {vdd} 334n {vdd} 334.08n 0 344.99n 0 345.07n {vdd} 354n {vdd} 354.08n 0
++ 364.89n 0 364.97n {vdd} 374n {vdd} 374.08n 0)
 Rd d_src d 100
-Vdb db_src 0 PWL(0 {vdd} 124.89n {vdd} 124.97n 0 134n 0 134.08n {vdd} 144.99n {vdd} 145.07n 0 154n 0 154.08n {vdd}
-+ 164.89n {vdd} 164.97n 0 174n 0 174.08n {vdd})
+Vdb db_src 0 PWL(0 {vdd} 324.89n {vdd} 324.97n 0 334n 0 334.08n {vdd} 344.99n {vdd} 345.07n 0 354n 0 354.08n {vdd}
++ 364.89n {vdd} 364.97n 0 374n 0 374.08n {vdd})
 Rdb db_src db 100
 Xbbpd vddd 0 clk d db q qb bbpd
 Xqload1 qload1 qb vddd 0 sg13g2_inv_1
@@ -61,21 +62,21 @@ Xload180 sense180 r180 vddd 0 sg13g2_inv_1
 Xload270 sense270 r270 vddd 0 sg13g2_inv_1
 
 .options method=trap
-.tran 10p 186n 0 10p
+.tran 10p 386n 0 10p
 .ic v(vc)={vdd/2}
 
 * DECISIONS, 2 NS AFTER EACH CLOCK EDGE
-.meas tran q_early find v(q) at=127n
-.meas tran q_late find v(q) at=147n
-.meas tran q_early_again find v(q) at=167n
+.meas tran q_early find v(q) at=327n
+.meas tran q_late find v(q) at=347n
+.meas tran q_early_again find v(q) at=367n
 
 * FREQUENCY OVER 9 RING CYCLES FROM 1.5 NS AFTER EACH EDGE, ENDING BEFORE THE NEXT DECISION
-.meas tran first_start when v(r0)=v(r180) rise=1 td=126.5n
-.meas tran first_end when v(r0)=v(r180) rise=10 td=126.5n
-.meas tran late_start when v(r0)=v(r180) rise=1 td=146.5n
-.meas tran late_end when v(r0)=v(r180) rise=10 td=146.5n
-.meas tran third_start when v(r0)=v(r180) rise=1 td=166.5n
-.meas tran third_end when v(r0)=v(r180) rise=10 td=166.5n
+.meas tran first_start when v(r0)=v(r180) rise=1 td=326.5n
+.meas tran first_end when v(r0)=v(r180) rise=10 td=326.5n
+.meas tran late_start when v(r0)=v(r180) rise=1 td=346.5n
+.meas tran late_end when v(r0)=v(r180) rise=10 td=346.5n
+.meas tran third_start when v(r0)=v(r180) rise=1 td=366.5n
+.meas tran third_end when v(r0)=v(r180) rise=10 td=366.5n
 .meas tran f_late_mhz param='9/(late_end-late_start)/1e6'
 .meas tran f_early_mhz param='4.5/(first_end-first_start)/1e6+4.5/(third_end-third_start)/1e6'
 .meas tran step_ppm param='(f_late_mhz-f_early_mhz)/f_early_mhz*1e6'

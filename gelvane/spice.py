@@ -14,14 +14,21 @@ def run_batch(folder, name, text, fatal=(), marker=None):
     """Writes NAME.sp in folder, runs ngspice on it in batch mode and returns its log. Raises when ngspice exits
     non-zero, prints a line with a fatal word (FATAL and fatal), or leaves out marker. A deck with KLU in its
     options that fails on a time step too small or a singular matrix runs once more with SPARSE; the KLU deck and log stay beside it
-    as NAME.klu.sp and NAME.klu.log."""
+    as NAME.klu.sp and NAME.klu.log. A transient that stops on a time step too small after its start, with no
+    singular matrix in the log, is not run again."""
     folder = Path(folder)
     try:
         return run_once(folder, name, text, fatal, marker)
     except RuntimeError:
         sparse, found = KLU.subn(r"\1sparse", text)
         log = folder / f"{name}.log"
-        if not found or not log.exists() or not re.search(r"timestep too small|singular matrix", log.read_text().lower()):
+        text_log = log.read_text().lower() if log.exists() else ""
+        if not found or not re.search(r"timestep too small|singular matrix", text_log):
+            raise
+        # a transient that stopped after its start, with no singular matrix, fails the same way in SPARSE (the
+        # loop's closed run at tt, 1.078 us: doc/failures.md, loop bench), so it is not run again
+        stopped = re.search(r"timestep too small; time = ([-+0-9.e]+)", text_log)
+        if stopped and float(stopped[1]) > 0 and "singular matrix" not in text_log:
             raise
         (folder / f"{name}.sp").replace(folder / f"{name}.klu.sp")
         log.replace(folder / f"{name}.klu.log")

@@ -11,6 +11,7 @@ case "$(cat "$2")" in
   *fails*) echo "Error: unknown model"; exit 0 ;;
   *stops*) echo "doAnalyses: TRAN:  Timestep too small" ;;
   *crashes*) exit 3 ;;
+  *midrun*) echo "doAnalyses: TRAN:  Timestep too small; time = 1.07836e-06, timestep = 4.125e-23: cause unrecorded." ;;
   *klu*) echo "Warning: singular matrix:  check node n.xr.nr1#i2"; echo "Error: Transient op failed, timestep too small" ;;
   *sparse*) echo "done = 2" ;;
 esac
@@ -70,3 +71,9 @@ def test_a_sparse_deck_that_stops_is_not_run_again(fake_ngspice):
     with pytest.raises(RuntimeError):
         spice.run_batch(fake_ngspice, "stops", "* stops\n.options method=trap\n")
     assert not (fake_ngspice / "stops.klu.log").exists()
+
+
+def test_a_klu_transient_stopped_after_its_start_is_not_run_again(fake_ngspice):
+    with pytest.raises(RuntimeError, match="1.07836e-06"):
+        spice.run_batch(fake_ngspice, "late", "* midrun\n.options method=trap klu\n", marker="done = ")
+    assert not (fake_ngspice / "late.klu.log").exists()

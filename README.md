@@ -186,7 +186,7 @@ Rows marked earlier were run on the blocks before this revision and are kept whe
 | block | bench | figure |
 |---|---|---|
 | dco | `dco_tb.sp` | band 64 at vc mid: 610.5 MHz at 0.85 mW; band 255 at vc vdd: 948.2 MHz; band 0 at vc 0: 311.9 MHz with a short swing (r0 0.715 to 0.740 V); about 290 devices |
-| dco_prop with bbpd | `prop_sign.sp` | q = 1 at e = −30 ps, q = 0 at e = +30 ps; step between q states 139.8 ppm at band 64 |
+| dco_prop with bbpd | `prop_sign.sp` | q = 1 at e = −30 ps, q = 0 at e = +30 ps; step between q states 174.4 ppm at band 64, measured 325 to 375 ns after the release |
 | dac_r2r | `dac_tb.sp` | vc at codes 0 / 64 / 127: 0 / 600.0 / 1190.6 mV; worst DNL 0.010 LSB; 0.04 mW (earlier) |
 | cgm_bias | `cgm_bias_tb.sp` | 40.7 µA in each diode (33.6 at ss_hot, 39.8 at ff_cold); 0.10 mW; starts from pd release in 105 ns and from a 1 µs supply ramp |
 | refrx | `refrx_tb.sp` | duty 50.2 %, edges 53 / 43 ps, delay 252 ps, 0.014 mW with 0.3 ns input edges; edges 53 / 43 ps, delay 607 ps with 2 ns edges; pd: ref_clk below 0.1 mV |

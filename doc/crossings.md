@@ -25,20 +25,20 @@ band and control voltage set as named. A failing row stays here and in `signoff/
 | bbpd | bbpd_tb | ff_hot_low | offset_ps 0.27 fast / 0.25 slow, memory_ps 0, decide_ns 0.48, decisions_ok 1 | pass | `bench/hand/run.sh ff_hot_low bench/bbpd_tb.sp DIR`, schematic |
 | bbpd | bbpd_tb | ss_bcs | offset_ps 0.25 fast / 0.27 slow, memory_ps 0.16, decide_ns 0.78, decisions_ok 1 | pass | `bench/hand/run.sh ss_bcs bench/bbpd_tb.sp DIR`, schematic |
 | bbpd | bbpd_tb | ff_wcs | offset_ps 0.20 fast / 0.225 slow, memory_ps 0.17, decide_ns 0.38, decisions_ok 1 | pass | `bench/hand/run.sh ff_wcs bench/bbpd_tb.sp DIR`, schematic |
-| dco | dco_ends.sp (band 0, vc 0) | tt | f_mhz 280.2, swing 1040 mV differential peak to peak, sense inverter -0.001 to 1.193 V | starts, sense inverter switches | `bench/hand/run.sh tt bench/dco_ends.sp DIR`, schematic |
-| dco | dco_ends.sp (band 255, vc vdd) | tt | f_mhz 944.4, swing 1295 mV differential peak to peak, sense inverter -0.009 to 1.213 V | starts, sense inverter switches | `bench/hand/run.sh tt bench/dco_ends.sp DIR`, schematic |
-| dco | dco_ends.sp (band 0, vc 0) | ss_hot | f_mhz 217.4, swing 905 mV differential peak to peak, sense inverter -0.000 to 1.130 V | starts, sense inverter switches | `bench/hand/run.sh ss_hot bench/dco_ends.sp DIR`, schematic |
-| dco | dco_ends.sp (band 255, vc vdd) | ss_hot | f_mhz 638.2, swing 1189 mV differential peak to peak, sense inverter -0.000 to 1.150 V | starts, sense inverter switches | `bench/hand/run.sh ss_hot bench/dco_ends.sp DIR`, schematic |
-| dco | dco_ends.sp (band 0, vc 0) | ff_cold | f_mhz 386.2, swing 1086 mV differential peak to peak, sense inverter -0.001 to 1.248 V | starts, sense inverter switches | `bench/hand/run.sh ff_cold bench/dco_ends.sp DIR`, schematic |
-| dco | dco_ends.sp (band 255, vc vdd) | ff_cold | f_mhz 1305.4, swing 1308 mV differential peak to peak, sense inverter -0.018 to 1.270 V | starts, sense inverter switches | `bench/hand/run.sh ff_cold bench/dco_ends.sp DIR`, schematic |
-| dco | dco_ends.sp (band 0, vc 0) | ss_cold | f_mhz 224.3, swing 1173 mV differential peak to peak, sense inverter -0.005 to 1.147 V | starts, sense inverter switches | `bench/hand/run.sh ss_cold bench/dco_ends.sp DIR`, schematic |
-| dco | dco_ends.sp (band 255, vc vdd) | ss_cold | f_mhz 824.4, swing 1364 mV differential peak to peak, sense inverter -0.009 to 1.181 V | starts, sense inverter switches | `bench/hand/run.sh ss_cold bench/dco_ends.sp DIR`, schematic |
-| dco | dco_ends.sp (band 0, vc 0) | ff_hot_low | f_mhz 310.6, swing 728 mV differential peak to peak, sense inverter 0.000 to 1.006 V | starts, sense inverter switches | `bench/hand/run.sh ff_hot_low bench/dco_ends.sp DIR`, schematic |
-| dco | dco_ends.sp (band 255, vc vdd) | ff_hot_low | f_mhz 880.6, swing 1040 mV differential peak to peak, sense inverter 0.010 to 1.141 V | starts, sense inverter switches | `bench/hand/run.sh ff_hot_low bench/dco_ends.sp DIR`, schematic |
-| dco | dco_ends.sp (band 0, vc 0) | ss_bcs | f_mhz 241.5, swing 902 mV differential peak to peak, sense inverter -0.000 to 1.129 V | starts, sense inverter switches | `bench/hand/run.sh ss_bcs bench/dco_ends.sp DIR`, schematic |
-| dco | dco_ends.sp (band 255, vc vdd) | ss_bcs | f_mhz 701.5, swing 1197 mV differential peak to peak, sense inverter -0.001 to 1.151 V | starts, sense inverter switches | `bench/hand/run.sh ss_bcs bench/dco_ends.sp DIR`, schematic |
-| dco | dco_ends.sp (band 0, vc 0) | ff_wcs | f_mhz 348.9, swing 1089 mV differential peak to peak, sense inverter -0.001 to 1.249 V | starts, sense inverter switches | `bench/hand/run.sh ff_wcs bench/dco_ends.sp DIR`, schematic |
-| dco | dco_ends.sp (band 255, vc vdd) | ff_wcs | f_mhz 1196.2, swing 1297 mV differential peak to peak, sense inverter -0.016 to 1.270 V | starts, sense inverter switches | `bench/hand/run.sh ff_wcs bench/dco_ends.sp DIR`, schematic |
+| dco | dco_ends.sp (band 0, vc 0) | tt | f_mhz 294.6, swing 1044 mV differential peak to peak, sense inverter -0.001 to 1.191 V | starts, sense inverter switches | `bench/hand/run.sh tt bench/dco_ends.sp DIR`, schematic |
+| dco | dco_ends.sp (band 255, vc vdd) | tt | f_mhz 1017.4, swing 1291 mV differential peak to peak, sense inverter -0.010 to 1.213 V | starts, sense inverter switches | `bench/hand/run.sh tt bench/dco_ends.sp DIR`, schematic |
+| dco | dco_ends.sp (band 0, vc 0) | ss_hot | f_mhz 208.1, swing 898 mV differential peak to peak, sense inverter -0.000 to 1.124 V | starts, sense inverter switches | `bench/hand/run.sh ss_hot bench/dco_ends.sp DIR`, schematic |
+| dco | dco_ends.sp (band 255, vc vdd) | ss_hot | f_mhz 680.2, swing 1175 mV differential peak to peak, sense inverter -0.001 to 1.150 V | starts, sense inverter switches | `bench/hand/run.sh ss_hot bench/dco_ends.sp DIR`, schematic |
+| dco | dco_ends.sp (band 0, vc 0) | ff_cold | f_mhz 406.6, swing 1088 mV differential peak to peak, sense inverter -0.001 to 1.245 V | starts, sense inverter switches | `bench/hand/run.sh ff_cold bench/dco_ends.sp DIR`, schematic |
+| dco | dco_ends.sp (band 255, vc vdd) | ff_cold | f_mhz 1360.6, swing 1289 mV differential peak to peak, sense inverter -0.019 to 1.270 V | starts, sense inverter switches | `bench/hand/run.sh ff_cold bench/dco_ends.sp DIR`, schematic |
+| dco | dco_ends.sp (band 0, vc 0) | ss_cold | f_mhz 208.0, swing 1185 mV differential peak to peak, sense inverter -0.004 to 1.146 V | starts, sense inverter switches | `bench/hand/run.sh ss_cold bench/dco_ends.sp DIR`, schematic |
+| dco | dco_ends.sp (band 255, vc vdd) | ss_cold | f_mhz 852.8, swing 1337 mV differential peak to peak, sense inverter -0.010 to 1.180 V | starts, sense inverter switches | `bench/hand/run.sh ss_cold bench/dco_ends.sp DIR`, schematic |
+| dco | dco_ends.sp (band 0, vc 0) | ff_hot_low | f_mhz 332.7, swing 732 mV differential peak to peak, sense inverter 0.000 to 0.980 V | starts, sense inverter switches | `bench/hand/run.sh ff_hot_low bench/dco_ends.sp DIR`, schematic |
+| dco | dco_ends.sp (band 255, vc vdd) | ff_hot_low | f_mhz 956.8, swing 1041 mV differential peak to peak, sense inverter 0.009 to 1.141 V | starts, sense inverter switches | `bench/hand/run.sh ff_hot_low bench/dco_ends.sp DIR`, schematic |
+| dco | dco_ends.sp (band 0, vc 0) | ss_bcs | f_mhz 236.7, swing 894 mV differential peak to peak, sense inverter -0.000 to 1.124 V | starts, sense inverter switches | `bench/hand/run.sh ss_bcs bench/dco_ends.sp DIR`, schematic |
+| dco | dco_ends.sp (band 255, vc vdd) | ss_bcs | f_mhz 748.0, swing 1188 mV differential peak to peak, sense inverter -0.001 to 1.151 V | starts, sense inverter switches | `bench/hand/run.sh ss_bcs bench/dco_ends.sp DIR`, schematic |
+| dco | dco_ends.sp (band 0, vc 0) | ff_wcs | f_mhz 348.4, swing 1095 mV differential peak to peak, sense inverter -0.001 to 1.245 V | starts, sense inverter switches | `bench/hand/run.sh ff_wcs bench/dco_ends.sp DIR`, schematic |
+| dco | dco_ends.sp (band 255, vc vdd) | ff_wcs | f_mhz 1147.2, swing 1240 mV differential peak to peak, sense inverter -0.016 to 1.267 V | starts, sense inverter switches | `bench/hand/run.sh ff_wcs bench/dco_ends.sp DIR`, schematic |
 | qbuf | qbuf_tb | ss_cold | duty ph 42.3 %, pa 57.4 %, error 0.000 deg, rise 198 ps, shortest pulse 42.2 %, 0.60 mW | pulse meets 40 %; duty outside 50 ± 3 % | `bench/hand/run.sh ss_cold bench/qbuf_tb.sp DIR` |
 | cmux | mux | ss_cold | shortest pulse 43.6 %, pause pulse 100.8 %, resume 37.5 ns, 37 uW | meets mux_pulse | `bench/hand/run.sh ss_cold bench/mux.sp DIR` |
 | dac_r2r | dac_tb | ss_cold | LSB 8.91 mV, DNL 0.005, INL 0.024 LSB, smallest step 0.999 LSB, tau 62.9 ns, 33 uW max | meets (monotonic, DNL ≤ 0.5) | `bench/hand/run.sh ss_cold bench/dac_tb.sp DIR` |
@@ -63,8 +63,10 @@ band and control voltage set as named. A failing row stays here and in `signoff/
 The detector rows are the mutex (race) detector of the Q3 rework behind refrx's restoring output stage, measured by
 the bench that clocks it through refrx from 0.3 ns and 2 ns edges; the bench uses no kit passive, so ss_bcs reads as
 ss_hot and ff_wcs as ff_cold. The refrx rows are that receiver. The oscillator rows are the cell of the Q6 repair (40 kΩ R_s with a tail-gated
-24 µm PMOS, a 1.25/1 µm latch to vss, the parked unit with its amplifier) with the bias stand-in of
-`bench/dco_ends.sp` (50 µA into a diode): band 0 at vc 0 and band 255 at vc vdd start at all seven corners and the
-phase buffer's sense inverter switches (at ff_hot_low band 0 only to 1.006 V of 1.14 V). The qbuf rows are the
+24 µm PMOS, a 1.25/1 µm latch to vss, the parked unit with its amplifier), with the trimmed binary bits, the
+7.5 µm node capacitor and the project's cgm_bias (41 µA at tt) in `bench/dco_ends.sp`: band 0 at vc 0 and band 255
+at vc vdd start at all seven corners and the phase buffer's sense inverter switches (at ff_hot_low band 0 only to
+0.980 V of 1.14 V). The bench's kit inverter loads are lighter than the phase buffer's stage A, so its band 0 runs
+faster than the band bench's (ff_cold 406.6 against 368.5 MHz). The qbuf rows are the
 single-ended stage A before its rework and its sine stand-in; the reworked phase buffer was run at the crossings
 through the quad deck (below).

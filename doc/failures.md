@@ -154,6 +154,13 @@ and stand in `signoff/pending` or in the README's results where they touch a row
   the bench trusts), and the overlap at ss_hot is least at band 15 to 16 (27.5 %), where the M_P slice takes back less
   and the boundary step is the larger: the two corners pull against each other through the bits' total.
 
+- With the 41 µA bias the proportional unit's sign bench (`bench/prop_sign.sp`, tt, band 64) read a step of 81.7
+  ppm where the kick bench reads 189 (`make kick`, same band): its decisions came at 125 to 165 ns after the ring's
+  release, inside the bias line's recovery, which the lower current made slower and less linear than the
+  neighbour average removes. Fixed: the bench decides at 325 to 365 ns; step 174.4 ppm (hand run, schematic).
+  `make kick` on this oscillator: kicks −0.53 to +1.14 ps, steps 102 to 350 ppm at bands 64 and 255 of tt, ss_hot
+  and ff_cold; at band 0 of ss_hot the step is −28.6 ppm (reversed), where no target lies.
+
 ## DAC, bias and reference receiver
 
 - One inverter a bit gave a vc that falls with the code, and two inverters a bit with a seven-section ladder and a
@@ -449,7 +456,8 @@ and stand in `signoff/pending` or in the README's results where they touch a row
   error fell from 43 ps to within ±4.3 ps by the 27th cycle; but the closed run stopped at 1.078 µs on a time step
   too small, in KLU and again in SPARSE, where ref_clk and fb rose 0.4 ps apart and the detector's race began with
   ck and dk 13 mV apart. The same deck at a 32 ps step ran through that edge (hand run). A run that stops so now
-  runs once more at 32 ps; the closed run prints its step (max_step_ps).
+  runs once more at 32 ps; the closed run prints its step (max_step_ps). A transient that stops after its start
+  with no singular matrix is no longer run again in SPARSE first (gelvane/spice.py), which cost one closed run.
 
 ## Logic
 
