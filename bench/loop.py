@@ -171,9 +171,12 @@ def choose_code(corner, band, band_fit, target_hz=None):
         coarse = corner.many(corner.search_run, [(f"code{band}_{c}", band, c) for c in (32, 64, 96)])
         fit = np.polyfit([r["code"] for r in coarse], [r["hz"] for r in coarse], 2)
         roots = [x.real for x in np.roots(fit - np.array([0, 0, target_hz])) if abs(x.imag) < 1e-9 and -64 <= x.real <= 192]
-        if not roots:
-            raise RuntimeError(f"band {band}: no DAC code near the target, {[round(float(r['hz']) / 1e6, 2) for r in coarse]}")
-        code = min(roots, key=lambda x: abs(x - 64))
+        hz = [r["hz"] for r in coarse]
+        if not roots and min(hz) <= target_hz <= max(hz):
+            raise RuntimeError(f"band {band}: no DAC code near the target, {[round(float(h) / 1e6, 2) for h in hz]}")
+        # a target beyond the three codes with no root (a bending curve: the CI run of 35b5885 at tt, band 72,
+        # 596.4 to 609.4 MHz against 615 MHz) lies beyond the window on its side
+        code = min(roots, key=lambda x: abs(x - 64)) if roots else (CODES[1] + 1 if target_hz > max(hz) else CODES[0] - 1)
         if CODES[0] <= code <= CODES[1]:
             if not np.polyval(np.polyder(fit), code) > 0:
                 raise RuntimeError(f"frequency does not rise with the DAC code at band {band}: "

@@ -694,3 +694,21 @@ def test_a_loop_run_with_another_failure_stops(tmp_path, monkeypatch):
     corner = loop.Corner(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 1.2)
     with pytest.raises(RuntimeError, match="unknown subckt"):
         corner.loop_run("closed", {})
+
+
+class BendingBands(DeckPair):
+    """A search deck whose fine curve bends over (596.4, 603.8, 609.4 MHz at codes 32, 64, 96 of band 72, as at tt in
+    the CI run of 35b5885), 0.75 % a band."""
+
+    def search_run(self, name, band, code):
+        curve = np.polyfit([32, 64, 96], [596.39e6, 603.81e6, 609.42e6], 2)
+        return {"band": band, "code": code, "hz": np.polyval(curve, code) * (1 + 0.0075 * (band - 72))}
+
+
+@pytest.mark.parametrize("target, direction", [(618e6, 1), (585e6, -1)])
+def test_choose_code_moves_on_from_a_band_whose_curve_does_not_reach_the_target(target, direction):
+    loop = loop_module()
+    band_fit = np.polyfit([48, 128, 208], [600e6 * (1 + 0.0075 * (b - 72)) for b in (48, 128, 208)], 2)
+    band, code, curve = loop.choose_code(BendingBands(), 72, band_fit, target)
+    assert np.sign(band - 72) == direction and loop.CODES[0] <= code <= loop.CODES[1]
+    assert abs(np.polyval(curve, code) / target - 1) < 2e-3

@@ -458,6 +458,11 @@ and stand in `signoff/pending` or in the README's results where they touch a row
   ck and dk 13 mV apart. The same deck at a 32 ps step ran through that edge (hand run). A run that stops so now
   runs once more at 32 ps; the closed run prints its step (max_step_ps). A transient that stops after its start
   with no singular matrix is no longer run again in SPARSE first (gelvane/spice.py), which cost one closed run.
+- With the 41 µA bias the search deck ran about 2.5 % above the loop deck at tt (CI run of 35b5885), and the band
+  chosen again for the target over that ratio (band 72, 596.4 to 609.4 MHz at codes 32 to 96 of the search deck)
+  bent over below the target's 615 MHz, so its quadratic had no root and the bench stopped. A target beyond the
+  three codes with no root now counts as beyond the window on its side, and the band moves on (pytest cases in
+  both directions). Not yet run through the loop bench.
 
 ## Logic
 
