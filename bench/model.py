@@ -156,7 +156,9 @@ def lock_times(tables, n, noise_model, starts=STARTS, seed=1):
         cold.phase = rng.uniform(0, n)
         cycles = cold.cold_start(rng.uniform(-ALIGN_ERROR_S, ALIGN_ERROR_S))
         times.append(np.inf if cycles is None else cycles * loop.T_REF)
-        met = max(met, abs(100 * (shifted.band_hz[cold.band] / (n * loop.F_REF) - 1)))
+        # the residual that a noiseless SEARCH leaves on this start's table: the noisy SEARCH of a start may end a
+        # band away (at tt, N = 10, in the CI run of 35b5885 it did at shift 0), and FREQ may move the band on
+        met = max(met, abs(search_residual_pct(shifted, n)))
         timeouts.update(cold.failures)
     if measured > -100 and met < abs(measured) - 1e-9:
         raise RuntimeError(f"N = {n}: starts met a search residual of {met:.2f} %, below the measured {measured:.2f} %")

@@ -109,7 +109,14 @@ def oscillator_deck(corner, steps):
         f"Vvddd vddd_src 0 {vdd}", "Rvddd vddd_src vddd 1",
         "* BIAS",
         "Vpd pd_src 0 0", f"Rpd pd_src pd {SERIES_OHMS}",
-        "Xbias vdda 0 pd nbias pbias cgm_bias",
+        # The bank sits on a unit copy of nbias, as in the band bench: each band change kicks the real bias line,
+        # whose recovery after the ring's release takes about 150 ns, far past a band step of 12 ns. On the real
+        # line the binary bits read 0.78 of their weight (0.78, 1.49, 3.04, 6.35 units at tt in the CI run of
+        # 35b5885) and left gaps of 4 to 5 % at the segment boundaries of the model's table, which the band bench
+        # does not see (doc/failures.md, loop model).
+        "Xbias vdda 0 pd nbias_bias pbias cgm_bias",
+        "Cnbias nbias_bias 0 2.01p",  # the bank's 2 pF line capacitor and 10 fF of route, as the bias sees them
+        "Enbias nbias 0 nbias_bias 0 1",
         "* CODE LINES",
     ]
     for i in range(15):

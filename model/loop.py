@@ -87,6 +87,7 @@ class Loop:
         self.rng = np.random.default_rng(seed)
         self.seed = seed
         self.band = SEARCH_START_BAND
+        self.search_bands = []  # the band that each SEARCH ended on, before FREQ moves it
         self.acc = MID_WORD << ACC_SHIFT
         self.sdm = 0
         self.dac = MID_WORD >> 3
@@ -214,6 +215,7 @@ class Loop:
             if total > cycles * self.n // 2:
                 self.band &= ~trial
             self.band |= trial >> 1
+        self.search_bands.append(self.band)
         return self.band
 
     def step_dac(self, dac):

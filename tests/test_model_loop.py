@@ -128,6 +128,8 @@ def test_railed_word_moves_the_band_once():
     assert model.search() == 47
     cycles = model.cold_start(0.2e-9)
     assert cycles is not None and model.band == 48 and model.failures == []
+    # the model bench's coverage check reads the residual that SEARCH left, not the band that FREQ moved to
+    assert model.search_bands == [47, 47]
 
 
 class ScriptedLoop(loop.Loop):

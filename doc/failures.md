@@ -579,6 +579,19 @@ and stand in `signoff/pending` or in the README's results where they touch a row
   all 600 starts lock. Seeds 1 to 4 agree within 8 % of their mean at every N and both corners. Open: ff_cold
   at N = 8 and 10 sits under the 0.8 MHz aim (the row's limit is 0.5), and its locked error is 30 to 90 ps rms
   (not a row there; tt's is 4.3 ps); ss_hot has no noise runs to judge.
+- The model bench stopped at tt, N = 10, in the CI run of 35b5885: its check that the starts met the search
+  residual of the corner's table (−4.04 %) read the band each start ended on, and with the railed word now moving
+  the band on, and a noisy SEARCH that may end a band away, no start ended on a band that far off (3.87 % at
+  most). The check now takes the residual that a noiseless SEARCH leaves on each start's table. On that run's tt
+  tables and noise (`bench/model.py --reuse`, model): all 300 starts lock, lock_us 24.8 / 27.3 / 23.0 µs, rj_ps
+  2.58, bw_mhz 1.89 / 2.04 / 2.10, so N = 10 and 12 sit above the row's 2 MHz on this oscillator, whose noise run
+  gives a flicker corner of 60 kHz at band 73 against 2.1 MHz before the bias and capacitor change.
+- The model's band table at tt (CI run of 35b5885) reads the binary bits at 0.78, 1.49, 3.04 and 6.35 units of a
+  segment's 16, and so steps 4.4 % from band 47 to 48 and 5.5 % from 31 to 32 at DAC mid, where the band bench
+  sees no such gaps (overlap 56.6 %). Suspect: the model's band runs switch the bank every 12 ns on the real bias
+  line, whose kicks the band bench keeps off with a unit copy of nbias. The model's oscillator deck now has the
+  same copy; not yet verified by a model bench run. At ss_hot, N = 8, 44 of 100 starts failed on a band step of
+  2.83 % at 400 MHz in the same run, which may be the same cause.
 - Open: on the ss_hot tables of the CI run (with tt noise, as that corner's noise runs did not finish) no band
   reaches 600 MHz, and 400 MHz falls in a 6 % gap between bands 75 and 76, wider than both fine ranges (±1 %):
   31 of 100 starts at N = 8 and 94 at N = 12 fail, which the logic cannot mend. At N = 10 all lock, the worst
