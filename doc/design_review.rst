@@ -201,10 +201,11 @@ crossings. Findings Q1 to Q11 follow. Figures are schematic unless they say mode
      - Each half of the unit is steered between its tail and a dump, with a dummy half on the tail when the real
        one is dumped; slices grow with the segment; the dumped halves sit on a node that an amplifier holds at
        the mean of the two tails.
-     - Band bench's ``prop_ppm_b0`` to ``prop_ppm_b255`` (sign-off run of the working tree before CI, schematic):
-       195.6 to 263.1 ppm at tt, 15.0 (band 0) to 262.7 at ss_hot and 294.6 to 360.0 at ff_cold, against 180
-       to 220; ``make kick`` (``bench/prop_kick.py``): kicks at each change of q −0.80 to +1.79 ps at bands 0
-       to 255 at the three corners. Pending (``osc_q5_step``).
+     - Band bench's ``prop_ppm_b64`` to ``prop_ppm_b255`` (``signoff sim`` of the band bench on the trimmed bits
+       and 41 µA bias, schematic): 176 to 224 ppm at tt, 122 to 195 at ss_hot and 298 to 389 at ff_cold, against
+       180 to 220; ``make kick`` (``bench/prop_kick.py``) at bands 0, 64 and 255 of the three corners: kicks at
+       each change of q −0.53 to +1.14 ps, and −28.6 ppm (reversed) at band 0 of ss_hot, where no target lies.
+       Pending (``osc_q5_step``).
    * - Q6
      - Band 0 did not start at the crossings and sat at threshold at ss_hot.
      - serious
@@ -212,9 +213,9 @@ crossings. Findings Q1 to Q11 follow. Figures are schematic unless they say mode
        current; a 1.25/1 µm latch to vss takes the low side below the tail at band 0; the tail latch is 16 µm and
        the base 8 units.
      - Bench ``start``: ``dco_us`` 0.30 µs at tt, ss_hot and ff_cold for band 0 at DAC 0 and band 255 at DAC 127;
-       ``bench/dco_ends.sp`` at the seven corners, every one starting and switching the phase buffer
-       (``doc/crossings.md``); band bench: no band short of full swing at the three corners (sign-off run of the
-       working tree before CI, schematic).
+       ``bench/dco_ends.sp`` on the project's cgm_bias at the seven corners, every one starting and switching the
+       phase buffer (``doc/crossings.md``, hand runs, schematic); band bench: no band short of full swing at the
+       three corners (``signoff sim`` of the band bench on the trimmed bits and 41 µA bias, schematic).
    * - Q7
      - The loop cost 22 to 45 minutes of one core a corner, and the CI run 96 minutes.
      - serious

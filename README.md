@@ -115,48 +115,55 @@ have no bench yet stand in `signoff/pending`.
 
 ### Rows of the specification
 
-The figures below come from a sign-off run of the tree of commit 871bfe5 before its last loop-bench fix (`signoff
-run signoff/gelvane.toml -j 8` on the working tree, every bench at tt, ss_hot and ff_cold, quad's 16 samples at
-tt), which ended SIGNOFF FAIL on the loop and model benches; the CI run of 871bfe5 reruns them. Loop, mux, start,
+The figures below come from the CI run of 35b5885 (`.ci/run` on a clean clone, `signoff run` with every bench
+at tt, ss_hot and ff_cold, quad's 16 samples at tt), unless a cell names another run. That run ended with its
+spec check in ERROR: the model bench stopped at tt on its own coverage check (jitter then had no figure), and the
+loop bench's search stopped at tt and ss_hot on a fine curve that bends over short of the target; both are
+repaired since and not yet run through CI (`doc/failures.md`). Main stays at the last green CI. Loop, mux, start,
 quad and band figures are schematic (ngspice); model figures are the loop model's, fitted from block runs that the
-model bench made at that corner.
+model bench made at that corner; `--reuse` marks the model alone rerun on that run's tables and noise.
 
 | row | figure | limit | tt | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
-| lock_typical | `loop.phase_ps` | ≤ 20 ps | 81.7 (not settled; band 77, target at code 110) | | | pending |
-| lock_corners | `loop.phase_ps` | ≤ 20 ps | 81.7 (not settled) | no figure (search check) | 9.36 (settled, band 37) | pending |
-| lock_start | `loop.start_ps` | ≥ 30 ps | −81.7 | no figure | 38.4 | pending |
-| lock_count | `loop.count_errors` | 0 | 0 | no figure | 0 | pending |
-| lock_sign | `loop.sign_errors` | 0 | 0 (unsettled run) | no figure | 0 | pending |
-| power | `loop.power_mw` | ≤ 20 mW | 3.98 (3.68 analog, 0.31 logic from OpenSTA) | | | pending while the tt loop is open |
+| lock_typical | `loop.phase_ps` | ≤ 20 ps | no figure (search stopped, band 72) | | | pending |
+| lock_corners | `loop.phase_ps` | ≤ 20 ps | no figure | no figure (search stopped, band 194) | 12.75 (settled, band 43) | pending |
+| lock_start | `loop.start_ps` | ≥ 30 ps | no figure | no figure | 39.1 | pending |
+| lock_count | `loop.count_errors` | 0 | no figure | no figure | 0 | pending |
+| lock_sign | `loop.sign_errors` | 0 | no figure | no figure | 0 | pending |
+| power | `loop.power_mw` | ≤ 20 mW | no figure (3.98 in the CI run of 871bfe5, unsettled) | | 5.85 (not a row there) | pending |
 | mux_pulse | `mux.min_pulse_pct` | ≥ 40 % | 45.4 | 43.9 | 47.3 | met |
-| quadrature | `quad.error_deg`, worst of 16 | ≤ 4° | 2.23 (sample 5; duty 49.7 to 51.0 %) | | | met; stretch (≤ 2°) missed by 2 of 16 |
-| start_up | `start.dco_us` | ≤ 1 µs | 0.301 | 0.302 | 0.301 | met |
-| band_low | `band.low_mhz` | ≤ 400 MHz | 257.6 | 175.0 | 365.5 | met |
-| band_high | `band.high_mhz` | ≥ 600 MHz | 888.4 | 580.5 | 1246.9 | pending (ss_hot) |
-| band_overlap | `band.overlap_pct` | ≥ 20 % | 39.4 (band 7) | 1.8 (band 7) | 63.4 (band 14) | pending (ss_hot) |
+| quadrature | `quad.error_deg`, worst of 16 | ≤ 4° | 2.46 | | | met; stretch (≤ 2°) missed by 3 of 16 |
+| start_up | `start.dco_us` | ≤ 1 µs | 0.302 | 0.301 | 0.301 | met |
+| band_low | `band.low_mhz` | ≤ 400 MHz | 266.0 | 188.1 | 368.5 | met |
+| band_high | `band.high_mhz` | ≥ 600 MHz | 949.0 | 639.0 | 1242.1 | met |
+| band_overlap | `band.overlap_pct` | ≥ 20 % | 56.6 | 27.5 (band 15) | 72.5 | met |
 | band_order | `band.reversals` | 0 | 0 | 0 | 0 | met |
-| lock_time | `model.lock_us`, each N | ≤ 40 µs | 400 / 400 / 400 (6 to 11 of 100 starts time out) | no figure | no figure | pending |
-| bandwidth | `model.bw_mhz`, N = 8 / 10 / 12 | 0.5 to 2 MHz | 1.49 / 1.63 / 1.61 | no figure | no figure | pending (ss_hot, ff_cold) |
-| jitter | `model.rj_ps`, 600 MHz | ≤ 15 ps | 4.65 (estimate) | | | met; stretch (≤ 12 ps) met |
+| lock_time | `model.lock_us`, N = 8 / 10 / 12 | ≤ 40 µs | 24.8 / stopped / — (`--reuse`: 24.8 / 27.3 / 23.0, all 300 starts lock) | 400 / 29.0 / 25.0 (44 of 100 starts at N = 8 without lock) | 33.8 / 26.8 / 25.8 | pending |
+| bandwidth | `model.bw_mhz`, N = 8 / 10 / 12 | 0.5 to 2 MHz | no figure (`--reuse`: 1.89 / 2.04 / 2.10) | 0.00 / 0.84 / 1.62 | 0.47 / 0.62 / 0.94 | pending |
+| jitter | `model.rj_ps`, 600 MHz | ≤ 15 ps | no figure (`--reuse`: 2.58) | | | no figure in this run; met by `--reuse` |
 | loss_of_reference | `logic.lor_periods` | ≤ 8 | 4.92 (no corners) | | | met |
 | logic_bench, logic_cases | `logic.failures`, `logic.cases` | 0, ≥ 10 | 0 of 15 | | | met |
 | logic_reset | `logic.reset_unknowns` | 0 | 0 | | | met |
 | agreement | `agree.step_error_pct` | ≤ 20 % | 680 (hand run before the parked dump node) | | | pending, bench not in the configuration |
 | slack rows | | | | | | pending, no flow yet |
 
-Every band starts now (review finding Q6): the cell's R_s is a 40 kΩ rppd with a tail-gated PMOS beside it and a
-small latch to vss, and the start bench reaches full swing 0.30 µs after enable for band 0 at DAC 0 and band 255
-at DAC 127 at all three corners (`bench/dco_ends.sp` starts both at the seven corners, `doc/crossings.md`). At
-ss_hot the top band now reaches only 580.5 MHz. The detector (Q3) meets its offset (at most 0.27 ps) and decides
-1 ps within 0.84 ns at the seven corners through the reworked receiver. The loop at tt placed its target at code
-110 of band 77 and did not settle, in the CI run as well (the bench's new 16 to 111 window admits code 110); at ss_hot its
-band search stopped on a start check that needed 10 edges in 28 ns (now 5). The model stops at ss_hot (no band
-reaches 600 MHz) and at ff_cold (a singular matrix in the ring's `.noise` run). Model figures at tt: oscillator FoM
-161.6 dBc/Hz at 1.09 mW (band 76, flicker corner 2.1 MHz), noiseless limit cycle 0.71 ps rms. The plots in
-`doc/plots` are from earlier runs (lock transients from the CI run of 09a3468, phase noise and tuning curves from
-9604c59) and are not redrawn for this tree. The loop took 1221 CPU s at tt and 1726 at ff_cold, the band bench 2208
-to 2548 CPU s a corner; the whole sign-off run about 67 minutes on 8 cores with other runs beside it.
+Since the CI run of 871bfe5 the band bench meets every range row at the three corners: the binary bits are
+trimmed to 0.98 of a segment's sixteenth, the bias is 41 µA at tt (XRS 16.5 µm), which spreads less over the
+corners, the node capacitor is 7.5 µm and the proportional slices 0.765 of their width; `bench/dco_ends.sp`, now on
+the real bias, starts bands 0 and 255 at the seven corners (`doc/crossings.md`). The loop bench closes the loop at
+edge 13 (265 ns), after the bias line's recovery from the ring's release, which had left the tt loop of 871bfe5
+300 ppm off its target; ff_cold settled at band 43 in the CI run of 35b5885. The logic moves the band once on a
+railed word, judges lock over the last two windows at every window end and leaves WIDE on 6 changes; the model
+has the logic's pull-in and a bandwidth estimate that holds over seeds (within 8 %); the shipped windows are
+2.625, 2.5 and 3.25 with a 5 ppm narrow integral. Open: the model's band table shows gaps of 4 to 5 % at segment
+boundaries that the band bench does not (its band runs now use the band bench's unit copy of nbias, not yet run);
+on this oscillator the bandwidth reads above 2 MHz at tt for N = 10 and 12 and below 0.5 at ff_cold for N = 8;
+ss_hot N = 8 fails 44 of 100 starts. Model figures at tt: oscillator FoM 162.5 dBc/Hz at 0.95 mW (band 73); at
+ff_cold 161.1 dBc/Hz at 1.06 mW with a flicker corner of 7.0 MHz, and 30.1 ps rms of jitter (not a row there). The
+plots in `doc/plots` are from earlier runs (lock transients from the CI run of 09a3468, phase noise and tuning
+curves from 9604c59) and are not redrawn for this tree. In the CI run of 35b5885 the band bench took 2410 to 2652
+CPU s a corner, the loop at ff_cold 2153 CPU s, the model bench 2656 to 2815 CPU s, and the spec check 65 minutes
+on 8 cores.
 
 ### Review runs of the loop (design review finding 10, outside CI, blocks before the Q2, Q4 and Q5 repairs)
 
