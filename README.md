@@ -162,8 +162,8 @@ ss_hot N = 8 fails 44 of 100 starts. Model figures at tt: oscillator FoM 162.5 d
 ff_cold 161.1 dBc/Hz at 1.06 mW with a flicker corner of 7.0 MHz, and 30.1 ps rms of jitter (not a row there). The
 plots in `doc/plots` are from earlier runs (lock transients from the CI run of 09a3468, phase noise and tuning
 curves from 9604c59) and are not redrawn for this tree. In the CI run of 35b5885 the band bench took 2410 to 2652
-CPU s a corner, the loop at ff_cold 2153 CPU s, the model bench 2656 to 2815 CPU s, and the spec check 65 minutes
-on 8 cores.
+CPU s a corner, the loop at ff_cold 2153 CPU s, the model bench 2656 to 2815 CPU s; the spec check took 65
+minutes on 8 cores and the whole `.ci/run` about 75 (faults check: 2 of 2 passed).
 
 ### Review runs of the loop (design review finding 10, outside CI, blocks before the Q2, Q4 and Q5 repairs)
 
