@@ -156,7 +156,8 @@ edge 13 (265 ns), after the bias line's recovery from the ring's release, which 
 railed word, judges lock over the last two windows at every window end and leaves WIDE on 6 changes; the model
 has the logic's pull-in and a bandwidth estimate that holds over seeds (within 8 %); the shipped windows are
 2.625, 2.5 and 3.25 with a 5 ppm narrow integral. Open: the model's band table shows gaps of 4 to 5 % at segment
-boundaries that the band bench does not (its band runs now use the band bench's unit copy of nbias, not yet run);
+boundaries that the band bench does not (its band runs now use the band bench's unit copy of nbias, with
+which the bits read 1.00 to 7.60 units at tt; not yet through CI);
 on this oscillator the bandwidth reads above 2 MHz at tt for N = 10 and 12 and below 0.5 at ff_cold for N = 8;
 ss_hot N = 8 fails 44 of 100 starts. Model figures at tt: oscillator FoM 162.5 dBc/Hz at 0.95 mW (band 73); at
 ff_cold 161.1 dBc/Hz at 1.06 mW with a flicker corner of 7.0 MHz, and 30.1 ps rms of jitter (not a row there). The

@@ -590,8 +590,9 @@ and stand in `signoff/pending` or in the README's results where they touch a row
   segment's 16, and so steps 4.4 % from band 47 to 48 and 5.5 % from 31 to 32 at DAC mid, where the band bench
   sees no such gaps (overlap 56.6 %). Suspect: the model's band runs switch the bank every 12 ns on the real bias
   line, whose kicks the band bench keeps off with a unit copy of nbias. The model's oscillator deck now has the
-  same copy; not yet verified by a model bench run. At ss_hot, N = 8, 44 of 100 starts failed on a band step of
-  2.83 % at 400 MHz in the same run, which may be the same cause.
+  same copy: the model bench at tt on the tree of acf9248 (`signoff sim`, schematic) reads the bits at 1.00, 1.93,
+  3.83 and 7.60 units. At ss_hot, N = 8, 44 of 100 starts failed on a band step of 2.83 % at 400 MHz in the CI
+  run, which may be the same cause (not yet rerun there).
 - Open: on the ss_hot tables of the CI run (with tt noise, as that corner's noise runs did not finish) no band
   reaches 600 MHz, and 400 MHz falls in a 6 % gap between bands 75 and 76, wider than both fine ranges (±1 %):
   31 of 100 starts at N = 8 and 94 at N = 12 fail, which the logic cannot mend. At N = 10 all lock, the worst
