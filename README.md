@@ -119,18 +119,19 @@ The figures below come from the CI run of 35b5885 (`.ci/run` on a clean clone, `
 at tt, ss_hot and ff_cold, quad's 16 samples at tt), unless a cell names another run. That run ended with its
 spec check in ERROR: the model bench stopped at tt on its own coverage check (jitter then had no figure), and the
 loop bench's search stopped at tt and ss_hot on a fine curve that bends over short of the target; both are
-repaired since and not yet run through CI (`doc/failures.md`). Main stays at the last green CI. Loop, mux, start,
+repaired since and not yet run through CI (`doc/failures.md`); with the search's repair the loop settles at tt
+and ss_hot in bench runs of the loop alone (¹ below). Main stays at the last green CI. Loop, mux, start,
 quad and band figures are schematic (ngspice); model figures are the loop model's, fitted from block runs that the
 model bench made at that corner; `--reuse` marks the model alone rerun on that run's tables and noise.
 
 | row | figure | limit | tt | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
-| lock_typical | `loop.phase_ps` | ≤ 20 ps | no figure (search stopped, band 72) | | | pending |
-| lock_corners | `loop.phase_ps` | ≤ 20 ps | no figure | no figure (search stopped, band 194) | 12.75 (settled, band 43) | pending |
-| lock_start | `loop.start_ps` | ≥ 30 ps | no figure | no figure | 39.1 | pending |
-| lock_count | `loop.count_errors` | 0 | no figure | no figure | 0 | pending |
-| lock_sign | `loop.sign_errors` | 0 | no figure | no figure | 0 | pending |
-| power | `loop.power_mw` | ≤ 20 mW | no figure (3.98 in the CI run of 871bfe5, unsettled) | | 5.85 (not a row there) | pending |
+| lock_typical | `loop.phase_ps` | ≤ 20 ps | 3.34 (settled, band 77)¹ | | | met¹ |
+| lock_corners | `loop.phase_ps` | ≤ 20 ps | 3.34¹ | 1.83 (settled, band 197)¹ | 12.75 (settled, band 43) | met¹ |
+| lock_start | `loop.start_ps` | ≥ 30 ps | 37.7¹ | 37.6¹ | 39.1 | met¹ |
+| lock_count | `loop.count_errors` | 0 | 0¹ | 0¹ | 0 | met¹ |
+| lock_sign | `loop.sign_errors` | 0 | 0¹ | 0¹ | 0 | met¹ |
+| power | `loop.power_mw` | ≤ 20 mW | 3.92¹ (logic 0.31 of it, OpenSTA) | (3.02, not a row there) | (5.85, not a row there) | met¹ |
 | mux_pulse | `mux.min_pulse_pct` | ≥ 40 % | 45.4 | 43.9 | 47.3 | met |
 | quadrature | `quad.error_deg`, worst of 16 | ≤ 4° | 2.46 | | | met; stretch (≤ 2°) missed by 3 of 16 |
 | start_up | `start.dco_us` | ≤ 1 µs | 0.302 | 0.301 | 0.301 | met |
@@ -146,6 +147,9 @@ model bench made at that corner; `--reuse` marks the model alone rerun on that r
 | logic_reset | `logic.reset_unknowns` | 0 | 0 | | | met |
 | agreement | `agree.step_error_pct` | ≤ 20 % | 680 (hand run before the parked dump node) | | | pending, bench not in the configuration |
 | slack rows | | | | | | pending, no flow yet |
+
+¹ `signoff sim signoff/gelvane.toml loop` at tt and at ss_hot on the tree of 0ecf02e (schematic), after the CI run
+of 35b5885 stopped there in the search; not yet through CI.
 
 Since the CI run of 871bfe5 the band bench meets every range row at the three corners: the binary bits are
 trimmed to 0.98 of a segment's sixteenth, the bias is 41 µA at tt (XRS 16.5 µm), which spreads less over the

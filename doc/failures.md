@@ -462,7 +462,8 @@ and stand in `signoff/pending` or in the README's results where they touch a row
   chosen again for the target over that ratio (band 72, 596.4 to 609.4 MHz at codes 32 to 96 of the search deck)
   bent over below the target's 615 MHz, so its quadratic had no root and the bench stopped. A target beyond the
   three codes with no root now counts as beyond the window on its side, and the band moves on (pytest cases in
-  both directions). Not yet run through the loop bench.
+  both directions). With it the loop bench settles at tt (band 77, phase_ps 3.34, start_ps 37.7) and ss_hot (band
+  197, phase_ps 1.83, start_ps 37.6), sign_errors 0 and count_errors 0 at both (`signoff sim` on 0ecf02e, schematic).
 
 ## Logic
 
