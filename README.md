@@ -165,8 +165,9 @@ which the bits read 1.00 to 7.60 units at tt; not yet through CI);
 on this oscillator the bandwidth reads above 2 MHz at tt for N = 10 and 12 and below 0.5 at ff_cold for N = 8;
 ss_hot N = 8 fails 44 of 100 starts. Model figures at tt: oscillator FoM 162.5 dBc/Hz at 0.95 mW (band 73); at
 ff_cold 161.1 dBc/Hz at 1.06 mW with a flicker corner of 7.0 MHz, and 30.1 ps rms of jitter (not a row there). The
-plots in `doc/plots` are from earlier runs (lock transients from the CI run of 09a3468, phase noise and tuning
-curves from 9604c59) and are not redrawn for this tree. In the CI run of 35b5885 the band bench took 2410 to 2652
+lock transients in `doc/plots` (`bench/loop_plot.py`) are from the loop runs of 0ecf02e at tt and ss_hot and
+the CI run of 35b5885 at ff_cold (schematic); the phase noise and tuning curves are from 9604c59 and are not
+redrawn for this tree. In the CI run of 35b5885 the band bench took 2410 to 2652
 CPU s a corner, the loop at ff_cold 2153 CPU s, the model bench 2656 to 2815 CPU s; the spec check took 65
 minutes on 8 cores and the whole `.ci/run` about 75 (faults check: 2 of 2 passed).
 
