@@ -594,6 +594,11 @@ and stand in `signoff/pending` or in the README's results where they touch a row
   same copy: the model bench at tt on the tree of acf9248 (`signoff sim`, schematic) reads the bits at 1.00, 1.93,
   3.83 and 7.60 units. At ss_hot, N = 8, 44 of 100 starts failed on a band step of 2.83 % at 400 MHz in the CI
   run, which may be the same cause (not yet rerun there).
+- With the band table repaired, the model bench at tt (`signoff sim` on acf9248's tree) chose band 78 for the
+  ring's noise runs and stopped in the free run: the period moved 511 ppm over it. The free run measured from
+  120 ns after the release, inside the bias line's recovery, slower at 41 µA. A hand run of the same deck to 340 ns:
+  397 ppm measured from 120 ns, 45 from 200 ns, 3 from 300 ns. The noise runs now start measuring at 300 ns; the
+  whole model bench has not run since.
 - Open: on the ss_hot tables of the CI run (with tt noise, as that corner's noise runs did not finish) no band
   reaches 600 MHz, and 400 MHz falls in a 6 % gap between bands 75 and 76, wider than both fine ranges (±1 %):
   31 of 100 starts at N = 8 and 94 at N = 12 fail, which the logic cannot mend. At N = 10 all lock, the worst
