@@ -80,7 +80,7 @@ def test_phase_fit_refuses_missing_crossing():
 # OSCILLATOR FIGURES FROM SYNTHETIC RUNS
 
 def ring_record(f0=600e6, lag=0.25, drift=0.0, cycles=200):
-    t = np.arange(0, 250e-9, 1 / f0 / 200)
+    t = np.arange(0, noise.SETTLE + 130e-9, 1 / f0 / 200)
     phase = f0 * t * (1 + drift * t / t[-1])
     v = {node: 0.6 + 0.25 * np.sin(2 * np.pi * (phase - shift))
          for node, shift in zip(noise.RING_NODES, (0, lag, 0.5, lag + 0.5))}
