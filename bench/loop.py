@@ -22,7 +22,8 @@ F_REF = 50e6
 TARGET_HZ = N * F_REF
 PERIOD = 1 / F_REF
 MAX_STEP = 33e-12  # 50 steps an oscillator cycle; the same in every run, so open and closed runs agree
-# A run whose solver stops on a time step too small, in both KLU and SPARSE, runs once more at this step: at tt
+# A run whose solver stops on a time step too small (gelvane/spice.py runs SPARSE again only where the stop lies
+# in the operating point or meets a singular matrix) runs once more at this step: at tt
 # the closed run stopped at 1.078 us, where ref_clk and fb rose 0.4 ps apart and the detector's race began with ck
 # and dk 13 mV apart; the same deck at 32 ps ran through (doc/failures.md, loop bench). The step is printed.
 RETRY_STEP = 32e-12
