@@ -245,7 +245,10 @@ crossings. Findings Q1 to Q11 follow. Figures are schematic unless they say mode
        (ss_hot), 158.4 at 0.66 mW (ff_cold) at 9604c59, above the 156 of rev 3, so the core was not scaled; rj was
        26.6 ps at tt then. With the parked dump node (CI run of 09a3468): 159.2 dBc/Hz at 0.88 mW, rj 9.42 ps at
        tt, which meets the jitter row; the flicker corner is 2.0 MHz at tt and 4.8 MHz at ff_cold (pending
-       ``osc_q10_power``).
+       ``osc_q10_power``). On the current ring, with the kicks fitted clear of the bias line's recovery (model
+       bench of 8ed589e): 159.1 dBc/Hz at 0.98 mW (tt), 158.4 at 1.06 mW (ss_hot), 159.4 at 1.04 mW (ff_cold),
+       flicker corners 10.2 MHz, 310 kHz and 8.6 MHz; rj 166.7 ps at tt, as the proportional correction does not
+       track that flicker (pending ``jitter``).
      - Model bench ``osc_fom_dbc``, ``osc_power_mw`` and ``rj_ps``; ``doc/plots/phase_noise_tt.png``.
    * - Q11
      - The model's seeded starts covered ±1.2 %, while the residual reached 2.7 % at ff_cold, N = 8.

@@ -115,6 +115,9 @@ def monotone_cubic(x, y, at):
 # FIT FROM THE BLOCK RUNS OF ONE CORNER
 
 BAND_STEP, BAND_SETTLE = 12e-9, 4e-9
+# The lowest segment levels run near 190 MHz at ss_hot and 270 MHz at tt: an 8 ns window holds two rising
+# edges there, which oscillator_frequencies reads as a band that does not run. Those levels step for 30 ns.
+SLOW_SEGMENTS, SLOW_STEP = 3, 30e-9
 PROP_STEP, PROP_SETTLE = 20e-9, 4e-9
 PROP_STATES = (1, 0, 1, 0, 1, 0, 1, 0)
 FINE_STEP, FINE_SETTLE = 12e-9, 3e-9
@@ -156,7 +159,7 @@ def measure_tables(corner, detector_sigma_s, log=print):
 
 def band_run(corner, name, plan, vc):
     settle = [BAND_SETTLE] * len(plan)
-    steps = [(BAND_STEP, band, vc, 0) for band in plan]
+    steps = [(SLOW_STEP if band < SLOW_SEGMENTS * SEGMENT else BAND_STEP, band, vc, 0) for band in plan]
     return reduce_band_runs(plan, oscillator_frequencies(corner, name, steps, settle))
 
 

@@ -176,6 +176,15 @@ def test_band_runs_take_the_creep_out():
     assert measured[136] - level == pytest.approx(8 * 2.5e6, rel=1e-6)
 
 
+def test_lowest_segment_levels_hold_three_edges_at_190_mhz():
+    # a step's window (after its settle) must hold three rising edges of the slowest band, or it reads 0 Hz
+    low, _ = fit.band_plan()
+    for band in (0, 16, 32):
+        assert band in low
+    assert (fit.SLOW_STEP - fit.BAND_SETTLE) * 190e6 >= 3
+    assert (fit.BAND_STEP - fit.BAND_SETTLE) * 270e6 < 3  # the short step alone would drop band 0 at tt
+
+
 def test_swapped_proportional_sign_is_kept_and_zero_refused():
     tables = linear_tables()
     swapped = Tables(tables.band_hz, tables.fine_ppm, -200.0, 50e-9, 0.0, 0.0)

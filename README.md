@@ -60,11 +60,20 @@ design against the specification's rows; its last line is the verdict, and only 
 | `make signoff` | `signoff run signoff/gelvane.toml`, every check |
 
 `make bringup` and `make datasheet` are not built yet and stand in `signoff/pending`. The crossing runs are hand
-runs (`bench/hand/run.sh CORNER DECK FOLDER`), recorded in `doc/crossings.md`. The band bench
-(`python3 bench/band.py --hand CORNER`) and the agreement bench (`bench/agree.py`) run by hand; they are not yet in
-the sign-off configuration (see `signoff/pending`). On a fresh machine `make test` and `make loop` do all the
+runs (`bench/hand/run.sh CORNER DECK FOLDER`), recorded in `doc/crossings.md`. The band bench is in the
+sign-off configuration and also runs by hand (`python3 bench/band.py --hand CORNER`); the agreement bench
+(`bench/agree.py`) is not yet in the configuration (see `signoff/pending`). On a fresh machine `make test` and `make loop` do all the
 set-up: they install the Python packages of `requirements.txt` into `build/venv` and build the logic first.
 `.ci/run` runs `make test` and then `signoff run`.
+
+Planted faults (`tests/faults/`, each a patch whose first lines say it is a deliberate test bug; `signoff run`
+applies each to a copy and expects the named item to fail):
+
+| fault | patch | caught by |
+|---|---|---|
+| `logic_watchdog_clock` | the watchdog clocked by the reference it watches | row `loss_of_reference` (logic bench) |
+| `cmux_loop_enable_async` | the mux's loop enable cleared at once, not on its dead input | row `mux_pulse` (mux bench) |
+| `dco_prop_reversed` | the proportional unit steered by the inverse of q | `tests/test_prop_sign.py` (one run at tt, `step_ppm` reversed); the model bench, whose rows it would move, is not run on it |
 
 ## Logic
 
@@ -139,9 +148,9 @@ model bench made at that corner; `--reuse` marks the model alone rerun on that r
 | band_high | `band.high_mhz` | ≥ 600 MHz | 949.0 | 639.0 | 1242.1 | met |
 | band_overlap | `band.overlap_pct` | ≥ 20 % | 56.6 | 27.5 (band 15) | 72.5 | met |
 | band_order | `band.reversals` | 0 | 0 | 0 | 0 | met |
-| lock_time | `model.lock_us`, N = 8 / 10 / 12 | ≤ 40 µs | 24.8 / stopped / — (`--reuse`: 24.8 / 27.3 / 23.0, all 300 starts lock) | 400 / 29.0 / 25.0 (44 of 100 starts at N = 8 without lock) | 33.8 / 26.8 / 25.8 | pending |
-| bandwidth | `model.bw_mhz`, N = 8 / 10 / 12 | 0.5 to 2 MHz | no figure (`--reuse`: 1.89 / 2.04 / 2.10) | 0.00 / 0.84 / 1.62 | 0.47 / 0.62 / 0.94 | pending |
-| jitter | `model.rj_ps`, 600 MHz | ≤ 15 ps | no figure (`--reuse`: 2.58) | | | no figure in this run; met by `--reuse` |
+| lock_time | `model.lock_us`, N = 8 / 10 / 12 | ≤ 40 µs | 400 / 73.7 / 400 (3 of 300 starts without lock)² | 56.6 / 30.7 / 26.9 (all lock)² | 33.8 / 26.8 / 25.8 (CI run of 35b5885) | pending |
+| bandwidth | `model.bw_mhz`, N = 8 / 10 / 12 | 0.5 to 2 MHz | 0.22 / 0.25 / 0.32² | 0.87 / 0.84 / 1.37² | 0.47 / 0.62 / 0.94 (CI run of 35b5885) | pending |
+| jitter | `model.rj_ps`, 600 MHz | ≤ 15 ps | 166.7² (flicker corner 10.2 MHz) | (3.65, not a row there)² | | pending |
 | loss_of_reference | `logic.lor_periods` | ≤ 8 | 4.92 (no corners) | | | met |
 | logic_bench, logic_cases | `logic.failures`, `logic.cases` | 0, ≥ 10 | 0 of 15 | | | met |
 | logic_reset | `logic.reset_unknowns` | 0 | 0 | | | met |
@@ -150,6 +159,8 @@ model bench made at that corner; `--reuse` marks the model alone rerun on that r
 
 ¹ `signoff sim signoff/gelvane.toml loop` at tt and at ss_hot on the tree of 0ecf02e (schematic), after the CI run
 of 35b5885 stopped there in the search; not yet through CI.
+² `signoff sim signoff/gelvane.toml model` at tt and at ss_hot on the tree of 8ed589e (model, fitted from
+schematic block runs), with the ring's noise runs measuring from 300 ns; not yet through CI.
 
 Since the CI run of 871bfe5 the band bench meets every range row at the three corners: the binary bits are
 trimmed to 0.98 of a segment's sixteenth, the bias is 41 µA at tt (XRS 16.5 µm), which spreads less over the
@@ -159,17 +170,17 @@ edge 13 (265 ns), after the bias line's recovery from the ring's release, which 
 300 ppm off its target; ff_cold settled at band 43 in the CI run of 35b5885. The logic moves the band once on a
 railed word, judges lock over the last two windows at every window end and leaves WIDE on 6 changes; the model
 has the logic's pull-in and a bandwidth estimate that holds over seeds (within 8 %); the shipped windows are
-2.625, 2.5 and 3.25 with a 5 ppm narrow integral. Open: the model's band table shows gaps of 4 to 5 % at segment
-boundaries that the band bench does not (its band runs now use the band bench's unit copy of nbias, with
-which the bits read 1.00 to 7.60 units at tt; not yet through CI);
-on this oscillator the bandwidth reads above 2 MHz at tt for N = 10 and 12 and below 0.5 at ff_cold for N = 8;
-ss_hot N = 8 fails 44 of 100 starts. Model figures at tt: oscillator FoM 162.5 dBc/Hz at 0.95 mW (band 73); at
-ff_cold 161.1 dBc/Hz at 1.06 mW with a flicker corner of 7.0 MHz, and 30.1 ps rms of jitter (not a row there). The
-lock transients in `doc/plots` (`bench/loop_plot.py`) are from the loop runs of 0ecf02e at tt and ss_hot and
+2.625, 2.5 and 3.25 with a 5 ppm narrow integral. The model's band runs now use the band bench's unit copy of
+nbias, with which the bits read 1.00 to 7.60 units at tt and the false gaps of 4 to 5 % at segment boundaries
+are gone; its three lowest segment levels step for 30 ns, so band 0 no longer reads 0 Hz. With the ring's noise runs measuring clear of the bias line's recovery (model bench of 8ed589e), the
+oscillator reads FoM 159.1 dBc/Hz at 0.98 mW with a flicker corner of 10.2 MHz at tt (band 78), 158.4 dBc/Hz and
+310 kHz at ss_hot, 159.4 dBc/Hz and 8.6 MHz at ff_cold; the earlier 162.5 dBc/Hz at tt came from a kick fit inside
+that recovery (`doc/failures.md`). At tt the shipped proportional correction does not track that flicker, and
+jitter, lock time and bandwidth are pending. The lock transients in `doc/plots` (`bench/loop_plot.py`) are from the loop runs of 0ecf02e at tt and ss_hot and
 the CI run of 35b5885 at ff_cold (schematic); the phase noise and tuning curves are from 9604c59 and are not
 redrawn for this tree. In the CI run of 35b5885 the band bench took 2410 to 2652
 CPU s a corner, the loop at ff_cold 2153 CPU s, the model bench 2656 to 2815 CPU s; the spec check took 65
-minutes on 8 cores and the whole `.ci/run` about 75 (faults check: 2 of 2 passed).
+minutes on 8 cores and the whole `.ci/run` about 75 (faults check: 2 of 2 passed; a third fault is added since).
 
 ### Review runs of the loop (design review finding 10, outside CI, blocks before the Q2, Q4 and Q5 repairs)
 

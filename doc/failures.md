@@ -603,3 +603,23 @@ and stand in `signoff/pending` or in the README's results where they touch a row
   reaches 600 MHz, and 400 MHz falls in a 6 % gap between bands 75 and 76, wider than both fine ranges (±1 %):
   31 of 100 starts at N = 8 and 94 at N = 12 fail, which the logic cannot mend. At N = 10 all lock, the worst
   in 66.3 µs after a retry (band 147's fine curve flattens above code 91).
+- The model's band table read band 0 at DAC mid as 0 Hz at tt and ss_hot, and with it bands 1 to 15 (model bench
+  at tt on the tree of 8ed589e, `signoff sim`, schematic), where the band bench runs band 0 at 266 MHz. Its run
+  had edges at 261.4, 265.0 and 268.7 ns (272 MHz): the step's 8 ns window after the settle held two of them, and
+  a step with fewer than three edges reads as a band that does not run. The lowest three segment levels now step
+  for 30 ns (three edges down to 115 MHz); pytest checks the windows against 190 and 270 MHz.
+- The jitter row's 2.58 ps at tt (CI run of 35b5885, model) came from an impulse sensitivity fit made while the
+  bias line still recovered from the ring's release: the kicks' fit left 0.49 ps of residual and read ISF dc
+  -0.03 of rms 0.23, a flicker corner of 60 kHz and FoM 162.5 dBc/Hz. With the noise runs measuring from 300 ns
+  (model bench of 8ed589e at tt, `signoff sim`, schematic fit) the fit is within 8 fs: ISF dc -0.20 of rms 0.35,
+  flicker corner 10.2 MHz, L(1 MHz) -103.5 dBc/Hz, FoM 159.1 dBc/Hz at band 78. On that ring the shipped
+  settings (172 ppm over 3.25 d2 cycles, 1.9 ps of correction a cycle) do not track the flicker: detector input
+  161 to 364 ps rms, rj_ps 166.7, bw_mhz 0.22 to 0.32, and 3 of 300 starts without lock. ss_hot (flicker corner
+  310 kHz) reads rj 3.65 ps and bw 0.84 to 1.37 MHz with the same settings. ff_cold's corner reads 8.6 MHz.
+  A `.noise` breakdown at one ring node at 10 kHz (ff_cold, CI run's deck) puts 77 % of the flicker in the bias
+  generator (its PMOS pair 47 %, the nbias diode 23 %), the rest in the bank units and the cell's pull-down.
+  Model sweeps on the tt tables (`bench/model.py` functions on the run's tables and noise, N = 12): twice the
+  step over the whole reference period, 4.8 ps rms and 5.1 MHz; three times over 3.25 d2 cycles, 7.9 ps and
+  2.2 MHz; at N = 8 three times over 3 d2 cycles, 10.1 ps and 1.8 MHz. Open: a stronger proportional unit and
+  less flicker in the bias and ring.
+
