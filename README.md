@@ -124,23 +124,19 @@ have no bench yet stand in `signoff/pending`.
 
 ### Rows of the specification
 
-The figures below come from the CI run of 35b5885 (`.ci/run` on a clean clone, `signoff run` with every bench
-at tt, ss_hot and ff_cold, quad's 16 samples at tt), unless a cell names another run. That run ended with its
-spec check in ERROR: the model bench stopped at tt on its own coverage check (jitter then had no figure), and the
-loop bench's search stopped at tt and ss_hot on a fine curve that bends over short of the target; both are
-repaired since and not yet run through CI (`doc/failures.md`); with the search's repair the loop settles at tt
-and ss_hot in bench runs of the loop alone (¹ below). Main stays at the last green CI. Loop, mux, start,
-quad and band figures are schematic (ngspice); model figures are the loop model's, fitted from block runs that the
-model bench made at that corner; `--reuse` marks the model alone rerun on that run's tables and noise.
+The figures below come from the CI run of c06c138 (`.ci/run` on a clean clone with an empty HOME, `signoff run`
+with every bench at tt, ss_hot and ff_cold, quad's 16 samples at tt; SIGNOFF OPEN, 76 minutes), unless a cell
+names another run. Loop, mux, start, quad and band figures are schematic (ngspice); model figures are the loop
+model's, fitted from block runs that the model bench made at that corner.
 
 | row | figure | limit | tt | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
-| lock_typical | `loop.phase_ps` | ≤ 20 ps | 3.34 (settled, band 77)¹ | | | met¹ |
-| lock_corners | `loop.phase_ps` | ≤ 20 ps | 3.34¹ | 1.83 (settled, band 197)¹ | 12.75 (settled, band 43) | met¹ |
-| lock_start | `loop.start_ps` | ≥ 30 ps | 37.7¹ | 37.6¹ | 39.1 | met¹ |
-| lock_count | `loop.count_errors` | 0 | 0¹ | 0¹ | 0 | met¹ |
-| lock_sign | `loop.sign_errors` | 0 | 0¹ | 0¹ | 0 | met¹ |
-| power | `loop.power_mw` | ≤ 20 mW | 3.92¹ (logic 0.31 of it, OpenSTA) | (3.02, not a row there) | (5.85, not a row there) | met¹ |
+| lock_typical | `loop.phase_ps` | ≤ 20 ps | 3.34 (settled, band 77) | | | met |
+| lock_corners | `loop.phase_ps` | ≤ 20 ps | 3.34 | 1.83 (settled, band 197) | 12.75 (settled, band 43) | met |
+| lock_start | `loop.start_ps` | ≥ 30 ps | 37.7 | 37.6 | 39.1 | met |
+| lock_count | `loop.count_errors` | 0 | 0 | 0 | 0 | met |
+| lock_sign | `loop.sign_errors` | 0 | 0 | 0 | 0 | met |
+| power | `loop.power_mw` | ≤ 20 mW | 3.92 (logic 0.31 of it, OpenSTA) | (3.02, not a row there) | (5.85, not a row there) | met |
 | mux_pulse | `mux.min_pulse_pct` | ≥ 40 % | 45.4 | 43.9 | 47.3 | met |
 | quadrature | `quad.error_deg`, worst of 16 | ≤ 4° | 2.46 | | | met; stretch (≤ 2°) missed by 3 of 16 |
 | start_up | `start.dco_us` | ≤ 1 µs | 0.302 | 0.301 | 0.301 | met |
@@ -148,39 +144,36 @@ model bench made at that corner; `--reuse` marks the model alone rerun on that r
 | band_high | `band.high_mhz` | ≥ 600 MHz | 949.0 | 639.0 | 1242.1 | met |
 | band_overlap | `band.overlap_pct` | ≥ 20 % | 56.6 | 27.5 (band 15) | 72.5 | met |
 | band_order | `band.reversals` | 0 | 0 | 0 | 0 | met |
-| lock_time | `model.lock_us`, N = 8 / 10 / 12 | ≤ 40 µs | 400 / 73.7 / 400 (3 of 300 starts without lock)² | 56.6 / 30.7 / 26.9 (all lock)² | 33.8 / 26.8 / 25.8 (CI run of 35b5885) | pending |
-| bandwidth | `model.bw_mhz`, N = 8 / 10 / 12 | 0.5 to 2 MHz | 0.22 / 0.25 / 0.32² | 0.87 / 0.84 / 1.37² | 0.47 / 0.62 / 0.94 (CI run of 35b5885) | pending |
-| jitter | `model.rj_ps`, 600 MHz | ≤ 15 ps | 166.7² (flicker corner 10.2 MHz) | (3.65, not a row there)² | | pending |
+| lock_time | `model.lock_us`, N = 8 / 10 / 12 | ≤ 40 µs | 77.3 / 66.3 / 400 | 400 / 30.7 / 26.4 | 57.0 / 58.4 / 26.8 | pending |
+| bandwidth | `model.bw_mhz`, N = 8 / 10 / 12 | 0.5 to 2 MHz | 0.28 / 0.31 / 0.41 | 0.87 / 0.84 / 1.36 | 0.29 / 0.43 / 0.70 | pending |
+| jitter | `model.rj_ps`, 600 MHz | ≤ 15 ps | 144.8 (flicker corner 10.2 MHz) | (3.67, not a row there) | (42.6, not a row there) | pending |
 | loss_of_reference | `logic.lor_periods` | ≤ 8 | 4.92 (no corners) | | | met |
 | logic_bench, logic_cases | `logic.failures`, `logic.cases` | 0, ≥ 10 | 0 of 15 | | | met |
 | logic_reset | `logic.reset_unknowns` | 0 | 0 | | | met |
 | agreement | `agree.step_error_pct` | ≤ 20 % | 680 (hand run before the parked dump node) | | | pending, bench not in the configuration |
 | slack rows | | | | | | pending, no flow yet |
 
-¹ `signoff sim signoff/gelvane.toml loop` at tt and at ss_hot on the tree of 0ecf02e (schematic), after the CI run
-of 35b5885 stopped there in the search; not yet through CI.
-² `signoff sim signoff/gelvane.toml model` at tt and at ss_hot on the tree of 8ed589e (model, fitted from
-schematic block runs), with the ring's noise runs measuring from 300 ns; not yet through CI.
+
 
 Since the CI run of 871bfe5 the band bench meets every range row at the three corners: the binary bits are
 trimmed to 0.98 of a segment's sixteenth, the bias is 41 µA at tt (XRS 16.5 µm), which spreads less over the
 corners, the node capacitor is 7.5 µm and the proportional slices 0.765 of their width; `bench/dco_ends.sp`, now on
 the real bias, starts bands 0 and 255 at the seven corners (`doc/crossings.md`). The loop bench closes the loop at
 edge 13 (265 ns), after the bias line's recovery from the ring's release, which had left the tt loop of 871bfe5
-300 ppm off its target; ff_cold settled at band 43 in the CI run of 35b5885. The logic moves the band once on a
+300 ppm off its target. The loop settles at the three corners in the CI run of c06c138 (bands 77, 197 and 43). The logic moves the band once on a
 railed word, judges lock over the last two windows at every window end and leaves WIDE on 6 changes; the model
 has the logic's pull-in and a bandwidth estimate that holds over seeds (within 8 %); the shipped windows are
 2.625, 2.5 and 3.25 with a 5 ppm narrow integral. The model's band runs now use the band bench's unit copy of
 nbias, with which the bits read 1.00 to 7.60 units at tt and the false gaps of 4 to 5 % at segment boundaries
-are gone; its three lowest segment levels step for 30 ns, so band 0 no longer reads 0 Hz. With the ring's noise runs measuring clear of the bias line's recovery (model bench of 8ed589e), the
+are gone; its three lowest segment levels step for 30 ns, so band 0 no longer reads 0 Hz. With the ring's noise runs measuring clear of the bias line's recovery (CI run of c06c138, model), the
 oscillator reads FoM 159.1 dBc/Hz at 0.98 mW with a flicker corner of 10.2 MHz at tt (band 78), 158.4 dBc/Hz and
 310 kHz at ss_hot, 159.4 dBc/Hz and 8.6 MHz at ff_cold; the earlier 162.5 dBc/Hz at tt came from a kick fit inside
 that recovery (`doc/failures.md`). At tt the shipped proportional correction does not track that flicker, and
 jitter, lock time and bandwidth are pending. The lock transients in `doc/plots` (`bench/loop_plot.py`) are from the loop runs of 0ecf02e at tt and ss_hot and
 the CI run of 35b5885 at ff_cold (schematic); the phase noise and tuning curves are from 9604c59 and are not
-redrawn for this tree. In the CI run of 35b5885 the band bench took 2410 to 2652
-CPU s a corner, the loop at ff_cold 2153 CPU s, the model bench 2656 to 2815 CPU s; the spec check took 65
-minutes on 8 cores and the whole `.ci/run` about 75 (faults check: 2 of 2 passed; a third fault is added since).
+redrawn for this tree. In the CI run of c06c138 the band bench took 2132 to 2320
+CPU s a corner, the loop 1459 to 1828 CPU s, the model bench 2628 to 2837 CPU s; the spec check took 64 minutes on 8 cores and the whole
+`.ci/run` 76 (faults check: 3 of 3 passed, 453 s).
 
 ### Review runs of the loop (design review finding 10, outside CI, blocks before the Q2, Q4 and Q5 repairs)
 
