@@ -6,8 +6,8 @@
 XMNA nbias nbias vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ nbias reference device, 41 uA at tt
 XMNB pbias nbias degen vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 4x MNA, constant-gm ratio
 XRS degen vss vss rppd w=1u l=16.5u b=0 $ 4.3 kohm: 41 uA at tt, 34 at ss_hot, 40 at ff_cold (cgm_bias_tb); the bank's band step against the base's fine range (not on nbias) sets the band overlap at ss_hot, and 3.4 kohm (50, 37, 55 uA) gave 26 % at bands 12 to 15 there
-XMPA nbias pbias vdda vdda sg13_lv_pmos w=4.1u l=1u ng=1 as=1.394p ad=1.394p ps=8.88u pd=8.88u $ 2.5 % over MPB for its lower vsd, both diodes then carry the same current
-XMPB pbias pbias vdda vdda sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ pbias reference device, 41 uA
+XMPA nbias pbias vdda vdda sg13_lv_pmos w=16.4u l=4u ng=1 as=5.576p ad=5.576p ps=33.48u pd=33.48u $ 2.5 % over MPB for its lower vsd; 4 um long for flicker: at 1 um the pair gave 47 % of the noise at a ring node at 10 kHz (ff_cold), now 19 %
+XMPB pbias pbias vdda vdda sg13_lv_pmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ pbias reference device, 41 uA; the NMOS stay 1 um long, as at 2 um nbias fell 10 mV at ss_hot against the bank's 1.25 um units
 
 * START-UP
 * While nbias sits near vss, kick is pulled high and the injector draws current from pbias into nbias;

@@ -25,7 +25,7 @@ xnrep ndrain nbias 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 eprs psrc 0 vdda 0 1
 epdr pdrv 0 pbias 0 1
 vprep pdrain pdrv 0
-xprep pdrain pbias psrc psrc sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xprep pdrain pbias psrc psrc sg13_lv_pmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
 .control
 set noaskquit

@@ -29,23 +29,26 @@ JITTER_N = 12
 
 # SHIPPED SETTINGS, one per N at every corner: narrow window k and the share of cycles that use k + 1,
 # and the gear steps in ppm
-# The ring's flicker (corner 2.1 MHz at tt, 9.1 MHz at ff_cold) wanders its frequency by tens of ppm within a
-# lock window. A narrow integral of 1 ppm a cycle left the proportional unit to carry it, so the ones count of a
-# locked loop spread by 18 (sd) about 64: half the lock frames failed 64 +- 16 and 3 % of windows fell outside
-# the drop rule's 64 +- 40. At 4 ppm the spread is 6 to 7 at tt (block runs, 200 windows from the lock point).
-# The bang-bang gain follows 1 / (detector input rms): 3 to 4 ps at tt, 15 to 45 ps at ff_cold, where the flicker
-# is not tracked. One window reads 2 to 2.4 times the bandwidth at tt that it reads at ff_cold (banded transfer,
-# 2^20 cycles), so no window puts both inside 0.8 to 1.6 MHz; the windows centre them on the row's 0.5 to 2.
-# k: N = 8 and 10 at 3.5 read 3.0 and 3.3 MHz at tt. At 5 ppm, N = 8 at 2.625 reads 1.5 MHz at tt and 0.68 at
-# ff_cold; N = 10 at 2.5 reads 1.57 and 0.79 (at 2.625: 1.74 at tt, and 34 us to lock at ff_cold). N = 12 at
-# 3.25 reads 1.4 at tt and 1.2 at ff_cold.
+# The bang-bang gain follows 1 / (detector input rms), and the input follows how much of the ring's flicker the
+# proportional correction leaves untracked. With the ring's noise runs clear of the bias recovery and the bias
+# generator's PMOS pair at 4 um, the flicker corner is 3.65 MHz at tt, 3.4 MHz at ff_cold and 70 kHz at ss_hot
+# (model/noise.py on the CI run of c06c138's lock bands). On that run's tables with that noise (narrow_figures,
+# 2^20 probe cycles), bw_mhz and rj_ps at tt / ff_cold / ss_hot:
+#   N = 8:  k 2.625: 0.49 at tt (57 ps); k 3: 0.60; k 3.5: 0.75 / 1.17 / 1.33; k 4 (whole period): 0.86 / 1.49 / 1.62
+#   N = 10: k 2.5: 0.65 at tt; k 4: 1.18 / 1.68 / 1.56; k 4.5: 1.49 / 2.14 / 2.00; k 5: 2.03 at tt
+#   N = 12: k 3.25: 0.74 at tt, 26.2 ps; k 3.75: 0.89, 15.8 ps / 1.79 / 2.13; k 4: 0.96, 13.4 ps / 1.98 / 2.38;
+#           k 4.5: 1.18 / 2.38 / 2.99; k 5: 1.35, 7.3 ps / 2.92 / 3.62
+# N = 8 and 10 ship k = 4, inside 0.5 to 2 MHz at the three corners. At N = 12 no window holds both the jitter
+# row at tt (k 4 and up) and the bandwidth at the quiet ss_hot (k 3.75 already reads 2.13): k = 4 ships, and
+# ss_hot's 2.38 MHz stands in signoff/pending until the corners' flicker is alike.
 # narrow integral: 5 ppm. At 4 ppm one of 100 starts at ff_cold, N = 8, timed out in NARROW with a window under
 # 2.875 (lock 62 us): the flicker spoils the lock windows' ones count. 6 ppm puts every ff_cold lock under 32 us,
-# but the integral's peaking doubles the locked error there (43 to 53 ps rms); 8 ppm loses lock there.
+# but the integral's peaking doubles the locked error there (43 to 53 ps rms); 8 ppm loses lock there (settings
+# and noise of the CI run of 35b5885).
 SHIPPED = {
-    8: dict(k=2, share=10),
-    10: dict(k=2, share=8),
-    12: dict(k=3, share=4),
+    8: dict(k=4, share=0),
+    10: dict(k=4, share=0),
+    12: dict(k=4, share=0),
 }
 NARROW_PPM = 5.0
 WIDE_PPM = 12.0

@@ -119,7 +119,8 @@ were built. Each row names the test or run that covers it, or says pending with 
      - The model bench uses one shipped k per N at every corner; finer gain steps by alternating two window
        lengths between reference cycles.
      - The logic has one k per N with a share of cycles at k + 1 (gv_share, registers WIN8, WIN10, WIN12); the
-       model bench ships windows of 2.625, 2.5 and 3.25 at every corner (``bw_mhz``).
+       model bench ships a window of 4 d2 cycles at every N and corner (``bw_mhz``; bench/model.py records the
+       sweep behind it).
    * - S3
      - A retry after loss of reference runs the band search with the outputs still on the loop.
      - serious

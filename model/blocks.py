@@ -16,8 +16,8 @@ RELEASE = 2e-9
 START = 80e-9       # ring, bias and RC node settled after release
 MAX_STEP = 20e-12   # 50 steps a cycle at the top band
 WORKERS = int(os.environ.get("MODEL_JOBS", "1"))  # ngspice runs at once
-LEVELS = ("dco.sp", "dco_wires.sp")  # levels above the leaf blocks, which the netlist does not hold
-CELLS = ("refrx", "cgm_bias", "dco_cell", "dco_bank", "dco_prop", "dac_r2r", "qbuf", "div2", "bbpd")
+LEVELS = ("dco.sp", "dco_wires.sp", "gelvane_wires.sp")  # levels above the leaf blocks, which the netlist does not hold
+CELLS = ("refrx", "cgm_bias", "dco_cell", "dco_bank", "dco_prop", "dac_r2r", "qbuf", "div2", "div456", "bbpd", "cmux")
 
 
 class Corner:
@@ -202,14 +202,21 @@ COARSE_ERRORS_PS = [-40, 40, -24, 24, -12, 12, -6, 6, -3, 3, 0]
 FINE_ERRORS_PS = [-4, 4, -2, 2, -1, 1, -0.5, 0.5, -0.25, 0.25, 0]
 
 
-def reference_lines(vdd, t0, period):
+def receiver_lines(vdd, source):
+    """Supplies and refrx from a 50 ohm source of the given waveform."""
     return [
         f"Vvdda vdda_src 0 {vdd}", "Rvdda vdda_src vdda 1",
         f"Vvddd vddd_src 0 {vdd}", "Rvddd vddd_src vddd 1",
         "Vpd pd 0 0",
-        f"Vref ref_src 0 PULSE(0 {vdd} {t0 - 0.25e-9:.6e} 0.5n 0.5n {period / 2 - 0.5e-9:.6e} {period:.6e})",
+        f"Vref ref_src 0 {source}",
         "Rref ref_src ref_in 50", "Cpin ref_in 0 1p",
         "Xrefrx vdda 0 pd ref_in ref_clk refrx",
+    ]
+
+
+def reference_lines(vdd, t0, period):
+    return [
+        *receiver_lines(vdd, f"PULSE(0 {vdd} {t0 - 0.25e-9:.6e} 0.5n 0.5n {period / 2 - 0.5e-9:.6e} {period:.6e})"),
         "* bbpd clock input and cmux reference input",
         "Xc1 cl1 ref_clk vddd 0 sg13g2_inv_2", "Xc2 cl2 ref_clk vddd 0 sg13g2_inv_1",
     ]
@@ -226,44 +233,77 @@ def refrx_delay(corner, t0=10e-9, period=20e-9):
     return float(edges[0] - (t0 + period))
 
 
-def detector_run(corner, name, errors_ps, lag):
-    vdd, period = corner.vdd, 20e-9
-    t0 = 10e-9
-    points, bar = [(0, 0)], [(0, vdd)]
-    for k, e in enumerate(errors_ps):
-        rise = t0 + (k + 1) * period + lag + e * 1e-12
-        for target, low, high in ((points, 0, vdd), (bar, vdd, 0)):
-            target += [(rise - 40e-12, low), (rise + 40e-12, high), (rise + 6e-9, high), (rise + 6e-9 + 80e-12, low)]
-    text = lambda pts: "PWL(" + " ".join(f"{t:.9e} {v:.6g}" for t, v in pts) + ")"
-    stop = t0 + (len(errors_ps) + 1.5) * period
-    lines = [
-        *[line for line in reference_lines(vdd, t0, period) if not line.startswith("Xc") and "bbpd clock" not in line],
-        f"Vd d_src 0 {text(points)}", "Rd d_src fb 100",
-        f"Vdb db_src 0 {text(bar)}", "Rdb db_src fbb 100",
+RING_PERIODS = 12            # the detector runs fb and fbb from the real dividers at N = 12
+HOLD_AT, RESET_AT = 1.4, 21.4  # hold and reset releases, ring periods (as bench/div_tb.sp)
+PRE_EDGES = 2                # reference edges before the decisions, so that refrx runs as in the loop
+
+
+def detector_lines(vdd, period, reference):
+    """The detector at the top level's edges: fb and fbb from div2 and div456 on a ring-rate clock, ref_clk from
+    refrx loaded by the clock mux, and the wire estimates of gelvane_wires. With ideal fb edges and one
+    inverter on ref_clk the threshold read -4.3 ps at tt, with div456's output inverters alone +4.5 ps, and
+    with the dividers +2.2 ps; the transistor loop's decisions turn between +0.04 and +0.65 ps. The decision
+    moves with the slopes of ref_clk and fb (doc/failures.md)."""
+    ring = period / RING_PERIODS
+    release = lambda name, at: [f"V{name} {name}_logic 0 PWL(0 {vdd} {at * ring:.6e} {vdd} {at * ring + 100e-12:.6e} 0)",
+                                f"X{name} {name} {name}_logic vddd 0 sg13g2_buf_1"]
+    return [
+        *receiver_lines(vdd, reference),
+        f"Vring ring_src 0 PULSE(0 {vdd} 0 100p 100p {ring / 2 - 100e-12:.6e} {ring:.6e})", "Rring ring_src pa0 100",
+        *release("hold", HOLD_AT), *release("rst", RESET_AT),
+        "Vsel0 sel0 0 0", f"Vsel1 sel1_src 0 {vdd}", "Rsel1 sel1_src sel1 2k",
+        "Xdiv2 vddd 0 pa0 hold d2 d2b div2",
+        "Xdiv456 vddd 0 d2 sel0 sel1 rst fb fbb div456",
         "Xbbpd vddd 0 ref_clk fb fbb q qb bbpd",
         "Xq1 ql1 q vddd 0 sg13g2_inv_1", "Xq2 ql2 q vddd 0 sg13g2_inv_1",
         "Xb1 bl1 qb vddd 0 sg13g2_inv_1", "Xb2 bl2 qb vddd 0 sg13g2_inv_1",
-        "* cmux's reference input",
-        "Xc2 cl2 ref_clk vddd 0 sg13g2_inv_1",
+        f"Vmux_sel mux_sel 0 {vdd}", "Vdead dead 0 0",
+        "Xcmux vddd 0 ref_clk pa0 mux_sel dead dead clk_out cmux",
+        "Xwires 0 ref_clk fb fbb q qb pa0 d2 d2b 0 0 gelvane_wires",
     ]
-    control = f"tran 2p {stop:.6e} 0 5p"
-    signals = corner.run(name, "\n".join(lines), control, ["v(ref_clk)", "v(fb)", "v(q)"])
+
+
+def fb_edges(corner, cycles, period=20e-9):
+    """Rising fb edges of the dividers alone (reference held low), from the first after the reset."""
+    vdd = corner.vdd
+    stop = (RESET_AT / RING_PERIODS + cycles + 2) * period
+    signals = corner.run("detector_fb", "\n".join(detector_lines(vdd, period, "0")), f"tran 2p {stop:.6e} 0 5p",
+                         ["v(fb)"])
+    edges = rising(signals["time"], signals["v(fb)"], vdd / 2)
+    edges = edges[edges > RESET_AT / RING_PERIODS * period]
+    if len(edges) < cycles or np.any(abs(np.diff(edges[:cycles]) - period) > 1e-12):
+        raise ValueError(f"the dividers gave {len(edges)} fb edges, not {cycles} a reference period apart")
+    return edges[:cycles]
+
+
+def detector_run(corner, name, errors_ps, lag, edges, period=20e-9):
+    """Decisions at the given errors: each reference edge placed so that ref_clk rises e before fb's edge."""
+    vdd = corner.vdd
+    wanted = [0.0] * PRE_EDGES + list(errors_ps)
+    if len(edges) < len(wanted):
+        raise ValueError(f"{len(edges)} fb edges for {len(wanted)} reference edges")
+    points = [(0, 0)]
+    for edge, e in zip(edges, wanted):
+        mid = edge - e * 1e-12 - lag
+        points += [(mid - 0.25e-9, 0), (mid + 0.25e-9, vdd), (mid + period / 2 - 0.25e-9, vdd), (mid + period / 2 + 0.25e-9, 0)]
+    reference = "PWL(" + " ".join(f"{t:.12e} {v:.6g}" for t, v in points) + ")"
+    stop = edges[len(wanted) - 1] + period / 2
+    signals = corner.run(name, "\n".join(detector_lines(vdd, period, reference)), f"tran 2p {stop:.6e} 0 5p",
+                         ["v(ref_clk)", "v(fb)", "v(q)"])
     t = signals["time"]
     ref = rising(t, signals["v(ref_clk)"], vdd / 2)
     fb = rising(t, signals["v(fb)"], vdd / 2)
-    ref = ref[ref > t0 + 0.5 * period][:len(errors_ps)]
-    if len(ref) != len(errors_ps) or len(fb) < len(errors_ps):
-        raise ValueError(f"detector run: {len(ref)} reference and {len(fb)} fb edges for {len(errors_ps)} decisions")
+    if len(ref) != len(wanted) or len(fb) < len(wanted):
+        raise ValueError(f"detector run: {len(ref)} reference and {len(fb)} fb edges for {len(wanted)} decisions")
     errors, decisions = [], []
-    for edge in ref:
+    for edge in ref[PRE_EDGES:]:
         nearest = fb[np.argmin(abs(fb - edge))]
         errors.append(nearest - edge)
         level = np.interp(edge + 5e-9, t, signals["v(q)"])
         if 0.2 * vdd < level < 0.8 * vdd:
             raise ValueError(f"detector undecided 5 ns after the edge at {edge * 1e9:.1f} ns: q = {level:.2f} V")
         decisions.append(int(level > vdd / 2))
-    delay = float(np.median(ref - (t0 + period * np.arange(1, len(ref) + 1))))
-    return np.array(errors), np.array(decisions), delay
+    return np.array(errors), np.array(decisions)
 
 
 def threshold(errors, decisions):
@@ -290,8 +330,12 @@ def hand_corner(corner_name, folder):
 def detector_threshold(corner):
     """Coarse sweep, then a fine one about its result; the threshold and the decisions of both."""
     lag = refrx_delay(corner)
-    errors, decisions, _ = detector_run(corner, "detector_coarse", COARSE_ERRORS_PS, lag)
+    edges = fb_edges(corner, PRE_EDGES + max(len(COARSE_ERRORS_PS), len(FINE_ERRORS_PS)))
+    errors, decisions = detector_run(corner, "detector_coarse", COARSE_ERRORS_PS, lag, edges)
     coarse = threshold(errors, decisions)
-    fine_errors, fine_decisions, _ = detector_run(corner, "detector_fine", [coarse * 1e12 + e for e in FINE_ERRORS_PS], lag)
+    # refrx_delay's loads differ from this deck's, so the errors sit a few ps off where they were placed
+    placed = float(np.median(errors - 1e-12 * np.array(COARSE_ERRORS_PS)))
+    fine_at = [(coarse - placed) * 1e12 + e for e in FINE_ERRORS_PS]
+    fine_errors, fine_decisions = detector_run(corner, "detector_fine", fine_at, lag, edges)
     errors, decisions = np.append(errors, fine_errors), np.append(decisions, fine_decisions)
     return threshold(errors, decisions), errors, decisions

@@ -113,7 +113,7 @@ never fail; an unmapped word reads 0.
 State codes: 0 OFF, 1 START, 2 SEARCH, 3 FREQ, 4 ALIGN, 5 WIDE, 6 NARROW, 7 LOCKED, 8 RELOCK, 9 CAL_FAIL.
 Writing a new nsel while enabled starts RELOCK. Writing enable = 0 sends the mux to bypass at once, gates the
 phases four cycles later and powers down two cycles after that. The window and gain registers are written from
-the model's shipped settings (WIN8, WIN10 and WIN12 0xA2, 0x82 and 0x43, a narrow integral of 5 ppm, the same at
+the model's shipped settings (WIN8, WIN10 and WIN12 0x04, 0x04 and 0x04, a narrow integral of 5 ppm, the same at
 every corner); their reset values are not those settings.
 
 ## Results
@@ -163,7 +163,7 @@ edge 13 (265 ns), after the bias line's recovery from the ring's release, which 
 300 ppm off its target. The loop settles at the three corners in the CI run of c06c138 (bands 77, 197 and 43). The logic moves the band once on a
 railed word, judges lock over the last two windows at every window end and leaves WIDE on 6 changes; the model
 has the logic's pull-in and a bandwidth estimate that holds over seeds (within 8 %); the shipped windows are
-2.625, 2.5 and 3.25 with a 5 ppm narrow integral. The model's band runs now use the band bench's unit copy of
+4 d2 cycles at every N (the whole period at N = 8) with a 5 ppm narrow integral. The model's band runs now use the band bench's unit copy of
 nbias, with which the bits read 1.00 to 7.60 units at tt and the false gaps of 4 to 5 % at segment boundaries
 are gone; its three lowest segment levels step for 30 ns, so band 0 no longer reads 0 Hz. With the ring's noise runs measuring clear of the bias line's recovery (CI run of c06c138, model), the
 oscillator reads FoM 159.1 dBc/Hz at 0.98 mW with a flicker corner of 10.2 MHz at tt (band 78), 158.4 dBc/Hz and
@@ -205,7 +205,7 @@ Rows marked earlier were run on the blocks before this revision and are kept whe
 | dco | `dco_tb.sp` | band 64 at vc mid: 610.5 MHz at 0.85 mW; band 255 at vc vdd: 948.2 MHz; band 0 at vc 0: 311.9 MHz with a short swing (r0 0.715 to 0.740 V); about 290 devices |
 | dco_prop with bbpd | `prop_sign.sp` | q = 1 at e = −30 ps, q = 0 at e = +30 ps; step between q states 174.4 ppm at band 64, measured 325 to 375 ns after the release |
 | dac_r2r | `dac_tb.sp` | vc at codes 0 / 64 / 127: 0 / 600.0 / 1190.6 mV; worst DNL 0.010 LSB; 0.04 mW (earlier) |
-| cgm_bias | `cgm_bias_tb.sp` | 40.7 µA in each diode (33.6 at ss_hot, 39.8 at ff_cold); 0.10 mW; starts from pd release in 105 ns and from a 1 µs supply ramp |
+| cgm_bias | `cgm_bias_tb.sp` | 41.2 µA in the nbias diode (33.8 at ss_hot, 39.8 at ff_cold), the pbias diode within 1.7 %; 0.10 mW; starts from pd release in 160 ns (196 ss_hot, 115 ff_cold) and from a 1 µs supply ramp (PMOS pair 4 µm long) |
 | refrx | `refrx_tb.sp` | duty 50.2 %, edges 53 / 43 ps, delay 252 ps, 0.014 mW with 0.3 ns input edges; edges 53 / 43 ps, delay 607 ps with 2 ns edges; pd: ref_clk below 0.1 mV |
 | qbuf | `quad.sp` | stage A compares each ring pair: ph0 duty 49.7 to 51.0 % over the 16 samples at tt, 47.9 to 52.3 % at the four crossings (no mismatch); 2.17 mW with 4 × 100 fF in `qbuf_tb.sp` (budget 2 mW), whose sine stand-in no longer matches the ring's levels |
 | div2, div456 | `div_tb.sp` | counts 8 / 10 / 12; fb/fbb skew 1.97 ps (3.02 ss_hot, 2.04 ff_cold) |

@@ -174,6 +174,16 @@ and stand in `signoff/pending` or in the README's results where they touch a row
   1 Ω supply, while the operating point gives 5 nA. Fixed by averaging every current over a window.
 - The refrx bench stopped on "timestep too small", because the load inverters sat on an ideal supply. Fixed with
   1 Ω in series, as on every other supply.
+- The bias generator carried most of the ring's flicker. A `.noise` breakdown at one ring node at 10 kHz
+  (ff_cold, deck of the CI run of 35b5885) gave its PMOS pair 47 %, the nbias diode 23 % and its partner 6 %;
+  the tail noise modulates both cells at once. The PMOS pair is now 4 µm long (16.4 and 16 µm wide, same
+  ratio): nbias moves by at most 2.3 mV over tt, ss_hot and ff_cold (`cgm_bias_tb`, hand runs) and the
+  oscillator's flicker corner falls from 10.2 to 3.65 MHz at tt, 8.6 to 3.4 MHz at ff_cold and 310 to 70 kHz
+  at ss_hot (the model's ring noise runs alone, `model/noise.py`, at the CI run's lock bands; schematic). The
+  NMOS pair stays 1 µm long: at 2 µm (4 and 16 µm wide, or 3.64 and 14.56) nbias fell 25 mV at tt, or 10 mV
+  at ss_hot, against the bank's 1.25 µm units, which would move every band. An RC filter in front of the
+  bank's gates (30 kΩ rppd, 20 pF) raised the tt corner again to 5.3 MHz and is not used. The release kick's
+  recovery on the free-running ring: -459 ppm at 150 ns (was -166), -29 at 250 ns (was -19), -9 at 300 ns.
 
 ## Phase buffers and dividers
 
@@ -622,4 +632,12 @@ and stand in `signoff/pending` or in the README's results where they touch a row
   step over the whole reference period, 4.8 ps rms and 5.1 MHz; three times over 3.25 d2 cycles, 7.9 ps and
   2.2 MHz; at N = 8 three times over 3 d2 cycles, 10.1 ps and 1.8 MHz. Open: a stronger proportional unit and
   less flicker in the bias and ring.
+- The agree bench at tt (`signoff sim` with the bench added, tree of 8ed589e) read step_error_pct 23.5 %: deck
+  and model agree within 1.6 ps for 33 cycles, then the model runs on to -9.3 ps while the deck holds at
+  0 +- 0.6 ps. The model's detector threshold was -4.30 ps, from a block run whose ref_clk rose in 23 ps
+  (20 to 80 %; one inverter of load) and fb in 49 ps (ideal PWL through 100 ohm), while in the loop deck the
+  decisions turn between e = +0.04 and +0.65 ps. The threshold moves with the two slopes: with div456's output
+  inverters and the top level's loads (clock mux, wire estimates) it read +4.5 ps, and with fb and fbb from
+  div2 and div456 on a ring-rate clock +2.19 ps (hand run at tt, schematic). The model's detector run now uses
+  the dividers; the agree bench has not been rerun with it.
 
