@@ -29,6 +29,7 @@ module gv_logic (
   output logic        mux_sel,      // cmux: 0 bypass, 1 loop
   output logic        a_dead,       // cmux reference side stopped
   output logic        pd,
+  output logic        bias_fast,    // bias_filter: 1 bypassed, 0 filtered
   output logic        lock,
   output logic        lor,
   output logic        cal_fail
@@ -47,6 +48,7 @@ module gv_logic (
 
   logic            enable;
   logic [1:0]      nsel;
+  logic [7:0]      bias_delay;
   logic            relock_request;
   logic [2:0][7:0] window;
   logic [7:0][23:0] gain;
@@ -120,6 +122,7 @@ module gv_logic (
     .pslverr        (pslverr),
     .enable         (enable),
     .nsel           (nsel),
+    .bias_delay     (bias_delay),
     .relock_request (relock_request),
     .window         (window),
     .gain           (gain),
@@ -129,6 +132,7 @@ module gv_logic (
     .state          (state),
     .mux_sel        (mux_sel),
     .retried        (retried),
+    .bias_fast      (bias_fast),
     .band           (band),
     .word           (word_taken),
     .dac            (dac),
@@ -147,6 +151,7 @@ module gv_logic (
     .code            (code),
     .lor_async       (lor),
     .word            (word_taken),
+    .bias_delay      (bias_delay),
     .band            (band),
     .freq_word       (freq_word),
     .gear            (gear),
@@ -162,6 +167,7 @@ module gv_logic (
     .filter_run      (filter_run_request),
     .sdm_run         (sdm_run_request),
     .lock            (lock_state),
+    .bias_fast       (bias_fast),
     .cal_fail        (cal_fail),
     .retried         (retried),
     .state           (state),

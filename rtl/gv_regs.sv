@@ -17,6 +17,7 @@ module gv_regs (
   // CONTROL
   output logic         enable,
   output logic [1:0]   nsel,
+  output logic [7:0]   bias_delay,      // bias bypass opening after ALIGN's release, 4 reference cycles a step
   output logic         relock_request,  // one cycle: nsel changed while enabled
   output logic [2:0][7:0]  window,    // WIN12, WIN10, WIN8: share, k
   output logic [7:0][23:0] gain,      // wide proportional, wide integral, narrow integral
@@ -27,6 +28,7 @@ module gv_regs (
   input  logic [3:0]   state,
   input  logic         mux_sel,
   input  logic         retried,
+  input  logic         bias_fast,
   input  logic [7:0]   band,
   input  logic [9:0]   word,
   input  logic [6:0]   dac,
@@ -43,6 +45,9 @@ module gv_regs (
   localparam logic [3:0] GAIN0  = 4'h8;
 
   // RESET VALUES
+  // The bias bypass opens 100 cycles (2 us) after ALIGN's release, until the bias path's bench gives six of its
+  // closed-switch time constants.
+  localparam logic [7:0]      BIAS_DELAY_RESET = 8'd25;
   // Windows of N / 4 on average (N = 10 alternates 2 and 3); gains 1/16, 9/64 and 2 word LSB.
   localparam logic [23:0]     WINDOW_RESET = {8'h03, 8'h82, 8'h02};  // WIN12, WIN10, WIN8
   localparam logic [23:0]     GAIN_RESET   = {8'd128, 8'd9, 8'd4};
@@ -67,6 +72,7 @@ module gv_regs (
     if (!reset_n) begin
       enable         <= 1'b0;
       nsel           <= 2'd2;
+      bias_delay     <= BIAS_DELAY_RESET;
       relock_request <= 1'b0;
       window         <= WINDOW_RESET;
       for (int entry = 0; entry < 8; entry++) gain[entry] <= GAIN_RESET;
@@ -76,6 +82,7 @@ module gv_regs (
         if (index == CTRL) begin
           enable         <= pwdata[0];
           nsel           <= pwdata[2:1];
+          bias_delay     <= pwdata[15:8];
           relock_request <= enable && pwdata[0] && (pwdata[2:1] != nsel);
         end else if (index >= GAIN0) begin
           gain[index[2:0]] <= pwdata[23:0];
@@ -93,8 +100,8 @@ module gv_regs (
   always_comb begin
     prdata = 32'd0;
     case (index)
-      CTRL:    prdata = {29'd0, nsel, enable};
-      STATUS:  prdata = {22'd0, retried, mux_sel, state, 1'b0, cal_fail, lor, lock};
+      CTRL:    prdata = {16'd0, bias_delay, 5'd0, nsel, enable};
+      STATUS:  prdata = {21'd0, bias_fast, retried, mux_sel, state, 1'b0, cal_fail, lor, lock};
       BAND:    prdata = {24'd0, band};
       WORD:    prdata = {9'd0, dac, 6'd0, word};
       COUNT:   prdata = {16'd0, count};

@@ -12,6 +12,7 @@ module gv_seq (
   input  logic [11:0]      code,              // gv_fcount, asynchronous
   input  logic             lor_async,         // gv_watchdog, asynchronous
   input  logic [9:0]       word,              // the word the modulator took last
+  input  logic [7:0]       bias_delay,        // bypass opening after ALIGN's release, 4 cycles a step
   output logic [7:0]       band,
   output logic [15:0]      freq_word,         // 1/64 LSB: the modulator's word in FREQ, the filter's preset after
   output logic             gear,              // 1 wide
@@ -27,6 +28,7 @@ module gv_seq (
   output logic             filter_run,
   output logic             sdm_run,
   output logic             lock,
+  output logic             bias_fast,         // bias path bypassed: the bank follows the bias generator
   output logic             cal_fail,
   output logic             retried,
   output logic [3:0]       state,
@@ -91,6 +93,9 @@ module gv_seq (
   logic [1:0]  lor_stages;
   logic        q_last;
   logic        pulling;
+  logic        bias_pending;    // ALIGN released, bypass not yet opened
+  logic [9:0]  bias_count;      // reference cycles since ALIGN's release
+  logic        bias_due;
 
   logic [4:0]  count;
   logic        search_done;
@@ -169,7 +174,7 @@ module gv_seq (
   ) gearshift (
     .clock   (clock),
     .reset_n (reset_n),
-    .enable  ((state == WIDE) && !pull && (cycles >= 11'd2)),
+    .enable  ((state == WIDE) && !pull && !bias_fast && (cycles >= 11'd2)),
     .q       (q),
     .ready   (shift_ready)
   );
@@ -205,6 +210,9 @@ module gv_seq (
     .k_now   (k_narrow)
   );
 
+  // The bypass opens once, in WIDE, the delay after ALIGN's release; a loss of reference holds it back.
+  assign bias_due    = bias_pending && (state == WIDE) && !lor_ref && (bias_count >= {bias_delay, 2'b00});
+
   assign gear        = state == WIDE;
   assign pull        = gear && pulling;
   assign count_value = ((state == NARROW) || (state == LOCKED)) ? lock_count : search_count;
@@ -216,7 +224,9 @@ module gv_seq (
     case (state)
       SEARCH:  timed_out = cycles == 11'(SEARCH_TIMEOUT - 1);
       FREQ:    timed_out = cycles == 11'(FREQ_TIMEOUT - 1);
-      WIDE:    timed_out = cycles == 11'((pull ? PULL_TIMEOUT : WIDE_TIMEOUT) - 1);
+      // the gear's timeout waits for the bypass to open and restarts there
+      WIDE:    timed_out = pull ? (cycles == 11'(PULL_TIMEOUT - 1))
+                                : (!bias_pending && (cycles == 11'(WIDE_TIMEOUT - 1)));
       NARROW:  timed_out = cycles == 11'(NARROW_TIMEOUT - 1);
       default: timed_out = 1'b0;
     endcase
@@ -249,6 +259,9 @@ module gv_seq (
       filter_run      <= 1'b0;
       sdm_run         <= 1'b0;
       lock            <= 1'b0;
+      bias_fast       <= 1'b1;
+      bias_pending    <= 1'b0;
+      bias_count      <= 10'd0;
       cal_fail        <= 1'b0;
     end else begin : step
       logic enter_search;
@@ -266,6 +279,7 @@ module gv_seq (
       q_last       <= q;
       if (state != WIDE) pulling <= 1'b1;
       if (relock_request) relock_pending <= 1'b1;
+      if (bias_pending && (bias_count != 10'h3FF)) bias_count <= bias_count + 1'b1;
 
       // WINDOW LENGTH
       case (state)
@@ -277,12 +291,14 @@ module gv_seq (
 
       if (!enable && (state != OFF)) begin
         // DISABLE: bypass now, phases and pd follow in OFF
-        state      <= OFF;
-        cycles     <= 11'd0;
-        mux_sel    <= 1'b0;
-        lock       <= 1'b0;
-        filter_run <= 1'b0;
-        give_up    = 1'b0;
+        state        <= OFF;
+        cycles       <= 11'd0;
+        mux_sel      <= 1'b0;
+        lock         <= 1'b0;
+        filter_run   <= 1'b0;
+        bias_fast    <= 1'b1;
+        bias_pending <= 1'b0;
+        give_up      = 1'b0;
       end else begin
         case (state)
           OFF: begin
@@ -342,6 +358,8 @@ module gv_seq (
                 // reaches the target, so a railed word moves the band once and FREQ starts again.
                 band_step       <= 1'b1;
                 band_step_up    <= freq_railed_high;
+                bias_fast       <= 1'b1;
+                bias_pending    <= 1'b0;
                 band_moved      <= 1'b1;
                 freq_load       <= 1'b1;
                 freq_load_value <= 16'h8000;
@@ -372,6 +390,8 @@ module gv_seq (
               div_rst_request <= 1'b0;
               state           <= WIDE;
               cycles          <= 11'd0;
+              bias_pending    <= 1'b1;
+              bias_count      <= 10'd0;
             end
           end
 
@@ -382,6 +402,12 @@ module gv_seq (
             if (pulling && (cycles >= 11'd3) && (q != q_last)) begin
               pulling <= 1'b0;
               cycles <= 11'd0;
+            end
+            // OPENING: the gear's windows and timeout start again after it
+            if (bias_due) begin
+              bias_fast    <= 1'b0;
+              bias_pending <= 1'b0;
+              if (!pulling) cycles <= 11'd0;
             end
             if (shift_ready) begin
               state  <= NARROW;
@@ -482,6 +508,12 @@ module gv_seq (
           sdm_run         <= 1'b0;
           hold_request    <= 1'b0;
           div_rst_request <= 1'b1;
+        end
+
+        // BYPASS CLOSED before any band change and through every start
+        if (enter_search || (state == OFF) || (state == START) || (state == SEARCH) || (state == RELOCK)) begin
+          bias_fast    <= 1'b1;
+          bias_pending <= 1'b0;
         end
       end
     end

@@ -30,14 +30,14 @@ module gv_logic_harness;
   logic [6:0]  dac;
   logic        prop_en, win, hold, div_rst;
   logic [1:0]  sel;
-  logic        qbuf_en, mux_sel, a_dead, pd;
+  logic        qbuf_en, mux_sel, a_dead, pd, bias_fast;
   logic        lock, lor, cal_fail;
 
   gv_logic logic_top (
     .rst_n, .ref_clk, .q, .d2, .fb,
     .paddr, .pwdata, .psel, .penable, .pwrite, .prdata, .pready, .pslverr,
     .band_t, .band_b, .dac, .prop_en, .win, .hold, .div_rst, .sel,
-    .qbuf_en, .mux_sel, .a_dead, .pd, .lock, .lor, .cal_fail
+    .qbuf_en, .mux_sel, .a_dead, .pd, .bias_fast, .lock, .lor, .cal_fail
   );
 
   // REFERENCE

@@ -5,6 +5,7 @@ module tb_gv_logic;
 
   localparam int OFF = 0, SEARCH = 2, FREQ = 3, ALIGN = 4, WIDE = 5, NARROW = 6, LOCKED = 7,
                  RELOCK = 8, CAL_FAIL = 9;
+  localparam logic [31:0] CTRL_DELAY = 32'h1900;  // bias bypass opening 100 cycles after ALIGN's release
 
   logic        rst_n;
   logic        ref_clk;
@@ -21,7 +22,7 @@ module tb_gv_logic;
   logic [6:0]  dac;
   logic        prop_en, win, hold, div_rst;
   logic [1:0]  sel;
-  logic        qbuf_en, mux_sel, a_dead, pd;
+  logic        qbuf_en, mux_sel, a_dead, pd, bias_fast;
   logic        lock, lor, cal_fail;
 
   gv_logic dut (.*);
@@ -124,6 +125,14 @@ module tb_gv_logic;
     if (rst_n) check("hold with the mux in bypass", !mux_sel);
   end
 
+  // R3 and R6: the bias path bypassed at every band change, open in the narrow gear and in lock
+  always @(band_t or band_b) begin
+    if (rst_n) check("bias path bypassed at a band change", bias_fast);
+  end
+  always @(negedge ref_clk) begin
+    if (rst_n && (dut.state == 4'(NARROW) || dut.state == 4'(LOCKED))) check("bias path open in NARROW and LOCKED", !bias_fast);
+  end
+
   // S5 and the code freeze
   always @(a_dead or lor or mux_sel) begin
     #1 check("a_dead = lor and mux_sel", a_dead == (lor && mux_sel));
@@ -214,17 +223,17 @@ module tb_gv_logic;
 
     // REGISTERS
     apb_read(6'h00, data);
-    check("CTRL resets to N = 12, disabled", data == 32'h4);
+    check("CTRL resets to N = 12, disabled", data == 32'h1904);
     apb_read(6'h14, data);
     check("WIN10 resets to k 2, share 8", data == 32'h82);
     apb_read(6'h2C, data);
     check("GAIN3 resets", data == 32'h80_09_04);
     apb_write(6'h04, 32'h1, error);
     check("write to STATUS refused", error);
-    apb_write(6'h00, 32'h7, error);
+    apb_write(6'h00, CTRL_DELAY | 32'h7, error);
     check("nsel 3 refused", error);
     apb_read(6'h00, data);
-    check("refused write changed nothing", data == 32'h4);
+    check("refused write changed nothing", data == 32'h1904);
     apb_write(6'h22, 32'h1, error);
     check("misaligned write refused", error);
     apb_write(6'h3C, 32'h80_09_05, error);
@@ -235,7 +244,7 @@ module tb_gv_logic;
     check("pd while disabled", pd && hold && !mux_sel && !qbuf_en);
 
     // LOCK AT N = 12
-    apb_write(6'h00, 32'h5, error);
+    apb_write(6'h00, CTRL_DELAY | 32'h5, error);
     wait_lock("N = 12", 4000, cycles);
     $display("N = 12: lock after %0d reference cycles", cycles);
     check("N = 12: mux on the loop and phases on", mux_sel && qbuf_en);
@@ -243,10 +252,10 @@ module tb_gv_logic;
     apb_read(6'h1C, data);
     check("N = 12: COUNT = 128 N +- 1", data >= 1535 && data <= 1537);
     apb_read(6'h04, data);
-    check("N = 12: STATUS reads LOCKED", data[7:4] == 4'(LOCKED) && data[0] && data[8] && !data[9]);
+    check("N = 12: STATUS reads LOCKED", data[7:4] == 4'(LOCKED) && data[0] && data[8] && !data[9] && !data[10]);
 
     // DIVIDER CHANGE THROUGH RELOCK
-    apb_write(6'h00, 32'h1, error);
+    apb_write(6'h00, CTRL_DELAY | 32'h1, error);
     wait_state(RELOCK, 10, seen);
     check("nsel write goes through RELOCK", seen && !lock);
     wait_lock("N = 8", 4000, cycles);
@@ -254,7 +263,7 @@ module tb_gv_logic;
     check("N = 8: sel", sel == 2'd0);
     hold_lock("N = 8", 300);
 
-    apb_write(6'h00, 32'h3, error);
+    apb_write(6'h00, CTRL_DELAY | 32'h3, error);
     wait_state(RELOCK, 10, seen);
     wait_lock("N = 10", 4000, cycles);
     $display("N = 10: lock after %0d reference cycles", cycles);
@@ -294,10 +303,10 @@ module tb_gv_logic;
     hold_lock("after the return of the reference", 300);
 
     // DISABLE AND RESTART
-    apb_write(6'h00, 32'h2, error);
+    apb_write(6'h00, CTRL_DELAY | 32'h2, error);
     #(20.0 * ref_period);
     check("disabled: pd, mux in bypass, phases gated", pd && !mux_sel && !qbuf_en && !lock);
-    apb_write(6'h00, 32'h3, error);
+    apb_write(6'h00, CTRL_DELAY | 32'h3, error);
     wait_lock("restart at N = 10", 4000, cycles);
 
     // DRIFT BEYOND THE WORD'S REACH: lock must drop within two windows
@@ -325,10 +334,10 @@ module tb_gv_logic;
 
     // SEGMENT GAP: bands 47 and 48 4 % apart, wider than the fine range, target 1 % below band 48 at mid
     // (N = 10). SEARCH keeps band 47, FREQ rails high and moves to band 48, which locks without a retry.
-    apb_write(6'h00, 32'h0, error);
+    apb_write(6'h00, CTRL_DELAY | 32'h0, error);
     plant.gap   = 0.04;
     plant.shift = 500e6 / (plant.band_low_hz * (plant.band_ratio ** 48) * 1.04) * 1.01 - 1.0;
-    apb_write(6'h00, 32'h3, error);
+    apb_write(6'h00, CTRL_DELAY | 32'h3, error);
     wait_lock("target in a segment gap", 4000, cycles);
     $display("target in a segment gap: lock after %0d reference cycles", cycles);
     apb_read(6'h08, data);
@@ -339,15 +348,15 @@ module tb_gv_logic;
     plant.gap = 0.0;
 
     // END BAND: target 0.5 % inside band 255's reach locks, 0.5 % outside fails (N = 12)
-    apb_write(6'h00, 32'h0, error);
+    apb_write(6'h00, CTRL_DELAY | 32'h0, error);
     plant.shift = 600e6 / (plant.band_low_hz * (plant.band_ratio ** 255) * (1.0 + 63.0e-6 * plant.code_ppm))
                   / 0.995 - 1.0;
-    apb_write(6'h00, 32'h5, error);
+    apb_write(6'h00, CTRL_DELAY | 32'h5, error);
     wait_lock("target 0.5 % inside band 255", 6000, cycles);
-    apb_write(6'h00, 32'h0, error);
+    apb_write(6'h00, CTRL_DELAY | 32'h0, error);
     plant.shift = 600e6 / (plant.band_low_hz * (plant.band_ratio ** 255) * (1.0 + 63.0e-6 * plant.code_ppm))
                   / 1.005 - 1.0;
-    apb_write(6'h00, 32'h5, error);
+    apb_write(6'h00, CTRL_DELAY | 32'h5, error);
     cycles = 0;
     while (!cal_fail && cycles < 6000) begin
       @(posedge ref_clk);
@@ -356,10 +365,10 @@ module tb_gv_logic;
     check("target 0.5 % outside band 255: CAL_FAIL", cal_fail && !lock && !mux_sel);
 
     // DETECTOR STUCK: timeout, one retry, then CAL_FAIL
-    apb_write(6'h00, 32'h0, error);
+    apb_write(6'h00, CTRL_DELAY | 32'h0, error);
     plant.shift = 0.0;
     force plant.q = 1'b0;
-    apb_write(6'h00, 32'h5, error);
+    apb_write(6'h00, CTRL_DELAY | 32'h5, error);
     // the flag of the previous case stands until START
     cycles = 0;
     while (cal_fail && cycles < 20) begin

@@ -24,7 +24,7 @@ module tb_gv_logic_reset;
   logic [6:0]  dac;
   logic        prop_en, win, hold, div_rst;
   logic [1:0]  sel;
-  logic        qbuf_en, mux_sel, a_dead, pd;
+  logic        qbuf_en, mux_sel, a_dead, pd, bias_fast;
   logic        lock, lor, cal_fail;
 
   gv_logic dut (.*);
@@ -32,10 +32,10 @@ module tb_gv_logic_reset;
   always #(REF_PERIOD / 2.0) ref_clk = !ref_clk;
 
   // OUTPUT BITS
-  logic [90:0] outputs;
+  logic [91:0] outputs;
 
   assign outputs = {prdata, pready, pslverr, band_t, band_b, dac, prop_en, win, hold, div_rst, sel, qbuf_en, mux_sel,
-                    a_dead, pd, lock, lor, cal_fail};
+                    a_dead, pd, bias_fast, lock, lor, cal_fail};
 
   int unknowns = 0;
   int wrong = 0;
@@ -57,7 +57,8 @@ module tb_gv_logic_reset;
     end
   endtask
 
-  // RESET CODES: band 128, word 512, proportional off, dividers reset, bypass, phases gated, powered down
+  // RESET CODES: band 128, word 512, proportional off, dividers reset, bypass, phases gated, powered down,
+  // bias path bypassed
   task automatic reset_codes();
     expect_code("band", 32'(16 * $countones(band_t) + band_b), 32'd128);
     expect_code("band_t", 32'(band_t), 32'h00FF);
@@ -70,6 +71,7 @@ module tb_gv_logic_reset;
     expect_code("qbuf_en", 32'(qbuf_en), 32'd0);
     expect_code("a_dead", 32'(a_dead), 32'd0);
     expect_code("pd", 32'(pd), 32'd1);
+    expect_code("bias_fast", 32'(bias_fast), 32'd1);
     expect_code("hold", 32'(hold), 32'd1);
     expect_code("lock", 32'(lock), 32'd0);
     expect_code("lor", 32'(lor), 32'd0);
@@ -100,7 +102,7 @@ module tb_gv_logic_reset;
     repeat (RESET_CYCLES) @(posedge ref_clk);
     #(REF_PERIOD / 4.0);
     sample("second reset");
-    expect_code("STATUS", prdata, 32'h0000_0000);
+    expect_code("STATUS", prdata, 32'h0000_0400);
 
     $display("reset_code_errors = %0d", wrong);
     $display("reset_unknowns = %0d", unknowns);
