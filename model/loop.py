@@ -31,6 +31,7 @@ WIDE_WINDOW = 32         # decisions a window of sign changes
 WIDE_CHANGES = 6         # sign changes a window that mark a settled relay
 WIDE_WINDOWS = 2         # such windows in a row
 NARROW_TIMEOUT = 1024
+BIAS_OPEN_CYCLES = 100   # bias bypass opening after ALIGN's release, CTRL's reset value
 LOCK_WINDOW = 128
 LOCK_ONES = (48, 80)
 DROP_ONES = (24, 104)
@@ -79,10 +80,14 @@ class Loop:
     """One reference cycle per step. e = t(fb) - t(ref_clk) at the detector; the oscillator's phase is
     counted in its own cycles at each reference edge."""
 
-    def __init__(self, plant, n, gains, noise=None, seed=1, record=False):
+    def __init__(self, plant, n, gains, noise=None, seed=1, record=False, bias_delay=BIAS_OPEN_CYCLES):
         if n not in (8, 10, 12):
             raise ValueError(f"N = {n}")
         self.plant, self.n, self.gains = plant, n, gains
+        self.bias_delay = bias_delay
+        self.bias_pending = False  # ALIGN released, bypass not yet opened
+        self.release_cycle = None
+        self.opening_cycle = None
         self.noise = noise or Noise()
         self.rng = np.random.default_rng(seed)
         self.seed = seed
@@ -139,6 +144,7 @@ class Loop:
         osc = self.osc_steps[self.cycle] if self.cycle < len(self.osc_steps) else 0.0
         # the oscillator's own phase noise: fb later by osc seconds is osc * f cycles fewer
         self.phase += cycles * interval / T_REF + extra - osc * f
+        self.plant.settle_bias(interval)
         self.cycle += 1
         self.samples.append(int(np.floor(self.phase / 2)))
         del self.samples[:-COUNT_LATENCY - 2]
@@ -200,6 +206,7 @@ class Loop:
 
     def search(self):
         """Binary search on the band at the mid word: each step counts d2 against N/2 a reference cycle."""
+        self.close_bias()
         self.acc = MID_WORD << ACC_SHIFT
         self.step_dac(self.sdm_step(MID_WORD))
         self.band = SEARCH_START_BAND
@@ -266,20 +273,44 @@ class Loop:
         self.phase = round(self.phase / self.n) * self.n - start_error_s * f
         self.carry_prop = 0.0
         self.samples = [int(np.floor(self.phase / 2))] * (COUNT_LATENCY + 2)
+        self.release_cycle = self.cycle
+        self.bias_pending = True
+
+    # BIAS BYPASS: closed for every band change, opened once in WIDE bias_delay cycles after ALIGN's release
+
+    def close_bias(self):
+        self.plant.close_bias()
+        self.bias_pending = False
+
+    def open_when_due(self):
+        """Opens the bypass when its delay after the release has passed; True on the cycle it opens."""
+        if not self.bias_pending or self.cycle - self.release_cycle < self.bias_delay:
+            return False
+        self.plant.open_bias()
+        self.bias_pending = False
+        self.opening_cycle = self.cycle
+        return True
 
     def wide(self):
         """Pull-in until the first sign change, then WIDE until WIDE_WINDOWS windows in a row hold WIDE_CHANGES
-        sign changes."""
+        sign changes. The gear's windows and its timeout wait for the bypass to open and start again there."""
         for cycle in range(PULL_TIMEOUT):
+            self.open_when_due()
             last = self.q
             self.bang_bang("WIDE", pull=True)
             if cycle >= 1 and self.q != last:
                 break
         else:
             return False
-        last, changes, good = self.q, 0, 0
-        for cycle in range(1, WIDE_TIMEOUT + 1):
+        last, changes, good, cycle = self.q, 0, 0, 0
+        while cycle < WIDE_TIMEOUT:
+            if self.open_when_due():
+                changes, good, cycle = 0, 0, 0
             self.bang_bang("WIDE")
+            if self.bias_pending:
+                last = self.q
+                continue
+            cycle += 1
             changes += self.q != last
             last = self.q
             if cycle % WIDE_WINDOW == 0:
@@ -321,6 +352,7 @@ class Loop:
                 # code lies below the target, and where a band step is wider than the fine range (thermometer
                 # segment boundaries) only the band above reaches it
                 self.band += self.railed
+                self.close_bias()
                 self.acc = MID_WORD << ACC_SHIFT
                 settled = self.frequency_loop()
             if not settled:
@@ -342,6 +374,7 @@ def locked(plant, n, gains, noise, cycles, seed, band, word, probe=None, settle=
     """NARROW from lock at a given band and word; per cycle e, the reference's edge error and the word."""
     loop = Loop(plant, n, gains, noise, seed)
     loop.band = band
+    plant.open_bias(settled=True)
     loop.set_word(word)
     loop.dac = loop.sdm_step(word)
     loop.vc = float(loop.dac)

@@ -21,6 +21,10 @@ class Tables:
     source: dict = field(default_factory=dict, compare=False)
     fine_bands: dict = field(default_factory=dict)  # {band: 128 ppm} where the fine curve was run
     prop_bands: dict = field(default_factory=dict)  # {band: ppm} where the proportional step was run
+    # bias path behind its filter, from the bias path's bench (until then no step and no sag)
+    bias_open_ppm: float = 0.0  # frequency step when the bypass opens
+    bias_sag_ppm: float = 0.0   # where the filtered node settles against the bypassed one (gate leakage)
+    bias_tau_s: float = 40e-6   # filter time constant
 
     def __post_init__(self):
         band = np.asarray(self.band_hz, float)
@@ -35,6 +39,9 @@ class Tables:
         scalars = (self.prop_ppm, self.dac_tau_s, self.bbpd_offset_s, self.bbpd_sigma_s)
         if not all(np.isfinite(scalars)) or self.prop_ppm == 0 or self.dac_tau_s <= 0 or self.bbpd_sigma_s < 0:
             raise ValueError(f"bad scalar figures {scalars}")
+        bias = (self.bias_open_ppm, self.bias_sag_ppm, self.bias_tau_s)
+        if not all(np.isfinite(bias)) or self.bias_tau_s <= 0:
+            raise ValueError(f"bad bias path figures {bias}")
         object.__setattr__(self, "band_hz", band)
         object.__setattr__(self, "fine_ppm", fine)
         curves = {int(b): np.asarray(c, float) for b, c in self.fine_bands.items()}
@@ -73,6 +80,7 @@ class Tables:
             "source": self.source,
             "fine_bands": {str(b): [round(float(p), 2) for p in c] for b, c in self.fine_bands.items()},
             "prop_bands": {str(b): round(v, 2) for b, v in self.prop_bands.items()},
+            "bias_open_ppm": self.bias_open_ppm, "bias_sag_ppm": self.bias_sag_ppm, "bias_tau_s": self.bias_tau_s,
         }, indent=1) + "\n"
 
     @classmethod
@@ -83,7 +91,9 @@ class Tables:
             raise ValueError(f"table lacks {sorted(missing)}")
         return cls(np.array(data["band_hz"], float), np.array(data["fine_ppm"], float), float(data["prop_ppm"]),
                    float(data["dac_tau_s"]), float(data["bbpd_offset_s"]), float(data["bbpd_sigma_s"]),
-                   data.get("source", {}), data.get("fine_bands", {}), data.get("prop_bands", {}))
+                   data.get("source", {}), data.get("fine_bands", {}), data.get("prop_bands", {}),
+                   float(data.get("bias_open_ppm", 0.0)), float(data.get("bias_sag_ppm", 0.0)),
+                   float(data.get("bias_tau_s", 40e-6)))
 
 
 def load_tables(path):
@@ -96,12 +106,32 @@ def nominal_tables():
 
 
 class Plant:
-    """Oscillator, DAC filter and detector of one corner."""
+    """Oscillator, DAC filter, bias path and detector of one corner."""
 
     def __init__(self, tables, seed=1):
         self.tables = tables
         self.rng = np.random.default_rng(seed)
         self._codes = np.arange(CODES, dtype=float)
+        self.bias_fast = True     # bypass closed: the bank sees nbias
+        self.bias_ppm = 0.0       # frequency offset of the filtered node against nbias
+
+    # BIAS PATH
+    # Open, the filtered node starts bias_open_ppm off (the switch's charge and the noise it froze) and settles
+    # towards bias_sag_ppm (the leakage of the gates behind the resistor) with the filter's time constant.
+
+    def open_bias(self, settled=False):
+        if self.bias_fast:
+            self.bias_fast = False
+            self.bias_ppm = self.tables.bias_sag_ppm if settled else self.tables.bias_open_ppm
+
+    def close_bias(self):
+        self.bias_fast = True
+        self.bias_ppm = 0.0
+
+    def settle_bias(self, dt):
+        if not self.bias_fast:
+            sag = self.tables.bias_sag_ppm
+            self.bias_ppm = sag + (self.bias_ppm - sag) * np.exp(-dt / self.tables.bias_tau_s)
 
     def fine_ppm(self, band, vc_code):
         return float(np.interp(vc_code, self._codes, self.tables.fine_curve(band)))
@@ -111,7 +141,8 @@ class Plant:
         if not 0 <= band < BANDS or prop not in (-1, 0, 1):
             raise ValueError(f"band {band} or prop {prop} out of range")
         fine = 1 + 1e-6 * self.fine_ppm(band, vc_code)
-        return self.tables.band_hz[band] * fine * (1 + 0.5e-6 * prop * self.tables.prop_step(band))
+        bias = 1 + 1e-6 * self.bias_ppm
+        return self.tables.band_hz[band] * fine * bias * (1 + 0.5e-6 * prop * self.tables.prop_step(band))
 
     def filter_code(self, vc_code, dac, dt):
         """The DAC's RC node after dt with the code held at dac."""

@@ -1,3 +1,5 @@
+from dataclasses import replace
+
 import numpy as np
 import pytest
 
@@ -257,3 +259,74 @@ def test_rms_in_band_of_sines():
 def test_rms_in_band_too_short_fails():
     with pytest.raises(ValueError):
         loop.rms_in_band(np.zeros(100))
+
+
+# BIAS BYPASS
+
+def bias_start(open_ppm=0.0, delay=loop.BIAS_OPEN_CYCLES, tables=None, seed=2):
+    """A noiseless cold start at N = 12 on the stand-in table with the shipped narrow integral of 5 ppm."""
+    tables = replace(tables or nominal_tables(), bias_open_ppm=open_ppm, bbpd_sigma_s=0.0)
+    model = loop.Loop(Plant(tables, seed), 12, loop.Gains(k=4, share=0, narrow_ppm=5.0).fill(tables.fine_ppm),
+                      seed=seed, record=True, bias_delay=delay)
+    return model, model.cold_start(0.2e-9)
+
+
+def gear_at(model, cycle):
+    return next(gear for c, gear, *_ in model.record if c > cycle)
+
+
+@pytest.mark.parametrize("delay", [100, 300])
+def test_bias_opens_in_wide_the_delay_after_release(delay):
+    model, cycles = bias_start(delay=delay)
+    assert cycles is not None and model.failures == []
+    assert model.opening_cycle - model.release_cycle == delay
+    assert gear_at(model, model.opening_cycle) == "WIDE" and not model.plant.bias_fast
+    # WIDE hands over only after two windows of its exit rule past the opening
+    narrow = next(c for c, gear, *_ in model.record if gear == "NARROW")
+    assert narrow > model.opening_cycle + loop.WIDE_WINDOW * loop.WIDE_WINDOWS
+
+
+def test_lock_time_counts_the_wait():
+    short, short_cycles = bias_start(delay=100)
+    long, long_cycles = bias_start(delay=400)
+    # the bypass's wait is in the lock time, not beside it
+    assert long_cycles - short_cycles >= 300 - 2 * loop.WIDE_WINDOW
+    assert long_cycles > long.opening_cycle + 2 * loop.WIDE_WINDOW
+
+
+def test_band_step_and_retry_close_the_bypass():
+    tables = gap_tables()
+    model = loop.Loop(Plant(tables, 2), 12, loop.Gains(k=2, share=0).fill(tables.fine_ppm), seed=2)
+    model.search()
+    model.align(0.0)
+    model.plant.open_bias()
+    model.bias_pending = True
+    model.search()
+    assert model.plant.bias_fast and not model.bias_pending
+    assert model.cold_start(0.2e-9) is not None and model.band == 48 and not model.plant.bias_fast
+
+
+@pytest.mark.parametrize("open_ppm", [1000.0, -1000.0])
+def test_wide_pulls_in_a_large_opening_step(open_ppm):
+    model, cycles = bias_start(open_ppm)
+    assert cycles is not None and model.failures == []
+    after = [(e, q) for c, gear, e, q, *_ in model.record if model.opening_cycle < c <= model.opening_cycle + 8]
+    # a faster oscillator brings fb early (e < 0) and q = 1, a slower one the reverse
+    fast = open_ppm > 0
+    assert all((e < 0) == fast and q == int(fast) for e, q in after[2:])
+    # the integral takes up the step: a lower word for a faster oscillator
+    _, word_quiet = loop_word(0.0)
+    _, word_moved = loop_word(open_ppm)
+    assert (word_moved < word_quiet - 3) if fast else (word_moved > word_quiet + 3)
+
+
+def loop_word(open_ppm):
+    model, cycles = bias_start(open_ppm)
+    assert cycles is not None
+    return cycles, model.word()
+
+
+def test_opening_step_past_the_gear_times_out_wide_then_fails():
+    model, cycles = bias_start(20000.0)
+    # WIDE's timeout, one retry from SEARCH, the same again: CAL_FAIL
+    assert cycles is None and model.failures == ["WIDE", "WIDE"]

@@ -1,4 +1,5 @@
 import json
+from dataclasses import replace
 
 import numpy as np
 import pytest
@@ -191,3 +192,58 @@ def test_swapped_proportional_sign_is_kept_and_zero_refused():
     assert Plant(swapped).frequency_hz(10, 64, 1) < Plant(swapped).frequency_hz(10, 64, -1)
     with pytest.raises(ValueError):
         Tables(tables.band_hz, tables.fine_ppm, 0.0, 50e-9, 0.0, 0.0)
+
+
+# BIAS PATH
+
+def bias_tables(open_ppm, sag_ppm, tau=40e-6):
+    return replace(linear_tables(), bias_open_ppm=open_ppm, bias_sag_ppm=sag_ppm, bias_tau_s=tau)
+
+
+@pytest.mark.parametrize("open_ppm, sag_ppm", [(500.0, -100.0), (-300.0, 50.0)])
+def test_bias_opening_steps_then_settles_to_the_sag(open_ppm, sag_ppm):
+    plant = Plant(bias_tables(open_ppm, sag_ppm, tau=40e-6))
+    plant.settle_bias(1e-3)
+    assert plant.frequency_hz(5, 64, 0) == pytest.approx(600e6)   # bypassed: no step, no sag
+    plant.open_bias()
+    assert plant.frequency_hz(5, 64, 0) == pytest.approx(600e6 * (1 + 1e-6 * open_ppm))
+    plant.settle_bias(40e-6)
+    # one time constant: sag + (open - sag) / e, e.g. -100 + 600 / e = +120.7 ppm
+    expected = sag_ppm + (open_ppm - sag_ppm) * np.exp(-1)
+    assert plant.bias_ppm == pytest.approx(expected, rel=1e-9)
+    assert plant.frequency_hz(5, 64, 0) == pytest.approx(600e6 * (1 + 1e-6 * expected), rel=1e-12)
+    for _ in range(200):
+        plant.settle_bias(1e-6)
+    # six time constants in all
+    assert plant.bias_ppm == pytest.approx(sag_ppm + (open_ppm - sag_ppm) * np.exp(-6), rel=1e-9)
+    plant.close_bias()
+    assert plant.frequency_hz(5, 64, 0) == pytest.approx(600e6)
+
+
+def test_bias_opens_once_and_settled_starts_at_the_sag():
+    plant = Plant(bias_tables(500.0, -100.0))
+    plant.open_bias()
+    plant.settle_bias(40e-6)
+    moved = plant.bias_ppm
+    plant.open_bias()          # already open: no second step
+    assert plant.bias_ppm == moved
+    locked = Plant(bias_tables(500.0, -100.0))
+    locked.open_bias(settled=True)
+    assert locked.bias_ppm == -100.0
+
+
+def test_bias_fields_round_trip_and_default():
+    again = Tables.from_json(bias_tables(250.0, -20.0, 60e-6).to_json())
+    assert (again.bias_open_ppm, again.bias_sag_ppm, again.bias_tau_s) == (250.0, -20.0, 60e-6)
+    data = json.loads(nominal_tables().to_json())
+    for key in ("bias_open_ppm", "bias_sag_ppm", "bias_tau_s"):
+        data.pop(key)
+    old = Tables.from_json(json.dumps(data))
+    assert (old.bias_open_ppm, old.bias_sag_ppm, old.bias_tau_s) == (0.0, 0.0, 40e-6)
+
+
+@pytest.mark.parametrize("change", [dict(bias_tau_s=0.0), dict(bias_tau_s=-1e-6), dict(bias_open_ppm=np.nan),
+                                    dict(bias_sag_ppm=np.inf)])
+def test_bad_bias_figures_fail(change):
+    with pytest.raises(ValueError):
+        replace(linear_tables(), **change)
