@@ -104,6 +104,36 @@ def test_slip_answered_by_a_drop_is_no_miss():
     assert figures.unanswered_slips([6, 5, 6, 6], [0, 0, 1, 1], 6, 2) == []
 
 
+# BIAS BYPASS
+
+BIAS = [(1.0, 0), (2.0, 1), (3.0, 0)]   # opens at 1, closes at 2, opens again at 3
+
+
+def test_level_at_a_line_known_answer():
+    assert [figures.level_at(BIAS, time, 1) for time in (0.5, 1.0, 1.5, 2.5, 9.0)] == [1, 0, 0, 1, 0]
+    assert figures.level_at([], 4.0, 0) == 0
+
+
+@pytest.mark.parametrize("changes, initial", [(BIAS[::-1], 1), ([(1.0, None)], 1), ([(1.0, 2)], 1), (BIAS, None)])
+def test_level_at_refuses_garbled_changes(changes, initial):
+    with pytest.raises(ValueError):
+        figures.level_at(changes, 2.5, initial)
+
+
+def test_moves_while_open_in_either_order_of_moves():
+    moves = [0.5, 1.5, 2.5, 3.5]
+    assert figures.moves_while_open(moves, BIAS) == [1.5, 3.5]
+    assert figures.moves_while_open(moves[::-1], BIAS) == [3.5, 1.5]
+    assert figures.moves_while_open(moves, BIAS, initial=0) == [0.5, 1.5, 3.5]
+    assert figures.moves_while_open(moves, []) == []
+
+
+def test_openings_between():
+    assert figures.openings(BIAS, 0.0) == [1.0, 3.0]
+    assert figures.openings(BIAS, 1.0, 3.0) == [3.0]
+    assert figures.openings(BIAS, 3.0) == []
+
+
 # RESULTS
 
 MEASURED_NOTHING = object()

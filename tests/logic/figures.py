@@ -84,6 +84,32 @@ def first_time(times, values, predicate, start=0.0):
     return None
 
 
+# BIAS BYPASS
+
+def level_at(changes, time, initial):
+    """Level of a line at `time` from its (time, level) changes in time order; `initial` before the first. A
+    change at `time` itself counts."""
+    times = [moment for moment, _ in changes]
+    if times != sorted(times) or any(level not in (0, 1) for _, level in changes) or initial not in (0, 1):
+        raise ValueError(f"changes are not a line's levels in time order: initial {initial}, {changes[:4]}")
+    level = initial
+    for moment, value in changes:
+        if moment > time:
+            break
+        level = value
+    return level
+
+
+def moves_while_open(move_times, bias_changes, initial=1):
+    """Band moves made while the bias path was filtered (bias_fast 0): their times."""
+    return [time for time in move_times if level_at(bias_changes, time, initial) == 0]
+
+
+def openings(bias_changes, start, end=math.inf):
+    """Times at which bias_fast fell, after start and up to end."""
+    return [time for time, level in bias_changes if level == 0 and start < time <= end]
+
+
 # RESULTS
 
 def read_cases(path):

@@ -2,9 +2,11 @@ import json
 import os
 import sys
 import traceback
+from dataclasses import replace
 from pathlib import Path
 
 import cocotb
+import numpy as np
 from cocotb.handle import Deposit
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import FallingEdge, First, Lock, RisingEdge, Timer
@@ -26,6 +28,9 @@ LOR_LIMIT = 8                # reference periods, the specification's
 LOR_CLEAR = 16               # good periods that clear lor
 RESET_CYCLES = 16            # pd and hold follow rst_n through a 12-cycle stop delay
 AFTER_LOCK = 64              # periods checked right after a lock
+BIAS_DELAY = 25              # CTRL 15:8, bias bypass opening in steps of 4 periods after ALIGN's release (reset)
+GEAR_WINDOW = 32             # WIDE's exit rule: sign changes counted over two windows of 32 periods
+GEAR_WINDOWS = 2
 RESULTS = Path(os.environ.get("LOGIC_RESULTS", "logic_results.jsonl"))
 
 # REGISTERS
@@ -36,9 +41,10 @@ ENABLE = 1
 NSEL = {8: 0, 10: 1, 12: 2}
 OFF, START, SEARCH, FREQ, ALIGN, WIDE, NARROW, LOCKED, RELOCK, CAL_FAIL = range(10)
 
-WATCHED = ["lock", "lor", "cal_fail", "mux_sel", "qbuf_en", "pd", "hold", "div_rst", "sel", "a_dead", "prop_en"]
+WATCHED = ["lock", "lor", "cal_fail", "mux_sel", "qbuf_en", "pd", "hold", "div_rst", "sel", "a_dead", "prop_en",
+           "bias_fast"]
 OUTPUTS = ["prdata", "pready", "pslverr", "band_t", "band_b", "dac", "prop_en", "win", "hold", "div_rst", "sel",
-           "qbuf_en", "mux_sel", "a_dead", "pd", "lock", "lor", "cal_fail"]
+           "qbuf_en", "mux_sel", "a_dead", "pd", "bias_fast", "lock", "lor", "cal_fail"]
 
 
 def now():
@@ -93,6 +99,8 @@ class Bench:
         self.word_log = []           # (time, word, dac, lock)
         self.bus = Lock()
         self.n = None
+        self.bias_delay = BIAS_DELAY
+        self.states = []             # (time, sequencer state), from inside the logic
 
     # LEVELS
     def level(self, name):
@@ -114,6 +122,7 @@ class Bench:
         cocotb.start_soon(self.oscillator())
         cocotb.start_soon(self.detector())
         cocotb.start_soon(self.reference_edges())
+        cocotb.start_soon(self.watch_state())
         for name in WATCHED:
             cocotb.start_soon(self.watch(name))
 
@@ -158,12 +167,19 @@ class Bench:
         self.read_codes()
         self.set_periods()
         while True:
-            await First(dut.dac.value_change, dut.band_t.value_change, dut.band_b.value_change, ps(TICK))
+            await First(dut.dac.value_change, dut.band_t.value_change, dut.band_b.value_change,
+                        dut.bias_fast.value_change, ps(TICK))
             time = now()
             self.vc = self.plant.filter_code(self.vc, self.dac, time - last)
+            self.plant.settle_bias(time - last)
             last = time
             if self.read_codes():
                 self.code_changes.append(time)
+            bias = self.level("bias_fast")
+            if bias == 0:
+                self.plant.open_bias()
+            elif bias == 1:
+                self.plant.close_bias()
             self.set_periods()
 
     async def detector(self):
@@ -180,7 +196,7 @@ class Bench:
             record = {"t": reference * 1e-15, "error": error, "q": q, "d2": count - previous,
                       "phase": (int(dut.fb_rise_fs.value) - reference) * 1e-15}
             previous = count
-            for name in ("lock", "lor", "cal_fail", "mux_sel", "qbuf_en", "pd", "hold", "a_dead", "sel"):
+            for name in ("lock", "lor", "cal_fail", "mux_sel", "qbuf_en", "pd", "hold", "a_dead", "sel", "bias_fast"):
                 record[name] = self.level(name)
             record["dac"], record["band"] = self.dac, self.band
             self.periods.append(record)
@@ -207,6 +223,20 @@ class Bench:
             self.ref_edges.append((now(), self.level("ref_clk")))
             if len(self.ref_edges) > 256:
                 del self.ref_edges[:128]
+
+    async def watch_state(self):
+        state = self.dut.logic_top.state
+        while True:
+            await state.value_change
+            value = state.value
+            self.states.append((now(), int(value) if value.is_resolvable else None))
+
+    def state_at(self, time):
+        before = [state for moment, state in self.states if moment <= time]
+        return before[-1] if before else OFF
+
+    def state_entries(self, state, start, end=float("inf")):
+        return [time for time, value in self.states if value == state and start <= time <= end]
 
     async def watch(self, name):
         signal = getattr(self.dut, name)
@@ -282,9 +312,12 @@ class Bench:
         return [time for time, level in self.changes[name] if level == value and time >= start]
 
     # SEQUENCES
+    def ctrl(self, enable, n):
+        return int(enable) | NSEL[n] << 1 | self.bias_delay << 8
+
     async def enable(self, case, n):
         self.n = n
-        error = await self.write(CTRL, ENABLE | NSEL[n] << 1)
+        error = await self.write(CTRL, self.ctrl(True, n))
         case.expect(f"enable write for N = {n} accepted", error == 0, f"pslverr {error}")
         return now()
 
@@ -308,7 +341,36 @@ class Bench:
         case.expect(f"{label}: mux on the loop, phases on",
                     all(record["mux_sel"] == 1 and record["qbuf_en"] == 1 for record in window[8:]))
         case.expect(f"{label}: sel {NSEL[self.n]}", all(record["sel"] == NSEL[self.n] for record in window))
+        case.expect(f"{label}: bias path open", all(record["bias_fast"] == 0 for record in window))
         return counts
+
+    def bias_checks(self, case, start, locked, label, outage=0):
+        """The bias bypass from start to the lock: closed at every band move, opened once, in WIDE, the set delay
+        after ALIGN's release (plus `outage` periods without a reference), WIDE's exit rule met again after it."""
+        bias = self.changes["bias_fast"]
+        moves = [time for time in self.band_changes if start <= time <= locked]
+        case.expect(f"{label}: bias bypassed at every band move", not figures.moves_while_open(moves, bias),
+                    f"moves with the path filtered at {figures.moves_while_open(moves, bias)[:3]}")
+        opened = figures.openings(bias, start, locked)
+        case.expect(f"{label}: bias path opened once before lock", len(opened) == 1, f"openings at {opened[:3]}")
+        case.expect(f"{label}: bias path open at lock", figures.level_at(bias, locked, 1) == 0)
+        if len(opened) != 1:
+            return None
+        releases = [time for time, level in self.changes["hold"] if level == 0 and start < time < opened[0]]
+        case.expect(f"{label}: ALIGN's release before the opening", bool(releases))
+        if not releases:
+            return None
+        delay = 4 * self.bias_delay
+        periods = (opened[0] - releases[-1]) / T_REF - outage
+        case.expect(f"{label}: opened {delay} to {delay + 2} periods after ALIGN's release",
+                    delay <= periods <= delay + 2, f"{periods:.2f} periods")
+        case.expect(f"{label}: opened in WIDE", self.state_at(opened[0]) == WIDE, f"state {self.state_at(opened[0])}")
+        narrow = self.state_entries(NARROW, opened[0], locked)
+        gear = GEAR_WINDOW * GEAR_WINDOWS
+        case.expect(f"{label}: WIDE hands over {gear} periods or more after the opening",
+                    narrow and narrow[0] - opened[0] >= gear * T_REF,
+                    f"NARROW at {(narrow[0] - opened[0]) / T_REF:.1f} periods" if narrow else "no NARROW")
+        return round(periods, 2)
 
     async def cold_start(self, case, n, limit=LOCK_LIMIT):
         await self.reset()
@@ -318,6 +380,9 @@ class Bench:
             case.figures[f"lock_us_n{n}"] = round((locked - start) * 1e6, 3)
             before = [record for record in self.periods if start <= record["t"] < locked]
             case.expect(f"N = {n}: bypass until lock", all(record["mux_sel"] == 0 for record in before))
+            opening = self.bias_checks(case, start, locked, f"N = {n}")
+            if opening is not None:
+                case.figures[f"bias_open_periods_n{n}"] = round(opening, 2)
         return locked
 
     async def stop_reference(self, high=None):
@@ -443,7 +508,7 @@ async def relock_body(bench, case):
     await bench.cycles(16)
     band = bench.band
     written = now()
-    error = await bench.write(CTRL, ENABLE | NSEL[8] << 1)
+    error = await bench.write(CTRL, bench.ctrl(True, 8))
     case.expect("nsel write while enabled accepted", error == 0, f"pslverr {error}")
     dropped = await bench.wait_until(lambda: bench.level("lock") == 0, 8 * T_REF)
     case.expect("lock drops within 8 periods of the write", dropped is not None)
@@ -462,7 +527,12 @@ async def relock_body(bench, case):
     case.expect("bypass and phases gated before sel or band move",
                 bypass and gated and max(bypass[0], gated[0]) <= first,
                 f"bypass {bypass[:1]}, gated {gated[:1]}, first move {first}, band was {band}")
+    closed = bench.change_times("bias_fast", 1, written)
+    case.expect("bias path bypassed in RELOCK, before sel or band move",
+                closed and closed[0] <= first and bench.state_at(closed[0]) == RELOCK,
+                f"bias_fast rises {closed[:1]}, first move {first}")
     if relocked is not None:
+        bench.bias_checks(case, written, relocked, "relock")
         await bench.after_lock(case, relocked, "after relock")
 
 
@@ -521,7 +591,7 @@ def lor_body(high):
             return
         await bench.after_lock(case, locked)
         await bench.cycles(8)
-        mux, phases = bench.level("mux_sel"), bench.level("qbuf_en")
+        mux, phases, bias = bench.level("mux_sel"), bench.level("qbuf_en"), bench.level("bias_fast")
         last = await bench.stop_reference(high)
         cleared = await outage_checks(bench, case, last)
         outage = [time for name in ("mux_sel", "qbuf_en") for time, _ in bench.changes[name] if last < time]
@@ -535,6 +605,9 @@ def lor_body(high):
                     and not bench.change_times("hold", 1, last), f"states {sorted(set(states))}")
         if relocked is not None:
             await bench.after_lock(case, relocked, "after return")
+        moved = [time for time, _ in bench.changes["bias_fast"] if time > last]
+        case.expect("bias path left open through the loss and the return", bias == 0 and not moved,
+                    f"bias_fast {bias} at the loss, changes at {moved[:3]}")
     return body
 
 
@@ -599,12 +672,117 @@ async def lor_align_body(bench, case):
     case.expect("reference lost in ALIGN", bench.level("hold") == 1)
     cleared = await outage_checks(bench, case, last, start_lock=False)
     if cleared is not None:
-        await bench.lock_within(case, cleared, LOCK_LIMIT, "lock after return")
+        moved = [time for time, _ in bench.changes["bias_fast"] if last < time <= cleared]
+        case.expect("bias path bypassed through the loss in ALIGN and the return",
+                    bench.level("bias_fast") == 1 and not moved, f"changes at {moved[:3]}")
+        locked = await bench.lock_within(case, cleared, LOCK_LIMIT, "lock after return")
+        if locked is not None:
+            case.expect("bias path open at lock", figures.level_at(bench.changes["bias_fast"], locked, 1) == 0)
 
 
 @cocotb.test()
 async def lor_in_align(dut):
     await run(dut, "lor_in_align", lor_align_body, seed=43)
+
+
+# BIAS BYPASS
+
+def gap_tables():
+    """Bands 0.5 % apart with a 4 % step into band 48, wider than the fine range; 600 MHz lies 1 % below band 48
+    at code 64, out of band 47's reach: SEARCH keeps band 47 and FREQ's railed word moves the band."""
+    bands = np.arange(256)
+    return replace(nominal_tables(), band_hz=606e6 * 1.005 ** (bands - 48) * np.where(bands >= 48, 1.0, 1 / 1.04))
+
+
+async def band_step_body(bench, case):
+    await bench.reset()
+    start = await bench.enable(case, 12)
+    locked = await bench.lock_within(case, start, LOCK_LIMIT, "lock across the segment gap")
+    # the thermometer and binary lines change in one time step, which the plant may see as two moves
+    stepped = sorted({time for time in bench.band_changes if time > start and bench.state_at(time) == FREQ})
+    case.expect("FREQ's railed word moved the band once", len(stepped) == 1, f"moves in FREQ at {stepped[:3]}")
+    case.expect("bias path bypassed at FREQ's band move",
+                stepped and figures.level_at(bench.changes["bias_fast"], stepped[0], 1) == 1)
+    if locked is None:
+        return
+    case.expect("locked in band 48", bench.band == 48, f"band {bench.band}")
+    case.expect("ALIGN after the band move", stepped and bench.state_entries(ALIGN, stepped[0], locked))
+    case.figures["bias_open_periods"] = bench.bias_checks(case, start, locked, "N = 12")
+    await bench.after_lock(case, locked)
+
+
+@cocotb.test()
+async def bias_band_step(dut):
+    await run(dut, "bias_band_step", band_step_body, gap_tables(), seed=111)
+
+
+async def opening_delay_body(bench, case):
+    """A delay of 400 periods written to CTRL moves the opening past the point where the wide gear has settled;
+    the plant's filtered node steps by 250 ppm at the opening (three sigma of the frozen bias noise) and sags
+    50 ppm."""
+    await bench.reset()
+    status, control = await bench.read(STATUS), await bench.read(CTRL)
+    case.expect("STATUS bit 10 shows the path bypassed after reset", status is not None and status >> 10 & 1 == 1,
+                f"STATUS {status}")
+    case.expect(f"CTRL resets to an opening {4 * BIAS_DELAY} periods after the release",
+                control is not None and control >> 8 & 0xFF == BIAS_DELAY, f"CTRL {control}")
+    bench.bias_delay = 100
+    start = await bench.enable(case, 10)
+    control = await bench.read(CTRL)
+    case.expect("CTRL reads back the delay", control is not None and control >> 8 & 0xFF == 100, f"CTRL {control}")
+    locked = await bench.lock_within(case, start, LOCK_LIMIT, "lock with the opening at 400 periods")
+    if locked is None:
+        return
+    case.figures["lock_us"] = round((locked - start) * 1e6, 3)
+    case.figures["bias_open_periods"] = bench.bias_checks(case, start, locked, "N = 10")
+    await bench.after_lock(case, locked)
+    status = await bench.read(STATUS)
+    case.expect("STATUS bit 10 shows the path filtered in lock", status is not None and status >> 10 & 1 == 0
+                and status >> 4 & 0xF == LOCKED, f"STATUS {status}")
+
+
+@cocotb.test()
+async def bias_opening_delay(dut):
+    tables = replace(nominal_tables(), bias_open_ppm=250.0, bias_sag_ppm=-50.0, bias_tau_s=40e-6)
+    await run(dut, "bias_opening_delay", opening_delay_body, tables, seed=112)
+
+
+LONG_DELAY = 200             # 800 periods: a loss 40 periods after the release falls inside the wait
+
+
+async def lor_before_opening_body(bench, case):
+    bench.bias_delay = LONG_DELAY
+    await bench.reset()
+    cocotb.start_soon(bench.poll())
+    start = await bench.enable(case, 12)
+    wide = await bench.wait_until(lambda: bench.state_entries(WIDE, start), LOCK_LIMIT)
+    case.expect("WIDE reached", wide is not None)
+    if wide is None:
+        return
+    await bench.cycles(40)
+    case.expect("bias path bypassed 40 periods into WIDE", bench.level("bias_fast") == 1)
+    last = await bench.stop_reference(True)
+    cleared = await outage_checks(bench, case, last, start_lock=False)
+    if cleared is None:
+        return
+    locked = await bench.lock_within(case, cleared, LOCK_LIMIT, "lock after return")
+    moved = [time for time, _ in bench.changes["bias_fast"] if last < time <= cleared]
+    case.expect("bias path bypassed through the loss and the return", not moved, f"changes at {moved[:3]}")
+    holdover = bench.state_entries(FREQ, last)
+    case.expect("holdover through FREQ, without ALIGN", holdover and not bench.change_times("hold", 1, last))
+    if locked is None:
+        return
+    opened = figures.openings(bench.changes["bias_fast"], last, locked)
+    returned = bench.state_entries(WIDE, cleared, locked)
+    case.expect("opened in the WIDE after the return", opened and returned and opened[0] > returned[0],
+                f"opened {opened[:1]}, WIDE from {returned[:1]}")
+    case.figures["bias_open_periods"] = bench.bias_checks(case, start, locked, "N = 12", outage=OUTAGE)
+    await bench.after_lock(case, locked)
+
+
+@cocotb.test()
+async def bias_lor_before_opening(dut):
+    await run(dut, "bias_lor_before_opening", lor_before_opening_body, seed=113)
 
 
 async def slow_reference_body(bench, case):
@@ -711,7 +889,7 @@ async def disable_body(bench, case):
         return
     await bench.after_lock(case, locked)
     written = now()
-    error = await bench.write(CTRL, NSEL[10] << 1)
+    error = await bench.write(CTRL, bench.ctrl(False, 10))
     case.expect("disable write accepted", error == 0)
     down = await bench.wait_until(lambda: bench.level("pd") == 1, 64 * T_REF)
     case.expect("pd within 64 periods", down is not None)
