@@ -81,7 +81,13 @@ The logic runs on ref_clk, except the free-running Gray counter, the proportiona
 run on the divided oscillator clock d2. After enable the sequencer goes START, SEARCH (binary band search by
 frequency count), FREQ (a counter loop on the integral word), ALIGN (ring and dividers held and released on a
 reference edge), WIDE (a proportional-only pull-in, then the wide gear), NARROW and LOCKED. Every state has a
-timeout; expiry gives one retry from SEARCH and then CAL_FAIL. A word railed in FREQ first moves the band one
+timeout; expiry gives one retry from SEARCH and then CAL_FAIL. The `bias_fast` line, a flop of its own (reset 1),
+bypasses the oscillator's bias filter: it is set in OFF, START, SEARCH and RELOCK and on FREQ's band step, and
+cleared only by the timed opening, in WIDE, CTRL's delay (100 reference cycles, 2 µs, at reset) after ALIGN's
+release. The wide gear counts its windows of sign changes, and its timeout, afresh from the opening, so WIDE hands
+over to NARROW only after the opening and two windows of 6 sign changes after it; while the gear waits for the
+opening it does not time out. A loss of reference and its return leave `bias_fast` as it is; an opening still due
+then waits for the WIDE that follows holdover. A word railed in FREQ first moves the band one
 step towards the rail and restarts FREQ, since a band step can be wider than the fine range at a segment
 boundary of the bank; a second rail counts as a timeout. The lock detector judges the last two windows of 128
 cycles at the end of every window (ones 64 ± 16 in each, the word at least 16 LSB from a rail, the d2 count over
@@ -100,8 +106,8 @@ never fail; an unmapped word reads 0.
 
 | address | name | access | bits | reset |
 |---|---|---|---|---|
-| 0x00 | CTRL | RW | 0 enable; 2:1 nsel (0: N = 8, 1: N = 10, 2: N = 12) | 0x0000_0004 |
-| 0x04 | STATUS | RO | 0 lock; 1 lor; 2 cal_fail; 7:4 state; 8 mux_sel (1 = loop); 9 retried | 0 |
+| 0x00 | CTRL | RW | 0 enable; 2:1 nsel (0: N = 8, 1: N = 10, 2: N = 12); 15:8 bias opening, the bias bypass's opening after ALIGN's release in steps of 4 reference cycles (a write of CTRL carries it) | 0x0000_1904 |
+| 0x04 | STATUS | RO | 0 lock; 1 lor; 2 cal_fail; 7:4 state; 8 mux_sel (1 = loop); 9 retried; 10 bias_fast (1 = bias path bypassed) | 0x0000_0400 |
 | 0x08 | BAND | RO | 7:0 band code | 128 |
 | 0x0C | WORD | RO | 9:0 integral word; 22:16 DAC code | 512, 64 |
 | 0x10 | WIN8 | RW | 3:0 k, proportional window in d2 cycles; 7:4 share, cycles in 16 that use k + 1 | 0x02 |
