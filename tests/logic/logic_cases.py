@@ -312,12 +312,12 @@ class Bench:
         return [time for time, level in self.changes[name] if level == value and time >= start]
 
     # SEQUENCES
-    def ctrl(self, enable, n):
+    def control_word(self, enable, n):
         return int(enable) | NSEL[n] << 1 | self.bias_delay << 8
 
     async def enable(self, case, n):
         self.n = n
-        error = await self.write(CTRL, self.ctrl(True, n))
+        error = await self.write(CTRL, self.control_word(True, n))
         case.expect(f"enable write for N = {n} accepted", error == 0, f"pslverr {error}")
         return now()
 
@@ -508,7 +508,7 @@ async def relock_body(bench, case):
     await bench.cycles(16)
     band = bench.band
     written = now()
-    error = await bench.write(CTRL, bench.ctrl(True, 8))
+    error = await bench.write(CTRL, bench.control_word(True, 8))
     case.expect("nsel write while enabled accepted", error == 0, f"pslverr {error}")
     dropped = await bench.wait_until(lambda: bench.level("lock") == 0, 8 * T_REF)
     case.expect("lock drops within 8 periods of the write", dropped is not None)
@@ -889,7 +889,7 @@ async def disable_body(bench, case):
         return
     await bench.after_lock(case, locked)
     written = now()
-    error = await bench.write(CTRL, bench.ctrl(False, 10))
+    error = await bench.write(CTRL, bench.control_word(False, 10))
     case.expect("disable write accepted", error == 0)
     down = await bench.wait_until(lambda: bench.level("pd") == 1, 64 * T_REF)
     case.expect("pd within 64 periods", down is not None)
