@@ -57,6 +57,7 @@ module gv_seq (
   localparam int WIDE_CHANGES    = 6;     // detector sign changes a window that mark a settled relay
   localparam int WIDE_WINDOWS    = 2;     // such windows in a row end WIDE
   localparam int WIDE_TIMEOUT    = 512;
+  localparam logic [7:0] BIAS_DELAY_MIN = 8'd25;  // 100 cycles: six closed-bypass time constants after the release
   localparam int NARROW_TIMEOUT  = 1024;
   localparam int LOCK_WINDOW     = 128;   // ones count; the d2 count runs over two
   localparam int LOCK_ONES       = 16;    // 64 +- 16 ones to lock
@@ -96,6 +97,7 @@ module gv_seq (
   logic        bias_pending;    // ALIGN released, bypass not yet opened
   logic [9:0]  bias_count;      // reference cycles since ALIGN's release
   logic        bias_due;
+  logic [7:0]  bias_delay_used; // the written delay, not under the floor
 
   logic [4:0]  count;
   logic        search_done;
@@ -211,7 +213,10 @@ module gv_seq (
   );
 
   // The bypass opens once, in WIDE, the delay after ALIGN's release; a loss of reference holds it back.
-  assign bias_due    = bias_pending && (state == WIDE) && !lor_ref && (bias_count >= {bias_delay, 2'b00});
+  // A delay written under the floor acts as the floor, so that a plain write of CTRL cannot open the bypass
+  // inside the release's kick.
+  assign bias_delay_used = (bias_delay < BIAS_DELAY_MIN) ? BIAS_DELAY_MIN : bias_delay;
+  assign bias_due    = bias_pending && (state == WIDE) && !lor_ref && (bias_count >= {bias_delay_used, 2'b00});
 
   assign gear        = state == WIDE;
   assign pull        = gear && pulling;

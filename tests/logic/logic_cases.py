@@ -29,6 +29,7 @@ LOR_CLEAR = 16               # good periods that clear lor
 RESET_CYCLES = 16            # pd and hold follow rst_n through a 12-cycle stop delay
 AFTER_LOCK = 64              # periods checked right after a lock
 BIAS_DELAY = 25              # CTRL 15:8, bias bypass opening in steps of 4 periods after ALIGN's release (reset)
+BIAS_DELAY_FLOOR = 25        # a smaller value written acts as this
 GEAR_WINDOW = 32             # WIDE's exit rule: sign changes counted over two windows of 32 periods
 GEAR_WINDOWS = 2
 RESULTS = Path(os.environ.get("LOGIC_RESULTS", "logic_results.jsonl"))
@@ -360,7 +361,7 @@ class Bench:
         case.expect(f"{label}: ALIGN's release before the opening", bool(releases))
         if not releases:
             return None
-        delay = 4 * self.bias_delay
+        delay = 4 * max(self.bias_delay, BIAS_DELAY_FLOOR)
         periods = (opened[0] - releases[-1]) / T_REF - outage
         case.expect(f"{label}: opened {delay} to {delay + 2} periods after ALIGN's release",
                     delay <= periods <= delay + 2, f"{periods:.2f} periods")
@@ -745,6 +746,24 @@ async def opening_delay_body(bench, case):
 async def bias_opening_delay(dut):
     tables = replace(nominal_tables(), bias_open_ppm=250.0, bias_sag_ppm=-50.0, bias_tau_s=40e-6)
     await run(dut, "bias_opening_delay", opening_delay_body, tables, seed=112)
+
+
+async def delay_floor_body(bench, case):
+    """CTRL written with enable and N alone (opening field 0): the bypass still opens the floor's 100 periods
+    after ALIGN's release, clear of the release's kick."""
+    bench.bias_delay = 0
+    locked = await bench.cold_start(case, 8)
+    if locked is None:
+        return
+    control = await bench.read(CTRL)
+    case.expect("CTRL reads back the field as written", control is not None and control >> 8 & 0xFF == 0,
+                f"CTRL {control}")
+    await bench.after_lock(case, locked)
+
+
+@cocotb.test()
+async def bias_delay_floor(dut):
+    await run(dut, "bias_delay_floor", delay_floor_body, seed=114)
 
 
 LONG_DELAY = 200             # 800 periods: a loss 40 periods after the release falls inside the wait

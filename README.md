@@ -106,7 +106,7 @@ never fail; an unmapped word reads 0.
 
 | address | name | access | bits | reset |
 |---|---|---|---|---|
-| 0x00 | CTRL | RW | 0 enable; 2:1 nsel (0: N = 8, 1: N = 10, 2: N = 12); 15:8 bias opening, the bias bypass's opening after ALIGN's release in steps of 4 reference cycles (a write of CTRL carries it) | 0x0000_1904 |
+| 0x00 | CTRL | RW | 0 enable; 2:1 nsel (0: N = 8, 1: N = 10, 2: N = 12); 15:8 bias opening, the bias bypass's opening after ALIGN's release in steps of 4 reference cycles; a value under 25 (100 cycles, 2 µs) acts as 25 | 0x0000_1904 |
 | 0x04 | STATUS | RO | 0 lock; 1 lor; 2 cal_fail; 7:4 state; 8 mux_sel (1 = loop); 9 retried; 10 bias_fast (1 = bias path bypassed) | 0x0000_0400 |
 | 0x08 | BAND | RO | 7:0 band code | 128 |
 | 0x0C | WORD | RO | 9:0 integral word; 22:16 DAC code | 512, 64 |
