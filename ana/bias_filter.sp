@@ -1,11 +1,20 @@
-.subckt bias_filter vdda vss pbias fast nbias_q
+.subckt bias_filter vdda vss pd pbias fast nbias_q
 
 * DRIVER
-* A copy of cgm_bias's nbias diode at eight times its current, from the same pbias: the copy charges the filter's
-* 80 pF in about 0.2 us at start-up, where cgm_bias's own 41 uA would take 1.2 us, and the resistor's top end sits on
-* it always, so the level before and after the opening is the same node and no mismatch steps the tails.
+* A copy of cgm_bias's nbias diode at eight times its current, from its pbias: the resistor's top end sits on it
+* always, so the level before and after the opening is the same node and no mismatch steps the tails.
 XMPR drive pbias vdda vdda sg13_lv_pmos w=131.2u l=4u ng=8 as=29.848p ad=24.928p ps=167.64u pd=134.24u $ eight MPA fingers, 330 uA
 XMND drive drive vss vss sg13_lv_nmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u $ eight MNA fingers, same current density
+
+* START-UP
+* The 80 pF would take 1.2 us from cgm_bias's 41 uA and 0.25 us from the driver. While nbias_q sits low the
+* injector ties pbias to it: every PMOS on pbias then runs far above its current and charges the line; once
+* nbias_q passes the sense device's threshold the injector is off and the driver finishes.
+XMPW kick pd vdda vdda sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak pull-up, under 1 uA, off in pd
+XMNK kick nbias_q vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ sense, threshold near 0.35 V, under the 0.53 V of ff_cold
+XMNJ pbias kick nbias_q vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ injector
+XMNQ kick pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ holds the injector off in pd
+XMNP drive pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ tails off in pd; on drive, where its off-state leakage costs nothing
 
 * FILTER
 * 500 kohm into 80 pF: the resistor's current noise and the driver's noise both near 0.4 nV/rtHz at 1 MHz at tt
@@ -28,9 +37,9 @@ XCF14 nbias_q vss cap_cmim w=58u l=58u
 XCF15 nbias_q vss cap_cmim w=58u l=58u
 
 * BYPASS
-XSN drive fast nbias_q vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XSP drive fastb nbias_q vdda sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XIP fastb fast vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XIN fastb fast vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XSN drive fast nbias_q vss sg13_lv_nmos w=24u l=0.13u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u $ the two halves cancel their channel charge at the opening: at 4 and 8 um (one quarter) the step was +19 uV, at 8 and 6 um -24 uV (tt)
+XSP drive fastb nbias_q vdda sg13_lv_pmos w=29.6u l=0.13u ng=8 as=6.734p ad=5.624p ps=40.64u pd=32.64u
+XIP fastb fast vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XIN fastb fast vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .ends bias_filter

@@ -1,4 +1,4 @@
-.subckt gelvane_wires vss ref_clk fb fbb q qb pa0 d2 d2b vc nbias
+.subckt gelvane_wires vss ref_clk fb fbb q qb pa0 d2 d2b vc nbias pbias nbias_q
 * ESTIMATED ROUTES AT THE TOP LEVEL
 * About 0.2 fF/um on Metal2-3 at minimum width; lengths from the floorplan sketch of the block diagram.
 Cref_clk ref_clk vss 12f $ 60 um: receiver to detector, mux and logic
@@ -10,5 +10,7 @@ Cpa0 pa0 vss 8f $ 40 um: buffer to divider and mux
 Cd2 d2 vss 6f $ 30 um: divider to counter and logic
 Cd2b d2b vss 2f $ 10 um, local
 Cvc vc vss 10f $ 50 um: DAC filter to both delay cells
-Cnbias nbias vss 10f $ 50 um: bias to bank and proportional unit
+Cnbias nbias vss 2f $ 10 um, local to the bias
+Cpbias pbias vss 4f $ 20 um: bias to the bias path's driver
+Cnbias_q nbias_q vss 10f $ 50 um: path to bank and proportional unit
 .ends gelvane_wires

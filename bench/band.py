@@ -17,7 +17,7 @@ from gelvane import band, measure, spice  # noqa: E402
 
 # The oscillator's levels above the leaf blocks come from ANA; GELVANE_ROOT points it at a copy of the project.
 ANA = Path(os.environ.get("GELVANE_ROOT", ROOT)).resolve() / "ana"
-LEAVES = ["cgm_bias", "dco_cell", "dco_bank", "dco_prop", "dac_r2r", "qbuf"]
+LEAVES = ["cgm_bias", "bias_filter", "dco_cell", "dco_bank", "dco_prop", "dac_r2r", "qbuf"]
 
 SEGMENT = 16
 TOP_BAND = 255
@@ -115,9 +115,12 @@ def deck(name, schedule, t_stop, t_max, header, netlist, levels, stdcells, stage
         # With the copy a stepped band settles within 4 ns to the frequency that the real line reaches after 300 ns.
         "* BIAS",
         f"Vpd pd_src 0 0\nXRpd pd_src pd vss {SERIES}",
+        # The copy is taken after the bias path, bypassed as through the band search.
         "Xbias vdda vss pd nbias_bias pbias cgm_bias",
-        "Cnbias nbias_bias vss 2.01p",  # the bank's 2 pF line capacitor and 10 fF of route, as the bias sees them
-        "Enbias nbias vss nbias_bias vss 1",
+        "Vfast fast_src 0 {vdd}", f"XRfast fast_src fast vss {SERIES}",
+        "Xpath vdda vss pd pbias fast nbias_path bias_filter",
+        "Cnbias nbias_path vss 2.01p",  # the bank's 2 pF line capacitor and 10 fF of route, as the path sees them
+        "Enbias nbias vss nbias_path vss 1",
         "* DAC",
         "Xdac vdda vss d0 d1 d2 d3 d4 d5 d6 vc dac_r2r",
         "Cvc vc vss 10f",

@@ -78,7 +78,7 @@ XRwin win 0 0 rppd w=1u l=7.5u b=0
 
 * BIAS, PATH, OSCILLATOR
 Xbias vdda 0 pd nbias pbias cgm_bias
-Xpath vdda 0 pbias fast nbias_q bias_filter
+Xpath vdda 0 pd pbias fast nbias_q bias_filter
 Xdco vdda 0 nbias_q t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 vc q en win hold
 + r0 r90 r180 r270 dco
 * routes at the top level
@@ -150,13 +150,27 @@ meas tran held find v(nbias_q) at=19n
 meas tran kick_max max v(nbias_q) from=20n to=200n
 meas tran kick_min min v(nbias_q) from=20n to=200n
 let release_kick_mv = 1e3 * max(abs(kick_max - held), abs(kick_min - held))
-print release_kick_mv
+meas tran before_step find v(nbias_q) at=199n
+let high = before_step + 100u
+let low = before_step - 100u
+meas tran r_high when v(nbias_q)=$&high cross=last from=20n to=199n
+meas tran r_low when v(nbias_q)=$&low cross=last from=20n to=199n
+let release_settle_ns = 0
+if r_high gt 20n
+  let release_settle_ns = 1e9 * (r_high - 20n)
+end
+if r_low gt 20n
+  if 1e9 * (r_low - 20n) gt release_settle_ns
+    let release_settle_ns = 1e9 * (r_low - 20n)
+  end
+end
+print release_kick_mv release_settle_ns
 let last = length(time) - 1
 let final = v(nbias_q)[last]
 let high = final + 100u
 let low = final - 100u
-meas tran t_high when v(nbias_q)=$&high cross=last
-meas tran t_low when v(nbias_q)=$&low cross=last
+meas tran t_high when v(nbias_q)=$&high cross=last from=200n
+meas tran t_low when v(nbias_q)=$&low cross=last from=200n
 let band_settle_ns = 0
 if t_high gt 200n
   let band_settle_ns = 1e9 * (t_high - 200n)

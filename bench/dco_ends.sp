@@ -17,8 +17,12 @@ VLOAD vload 0 {vdd}
 
 * BIAS: the project's cgm_bias, whose current moves with the corner (41, 34 and 40 uA at tt, ss_hot and ff_cold)
 .include $ROOT/ana/cgm_bias.sp
+.include $ROOT/ana/bias_filter.sp
 VPD pd 0 0
 XBIAS vdda 0 pd nbias pbias cgm_bias
+VFAST fastdrive 0 {vdd}
+RFAST fastdrive fast 2k $ bias path bypassed: fast mode
+XPATH vdda 0 pd pbias fast nbias_q bias_filter
 
 * CODE LINES
 VT0 t0drive 0 {floor(band/16) > 0 ? vdd : 0}
@@ -73,7 +77,7 @@ RWIN windrive win 1k
 VHOLD holddrive 0 PULSE({vdd} 0 2n 150p 150p 1 2)
 RHOLD holddrive hold 100
 
-XDCO vdda 0 nbias t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 vc q en win hold r0 r90 r180 r270 dco
+XDCO vdda 0 nbias_q t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 vc q en win hold r0 r90 r180 r270 dco
 
 * PHASE BUFFER INPUT STAND-INS
 XLOAD0 sense0 r0 vload 0 sg13g2_inv_1
@@ -110,7 +114,7 @@ foreach case 0 1
   meas tran s_lo min v(sense0) from=30n to=40n
   meas tran s_hi max v(sense0) from=30n to=40n
   meas tran tail_avg avg v(xdco.tail_a) from=30n to=40n
-  meas tran nbias_avg avg v(nbias) from=30n to=40n
+  meas tran nbias_avg avg v(nbias_q) from=30n to=40n
   meas tran r180_avg avg v(r180) from=30n to=40n
   meas tran r90_avg avg v(r90) from=30n to=40n
   meas tran tailb_avg avg v(xdco.tail_b) from=30n to=40n

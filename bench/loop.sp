@@ -22,12 +22,14 @@
 * FIXED TIMES
 .param release=2n $ ring and div2 leave hold
 .param divider_release=12n $ about 3 d2 cycles later: div456 resets synchronously
+.param bias_open=150n $ bias path opened before the loop closes, as in lock; see the sequencer lines
 .param edge=100p
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 * LEAF CELLS
 .include $ROOT/ana/refrx.sp
 .include $ROOT/ana/cgm_bias.sp
+.include $ROOT/ana/bias_filter.sp
 .include $ROOT/ana/dco_cell.sp
 .include $ROOT/ana/dco_bank.sp
 .include $ROOT/ana/dco_prop.sp
@@ -117,6 +119,12 @@ Vhold hold_src 0 PWL(0 {vdd} {release} {vdd} {release+edge} 0)
 Xhold_buf hold hold_src vddd vss sg13g2_buf_1
 Vdiv_rst div_rst_src 0 PWL(0 {vdd} {divider_release} {vdd} {divider_release+edge} 0)
 Xdiv_rst_buf div_rst div_rst_src vddd vss sg13g2_buf_1
+* The bias path stays bypassed through the ring's release, whose kick on the gate line settles to about 0.1 mV
+* in 160 ns at tt (bench/bias_filter_tb.sp), and opens before the alignment. The open runs measure the frequency
+* after the opening, so the preset word carries what is left of the kick; the leakage sag across the path's
+* resistor then builds with its 40 us time constant, about 20 ppm over the run at tt.
+Vbias_fast bias_fast_src 0 PWL(0 {vdd} {bias_open} {vdd} {bias_open+edge} 0)
+Xbias_fast_buf bias_fast bias_fast_src vddd vss sg13g2_buf_1
 
 * LOOP LOGIC
 Vrst_n rst_n_src 0 PWL(0 0 {t_reset} 0 {t_reset+edge} {vdd})
@@ -137,7 +145,7 @@ Vpreset6 preset6 0 PWL(0 {vdd*(floor(held/64)-2*floor(held/128))} {release} {vdd
 * IP
 Xip vdda vddd vss pd ref_in hold div_rst sel0 sel1 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
 + b0 b1 b2 b3 d0 d1 d2code d3 d4 d5 d6 prop_en win qbuf_en mux_sel a_dead b_dead
-+ ref_clk q d2 fb ph0 ph90 ph180 ph270 clk_out vc gelvane_ana
++ bias_fast ref_clk q d2 fb ph0 ph90 ph180 ph270 clk_out vc gelvane_ana
 
 * LOADS: the PHY's clock inputs
 Cclk_out clk_out 0 100f

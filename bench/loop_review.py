@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-LEAVES = ["refrx", "cgm_bias", "dco_cell", "dco_bank", "dco_prop", "dac_r2r", "qbuf", "div2", "div456", "bbpd", "cmux"]
+LEAVES = ["refrx", "cgm_bias", "bias_filter", "dco_cell", "dco_bank", "dco_prop", "dac_r2r", "qbuf", "div2", "div456", "bbpd", "cmux"]
 CASES = [(0, 42), (0, -42), (40, 42), (40, -42), (-40, 42), (-40, -42)]
 FIGURES = ["phase_ps", "start_ps", "first_error_ps", "settled", "count_errors", "sign_errors", "power_mw",
            "preset_word", "integral_step", "cpu_s"]

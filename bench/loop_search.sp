@@ -15,6 +15,7 @@
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 * LEAF CELLS
 .include $ROOT/ana/cgm_bias.sp
+.include $ROOT/ana/bias_filter.sp
 .include $ROOT/ana/dco_cell.sp
 .include $ROOT/ana/dco_bank.sp
 .include $ROOT/ana/dco_prop.sp
@@ -106,8 +107,11 @@ Xhold_buf hold hold_src vddd vss sg13g2_buf_1
 
 * BLOCKS
 Xbias vdda vss pd nbias pbias cgm_bias
+Vfast fast_src 0 {vdd}
+Rfast fast_src fast 2k $ bias path bypassed: fast mode, as through search and pull-in
+Xpath vdda vss pd pbias fast nbias_q bias_filter
 Xdac vdda vss d0 d1 d2 d3 d4 d5 d6 vc dac_r2r
-Xdco vdda vss nbias t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 vc q prop_en win hold
+Xdco vdda vss nbias_q t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 vc q prop_en win hold
 + r0 r90 r180 r270 dco
 Xqbuf vddd vss r0 r90 r180 r270 qbuf_en pa0 pa90 pa180 pa270 ph0 ph90 ph180 ph270 qbuf
 Xdiv2 vddd vss pa0 hold d2 d2b div2
@@ -117,7 +121,7 @@ Cpa0 pa0 0 8f $ wire to divider and mux
 Cmux pa0 0 3f $ cmux input gate, in place of the mux
 Cd2 d2 0 12f $ wire and div456 clock gates
 Cvc vc 0 10f $ wire to both delay cells
-Cnbias nbias 0 10f $ wire to bank and proportional unit
+Cnbias_q nbias_q 0 10f $ wire to bank and proportional unit
 Cph0 ph0 0 100f $ the PHY's clock inputs
 Cph90 ph90 0 100f
 Cph180 ph180 0 100f

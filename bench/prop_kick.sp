@@ -1,6 +1,7 @@
 * proportional unit: the ring's phase around one q pulse (kick at each change of q, static step)
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/ana/cgm_bias.sp
+.include $ROOT/ana/bias_filter.sp
 .include $ROOT/ana/dco_cell.sp
 .include $ROOT/ana/dco_bank.sp
 .include $ROOT/ana/dco_prop.sp
@@ -20,6 +21,9 @@ Rvddd vddd_src vddd 1
 Vpd pd_src 0 0
 Rpd pd_src pd 2k
 Xbias vdda 0 pd nbias pbias cgm_bias
+Vfast fast_src 0 {vdd}
+Rfast fast_src fast 2k $ bias path bypassed: fast mode, as through search and pull-in
+Xpath vdda 0 pd pbias fast nbias_q bias_filter
 
 * CODE LINES THROUGH 2 KOHM (A KIT BUFFER'S OUTPUT RESISTANCE); VC THROUGH THE DAC'S 20 KOHM
 Vt0 t0_src 0 {seg>0 ? vdd : 0}
@@ -75,7 +79,7 @@ Cq q 0 8f
 * OSCILLATOR, RELEASED AT 1 NS, WITH THE PHASE BUFFERS' SENSE INVERTERS AS LOAD
 Vhold hold_src 0 PWL(0 {vdd} 1n {vdd} 1.1n 0)
 Rhold hold_src hold 2k
-Xdco vdda 0 nbias t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 vc q en win hold
+Xdco vdda 0 nbias_q t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 vc q en win hold
 + r0 r90 r180 r270 dco
 Xload0 sense0 r0 vddd 0 sg13g2_inv_1
 Xload90 sense90 r90 vddd 0 sg13g2_inv_1

@@ -1,6 +1,7 @@
 * phase detector into the proportional unit: sign and size of the frequency step at e = +30 and -30 ps
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/ana/cgm_bias.sp
+.include $ROOT/ana/bias_filter.sp
 .include $ROOT/ana/bbpd.sp
 .include $ROOT/ana/dco_cell.sp
 .include $ROOT/ana/dco_bank.sp
@@ -18,6 +19,9 @@ Rvddd vddd_src vddd 1
 Vpd pd_src 0 0
 Rpd pd_src pd 2k
 Xbias vdda 0 pd nbias pbias cgm_bias
+Vfast fast_src 0 {vdd}
+Rfast fast_src fast 2k $ bias path bypassed: fast mode, as through search and pull-in
+Xpath vdda 0 pd pbias fast nbias_q bias_filter
 
 * BAND 64 AT DAC MID
 * four segments on, the binary bits off; vc from a source through the DAC's 20 kohm output resistance
@@ -54,7 +58,7 @@ Xqload2 qload2 q vddd 0 sg13g2_inv_1
 * OSCILLATOR, RELEASED AT 1 NS
 Vhold hold_src 0 PWL(0 {vdd} 1n {vdd} 1.1n 0)
 Rhold hold_src hold 2k
-Xdco vdda 0 nbias t0 t1 t2 t3 off off off off off off off off off off off off off off off vc q en win hold
+Xdco vdda 0 nbias_q t0 t1 t2 t3 off off off off off off off off off off off off off off off vc q en win hold
 + r0 r90 r180 r270 dco
 Xload0 sense0 r0 vddd 0 sg13g2_inv_1
 Xload90 sense90 r90 vddd 0 sg13g2_inv_1

@@ -1,6 +1,7 @@
 quad: oscillator with its phase buffers near 600 MHz, quadrature error of the four loaded phases
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/ana/cgm_bias.sp
+.include $ROOT/ana/bias_filter.sp
 .include $ROOT/ana/dac_r2r.sp
 .include $ROOT/ana/dco_cell.sp
 .include $ROOT/ana/dco_bank.sp
@@ -23,6 +24,9 @@ Rsupd supd vddd 1
 * BIAS
 Vpd pd 0 0
 Xbias vdda 0 pd nbias pbias cgm_bias
+Vfast fast_src 0 {vdd}
+Rfast fast_src fast 2k $ bias path bypassed: fast mode, as through search and pull-in
+Xpath vdda 0 pd pbias fast nbias_q bias_filter
 
 * STATIC CODE LINES THROUGH A KIT BUFFER'S OUTPUT RESISTANCE
 VT0 t0drive 0 {floor(band/16) > 0 ? vdd : 0}
@@ -93,7 +97,7 @@ XHOLD hold holdlogic vddd 0 sg13g2_buf_1
 
 * DEVICES UNDER TEST
 Xdac vdda 0 d0 d1 d2code d3 d4 d5 d6 vc dac_r2r
-Xdco vdda 0 nbias t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 vc q prop_en win hold
+Xdco vdda 0 nbias_q t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 vc q prop_en win hold
 + r0 r90 r180 r270 dco
 Xqbuf vddd 0 r0 r90 r180 r270 qbuf_en pa0 pa90 pa180 pa270 ph0 ph90 ph180 ph270 qbuf
 

@@ -1,6 +1,7 @@
 start: enable to full ring swing at band 0 (DAC 0) and band 255 (DAC 127), and start through a 1 us supply ramp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/ana/cgm_bias.sp
+.include $ROOT/ana/bias_filter.sp
 .include $ROOT/ana/dac_r2r.sp
 .include $ROOT/ana/dco_cell.sp
 .include $ROOT/ana/dco_bank.sp
@@ -96,11 +97,15 @@ XRqbuf_en qbuf_en 0 0 rppd w=1u l=7.5u b=0
 
 * BIAS, DAC, OSCILLATOR
 Xbias vdda 0 pd nbias pbias cgm_bias
+* bias path bypassed (fast mode), as from reset
+Efast fast_drive 0 supply 0 1
+XRfast fast_drive fast 0 rppd w=1u l=7.5u b=0
+Xpath vdda 0 pd pbias fast nbias_q bias_filter
 Xdac vdda 0 d0 d1 d2 d3 d4 d5 d6 vc dac_r2r
-Xdco vdda 0 nbias t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 vc q en win hold
+Xdco vdda 0 nbias_q t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 vc q en win hold
 + r0 r90 r180 r270 dco
 * routes at the top level
-Cnbias nbias 0 10f
+Cnbias_q nbias_q 0 10f
 Cvc vc 0 10f
 
 * PHASE BUFFERS, GATED
@@ -171,10 +176,10 @@ foreach case 0 1 2
   let swing_mv = 2e3 * swing_last
   print swing_mv
 
-  * BIAS: nbias within 2 % of its final level, which must come before hold's release
-  let nbias_end = v(nbias)[last]
+  * BIAS: the gate line nbias_q within 2 % of its final level, which must come before hold's release
+  let nbias_end = v(nbias_q)[last]
   let nbias_near = 0.98 * nbias_end
-  meas tran t_bias when v(nbias)=$&nbias_near rise=last
+  meas tran t_bias when v(nbias_q)=$&nbias_near rise=last
   let bias_us = (t_bias - origin) * 1e6
   print bias_us
 

@@ -17,7 +17,7 @@ START = 80e-9       # ring, bias and RC node settled after release
 MAX_STEP = 20e-12   # 50 steps a cycle at the top band
 WORKERS = int(os.environ.get("MODEL_JOBS", "1"))  # ngspice runs at once
 LEVELS = ("dco.sp", "dco_wires.sp", "gelvane_wires.sp")  # levels above the leaf blocks, which the netlist does not hold
-CELLS = ("refrx", "cgm_bias", "dco_cell", "dco_bank", "dco_prop", "dac_r2r", "qbuf", "div2", "div456", "bbpd", "cmux")
+CELLS = ("refrx", "cgm_bias", "bias_filter", "dco_cell", "dco_bank", "dco_prop", "dac_r2r", "qbuf", "div2", "div456", "bbpd", "cmux")
 
 
 class Corner:
@@ -114,9 +114,12 @@ def oscillator_deck(corner, steps):
         # line the binary bits read 0.78 of their weight (0.78, 1.49, 3.04, 6.35 units at tt in the CI run of
         # 35b5885) and left gaps of 4 to 5 % at the segment boundaries of the model's table, which the band bench
         # does not see (doc/failures.md, loop model).
+        # The copy is taken after the bias path, bypassed as through the band search.
         "Xbias vdda 0 pd nbias_bias pbias cgm_bias",
-        "Cnbias nbias_bias 0 2.01p",  # the bank's 2 pF line capacitor and 10 fF of route, as the bias sees them
-        "Enbias nbias 0 nbias_bias 0 1",
+        f"Vfast fast_src 0 {vdd}", f"Rfast fast_src fast {SERIES_OHMS}",
+        "Xpath vdda 0 pd pbias fast nbias_path bias_filter",
+        "Cnbias nbias_path 0 2.01p",  # the bank's 2 pF line capacitor and 10 fF of route, as the path sees them
+        "Enbias nbias 0 nbias_path 0 1",
         "* CODE LINES",
     ]
     for i in range(15):
@@ -176,8 +179,10 @@ def dac_run(corner):
         "* code lines low and the tails held at a running level",
         "Vpd pd 0 0",
         "Xbias vdda 0 pd nbias pbias cgm_bias",
+        f"Vfast fast 0 {vdd}",
+        "Xpath vdda 0 pd pbias fast nbias_q bias_filter",
         "Vtail tail 0 0.3",
-        "Xbank vdda 0 nbias " + " ".join(["0"] * 19) + " vc tail tail dco_bank",
+        "Xbank vdda 0 nbias_q " + " ".join(["0"] * 19) + " vc tail tail dco_bank",
     ]
     data_dc = corner.folder / "dac_dc.data"
     control = "\n".join(["dc Vcode 0 127 1", f"wrdata {data_dc} v(vc)", "alter Vcode dc = 0", "tran 0.5n 400n 0 0.5n"])
@@ -259,7 +264,7 @@ def detector_lines(vdd, period, reference):
         "Xb1 bl1 qb vddd 0 sg13g2_inv_1", "Xb2 bl2 qb vddd 0 sg13g2_inv_1",
         f"Vmux_sel mux_sel 0 {vdd}", "Vdead dead 0 0",
         "Xcmux vddd 0 ref_clk pa0 mux_sel dead dead clk_out cmux",
-        "Xwires 0 ref_clk fb fbb q qb pa0 d2 d2b 0 0 gelvane_wires",
+        "Xwires 0 ref_clk fb fbb q qb pa0 d2 d2b 0 0 0 0 gelvane_wires",
     ]
 
 
