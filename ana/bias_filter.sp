@@ -1,19 +1,20 @@
 .subckt bias_filter vdda vss pd pbias fast nbias_q
 
 * DRIVER
-* A copy of cgm_bias's nbias diode at eight times its current, from its pbias: the resistor's top end sits on it
+* A copy of cgm_bias's nbias diode at sixteen times its current, from its pbias: the resistor's top end sits on it
 * always, so the level before and after the opening is the same node and no mismatch steps the tails.
-XMPR drive pbias vdda vdda sg13_lv_pmos w=131.2u l=4u ng=8 as=29.848p ad=24.928p ps=167.64u pd=134.24u $ eight MPA fingers, 330 uA
-XMND drive drive vss vss sg13_lv_nmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u $ eight MNA fingers, same current density
+XMPR drive pbias vdda vdda sg13_lv_pmos w=262.4u l=4u ng=16 as=54.776p ad=49.856p ps=301.88u pd=268.48u $ sixteen MPA fingers, 660 uA: at eight the line came up 0.38 us after enable at ss_hot
+XMND drive drive vss vss sg13_lv_nmos w=32u l=1u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u $ sixteen MNA fingers, same current density
 
 * START-UP
-* The 80 pF would take 1.2 us from cgm_bias's 41 uA and 0.25 us from the driver. While nbias_q sits low the
+* The 80 pF would take 1.2 us from cgm_bias's 41 uA and 0.1 us from the driver. While nbias_q sits low the
 * injector ties pbias to it: every PMOS on pbias then runs far above its current and charges the line; once
 * nbias_q passes the sense device's threshold the injector is off and the driver finishes.
 XMPW kick pd vdda vdda sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak pull-up, under 1 uA, off in pd
-XMNK kick nbias_q vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ sense, threshold near 0.35 V, under the 0.53 V of ff_cold
+XMNK kick nbias_q vss vss sg13_lv_nmos w=0.15u l=1.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ sense: threshold 0.37 to 0.39 V at tt, ss_hot, ff_cold, 0.50 V at ss_cold (line 0.59 V), 0.38 V at ff_wcs (line 0.50 V)
 XMNJ pbias kick nbias_q vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ injector
 XMNQ kick pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ holds the injector off in pd
+XMNF kick fastb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ and with the bypass open: there a line under the threshold would hold itself down through the injector, a second state that the operating point found at tt
 XMNP drive pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ tails off in pd; on drive, where its off-state leakage costs nothing
 
 * FILTER

@@ -18,7 +18,7 @@ proportional path. The analog blocks are hand-written SPICE on the kit's devices
                              │                     (window)                        tails: dco_bank + dco_prop
                              └─▶ cmux ◀── pa0 ◀── qbuf stage A ◀── ring nodes r0 r90 r180 r270
                                   └─▶ clk_out      qbuf stage B (gated) ─▶ ph0 ph90 ph180 ph270
- cgm_bias ─▶ nbias (bank, proportional unit)
+ cgm_bias ─pbias─▶ bias_filter (driver, 500 kΩ, 80 pF, bypass on bias_fast) ─nbias_q─▶ bank, proportional unit
 ```
 
 Conventions: the phase error is e = t(fb↑) − t(ref_clk↑) at the detector's inputs. The detector gives q = 1 when
@@ -29,7 +29,7 @@ neutral) and steps the integral down. The logic captures q on the falling edge o
 
 | folder | contents |
 |---|---|
-| `ana/` | one subcircuit a file: the eleven leaf blocks, the `dco` level, the top level `gelvane_ana` and the estimated wire loads (`*_wires`) |
+| `ana/` | one subcircuit a file: the twelve leaf blocks, the `dco` level, the top level `gelvane_ana` and the estimated wire loads (`*_wires`) |
 | `rtl/` | the logic: top `gv_logic` (register port, sequencer, search, FREQ, filter with its gears and sigma-delta, lock detector, watchdog) and `gv_loop`, the loop part that the transistor loop deck runs through d_cosim |
 | `model/` | the sampled loop model, its block fits and noise |
 | `bench/` | ngspice decks of the blocks, the loop deck (`loop.sp`) and its command (`loop.py`), the model, band and logic commands, the d_cosim fragment (`cosim/`), bench aids (`behav/`, `hand/`) |
