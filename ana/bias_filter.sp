@@ -38,9 +38,9 @@ XCF14 nbias_q vss cap_cmim w=58u l=58u
 XCF15 nbias_q vss cap_cmim w=58u l=58u
 
 * BYPASS
-XSN drive fast nbias_q vss sg13_lv_nmos w=24u l=0.13u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u $ the two halves cancel their channel charge at the opening: at 4 and 8 um (one quarter) the step was +19 uV, at 8 and 6 um -24 uV (tt)
-XSP drive fastb nbias_q vdda sg13_lv_pmos w=29.6u l=0.13u ng=8 as=6.734p ad=5.624p ps=40.64u pd=32.64u
-XIP fastb fast vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XIN fastb fast vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSN drive fast nbias_q vss sg13_lv_nmos w=48u l=0.13u ng=16 as=10.02p ad=9.12p ps=60.68u pd=54.08u $ the two halves cancel their channel charge at the opening: at one eighth of this (4 and 8 um) the step was +19 uV, at 8 and 6 um -24 uV (tt); wide for the start at ss_hot, where the line sits at 0.64 V on 1.14 V and the NMOS half barely conducts
+XSP drive fastb nbias_q vdda sg13_lv_pmos w=59.2u l=0.13u ng=16 as=12.358p ad=11.248p ps=73.28u pd=65.28u
+XIP fastb fast vdda vdda sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XIN fastb fast vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 .ends bias_filter

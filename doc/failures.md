@@ -185,21 +185,28 @@ and stand in `signoff/pending` or in the README's results where they touch a row
   bank's gates (30 kΩ rppd, 20 pF) raised the tt corner again to 5.3 MHz and is not used. The release kick's
   recovery on the free-running ring: -459 ppm at 150 ns (was -166), -29 at 250 ns (was -19), -9 at 300 ns.
 - The bias line carried the generator's flicker into every tail (review finding R1). The bank and the
-  proportional unit now hang on `bias_filter`: 500 kΩ into 80 pF behind a copy of the nbias diode at eight times
-  its current, bypassed in fast mode. Its first driver took its PMOS gate from cgm_bias's pbias without help:
-  the 4.2 pF of that gate slowed the generator's own start, and the line reached 2 % of its level 0.45 µs after
-  enable at tt (start deck, hand run), after the hold release at 0.30 µs. Fixed with a start-up injector in the
-  path like the generator's own, which ties pbias to the line while the line sits under about 0.35 V (0.235 µs).
+  proportional unit now hang on `bias_filter`: 500 kΩ into 80 pF behind a copy of the nbias diode at sixteen times
+  its current, bypassed in fast mode. Its first driver, at eight times, took its PMOS gate from cgm_bias's pbias
+  without help: the 4.2 pF of that gate slowed the generator's own start, and the line reached 2 % of its level
+  0.45 µs after enable at tt (start deck, hand run), after the hold release at 0.30 µs. A start-up injector in the
+  path like the generator's own, which ties pbias to the line while the line sits low, brought tt to 0.235 µs, but
+  ss_hot stayed at 0.38 µs. At sixteen times the current, with the sense threshold raised from about 0.27 to
+  0.38 V, ss_hot read 0.307 µs; the line's last steps there went at the pace of the bypass, whose NMOS half barely
+  conducts with the line at 0.64 V on 1.14 V, and a bypass twice as wide brought it to 0.279 µs (case 0 alone).
+- The sense threshold must stay under the line at every corner, or the injector holds pbias on the line: 0.50 V
+  at ss, 1.14 V, −40 °C against a line of 0.59 V, and 0.38 V at ff with wcs passives against 0.50 V (operating
+  points). With the bypass open the operating point found a second state at tt, the line 0.25 V low and held there
+  through the injector and the 500 kΩ. The injector is now held off whenever the bypass is open.
 - A mirror of its own for the driver's PMOS (a copy of the nbias diode into a PMOS diode) took the load off pbias,
   but the copy's drain sat at 0.36 V where the diode's sits at 0.6 V. The driver's level fell 7.4 mV under nbias at
   tt and 22 mV at ss_hot and rose 1.6 mV at ff_cold (operating points), which would move every band, and the extra
   devices raised the noise that the opening freezes from 42 to 65 µV at tt. Not used.
-- With the bypass at 6 and 7.4 µm the line's last 10 % at start-up went at the pace of the switch's 1.3 kΩ near
-  0.58 V (2 % short at 0.30 µs, tt). Fixed at 24 and 29.6 µm, in the same ratio, so that the two halves still
-  cancel their channel charge at the opening (4 and 8 µm stepped the line by +19 µV, 8 and 6 µm by −24 µV, the
-  final pair by −9 µV, tt).
+- The two halves of the bypass must cancel their channel charge at the opening: at 4 and 8 µm the step was
+  +19 µV, at 8 and 6 µm −24 µV (tt). The bypass keeps the ratio of 6 to 7.4.
 - A filter on cgm_bias's nbias itself, charged from the generator's 41 µA, was not built: 80 pF would take about
   1.2 µs, and a precharge from any second source leaves that source's mismatch as a step at the opening.
+- Open (review finding R4): the bank's gate leakage sags the line across the 500 kΩ once the bypass opens. See
+  the bias path's bench at ff, 1.14 V, 125 °C.
 
 ## Phase buffers and dividers
 
