@@ -119,8 +119,8 @@ Vhold hold_src 0 PWL(0 {vdd} {release} {vdd} {release+edge} 0)
 Xhold_buf hold hold_src vddd vss sg13g2_buf_1
 Vdiv_rst div_rst_src 0 PWL(0 {vdd} {divider_release} {vdd} {divider_release+edge} 0)
 Xdiv_rst_buf div_rst div_rst_src vddd vss sg13g2_buf_1
-* The bias path stays bypassed through the ring's release, whose kick on the gate line settles to about 0.1 mV
-* in 160 ns at tt (bench/bias_filter_tb.sp), and opens before the alignment. The open runs measure the frequency
+* The bias path stays bypassed through the ring's release, whose kick on the gate line settles to within 0.1 mV
+* in 72 ns at tt (bench/bias_filter_tb.sp), and opens before the alignment. The open runs measure the frequency
 * after the opening, so the preset word carries what is left of the kick; the leakage sag across the path's
 * resistor then builds with its 40 us time constant, about 20 ppm over the run at tt.
 Vbias_fast bias_fast_src 0 PWL(0 {vdd} {bias_open} {vdd} {bias_open+edge} 0)

@@ -205,8 +205,13 @@ and stand in `signoff/pending` or in the README's results where they touch a row
   +19 µV, at 8 and 6 µm −24 µV (tt). The bypass keeps the ratio of 6 to 7.4.
 - A filter on cgm_bias's nbias itself, charged from the generator's 41 µA, was not built: 80 pF would take about
   1.2 µs, and a precharge from any second source leaves that source's mismatch as a step at the opening.
-- Open (review finding R4): the bank's gate leakage sags the line across the 500 kΩ once the bypass opens. See
-  the bias path's bench at ff, 1.14 V, 125 °C.
+- Open (review finding R4): leakage moves the line across the 500 kΩ once the bypass opens, over its 40 µs time
+  constant. The bias path's bench (hand runs, schematic) reads −0.30 mV at tt, +1.20 mV at ss_hot (the bypass's
+  PMOS junctions into the line outweigh the gates there), −0.20 mV at ff_cold and −1.32 mV at ff, 1.14 V, 125 °C,
+  with a first drift of −0.12, +0.47, −0.07 and −1.03 µV a reference cycle. At the static step's 2655, 945 and
+  2868 ppm/mV (band 78 tt, 197 ss_hot, 43 ff_cold) that is −790, +1130 and −580 ppm in all and under 0.5 ppm a
+  cycle; at ff, 1.14 V, 125 °C, band 197 runs at 886 MHz and reads 871 ppm/mV (−1150 ppm, 0.9 ppm a cycle), and
+  its 600 MHz band was not stepped. Thick-oxide bank mirrors or a leakage-free buffer would remove it.
 
 ## Phase buffers and dividers
 
