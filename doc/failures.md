@@ -184,6 +184,34 @@ and stand in `signoff/pending` or in the README's results where they touch a row
   at ss_hot, against the bank's 1.25 µm units, which would move every band. An RC filter in front of the
   bank's gates (30 kΩ rppd, 20 pF) raised the tt corner again to 5.3 MHz and is not used. The release kick's
   recovery on the free-running ring: -459 ppm at 150 ns (was -166), -29 at 250 ns (was -19), -9 at 300 ns.
+- The bias line carried the generator's flicker into every tail (review finding R1). The bank and the
+  proportional unit now hang on `bias_filter`: 500 kΩ into 80 pF behind a copy of the nbias diode at sixteen times
+  its current, bypassed in fast mode. Its first driver, at eight times, took its PMOS gate from cgm_bias's pbias
+  without help: the 4.2 pF of that gate slowed the generator's own start, and the line reached 2 % of its level
+  0.45 µs after enable at tt (start deck, hand run), after the hold release at 0.30 µs. A start-up injector in the
+  path like the generator's own, which ties pbias to the line while the line sits low, brought tt to 0.235 µs, but
+  ss_hot stayed at 0.38 µs. At sixteen times the current, with the sense threshold raised from about 0.27 to
+  0.38 V, ss_hot read 0.307 µs; the line's last steps there went at the pace of the bypass, whose NMOS half barely
+  conducts with the line at 0.64 V on 1.14 V, and a bypass twice as wide brought it to 0.279 µs (case 0 alone).
+- The sense threshold must stay under the line at every corner, or the injector holds pbias on the line: 0.50 V
+  at ss, 1.14 V, −40 °C against a line of 0.59 V, and 0.38 V at ff with wcs passives against 0.50 V (operating
+  points). With the bypass open the operating point found a second state at tt, the line 0.25 V low and held there
+  through the injector and the 500 kΩ. The injector is now held off whenever the bypass is open.
+- A mirror of its own for the driver's PMOS (a copy of the nbias diode into a PMOS diode) took the load off pbias,
+  but the copy's drain sat at 0.36 V where the diode's sits at 0.6 V. The driver's level fell 7.4 mV under nbias at
+  tt and 22 mV at ss_hot and rose 1.6 mV at ff_cold (operating points), which would move every band, and the extra
+  devices raised the noise that the opening freezes from 42 to 65 µV at tt. Not used.
+- The two halves of the bypass must cancel their channel charge at the opening: at 4 and 8 µm the step was
+  +19 µV, at 8 and 6 µm −24 µV (tt). The bypass keeps the ratio of 6 to 7.4.
+- A filter on cgm_bias's nbias itself, charged from the generator's 41 µA, was not built: 80 pF would take about
+  1.2 µs, and a precharge from any second source leaves that source's mismatch as a step at the opening.
+- Open (review finding R4): leakage moves the line across the 500 kΩ once the bypass opens, over its 40 µs time
+  constant. The bias path's bench (hand runs, schematic) reads −0.30 mV at tt, +1.20 mV at ss_hot (the bypass's
+  PMOS junctions into the line outweigh the gates there), −0.20 mV at ff_cold and −1.32 mV at ff, 1.14 V, 125 °C,
+  with a first drift of −0.12, +0.47, −0.07 and −1.03 µV a reference cycle. At the static step's 2655, 945 and
+  2868 ppm/mV (band 78 tt, 197 ss_hot, 43 ff_cold) that is −790, +1130 and −580 ppm in all and under 0.5 ppm a
+  cycle; at ff, 1.14 V, 125 °C, band 197 runs at 886 MHz and reads 871 ppm/mV (−1150 ppm, 0.9 ppm a cycle), and
+  its 600 MHz band was not stepped. Thick-oxide bank mirrors or a leakage-free buffer would remove it.
 
 ## Phase buffers and dividers
 
