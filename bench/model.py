@@ -75,26 +75,60 @@ def shipped_gains(n):
 # NOISE
 
 def corner_noise(corner, tables, log):
-    """Oscillator noise at the N = 12 lock band and the reference's jitter, from model/noise.py. The other
-    N take the same oscillator with L(f) scaled by their frequency: a ring's tail current, and so its power,
-    follows its frequency, which leaves L(f) proportional to f0 and the time jitter to 1 / f0."""
+    """Oscillator noise by source at the N = 12 lock band and the reference's jitter, from model/noise.py. The
+    other N take the same oscillator with L(f) scaled by their frequency: a ring's tail current, and so its
+    power, follows its frequency, which leaves L(f) proportional to f0 and the time jitter to 1 / f0."""
     folder = corner.folder / "noise"
     plant = Plant(tables)
     # the ring at the code that FREQ hands over, a few hundred ppm from lock: the same noise
     band, word = loop.handover_point(plant, JITTER_N, shipped_gains(JITTER_N))
     osc = noise.oscillator_noise(folder / "oscillator", corner.header, corner.netlist, corner.vdd, band, word // 8)
     log(f"oscillator at band {band}, code {word // 8}: {osc['f_hz'] / 1e6:.1f} MHz, {osc['power_w'] * 1e3:.2f} mW,"
-        f" L(1 MHz) {osc['white_dbc_1mhz']:.1f} dBc/Hz, flicker corner {osc['flicker_corner_hz'] / 1e3:.0f} kHz,"
-        f" FoM {osc['fom_dbc']:.1f} dBc/Hz")
+        f" ring's own devices L(1 MHz) {osc['white_dbc_1mhz']:.1f} dBc/Hz, flicker corner"
+        f" {osc['flicker_corner_hz'] / 1e3:.0f} kHz, FoM {osc['fom_dbc']:.1f} dBc/Hz")
+    log_sources(osc, log)
     print(f"osc_fom_dbc = {osc['fom_dbc']:.2f}")
     print(f"osc_power_mw = {osc['power_w'] * 1e3:.3f}")
+    print(f"tail_isf_vs_step_db = {tail_isf_vs_step_db(osc):.2f}")
     sources = {}
     for n in DIVIDERS:
         f_n = n * loop.F_REF
-        sources[n] = {**osc, "f_hz": f_n, "white_dbc_1mhz": osc["white_dbc_1mhz"] + 10 * np.log10(f_n / osc["f_hz"])}
+        scale = f_n / osc["f_hz"]
+        sources[n] = {**osc, "f_hz": f_n, "white_dbc_1mhz": osc["white_dbc_1mhz"] + 10 * np.log10(scale), "l_scale": scale}
     reference = noise.reference_jitter(folder / "reference", corner.header, corner.netlist, corner.vdd)
     log(f"reference and receiver: {reference * 1e12:.3f} ps rms")
     return sources, reference
+
+
+def tail_isf_vs_step_db(osc):
+    """Tail_a's frequency per ampere from its ISF's mean against the static step's, dB; the signs must agree."""
+    isf, step = osc["tail_isf_hz_per_a"], osc["gains"]["tail_a"]
+    if not isf * step > 0:
+        raise RuntimeError(f"tail_a: ISF gives {isf:.4g} Hz/A, the static step {step:.4g}: signs differ")
+    return 20 * np.log10(isf / step)
+
+
+def log_sources(osc, log):
+    gains = osc["gains"]
+    log(f"static steps: nbias {gains['nbias'] / 1e9:.3f} MHz/mV, tail_a {gains['tail_a'] / 1e6:.4f} MHz/uA,"
+        f" tail_b {gains['tail_b'] / 1e6:.4f} MHz/uA, vc {gains['vc'] / 1e9:.4f} MHz/mV;"
+        f" tail_a by its ISF {osc['tail_isf_hz_per_a'] / 1e6:.4f} MHz/uA")
+    log(f"tails' white noise through the tail ISF's rms would read {osc['tail_isf_rms_over_mean_db']:.1f} dB over the"
+        f" static step's (its mean), which the tails' term uses")
+    offsets = (1e4, 1e5, 1e6, 1e7)
+    for name, source in osc["sources"].items():
+        levels = ", ".join(f"{10 * np.log10(noise.source_l(source, [f])[0]):.1f}" for f in offsets)
+        log(f"L(f) at 10 k / 100 k / 1 M / 10 MHz, {name}: {levels} dBc/Hz")
+    total = ", ".join(f"{level:.1f}" for level in noise.phase_noise_dbc(osc, offsets))
+    log(f"L(f) at 10 k / 100 k / 1 M / 10 MHz, all sources: {total} dBc/Hz")
+
+
+def plain(value):
+    if isinstance(value, dict):
+        return {key: plain(item) for key, item in value.items()}
+    if isinstance(value, (list, tuple, np.ndarray)):
+        return np.asarray(value).tolist()
+    return float(value) if isinstance(value, (np.floating, np.integer)) else value
 
 
 def detector_sigma(corner, log):
@@ -109,24 +143,62 @@ def noise_of(osc, reference):
     return loop.Noise(steps, reference, "oscillator, reference, detector")
 
 
-def by_source(tables, n, noise_model, band, word, seed=1):
-    """Output phase spectra (s^2/Hz a reference-cycle sample) of runs with one noise source each, and of the
-    noiseless run (limit cycle and sigma-delta): the loop is not linear, so these show each source's share,
-    not terms that add up to the run with all of them."""
-    quiet_tables = replace(tables, bbpd_sigma_s=0.0)
-    runs = {
-        "oscillator": (quiet_tables, loop.Noise(noise_model.oscillator, 0.0, "oscillator")),
-        "reference and receiver": (quiet_tables, loop.Noise(None, noise_model.reference_s, "reference")),
-        "detector": (tables, loop.Noise()),
-        "limit cycle and sigma-delta": (quiet_tables, loop.Noise()),
-    }
-    spectra = {}
-    for name, (run_tables, run_noise) in runs.items():
-        errors, reference, _ = loop.locked(Plant(run_tables, seed + 7), n, shipped_gains(n), run_noise, RUN_CYCLES,
-                                           seed + 7, band, word)
-        f, psd = loop.spectrum(errors + reference, errors + reference, 4096)
-        spectra[name] = psd.real.tolist()
-    return f.tolist(), spectra
+SETTLE_CYCLES = 2000         # loop.locked's settle
+OSC_SOURCES = ("ring thermal", "ring flicker", "tails", "bias line", "vc")
+BAND_EDGES = np.logspace(np.log10(5e3), np.log10(25e6), 38)   # third octaves for the oscillator's transfer
+
+
+def banded(f, values, weights):
+    """Each bin's weighted band mean of values (bands between BAND_EDGES; a bin outside them keeps its own)."""
+    out = np.array(values, dtype=complex)
+    for low, high in zip(BAND_EDGES[:-1], BAND_EDGES[1:]):
+        inside = (f >= low) & (f < high)
+        if np.any(inside) and np.sum(weights[inside]) > 0:
+            out[inside] = np.sum(values[inside] * weights[inside]) / np.sum(weights[inside])
+    return out
+
+
+def by_source(tables, n, osc, reference, result, seed=1, cycles=None):
+    """Each source's part of the output's phase noise (s^2/Hz a reference-cycle sample) and of rj_ps,
+    linearised about the run with all of them, whose bang-bang gain the whole input sets: the oscillator's
+    sources through that run's own transfer from the oscillator's phase to the output (cross spectrum over
+    the oscillator's phase in third octaves), the reference and the detector through the probe's jitter
+    transfer |H|, the sigma-delta with the limit cycle as the noiseless run, and the bang-bang dither as what
+    these leave of the run's jitter: the detector quantises the noisy error, which no input explains linearly."""
+    cycles = cycles or RUN_CYCLES
+    gains = shipped_gains(n)
+    band, word = result["band"], result["word"]
+    total = SETTLE_CYCLES + cycles
+    model = noise_of(osc, reference)
+    errors, ref_edges, _ = loop.locked(Plant(tables, seed + 7), n, gains, model, cycles, seed + 7, band, word,
+                                       settle=SETTLE_CYCLES)
+    output = errors + ref_edges
+    steps = model.oscillator(total + 1, seed + 7)
+    phase = np.concatenate([[0.0], np.cumsum(steps)])[:total][SETTLE_CYCLES:]
+    segment = int(2 ** np.ceil(np.log2(2 * loop.F_REF / 10e3)))
+    f, cross = loop.spectrum(phase, output, segment)
+    _, auto = loop.spectrum(phase, phase, segment)
+    gain2 = np.abs(banded(f, cross / np.maximum(auto.real, 1e-300), auto.real)) ** 2
+    transfer_f, transfer_gain = np.array(result["transfer_f_hz"]), np.array(result["transfer_gain"])
+    h2 = np.interp(f, transfer_f, transfer_gain) ** 2
+    f_osc = osc["f_hz"]
+    psd = {}
+    for name in OSC_SOURCES:
+        level = np.zeros_like(f)
+        level[1:] = 2 * osc.get("l_scale", 1.0) * noise.source_l(osc["sources"][name], f[1:]) / (2 * np.pi * f_osc) ** 2
+        psd[name] = gain2 * level
+    psd["reference and receiver"] = h2 * 2 * reference ** 2 / loop.F_REF
+    psd["detector"] = h2 * 2 * tables.bbpd_sigma_s ** 2 / loop.F_REF
+    quiet, quiet_ref, _ = loop.locked(Plant(replace(tables, bbpd_sigma_s=0.0), seed + 7), n, gains, loop.Noise(),
+                                      cycles, seed + 7, band, word, settle=SETTLE_CYCLES)
+    psd["sigma-delta and limit cycle"] = loop.spectrum(quiet + quiet_ref, quiet + quiet_ref, segment)[1].real
+    in_band = (f >= 10e3) & (f <= 25e6)
+    shares = {name: float(np.sqrt(np.sum(p[in_band]) * (f[1] - f[0]))) for name, p in psd.items()}
+    rj = loop.rms_in_band(output)
+    # what no input explains linearly: the detector's quantisation of the noisy error, a dither that the noise
+    # itself drives (the sum of the linear parts, if over rj, leaves none)
+    shares["bang-bang dither"] = float(np.sqrt(max(rj ** 2 - sum(v ** 2 for v in shares.values()), 0.0)))
+    return f.tolist(), {name: p.tolist() for name, p in psd.items()}, shares, rj
 
 
 # FIGURES
@@ -218,6 +290,8 @@ def main():
     parser.add_argument("--tables-out", help="also write the fitted tables here")
     parser.add_argument("--reuse", metavar="DIR", help="design iterations only: the model on a finished run's"
                         " tables.json and noise.json, no simulation")
+    parser.add_argument("--noise-on", metavar="DIR", help="the noise part alone, with --hand: the noise runs again"
+                        " on a finished run's tables.json (its blocks and detector), then the model")
     options = parser.parse_args()
     started = time.time()
     log = lambda text: print(f"# {text}", flush=True)
@@ -235,14 +309,22 @@ def main():
         corner = blocks.Corner(Path(os.environ["SIGNOFF_DIR"]) / "blocks", os.environ["SIGNOFF_HEADER"],
                                os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]))
 
-    sigma = detector_sigma(corner, log)
-    tables = fit.measure_tables(corner, sigma, log)
+    if options.noise_on:
+        if not options.hand:
+            parser.error("--noise-on runs by hand only")
+        tables = load_tables(Path(options.noise_on) / "tables.json")
+        log(f"noise part alone, on the tables of {options.noise_on}")
+    else:
+        sigma = detector_sigma(corner, log)
+        tables = fit.measure_tables(corner, sigma, log)
     (corner.folder / "tables.json").write_text(tables.to_json())
     if options.tables_out:
         Path(options.tables_out).write_text(tables.to_json())
     sources, reference = corner_noise(corner, tables, log)
-    scalars = {n: {key: float(value) for key, value in osc.items() if np.isscalar(value)} for n, osc in sources.items()}
-    (corner.folder / "noise.json").write_text(json.dumps({"sources": scalars, "reference_s": reference}) + "\n")
+    kept = ("f_hz", "power_w", "white_dbc_1mhz", "flicker_corner_hz", "fom_dbc", "l_scale", "sources", "gains",
+            "tail_isf_hz_per_a", "tail_isf_rms_over_mean_db")
+    saved = {n: plain({key: osc[key] for key in kept}) for n, osc in sources.items()}
+    (corner.folder / "noise.json").write_text(json.dumps({"sources": saved, "reference_s": reference}) + "\n")
     figures(tables, sources, reference, corner.folder, log)
     usage = os.times()
     print(f"cpu_s = {usage.user + usage.system + usage.children_user + usage.children_system:.0f}")
@@ -278,9 +360,14 @@ def figures(tables, sources, reference, folder, log):
                 " limit_cycle_ps is the noiseless run's rms error, no random jitter")
             print(f"rj_ps = {result['rj_s'] * 1e12:.4f}")
             print(f"limit_cycle_ps = {result['limit_cycle_s'] * 1e12:.4f}")
-            source_f, spectra = by_source(tables, n, noise_of(sources[n], reference), result["band"], result["word"])
-            summary = {"f_out_hz": n * loop.F_REF, "oscillator": {k: v for k, v in sources[n].items() if np.isscalar(v)},
-                       "source_f_hz": source_f, "source_psd": spectra,
+            source_f, spectra, shares, rj_run = by_source(tables, n, sources[n], reference, result)
+            log("rj by source: " + ", ".join(f"{name} {value * 1e12:.2f} ps" for name, value in shares.items())
+                + f"; rj_ps of that run {rj_run * 1e12:.2f} (linearised about the run with all sources; the"
+                " sigma-delta and limit cycle is the noiseless run; the bang-bang dither is what the others leave)")
+            osc = sources[n]
+            summary = {"f_out_hz": n * loop.F_REF,
+                       "oscillator": plain({k: v for k, v in osc.items() if np.isscalar(v) or k == "sources"}),
+                       "source_f_hz": source_f, "source_psd": spectra, "rj_by_source_s": shares,
                        "reference_s": reference, "detector_s": tables.bbpd_sigma_s,
                        **{k: result[k] for k in ("transfer_f_hz", "transfer_gain", "run_f_hz", "run_psd")}}
             (folder / "noise_summary.json").write_text(json.dumps(summary) + "\n")

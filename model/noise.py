@@ -19,6 +19,8 @@ KICK_CHARGE = 2e-15         # about 3 % of r0's charge swing at tt
 KICK_WIDTH = 20e-12         # triangle, 1.2 % of the period at 600 MHz
 KICK_SPACING = 8            # cycles from one kick to the next
 KICK_SKIP = 4               # cycles after a kick left out of the phase fit (amplitude recovery)
+TAIL_KICKS = 16             # charge kicks into tail_a over the cycle, after the ring's in the same two runs
+TAIL_KICK_CHARGE = 1e-15    # about 10 mV on the tail's 0.1 pF, a phase step near 1 ps at tt
 SETTLE = 300e-9             # hold release at 2 ns; the release kicks nbias, which recovers over about 200 ns with the 41 uA bias: the free run of band 78 at tt drifted 397 ppm from 120 ns, 45 from 200 ns, 3 from 300 ns (hand run of the model bench's ring_free.sp, doc/failures.md)
 STEPS_PER_CYCLE = 100
 PROBE_STEP = 10e-12         # the free-running probe, at any frequency up to 1 GHz
@@ -38,17 +40,42 @@ def corner_lines(header, netlist):
 
 
 def fill(template, fields):
-    """A deck from bench/noise: project paths set, set-up files inlined, @KEY@ fields filled."""
+    """A deck from bench/noise: set-up files inlined, @KEY@ fields filled (the ring's set-up fields from
+    ring_fields unless given), project paths set."""
     text = (DECKS / template).read_text()
     pattern = re.compile(r"(?m)^\.include \$ROOT/bench/noise/(\S+)$")
     text = pattern.sub(lambda match: (DECKS / match[1]).read_text(), text)
-    text = text.replace("$ROOT", str(ROOT)).replace("$PDK_ROOT", os.environ["PDK_ROOT"])
+    if "@DCO_TAILS@" in text:
+        fields = {**ring_fields(), **fields}
     for key, value in fields.items():
         text = text.replace(f"@{key}@", str(value))
+    text = pattern.sub(lambda match: (DECKS / match[1]).read_text(), text)
+    text = text.replace("$ROOT", str(ROOT)).replace("$PDK_ROOT", os.environ["PDK_ROOT"])
     left = re.findall(r"@[A-Z0-9_]+@", text)
     if left:
         raise ValueError(f"{template}: fields not filled: {sorted(set(left))}")
     return text
+
+
+def dco_with_tails():
+    """ana/dco.sp as the subcircuit dco_tails, its two tail nodes added to its ports."""
+    text = (ROOT / "ana" / "dco.sp").read_text()
+    header = re.compile(r"(?m)^\.subckt dco (.*)$")
+    if len(header.findall(text)) != 1 or not re.search(r"(?m)^\.ends", text):
+        raise ValueError("ana/dco.sp: no single .subckt dco")
+    return header.sub(lambda match: f".subckt dco_tails {match[1]} tail_a tail_b", text)
+
+
+def bias_network():
+    """The bias line's source network in the ring decks: cgm_bias, and the bias filter once it is in ana/."""
+    name = "bias_filtered.sp" if (ROOT / "ana" / "bias_filter.sp").is_file() else "bias_plain.sp"
+    return f".include $ROOT/bench/noise/{name}"
+
+
+def ring_fields():
+    """Fields of ring_setup.sp: the oscillator with its tails as ports, the bias network, steps at zero."""
+    return {"DCO_TAILS": dco_with_tails(), "BIAS_NETWORK": bias_network(),
+            "NBIAS_STEP": 0, "VC_STEP": 0, "TAIL_A_STEP": 0, "TAIL_B_STEP": 0}
 
 
 def simulate(folder, name, text, marker):
@@ -108,6 +135,87 @@ def periodic(x_samples, values, x):
     xs = np.concatenate([xs[-1:] - 1, xs, xs[:1] + 1])
     vs = np.concatenate([vs[-1:], vs, vs[:1]])
     return np.interp(np.mod(x, 1.0), xs, vs)
+
+
+# EACH DEVICE'S NOISE
+
+# Devices of the ring decks by instance path (the device's name without its leading letter), one source each:
+# the bias line's generator, filter and their lines; the DAC and its code lines; the tails' bank and
+# proportional unit with their code lines. Every other device is the ring's own (cells, hold, wires, loads).
+GROUPS = {
+    "bias line": (r"xbias\.", r"xfilter\.", r"rpd$", r"rfast$", r"raux$"),
+    "vc": (r"xdac\.", r"rd\d$"),
+    "tails": (r"xdco\.xbank\.", r"xdco\.xprop\.", r"rt\d+$", r"rb\d$", r"rq$", r"ren$", r"rwin$"),
+}
+RING = "ring"
+
+
+def read_raw(path):
+    """Vectors of an ngspice binary raw file of one real plot: {name: values}."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"no such file: {path}")
+    data = path.read_bytes()
+    split = data.find(b"Binary:\n")
+    if split < 0:
+        raise ValueError(f"{path}: not a binary raw file")
+    lines = data[:split].decode(errors="replace").splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        first = lines.index("Variables:") + 1
+    except (StopIteration, ValueError):
+        raise ValueError(f"{path}: garbled header") from None
+    if "complex" in " ".join(line for line in lines if line.startswith("Flags:")):
+        raise ValueError(f"{path}: complex plot")
+    names = [line.split("\t")[2] for line in lines[first:first + count]]
+    values = np.frombuffer(data[split + 8:], dtype="<f8")
+    if len(names) != count or values.size != count * points or points < 1:
+        raise ValueError(f"{path}: {values.size} values, expected {count} x {points}")
+    values = values.reshape(points, count)
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"{path}: value not finite")
+    return {name: values[:, k] for k, name in enumerate(names)}
+
+
+def device_noise(vectors):
+    """Frequency and each device's output noise density (V/sqrt(Hz)) from a .noise plot written with its
+    device summary; raises if the devices do not make up onoise_spectrum, or if there is no summary (a run
+    without it cannot tell one source's devices from another's)."""
+    for name in ("frequency", "onoise_spectrum"):
+        if name not in vectors:
+            raise ValueError(f"noise plot without {name}")
+    names = [name for name in vectors if name.startswith("onoise_") and name != "onoise_spectrum"]
+    # a device's total is a vector that extends no other; its generators extend it with _name
+    totals = [name for name in names if not any(name != other and name.startswith(other + "_") for other in names)]
+    if not totals:
+        raise ValueError("noise plot without each device's share (no summary points)")
+    devices = {}
+    for name in totals:
+        path = name[len("onoise_"):].lower()
+        path = path.split(".", 1)[1] if "." in path else path
+        devices[path] = vectors[name]
+    total = np.sqrt(sum(value ** 2 for value in devices.values()))
+    if not np.allclose(total, vectors["onoise_spectrum"], rtol=1e-3, atol=0):
+        raise ValueError("the devices' shares do not make up the output noise")
+    return np.asarray(vectors["frequency"]), devices
+
+
+def group_of(path, groups=GROUPS):
+    """The source whose devices include path, or the ring; raises if two sources claim it."""
+    found = [name for name, patterns in groups.items() if any(re.match(p, path) for p in patterns)]
+    if len(found) > 1:
+        raise ValueError(f"device {path} falls in two sources: {', '.join(found)}")
+    return found[0] if found else RING
+
+
+def group_spectra(devices, groups=GROUPS):
+    """Power spectrum (V^2/Hz) of each source's devices together."""
+    spectra = {}
+    for path, density in devices.items():
+        name = group_of(path, groups)
+        spectra[name] = spectra.get(name, 0.0) + np.asarray(density) ** 2
+    return spectra
 
 
 # ISF AND HAJIMIRI ARITHMETIC
@@ -180,25 +288,30 @@ def split_spectrum(f, s):
 
 # OSCILLATOR
 
-def ring_run(folder, corner, vdd, band, code, name, t_stop, step, kicks=()):
-    """Transient of the free-running ring; kicks are (time, charge) triangles into r0."""
-    if kicks:
-        points = ["0 0"]
-        for t, q in kicks:
-            peak = 2 * q / KICK_WIDTH
-            points += [f"{t - KICK_WIDTH / 2:.6e} 0", f"{t:.6e} {peak:.6e}", f"{t + KICK_WIDTH / 2:.6e} 0"]
-        source = "Vkick kick_probe 0 0\nIkick kick_probe r0 PWL(" + " ".join(points) + ")"
-    else:
-        source = "Vkick kick_probe 0 0\nIkick kick_probe r0 0"
+def kick_source(name, node, kicks):
+    """A probe source and a current source of (time, charge) triangles into node."""
+    points = ["0 0"]
+    for t, q in kicks:
+        peak = 2 * q / KICK_WIDTH
+        points += [f"{t - KICK_WIDTH / 2:.6e} 0", f"{t:.6e} {peak:.6e}", f"{t + KICK_WIDTH / 2:.6e} 0"]
+    wave = "PWL(" + " ".join(points) + ")" if kicks else "0"
+    return f"V{name} {name}_probe 0 0\nI{name} {name}_probe {node} {wave}"
+
+
+def ring_run(folder, corner, vdd, band, code, name, t_stop, step, kicks=(), tail_kicks=()):
+    """Transient of the free-running ring; kicks and tail_kicks are (time, charge) triangles into r0 and
+    tail_a."""
+    source = kick_source("kick", "r0", kicks) + "\n" + kick_source("kicktail", "tail_a", tail_kicks)
     text = fill("ring_tran.sp", {"CORNER": corner, "NAME": name, "KICKS": source,
                                  "SETTINGS": settings_line(vdd, band=band, code=code, tstep=step, tstop=t_stop)})
     simulate(folder, name, text, "ring_tran_done")
-    data = read_table(Path(folder) / f"{name}.data", 7)
+    data = read_table(Path(folder) / f"{name}.data", 12)
     t = data[:, 0]
     if t[-1] < 0.99 * t_stop:
         raise RuntimeError(f"{name}: transient stopped at {t[-1]:.3e} s")
     return {"t": t, "v": {node: data[:, 1 + k] for k, node in enumerate(RING_NODES)},
-            "i_core": -data[:, 5], "i_kick": data[:, 6]}
+            "i_core": -data[:, 5], "i_kick": data[:, 6], "i_kick_tail": data[:, 7],
+            "tail_a": data[:, 8], "tail_b": data[:, 9], "nbias": data[:, 10], "vc": data[:, 11]}
 
 
 def differential_events(run):
@@ -233,47 +346,60 @@ def free_running(run, vdd):
     lags = {"r0": 0.0, "r90": lag90, "r180": 0.5, "r270": np.mod(lag90 + 0.5, 1.0)}
     x = np.arange(BIAS_POINTS) / BIAS_POINTS
     held = {node: np.interp(up[-2] + x * period, t, run["v"][node]) for node in RING_NODES}
+    mean = lambda values: float(np.trapezoid(values[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
     return {"f_hz": 1 / period, "power_w": power, "lags": lags, "phase_x": x, "held": held,
-            "last_up": float(up[-1]), "swing_v": swing}
+            "last_up": float(up[-1]), "swing_v": swing,
+            # running means: the tails' voltages, a tail's current (half the core's), nbias and vc
+            **({key: mean(run[key]) for key in ("tail_a", "tail_b", "nbias", "vc")} if "tail_a" in run else {}),
+            "tail_current_a": power / vdd / 2}
 
 
 def kick_isf(folder, corner, vdd, band, code, ring, t_step):
-    """Phase per charge at r0, rad/C, at KICKS phases of the cycle from two transients of KICKS/2 kicks each."""
+    """Phase per charge, rad/C, at r0 (KICKS phases of the cycle) and at tail_a (TAIL_KICKS phases), from two
+    transients, each with half of the ring's kicks and then half of the tail's."""
     period = 1 / ring["f_hz"]
     first = ring["last_up"] + 2 * period
     plans = []
     for run in range(2):
-        kicks = []
+        kicks, tail_kicks = [], []
         for j in range(KICKS // 2):
             phase = (2 * j + run + 0.5) / KICKS
             kicks.append((first + (j * KICK_SPACING + phase) * period, KICK_CHARGE))
-        plans.append((f"ring_kicks{run}", kicks))
-    t_stop = first + (KICKS // 2 * KICK_SPACING + KICK_SKIP + 4) * period
+        for j in range(TAIL_KICKS // 2):
+            phase = (2 * j + run + 0.5) / TAIL_KICKS
+            tail_kicks.append((first + ((KICKS // 2 + j) * KICK_SPACING + phase) * period, TAIL_KICK_CHARGE))
+        plans.append((f"ring_kicks{run}", kicks, tail_kicks))
+    t_stop = first + ((KICKS + TAIL_KICKS) // 2 * KICK_SPACING + KICK_SKIP + 4) * period
     with ThreadPoolExecutor(JOBS) as pool:
         runs = list(pool.map(lambda plan: ring_run(folder, corner, vdd, band, code, plan[0], t_stop, t_step,
-                                                   plan[1]), plans))
-    x, sensitivity, residuals = [], [], []
-    for (name, kicks), run in zip(plans, runs):
+                                                   plan[1], plan[2]), plans))
+    found = {"r0": ([], []), "tail_a": ([], [])}
+    residuals = []
+    for (name, kicks, tail_kicks), run in zip(plans, runs):
         up, down, _ = differential_events(run)
         up, down = up[up > SETTLE], down[down > SETTLE]
         times = np.concatenate([up, down])
         rising = np.concatenate([np.ones(len(up), bool), np.zeros(len(down), bool)])
-        at = [t for t, _ in kicks]
-        charge = check_kicks(run, kicks)
+        charge = np.concatenate([check_kicks(run["t"], run["i_kick"], kicks),
+                                 check_kicks(run["t"], run["i_kick_tail"], tail_kicks)])
+        at = [t for t, _ in kicks + tail_kicks]
         steps, residual = phase_fit((times, rising), at, period, KICK_SKIP)
         residuals.append(residual)
-        for t, dt, q in zip(at, steps, charge):
+        nodes = ["r0"] * len(kicks) + ["tail_a"] * len(tail_kicks)
+        for node, t, dt, q in zip(nodes, at, steps, charge):
             before = up[up <= t][-1]
-            x.append(np.mod((t - before) / period, 1.0))
-            sensitivity.append(phase_per_charge(dt, period, q))
-    x, sensitivity = np.array(x), np.array(sensitivity)
-    order = np.argsort(x)
-    return x[order], sensitivity[order], max(residuals)
+            found[node][0].append(np.mod((t - before) / period, 1.0))
+            found[node][1].append(phase_per_charge(dt, period, q))
+    isf = {}
+    for node, (x, sensitivity) in found.items():
+        x, sensitivity = np.array(x), np.array(sensitivity)
+        order = np.argsort(x)
+        isf[node] = (x[order], sensitivity[order])
+    return isf, max(residuals)
 
 
-def check_kicks(run, kicks):
-    """Charge of each kick as the source delivered it; raises if a kick is missing."""
-    t, i = run["t"], run["i_kick"]
+def check_kicks(t, i, kicks):
+    """Charge of each kick as its source delivered it; raises if a kick is missing."""
     charge = []
     for at, q in kicks:
         inside = (t >= at - KICK_WIDTH) & (t <= at + KICK_WIDTH)
@@ -285,7 +411,8 @@ def check_kicks(run, kicks):
 
 
 def ring_bias_noise(folder, corner, vdd, band, code, ring):
-    """Short-circuit noise of each ring node and r0's capacitance at the bias points."""
+    """Short-circuit noise of each ring node from the ring's own devices, and r0's capacitance, at the bias
+    points. The bias line's, the tails' and the DAC's devices are left out: they are sources of their own."""
     fields = {"CORNER": corner, "NAME": "ring_noise", "F0": f"{ring['f_hz']:.6e}",
               "SETTINGS": settings_line(vdd, band=band, code=code)}
     for node in RING_NODES:
@@ -293,18 +420,35 @@ def ring_bias_noise(folder, corner, vdd, band, code, ring):
     simulate(folder, "ring_noise", fill("ring_noise.sp", fields), "ring_noise_done")
     white = {node: np.zeros(BIAS_POINTS) for node in RING_NODES}
     flicker = {node: np.zeros(BIAS_POINTS) for node in RING_NODES}
+    left_out = {name: 0.0 for name in GROUPS}
     capacitance = np.zeros(BIAS_POINTS)
     for m in range(BIAS_POINTS):
         for node in RING_NODES:
-            data = read_table(Path(folder) / f"ring_noise_noise_{node[1:]}_{m}.data", 2)
-            white[node][m], flicker[node][m] = split_spectrum(data[:, 0], data[:, 1] ** 2)
+            raw = Path(folder) / f"ring_noise_noise_{node[1:]}_{m}.raw"
+            f, devices = device_noise(read_raw(raw))
+            raw.unlink()  # 1 MB a point and node, each device's share
+            spectra = ring_only(group_spectra(devices))
+            white[node][m], flicker[node][m] = split_spectrum(f, spectra[RING])
+            for name in GROUPS:
+                left_out[name] += float(spectra[name][np.argmin(np.abs(f - FLICKER_AT))]) / (4 * BIAS_POINTS)
         admittance = read_table(Path(folder) / f"ring_noise_admittance_{m}.data", 3)
         capacitance[m] = abs(admittance[0, 2]) / (2 * np.pi * admittance[0, 0])
-    return white, flicker, capacitance
+    return white, flicker, capacitance, left_out
+
+
+def ring_only(spectra):
+    """A ring node's spectra by source, checked to hold the others apart: a run in which the bias line's,
+    the tails' or the DAC's devices do not show cannot have left them out of the ring's own noise."""
+    missing = [name for name in GROUPS if name not in spectra]
+    if RING not in spectra or missing:
+        raise ValueError(f"ring node noise without the devices of {', '.join(missing) or 'the ring'}")
+    return spectra
 
 
 def oscillator_noise(folder, header, netlist, vdd, band, code):
-    """Phase noise of the free-running ring at one band and DAC code (ISF kicks and .noise at bias points)."""
+    """Phase noise of the free-running ring at one band and DAC code, by source: the ring's own devices
+    through the ring nodes' ISF (kicks and .noise at bias points), the bias line, the tails and vc by a
+    static step and their .noise (oscillator_sources)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     corner = corner_lines(header, netlist)
@@ -314,9 +458,183 @@ def oscillator_noise(folder, header, netlist, vdd, band, code):
     with ThreadPoolExecutor(JOBS) as pool:
         isf_job = pool.submit(kick_isf, folder, corner, vdd, band, code, ring, t_step)
         noise_job = pool.submit(ring_bias_noise, folder, corner, vdd, band, code, ring)
-        x, sensitivity, residual = isf_job.result()
-        white, flicker, capacitance = noise_job.result()
-    return hajimiri(ring, x, sensitivity, residual, white, flicker, capacitance)
+        step_job = pool.submit(static_steps, folder, corner, vdd, band, code, ring, t_step)
+        slow_job = pool.submit(slow_noise, folder, corner, vdd, band, code, ring)
+        isf, residual = isf_job.result()
+        white, flicker, capacitance, left_out = noise_job.result()
+        gains = step_job.result()
+        slow = slow_job.result()
+    x, sensitivity = isf["r0"]
+    osc = hajimiri(ring, x, sensitivity, residual, white, flicker, capacitance)
+    tail_isf = -cycle_mean(*isf["tail_a"]) / (2 * np.pi)
+    tail_x, tail_p = isf["tail_a"]
+    osc.update(sources=oscillator_sources(osc, gains, slow), gains=gains, tail_isf_hz_per_a=tail_isf,
+               tail_isf_rms_over_mean_db=10 * np.log10(cycle_mean(tail_x, tail_p ** 2) / cycle_mean(tail_x, tail_p) ** 2),
+               left_out_at_flicker_point=left_out, l_scale=1.0)
+    write_summary(folder, "oscillator", osc)
+    return osc
+
+
+# SLOW SOURCES: STATIC STEP AND .NOISE
+
+STEP_NBIAS_V = 1e-3         # on the oscillator's nbias port
+STEP_TAIL = 0.01            # of the tail's current
+STEP_VC_CODES = 1           # DAC codes on vc
+STEP_RAMP = 100e-12
+STEP_MEASURE = 25e-9        # 15 cycles at 600 MHz
+# nbias_q recovers from a step in about 10 ns, but the ring follows its port at once, and K is read against the
+# port's measured mean over the window
+STEP_SETTLE = {"nbias": 10e-9, "tail_a": 10e-9, "tail_b": 10e-9, "vc": 10e-9}
+SLOW_SOURCES = ("nbias", "tail_a", "tail_b", "vc")
+
+
+def step_windows():
+    """(source, sign, start, stop) of each step, + then -, each source in turn after SETTLE."""
+    windows, start = [], SETTLE
+    for source in SLOW_SOURCES:
+        for sign in (1, -1):
+            stop = start + STEP_SETTLE[source] + STEP_MEASURE
+            windows.append((source, sign, start, stop))
+            start = stop
+    return windows
+
+
+def step_wave(windows, source, amount):
+    """PWL text of one stepped source over the windows."""
+    points, value = [(0.0, 0.0)], 0.0
+    for name, sign, start, _ in windows:
+        new = sign * amount if name == source else 0.0
+        if new != value:
+            points += [(start, value), (start + STEP_RAMP, new)]
+            value = new
+    end = windows[-1][3]
+    if value:
+        points += [(end, value), (end + STEP_RAMP, 0.0)]
+    return "PWL(" + " ".join(f"{t:.6e} {v:.6e}" for t, v in points) + ")"
+
+
+def window_frequency(t, difference, start, stop):
+    """Mean frequency from the rising crossings of a differential voltage between start and stop."""
+    up = crossings(t, difference)
+    up = up[(up >= start) & (up <= stop)]
+    if len(up) < 5:
+        raise RuntimeError(f"only {len(up)} ring cycles from {start:.3e} to {stop:.3e} s")
+    return 1 / np.polyfit(np.arange(len(up)), up, 1)[0]
+
+
+def step_gains(t, difference, applied, windows):
+    """Frequency per unit (Hz/V, Hz/A) of each stepped source by central difference between its + and -
+    windows; applied {source: values over t} is what reached the node (the nominal step where ideal)."""
+    found = {}
+    for source in SLOW_SOURCES:
+        pair = [w for w in windows if w[0] == source]
+        if len(pair) != 2:
+            raise ValueError(f"{source}: {len(pair)} step windows")
+        f, u = [], []
+        for _, sign, start, stop in pair:
+            begin = start + STEP_SETTLE[source]
+            f.append(window_frequency(t, difference, begin, stop))
+            inside = (t >= begin) & (t <= stop)
+            u.append(float(np.mean(applied[source][inside])))
+        if not abs(u[0] - u[1]) > 0:
+            raise RuntimeError(f"{source}: the step did not reach the node")
+        found[source] = (f[0] - f[1]) / (u[0] - u[1])
+    return found
+
+
+def static_steps(folder, corner, vdd, band, code, ring, t_step):
+    """Frequency per unit of nbias (Hz/V at the oscillator's port), each tail (Hz/A drawn from it) and vc
+    (Hz/V), from one transient that steps each in turn."""
+    windows = step_windows()
+    tail = STEP_TAIL * ring["tail_current_a"]
+    amounts = {"nbias": STEP_NBIAS_V, "tail_a": tail, "tail_b": tail, "vc": STEP_VC_CODES * vdd / 128}
+    fields = {"CORNER": corner, "NAME": "ring_step",
+              "SETTINGS": settings_line(vdd, band=band, code=code, tstep=t_step, tstop=windows[-1][3]),
+              "NBIAS_STEP": step_wave(windows, "nbias", amounts["nbias"]),
+              "TAIL_A_STEP": step_wave(windows, "tail_a", amounts["tail_a"]),
+              "TAIL_B_STEP": step_wave(windows, "tail_b", amounts["tail_b"]),
+              "VC_STEP": step_wave(windows, "vc", amounts["vc"])}
+    simulate(folder, "ring_step", fill("ring_step.sp", fields), "ring_step_done")
+    data = read_table(Path(folder) / "ring_step.data", 5)
+    t = data[:, 0]
+    if t[-1] < 0.99 * windows[-1][3]:
+        raise RuntimeError(f"ring_step: transient stopped at {t[-1]:.3e} s")
+    nominal = lambda source: np.array([next((s * amounts[source] for n, s, a, b in windows
+                                             if n == source and a <= x < b), 0.0) for x in t])
+    applied = {"nbias": data[:, 3], "vc": data[:, 4], "tail_a": nominal("tail_a"), "tail_b": nominal("tail_b")}
+    return step_gains(t, data[:, 1] - data[:, 2], applied, windows)
+
+
+def slow_noise(folder, corner, vdd, band, code, ring):
+    """Each device's noise at the slow sources' nodes: v(nbias_dco) and v(vc) (V/sqrt(Hz)) and the held tails'
+    currents (A/sqrt(Hz)), the ring at its first bias point and the tails at their running mean."""
+    fields = {"CORNER": corner, "NAME": "slow_noise", "SETTINGS": settings_line(vdd, band=band, code=code),
+              "TAIL_A": f"{ring['tail_a']:.6f}", "TAIL_B": f"{ring['tail_b']:.6f}",
+              **{f"R{node[1:]}": f"{ring['held'][node][0]:.6f}" for node in RING_NODES}}
+    simulate(folder, "slow_noise", fill("slow_noise.sp", fields), "slow_noise_done")
+    found = {}
+    for output, name in (("sa", "tail_a"), ("sb", "tail_b"), ("nbias_dco", "nbias"), ("vc", "vc")):
+        found[name] = device_noise(read_raw(Path(folder) / f"slow_noise_{output}.raw"))
+    return found
+
+
+def oscillator_sources(osc, gains, slow):
+    """Frequency noise S_f (Hz^2/Hz) of each source on the slow runs' grid, so that L(f) = S_f / (2 f^2):
+    ring thermal and ring flicker from the ISF; the bias line and vc as K^2 S(f) of their own devices; the
+    tails as sum over their devices of (K_a i_a + K_b i_b)^2, a device counted once with what it puts
+    into both tails (the segment switches serve both halves)."""
+    f = None
+    for name, (grid, _) in slow.items():
+        if f is None:
+            f = grid
+        elif len(grid) != len(f) or not np.allclose(grid, f):
+            raise ValueError(f"{name}: another frequency grid")
+    white = 2 * (1e6) ** 2 * 10 ** (osc["white_dbc_1mhz"] / 10)
+    by_node = {name: group_spectra(devices) for name, (_, devices) in slow.items()}
+    for name, source in (("nbias", "bias line"), ("vc", "vc")):
+        if source not in by_node[name]:
+            raise ValueError(f"no {source} devices at {name}")
+    tail_devices = [path for path in slow["tail_a"][1] if group_of(path) == "tails"]
+    if not tail_devices:
+        raise ValueError("no tail devices at the tails")
+    tails = sum((abs(gains["tail_a"]) * slow["tail_a"][1][d] + abs(gains["tail_b"]) * slow["tail_b"][1][d]) ** 2
+                for d in tail_devices)
+    spectra = {
+        "ring thermal": np.full(len(f), white),
+        "ring flicker": white * osc["flicker_corner_hz"] / f,
+        "tails": tails,
+        "bias line": gains["nbias"] ** 2 * by_node["nbias"]["bias line"],
+        "vc": gains["vc"] ** 2 * by_node["vc"]["vc"],
+    }
+    return assemble(f, spectra)
+
+
+def assemble(f, spectra):
+    """Sources {name: {"f_hz", "sf"}} of the oscillator; raises on a name given twice in another spelling,
+    on a source without a finite, non-negative spectrum, or on a grid of the wrong length."""
+    seen = {}
+    for name in spectra:
+        key = " ".join(name.lower().split())
+        if key in seen:
+            raise ValueError(f"source {name} given twice")
+        seen[key] = name
+    sources = {}
+    for name, sf in spectra.items():
+        sf = np.asarray(sf, float)
+        if sf.shape != np.shape(f) or not np.all(np.isfinite(sf)) or np.any(sf < 0):
+            raise ValueError(f"{name}: spectrum not usable")
+        sources[name] = {"f_hz": np.asarray(f, float), "sf": sf}
+    return sources
+
+
+def source_l(source, offsets_hz):
+    """L(f) of one source, a power ratio: S_f / (2 f^2), S_f interpolated in log-log, 1/f below its grid and
+    flat above it."""
+    f = np.asarray(offsets_hz, float)
+    grid, sf = np.asarray(source["f_hz"], float), np.maximum(np.asarray(source["sf"], float), 1e-300)
+    inside = np.exp(np.interp(np.log(np.clip(f, grid[0], grid[-1])), np.log(grid), np.log(sf)))
+    below = sf[0] * grid[0] / np.minimum(f, grid[0])
+    return np.where(f < grid[0], below, inside) / (2 * f ** 2)
 
 
 def hajimiri(ring, x, sensitivity, residual, white, flicker, capacitance):
@@ -351,10 +669,15 @@ def hajimiri(ring, x, sensitivity, residual, white, flicker, capacitance):
 # PHASE NOISE AND PHASE STEPS
 
 def phase_noise_dbc(osc, offsets_hz):
-    """L(f) of the free-running oscillator, dBc/Hz: -20 dB/dec from white_dbc_1mhz, -30 dB/dec below the corner."""
+    """L(f) of the free-running oscillator, dBc/Hz: the sum of its sources' L(f) (as powers, the sources being
+    independent) times l_scale, or without sources -20 dB/dec from white_dbc_1mhz, -30 dB/dec below the corner."""
     f = np.asarray(offsets_hz, float)
     if np.any(f <= 0):
         raise ValueError("offsets must be positive")
+    if "sources" in osc:
+        if not osc["sources"]:
+            raise ValueError("an oscillator without sources")
+        return 10 * np.log10(osc.get("l_scale", 1.0) * sum(source_l(s, f) for s in osc["sources"].values()))
     white = 10 ** (osc["white_dbc_1mhz"] / 10) * (1e6 / f) ** 2
     return 10 * np.log10(white * (1 + osc["flicker_corner_hz"] / f))
 

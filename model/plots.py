@@ -37,25 +37,29 @@ def tuning(paths, labels, out):
 
 
 def phase_noise(summary_path, out):
-    """Output phase noise at 600 MHz: the free-running oscillator, the model's runs with one source each and
-    with all of them (one-sided time spectra of the fb edge, as L(f) of the output clock)."""
+    """Output phase noise at 600 MHz by source (one-sided time spectra of the fb edge, as L(f) of the output
+    clock), the run with all of them, and the free-running oscillator with its own sources."""
     summary = json.loads(Path(summary_path).read_text())
     f_out = summary["f_out_hz"]
     to_dbc = lambda time_psd: 10 * np.log10((2 * np.pi * f_out) ** 2 * np.asarray(time_psd) / 2 + 1e-30)
-    figure, axis = plt.subplots(figsize=(5.5, 3.4), dpi=100)
+    figure, axis = plt.subplots(figsize=(6.4, 4.0), dpi=100)
     f = np.array(summary["source_f_hz"])
     keep = f > 0
-    axis.semilogx(f[keep], noise.phase_noise_dbc(summary["oscillator"], f[keep]), color="0.6", lw=0.8, ls="--",
+    oscillator = summary["oscillator"]
+    axis.semilogx(f[keep], noise.phase_noise_dbc(oscillator, f[keep]), color="0.6", lw=0.8, ls="--",
                   label="oscillator, free running")
+    shares = summary.get("rj_by_source_s", {})
     for name, psd in summary["source_psd"].items():
-        axis.semilogx(f[keep], to_dbc(np.array(psd)[keep]), lw=0.8, label=f"{name} alone")
+        label = f"{name}, {shares[name] * 1e12:.2f} ps" if name in shares else name
+        axis.semilogx(f[keep], to_dbc(np.array(psd)[keep]), lw=0.8, label=label)
     run_f, run_psd = np.array(summary["run_f_hz"]), np.array(summary["run_psd"])
     keep = run_f > 0
-    axis.semilogx(run_f[keep], to_dbc(run_psd[keep]), color="k", lw=1, label="all sources")
-    axis.set(xlabel="offset, Hz", ylabel="dBc/Hz", title=f"phase noise at {f_out / 1e6:.0f} MHz, tt (model estimate)",
-             xlim=(1e4, 2.5e7), ylim=(-170, -60))
+    axis.semilogx(run_f[keep], to_dbc(run_psd[keep]), color="k", lw=1, label="all sources (run)")
+    axis.set(xlabel="offset, Hz", ylabel="dBc/Hz", xlim=(1e4, 2.5e7), ylim=(-170, -60),
+             title=f"phase noise at {f_out / 1e6:.0f} MHz by source, tt (model, locked; rj 10 kHz to 25 MHz)")
+    axis.title.set_fontsize(9)
     axis.grid(alpha=0.3, which="both")
-    axis.legend(fontsize=7)
+    axis.legend(fontsize=6, ncol=2)
     figure.tight_layout()
     figure.savefig(out)
 

@@ -76,18 +76,52 @@ def test_cold_starts_cover_the_measured_residual():
     assert len(times) == 3 and met >= abs(measured) and step > 0
 
 
-def test_noise_by_source_puts_the_oscillator_where_it_was_added(monkeypatch):
+def oscillator(thermal_dbc, flicker_corner=1e6):
+    from model import noise
+    f = np.logspace(2, 9, 29)
+    white = 2 * 1e12 * 10 ** (thermal_dbc / 10)
+    quiet = np.full(len(f), 1e-12)
+    spectra = {"ring thermal": np.full(len(f), white), "ring flicker": white * flicker_corner / f,
+               "tails": quiet, "bias line": quiet, "vc": quiet}
+    return {"f_hz": 600e6, "l_scale": 1.0, "sources": noise.assemble(f, spectra)}
+
+
+@pytest.mark.parametrize("thermal_dbc", [-90.0, -100.0])
+def test_noise_by_source_puts_the_oscillator_where_it_was_added(monkeypatch, thermal_dbc):
     from model import loop
     from model.plant import Plant, nominal_tables
-    monkeypatch.setattr(model, "RUN_CYCLES", 8192)
     tables = nominal_tables()
     band, word = loop.lock_point(Plant(tables), 12, model.shipped_gains(12))
-    osc = {"f_hz": 600e6, "white_dbc_1mhz": -95.0, "flicker_corner_hz": 1e6}
-    f, spectra = model.by_source(tables, 12, model.noise_of(osc, 0.1e-12), band, word)
-    low = (np.array(f) > 2e4) & (np.array(f) < 3e5)
-    alone = {name: np.mean(np.array(psd)[low]) for name, psd in spectra.items()}
-    assert alone["oscillator"] > 10 * alone["limit cycle and sigma-delta"]
-    assert alone["oscillator"] > 10 * alone["reference and receiver"]
+    result = {"band": band, "word": word, "transfer_f_hz": [1e5, 1e7], "transfer_gain": [1.0, 0.1]}
+    f, spectra, shares, rj = model.by_source(tables, 12, oscillator(thermal_dbc), 0.1e-12, result, cycles=1 << 15)
+    assert shares["ring thermal"] > 3 * shares["sigma-delta and limit cycle"]
+    assert shares["ring thermal"] > 10 * shares["reference and receiver"]
+    assert shares["ring thermal"] > 10 * shares["bias line"]
+    # the linear parts stay within the run's jitter, and the dither fills it up
+    linear = sum(value ** 2 for name, value in shares.items() if name != "bang-bang dither")
+    assert np.sqrt(linear) < rj
+    assert np.sqrt(linear + shares["bang-bang dither"] ** 2) == pytest.approx(rj, rel=1e-9)
+    assert np.hypot(shares["ring thermal"], shares["ring flicker"]) > 0.5 * rj
+
+
+def test_reference_share_through_the_probe_transfer():
+    from model import loop
+    from model.plant import Plant, nominal_tables
+    tables = nominal_tables()
+    band, word = loop.lock_point(Plant(tables), 12, model.shipped_gains(12))
+    flat = {"band": band, "word": word, "transfer_f_hz": [1e5, 1e7], "transfer_gain": [1.0, 1.0]}
+    _, _, shares, _ = model.by_source(tables, 12, oscillator(-100.0), 1e-12, flat, cycles=1 << 15)
+    # white edge jitter of 1 ps rms, all of it passed, over 10 kHz to 25 MHz of the 25 MHz band
+    assert shares["reference and receiver"] == pytest.approx(1e-12 * np.sqrt((25e6 - 10e3) / 25e6), rel=0.01)
+    assert shares["detector"] == pytest.approx(tables.bbpd_sigma_s * np.sqrt((25e6 - 10e3) / 25e6), rel=0.01)
+
+
+@pytest.mark.parametrize("isf, step, expected", [(2e11, 1e11, 6.0206), (1e11, 2e11, -6.0206)])
+def test_tail_isf_against_step(isf, step, expected):
+    osc = {"tail_isf_hz_per_a": isf, "gains": {"tail_a": step}}
+    assert model.tail_isf_vs_step_db(osc) == pytest.approx(expected, abs=1e-3)
+    with pytest.raises(RuntimeError):
+        model.tail_isf_vs_step_db({"tail_isf_hz_per_a": -isf, "gains": {"tail_a": step}})
 
 
 def test_shipped_narrow_gains_follow_the_narrow_ppm():

@@ -243,3 +243,192 @@ def test_corner_lines_refuse_missing_files(tmp_path):
     assert str(header) in noise.corner_lines(header, [header])
     with pytest.raises(FileNotFoundError):
         noise.corner_lines(tmp_path / "nokit.spice", [header])
+
+
+# NOISE BY SOURCE
+
+GRID = np.logspace(2, 9, 29)
+
+
+def write_raw(path, vectors, points=None):
+    names = list(vectors)
+    points = points or len(vectors[names[0]])
+    header = ["Title: test", "Plotname: Noise Spectral Density Curves", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    header += [f"\t{k}\t{name}\tvoltage-density" for k, name in enumerate(names)]
+    data = np.column_stack([np.asarray(vectors[name], float) for name in names])[:points]
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + data.astype("<f8").tobytes())
+
+
+def noise_plot(devices, f=GRID):
+    """A .noise plot with a device summary: each device's total and one generator of it."""
+    vectors = {"frequency": f, "inoise_spectrum": np.ones(len(f))}
+    total = np.sqrt(sum(np.asarray(v) ** 2 for v in devices.values()))
+    for name, density in devices.items():
+        vectors[f"onoise_{name}"] = density
+        vectors[f"onoise_{name}_id"] = density
+    vectors["onoise_spectrum"] = total
+    return vectors
+
+
+def slow_runs(s_bias, i_a, i_b, s_vc=1e-18):
+    """Synthetic slow-noise runs: v(nbias_dco), v(vc) and the held tails, with made-up device densities."""
+    root = lambda s: np.sqrt(np.broadcast_to(s, GRID.shape))
+    ring = root(1e-30)
+    return {
+        "nbias": (GRID, {"xbias.xmna.nsg13_lv_nmos": root(s_bias), "xdco.xa.xmnn.nsg13_lv_nmos": ring}),
+        "vc": (GRID, {"xdac.xr1.nr1": root(s_vc), "rd0": root(s_vc), "xbias.xmna.nsg13_lv_nmos": ring}),
+        "tail_a": (GRID, {"xdco.xbank.xnba.nsg13_lv_nmos": root(i_a ** 2), "xdco.xbank.xs0.nsg13_lv_nmos": root(1e-26),
+                          "xdco.xbank.xnbb.nsg13_lv_nmos": root(1e-40), "xdco.xa.xmnn.nsg13_lv_nmos": root(1e-20)}),
+        "tail_b": (GRID, {"xdco.xbank.xnba.nsg13_lv_nmos": root(1e-40), "xdco.xbank.xs0.nsg13_lv_nmos": root(1e-26),
+                          "xdco.xbank.xnbb.nsg13_lv_nmos": root(i_b ** 2), "xdco.xa.xmnn.nsg13_lv_nmos": root(1e-20)}),
+    }
+
+
+RING_OSC = {"white_dbc_1mhz": -100.0, "flicker_corner_hz": 1e6}
+GAINS = {"nbias": 1.73e9, "tail_a": 5.7e11, "tail_b": 5.7e11, "vc": 2.2e7}
+
+
+def test_bias_line_term_is_k_squared_s_over_2f2():
+    s_bias = 4e-17 * (1 + 1e5 / GRID)      # V^2/Hz, made-up flicker and white
+    sources = noise.oscillator_sources(RING_OSC, GAINS, slow_runs(s_bias, 1e-12, 1e-12))
+    f = np.array([1e3, 1e5, 1e6, 3.3e6])
+    expected = GAINS["nbias"] ** 2 * 4e-17 * (1 + 1e5 / f) / (2 * f ** 2)
+    assert noise.source_l(sources["bias line"], f) == pytest.approx(expected, rel=1e-3)
+    # -84.4 dBc/Hz at 1 MHz as R1 measured: 49 nV/sqrt(Hz) at 1.73 MHz/mV
+    one = noise.oscillator_sources(RING_OSC, GAINS, slow_runs((49e-9) ** 2, 1e-12, 1e-12))
+    assert decibels(noise.source_l(one["bias line"], [1e6])[0]) == pytest.approx(-84.45, abs=0.05)
+
+
+def test_ring_sources_from_the_isf_figures():
+    sources = noise.oscillator_sources(RING_OSC, GAINS, slow_runs(1e-20, 1e-12, 1e-12))
+    assert decibels(noise.source_l(sources["ring thermal"], [1e6])[0]) == pytest.approx(-100, abs=1e-6)
+    assert decibels(noise.source_l(sources["ring flicker"], [1e6])[0]) == pytest.approx(-100, abs=1e-3)
+    assert decibels(noise.source_l(sources["ring flicker"], [1e5])[0]) == pytest.approx(-70, abs=1e-3)
+
+
+@pytest.mark.parametrize("i_a, i_b", [(3e-12, 1e-12), (1e-12, 3e-12)])
+def test_tails_each_device_once_and_the_shared_switch_in_amplitude(i_a, i_b):
+    sources = noise.oscillator_sources(RING_OSC, GAINS, slow_runs(1e-20, i_a, i_b))
+    k = GAINS["tail_a"]
+    # own devices apart, the shared switch (1e-13 A/sqrt(Hz) into each tail) coherently in both
+    expected = k ** 2 * (i_a ** 2 + i_b ** 2 + (2e-13) ** 2) / (2 * 1e6 ** 2)
+    assert noise.source_l(sources["tails"], [1e6])[0] == pytest.approx(expected, rel=1e-3)
+
+
+def test_total_is_the_sum_of_the_sources_as_powers():
+    sources = noise.oscillator_sources(RING_OSC, GAINS, slow_runs(1e-16, 1e-12, 1e-12))
+    osc = {"f_hz": 600e6, "sources": sources}
+    f = np.array([1e4, 1e6])
+    total = sum(noise.source_l(s, f) for s in sources.values())
+    assert noise.phase_noise_dbc(osc, f) == pytest.approx(decibels(total), abs=1e-9)
+    assert noise.phase_noise_dbc(dict(osc, l_scale=2.0), f) == pytest.approx(decibels(2 * total), abs=1e-9)
+    with pytest.raises(ValueError):
+        noise.phase_noise_dbc(dict(osc, sources={}), f)
+
+
+def test_source_below_its_grid_falls_as_flicker():
+    source = {"f_hz": GRID, "sf": np.full(len(GRID), 1e6)}
+    low = noise.source_l(source, [10.0, 1.0])
+    assert decibels(low[1] / low[0]) == pytest.approx(30, abs=1e-6)
+
+
+def test_a_device_in_two_sources_fails():
+    groups = dict(noise.GROUPS, vc=(*noise.GROUPS["vc"], r"xbias\.xmna"))
+    with pytest.raises(ValueError):
+        noise.group_of("xbias.xmna.nsg13_lv_nmos", groups)
+    assert noise.group_of("xdco.xbank.xnba.nsg13_lv_nmos") == "tails"
+    assert noise.group_of("xdco.xa.xmnn.nsg13_lv_nmos") == noise.RING
+    assert noise.group_of("rbuf") == noise.RING      # the buffer's supply resistor, not a band line
+
+
+def test_a_source_named_twice_fails():
+    spectra = {"bias line": np.ones(3), "Bias  line": np.ones(3)}
+    with pytest.raises(ValueError):
+        noise.assemble(np.array([1.0, 2.0, 3.0]), spectra)
+    with pytest.raises(ValueError):
+        noise.assemble(np.array([1.0, 2.0, 3.0]), {"vc": np.array([1.0, np.nan, 1.0])})
+
+
+def test_ring_node_run_that_holds_the_tails_noise_is_refused():
+    f = np.logspace(4, 9, 6)
+    # no device summary: the tails' devices cannot be told from the ring's
+    plain = {"frequency": f, "onoise_spectrum": np.full(6, 1e-12)}
+    with pytest.raises(ValueError):
+        noise.device_noise(plain)
+    # a summary in which the tails' devices are missing (held by stand-ins that were not asked for)
+    _, devices = noise.device_noise(noise_plot({"xdco.xa.xmnn.nsg13_lv_nmos": np.full(6, 1e-12),
+                                                "xbias.xmna.nsg13_lv_nmos": np.full(6, 1e-13),
+                                                "xdac.xr1.nr1": np.full(6, 1e-13)}, f))
+    with pytest.raises(ValueError):
+        noise.ring_only(noise.group_spectra(devices))
+
+
+def test_raw_round_trip_and_device_names(tmp_path):
+    f = np.logspace(4, 9, 6)
+    devices = {"n.xdco.xa.xmnn.nsg13_lv_nmos": np.full(6, 3e-12), "r.xsub.r2": np.full(6, 4e-12)}
+    write_raw(tmp_path / "run.raw", noise_plot(devices, f))
+    grid, found = noise.device_noise(noise.read_raw(tmp_path / "run.raw"))
+    assert grid == pytest.approx(f)
+    assert set(found) == {"xdco.xa.xmnn.nsg13_lv_nmos", "xsub.r2"}
+    assert found["xsub.r2"] == pytest.approx(np.full(6, 4e-12))
+
+
+def test_garbled_or_missing_noise_output_fails(tmp_path):
+    f = np.logspace(4, 9, 6)
+    with pytest.raises(FileNotFoundError):
+        noise.read_raw(tmp_path / "none.raw")
+    vectors = noise_plot({"n.xm1.nsg13_lv_nmos": np.full(6, 1e-12)}, f)
+    write_raw(tmp_path / "short.raw", vectors)
+    (tmp_path / "short.raw").write_bytes((tmp_path / "short.raw").read_bytes()[:-8])
+    with pytest.raises(ValueError):
+        noise.read_raw(tmp_path / "short.raw")
+    (tmp_path / "text.raw").write_text("Title: test\nNo. Variables: 2\n")
+    with pytest.raises(ValueError):
+        noise.read_raw(tmp_path / "text.raw")
+    vectors["onoise_spectrum"] = 2 * vectors["onoise_spectrum"]   # devices that do not make up the output
+    with pytest.raises(ValueError):
+        noise.device_noise(vectors)
+
+
+# STATIC STEPS
+
+def stepped_ring(gains, f0=600e6, step=2e-12):
+    """r0 - r180 of a ring whose frequency follows the stepped sources, and what reached each node."""
+    windows = noise.step_windows()
+    t = np.arange(0, windows[-1][3], step)
+    applied = {source: np.zeros(len(t)) for source in noise.SLOW_SOURCES}
+    amounts = {"nbias": 1e-3, "tail_a": 3e-6, "tail_b": 3e-6, "vc": 9.4e-3}
+    for source, sign, start, stop in windows:
+        applied[source][(t >= start) & (t < stop)] = sign * amounts[source]
+    f = f0 + sum(gains[s] * applied[s] for s in noise.SLOW_SOURCES)
+    phase = np.cumsum(f) * step
+    return t, np.sin(2 * np.pi * phase), applied, windows
+
+
+def test_static_step_gains_known_answer():
+    gains = {"nbias": 1.73e9, "tail_a": 5.7e11, "tail_b": 4.0e11, "vc": -2.2e7}
+    t, difference, applied, windows = stepped_ring(gains)
+    found = noise.step_gains(t, difference, applied, windows)
+    for source, gain in gains.items():
+        assert found[source] == pytest.approx(gain, rel=2e-3), source
+
+
+def test_static_step_without_a_step_fails():
+    gains = {"nbias": 1.73e9, "tail_a": 5.7e11, "tail_b": 5.7e11, "vc": 2.2e7}
+    t, difference, applied, windows = stepped_ring(gains)
+    applied["vc"] = np.zeros(len(t))
+    with pytest.raises(RuntimeError):
+        noise.step_gains(t, difference, applied, windows)
+    with pytest.raises(RuntimeError):
+        noise.step_gains(t, np.zeros(len(t)), stepped_ring(gains)[2], windows)
+
+
+def test_step_waves_follow_the_windows():
+    windows = noise.step_windows()
+    wave = noise.step_wave(windows, "tail_b", 3e-6)
+    points = np.array([float(x) for x in wave[4:-1].split()]).reshape(-1, 2)
+    start = next(w[2] for w in windows if w[0] == "tail_b")
+    assert np.max(points[:, 1]) == pytest.approx(3e-6) and np.min(points[:, 1]) == pytest.approx(-3e-6)
+    assert points[points[:, 1] != 0][0, 0] == pytest.approx(start + noise.STEP_RAMP)
+    assert noise.step_wave(windows, "none", 1.0) == "PWL(0.000000e+00 0.000000e+00)"

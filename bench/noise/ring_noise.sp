@@ -1,5 +1,6 @@
 * ring noise, bias points: the ring nodes held at points of the cycle, short-circuit noise current and
-* capacitance of each node
+* capacitance of each node, with each device's share (a summary at every point), so that the bias line's,
+* the tails' and the DAC's devices can be left out of the ring's own noise
 @CORNER@
 @SETTINGS@
 .include $ROOT/bench/noise/ring_setup.sp
@@ -36,12 +37,12 @@ while k < points
   alter vh270 dc = list270[k]
   set kk = "$&k"
   foreach node 0 90 180 270
-    noise v(s$node) vcore dec 4 1k 1g
+    noise v(s$node) vcore dec 1 10k 1g 1
     setplot const
     let plots = plots + 2
     let spectrum = plots - 1
     setplot noise$&spectrum
-    wrdata @NAME@_noise_{$node}_{$kk}.data onoise_spectrum
+    write @NAME@_noise_{$node}_{$kk}.raw
     setplot const
   end
   alter vh0 ac = 1

@@ -1,8 +1,10 @@
 * ring noise set-up: the oscillator at one band and DAC code with its bias, DAC and phase buffer
-* Included by ring_tran.sp and ring_noise.sp after the parameters vsupply, band and code.
+* Included by ring_tran.sp, ring_step.sp, ring_noise.sp and slow_noise.sp after the parameters vsupply, band and code.
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/ana/dco.sp
 .include $ROOT/ana/dco_wires.sp
+* dco_tails: ana/dco.sp with its two tails as ports, so that a bench can step, kick and hold them
+@DCO_TAILS@
 
 * SUPPLIES
 * core apart from bias, DAC and buffer, so that its power is the oscillator's alone
@@ -13,12 +15,24 @@ Raux aux_src vaux 1
 Vbuf buf_src 0 {vsupply}
 Rbuf buf_src vddd 1
 
-* BIAS AND DAC
+* BIAS SOURCE NETWORK
+* the network between the bias generator and the oscillator's nbias port, whose own noise the bias line's
+* .noise takes in: bias_plain.sp (cgm_bias alone) or, once ana/bias_filter.sp is in the tree,
+* bias_filtered.sp (cgm_bias, then the filter; the oscillator on nbias_q)
 Vpd pd_src 0 0
 Rpd pd_src pd 2k
-Xbias vaux 0 pd nbias pbias cgm_bias
-Xdac vaux 0 d0 d1 d2 d3 d4 d5 d6 vc dac_r2r
-Cvcwire vc 0 10f $ DAC to both cells
+@BIAS_NETWORK@
+
+* DAC
+Xdac vaux 0 d0 d1 d2 d3 d4 d5 d6 vc_dac dac_r2r
+Cvcwire vc_dac 0 10f $ DAC to both cells
+
+* STEPPED INPUTS
+* zero but in ring_step.sp, which moves each in turn by a small amount; voltage sources add no noise
+Vstep_nbias nbias_dco nbias_q @NBIAS_STEP@
+Vstep_vc vc vc_dac @VC_STEP@
+Istep_a tail_a 0 @TAIL_A_STEP@
+Istep_b tail_b 0 @TAIL_B_STEP@
 
 * CODE LINES
 * static logic levels through a kit buffer's output resistance
@@ -84,7 +98,8 @@ VWIN wins 0 0
 RWIN wins win 2k
 
 * OSCILLATOR
-Xdco vdda 0 nbias t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 vc q en win hold r0 r90 r180 r270 dco
+Xdco vdda 0 nbias_dco t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 vc q en win hold r0 r90 r180 r270
++ tail_a tail_b dco_tails
 
 * PHASE BUFFER AND ITS LOADS
 VQBEN qbens 0 {vsupply}

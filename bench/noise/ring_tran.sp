@@ -1,4 +1,4 @@
-* ring noise, transient: the free-running ring after hold release, with charge kicks into r0
+* ring noise, transient: the free-running ring after hold release, with charge kicks into r0 and tail_a
 @CORNER@
 @SETTINGS@
 .include $ROOT/bench/noise/ring_setup.sp
@@ -18,7 +18,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-wrdata @NAME@.data v(r0) v(r90) v(r180) v(r270) i(vcore) i(vkick)
+wrdata @NAME@.data v(r0) v(r90) v(r180) v(r270) i(vcore) i(vkick) i(vkicktail) v(tail_a) v(tail_b)
++ v(nbias_dco) v(vc)
 echo ring_tran_done
 .endc
 .end
