@@ -83,8 +83,12 @@ def from_run(run, out):
 
 
 if __name__ == "__main__":
+    if len(sys.argv) == 4 and sys.argv[1] == "--phase-noise":
+        # a hand run's noise_summary.json (bench/model.py --hand CORNER: build/model/bench_CORNER)
+        phase_noise(sys.argv[2], sys.argv[3])
+        sys.exit(0)
     if len(sys.argv) not in (2, 3):
         sys.exit("usage: python3 model/plots.py RUN [OUT]  (RUN: build/signoff/gelvane.sim.model/spec/model,"
-                 " OUT: doc/plots)")
+                 " OUT: doc/plots), or python3 model/plots.py --phase-noise SUMMARY PNG")
     corners = from_run(sys.argv[1], sys.argv[2] if len(sys.argv) == 3 else ROOT / "doc" / "plots")
     print(f"tuning curves of {', '.join(corners)}; phase noise at tt")
