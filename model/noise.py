@@ -303,7 +303,8 @@ def ring_run(folder, corner, vdd, band, code, name, t_stop, step, kicks=(), tail
     tail_a."""
     source = kick_source("kick", "r0", kicks) + "\n" + kick_source("kicktail", "tail_a", tail_kicks)
     text = fill("ring_tran.sp", {"CORNER": corner, "NAME": name, "KICKS": source,
-                                 "SETTINGS": settings_line(vdd, band=band, code=code, tstep=step, tstop=t_stop)})
+                                 "SETTINGS": settings_line(vdd, band=band, code=code, tstep=step, tstop=t_stop,
+                                                           bias_fast=1)})
     simulate(folder, name, text, "ring_tran_done")
     data = read_table(Path(folder) / f"{name}.data", 12)
     t = data[:, 0]
@@ -414,7 +415,7 @@ def ring_bias_noise(folder, corner, vdd, band, code, ring):
     """Short-circuit noise of each ring node from the ring's own devices, and r0's capacitance, at the bias
     points. The bias line's, the tails' and the DAC's devices are left out: they are sources of their own."""
     fields = {"CORNER": corner, "NAME": "ring_noise", "F0": f"{ring['f_hz']:.6e}",
-              "SETTINGS": settings_line(vdd, band=band, code=code)}
+              "SETTINGS": settings_line(vdd, band=band, code=code, bias_fast=0)}
     for node in RING_NODES:
         fields[f"LIST{node[1:]}"] = " ".join(f"{v:.6f}" for v in ring["held"][node])
     simulate(folder, "ring_noise", fill("ring_noise.sp", fields), "ring_noise_done")
@@ -549,7 +550,7 @@ def static_steps(folder, corner, vdd, band, code, ring, t_step):
     tail = STEP_TAIL * ring["tail_current_a"]
     amounts = {"nbias": STEP_NBIAS_V, "tail_a": tail, "tail_b": tail, "vc": STEP_VC_CODES * vdd / 128}
     fields = {"CORNER": corner, "NAME": "ring_step",
-              "SETTINGS": settings_line(vdd, band=band, code=code, tstep=t_step, tstop=windows[-1][3]),
+              "SETTINGS": settings_line(vdd, band=band, code=code, tstep=t_step, tstop=windows[-1][3], bias_fast=1),
               "NBIAS_STEP": step_wave(windows, "nbias", amounts["nbias"]),
               "TAIL_A_STEP": step_wave(windows, "tail_a", amounts["tail_a"]),
               "TAIL_B_STEP": step_wave(windows, "tail_b", amounts["tail_b"]),
@@ -568,7 +569,7 @@ def static_steps(folder, corner, vdd, band, code, ring, t_step):
 def slow_noise(folder, corner, vdd, band, code, ring):
     """Each device's noise at the slow sources' nodes: v(nbias_dco) and v(vc) (V/sqrt(Hz)) and the held tails'
     currents (A/sqrt(Hz)), the ring at its first bias point and the tails at their running mean."""
-    fields = {"CORNER": corner, "NAME": "slow_noise", "SETTINGS": settings_line(vdd, band=band, code=code),
+    fields = {"CORNER": corner, "NAME": "slow_noise", "SETTINGS": settings_line(vdd, band=band, code=code, bias_fast=0),
               "TAIL_A": f"{ring['tail_a']:.6f}", "TAIL_B": f"{ring['tail_b']:.6f}",
               **{f"R{node[1:]}": f"{ring['held'][node][0]:.6f}" for node in RING_NODES}}
     simulate(folder, "slow_noise", fill("slow_noise.sp", fields), "slow_noise_done")
