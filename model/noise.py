@@ -355,9 +355,9 @@ def free_running(run, vdd):
             "tail_current_a": power / vdd / 2}
 
 
-def kick_isf(folder, corner, vdd, band, code, ring, t_step):
-    """Phase per charge, rad/C, at r0 (KICKS phases of the cycle) and at tail_a (TAIL_KICKS phases), from two
-    transients, each with half of the ring's kicks and then half of the tail's."""
+def kick_plans(ring):
+    """Two transients' kicks: each with half of the ring's kicks into r0, then half of the tail's into tail_a;
+    (name, kicks, tail kicks) of each and the runs' end."""
     period = 1 / ring["f_hz"]
     first = ring["last_up"] + 2 * period
     plans = []
@@ -371,9 +371,13 @@ def kick_isf(folder, corner, vdd, band, code, ring, t_step):
             tail_kicks.append((first + ((KICKS // 2 + j) * KICK_SPACING + phase) * period, TAIL_KICK_CHARGE))
         plans.append((f"ring_kicks{run}", kicks, tail_kicks))
     t_stop = first + ((KICKS + TAIL_KICKS) // 2 * KICK_SPACING + KICK_SKIP + 4) * period
-    with ThreadPoolExecutor(JOBS) as pool:
-        runs = list(pool.map(lambda plan: ring_run(folder, corner, vdd, band, code, plan[0], t_stop, t_step,
-                                                   plan[1], plan[2]), plans))
+    return plans, t_stop
+
+
+def kick_isf(ring, plans, runs):
+    """Phase per charge, rad/C, at r0 (KICKS phases of the cycle) and at tail_a (TAIL_KICKS phases) from the
+    kick runs, and the phase fit's worst residual."""
+    period = 1 / ring["f_hz"]
     found = {"r0": ([], []), "tail_a": ([], [])}
     residuals = []
     for (name, kicks, tail_kicks), run in zip(plans, runs):
@@ -456,12 +460,15 @@ def oscillator_noise(folder, header, netlist, vdd, band, code):
     probe = ring_run(folder, corner, vdd, band, code, "ring_free", SETTLE + 40e-9, PROBE_STEP)
     ring = free_running(probe, vdd)
     t_step = 1 / ring["f_hz"] / STEPS_PER_CYCLE
+    plans, t_stop = kick_plans(ring)
+    # every ngspice run of the part in one pool, so that JOBS bounds them
     with ThreadPoolExecutor(JOBS) as pool:
-        isf_job = pool.submit(kick_isf, folder, corner, vdd, band, code, ring, t_step)
+        kick_jobs = [pool.submit(ring_run, folder, corner, vdd, band, code, name, t_stop, t_step, kicks, tail_kicks)
+                     for name, kicks, tail_kicks in plans]
         noise_job = pool.submit(ring_bias_noise, folder, corner, vdd, band, code, ring)
         step_job = pool.submit(static_steps, folder, corner, vdd, band, code, ring, t_step)
         slow_job = pool.submit(slow_noise, folder, corner, vdd, band, code, ring)
-        isf, residual = isf_job.result()
+        isf, residual = kick_isf(ring, plans, [job.result() for job in kick_jobs])
         white, flicker, capacitance, left_out = noise_job.result()
         gains = step_job.result()
         slow = slow_job.result()
