@@ -187,7 +187,9 @@ def device_noise(vectors):
             raise ValueError(f"noise plot without {name}")
     names = [name for name in vectors if name.startswith("onoise_") and name != "onoise_spectrum"]
     # a device's total is a vector that extends no other; its generators extend it with _name
-    totals = [name for name in names if not any(name != other and name.startswith(other + "_") for other in names)]
+    known = set(names)
+    extends = lambda name: any(name[:k] in known for k in range(len(name)) if name[k] == "_")
+    totals = [name for name in names if not extends(name)]
     if not totals:
         raise ValueError("noise plot without each device's share (no summary points)")
     devices = {}
