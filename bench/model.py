@@ -110,9 +110,9 @@ def tail_isf_vs_step_db(osc):
 
 def log_sources(osc, log):
     gains = osc["gains"]
-    log(f"static steps: nbias {gains['nbias'] / 1e9:.3f} MHz/mV, tail_a {gains['tail_a'] / 1e6:.4f} MHz/uA,"
-        f" tail_b {gains['tail_b'] / 1e6:.4f} MHz/uA, vc {gains['vc'] / 1e9:.4f} MHz/mV;"
-        f" tail_a by its ISF {osc['tail_isf_hz_per_a'] / 1e6:.4f} MHz/uA")
+    log(f"static steps: nbias {gains['nbias'] / 1e9:.3f} MHz/mV, tail_a {gains['tail_a'] / 1e12:.4f} MHz/uA,"
+        f" tail_b {gains['tail_b'] / 1e12:.4f} MHz/uA, vc {gains['vc'] / 1e9:.4f} MHz/mV;"
+        f" tail_a by its ISF {osc['tail_isf_hz_per_a'] / 1e12:.4f} MHz/uA")
     log(f"tails' white noise through the tail ISF's rms would read {osc['tail_isf_rms_over_mean_db']:.1f} dB over the"
         f" static step's (its mean), which the tails' term uses")
     offsets = (1e4, 1e5, 1e6, 1e7)

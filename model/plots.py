@@ -55,11 +55,11 @@ def phase_noise(summary_path, out):
     run_f, run_psd = np.array(summary["run_f_hz"]), np.array(summary["run_psd"])
     keep = run_f > 0
     axis.semilogx(run_f[keep], to_dbc(run_psd[keep]), color="k", lw=1, label="all sources (run)")
-    axis.set(xlabel="offset, Hz", ylabel="dBc/Hz", xlim=(1e4, 2.5e7), ylim=(-170, -60),
+    axis.set(xlabel="offset, Hz", ylabel="dBc/Hz", xlim=(1e4, 2.5e7), ylim=(-170, -20),
              title=f"phase noise at {f_out / 1e6:.0f} MHz by source, tt (model, locked; rj 10 kHz to 25 MHz)")
     axis.title.set_fontsize(9)
     axis.grid(alpha=0.3, which="both")
-    axis.legend(fontsize=6, ncol=2)
+    axis.legend(fontsize=6, ncol=2, loc="lower left")
     figure.tight_layout()
     figure.savefig(out)
 

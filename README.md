@@ -170,8 +170,18 @@ oscillator reads FoM 159.1 dBc/Hz at 0.98 mW with a flicker corner of 10.2 MHz a
 310 kHz at ss_hot, 159.4 dBc/Hz and 8.6 MHz at ff_cold; the earlier 162.5 dBc/Hz at tt came from a kick fit inside
 that recovery (`doc/failures.md`). At tt the shipped proportional correction does not track that flicker, and
 jitter, lock time and bandwidth are pending. The lock transients in `doc/plots` (`bench/loop_plot.py`) are from the loop runs of 0ecf02e at tt and ss_hot and
-the CI run of 35b5885 at ff_cold (schematic); the phase noise and tuning curves are from 9604c59 and are not
-redrawn for this tree. In the CI run of c06c138 the band bench took 2132 to 2320
+the CI run of 35b5885 at ff_cold (schematic); the tuning curves are from 9604c59 and are not redrawn for this
+tree. The model now counts the oscillator's noise by source (design review R2): the ring's own devices through
+the ring nodes' ISF, the bias line, the two tails and vc by a static step at the lock band times the `.noise` of
+their own devices, so that correlated parts add in amplitude and nothing counts twice; the loop's phase steps
+come from the sum of these sources. A hand run of the noise part at tt on this tree's tables
+(`bench/model.py --hand tt --noise-on`, model on schematic runs, band 76, code 72, 2243 CPU s with the model)
+reads L(1 MHz) -104.3 dBc/Hz from the ring's thermal noise (FoM 159.9 dBc/Hz at 0.98 mW), -110.9 from its
+flicker, -108.8 from the tails, -87.4 from the bias line and -131.8 from vc; the tail's ISF agrees with its
+static step within 0.39 dB. The bias line stands 17 dB over the ring's thermal noise, and with it the model's loop
+does not lock or track at tt (rj_ps 978, lock at none of the three N within 40 us): `doc/plots/phase_noise_tt.png`
+(from that run) shows each source at the output. The bias filter must bring the bias line 20 dB under the ring's
+thermal noise; the noise runs take it into the bias line's `.noise` once `ana/bias_filter.sp` is in the tree. In the CI run of c06c138 the band bench took 2132 to 2320
 CPU s a corner, the loop 1459 to 1828 CPU s, the model bench 2628 to 2837 CPU s; the spec check took 64 minutes on 8 cores and the whole
 `.ci/run` 76 (faults check: 3 of 3 passed, 453 s).
 

@@ -641,3 +641,16 @@ and stand in `signoff/pending` or in the README's results where they touch a row
   div2 and div456 on a ring-rate clock +2.19 ps (hand run at tt, schematic). The model's detector run now uses
   the dividers; the agree bench has not been rerun with it.
 
+- The model summed each ring node's `.noise` through one node's ISF as independent processes (review R2): the bias
+  line drives all four tails and a tail both nodes of its stage, so their parts add in amplitude, and the
+  model's flicker read 9 dB under the bias line's own static measurement at tt. Fixed: the oscillator's noise is
+  a sum of named sources (`model/noise.py`, `oscillator_sources`). The ring's own devices go through the ring
+  nodes' ISF, with the bias line's, the tails' and the DAC's devices left out of that `.noise` by ngspice's
+  per-device summary; the bias line, each tail and vc by a static step at the lock band (`ring_step.sp`) times the
+  `.noise` of their own devices at the node (`slow_noise.sp`), a tail device counted once with what it puts into
+  both tails. Hand run of the noise part at tt on this tree's tables (`bench/model.py --hand tt --noise-on`,
+  schematic, band 76, code 72): ring thermal -104.3 dBc/Hz at 1 MHz, ring flicker -110.9, tails -108.8, bias line
+  -87.4, vc -131.8; nbias 1.64 MHz/mV, tail_a 0.446 MHz/uA by its step and 0.426 by its ISF (-0.39 dB). The bias
+  line stands 17 dB over the ring's thermal noise, where the plan asks 20 dB under: with it the model's loop
+  does not track (rj 978 ps, of it 305 ps linear in the bias line and 928 ps of bang-bang slewing), which the
+  bias filter must mend.
