@@ -67,9 +67,8 @@ def dco_with_tails():
 
 
 def bias_network():
-    """The bias line's source network in the ring decks: cgm_bias, and the bias filter once it is in ana/."""
-    name = "bias_filtered.sp" if (ROOT / "ana" / "bias_filter.sp").is_file() else "bias_plain.sp"
-    return f".include $ROOT/bench/noise/{name}"
+    """The bias line's source network in the ring decks: cgm_bias, then the bias filter."""
+    return ".include $ROOT/bench/noise/bias_filtered.sp"
 
 
 def ring_fields():

@@ -434,16 +434,11 @@ def test_step_waves_follow_the_windows():
     assert noise.step_wave(windows, "none", 1.0) == "PWL(0.000000e+00 0.000000e+00)"
 
 
-def test_bias_network_takes_the_filter_once_it_is_in_the_tree(tmp_path, monkeypatch):
+def test_bias_network_puts_the_filter_between_the_generator_and_the_ring(monkeypatch):
     monkeypatch.setenv("PDK_ROOT", "/pdk")
-    assert "bias_plain.sp" in noise.bias_network() or (noise.ROOT / "ana" / "bias_filter.sp").is_file()
-    (tmp_path / "ana").mkdir()
-    (tmp_path / "ana" / "dco.sp").write_text((noise.ROOT / "ana" / "dco.sp").read_text())
-    (tmp_path / "ana" / "bias_filter.sp").write_text(".subckt bias_filter vdda vss nbias fast nbias_q\n.ends\n")
-    monkeypatch.setattr(noise, "ROOT", tmp_path)
     deck = noise.fill("slow_noise.sp", {"CORNER": "", "NAME": "n", "SETTINGS": "", "TAIL_A": 0.3, "TAIL_B": 0.3,
                                         "R0": 0.3, "R90": 0.6, "R180": 0.9, "R270": 0.6})
-    assert "Xfilter vaux 0 nbias fast nbias_q bias_filter" in deck
+    assert "Xfilter vaux 0 pd pbias fast nbias_q bias_filter" in deck
     assert "Xbias vaux 0 pd nbias pbias cgm_bias" in deck
     assert ".subckt dco_tails vdda vss nbias" in deck and "r270 tail_a tail_b" in deck
 

@@ -17,8 +17,7 @@ Rbuf buf_src vddd 1
 
 * BIAS SOURCE NETWORK
 * the network between the bias generator and the oscillator's nbias port, whose own noise the bias line's
-* .noise takes in: bias_plain.sp (cgm_bias alone) or, once ana/bias_filter.sp is in the tree,
-* bias_filtered.sp (cgm_bias, then the filter; the oscillator on nbias_q)
+* .noise takes in: bias_filtered.sp (cgm_bias, then the filter; the oscillator on nbias_q)
 Vpd pd_src 0 0
 Rpd pd_src pd 2k
 @BIAS_NETWORK@
