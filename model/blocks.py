@@ -15,7 +15,7 @@ EDGE = 100e-12
 RELEASE = 2e-9
 START = 80e-9       # ring, bias and RC node settled after release
 MAX_STEP = 20e-12   # 50 steps a cycle at the top band
-WORKERS = int(os.environ.get("MODEL_JOBS", "1"))  # ngspice runs at once
+WORKERS = int(os.environ.get("MODEL_JOBS", "2"))  # ngspice runs at once: two, as the model bench is the longest of a sign-off run
 LEVELS = ("dco.sp", "dco_wires.sp", "gelvane_wires.sp")  # levels above the leaf blocks, which the netlist does not hold
 CELLS = ("refrx", "cgm_bias", "bias_filter", "dco_cell", "dco_bank", "dco_prop", "dac_r2r", "qbuf", "div2", "div456", "bbpd", "cmux")
 

@@ -10,7 +10,7 @@ from gelvane import spice
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "bench" / "noise"
-JOBS = int(os.environ.get("MODEL_JOBS", "1"))  # ngspice runs at once
+JOBS = int(os.environ.get("MODEL_JOBS", "2"))  # ngspice runs at once: two, as the model bench is the longest of a sign-off run
 
 RING_NODES = ("r0", "r90", "r180", "r270")
 BIAS_POINTS = 24            # bias points over one cycle for .noise
