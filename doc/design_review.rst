@@ -257,3 +257,93 @@ crossings. Findings Q1 to Q11 follow. Figures are schematic unless they say mode
      - Each N's first start runs the corner's own table; the others shift the table by up to the larger of one
        band step and the measured residual, and the bench fails if the residual is not covered.
      - ``tests/test_model_benches.py``; model ``lock_us``.
+
+Review of the corners
+---------------------
+
+The landing of logic, model and corners was read as netlists, logic and waveforms, and the oscillator's
+sensitivity to its bias line was measured by a static step. R3 to R6 were found in a first plan of the fix. Figures
+are schematic unless they say model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The bias line carried the bias generator's flicker into every tail: L(1 MHz) about −84 dBc/Hz at tt from
+       the bias line alone, 19 dB over the ring's thermal noise.
+     - fatal
+     - ``bias_filter``: a copy of the nbias diode at sixteen times its current on the generator's pbias, 500 kΩ
+       rhigh into 80 pF of cap_cmim (53 800 µm²), a bypass that the logic closes in fast mode.
+     - ``bench/bias_filter_tb.sp`` and ``bench/bias_sense.sp``, hand runs at tt, ss_hot, ff_cold and ff, 1.14 V,
+       125 °C: 0.349 / 0.358 / 0.383 / 0.564 nV/√Hz at 1 MHz, the bias line's L(1 MHz) −127.5 / −136.4 /
+       −126.1 / −130.2 dBc/Hz against −123.5 (``doc/failures.md``). Model bench at tt by source (below, R2).
+   * - R2
+     - The model summed the ring nodes' ``.noise`` as independent processes and counted the bias line about
+       10 dB low.
+     - fatal
+     - Noise by named source: the ring's own devices through the ring nodes' ISF, the bias line, each tail and
+       vc by a static step times their own devices' ``.noise``, each device in one source only.
+     - ``tests/test_noise.py`` (K² S / (2 f²) on synthetic runs, a device in two sources fails, a ring-node run
+       without the per-device split fails); model bench ``tail_isf_vs_step_db`` and its noise by source;
+       ``doc/plots/phase_noise_tt.png``.
+   * - R3
+     - The ring's release kick behind a filter opened at WIDE would slip the phase and end in CAL_FAIL.
+     - fatal (plan)
+     - The bypass is closed through ALIGN, the release and the pull-in, and opens in WIDE no sooner than 100
+       reference cycles after the release (CTRL 15:8, floor 100 cycles); WIDE hands over only after the opening.
+       The kick on the 80 pF line is 1.36 mV at tt and settles within 0.1 mV in 72 ns with the bypass closed.
+     - Logic cases ``cold_start_n8`` to ``cold_start_n12``, ``bias_band_step``, ``bias_opening_delay``,
+       ``bias_delay_floor``; ``bench/bias_filter_tb.sp`` (opening step −62 / 0 / −186 ppm at tt, ss_hot,
+       ff_cold); the loop bench opens the path before the loop closes.
+   * - R4
+     - Gate leakage behind a large resistor sags the line once the filter opens.
+     - serious (plan)
+     - The 80 pF keeps the drift slow: under 0.5 ppm a reference cycle at the three corners and 0.9 ppm at ff,
+       1.14 V, 125 °C, against 5 ppm that the narrow integral tracks; the offset is −790 / +1130 / −580 ppm
+       at tt, ss_hot and ff_cold. Leakage-free mirrors were not used.
+     - ``bench/bias_filter_tb.sp`` at four corners; the model carries the filtered node as a state, whose sag
+       and step it does not yet take from that bench (pending ``review_r4_leakage``).
+   * - R5
+     - The filter's resistor noise alone would exceed the budget at 12 to 22 pF.
+     - serious (plan)
+     - 80 pF behind 500 kΩ; the resistor is in the bias line's ``.noise``.
+     - ``bench/bias_filter_tb.sp``; model noise by source.
+   * - R6
+     - A bypass decoded from the state closes at a loss of reference while the outputs run.
+     - minor (plan)
+     - ``bias_fast`` is a flop of its own, set in OFF, START, SEARCH, RELOCK and on a band step, cleared only by
+       the timed opening.
+     - Logic cases ``lor_stopped_low``, ``lor_stopped_high``, ``lor_in_align``, ``bias_lor_before_opening``.
+   * - R7
+     - One register set cannot hold 0.5 to 2 MHz at every corner while the corners' noise differs.
+     - serious
+     - With the bias line quiet, one set (window 4 d2 cycles at every N, 5 ppm narrow integral) is kept; a
+       window that the logic calibrates in NARROW is not built.
+     - Model ``bw_mhz`` at three corners in CI; pending (``bandwidth``).
+   * - R8
+     - ``agree`` is not in the configuration, and the model's detector threshold came from ideal edges.
+     - serious
+     - The model's detector run drives the detector through refrx, div2, div456, the clock mux and the wire
+       estimates: +2.19 ps at tt.
+     - Model bench's detector threshold; ``agree`` pending (``agreement``).
+   * - R9
+     - CI takes 76 minutes and 354 CPU-min, too long for a machine of 2 cores.
+     - serious
+     - Not yet done.
+     - Pending (``loop_q7_cpu``).
+   * - R10
+     - The ALIGN one-shot exists only in the logic bench's harness.
+     - serious
+     - Not yet done.
+     - Pending (``review_s4_align``).
+   * - R11
+     - The transistor loop has closed only at N = 12 and never at a crossing.
+     - serious
+     - Not yet done.
+     - Pending (``review_r11_every_n``).

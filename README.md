@@ -137,12 +137,12 @@ model's, fitted from block runs that the model bench made at that corner.
 
 | row | figure | limit | tt | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
-| lock_typical | `loop.phase_ps` | ≤ 20 ps | 3.34 (settled, band 77) | | | met |
-| lock_corners | `loop.phase_ps` | ≤ 20 ps | 3.34 | 1.83 (settled, band 197) | 12.75 (settled, band 43) | met |
-| lock_start | `loop.start_ps` | ≥ 30 ps | 37.7 | 37.6 | 39.1 | met |
+| lock_typical | `loop.phase_ps` | ≤ 20 ps | 2.95 (settled, band 77) ¹ | | | met |
+| lock_corners | `loop.phase_ps` | ≤ 20 ps | 2.95 ¹ | 1.91 (settled, band 197) ¹ | 3.77 (settled, band 45) ¹ | met |
+| lock_start | `loop.start_ps` | ≥ 30 ps | 36.7 ¹ | 37.1 ¹ | 46.0 ¹ | met |
 | lock_count | `loop.count_errors` | 0 | 0 | 0 | 0 | met |
 | lock_sign | `loop.sign_errors` | 0 | 0 | 0 | 0 | met |
-| power | `loop.power_mw` | ≤ 20 mW | 3.92 (logic 0.31 of it, OpenSTA) | (3.02, not a row there) | (5.85, not a row there) | met |
+| power | `loop.power_mw` | ≤ 20 mW | 4.70 (logic 0.31 of it, OpenSTA) ¹ | (3.65, not a row there) ¹ | (6.66, not a row there) ¹ | met |
 | mux_pulse | `mux.min_pulse_pct` | ≥ 40 % | 45.4 | 43.9 | 47.3 | met |
 | quadrature | `quad.error_deg`, worst of 16 | ≤ 4° | 2.46 | | | met; stretch (≤ 2°) missed by 3 of 16 |
 | start_up | `start.dco_us` | ≤ 1 µs | 0.302 | 0.301 | 0.301 | met |
@@ -150,14 +150,31 @@ model's, fitted from block runs that the model bench made at that corner.
 | band_high | `band.high_mhz` | ≥ 600 MHz | 949.0 | 639.0 | 1242.1 | met |
 | band_overlap | `band.overlap_pct` | ≥ 20 % | 56.6 | 27.5 (band 15) | 72.5 | met |
 | band_order | `band.reversals` | 0 | 0 | 0 | 0 | met |
-| lock_time | `model.lock_us`, N = 8 / 10 / 12 | ≤ 40 µs | 77.3 / 66.3 / 400 | 400 / 30.7 / 26.4 | 57.0 / 58.4 / 26.8 | pending |
-| bandwidth | `model.bw_mhz`, N = 8 / 10 / 12 | 0.5 to 2 MHz | 0.28 / 0.31 / 0.41 | 0.87 / 0.84 / 1.36 | 0.29 / 0.43 / 0.70 | pending |
-| jitter | `model.rj_ps`, 600 MHz | ≤ 15 ps | 144.8 (flicker corner 10.2 MHz) | (3.67, not a row there) | (42.6, not a row there) | pending |
+| lock_time | `model.lock_us`, N = 8 / 10 / 12 | ≤ 40 µs | 26.0 / 22.8 / 23.5 ² | not run ² | not run ² | pending |
+| bandwidth | `model.bw_mhz`, N = 8 / 10 / 12 | 0.5 to 2 MHz | 2.31 / 3.00 / 1.69 ² | not run ² | not run ² | pending |
+| jitter | `model.rj_ps`, 600 MHz | ≤ 15 ps | 4.24 ² | not run ² | not run ² | met (stretch ≤ 12 met) |
 | loss_of_reference | `logic.lor_periods` | ≤ 8 | 4.92 (no corners) | | | met |
 | logic_bench, logic_cases | `logic.failures`, `logic.cases` | 0, ≥ 10 | 0 of 15 | | | met |
 | logic_reset | `logic.reset_unknowns` | 0 | 0 | | | met |
 | agreement | `agree.step_error_pct` | ≤ 20 % | 680 (hand run before the parked dump node) | | | pending, bench not in the configuration |
 | slack rows | | | | | | pending, no flow yet |
+
+¹ Loop bench through `signoff sim` on the tree with the bias filter (25aa8b1 at tt, 9b8f490 at ss_hot and
+ff_cold), schematic; the loop closes with the filter open, opened at 150 ns after the ring's release.
+² Model bench through `signoff sim` at tt on 01caf1b (model on schematic fits, noise by source, 4620 CPU s);
+ss_hot and ff_cold of the model have not run on this tree. The other rows' figures are from the CI run of
+c06c138, before the bias filter.
+
+With the bias filter (`ana/bias_filter.sp`: a copy of the nbias diode at sixteen times its current on pbias,
+500 kΩ rhigh into 80 pF of cap_cmim, 53 800 µm², a bypass that `bias_fast` closes) the model bench at tt reads,
+by source, L(1 MHz) −104.2 dBc/Hz from the ring's thermal noise (FoM 159.9 dBc/Hz at 0.98 mW), −109.3 from its
+flicker (corner 308 kHz), −108.1 from the tails, −128.1 from the bias line and −129.4 from vc, and rj_ps 4.24, of
+which ring thermal 2.56 ps, ring flicker 1.21, tails 1.52, bias line 0.16, vc 0.12, reference and receiver 0.06,
+detector 0.06, sigma-delta and limit cycle 0.90 and bang-bang dither 2.62 (linearised about the run with all
+sources). The tail's ISF agrees with its static step within 0.3 dB. The bias path's bench (`bench/bias_filter_tb.sp`,
+hand runs, schematic) reads 0.349 / 0.358 / 0.383 nV/√Hz at 1 MHz at tt, ss_hot and ff_cold, an opening step of
+−62 / 0 / −186 ppm and a leakage offset of −790 / +1130 / −580 ppm that builds over 40 µs. `doc/plots/phase_noise_tt.png`
+is the noise part's hand run before the filter (bias line at −87.4 dBc/Hz) and is not redrawn for this tree.
 
 
 
@@ -177,17 +194,7 @@ oscillator reads FoM 159.1 dBc/Hz at 0.98 mW with a flicker corner of 10.2 MHz a
 that recovery (`doc/failures.md`). At tt the shipped proportional correction does not track that flicker, and
 jitter, lock time and bandwidth are pending. The lock transients in `doc/plots` (`bench/loop_plot.py`) are from the loop runs of 0ecf02e at tt and ss_hot and
 the CI run of 35b5885 at ff_cold (schematic); the tuning curves are from 9604c59 and are not redrawn for this
-tree. The model now counts the oscillator's noise by source (design review R2): the ring's own devices through
-the ring nodes' ISF, the bias line, the two tails and vc by a static step at the lock band times the `.noise` of
-their own devices, so that correlated parts add in amplitude and nothing counts twice; the loop's phase steps
-come from the sum of these sources. A hand run of the noise part at tt on this tree's tables
-(`bench/model.py --hand tt --noise-on`, model on schematic runs, band 76, code 72, 2243 CPU s with the model)
-reads L(1 MHz) -104.3 dBc/Hz from the ring's thermal noise (FoM 159.9 dBc/Hz at 0.98 mW), -110.9 from its
-flicker, -108.8 from the tails, -87.4 from the bias line and -131.8 from vc; the tail's ISF agrees with its
-static step within 0.39 dB. The bias line stands 17 dB over the ring's thermal noise, and with it the model's loop
-does not lock or track at tt (rj_ps 978, lock at none of the three N within 40 us): `doc/plots/phase_noise_tt.png`
-(from that run) shows each source at the output. The bias filter must bring the bias line 20 dB under the ring's
-thermal noise; the noise runs take it into the bias line's `.noise` once `ana/bias_filter.sp` is in the tree. In the CI run of c06c138 the band bench took 2132 to 2320
+tree. Before the filter, the same noise by source at tt read the bias line at −87.4 dBc/Hz at 1 MHz, 17 dB over the ring's thermal noise, and the model's loop did not track (rj_ps 978; `doc/failures.md`). In the CI run of c06c138 the band bench took 2132 to 2320
 CPU s a corner, the loop 1459 to 1828 CPU s, the model bench 2628 to 2837 CPU s; the spec check took 64 minutes on 8 cores and the whole
 `.ci/run` 76 (faults check: 3 of 3 passed, 453 s).
 
