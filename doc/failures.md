@@ -327,15 +327,6 @@ and stand in `signoff/pending` or in the README's results where they touch a row
   and the loop command treats that warning as fatal.
 - Two d_cosim instances in one deck crash ngspice. The loop deck has one.
 
-- The CI run of 1276886 (clean clone, empty HOME), with the bias generator's PMOS pair at 4 µm and the bank still on
-  cgm_bias's nbias, did not settle the loop at tt: `phase_ps` 25.1, `start_ps` −8.1, drift −13.3 ps over the
-  last cycles, no ones in the last window. The longer pair slows nbias's recovery from the ring's release (−459 ppm
-  at 150 ns against −166), so the open runs read the word while the line still moved. With the bank on the bias
-  filter's line, whose kick is 1.36 mV and settles in 72 ns with the bypass closed, the loop settles at all three
-  corners (`signoff sim` of the loop bench, README results). The same CI run's model bench stopped at ss_hot in the
-  band fit, whose segment levels did not rise (288 MHz at level 3 against 312 at level 2); not yet rerun at ss_hot
-  with the filter.
-
 ## Band bench
 
 - A corner took 5781 CPU s (41 min on 3 workers, tt): one time step for the whole corner (32 ps, about 100 steps
@@ -511,6 +502,15 @@ and stand in `signoff/pending` or in the README's results where they touch a row
   three codes with no root now counts as beyond the window on its side, and the band moves on (pytest cases in
   both directions). With it the loop bench settles at tt (band 77, phase_ps 3.34, start_ps 37.7) and ss_hot (band
   197, phase_ps 1.83, start_ps 37.6), sign_errors 0 and count_errors 0 at both (`signoff sim` on 0ecf02e, schematic).
+
+- The CI run of 1276886 (clean clone, empty HOME), with the bias generator's PMOS pair at 4 µm and the bank still on
+  cgm_bias's nbias, did not settle the loop at tt: `phase_ps` 25.1, `start_ps` −8.1, drift −13.3 ps over the
+  last cycles, no ones in the last window. The longer pair slows nbias's recovery from the ring's release (−459 ppm
+  at 150 ns against −166), so the open runs read the word while the line still moved. With the bank on the bias
+  filter's line, whose kick is 1.36 mV and settles in 72 ns with the bypass closed, the loop settles at all three
+  corners (`signoff sim` of the loop bench, README results). The same CI run's model bench stopped at ss_hot in the
+  band fit, whose segment levels did not rise (288 MHz at level 3 against 312 at level 2); not yet rerun at ss_hot
+  with the filter.
 
 ## Logic
 
