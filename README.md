@@ -150,9 +150,9 @@ model's, fitted from block runs that the model bench made at that corner.
 | band_high | `band.high_mhz` | ≥ 600 MHz | 949.0 | 639.0 | 1242.1 | met |
 | band_overlap | `band.overlap_pct` | ≥ 20 % | 56.6 | 27.5 (band 15) | 72.5 | met |
 | band_order | `band.reversals` | 0 | 0 | 0 | 0 | met |
-| lock_time | `model.lock_us`, N = 8 / 10 / 12 | ≤ 40 µs | 26.0 / 22.8 / 23.5 ² | not run ² | not run ² | pending |
-| bandwidth | `model.bw_mhz`, N = 8 / 10 / 12 | 0.5 to 2 MHz | 2.31 / 3.00 / 1.69 ² | not run ² | not run ² | pending |
-| jitter | `model.rj_ps`, 600 MHz | ≤ 15 ps | 4.24 ² | not run ² | not run ² | met (stretch ≤ 12 met) |
+| lock_time | `model.lock_us`, N = 8 / 10 / 12 | ≤ 40 µs | 26.0 / 22.8 / 23.5 ² | stopped in the band fit ² | 29.9 / 23.5 / 23.5 ² | pending |
+| bandwidth | `model.bw_mhz`, N = 8 / 10 / 12 | 0.5 to 2 MHz | 2.31 / 3.00 / 1.69 ² | stopped in the band fit ² | 2.35 / 3.26 / 2.88 ² | pending |
+| jitter | `model.rj_ps`, 600 MHz | ≤ 15 ps | 4.24 ² | stopped in the band fit ² | (3.39, not a row there) ² | met (stretch ≤ 12 met) |
 | loss_of_reference | `logic.lor_periods` | ≤ 8 | 4.92 (no corners) | | | met |
 | logic_bench, logic_cases | `logic.failures`, `logic.cases` | 0, ≥ 10 | 0 of 15 | | | met |
 | logic_reset | `logic.reset_unknowns` | 0 | 0 | | | met |
@@ -161,8 +161,10 @@ model's, fitted from block runs that the model bench made at that corner.
 
 ¹ Loop bench through `signoff sim` on the tree with the bias filter (25aa8b1 at tt, 9b8f490 at ss_hot and
 ff_cold), schematic; the loop closes with the filter open, opened at 150 ns after the ring's release.
-² Model bench through `signoff sim` at tt on 01caf1b (model on schematic fits, noise by source, 4620 CPU s);
-ss_hot and ff_cold of the model have not run on this tree. The other rows' figures are from the CI run of
+² Model bench in the CI run of 4bfcc01 (`.ci/run` on a clean clone with an empty HOME; spec check OPEN, 18 of 25
+items, 71.5 minutes on 8 cores), model on schematic fits with the noise by source; the same tt figures came from
+`signoff sim` on 01caf1b. At ss_hot the bench stops in its band fit (segment level 3 reads under level 2;
+`signoff/pending`). The loop figures of ¹ are repeated to the digit by that CI run. The other rows' figures are from the CI run of
 c06c138, before the bias filter.
 
 With the bias filter (`ana/bias_filter.sp`: a copy of the nbias diode at sixteen times its current on pbias,
