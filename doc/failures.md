@@ -509,8 +509,10 @@ and stand in `signoff/pending` or in the README's results where they touch a row
   at 150 ns against −166), so the open runs read the word while the line still moved. With the bank on the bias
   filter's line, whose kick is 1.36 mV and settles in 72 ns with the bypass closed, the loop settles at all three
   corners (`signoff sim` of the loop bench, README results). The same CI run's model bench stopped at ss_hot in the
-  band fit, whose segment levels did not rise (288 MHz at level 3 against 312 at level 2); not yet rerun at ss_hot
-  with the filter.
+  band fit, whose segment levels did not rise (288 MHz at level 3 against 312 at level 2), and so did the CI run of
+  4bfcc01 with the filter (287.7 against 311.9). Level 3 is a bit level stepped at 12 ns, under four cycles of a
+  ring near 330 MHz. The low band run alone at ss_hot (hand run, schematic) read 359.6 MHz there with the four
+  lowest levels at 30 ns, and every level rising; the change is not yet in the bench.
 
 ## Logic
 
