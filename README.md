@@ -196,9 +196,10 @@ oscillator reads FoM 159.1 dBc/Hz at 0.98 mW with a flicker corner of 10.2 MHz a
 that recovery (`doc/failures.md`). At tt the shipped proportional correction does not track that flicker, and
 jitter, lock time and bandwidth are pending. The lock transients in `doc/plots` (`bench/loop_plot.py`) are from the loop runs of 0ecf02e at tt and ss_hot and
 the CI run of 35b5885 at ff_cold (schematic); the tuning curves are from 9604c59 and are not redrawn for this
-tree. Before the filter, the same noise by source at tt read the bias line at −87.4 dBc/Hz at 1 MHz, 17 dB over the ring's thermal noise, and the model's loop did not track (rj_ps 978; `doc/failures.md`). In the CI run of c06c138 the band bench took 2132 to 2320
-CPU s a corner, the loop 1459 to 1828 CPU s, the model bench 2628 to 2837 CPU s; the spec check took 64 minutes on 8 cores and the whole
-`.ci/run` 76 (faults check: 3 of 3 passed, 453 s).
+tree. Before the filter, the same noise by source at tt read the bias line at −87.4 dBc/Hz at 1 MHz, 17 dB over the ring's thermal noise, and the model's loop did not track (rj_ps 978; `doc/failures.md`). In the CI run of 4bfcc01 the band bench took 2166 to 2425 CPU s a corner, the loop 1178 to 1687 CPU s,
+the model bench 4309 CPU s at tt and 4370 at ff_cold (ss_hot stopped in its band fit); the spec check took 71.5
+minutes on 8 cores and the whole `.ci/run` 85 minutes and 448 CPU-min (faults check: 3 of 3 passed, 479 s), against
+45 minutes and 220 CPU-min (`signoff/pending`).
 
 ### Review runs of the loop (design review finding 10, outside CI, blocks before the Q2, Q4 and Q5 repairs)
 
