@@ -66,14 +66,9 @@ def dco_with_tails():
     return header.sub(lambda match: f".subckt dco_tails {match[1]} tail_a tail_b", text)
 
 
-def bias_network():
-    """The bias line's source network in the ring decks: cgm_bias, then the bias filter."""
-    return ".include $ROOT/bench/noise/bias_filtered.sp"
-
-
 def ring_fields():
-    """Fields of ring_setup.sp: the oscillator with its tails as ports, the bias network, steps at zero."""
-    return {"DCO_TAILS": dco_with_tails(), "BIAS_NETWORK": bias_network(),
+    """Fields of ring_setup.sp: the oscillator with its tails as ports, steps at zero."""
+    return {"DCO_TAILS": dco_with_tails(),
             "NBIAS_STEP": 0, "VC_STEP": 0, "TAIL_A_STEP": 0, "TAIL_B_STEP": 0}
 
 

@@ -20,7 +20,7 @@ Rbuf buf_src vddd 1
 * .noise takes in: bias_filtered.sp (cgm_bias, then the filter; the oscillator on nbias_q)
 Vpd pd_src 0 0
 Rpd pd_src pd 2k
-@BIAS_NETWORK@
+.include $ROOT/bench/noise/bias_filtered.sp
 
 * DAC
 Xdac vaux 0 d0 d1 d2 d3 d4 d5 d6 vc_dac dac_r2r
