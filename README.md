@@ -130,8 +130,8 @@ have no bench yet stand in `signoff/pending`.
 
 ### Rows of the specification
 
-The figures below come from the CI run of c06c138 (`.ci/run` on a clean clone with an empty HOME, `signoff run`
-with every bench at tt, ss_hot and ff_cold, quad's 16 samples at tt; SIGNOFF OPEN, 76 minutes), unless a cell
+The figures below come from the CI run of 4bfcc01 (`.ci/run` on a clean clone with an empty HOME, `signoff run`
+with every bench at tt, ss_hot and ff_cold, quad's 16 samples at tt; SIGNOFF OPEN, 85 minutes), unless a cell
 names another run. Loop, mux, start, quad and band figures are schematic (ngspice); model figures are the loop
 model's, fitted from block runs that the model bench made at that corner.
 
@@ -144,17 +144,17 @@ model's, fitted from block runs that the model bench made at that corner.
 | lock_sign | `loop.sign_errors` | 0 | 0 | 0 | 0 | met |
 | power | `loop.power_mw` | ≤ 20 mW | 4.70 (logic 0.31 of it, OpenSTA) ¹ | (3.65, not a row there) ¹ | (6.66, not a row there) ¹ | met |
 | mux_pulse | `mux.min_pulse_pct` | ≥ 40 % | 45.4 | 43.9 | 47.3 | met |
-| quadrature | `quad.error_deg`, worst of 16 | ≤ 4° | 2.46 | | | met; stretch (≤ 2°) missed by 3 of 16 |
-| start_up | `start.dco_us` | ≤ 1 µs | 0.302 | 0.301 | 0.301 | met |
-| band_low | `band.low_mhz` | ≤ 400 MHz | 266.0 | 188.1 | 368.5 | met |
-| band_high | `band.high_mhz` | ≥ 600 MHz | 949.0 | 639.0 | 1242.1 | met |
-| band_overlap | `band.overlap_pct` | ≥ 20 % | 56.6 | 27.5 (band 15) | 72.5 | met |
+| quadrature | `quad.error_deg`, worst of 16 | ≤ 4° | 3.66 (sample 15) | | | met; stretch (≤ 2°) missed by 6 of 16 |
+| start_up | `start.dco_us` | ≤ 1 µs | 0.302 | 0.302 | 0.301 | met |
+| band_low | `band.low_mhz` | ≤ 400 MHz | 266.9 | 188.4 | 368.2 | met |
+| band_high | `band.high_mhz` | ≥ 600 MHz | 950.6 | 639.1 | 1241.7 | met |
+| band_overlap | `band.overlap_pct` | ≥ 20 % | 55.9 | 26.7 (band 15) | 72.4 | met |
 | band_order | `band.reversals` | 0 | 0 | 0 | 0 | met |
 | lock_time | `model.lock_us`, N = 8 / 10 / 12 | ≤ 40 µs | 26.0 / 22.8 / 23.5 ² | stopped in the band fit ² | 29.9 / 23.5 / 23.5 ² | pending |
 | bandwidth | `model.bw_mhz`, N = 8 / 10 / 12 | 0.5 to 2 MHz | 2.31 / 3.00 / 1.69 ² | stopped in the band fit ² | 2.35 / 3.26 / 2.88 ² | pending |
 | jitter | `model.rj_ps`, 600 MHz | ≤ 15 ps | 4.24 ² | stopped in the band fit ² | (3.39, not a row there) ² | met (stretch ≤ 12 met) |
 | loss_of_reference | `logic.lor_periods` | ≤ 8 | 4.92 (no corners) | | | met |
-| logic_bench, logic_cases | `logic.failures`, `logic.cases` | 0, ≥ 10 | 0 of 15 | | | met |
+| logic_bench, logic_cases | `logic.failures`, `logic.cases` | 0, ≥ 10 | 0 of 19 | | | met |
 | logic_reset | `logic.reset_unknowns` | 0 | 0 | | | met |
 | agreement | `agree.step_error_pct` | ≤ 20 % | 680 (hand run before the parked dump node) | | | pending, bench not in the configuration |
 | slack rows | | | | | | pending, no flow yet |
@@ -164,8 +164,7 @@ ff_cold), schematic; the loop closes with the filter open, opened at 150 ns afte
 ² Model bench in the CI run of 4bfcc01 (`.ci/run` on a clean clone with an empty HOME; spec check OPEN, 18 of 25
 items, 71.5 minutes on 8 cores), model on schematic fits with the noise by source; the same tt figures came from
 `signoff sim` on 01caf1b. At ss_hot the bench stops in its band fit (segment level 3 reads under level 2;
-`signoff/pending`). The loop figures of ¹ are repeated to the digit by that CI run. The other rows' figures are from the CI run of
-c06c138, before the bias filter.
+`signoff/pending`). The loop figures of ¹ are repeated to the digit by that CI run.
 
 With the bias filter (`ana/bias_filter.sp`: a copy of the nbias diode at sixteen times its current on pbias,
 500 kΩ rhigh into 80 pF of cap_cmim, 53 800 µm², a bypass that `bias_fast` closes) the model bench at tt reads,

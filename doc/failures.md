@@ -265,6 +265,12 @@ and stand in `signoff/pending` or in the README's results where they touch a row
 - Open: qbuf takes 2.17 mW at tt in `bench/qbuf_tb.sp` (budget 2) and the ring bench's vddd reads 4.03 mW with
   the loads at ff_cold; stage A now loads each ring node with about 20 fF (band 68: 598 MHz at tt, 615 with main's stage A).
 
+- With the bias filter in the quad deck, the worst of the 16 mismatch samples at tt rose from 2.46° (CI run of
+  c06c138) to 3.66° at sample 15 (CI run of 4bfcc01, schematic), still inside the 4° row; 6 of 16 samples miss
+  the 2° stretch row, against 3 before. The nominal deck reads 0.095° (hand run). Not yet explained: the filter's
+  driver is a separate device from cgm_bias's diode and the deck's mismatch now reaches it, which was not
+  separated by a run with mismatch in the driver alone.
+
 ## Phase detector and clock mux
 
 - With full-swing inputs the StrongARM decided near the end of the clock ramp, a +58 ps threshold. Fixed by equal
