@@ -267,9 +267,8 @@ and stand in `signoff/pending` or in the README's results where they touch a row
 
 - With the bias filter in the quad deck, the worst of the 16 mismatch samples at tt rose from 2.46° (CI run of
   c06c138) to 3.66° at sample 15 (CI run of 4bfcc01, schematic), still inside the 4° row; 6 of 16 samples miss
-  the 2° stretch row, against 3 before. The nominal deck reads 0.095° (hand run). Not yet explained: the filter's
-  driver is a separate device from cgm_bias's diode and the deck's mismatch now reaches it, which was not
-  separated by a run with mismatch in the driver alone.
+  the 2° stretch row, against 3 before. The nominal deck reads 0.095° (hand run). The cause was not looked
+  for; a run with the filter's devices free of mismatch would tell whether they carry it.
 
 ## Phase detector and clock mux
 
