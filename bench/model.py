@@ -97,7 +97,22 @@ def corner_noise(corner, tables, log):
         sources[n] = {**osc, "f_hz": f_n, "white_dbc_1mhz": osc["white_dbc_1mhz"] + 10 * np.log10(scale), "l_scale": scale}
     reference = noise.reference_jitter(folder / "reference", corner.header, corner.netlist, corner.vdd)
     log(f"reference and receiver: {reference * 1e12:.3f} ps rms")
-    return sources, reference
+    return sources, reference, bias_figures(folder / "bias", corner, osc, band, word // 8, log)
+
+
+def bias_figures(folder, corner, osc, band, code, log):
+    """The plant's bias path figures from a run of the path at the noise run's band and code, in ppm through
+    that run's static step on nbias."""
+    path = noise.bias_path(folder, corner.header, corner.netlist, corner.vdd, band, code)
+    k, f0 = osc["gains"]["nbias"], osc["f_hz"]
+    figures = {"bias_open_ppm": noise.bias_ppm(path["step_mv"], k, f0),
+               "bias_sag_ppm": noise.bias_ppm(path["sag_mv"], k, f0), "bias_tau_s": path["tau_s"]}
+    log(f"bias path at band {band}, code {code}, ring held: line {path['closed_v'] * 1e3:.1f} mV, step at the opening"
+        f" {path['step_mv'] * 1e3:+.1f} uV ({figures['bias_open_ppm']:+.1f} ppm), open and settled"
+        f" {path['sag_mv']:+.3f} mV ({figures['bias_sag_ppm']:+.0f} ppm) against closed, time constant"
+        f" {path['tau_s'] * 1e6:.1f} us (-3 dB of the line against the driver); at {k / 1e9:.3f} MHz/mV,"
+        f" {f0 / 1e6:.1f} MHz")
+    return figures
 
 
 def tail_isf_vs_step_db(osc):
@@ -318,9 +333,11 @@ def main():
         sigma = detector_sigma(corner, log)
         tables = fit.measure_tables(corner, sigma, log)
     (corner.folder / "tables.json").write_text(tables.to_json())
+    sources, reference, bias = corner_noise(corner, tables, log)
+    tables = replace(tables, **bias)
+    (corner.folder / "tables.json").write_text(tables.to_json())
     if options.tables_out:
         Path(options.tables_out).write_text(tables.to_json())
-    sources, reference = corner_noise(corner, tables, log)
     kept = ("f_hz", "power_w", "white_dbc_1mhz", "flicker_corner_hz", "fom_dbc", "l_scale", "sources", "gains",
             "tail_isf_hz_per_a", "tail_isf_rms_over_mean_db")
     saved = {n: plain({key: osc[key] for key in kept}) for n, osc in sources.items()}

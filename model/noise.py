@@ -670,6 +670,95 @@ def hajimiri(ring, x, sensitivity, residual, white, flicker, capacitance):
             "fit_residual_s": residual, "swing_v": ring["swing_v"]}
 
 
+# BIAS PATH AT THE OPENING
+# The loop model's bias state (model/plant.py): the line's step when the bypass opens, where it settles against
+# the bypassed line (the leakage of the gates behind the resistor) and the filter's time constant. One short
+# deck on the same set-up as the static step, at its band and code, the ring held as in ALIGN's hand-over.
+
+BIAS_OPEN_AT = 10e-9
+BIAS_EDGE = 100e-12
+BIAS_AFTER = 100e-9         # the step read this long after the opening: the leakage moves the line by 0.25 % of its sag in that time (40 us)
+BIAS_TSTEP = 0.5e-9
+BIAS_RELTOL = 1e-4          # the step is some 20 uV on 0.6 V: 1e-5 reads it within 0.3 uV at tt, the default 3 uV off
+BIAS_PRINTED = ("closed_v", "sag_mv", "drive_offset_mv")
+
+
+def bias_path(folder, header, netlist, vdd, band, code):
+    """The line's settled offset with the bypass open against closed (sag_mv), its step BIAS_AFTER after the
+    opening (step_mv), the driver's offset from the open line (drive_offset_mv), the closed line (closed_v) and
+    the filter's time constant (tau_s) from the -3 dB point of nbias_q against the driver."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    wave = [0.0, vdd, BIAS_OPEN_AT, vdd, BIAS_OPEN_AT + BIAS_EDGE, 0.0]
+    fields = {"CORNER": corner_lines(header, netlist), "NAME": "bias_open",
+              "SETTINGS": settings_line(vdd, band=band, code=code, bias_fast=1), "RELTOL": f"{BIAS_RELTOL:g}",
+              "FAST_HIGH": f"{vdd:.6g}", "FAST_WAVE": "[ " + " ".join(f"{x:.6g}" for x in wave) + " ]",
+              "TSTEP": f"{BIAS_TSTEP:.3e}", "TSTOP": f"{BIAS_OPEN_AT + BIAS_AFTER + 5e-9:.6e}"}
+    log = simulate(folder, "bias_open", fill("bias_open.sp", fields), "bias_open_done")
+    figures = bias_printed(log)
+    ac = read_table(folder / "bias_open_ac.data", 3)
+    figures["tau_s"] = pole_time_constant(ac[:, 1], ac[:, 2])
+    tran = read_table(folder / "bias_open_tran.data", 3)
+    figures["step_mv"] = 1e3 * opening_step(tran[:, 0], tran[:, 1], tran[:, 2], vdd)
+    return figures
+
+
+def opening_step(t, line, fast, vdd):
+    """The line's move from just before fast falls to BIAS_AFTER after it, V; raises unless fast falls once
+    within the run and the run reaches the reading."""
+    falls = crossings(t, fast, vdd / 2, rising=False)
+    if len(falls) != 1 or crossings(t, fast, vdd / 2).size:
+        raise ValueError(f"fast crossed half the supply {len(falls)} times falling, not once")
+    if t[-1] < falls[0] + BIAS_AFTER:
+        raise ValueError(f"the run ends {(t[-1] - falls[0]) * 1e9:.1f} ns after the opening")
+    before, after = np.interp([falls[0] - 1e-9, falls[0] + BIAS_AFTER], t, line)
+    return float(after - before)
+
+
+def bias_printed(log):
+    """The bias deck's printed figures {name: value}; raises unless each is printed once as a finite number."""
+    figures = {}
+    for name in BIAS_PRINTED:
+        found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)\s*$", log)
+        if len(found) != 1:
+            raise ValueError(f"bias deck: {name} printed {len(found)} times")
+        try:
+            value = float(found[0])
+        except ValueError:
+            raise ValueError(f"bias deck: {name} = {found[0]} is no number") from None
+        if not np.isfinite(value):
+            raise ValueError(f"bias deck: {name} not finite")
+        figures[name] = value
+    return figures
+
+
+def pole_time_constant(f, transfer):
+    """1 / (2 pi f_3dB) of a low-pass: the first frequency at which |transfer| falls 3 dB under its level at the
+    lowest frequency, interpolated in log f. Raises unless the sweep starts flat and passes the -3 dB point."""
+    f, gain = np.asarray(f, float), np.abs(np.asarray(transfer, float))
+    if len(f) < 3 or np.any(np.diff(f) <= 0) or not np.all(np.isfinite(gain)) or not gain[0] > 0:
+        raise ValueError("transfer not a rising sweep of finite values")
+    gain = gain / gain[0]
+    if abs(gain[1] - 1) > 0.01:
+        raise ValueError(f"transfer not flat at {f[0]:.3g} Hz: {gain[1]:.3f} one point on")
+    below = np.flatnonzero(gain < 1 / np.sqrt(2))
+    if not len(below):
+        raise ValueError(f"transfer does not fall 3 dB by {f[-1]:.3g} Hz")
+    k = below[0]
+    x = np.log([f[k - 1], f[k]])
+    corner = np.exp(np.interp(-0.5 * np.log(2), np.log(gain[[k, k - 1]]), x[::-1]))
+    return float(1 / (2 * np.pi * corner))
+
+
+def bias_ppm(mv, hz_per_volt, f0_hz):
+    """Frequency offset, ppm, of a change of mv on the oscillator's nbias port: 1e6 K dV / f0."""
+    if not (np.isfinite(mv) and np.isfinite(hz_per_volt) and f0_hz > 0):
+        raise ValueError(f"bias step {mv} mV, K {hz_per_volt} Hz/V, f0 {f0_hz} Hz")
+    if not hz_per_volt > 0:
+        raise ValueError(f"the oscillator must speed up with nbias: K {hz_per_volt:.4g} Hz/V")
+    return 1e6 * hz_per_volt * mv * 1e-3 / f0_hz
+
+
 # PHASE NOISE AND PHASE STEPS
 
 def phase_noise_dbc(osc, offsets_hz):

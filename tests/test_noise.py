@@ -449,3 +449,86 @@ def test_dco_with_tails_refuses_a_changed_oscillator(tmp_path, monkeypatch):
     monkeypatch.setattr(noise, "ROOT", tmp_path)
     with pytest.raises(ValueError):
         noise.dco_with_tails()
+
+
+# BIAS PATH AT THE OPENING
+
+def test_bias_ppm_known_answer():
+    # 1.645 MHz/mV at 600.2 MHz: -0.307 mV is -841.4 ppm
+    assert noise.bias_ppm(-0.307, 1.645e9, 600.2e6) == pytest.approx(-841.41, abs=0.05)
+    assert noise.bias_ppm(0.02, 1.645e9, 600.2e6) == pytest.approx(54.81, abs=0.01)
+    assert noise.bias_ppm(-0.307, 1.645e9, 1200.4e6) == pytest.approx(-420.71, abs=0.05)
+
+
+def test_bias_ppm_refuses_a_bad_sensitivity():
+    for k, f0 in ((-1.645e9, 600e6), (0.0, 600e6), (1.645e9, 0.0), (np.nan, 600e6)):
+        with pytest.raises(ValueError):
+            noise.bias_ppm(-0.3, k, f0)
+
+
+BIAS_LOG = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+closed_v = 6.026621e-01
+sag_mv = -3.06802e-01
+drive_offset_mv = -3.06893e-01
+"""
+
+
+def test_bias_printed_reads_each_figure():
+    found = noise.bias_printed(BIAS_LOG)
+    assert found == {"closed_v": 0.6026621, "sag_mv": -0.306802, "drive_offset_mv": -0.306893}
+
+
+@pytest.mark.parametrize("log", [
+    BIAS_LOG.replace("sag_mv = -3.06802e-01\n", ""),
+    BIAS_LOG.replace("-3.06802e-01", "-3.06802e-01x"),
+    BIAS_LOG.replace("-3.06802e-01", "nan"),
+    BIAS_LOG + "sag_mv = -3.06802e-01\n",
+    "",
+])
+def test_bias_printed_refuses_a_missing_or_garbled_line(log):
+    with pytest.raises(ValueError):
+        noise.bias_printed(log)
+
+
+@pytest.mark.parametrize("tau", [46e-6, 4e-6])
+def test_pole_time_constant_of_a_first_order_response(tau):
+    f = np.logspace(1, 7, 121)
+    transfer = 0.997 / np.sqrt(1 + (2 * np.pi * f * tau) ** 2)
+    assert noise.pole_time_constant(f, transfer) == pytest.approx(tau, rel=0.01)
+
+
+def test_pole_time_constant_refuses_a_sweep_that_misses_the_pole():
+    f = np.logspace(1, 7, 121)
+    with pytest.raises(ValueError):
+        noise.pole_time_constant(f, 1 / np.sqrt(1 + (2 * np.pi * f * 1.0) ** 2))   # pole under the sweep
+    with pytest.raises(ValueError):
+        noise.pole_time_constant(f, 1 / np.sqrt(1 + (2 * np.pi * f * 1e-9) ** 2))  # pole above it
+    with pytest.raises(ValueError):
+        noise.pole_time_constant(f[::-1], 1 / np.sqrt(1 + (2 * np.pi * f[::-1] * 46e-6) ** 2))
+    with pytest.raises(ValueError):
+        noise.pole_time_constant(f[:2], [1.0, 0.5])
+
+
+def opening_run(step, vdd=1.2, at=10e-9):
+    t = np.arange(0, at + noise.BIAS_AFTER + 5e-9, 0.5e-9)
+    fast = np.where(t < at, vdd, 0.0)
+    line = 0.6 + np.where(t > at, step, 0.0) - 1e-3 * np.maximum(t - at, 0) / 40e-6
+    return t, line, fast
+
+
+@pytest.mark.parametrize("step", [-20e-6, 35e-6])
+def test_opening_step_known_answer(step):
+    t, line, fast = opening_run(step)
+    drift = 1e-3 * (noise.BIAS_AFTER - 0.25e-9) / 40e-6  # the crossing sits a quarter step early
+    assert noise.opening_step(t, line, fast, 1.2) == pytest.approx(step - drift, abs=0.01e-6)
+
+
+def test_opening_step_refuses_a_run_without_one_opening():
+    t, line, fast = opening_run(-20e-6)
+    with pytest.raises(ValueError):
+        noise.opening_step(t, line, np.full(len(t), 1.2), 1.2)
+    with pytest.raises(ValueError):
+        noise.opening_step(t, line, np.where((t > 20e-9) & (t < 30e-9), 1.2, fast), 1.2)
+    short = t < 50e-9
+    with pytest.raises(ValueError):
+        noise.opening_step(t[short], line[short], fast[short], 1.2)
