@@ -174,7 +174,18 @@ which ring thermal 2.56 ps, ring flicker 1.21, tails 1.52, bias line 0.16, vc 0.
 detector 0.06, sigma-delta and limit cycle 0.90 and bang-bang dither 2.62 (linearised about the run with all
 sources). The tail's ISF agrees with its static step within 0.3 dB. The bias path's bench (`bench/bias_filter_tb.sp`,
 hand runs, schematic) reads 0.349 / 0.358 / 0.383 nV/√Hz at 1 MHz at tt, ss_hot and ff_cold, an opening step of
-−62 / 0 / −186 ppm and a leakage offset of −790 / +1130 / −580 ppm that builds over 40 µs. `doc/plots/phase_noise_tt.png`
+−62 / 0 / −186 ppm and a leakage offset of −790 / +1130 / −580 ppm that builds over 40 µs. The model bench
+now measures the same three figures at its corner and the loop model runs with them (`bench/noise/bias_open.sp`
+at the noise run's band and code, ring held: the line with the bypass closed and open from two operating points,
+the step 100 ns after `fast` falls, the time constant from the line's −3 dB point against the filter's driver;
+ppm through the static step on nbias). Hand runs at the bands and codes of the CI run of 4bfcc01 (schematic) read
+a step of −17.4 / −1.1 / −65.2 µV, a settled offset of −0.307 / +1.192 / −0.211 mV and 46.4 / 50.6 / 36.5 µs at
+tt, ss_hot (band 197, code 64: no CI run has reached its noise part) and ff_cold, that is −47.8 and −841 ppm at
+tt and −191.6 and −621 ppm at ff_cold (a 300 µs transient at tt settles with a fitted 46.4 µs). The step needs a reltol of
+1e-4: the default read −20.4 µV at tt. With these figures the model alone (`bench/model.py --reuse`) on that CI run's tables and noise reads
+lock_us 25.4 / 22.8 / 22.8 and bw_mhz 2.27 / 2.89 / 1.76 at tt, 29.2 / 22.8 / 24.1 and 2.01 / 2.63 / 2.76 at
+ff_cold (N = 8 / 10 / 12; with the figures at 0, 26.0 / 22.8 / 23.5, 2.31 / 3.00 / 1.71, 29.9 / 23.5 / 23.5 and
+2.34 / 3.31 / 2.85). `doc/plots/phase_noise_tt.png`
 is the noise part's hand run before the filter (bias line at −87.4 dBc/Hz) and is not redrawn for this tree.
 
 
