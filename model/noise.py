@@ -677,7 +677,7 @@ def hajimiri(ring, x, sensitivity, residual, white, flicker, capacitance):
 
 BIAS_OPEN_AT = 10e-9
 BIAS_EDGE = 100e-12
-BIAS_AFTER = 100e-9         # the step read this long after the opening: the leakage moves the line by 0.25 % of its sag in that time (40 us)
+BIAS_AFTER = 100e-9         # the step read this long after the opening, when the leakage has moved the line by a quarter per cent of its sag (tau 40 us)
 BIAS_TSTEP = 0.5e-9
 BIAS_RELTOL = 1e-4          # the step is some 20 uV on 0.6 V: 1e-5 reads it within 0.3 uV at tt, the default 3 uV off
 BIAS_PRINTED = ("closed_v", "sag_mv", "drive_offset_mv")

@@ -212,6 +212,10 @@ and stand in `signoff/pending` or in the README's results where they touch a row
   2868 ppm/mV (band 78 tt, 197 ss_hot, 43 ff_cold) that is −790, +1130 and −580 ppm in all and under 0.5 ppm a
   cycle; at ff, 1.14 V, 125 °C, band 197 runs at 886 MHz and reads 871 ppm/mV (−1150 ppm, 0.9 ppm a cycle), and
   its 600 MHz band was not stepped. Thick-oxide bank mirrors or a leakage-free buffer would remove it.
+- The opening's step is some 20 µV on a 0.6 V line, under the transient's default tolerance: the model bench's
+  bias deck (`bench/noise/bias_open.sp`, band 77, code 60, tt, hand run) read −20.4 µV at the default reltol and
+  −17.4 and −17.2 µV at 1e-4 and 1e-5; at 1e-6 the operating point failed source stepping. The deck runs at 1e-4.
+  `bench/bias_filter_tb.sp` still runs at the default.
 
 ## Phase buffers and dividers
 
