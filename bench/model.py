@@ -106,9 +106,11 @@ def bias_figures(folder, corner, osc, band, code, log):
     path = noise.bias_path(folder, corner.header, corner.netlist, corner.vdd, band, code)
     k, f0 = osc["gains"]["nbias"], osc["f_hz"]
     figures = {"bias_open_ppm": noise.bias_ppm(path["step_mv"], k, f0),
-               "bias_sag_ppm": noise.bias_ppm(path["sag_mv"], k, f0), "bias_tau_s": path["tau_s"]}
+               "bias_sag_ppm": noise.bias_ppm(path["sag_mv"], k, f0), "bias_tau_s": path["tau_s"],
+               "bias_frozen_ppm": noise.bias_ppm(path["frozen_mv"], k, f0)}
     log(f"bias path at band {band}, code {code}, ring held: line {path['closed_v'] * 1e3:.1f} mV, step at the opening"
-        f" {path['step_mv'] * 1e3:+.1f} uV ({figures['bias_open_ppm']:+.1f} ppm), open and settled"
+        f" {path['step_mv'] * 1e3:+.1f} uV ({figures['bias_open_ppm']:+.1f} ppm) and {path['frozen_mv'] * 1e3:.1f} uV rms"
+        f" frozen ({figures['bias_frozen_ppm']:.1f} ppm rms, drawn at each opening), open and settled"
         f" {path['sag_mv']:+.3f} mV ({figures['bias_sag_ppm']:+.0f} ppm) against closed, time constant"
         f" {path['tau_s'] * 1e6:.1f} us (-3 dB of the line against the driver); at {k / 1e9:.3f} MHz/mV,"
         f" {f0 / 1e6:.1f} MHz")

@@ -394,7 +394,7 @@ def locked(plant, n, gains, noise, cycles, seed, band, word, probe=None, settle=
 def handover_point(plant, n, gains=None):
     """Band and word that a noiseless SEARCH and FREQ hand to the bang-bang gears."""
     from dataclasses import replace
-    quiet = Plant(replace(plant.tables, bbpd_sigma_s=0.0))
+    quiet = Plant(replace(plant.tables, bbpd_sigma_s=0.0, bias_frozen_ppm=0.0))
     gains = gains or Gains(k=n // 2, share=0).fill(plant.tables.fine_ppm)
     model = Loop(quiet, n, gains)
     model.search()
@@ -407,7 +407,7 @@ def lock_point(plant, n, gains=None):
     """Band and word at the lock flag of a noiseless cold start: the chip's lock code. FREQ alone hands over
     a word some hundreds of ppm off, which NARROW's small steps would take thousands of cycles to pull in."""
     from dataclasses import replace
-    quiet = Plant(replace(plant.tables, bbpd_sigma_s=0.0))
+    quiet = Plant(replace(plant.tables, bbpd_sigma_s=0.0, bias_frozen_ppm=0.0))
     gains = gains or Gains(k=n // 2, share=0).fill(plant.tables.fine_ppm)
     model = Loop(quiet, n, gains)
     if model.cold_start(0.0) is None:

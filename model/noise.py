@@ -685,8 +685,9 @@ BIAS_PRINTED = ("closed_v", "sag_mv", "drive_offset_mv")
 
 def bias_path(folder, header, netlist, vdd, band, code):
     """The line's settled offset with the bypass open against closed (sag_mv), its step BIAS_AFTER after the
-    opening (step_mv), the driver's offset from the open line (drive_offset_mv), the closed line (closed_v) and
-    the filter's time constant (tau_s) from the -3 dB point of nbias_q against the driver."""
+    opening (step_mv), the noise that the opening freezes (frozen_mv, rms), the driver's offset from the open line
+    (drive_offset_mv), the closed line (closed_v) and the filter's time constant (tau_s) from the -3 dB point of
+    nbias_q against the driver."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     wave = [0.0, vdd, BIAS_OPEN_AT, vdd, BIAS_OPEN_AT + BIAS_EDGE, 0.0]
@@ -700,7 +701,25 @@ def bias_path(folder, header, netlist, vdd, band, code):
     figures["tau_s"] = pole_time_constant(ac[:, 1], ac[:, 2])
     tran = read_table(folder / "bias_open_tran.data", 3)
     figures["step_mv"] = 1e3 * opening_step(tran[:, 0], tran[:, 1], tran[:, 2], vdd)
+    closed = read_table(folder / "bias_open_closed.data", 2)
+    opened = read_table(folder / "bias_open_open.data", 2)
+    if closed.shape != opened.shape or not np.allclose(closed[:, 0], opened[:, 0]):
+        raise ValueError("bias deck: the closed and open noise runs differ in frequency")
+    figures["frozen_mv"] = 1e3 * frozen_noise(closed[:, 0], closed[:, 1], opened[:, 1])
     return figures
+
+
+def frozen_noise(f, closed, opened):
+    """Rms of the noise that the opening freezes, V: the closed line's spectrum beyond the open one's (V/rtHz),
+    integrated over f. Where the open line is the noisier (the filter's own resistor, near its pole) nothing
+    is frozen."""
+    f, closed, opened = (np.asarray(x, float) for x in (f, closed, opened))
+    if len(f) < 3 or np.any(np.diff(f) <= 0) or not (np.all(np.isfinite(closed)) and np.all(np.isfinite(opened))):
+        raise ValueError("noise spectra not rising sweeps of finite values")
+    if np.any(closed < 0) or np.any(opened < 0):
+        raise ValueError("a noise spectrum below zero")
+    excess = np.clip(closed ** 2 - opened ** 2, 0.0, None)
+    return float(np.sqrt(np.trapezoid(excess, f)))
 
 
 def opening_step(t, line, fast, vdd):

@@ -25,6 +25,7 @@ class Tables:
     bias_open_ppm: float = 0.0  # frequency step when the bypass opens
     bias_sag_ppm: float = 0.0   # where the filtered node settles against the bypassed one (gate leakage)
     bias_tau_s: float = 40e-6   # filter time constant
+    bias_frozen_ppm: float = 0.0  # rms of the bias noise that the opening freezes, drawn at each opening
 
     def __post_init__(self):
         band = np.asarray(self.band_hz, float)
@@ -39,8 +40,8 @@ class Tables:
         scalars = (self.prop_ppm, self.dac_tau_s, self.bbpd_offset_s, self.bbpd_sigma_s)
         if not all(np.isfinite(scalars)) or self.prop_ppm == 0 or self.dac_tau_s <= 0 or self.bbpd_sigma_s < 0:
             raise ValueError(f"bad scalar figures {scalars}")
-        bias = (self.bias_open_ppm, self.bias_sag_ppm, self.bias_tau_s)
-        if not all(np.isfinite(bias)) or self.bias_tau_s <= 0:
+        bias = (self.bias_open_ppm, self.bias_sag_ppm, self.bias_tau_s, self.bias_frozen_ppm)
+        if not all(np.isfinite(bias)) or self.bias_tau_s <= 0 or self.bias_frozen_ppm < 0:
             raise ValueError(f"bad bias path figures {bias}")
         object.__setattr__(self, "band_hz", band)
         object.__setattr__(self, "fine_ppm", fine)
@@ -81,6 +82,7 @@ class Tables:
             "fine_bands": {str(b): [round(float(p), 2) for p in c] for b, c in self.fine_bands.items()},
             "prop_bands": {str(b): round(v, 2) for b, v in self.prop_bands.items()},
             "bias_open_ppm": self.bias_open_ppm, "bias_sag_ppm": self.bias_sag_ppm, "bias_tau_s": self.bias_tau_s,
+            "bias_frozen_ppm": self.bias_frozen_ppm,
         }, indent=1) + "\n"
 
     @classmethod
@@ -93,7 +95,7 @@ class Tables:
                    float(data["dac_tau_s"]), float(data["bbpd_offset_s"]), float(data["bbpd_sigma_s"]),
                    data.get("source", {}), data.get("fine_bands", {}), data.get("prop_bands", {}),
                    float(data.get("bias_open_ppm", 0.0)), float(data.get("bias_sag_ppm", 0.0)),
-                   float(data.get("bias_tau_s", 40e-6)))
+                   float(data.get("bias_tau_s", 40e-6)), float(data.get("bias_frozen_ppm", 0.0)))
 
 
 def load_tables(path):
@@ -116,13 +118,18 @@ class Plant:
         self.bias_ppm = 0.0       # frequency offset of the filtered node against nbias
 
     # BIAS PATH
-    # Open, the filtered node starts bias_open_ppm off (the switch's charge and the noise it froze) and settles
-    # towards bias_sag_ppm (the leakage of the gates behind the resistor) with the filter's time constant.
+    # Open, the filtered node starts bias_open_ppm off (the switch's charge) plus a draw of the noise it froze,
+    # and settles towards bias_sag_ppm (the leakage of the gates behind the resistor) with the filter's time
+    # constant.
 
     def open_bias(self, settled=False):
         if self.bias_fast:
             self.bias_fast = False
-            self.bias_ppm = self.tables.bias_sag_ppm if settled else self.tables.bias_open_ppm
+            if settled:
+                self.bias_ppm = self.tables.bias_sag_ppm
+            else:
+                frozen = self.tables.bias_frozen_ppm
+                self.bias_ppm = self.tables.bias_open_ppm + (self.rng.normal(0.0, frozen) if frozen > 0 else 0.0)
 
     def close_bias(self):
         self.bias_fast = True

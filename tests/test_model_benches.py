@@ -133,7 +133,8 @@ def test_shipped_narrow_gains_follow_the_narrow_ppm():
 
 
 def test_bias_figures_in_ppm_of_the_noise_run(monkeypatch):
-    path = {"closed_v": 0.6027, "sag_mv": -0.307, "step_mv": 0.0174, "drive_offset_mv": -0.307, "tau_s": 46e-6}
+    path = {"closed_v": 0.6027, "sag_mv": -0.307, "step_mv": 0.0174, "drive_offset_mv": -0.307, "tau_s": 46e-6,
+            "frozen_mv": 0.0441}
     monkeypatch.setattr(model.noise, "bias_path", lambda *args: dict(path))
     corner = type("Corner", (), {"header": "h", "netlist": "n", "vdd": 1.2})()
     osc = {"gains": {"nbias": 1.645e9}, "f_hz": 600.2e6}
@@ -141,6 +142,7 @@ def test_bias_figures_in_ppm_of_the_noise_run(monkeypatch):
     assert figures["bias_sag_ppm"] == pytest.approx(-841.41, abs=0.05)
     assert figures["bias_open_ppm"] == pytest.approx(47.69, abs=0.01)
     assert figures["bias_tau_s"] == 46e-6
+    assert figures["bias_frozen_ppm"] == pytest.approx(120.87, abs=0.01)
     osc["gains"]["nbias"] = -1.645e9
     with pytest.raises(ValueError):
         model.bias_figures(Path("bias"), corner, osc, 77, 60, lambda text: None)

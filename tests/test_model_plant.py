@@ -232,18 +232,33 @@ def test_bias_opens_once_and_settled_starts_at_the_sag():
     assert locked.bias_ppm == -100.0
 
 
+def test_frozen_bias_noise_is_drawn_at_each_opening_about_the_step():
+    tables = replace(bias_tables(100.0, -50.0), bias_frozen_ppm=120.0)
+    steps = []
+    for seed in range(400):
+        plant = Plant(tables, seed)
+        plant.open_bias()
+        steps.append(plant.bias_ppm)
+    assert np.mean(steps) == pytest.approx(100.0, abs=20.0)
+    assert np.std(steps) == pytest.approx(120.0, rel=0.12)
+    # settled, as a locked run starts, the frozen part has gone
+    plant = Plant(tables, 1)
+    plant.open_bias(settled=True)
+    assert plant.bias_ppm == -50.0
+
+
 def test_bias_fields_round_trip_and_default():
-    again = Tables.from_json(bias_tables(250.0, -20.0, 60e-6).to_json())
-    assert (again.bias_open_ppm, again.bias_sag_ppm, again.bias_tau_s) == (250.0, -20.0, 60e-6)
+    again = Tables.from_json(replace(bias_tables(250.0, -20.0, 60e-6), bias_frozen_ppm=80.0).to_json())
+    assert (again.bias_open_ppm, again.bias_sag_ppm, again.bias_tau_s, again.bias_frozen_ppm) == (250.0, -20.0, 60e-6, 80.0)
     data = json.loads(nominal_tables().to_json())
-    for key in ("bias_open_ppm", "bias_sag_ppm", "bias_tau_s"):
+    for key in ("bias_open_ppm", "bias_sag_ppm", "bias_tau_s", "bias_frozen_ppm"):
         data.pop(key)
     old = Tables.from_json(json.dumps(data))
-    assert (old.bias_open_ppm, old.bias_sag_ppm, old.bias_tau_s) == (0.0, 0.0, 40e-6)
+    assert (old.bias_open_ppm, old.bias_sag_ppm, old.bias_tau_s, old.bias_frozen_ppm) == (0.0, 0.0, 40e-6, 0.0)
 
 
 @pytest.mark.parametrize("change", [dict(bias_tau_s=0.0), dict(bias_tau_s=-1e-6), dict(bias_open_ppm=np.nan),
-                                    dict(bias_sag_ppm=np.inf)])
+                                    dict(bias_sag_ppm=np.inf), dict(bias_frozen_ppm=-1.0)])
 def test_bad_bias_figures_fail(change):
     with pytest.raises(ValueError):
         replace(linear_tables(), **change)

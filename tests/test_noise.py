@@ -532,3 +532,23 @@ def test_opening_step_refuses_a_run_without_one_opening():
     short = t < 50e-9
     with pytest.raises(ValueError):
         noise.opening_step(t[short], line[short], fast[short], 1.2)
+
+
+def test_frozen_noise_known_answer():
+    # 10 nV/rtHz flat to 10 MHz beyond an open line of 6 nV/rtHz: sqrt((1e-16 - 3.6e-17) * 1e7) = 25.3 uV
+    f = np.linspace(0, 1e7, 1001)
+    closed, opened = np.full_like(f, 10e-9), np.full_like(f, 6e-9)
+    assert noise.frozen_noise(f, closed, opened) == pytest.approx(25.30e-6, rel=1e-3)
+    # the open line the noisier: nothing frozen, not a negative power
+    assert noise.frozen_noise(f, opened, closed) == 0.0
+
+
+@pytest.mark.parametrize("spectra", [
+    (np.array([1.0, 2.0]), np.ones(2), np.ones(2)),                       # too short
+    (np.array([3.0, 2.0, 1.0]), np.ones(3), np.ones(3)),                  # falling frequency
+    (np.array([1.0, 2.0, 3.0]), np.array([1.0, np.nan, 1.0]), np.ones(3)),
+    (np.array([1.0, 2.0, 3.0]), np.ones(3), np.array([1.0, -1.0, 1.0])),
+])
+def test_frozen_noise_refuses_bad_spectra(spectra):
+    with pytest.raises(ValueError):
+        noise.frozen_noise(*spectra)
