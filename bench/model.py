@@ -46,9 +46,9 @@ JITTER_N = 12
 # but the integral's peaking doubles the locked error there (43 to 53 ps rms); 8 ppm loses lock there (settings
 # and noise of the CI run of 35b5885).
 SHIPPED = {
-    8: dict(k=4, share=0),
-    10: dict(k=4, share=0),
-    12: dict(k=4, share=0),
+    8: dict(k=3, share=2),
+    10: dict(k=2, share=4),
+    12: dict(k=2, share=14),
 }
 NARROW_PPM = 5.0
 WIDE_PPM = 12.0

@@ -192,9 +192,9 @@ crossings. Findings Q1 to Q11 follow. Figures are schematic unless they say mode
        bench runs the loop only where its target code lies within codes 16 to 111. A transconductor (vc through
        150 kΩ into a held PMOS diode, copied into the tails) gave 1.09 to 1.24 : 1 in a hand deck but lagged the
        band bench by up to 4 band steps and the DAC's settling, and was taken out (``doc/failures.md``).
-     - Band bench's ``slope_ratio_b64`` and ``slope_ratio_b255`` over codes 16 to 111 (sign-off run of the
-       working tree before CI, schematic): 4.28 at band 64 and a falling region at band 255 (down to −61.7 ppm a
-       code) at tt, 3.29 and a falling region (down to −4.5 ppm a code) at ss_hot, 3.35 and 3.73 at ff_cold.
+     - Band bench's ``slope_ratio_b64`` and ``slope_ratio_b255`` over codes 16 to 111 (CI run of 4bfcc01, with
+       the bias filter, schematic): 4.10 and 12.60 at tt (down to 19 ppm a code at band 255), 2.12 and 5.44 at
+       ss_hot, 2.74 and 3.08 at ff_cold. The gains in ppm (GAIN0 to GAIN7) carry the slope per group of 16 codes.
        Pending (``osc_q4_slope``).
    * - Q5
      - The proportional step changed sign near band 171, and ss_hot locked at band 201.
@@ -202,10 +202,12 @@ crossings. Findings Q1 to Q11 follow. Figures are schematic unless they say mode
      - Each half of the unit is steered between its tail and a dump, with a dummy half on the tail when the real
        one is dumped; slices grow with the segment; the dumped halves sit on a node that an amplifier holds at
        the mean of the two tails.
-     - Band bench's ``prop_ppm_b64`` to ``prop_ppm_b255`` (``signoff sim`` of the band bench on the trimmed bits
-       and 41 µA bias, schematic): 176 to 224 ppm at tt, 122 to 195 at ss_hot and 298 to 389 at ff_cold, against
-       180 to 220; ``make kick`` (``bench/prop_kick.py``) at bands 0, 64 and 255 of the three corners: kicks at
-       each change of q −0.53 to +1.14 ps, and −28.6 ppm (reversed) at band 0 of ss_hot, where no target lies.
+     - Band bench's ``prop_ppm_b0`` to ``prop_ppm_b255`` (CI run of 4bfcc01, with the bias filter, schematic):
+       128 to 207 ppm at tt, −37 (band 0, reversed, where no target lies) to 189 at ss_hot, 172 to 384 at
+       ff_cold, against 180 to 220; ``make kick`` (``bench/prop_kick.py``, before the filter) at bands 0, 64 and
+       255 of the three corners: kicks at each change of q −0.53 to +1.14 ps. The spread is not mended and no
+       calibration absorbs it: the narrow windows are set per N so that the bandwidth holds 0.5 to 2 MHz at the
+       three corners with it (R7).
        Pending (``osc_q5_step``).
    * - Q6
      - Band 0 did not start at the crossings and sat at threshold at ss_hot.
