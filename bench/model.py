@@ -268,7 +268,8 @@ def worst_lock_us(times):
 
 
 def narrow_figures(tables, n, corner_noise_model, seed=1):
-    """Bandwidth, random jitter and the noiseless limit cycle of NARROW at the lock point. The bandwidth is
+    """Bandwidth, random jitter and the noiseless limit cycle of NARROW at the lock point, with the word settled
+    to the bias path's sag (loop.settled_word). The bandwidth is
     the jitter transfer from a small white probe on the reference edges, on top of every noise source, so
     that the detector's gain is the one that the corner's noise sets. The transfer is read in third-octave
     bands of a run of BW_CYCLES and its -3 dB point from a fit near the crossing (model/loop.py bandwidth()):
@@ -276,6 +277,7 @@ def narrow_figures(tables, n, corner_noise_model, seed=1):
     plant = Plant(tables, seed)
     gains = shipped_gains(n)
     band, word = loop.lock_point(plant, n, gains)
+    word = loop.settled_word(plant, n, gains, band, word)
     errors, _, _ = loop.locked(plant, n, gains, corner_noise_model, 8192, seed, band, word)
     probe_rms = PROBE_SHARE * float(np.std(errors))
     probe = np.random.default_rng(seed + 1000).normal(0, probe_rms, BW_CYCLES)

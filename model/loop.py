@@ -416,6 +416,23 @@ def lock_point(plant, n, gains=None):
     return model.band, model.word()
 
 
+SETTLED_CYCLES = 8192     # noiseless locked cycles to the settled word: the bias sag moved tt's N = 12 word by 14
+                          # LSB, which a noiseless loop took about 3000 cycles to follow
+
+
+def settled_word(plant, n, gains, band, word, cycles=SETTLED_CYCLES):
+    """The word of a noiseless locked run from the lock flag's word once the bias path sits at its sag: the
+    chip's code long after the flag, which comes inside the filter's time constant. Raises unless the word
+    holds within 2 LSB over the last 1024 cycles."""
+    from dataclasses import replace
+    quiet = Plant(replace(plant.tables, bbpd_sigma_s=0.0, bias_frozen_ppm=0.0))
+    words = locked(quiet, n, gains, Noise(), cycles, 1, band, word, settle=0)[2][-1024:]
+    if words.max() - words.min() > 2:
+        raise RuntimeError(f"N = {n}: the noiseless locked word still moves {words.min():.0f} to {words.max():.0f}"
+                           f" after {cycles} cycles")
+    return int(round(float(np.median(words))))
+
+
 def spectrum(x, y, segment=2048):
     """Welch cross spectrum of two sequences (one sample a reference cycle), Hann window, half overlap."""
     window = np.hanning(segment)

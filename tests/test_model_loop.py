@@ -330,3 +330,16 @@ def test_opening_step_past_the_gear_times_out_wide_then_fails():
     model, cycles = bias_start(20000.0)
     # WIDE's timeout, one retry from SEARCH, the same again: CAL_FAIL
     assert cycles is None and model.failures == ["WIDE", "WIDE"]
+
+
+@pytest.mark.parametrize("sag_ppm", [-800.0, 800.0])
+def test_settled_word_follows_the_bias_sag(sag_ppm):
+    # the lock flag comes inside the filter's time constant; the settled word has taken up the whole sag
+    tables = replace(nominal_tables(), bias_sag_ppm=sag_ppm, bias_tau_s=40e-6, bbpd_sigma_s=0.0)
+    gains = loop.Gains(k=3, share=0, narrow_ppm=5.0).fill(tables.fine_ppm)
+    band, word = loop.lock_point(Plant(tables), 12, gains)
+    settled = loop.settled_word(Plant(tables), 12, gains, band, word)
+    # a slower line (sag < 0) needs a higher word, a faster one a lower word
+    assert (settled > word) if sag_ppm < 0 else (settled < word)
+    errors = loop.locked(Plant(tables), 12, gains, loop.Noise(), 2048, 1, band, settled, settle=0)[0]
+    assert np.std(errors) < 5e-12
