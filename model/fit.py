@@ -116,8 +116,9 @@ def monotone_cubic(x, y, at):
 
 BAND_STEP, BAND_SETTLE = 12e-9, 4e-9
 # The lowest segment levels run near 190 MHz at ss_hot and 270 MHz at tt: an 8 ns window holds two rising
-# edges there, which oscillator_frequencies reads as a band that does not run. Those levels step for 30 ns.
-SLOW_SEGMENTS, SLOW_STEP = 3, 30e-9
+# edges there, which oscillator_frequencies reads as a band that does not run; level 3 read 287.7 MHz under
+# level 2 at ss_hot at 12 ns (CI runs of 1276886 and 4bfcc01). The four lowest levels step for 30 ns.
+SLOW_SEGMENTS, SLOW_STEP = 4, 30e-9
 PROP_STEP, PROP_SETTLE = 20e-9, 4e-9
 PROP_STATES = (1, 0, 1, 0, 1, 0, 1, 0)
 FINE_STEP, FINE_SETTLE = 12e-9, 3e-9
