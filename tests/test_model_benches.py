@@ -90,6 +90,8 @@ def oscillator(thermal_dbc, flicker_corner=1e6):
 def test_noise_by_source_puts_the_oscillator_where_it_was_added(monkeypatch, thermal_dbc):
     from model import loop
     from model.plant import Plant, nominal_tables
+    # a window of 4 d2 cycles, whose loop tracks the oscillator well past its dither, whatever window ships
+    monkeypatch.setitem(model.SHIPPED, 12, dict(k=4, share=0))
     tables = nominal_tables()
     band, word = loop.lock_point(Plant(tables), 12, model.shipped_gains(12))
     result = {"band": band, "word": word, "transfer_f_hz": [1e5, 1e7], "transfer_gain": [1.0, 0.1]}
