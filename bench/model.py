@@ -276,8 +276,8 @@ def narrow_figures(tables, n, corner_noise_model, seed=1):
     seeds 1 to 4 then agree within 8 % at tt and ff_cold."""
     plant = Plant(tables, seed)
     gains = shipped_gains(n)
-    band, word = loop.lock_point(plant, n, gains)
-    word = loop.settled_word(plant, n, gains, band, word)
+    band, word, bias_ppm = loop.lock_state(plant, n, gains)
+    word = loop.settled_word(plant, n, gains, band, word, bias_ppm)
     errors, _, _ = loop.locked(plant, n, gains, corner_noise_model, 8192, seed, band, word)
     probe_rms = PROBE_SHARE * float(np.std(errors))
     probe = np.random.default_rng(seed + 1000).normal(0, probe_rms, BW_CYCLES)

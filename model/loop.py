@@ -18,9 +18,10 @@ SEARCH_START_BAND = 128
 SEARCH_SETTLE = 4        # cycles after a band change before counting
 SEARCH_COUNTS = (32, 32, 32, 32, 64, 64, 64, 64)
 COUNT_LATENCY = 2        # the sampled d2 counter passes two flops
-FREQ_TIMEOUT = 512
+FREQ_TIMEOUT = 1024
 FREQ_GAIN = 1 << 14      # accumulator LSBs of word a d2 count of phase (256 word LSBs)
-FREQ_WINDOW = 256        # cycles averaged for the hand-over word
+FREQ_WINDOW = 512        # cycles averaged for the hand-over word: at 256 a d2 count in it was 1000 ppm at N = 8,
+                         # and a word 1500 ppm off set WIDE ringing past its timeout at ss_hot (doc/failures.md)
 FREQ_SPAN = 1            # d2 counts the phase may wander within a window
 FREQ_SLOPE = 8           # half-window phase sums may differ by FREQ_SLOPE N/2
 FREQ_RAIL = 64           # word on a rail this long: saturated
@@ -403,9 +404,8 @@ def handover_point(plant, n, gains=None):
     return model.band, model.word()
 
 
-def lock_point(plant, n, gains=None):
-    """Band and word at the lock flag of a noiseless cold start: the chip's lock code. FREQ alone hands over
-    a word some hundreds of ppm off, which NARROW's small steps would take thousands of cycles to pull in."""
+def lock_state(plant, n, gains=None):
+    """Band, word and the bias path's offset (ppm) at the lock flag of a noiseless cold start."""
     from dataclasses import replace
     quiet = Plant(replace(plant.tables, bbpd_sigma_s=0.0, bias_frozen_ppm=0.0))
     gains = gains or Gains(k=n // 2, share=0).fill(plant.tables.fine_ppm)
@@ -413,24 +413,45 @@ def lock_point(plant, n, gains=None):
     if model.cold_start(0.0) is None:
         raise RuntimeError(f"N = {n}: a noiseless cold start ends without lock ({', '.join(model.failures)},"
                            f" band {model.band})")
-    return model.band, model.word()
+    return model.band, model.word(), quiet.bias_ppm
 
 
-SETTLED_CYCLES = 8192     # noiseless locked cycles to the settled word: the bias sag moved tt's N = 12 word by 14
-                          # LSB, which a noiseless loop took about 3000 cycles to follow
+def lock_point(plant, n, gains=None):
+    """Band and word at the lock flag of a noiseless cold start: the chip's lock code. FREQ alone hands over
+    a word some hundreds of ppm off, which NARROW's small steps would take thousands of cycles to pull in."""
+    return lock_state(plant, n, gains)[:2]
 
 
-def settled_word(plant, n, gains, band, word, cycles=SETTLED_CYCLES):
-    """The word of a noiseless locked run from the lock flag's word once the bias path sits at its sag: the
-    chip's code long after the flag, which comes inside the filter's time constant. Raises unless the word
-    holds within 2 LSB over the last 1024 cycles."""
+SETTLED_TAUS = 6          # the bias path's time constants that the settled word waits
+
+
+def settled_word(plant, n, gains, band=None, word=None, bias_ppm=None):
+    """The word of a noiseless locked run once the bias path has settled to its sag: the chip's code long after
+    the lock flag, which comes inside the filter's time constant. The run starts from the lock flag's band,
+    word and bias offset (lock_state) and lets the line drift on as the chip's does, which the narrow integral
+    tracks; a step of the whole sag at once would set the loop ringing instead. Raises unless the word holds
+    within 2 LSB over the last 1024 cycles."""
     from dataclasses import replace
+    if band is None:
+        band, word, bias_ppm = lock_state(plant, n, gains)
     quiet = Plant(replace(plant.tables, bbpd_sigma_s=0.0, bias_frozen_ppm=0.0))
-    words = locked(quiet, n, gains, Noise(), cycles, 1, band, word, settle=0)[2][-1024:]
-    if words.max() - words.min() > 2:
-        raise RuntimeError(f"N = {n}: the noiseless locked word still moves {words.min():.0f} to {words.max():.0f}"
+    model = Loop(quiet, n, gains)
+    model.band = band
+    quiet.open_bias()
+    quiet.bias_ppm = bias_ppm
+    model.set_word(word)
+    model.dac = model.sdm_step(word)
+    model.vc = float(model.dac)
+    cycles = max(int(np.ceil(SETTLED_TAUS * plant.tables.bias_tau_s / T_REF)), 8192)
+    words = np.empty(cycles)
+    for k in range(cycles):
+        model.bang_bang("NARROW")
+        words[k] = model.word()
+    tail = words[-1024:]
+    if tail.max() - tail.min() > 2:
+        raise RuntimeError(f"N = {n}: the noiseless locked word still moves {tail.min():.0f} to {tail.max():.0f}"
                            f" after {cycles} cycles")
-    return int(round(float(np.median(words))))
+    return int(round(float(np.median(tail))))
 
 
 def spectrum(x, y, segment=2048):

@@ -46,11 +46,11 @@ module gv_seq (
   localparam int SEARCH_LONG     = 64;    // count length, last four steps
   localparam int SEARCH_TIMEOUT  = 512;
   localparam int FREQ_GAIN_SHIFT = 14;    // 256 word LSB per d2 count of phase
-  localparam int FREQ_WINDOW     = 256;   // hand-over average
+  localparam int FREQ_WINDOW     = 512;   // hand-over average: a d2 count in it is 500 ppm at N = 8
   localparam int FREQ_SPAN       = 1;     // d2 counts of phase the window may wander
-  localparam int FREQ_SLOPE      = 8;     // half-window phase sums within 8 N/2: 0.05 %
+  localparam int FREQ_SLOPE      = 8;     // half-window phase sums within 8 N/2: 0.012 %
   localparam int FREQ_RAIL       = 64;    // word on a rail this long: saturated
-  localparam int FREQ_TIMEOUT    = 512;
+  localparam int FREQ_TIMEOUT    = 1024;
   localparam int ALIGN_CYCLES    = 5;     // ring held from the second, released on the last
   localparam int PULL_TIMEOUT    = 1536;  // 10 ns of phase (a return from holdover) at 7 ps a cycle
   localparam int WIDE_WINDOW     = 32;

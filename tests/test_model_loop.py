@@ -337,8 +337,10 @@ def test_settled_word_follows_the_bias_sag(sag_ppm):
     # the lock flag comes inside the filter's time constant; the settled word has taken up the whole sag
     tables = replace(nominal_tables(), bias_sag_ppm=sag_ppm, bias_tau_s=40e-6, bbpd_sigma_s=0.0)
     gains = loop.Gains(k=3, share=0, narrow_ppm=5.0).fill(tables.fine_ppm)
-    band, word = loop.lock_point(Plant(tables), 12, gains)
-    settled = loop.settled_word(Plant(tables), 12, gains, band, word)
+    band, word, bias_ppm = loop.lock_state(Plant(tables), 12, gains)
+    # the flag came before the line settled
+    assert abs(bias_ppm) < 0.9 * abs(sag_ppm)
+    settled = loop.settled_word(Plant(tables), 12, gains, band, word, bias_ppm)
     # a slower line (sag < 0) needs a higher word, a faster one a lower word
     assert (settled > word) if sag_ppm < 0 else (settled < word)
     errors = loop.locked(Plant(tables), 12, gains, loop.Noise(), 2048, 1, band, settled, settle=0)[0]
