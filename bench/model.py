@@ -29,18 +29,20 @@ JITTER_N = 12
 
 # SHIPPED SETTINGS, one per N at every corner: narrow window k and the share of cycles that use k + 1,
 # and the gear steps in ppm
-# The bang-bang gain follows 1 / (detector input rms), and the input follows how much of the ring's flicker the
-# proportional correction leaves untracked. With the ring's noise runs clear of the bias recovery and the bias
-# generator's PMOS pair at 4 um, the flicker corner is 3.65 MHz at tt, 3.4 MHz at ff_cold and 70 kHz at ss_hot
-# (model/noise.py on the CI run of c06c138's lock bands). On that run's tables with that noise (narrow_figures,
-# 2^20 probe cycles), bw_mhz and rj_ps at tt / ff_cold / ss_hot:
-#   N = 8:  k 2.625: 0.49 at tt (57 ps); k 3: 0.60; k 3.5: 0.75 / 1.17 / 1.33; k 4 (whole period): 0.86 / 1.49 / 1.62
-#   N = 10: k 2.5: 0.65 at tt; k 4: 1.18 / 1.68 / 1.56; k 4.5: 1.49 / 2.14 / 2.00; k 5: 2.03 at tt
-#   N = 12: k 3.25: 0.74 at tt, 26.2 ps; k 3.75: 0.89, 15.8 ps / 1.79 / 2.13; k 4: 0.96, 13.4 ps / 1.98 / 2.38;
-#           k 4.5: 1.18 / 2.38 / 2.99; k 5: 1.35, 7.3 ps / 2.92 / 3.62
-# N = 8 and 10 ship k = 4, inside 0.5 to 2 MHz at the three corners. At N = 12 no window holds both the jitter
-# row at tt (k 4 and up) and the bandwidth at the quiet ss_hot (k 3.75 already reads 2.13): k = 4 ships, and
-# ss_hot's 2.38 MHz stands in signoff/pending until the corners' flicker is alike.
+# The bang-bang gain follows 1 / (detector input rms). With the bias line behind its filter the input at k = 4
+# fell to 3 to 6 ps rms and N = 8 and 10 ran at 2.3 to 3.3 MHz at tt and ff_cold (CI run of 4bfcc01). Refitted
+# on that run's tables and noise at tt and ff_cold and on an ss_hot model run (signoff sim, tree of d070685 with
+# the four slow segment levels of model/fit.py), each with the bias path's step, sag, time constant and frozen
+# noise from bench/noise/bias_open.sp at its noise band (hand runs), narrow_figures at 2^20 probe cycles,
+# bw_mhz at tt / ff_cold / ss_hot:
+#   N = 8:  k 3.125: 1.50 / 1.36 / 1.17; k 4: 2.25 / 2.04 / 1.78
+#   N = 10: k 2.25: 1.32 / 1.33 / 0.93; k 3: 1.82 / 1.87 / 1.22
+#   N = 12: k 2.875: 1.17 / 1.69 / 1.40 (rj_ps 7.83 at tt); k 3.5: 1.46 / - / 1.95 (5.09 at tt)
+# Under about 2.5 the loop stops tracking the ring's flicker at ff_cold (without the bias figures, N = 8, k 2.5:
+# 2.0 ns rms at the detector; N = 12, k 2.5: 62 ps), so the windows sit near the middle of the row in log terms
+# with that floor kept. The proportional
+# step's spread over the corners (Q5, 108 to 218 ppm at the lock bands) goes into these figures unmended; no
+# calibration takes it out.
 # narrow integral: 5 ppm. At 4 ppm one of 100 starts at ff_cold, N = 8, timed out in NARROW with a window under
 # 2.875 (lock 62 us): the flicker spoils the lock windows' ones count. 6 ppm puts every ff_cold lock under 32 us,
 # but the integral's peaking doubles the locked error there (43 to 53 ps rms); 8 ppm loses lock there (settings
