@@ -702,3 +702,37 @@ and stand in `signoff/pending` or in the README's results where they touch a row
   line stands 17 dB over the ring's thermal noise, where the plan asks 20 dB under: with it the model's loop
   does not track (rj 978 ps, of it 305 ps linear in the bias line and 928 ps of bang-bang slewing), which the
   bias filter must mend.
+- With the bias line quiet, the windows of 4 d2 cycles at every N ran the narrow gear at 2.31 / 3.00 / 1.69 MHz
+  at tt and 2.35 / 3.26 / 2.88 at ff_cold (N = 8 / 10 / 12, CI run of 4bfcc01, model), over the row's 2 MHz, and
+  the ss_hot model bench stopped in its band fit (segment level 3 stepped at 12 ns read 287.7 MHz, under level
+  2; the four lowest levels now step for 30 ns, and a model run at ss_hot then read every level rising).
+  Tried first, in the model on that run's tables: a window that the logic would calibrate in NARROW from the
+  rate of sign changes of q (sign changes in 256 decisions against a target). At one rate the bandwidth differs
+  about two to one between corners (rate 0.25: 1.0 MHz at tt, N = 8, and 1.9 MHz at ff_cold, N = 8, where the
+  proportional step is larger), and one 256-decision count spreads by 10 to 27 changes about its mean, as much
+  as a whole d2 cycle of window moves it: the rate does not stand for the bandwidth, and the calibration was not
+  built. Fixed windows per N, refitted with the bias path's figures at three corners (narrow figures at 2^20
+  probe cycles): k = 3.125, 2.25 and 2.875 (WIN8, WIN10, WIN12 = 0x23, 0x42, 0xE2) read 1.50 / 1.32 / 1.17 MHz
+  at tt, 1.36 / 1.33 / 1.69 at ff_cold and 1.17 / 0.93 / 1.40 at ss_hot; rj_ps at tt rises from 4.24 to 7.8.
+  Under about 2.5 d2 cycles the loop stops tracking the ring's flicker at ff_cold (N = 8, k 2.5: 2.0 ns rms).
+- The model's narrow figures started the locked run at the lock flag's word with the bias path's whole sag
+  applied at once. The flag comes some 20 µs after the opening, inside the filter's 37 to 51 µs, so the run began
+  with a step of up to 60 % of the sag (−841 ppm at tt, +1151 ppm at ss_hot), which rang: tt, N = 12, read a
+  noiseless limit cycle of 31 ps rms, and at ss_hot the loop rang at 100 to 640 ps rms in runs of 12 000 cycles.
+  The chip sees no such step: the line drifts on under 1 ppm a cycle, which the narrow integral tracks. Fixed
+  (model/loop.py settled_word): a noiseless run from the flag's band, word and bias offset lets the line drift
+  over six time constants, and the noisy runs start from that word with the line settled. At ss_hot the loop
+  then reads 3.4 to 6.8 ps at the detector.
+- At ss_hot, N = 8, one start of 100 ended in CAL_FAIL (model run at ss_hot with the four slow segment levels,
+  windows of 4 and of 3.125): FREQ handed over word 741 where the target lay at about 795, 1500 ppm off. Its
+  word is the mean over a window of 256 cycles of a word that steps 256 LSB (about 6000 ppm) for a d2 count of
+  phase, and at N = 8 one count in 256 cycles is 1000 ppm; here the phase stepped once early in the window and
+  stayed. WIDE then rang for over 500 cycles with a swing of ±1.9 ns (its proportional step at ss_hot, 108 ppm
+  at band 64, takes about 400 ppm off the swing a half period) and timed out, and the retry met the same word.
+  Fixed: FREQ averages over 512 cycles (gv_seq FREQ_WINDOW, the model's FREQ_WINDOW; timeout 1024), 500 ppm a
+  count at N = 8. All 900 starts then lock (model, reuse of the tables above); the lock takes 5 µs longer, and the
+  worst start of each corner and N reads 28.6 to 38.2 µs.
+- A narrow integral of 4 ppm (GAIN0..7's narrow field scaled) took the ringing out of ff_cold's slowest lock
+  (N = 12: 37.5 to 28.6 µs) but left ss_hot's integral, which the tt fine curve sets in LSB and ss_hot's flatter
+  curve (157 to 336 ppm a code at band 64) makes smaller in ppm, too slow: ss_hot's worst rose to 40.7, 42.7 and
+  42.7 µs. 5 ppm stays.
