@@ -308,9 +308,12 @@ are schematic unless they say model.
      - serious (plan)
      - The 80 pF keeps the drift slow: under 0.5 ppm a reference cycle at the three corners and 0.9 ppm at ff,
        1.14 V, 125 °C, against 5 ppm that the narrow integral tracks; the offset is −790 / +1130 / −580 ppm
-       at tt, ss_hot and ff_cold. Leakage-free mirrors were not used.
-     - ``bench/bias_filter_tb.sp`` at four corners; the model carries the filtered node as a state, whose sag
-       and step it does not yet take from that bench (pending ``review_r4_leakage``).
+       at tt, ss_hot and ff_cold. Leakage-free mirrors were not used, and the sag settles after the lock flag,
+       not before WIDE. The model bench measures the path at its noise band (``bench/noise/bias_open.sp``: the
+       step at the opening, the sag from the closed and open operating points, the time constant from the
+       line's −3 dB point, the noise that the opening freezes) and the plant carries them.
+     - ``bench/bias_filter_tb.sp`` at four corners; model ``lock_us`` and ``bw_mhz`` at three corners with the
+       figures in (the bench's log prints them); the fix that R4 names stays open (``review_r4_leakage``).
    * - R5
      - The filter's resistor noise alone would exceed the budget at 12 to 22 pF.
      - serious (plan)
@@ -325,9 +328,12 @@ are schematic unless they say model.
    * - R7
      - One register set cannot hold 0.5 to 2 MHz at every corner while the corners' noise differs.
      - serious
-     - With the bias line quiet, one set (window 4 d2 cycles at every N, 5 ppm narrow integral) is kept; a
-       window that the logic calibrates in NARROW is not built.
-     - Model ``bw_mhz`` at three corners in CI; pending (``bandwidth``).
+     - One set, per N and the same at every corner: windows of 3.125, 2.25 and 2.875 d2 cycles (WIN8, WIN10,
+       WIN12 = 0x23, 0x42, 0xE2) and a 5 ppm narrow integral, refitted on the quiet bias line with the bias
+       path's figures. A window calibrated from the rate of sign changes of q was tried in the model and not
+       built: at one rate the bandwidth differs about two to one between tt and ff_cold (``doc/failures.md``).
+       The proportional step's spread (Q5) is not mended or calibrated out; the bandwidth holds with it.
+     - Model ``bw_mhz`` at the three corners and every N in CI.
    * - R8
      - ``agree`` is not in the configuration, and the model's detector threshold came from ideal edges.
      - serious

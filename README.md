@@ -79,7 +79,8 @@ applies each to a copy and expects the named item to fail):
 
 The logic runs on ref_clk, except the free-running Gray counter, the proportional window and the watchdog, which
 run on the divided oscillator clock d2. After enable the sequencer goes START, SEARCH (binary band search by
-frequency count), FREQ (a counter loop on the integral word), ALIGN (ring and dividers held and released on a
+frequency count), FREQ (a counter loop on the integral word, which hands over the word's mean over 512 cycles
+in which the counted phase held within a count), ALIGN (ring and dividers held and released on a
 reference edge), WIDE (a proportional-only pull-in, then the wide gear), NARROW and LOCKED. Every state has a
 timeout; expiry gives one retry from SEARCH and then CAL_FAIL. The `bias_fast` line, a flop of its own (reset 1),
 bypasses the oscillator's bias filter: it is set in OFF, START, SEARCH and RELOCK and on FREQ's band step, and
@@ -97,7 +98,7 @@ reference periods; it freezes the codes through a kit clock gate and holds the o
 lost during ALIGN stops d2, so a one-shot of about 40 ns (rppd and cap_cmim) must release the ring and dividers;
 it is not built yet and stands in `signoff/pending`.
 
-Synthesised to kit cells (`make rtl`, typical Liberty): 3661 cells and 61 163 µm² for `gv_logic`, with 635 flops
+Synthesised to kit cells (`make rtl`, typical Liberty): 3759 cells and 63 542 µm² for `gv_logic`, with 659 flops
 and one clock gate; 310 cells and 4 541 µm² for `gv_loop`. It has not been through the kit's OpenROAD flow yet.
 
 The register port is APB on ref_clk (paddr[5:0], 32-bit data, pready always high). A write to a read-only
@@ -119,8 +120,8 @@ never fail; an unmapped word reads 0.
 State codes: 0 OFF, 1 START, 2 SEARCH, 3 FREQ, 4 ALIGN, 5 WIDE, 6 NARROW, 7 LOCKED, 8 RELOCK, 9 CAL_FAIL.
 Writing a new nsel while enabled starts RELOCK. Writing enable = 0 sends the mux to bypass at once, gates the
 phases four cycles later and powers down two cycles after that. The window and gain registers are written from
-the model's shipped settings (WIN8, WIN10 and WIN12 0x04, 0x04 and 0x04, a narrow integral of 5 ppm, the same at
-every corner); their reset values are not those settings.
+the model's shipped settings (WIN8, WIN10 and WIN12 0x23, 0x42 and 0xE2: windows of 3.125, 2.25 and 2.875 d2
+cycles; a narrow integral of 5 ppm; the same at every corner); their reset values are not those settings.
 
 ## Results
 
