@@ -50,6 +50,10 @@ while k < points
   wrdata @NAME@_admittance_{$kk}.data i(vh0)
   alter vh0 ac = 0
   setplot const
+  * ngspice keeps each noise run's device tables: without this a run held 0.9 GB more at every point (21 GB at
+  * 24 points, where three corners at once ran the machine out of memory); plot numbers start again after it
+  destroy all
+  let plots = 0
   let k = k + 1
 end
 echo ring_noise_done
