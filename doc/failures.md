@@ -736,3 +736,9 @@ and stand in `signoff/pending` or in the README's results where they touch a row
   (N = 12: 37.5 to 28.6 µs) but left ss_hot's integral, which the tt fine curve sets in LSB and ss_hot's flatter
   curve (157 to 336 ppm a code at band 64) makes smaller in ppm, too slow: ss_hot's worst rose to 40.7, 42.7 and
   42.7 µs. 5 ppm stays.
+- Two of three model benches run at once through `signoff sim` (tt and ss_hot, tree of 0adca34) were killed by
+  the kernel's out-of-memory killer in `ring_noise.sp`: ngspice kept every `.noise` run's device tables, 0.9 GB
+  more at each of the deck's points (12 GB at point 14 of 24), and three such runs met on a machine of 23 GB.
+  The CI run of 4bfcc01 got through because its ss_hot bench had stopped in the band fit. Fixed: the deck
+  destroys its plots at every point (0.9 GB at most; the raw files of a three-point run the same but for their
+  date line).
