@@ -251,7 +251,10 @@ crossings. Findings Q1 to Q11 follow. Figures are schematic unless they say mode
        ``osc_q10_power``). On the current ring, with the kicks fitted clear of the bias line's recovery (model
        bench of 8ed589e): 159.1 dBc/Hz at 0.98 mW (tt), 158.4 at 1.06 mW (ss_hot), 159.4 at 1.04 mW (ff_cold),
        flicker corners 10.2 MHz, 310 kHz and 8.6 MHz; rj 166.7 ps at tt, as the proportional correction does not
-       track that flicker (pending ``jitter``).
+       track that flicker. With the bias filter (CI run of ea37813, model on schematic runs): 159.9 dBc/Hz at
+       0.98 mW (tt, flicker corner 306 kHz), 158.8 at 1.06 mW (ss_hot, 2 kHz), 160.1 at 1.04 mW (ff_cold,
+       235 kHz); rj 8.13 ps at tt with the shipped windows, of which the ring's thermal noise 3.71 ps and the
+       bang-bang dither 6.46 ps. The core is still not scaled to the budget's 4 mW (pending ``osc_q10_power``).
      - Model bench ``osc_fom_dbc``, ``osc_power_mw`` and ``rj_ps``; ``doc/plots/phase_noise_tt.png``.
    * - Q11
      - The model's seeded starts covered ±1.2 %, while the residual reached 2.7 % at ff_cold, N = 8.
@@ -333,7 +336,9 @@ are schematic unless they say model.
        path's figures. A window calibrated from the rate of sign changes of q was tried in the model and not
        built: at one rate the bandwidth differs about two to one between tt and ff_cold (``doc/failures.md``).
        The proportional step's spread (Q5) is not mended or calibrated out; the bandwidth holds with it.
-     - Model ``bw_mhz`` at the three corners and every N in CI.
+     - Model ``bw_mhz`` at the three corners and every N in CI (CI run of ea37813: 1.52 / 1.33 / 1.21 MHz at tt,
+       1.15 / 0.94 / 1.36 at ss_hot, 1.38 / 1.35 / 1.64 at ff_cold for N = 8 / 10 / 12); ``lock_us`` 38.2 µs at
+       worst (ss_hot, N = 8).
    * - R8
      - ``agree`` is not in the configuration, and the model's detector threshold came from ideal edges.
      - serious

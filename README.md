@@ -131,10 +131,10 @@ have no bench yet stand in `signoff/pending`.
 
 ### Rows of the specification
 
-The figures below come from the CI run of 4bfcc01 (`.ci/run` on a clean clone with an empty HOME, `signoff run`
-with every bench at tt, ss_hot and ff_cold, quad's 16 samples at tt; SIGNOFF OPEN, 85 minutes), unless a cell
-names another run. Loop, mux, start, quad and band figures are schematic (ngspice); model figures are the loop
-model's, fitted from block runs that the model bench made at that corner.
+The figures below come from the CI run of ea37813 (`.ci/run` on a clean clone with an empty HOME, `signoff run`
+with every bench at tt, ss_hot and ff_cold, quad's 16 samples at tt; SIGNOFF OPEN), unless a cell names another
+run. Loop, mux, start, quad and band figures are schematic (ngspice); model figures are the loop model's, fitted
+from block runs that the model bench made at that corner.
 
 | row | figure | limit | tt | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
@@ -151,66 +151,71 @@ model's, fitted from block runs that the model bench made at that corner.
 | band_high | `band.high_mhz` | ≥ 600 MHz | 950.6 | 639.1 | 1241.7 | met |
 | band_overlap | `band.overlap_pct` | ≥ 20 % | 55.9 | 26.7 (band 15) | 72.4 | met |
 | band_order | `band.reversals` | 0 | 0 | 0 | 0 | met |
-| lock_time | `model.lock_us`, N = 8 / 10 / 12 | ≤ 40 µs | 26.0 / 22.8 / 23.5 ² | stopped in the band fit ² | 29.9 / 23.5 / 23.5 ² | pending |
-| bandwidth | `model.bw_mhz`, N = 8 / 10 / 12 | 0.5 to 2 MHz | 2.31 / 3.00 / 1.69 ² | stopped in the band fit ² | 2.35 / 3.26 / 2.88 ² | pending |
-| jitter | `model.rj_ps`, 600 MHz | ≤ 15 ps | 4.24 ² | stopped in the band fit ² | (3.39, not a row there) ² | met (stretch ≤ 12 met) |
+| lock_time | `model.lock_us`, N = 8 / 10 / 12 | ≤ 40 µs | 29.9 / 27.9 / 28.6 ² | 38.2 / 37.5 / 35.0 ² | 31.8 / 28.6 / 27.9 ² | met |
+| bandwidth | `model.bw_mhz`, N = 8 / 10 / 12 | 0.5 to 2 MHz | 1.52 / 1.33 / 1.21 ² | 1.15 / 0.94 / 1.36 ² | 1.38 / 1.35 / 1.64 ² | met |
+| jitter | `model.rj_ps`, 600 MHz | ≤ 15 ps | 8.13 ² | (3.40, not a row there) ² | (8.06, not a row there) ² | met (stretch ≤ 12 met) |
 | loss_of_reference | `logic.lor_periods` | ≤ 8 | 4.92 (no corners) | | | met |
 | logic_bench, logic_cases | `logic.failures`, `logic.cases` | 0, ≥ 10 | 0 of 19 | | | met |
 | logic_reset | `logic.reset_unknowns` | 0 | 0 | | | met |
-| agreement | `agree.step_error_pct` | ≤ 20 % | 680 (hand run before the parked dump node) | | | pending, bench not in the configuration |
+| agreement | `agree.step_error_pct` | ≤ 20 % | 23.5 (signoff sim with the bench added, tree of 8ed589e) | | | pending, bench not in the configuration |
 | slack rows | | | | | | pending, no flow yet |
 
-¹ Loop bench through `signoff sim` on the tree with the bias filter (25aa8b1 at tt, 9b8f490 at ss_hot and
-ff_cold), schematic; the loop closes with the filter open, opened at 150 ns after the ring's release.
-² Model bench in the CI run of 4bfcc01 (`.ci/run` on a clean clone with an empty HOME; spec check OPEN, 18 of 25
-items, 71.5 minutes on 8 cores), model on schematic fits with the noise by source; the same tt figures came from
-`signoff sim` on 01caf1b. At ss_hot the bench stops in its band fit (segment level 3 reads under level 2;
-`signoff/pending`). The loop figures of ¹ are repeated to the digit by that CI run.
+¹ Loop bench, schematic; the loop closes with the filter open, opened at 150 ns after the ring's release. The
+analog blocks and the loop part of the logic have not changed since the CI run of 4bfcc01, whose figures these
+repeat to the digit.
+² Model bench in the same CI run: the loop model fitted from block runs that the bench made at that corner
+(schematic), with the noise by source and the bias path's figures of that corner; 100 seeded cold starts a
+corner and N, the worst printed.
 
-With the bias filter (`ana/bias_filter.sp`: a copy of the nbias diode at sixteen times its current on pbias,
-500 kΩ rhigh into 80 pF of cap_cmim, 53 800 µm², a bypass that `bias_fast` closes) the model bench at tt reads,
-by source, L(1 MHz) −104.2 dBc/Hz from the ring's thermal noise (FoM 159.9 dBc/Hz at 0.98 mW), −109.3 from its
-flicker (corner 308 kHz), −108.1 from the tails, −128.1 from the bias line and −129.4 from vc, and rj_ps 4.24, of
-which ring thermal 2.56 ps, ring flicker 1.21, tails 1.52, bias line 0.16, vc 0.12, reference and receiver 0.06,
-detector 0.06, sigma-delta and limit cycle 0.90 and bang-bang dither 2.62 (linearised about the run with all
-sources). The tail's ISF agrees with its static step within 0.3 dB. The bias path's bench (`bench/bias_filter_tb.sp`,
-hand runs, schematic) reads 0.349 / 0.358 / 0.383 nV/√Hz at 1 MHz at tt, ss_hot and ff_cold, an opening step of
-−62 / 0 / −186 ppm and a leakage offset of −790 / +1130 / −580 ppm that builds over 40 µs. The model bench
-now measures the same three figures at its corner and the loop model runs with them (`bench/noise/bias_open.sp`
-at the noise run's band and code, ring held: the line with the bypass closed and open from two operating points,
-the step 100 ns after `fast` falls, the time constant from the line's −3 dB point against the filter's driver;
-ppm through the static step on nbias). Hand runs at the bands and codes of the CI run of 4bfcc01 (schematic) read
-a step of −17.4 / −1.1 / −65.2 µV, a settled offset of −0.307 / +1.192 / −0.211 mV and 46.4 / 50.6 / 36.5 µs at
-tt, ss_hot (band 197, code 64: no CI run has reached its noise part) and ff_cold, that is −47.8 and −841 ppm at
-tt and −191.6 and −621 ppm at ff_cold (a 300 µs transient at tt settles with a fitted 46.4 µs). The step needs a reltol of
-1e-4: the default read −20.4 µV at tt. With these figures the model alone (`bench/model.py --reuse`) on that CI run's tables and noise reads
-lock_us 25.4 / 22.8 / 22.8 and bw_mhz 2.27 / 2.89 / 1.76 at tt, 29.2 / 22.8 / 24.1 and 2.01 / 2.63 / 2.76 at
-ff_cold (N = 8 / 10 / 12; with the figures at 0, 26.0 / 22.8 / 23.5, 2.31 / 3.00 / 1.71, 29.9 / 23.5 / 23.5 and
-2.34 / 3.31 / 2.85). `doc/plots/phase_noise_tt.png`
-is the noise part's hand run before the filter (bias line at −87.4 dBc/Hz) and is not redrawn for this tree.
+### Noise by source at tt (model)
 
+The model bench at tt in the CI run of ea37813 (model on schematic runs, band 76, code 76) reads L(1 MHz) −104.2 dBc/Hz from the ring's thermal noise, −109.3 from its flicker (corner 306 kHz),
+−108.1 from the tails, −128.3 from the bias line, −131.0 from vc, and −101.9 from all of them.
+The ring's own devices read FoM 159.9 dBc/Hz at 0.98 mW (ss_hot 158.8 at 1.06 mW, ff_cold 160.1 at 1.04 mW). rj_ps 8.13 ps at 600 MHz (10 kHz to 25 MHz), of which, linearised about
+the run with all sources: ring thermal 3.71 ps, ring flicker 2.09, tails 2.39, bias line 0.30, vc 0.16,
+reference and receiver 0.05, detector 0.05, sigma-delta and limit cycle 0.62, bang-bang dither 6.46. The bang-bang dither leads: the windows that hold the bandwidth row at
+ff_cold leave the detector some 8 ps rms at tt. The tail's ISF agrees with its static step within 0.07 dB.
+`doc/plots/phase_noise_tt.png` shows each source from that run.
 
+### Bias path
+
+`ana/bias_filter.sp`: a copy of the nbias diode at sixteen times its current on pbias, 500 kΩ rhigh into 80 pF
+of cap_cmim (53 800 µm²), and a bypass that `bias_fast` closes. Its bench (`bench/bias_filter_tb.sp`, hand runs,
+schematic) reads 0.349 / 0.358 / 0.383 / 0.564 nV/√Hz at 1 MHz at tt, ss_hot, ff_cold and ff, 1.14 V, 125 °C, the
+bias line's L(1 MHz) −127.5 / −136.4 / −126.1 / −130.2 dBc/Hz against the ring's thermal −104 (at least 20 dB
+under it), and a kick from the ring's release that settles within 0.1 mV in 72 ns with the bypass closed. The
+model bench measures the path at its noise band at each corner (`bench/noise/bias_open.sp`, ring held) and the
+loop model runs with it: in the CI run of ea37813, a step at the opening of −17.4 / −1.1 / −65.2 µV (−46.9 / −1.1 / −191.6 ppm) at tt, ss_hot and ff_cold,
+frozen noise of 44.1 / 25.3 / 41.0 µV rms (118.6 / 24.5 / 120.6 ppm rms, drawn at each opening), a
+settled sag of −0.303 / +1.189 / −0.211 mV (−814 / +1153 / −621 ppm) and a time constant of 46.4 / 50.6 /
+36.5 µs; under 1 ppm a reference cycle of drift, which the narrow integral's 5 ppm tracks.
+
+### Narrow settings and CI time
+
+The shipped windows (3.125, 2.25 and 2.875 d2 cycles for N = 8, 10, 12, with a 5 ppm narrow integral) were
+refitted on the quiet bias line at three corners (`bench/model.py` SHIPPED, `doc/failures.md`); a window that
+the logic would calibrate from the rate of sign changes of q was tried in the model and not built, since at one
+rate the bandwidth differs two to one between tt and ff_cold. FREQ hands over after 512 cycles, which took a
+start at ss_hot, N = 8, out of CAL_FAIL and costs 5 µs of lock time. In the CI run of ea37813 the band bench took 2597 / 2292 /
+2619 CPU s at tt, ss_hot and ff_cold, the loop 1953 / 1521 / 1862 CPU s and the model bench 4802 / 4579 / 4778 CPU
+s; the spec check took 78 minutes on 8 cores and the whole `.ci/run` 90.5 minutes and 538 CPU-min (faults check:
+3 of 3 passed, 456 s), against 45 minutes and 220 CPU-min (`signoff/pending`).
+
+### How the rows came to be met
 
 Since the CI run of 871bfe5 the band bench meets every range row at the three corners: the binary bits are
 trimmed to 0.98 of a segment's sixteenth, the bias is 41 µA at tt (XRS 16.5 µm), which spreads less over the
-corners, the node capacitor is 7.5 µm and the proportional slices 0.765 of their width; `bench/dco_ends.sp`, now on
-the real bias, starts bands 0 and 255 at the seven corners (`doc/crossings.md`). The loop bench closes the loop at
-edge 13 (265 ns), after the bias line's recovery from the ring's release, which had left the tt loop of 871bfe5
-300 ppm off its target. The loop settles at the three corners in the CI run of c06c138 (bands 77, 197 and 43). The logic moves the band once on a
-railed word, judges lock over the last two windows at every window end and leaves WIDE on 6 changes; the model
-has the logic's pull-in and a bandwidth estimate that holds over seeds (within 8 %); the shipped windows are
-4 d2 cycles at every N (the whole period at N = 8) with a 5 ppm narrow integral. The model's band runs now use the band bench's unit copy of
-nbias, with which the bits read 1.00 to 7.60 units at tt and the false gaps of 4 to 5 % at segment boundaries
-are gone; its three lowest segment levels step for 30 ns, so band 0 no longer reads 0 Hz. With the ring's noise runs measuring clear of the bias line's recovery (CI run of c06c138, model), the
-oscillator reads FoM 159.1 dBc/Hz at 0.98 mW with a flicker corner of 10.2 MHz at tt (band 78), 158.4 dBc/Hz and
-310 kHz at ss_hot, 159.4 dBc/Hz and 8.6 MHz at ff_cold; the earlier 162.5 dBc/Hz at tt came from a kick fit inside
-that recovery (`doc/failures.md`). At tt the shipped proportional correction does not track that flicker, and
-jitter, lock time and bandwidth are pending. The lock transients in `doc/plots` (`bench/loop_plot.py`) are from the loop runs of 0ecf02e at tt and ss_hot and
-the CI run of 35b5885 at ff_cold (schematic); the tuning curves are from 9604c59 and are not redrawn for this
-tree. Before the filter, the same noise by source at tt read the bias line at −87.4 dBc/Hz at 1 MHz, 17 dB over the ring's thermal noise, and the model's loop did not track (rj_ps 978; `doc/failures.md`). In the CI run of 4bfcc01 the band bench took 2166 to 2425 CPU s a corner, the loop 1178 to 1687 CPU s,
-the model bench 4309 CPU s at tt and 4370 at ff_cold (ss_hot stopped in its band fit); the spec check took 71.5
-minutes on 8 cores and the whole `.ci/run` 85 minutes and 448 CPU-min (faults check: 3 of 3 passed, 479 s), against
-45 minutes and 220 CPU-min (`signoff/pending`).
+corners, the node capacitor is 7.5 µm and the proportional slices 0.765 of their width; `bench/dco_ends.sp`, on the
+real bias, starts bands 0 and 255 at the seven corners (`doc/crossings.md`). The loop bench closes the loop after
+the bias line's recovery from the ring's release, with the bias filter open. The model's band runs use the band
+bench's unit copy of nbias, and its four lowest segment levels step for 30 ns, so that the slow levels at ss_hot
+read rising. Before the bias filter, the noise by source at tt read the bias line at −87.4 dBc/Hz at 1 MHz, 17 dB
+over the ring's thermal noise, and the model's loop did not track (rj_ps 978; `doc/failures.md`).
+
+`doc/plots/phase_noise_tt.png` and `doc/plots/tuning_curves.png` are drawn by `model/plots.py` from the model
+bench's folders of the CI run of ea37813 (model); the lock transients (`bench/loop_plot.py`) are from the loop
+runs of 0ecf02e at tt and ss_hot and the CI run of 35b5885 at ff_cold (schematic), and are not redrawn for this
+tree.
 
 ### Review runs of the loop (design review finding 10, outside CI, blocks before the Q2, Q4 and Q5 repairs)
 
