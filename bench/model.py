@@ -40,9 +40,8 @@ JITTER_N = 12
 #   N = 12: k 2.875: 1.17 / 1.69 / 1.40 (rj_ps 7.83 at tt); k 3.5: 1.46 / - / 1.95 (5.09 at tt)
 # Under about 2.5 the loop stops tracking the ring's flicker at ff_cold (without the bias figures, N = 8, k 2.5:
 # 2.0 ns rms at the detector; N = 12, k 2.5: 62 ps), so the windows sit near the middle of the row in log terms
-# with that floor kept. The proportional
-# step's spread over the corners (Q5, 108 to 218 ppm at the lock bands) goes into these figures unmended; no
-# calibration takes it out.
+# with that floor kept. The proportional step's spread over the corners (Q5, 108 to 218 ppm at the lock bands)
+# goes into these figures unmended; no calibration takes it out.
 # narrow integral: 5 ppm. At 4 ppm one of 100 starts at ff_cold, N = 8, timed out in NARROW with a window under
 # 2.875 (lock 62 us): the flicker spoils the lock windows' ones count. 6 ppm puts every ff_cold lock under 32 us,
 # but the integral's peaking doubles the locked error there (43 to 53 ps rms); 8 ppm loses lock there (settings

@@ -392,10 +392,15 @@ def locked(plant, n, gains, noise, cycles, seed, band, word, probe=None, settle=
     return errors[settle:], reference[settle:], words[settle:]
 
 
+def quiet_plant(plant):
+    """The plant without its random parts: no detector noise and no frozen bias noise at the opening."""
+    from dataclasses import replace
+    return Plant(replace(plant.tables, bbpd_sigma_s=0.0, bias_frozen_ppm=0.0))
+
+
 def handover_point(plant, n, gains=None):
     """Band and word that a noiseless SEARCH and FREQ hand to the bang-bang gears."""
-    from dataclasses import replace
-    quiet = Plant(replace(plant.tables, bbpd_sigma_s=0.0, bias_frozen_ppm=0.0))
+    quiet = quiet_plant(plant)
     gains = gains or Gains(k=n // 2, share=0).fill(plant.tables.fine_ppm)
     model = Loop(quiet, n, gains)
     model.search()
@@ -406,8 +411,7 @@ def handover_point(plant, n, gains=None):
 
 def lock_state(plant, n, gains=None):
     """Band, word and the bias path's offset (ppm) at the lock flag of a noiseless cold start."""
-    from dataclasses import replace
-    quiet = Plant(replace(plant.tables, bbpd_sigma_s=0.0, bias_frozen_ppm=0.0))
+    quiet = quiet_plant(plant)
     gains = gains or Gains(k=n // 2, share=0).fill(plant.tables.fine_ppm)
     model = Loop(quiet, n, gains)
     if model.cold_start(0.0) is None:
@@ -425,29 +429,18 @@ def lock_point(plant, n, gains=None):
 SETTLED_TAUS = 6          # the bias path's time constants that the settled word waits
 
 
-def settled_word(plant, n, gains, band=None, word=None, bias_ppm=None):
+def settled_word(plant, n, gains, band, word, bias_ppm):
     """The word of a noiseless locked run once the bias path has settled to its sag: the chip's code long after
     the lock flag, which comes inside the filter's time constant. The run starts from the lock flag's band,
     word and bias offset (lock_state) and lets the line drift on as the chip's does, which the narrow integral
     tracks; a step of the whole sag at once would set the loop ringing instead. Raises unless the word holds
     within 2 LSB over the last 1024 cycles."""
-    from dataclasses import replace
-    if band is None:
-        band, word, bias_ppm = lock_state(plant, n, gains)
-    quiet = Plant(replace(plant.tables, bbpd_sigma_s=0.0, bias_frozen_ppm=0.0))
-    model = Loop(quiet, n, gains)
-    model.band = band
+    quiet = quiet_plant(plant)
+    # opened here at the flag's offset, so that locked()'s settled opening leaves it as it is
     quiet.open_bias()
     quiet.bias_ppm = bias_ppm
-    model.set_word(word)
-    model.dac = model.sdm_step(word)
-    model.vc = float(model.dac)
     cycles = max(int(np.ceil(SETTLED_TAUS * plant.tables.bias_tau_s / T_REF)), 8192)
-    words = np.empty(cycles)
-    for k in range(cycles):
-        model.bang_bang("NARROW")
-        words[k] = model.word()
-    tail = words[-1024:]
+    tail = locked(quiet, n, gains, Noise(), cycles, 1, band, word, settle=0)[2][-1024:]
     if tail.max() - tail.min() > 2:
         raise RuntimeError(f"N = {n}: the noiseless locked word still moves {tail.min():.0f} to {tail.max():.0f}"
                            f" after {cycles} cycles")

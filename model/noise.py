@@ -671,9 +671,10 @@ def hajimiri(ring, x, sensitivity, residual, white, flicker, capacitance):
 
 
 # BIAS PATH AT THE OPENING
-# The loop model's bias state (model/plant.py): the line's step when the bypass opens, where it settles against
-# the bypassed line (the leakage of the gates behind the resistor) and the filter's time constant. One short
-# deck on the same set-up as the static step, at its band and code, the ring held as in ALIGN's hand-over.
+# The loop model's bias state (model/plant.py): the line's step when the bypass opens, the noise that the opening
+# freezes, where the line settles against the bypassed one (the leakage of the gates behind the resistor) and the
+# filter's time constant. One short deck on the same set-up as the static step, at its band and code, the ring
+# held as in ALIGN's hand-over.
 
 BIAS_OPEN_AT = 10e-9
 BIAS_EDGE = 100e-12
