@@ -12,7 +12,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 LOGIC_TESTS = ROOT / "tests" / "logic"
 sys.path.insert(0, str(LOGIC_TESTS))
+sys.path.insert(0, str(ROOT))
 import figures  # noqa: E402
+from gelvane import measure  # noqa: E402
 
 HARNESS = LOGIC_TESTS / "gv_logic_harness.sv"
 CASES_MODULE = LOGIC_TESTS / "logic_cases.py"
@@ -21,6 +23,11 @@ TOP = "gv_logic_harness"
 WORKERS = 3
 CASE_SECONDS = 200
 RESET_SECONDS = 60
+# ref_watch, the one-shot that releases the ring when the reference dies in ALIGN: its deck at the three corners
+ONE_SHOT_DECK = ROOT / "bench" / "ref_watch.sp"
+ONE_SHOT_CORNERS = ("tt", "ss_hot", "ff_cold")
+ONE_SHOT_RELEASES = 2  # the deck's reference stops once high and once low
+SPICE_SECONDS = 300
 NEVER_PRINTED = 1e9  # lor_periods when lor never rose with the codes frozen
 
 
@@ -46,7 +53,9 @@ def run_case(name, build, folder):
     from cocotb_tools.runner import get_runner
     runner = get_runner("icarus")
     runner.test(test_module="logic_cases", hdl_toplevel=TOP, hdl_toplevel_lang="verilog", build_dir=build, test_dir=folder, testcase=name,
-                results_xml=str(folder / "results.xml"), extra_env={"LOGIC_RESULTS": str(folder / "record.jsonl")},
+                results_xml=str(folder / "results.xml"),
+                extra_env={"LOGIC_RESULTS": str(folder / "record.jsonl"),
+                           **{key: os.environ[key] for key in ("ONE_SHOT_SHORTEST", "ONE_SHOT_LONGEST") if key in os.environ}},
                 seed=1, log_file=folder / "sim.log")
 
 
@@ -75,6 +84,33 @@ def collect(names, work):
         if (folder / "results.xml").exists():
             tests.update(figures.read_xml_tests(folder / "results.xml"))
     return records, tests
+
+
+# ONE-SHOT WIDTHS
+
+def one_shot_widths(work):
+    """{corner: release widths in s} of bench/ref_watch.sp, run by hand at each corner (bench/hand/run.sh)."""
+    widths = {}
+    for corner in ONE_SHOT_CORNERS:
+        folder = work / "ref_watch" / corner
+        try:
+            ran = subprocess.run([str(ROOT / "bench" / "hand" / "run.sh"), corner, str(ONE_SHOT_DECK), str(folder)],
+                                 capture_output=True, text=True, timeout=SPICE_SECONDS)
+        except subprocess.TimeoutExpired:
+            raise SystemExit(f"ref_watch deck at {corner}: timed out")
+        if ran.returncode:
+            raise SystemExit(f"ref_watch deck at {corner} failed:\n{ran.stderr}")
+        vdd = float(re.search(r"^\.param vdd=(\S+)", (folder / "header.spice").read_text(), re.MULTILINE)[1])
+        try:
+            vectors = measure.read_wrdata(folder / "ref_watch.data", ["ref_clk", "hold", "hold_ring"])
+            t = vectors["ref_clk"][0]
+            found = measure.release_widths(t, vectors["ref_clk"][1], vectors["hold"][1], vectors["hold_ring"][1], vdd)
+        except (OSError, ValueError) as error:
+            raise SystemExit(f"ref_watch deck at {corner}: {error}")
+        if len(found) != ONE_SHOT_RELEASES:
+            raise SystemExit(f"ref_watch deck at {corner}: {len(found)} releases, expected {ONE_SHOT_RELEASES}")
+        widths[corner] = found
+    return widths
 
 
 # RESET TEST OF THE LOGIC
@@ -134,6 +170,14 @@ def main():
     work.mkdir(parents=True)
     started = time.monotonic()
 
+    widths = one_shot_widths(work)
+    everything = [width for found in widths.values() for width in found]
+    os.environ["ONE_SHOT_SHORTEST"] = f"{min(everything):.6e}"
+    os.environ["ONE_SHOT_LONGEST"] = f"{max(everything):.6e}"
+    print("one-shot widths from bench/ref_watch.sp (ngspice on the schematic, reference stopped high and low): "
+          + ", ".join(f"{corner} {' / '.join(f'{w * 1e9:.2f}' for w in found)} ns" for corner, found in widths.items()))
+    print("lor_in_align runs at the shortest, lor_in_align_longest at the longest")
+
     build = work / "sim"
     try:
         get_runner("icarus").build(sources=sources(), hdl_toplevel=TOP, build_dir=build, always=True,
@@ -167,6 +211,8 @@ def main():
 
     print(f"failures = {result['failures']}")
     print(f"cases = {result['cases']}")
+    print(f"one_shot_min_ns = {min(everything) * 1e9:.3f}")
+    print(f"one_shot_max_ns = {max(everything) * 1e9:.3f}")
     if result["lor_periods"] is not None:
         if result["lor_periods"] == figures.NEVER:
             print("lor never rose with the codes frozen in a loss-of-reference case")

@@ -39,6 +39,7 @@
 .include $ROOT/ana/div456.sp
 .include $ROOT/ana/bbpd.sp
 .include $ROOT/ana/cmux.sp
+.include $ROOT/ana/ref_watch.sp
 * LEVELS ABOVE
 .include $ROOT/ana/dco.sp
 .include $ROOT/ana/dco_wires.sp

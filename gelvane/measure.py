@@ -123,6 +123,23 @@ def supply_power(t, i, vdd, t_from, t_to):
     return power
 
 
+def release_widths(t, ref, hold, out, vdd):
+    """Releases of ref_watch: each fall of out while hold is high, from the last reference edge (rising or
+    falling) before it. A fall that follows hold is hold passed through, not a release."""
+    t = np.asarray(t, float)
+    half = vdd / 2
+    edges = np.sort(np.concatenate((crossings(t, ref, half, True), crossings(t, ref, half, False))))
+    widths = []
+    for fall in crossings(t, out, half, rising=False):
+        if np.interp(fall, t, hold) < half:
+            continue
+        before = edges[edges < fall]
+        if len(before) == 0:
+            raise ValueError(f"release at {fall:.6g} s with no reference edge before it")
+        widths.append(float(fall - before[-1]))
+    return widths
+
+
 def window_mean(t, v, t_from, t_to):
     """Mean of v over [t_from, t_to], trapezoid rule."""
     t, v = np.asarray(t, float), np.asarray(v, float)

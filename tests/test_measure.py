@@ -712,3 +712,39 @@ def test_choose_code_moves_on_from_a_band_whose_curve_does_not_reach_the_target(
     band, code, curve = loop.choose_code(BendingBands(), 72, band_fit, target)
     assert np.sign(band - 72) == direction and loop.CODES[0] <= code <= loop.CODES[1]
     assert abs(np.polyval(curve, code) / target - 1) < 2e-3
+
+
+# ONE-SHOT RELEASE (ref_watch)
+
+def one_shot_run(last_edge_high=True):
+    """Reference edges every 10 ns up to 600 ns (its last a rise when last_edge_high), hold high throughout but
+    for 300 to 400 ns, out following hold and falling 42 ns after the last edge."""
+    rises = [60e-9 + 20e-9 * k for k in range(28)]
+    falls = [70e-9 + 20e-9 * k for k in range(27 if last_edge_high else 28)]
+    ref = clock(rises, falls)
+    last = max(rises[-1], falls[-1])
+    hold = clock([400e-9], [300e-9])
+    out = clock([400.1e-9], [300.1e-9, last + 42e-9])
+    t = np.union1d(np.union1d(ref[0], hold[0]), out[0])
+    t = np.append(t, 1e-6)
+    return t, *(np.interp(t, *wave) for wave in (ref, hold, out)), last
+
+
+@pytest.mark.parametrize("high", [True, False])
+def test_release_width_known_answer(high):
+    t, ref, hold, out, last = one_shot_run(high)
+    widths = measure.release_widths(t, ref, hold, out, VDD)
+    assert widths == [pytest.approx(42e-9, abs=1e-12)]
+    assert last == pytest.approx(600e-9 if high else 610e-9)
+
+
+def test_release_width_skips_hold_passed_through():
+    t, ref, hold, out, _ = one_shot_run()
+    assert len(measure.crossings(t, out, VDD / 2, rising=False)) == 2
+    assert len(measure.release_widths(t, ref, hold, out, VDD)) == 1
+
+
+def test_release_width_without_an_edge_fails():
+    t, _, hold, out, _ = one_shot_run()
+    with pytest.raises(ValueError, match="no reference edge"):
+        measure.release_widths(t, np.zeros_like(t), hold, out, VDD)

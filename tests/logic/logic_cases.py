@@ -23,7 +23,7 @@ LOCK_WINDOW = 256            # reference cycles of one lock-detector window
 DECISION = 1e-9              # bbpd output settled after the reference edge
 NEAR = 1e-9                  # fb edges nearer than this are decided by the detector model, farther by level
 TICK = 5e-9                  # oscillator update while the codes stand still
-ONE_SHOT = 40e-9
+ONE_SHOT = 40e-9             # the harness's release without a reference edge; lor_in_align runs at ref_watch's widths
 LOR_LIMIT = 8                # reference periods, the specification's
 LOR_CLEAR = 16               # good periods that clear lor
 RESET_CYCLES = 16            # pd and hold follow rst_n through a 12-cycle stop delay
@@ -113,10 +113,10 @@ class Bench:
             self.faults.append(f"{now() * 1e6:.3f} us: {text}")
 
     # START
-    async def start(self, period=T_REF):
+    async def start(self, period=T_REF, one_shot=ONE_SHOT):
         dut = self.dut
         dut.ref_half_ps.value = period / 2 * 1e12
-        dut.one_shot_ps.value = ONE_SHOT * 1e12
+        dut.one_shot_ps.value = one_shot * 1e12
         self.set_periods()
         dut.rst_n.value = 0
         dut.ref_run.value = 1
@@ -405,12 +405,29 @@ class Bench:
         case.expect("harness invariants", not self.faults, "; ".join(self.faults))
 
 
-async def run(dut, name, body, tables=None, seed=1):
+def measured_one_shot(name):
+    """A release width of ana/ref_watch.sp in seconds, from the environment: bench/logic.py runs its deck at
+    three corners and sets the shortest and longest."""
+    text = os.environ.get(name)
+    if text is None:
+        raise RuntimeError(f"{name} is not set: bench/logic.py measures ref_watch's widths")
+    width = float(text)
+    if not 0 < width < 1e-6:
+        raise ValueError(f"{name} = {text}: not a width in seconds")
+    return width
+
+
+async def run(dut, name, body, tables=None, seed=1, one_shot=None):
+    """one_shot: the name of a measured width in the environment, or None for the harness's ONE_SHOT."""
     case = Case(name)
     bench = Bench(dut, tables, seed)
     crashed = None
     try:
-        await bench.start()
+        width = ONE_SHOT
+        if one_shot is not None:
+            width = measured_one_shot(one_shot)
+            case.figures["one_shot_ns"] = round(width * 1e9, 3)
+        await bench.start(one_shot=width)
         await body(bench, case)
         bench.finish(case)
     except Exception:
@@ -683,7 +700,12 @@ async def lor_align_body(bench, case):
 
 @cocotb.test()
 async def lor_in_align(dut):
-    await run(dut, "lor_in_align", lor_align_body, seed=43)
+    await run(dut, "lor_in_align", lor_align_body, seed=43, one_shot="ONE_SHOT_SHORTEST")
+
+
+@cocotb.test()
+async def lor_in_align_longest(dut):
+    await run(dut, "lor_in_align_longest", lor_align_body, seed=43, one_shot="ONE_SHOT_LONGEST")
 
 
 # BIAS BYPASS
