@@ -3,12 +3,13 @@ ref_watch: hold passed through while the reference runs, released after the last
 .include $ROOT/ana/ref_watch.sp
 
 * TIMING (ns)
-* 0 to 60: no reference, pd and hold high (OFF at power-up); 60: the reference starts; 100.5: pd falls after an
-* edge, as the logic's flop; 300.5 and 400.5: hold falls and rises after an edge (ALIGN's release, a new ALIGN);
-* 600: the reference stops high after a rising edge; 810: it returns with a falling edge; 1010: it stops low after
-* a falling edge. hold stays high from 400.5 on, as in an ALIGN that lost its reference.
+* 0 to 120: no reference, pd and hold high (OFF at power-up, twice the width); 120: the reference starts;
+* 160.5: pd falls after an edge, as the logic's flop; 300.5 and 400.5: hold falls and rises after an edge
+* (ALIGN's release, a new ALIGN); 600: the reference stops high after a rising edge; 810: it returns with a
+* falling edge; 1010: it stops low after a falling edge. hold stays high from 400.5 on, as in an ALIGN that
+* lost its reference.
 .param tref=20n trise=100p
-.param tpd=100.5n thold_fall=300.5n thold_rise=400.5n
+.param tpd=160.5n thold_fall=300.5n thold_rise=400.5n
 .param tstop_high=600.2n treturn=805n tstop_low=1010.2n tend=1150n
 
 * SUPPLY
@@ -16,7 +17,7 @@ Vsup vsup 0 {vdd}
 Rsup vsup vddd 1
 
 * REFERENCE: a 50 MHz source gated to stop at either level, through the receiver's stand-in (a kit buffer)
-Vrun refs 0 pulse(0 {vdd} 60n {trise} {trise} {tref/2-trise} {tref})
+Vrun refs 0 pulse(0 {vdd} 120n {trise} {trise} {tref/2-trise} {tref})
 Bref refg 0 v = (time > {tstop_high} && time < {treturn}) ? {vdd} : (time > {tstop_low} ? 0 : v(refs))
 Rref refg ref_in 100
 Xrx ref_clk ref_in vddd 0 sg13g2_buf_2 $ the receiver's output stage
@@ -75,8 +76,8 @@ echo "pass_fall_ps = $&pass_fall_ps"
 echo "pass_rise_ps = $&pass_rise_ps"
 
 * NO RELEASE: in pd without a reference, and while the reference runs with hold high
-meas tran low_pd min v(hold_ring) from=1n to=110n
-meas tran low_run1 min v(hold_ring) from=110n to=300n
+meas tran low_pd min v(hold_ring) from=1n to=170n
+meas tran low_run1 min v(hold_ring) from=170n to=300n
 meas tran low_run2 min v(hold_ring) from=410n to=605n
 meas tran low_run3 min v(hold_ring) from=815n to=1015n
 let pd_releases = low_pd lt half
@@ -84,7 +85,7 @@ let running_releases = (low_run1 lt half) + (low_run2 lt half) + (low_run3 lt ha
 echo "pd_releases = $&pd_releases"
 echo "running_releases = $&running_releases"
 * the timer's highest level while the reference runs, against its level at the releases (VT+)
-meas tran peak1 max v(xw.timer) from=110n to=300n
+meas tran peak1 max v(xw.timer) from=170n to=300n
 meas tran peak2 max v(xw.timer) from=410n to=605n
 meas tran peak3 max v(xw.timer) from=815n to=1015n
 meas tran trip_high find v(xw.timer) at=$&fall_high
@@ -106,7 +107,7 @@ let trip_mv = trip * 1e3
 echo "trip_mv = $&trip_mv"
 
 * SUPPLY while the reference runs
-meas tran iavg avg i(Vsup) from=110n to=300n
+meas tran iavg avg i(Vsup) from=170n to=300n
 let power_uw = -iavg * vdd_value * 1e6
 echo "power_uw = $&power_uw"
 

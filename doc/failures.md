@@ -320,6 +320,16 @@ and stand in `signoff/pending` or in the README's results where they touch a row
 - The cmux bench's `meas ... from=` re-found the previous crossing at ff_cold and ended its edge loop early,
   hiding the dead-side case. Fixed by retrying 30 ps later.
 
+## ALIGN one-shot (ref_watch)
+
+- At DC no reference edge ever came, so the one-shot's timer sat at the rail and released the ring in any
+  operating point without a reference: in a hand run of `bench/loop.sp` cut to 60 ns at tt (reference from
+  18.9 ns, hold released at 2 ns), hold_ring was low from the operating point, the ring sat at its balanced point
+  (r0 = r180 = 0.918 V) and had not started by 20 ns, and d2 never toggled. Fixed by a start level in the block:
+  `.ic v(timer)=0`, the empty capacitor that a supply ramp leaves. The same run then holds the ring until 2.15 ns,
+  runs it from there, and the first reference edge restarts the timer. pd also holds the timer empty, so OFF
+  holds the ring without a reference.
+
 ## Logic and d_cosim
 
 - The asynchronous preset load did not map, since the kit has no flop with asynchronous load. Fixed by clearing
