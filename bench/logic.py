@@ -113,6 +113,14 @@ def one_shot_widths(work):
     return widths
 
 
+def width_range(widths):
+    """Shortest and longest of {corner: [widths]}; a corner without a width fails."""
+    if not widths or not all(widths.values()):
+        raise ValueError(f"a corner without a one-shot width: {widths}")
+    everything = [width for found in widths.values() for width in found]
+    return min(everything), max(everything)
+
+
 # RESET TEST OF THE LOGIC
 
 def reset_test(work):
@@ -171,9 +179,9 @@ def main():
     started = time.monotonic()
 
     widths = one_shot_widths(work)
-    everything = [width for found in widths.values() for width in found]
-    os.environ["ONE_SHOT_SHORTEST"] = f"{min(everything):.6e}"
-    os.environ["ONE_SHOT_LONGEST"] = f"{max(everything):.6e}"
+    shortest, longest = width_range(widths)
+    os.environ["ONE_SHOT_SHORTEST"] = f"{shortest:.6e}"
+    os.environ["ONE_SHOT_LONGEST"] = f"{longest:.6e}"
     print("one-shot widths from bench/ref_watch.sp (ngspice on the schematic, reference stopped high and low): "
           + ", ".join(f"{corner} {' / '.join(f'{w * 1e9:.2f}' for w in found)} ns" for corner, found in widths.items()))
     print("lor_in_align runs at the shortest, lor_in_align_longest at the longest")
@@ -211,8 +219,8 @@ def main():
 
     print(f"failures = {result['failures']}")
     print(f"cases = {result['cases']}")
-    print(f"one_shot_min_ns = {min(everything) * 1e9:.3f}")
-    print(f"one_shot_max_ns = {max(everything) * 1e9:.3f}")
+    print(f"one_shot_min_ns = {shortest * 1e9:.3f}")
+    print(f"one_shot_max_ns = {longest * 1e9:.3f}")
     if result["lor_periods"] is not None:
         if result["lor_periods"] == figures.NEVER:
             print("lor never rose with the codes frozen in a loss-of-reference case")

@@ -218,3 +218,39 @@ def test_reset_unknowns():
 def test_reset_unknowns_refuses_missing_or_garbled(text):
     with pytest.raises(figures.Garbled):
         figures.reset_unknowns(text)
+
+
+# ONE-SHOT WIDTHS (ref_watch)
+
+def load(name, path):
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_width_range_in_both_orders():
+    bench = load("logic_bench", ROOT / "bench" / "logic.py")
+    assert bench.width_range({"tt": [42e-9, 41e-9], "ss_hot": [53e-9], "ff_cold": [34e-9]}) == (34e-9, 53e-9)
+    assert bench.width_range({"ff_cold": [34e-9], "ss_hot": [53e-9], "tt": [41e-9, 42e-9]}) == (34e-9, 53e-9)
+
+
+@pytest.mark.parametrize("widths", [{}, {"tt": [42e-9], "ss_hot": []}])
+def test_width_range_refuses_a_corner_without_width(widths):
+    bench = load("logic_bench", ROOT / "bench" / "logic.py")
+    with pytest.raises(ValueError):
+        bench.width_range(widths)
+
+
+def test_measured_one_shot_reads_seconds_and_refuses_missing_or_garbled(monkeypatch):
+    monkeypatch.syspath_prepend(str(ROOT / "tests" / "logic"))
+    cases = load("logic_cases_module", ROOT / "tests" / "logic" / "logic_cases.py")
+    monkeypatch.setenv("ONE_SHOT_TEST", "3.3557e-08")
+    assert cases.measured_one_shot("ONE_SHOT_TEST") == pytest.approx(33.557e-9)
+    monkeypatch.delenv("ONE_SHOT_TEST")
+    with pytest.raises(RuntimeError):
+        cases.measured_one_shot("ONE_SHOT_TEST")
+    for text in ("33.6", "-3e-8", "x"):
+        monkeypatch.setenv("ONE_SHOT_TEST", text)
+        with pytest.raises(ValueError):
+            cases.measured_one_shot("ONE_SHOT_TEST")
