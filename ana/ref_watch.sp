@@ -15,9 +15,8 @@ XR top timer vss rppd w=0.5u l=116u b=0 $ 60 kohm: 42 ns to VT+ at tt, 34 to 59 
 XC timer vss cap_cmim w=20u l=20u $ 0.61 pF, one plate of 400 um2; larger only costs area and edge current
 XMNE timer edge vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ empties the timer from the rail in one pulse: hold returns 0.6 to 1.2 ns after the first returning edge
 XMNP timer pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ empty in pd
-* The capacitor starts empty, as after the supply's ramp: a deck whose reference starts after its operating point
-* holds the ring until its first edge (bench/loop.sp starts the reference at 18 ns and releases hold at 2 ns).
-.ic v(timer)=0
+* The capacitor is empty whenever pd has been high (OFF, after reset); a deck that starts with pd low gives it
+* that level itself (bench/loop.sp).
 
 * SCHMITT TRIGGER: alive falls once the timer passes VT+, rises again below VT-
 * the ramp crosses VT+ at about 10 mV/ns; the hysteresis keeps that slow edge from chattering into hold_ring

@@ -159,6 +159,9 @@ Cph270 ph270 0 100f
 * run (a CI open run at tt: 170 to 96 CPU s, frequency within 0.2 ppm, fb edge within 0.1 ps; doc/failures.md).
 * Where KLU stops on a singular matrix in the operating point, gelvane/spice.py runs the deck again with SPARSE.
 .options method=trap klu
+* The one-shot's timer empty, as OFF leaves it before the logic's start: the ring stays held until the deck
+* releases hold, and the first reference edge restarts the timer.
+.ic v(xip.xwatch.timer)=0
 .tran {max_step} {t_stop} 0 {max_step}
 .control
 * The operating point often fails gmin and source stepping and converges through the transient fallback: 1 us in
