@@ -264,6 +264,7 @@ def detector_lines(vdd, period, reference):
         "Xb1 bl1 qb vddd 0 sg13g2_inv_1", "Xb2 bl2 qb vddd 0 sg13g2_inv_1",
         f"Vmux_sel mux_sel 0 {vdd}", "Vdead dead 0 0",
         "Xcmux vddd 0 ref_clk pa0 mux_sel dead dead clk_out cmux",
+        "Xwatch_in watch_in ref_clk vddd 0 sg13g2_inv_1",  # ref_watch's input, its only load on ref_clk
         "Xwires 0 ref_clk fb fbb q qb pa0 d2 d2b 0 0 0 0 0 gelvane_wires",
     ]
 
