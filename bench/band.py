@@ -14,6 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from gelvane import band, measure, spice  # noqa: E402
+from model.fit import BIT_LEVELS, band_table  # noqa: E402
 
 # The oscillator's levels above the leaf blocks come from ANA; GELVANE_ROOT points it at a copy of the project.
 ANA = Path(os.environ.get("GELVANE_ROOT", ROOT)).resolve() / "ana"
@@ -33,7 +34,7 @@ SERIES = "rppd w=1u l=7.5u b=0"  # about 2 kohm, a kit buffer's output resistanc
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/nokit")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 EDGE = 100e-12
 RELEASE = 1e-9  # hold released
-WORKERS = int(os.environ.get("BAND_WORKERS", 4))  # ngspice runs at once
+WORKERS = int(os.environ.get("BAND_WORKERS", 2))  # ngspice runs at once
 
 # PROBES: each checked band at DAC mid for a few cycles, to plan time steps and dwells
 PROBE_BANDS = (0, 16, 64, 128, 192, 255)
@@ -42,7 +43,15 @@ LOW_FLOOR = 0.5  # and no lower than this share of that band: the whole table sp
 PROBE_RUN = 40e-9
 PROBE_CEILING_HZ = 1.2e9
 
-# SWEEPS: one DAC code a run, the band stepped by one every dwell, up through a zone and down through it. A zone
+# STRUCTURE: one DAC code and one zone a run, at the zone's time step; the band opens at the zone's first band
+# (DAC 0) or its last (DAC 127) and steps through band.structure_bands: units 0 and 15 of each level, the single
+# bits at BIT_LEVELS. A step of 15 bands still creeps by 0.15 to 0.35 MHz after 1.5 periods at tt (DAC 0, bands 16
+# to 47: 0.04 to 0.08 of a band step), hence the longer settling; the reading's cycles average the beat of the
+# fixed time step against the period (about 0.1 MHz a cycle at the top bands).
+STRUCTURE_SETTLE = 3  # periods from a code step to the measured cycles
+STRUCTURE_CYCLES = 4
+
+# SWEEPS (--full only): one DAC code a run, the band stepped by one every dwell, up through a zone and down through it. A zone
 # has one time step for its four runs, from its fastest band; zones share their end band, so that every pair of
 # adjacent bands is judged inside one zone, where trap's small frequency error moves smoothly with the band.
 ZONE = 64  # bands a zone
@@ -273,6 +282,47 @@ def sweep(corner, plan, code, first, last, direction):
             "vc": float(np.median(vc))}
 
 
+def structure_schedule(plan, code, first, last):
+    """States and reading windows of one structure run: rising through the zone at DAC 0, falling at DAC 127,
+    so that band 0 and band 255 open a run and read settled."""
+    bands = band.structure_bands(first, last, BIT_LEVELS)
+    if code == TOP_CODE:
+        bands = bands[::-1]
+    opening = bands[0]
+    start = END_START if opening in (0, TOP_BAND) else START
+    schedule = [(0.0, state(opening, code, hold=1)), (RELEASE, state(opening, code))]
+    windows = [(opening, max(RELEASE, RELEASE + start - plan.dwell(opening, START_CYCLES)), RELEASE + start,
+                START_CYCLES)]
+    time = RELEASE + start
+    for band_code in bands[1:]:
+        period = plan.period(band_code)
+        schedule.append((time, state(band_code, code)))
+        windows.append((band_code, time + STRUCTURE_SETTLE * period,
+                        time + (STRUCTURE_SETTLE + STRUCTURE_CYCLES + 1) * period, STRUCTURE_CYCLES))
+        time += (STRUCTURE_SETTLE + STRUCTURE_CYCLES + 1) * period
+    return schedule, windows, time
+
+
+def structure_run(corner, plan, code, first, last):
+    """One run at one DAC code through a zone's structure bands. Readings {band: (hz, swing)}, and the bands
+    short of full swing {band: text}."""
+    schedule, windows, time = structure_schedule(plan, code, first, last)
+    name = f"structure{code}_{first}"
+    vectors = corner.simulate(name, schedule, time, plan.t_max(range(first, last + 1)))
+    t, diff = vectors["diff"]
+    _, pa = vectors["pa0"]
+    _, vc = vectors["vc"]
+    readings, short = {}, {}
+    for band_code, begin, end, cycles in windows:
+        try:
+            readings[band_code] = band.segment(t, diff, pa, corner.vdd, begin, end, cycles)
+        except band.RingError as error:
+            short[band_code] = f"DAC {code}, {name}: {error}"
+            print(f"band {band_code}: {short[band_code]}", file=sys.stderr, flush=True)
+    return {"kind": "structure", "code": code, "zone": (first, last), "readings": readings, "short": short,
+            "vc": float(np.median(vc))}
+
+
 def prop_start(plan, band_code):
     """Hold release to the first toggle: PROP_START, or longer where the neutral window needs it (a slow band 0)."""
     return max(PROP_START, plan.dwell(band_code, START_CYCLES))
@@ -326,14 +376,17 @@ def ramp_run(corner, plan, band_code):
     return result
 
 
-def run_all(corner):
+def run_all(corner, full=False):
     with ThreadPoolExecutor(WORKERS) as pool:
         probes = dict(zip(PROBE_BANDS, pool.map(lambda b: probe(corner, b), PROBE_BANDS)))
         plan = Plan(probes)
         jobs = []
         for first, last in zones():
             for code in (0, TOP_CODE):
-                for direction in (1, -1):
+                _, _, duration = structure_schedule(plan, code, first, last)
+                jobs.append((duration / plan.t_max(range(first, last + 1)), structure_run,
+                             (corner, plan, code, first, last)))
+                for direction in (1, -1) if full else ():
                     _, _, duration = sweep_schedule(plan, code, first, last, direction)
                     jobs.append((duration / plan.t_max(range(first, last + 1)), sweep,
                                  (corner, plan, code, first, last, direction)))
@@ -435,42 +488,44 @@ def checked_figures(results, vc_low, vc_high):
     }
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--hand", metavar="CORNER", help="run by hand at a corner of bench/hand/header.sh")
-    parser.add_argument("--folder", help="run folder of a run by hand")
-    options = parser.parse_args()
-    if options.hand:
-        folder = Path(options.folder or ROOT / "build" / "band" / options.hand)
-        corner = hand_corner(options.hand, folder)
-    else:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        corner = Corner(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                        float(os.environ["SIGNOFF_VDD"]))
-    wall = monotonic()
-    plan, results = run_all(corner)
-    sweeps = [r for r in results if r["kind"] == "sweep"]
-    vc_low = float(np.median([run["vc"] for run in sweeps if run["code"] == 0]))
-    vc_high = float(np.median([run["vc"] for run in sweeps if run["code"] == TOP_CODE]))
+def structure_rows(runs):
+    """Each zone's bands at both DAC ends from the structure runs: rows (zone, first, low, high), the structure's
+    figures {code: figures of band.structure_table}, the readings {code: [{band: Hz} a zone]} and the least
+    swing."""
+    figures, readings, swing = {}, {}, []
+    for code in (0, TOP_CODE):
+        readings[code] = []
+        for first, last in zones():
+            found = [run for run in runs if run["code"] == code and run["zone"] == (first, last)]
+            if len(found) != 1:
+                raise RuntimeError(f"DAC {code}: {len(found)} structure runs of zone ({first}, {last})")
+            run = found[0]
+            readings[code].append({**{b: hz for b, (hz, _) in run["readings"].items()},
+                                   **{b: np.nan for b in run["short"]}})
+            swing += [value for _, value in run["readings"].values()]
+    tables = {}
+    for code in (0, TOP_CODE):
+        tables[code], figures[code] = band.structure_table(readings[code], zones(), BIT_LEVELS, band_table)
+    rows = [(zone, first, tables[0][zone], tables[TOP_CODE][zone]) for zone, (first, _) in enumerate(zones())]
+    return rows, figures, readings, min(swing, default=np.nan)
 
-    # BANDS, zone by zone: a band short of full swing at a DAC end has no frequency there
-    short = {code: sorted({b for run in sweeps if run["code"] == code for b in run["short"]}) for code in (0, TOP_CODE)}
-    rows, reversals, overlaps, loose, share_max, swing_min = [], 0, [], [], 0.0, np.inf
-    for zone, (first, last) in enumerate(zones()):
-        low, low_residue, low_swing = zone_table(sweeps, 0, first, last)
-        high, high_residue, high_swing = zone_table(sweeps, TOP_CODE, first, last)
-        rows.append((zone, first, low, high, low_residue, high_residue))
+
+def range_figures(rows):
+    """Row figures from the zones' bands [(zone, first, low, high)]: a band with no frequency at a DAC end (NaN,
+    short of full swing there) is short."""
+    reversals, overlaps, short = 0, [], {0: set(), TOP_CODE: set()}
+    lows, highs = {}, {}
+    for _, first, low, high in rows:
         reversals += band.reversals(low, high)
         overlaps.append(band.pair_overlaps(low, high))
-        for hz, residue in ((low, low_residue), (high, high_residue)):
-            bands, share = loose_bands(hz, residue, first)
-            loose += bands
-            share_max = max(share_max, share)
-        swing_min = min(swing_min, low_swing, high_swing)
-    write_table(folder / "bands.csv", rows)
+        for code, hz, found in ((0, low, lows), (TOP_CODE, high, highs)):
+            for k, value in enumerate(hz):
+                if np.isfinite(value):
+                    found[first + k] = value
+                else:
+                    short[code].add(first + k)
+    short = {code: sorted(bands) for code, bands in short.items()}
     overlaps = np.concatenate(overlaps)
-    lows = {first + k: hz for _, first, low, _, _, _ in rows for k, hz in enumerate(low) if np.isfinite(hz)}
-    highs = {first + k: hz for _, first, _, high, _, _ in rows for k, hz in enumerate(high) if np.isfinite(hz)}
     figures = {}
     # the rows are band 0 at the lowest code and band 255 at the highest: without them at full swing no row figure,
     # only the extreme of the bands that run, unjudged
@@ -491,8 +546,104 @@ def main():
     figures.update(reversals=reversals, short_pairs=int(np.count_nonzero(~running)),
                    short_dac0=len(short[0]), short_dac127=len(short[TOP_CODE]),
                    **({"short_dac0_top": short[0][-1]} if short[0] else {}),
-                   **({"short_dac127_top": short[TOP_CODE][-1]} if short[TOP_CODE] else {}),
-                   residue_max=share_max, swing_min_mv=swing_min * 1e3)
+                   **({"short_dac127_top": short[TOP_CODE][-1]} if short[TOP_CODE] else {}))
+    return figures
+
+
+def structure_figures(figures):
+    """Unjudged figures of the structure at both DAC ends: its residue and top residue, the least carry step
+    (each a share of the local band step, with its band) and the bit weights in units (16 a segment)."""
+    printed = {}
+    for code, found in figures.items():
+        for name in ("residue", "top_residue", "carry"):
+            share, band_code = found[name]
+            if band_code is not None:
+                printed[f"structure_{name}_dac{code}"] = share
+                printed[f"structure_{name}_band_dac{code}"] = band_code
+        for bit, units in enumerate(found["weights"]):
+            printed[f"bit{bit}_units_dac{code}"] = float(units)
+    return printed
+
+
+def against_sweep(sweep_rows, rows):
+    """Largest difference of the structure's bands from the sweep's at each DAC end, in MHz and as a share of the
+    sweep's local band step, with the band; the zones are alike, so each band compares at one time step."""
+    printed = {}
+    for end, code in ((2, 0), (3, TOP_CODE)):
+        worst = (0.0, 0.0, None)
+        for sweep_row, row in zip(sweep_rows, rows):
+            swept, built, first = sweep_row[end], row[end], row[1]
+            running = np.isfinite(swept)
+            if running.sum() < 2:
+                continue
+            steps = np.full(len(swept), np.nan)
+            steps[running] = band.local_steps(swept[running])
+            for k in np.flatnonzero(running & np.isfinite(built)):
+                share = abs(built[k] - swept[k]) / steps[k]
+                if share > worst[0]:
+                    worst = (share, abs(built[k] - swept[k]), first + int(k))
+        if worst[2] is None:
+            raise RuntimeError(f"DAC {code}: no band in both the sweep and the structure")
+        printed.update({f"sweep_step_dac{code}": worst[0], f"sweep_mhz_dac{code}": worst[1] / 1e6,
+                        f"sweep_band_dac{code}": worst[2]})
+    return printed
+
+
+def write_structure(path, rows, readings):
+    with open(path, "w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(["zone", "band", "low_mhz", "high_mhz", "low_read_mhz", "high_read_mhz"])
+        for zone, first, low, high in rows:
+            for k in range(len(low)):
+                read = [readings[code][zone].get(first + k) for code in (0, TOP_CODE)]
+                writer.writerow([zone, first + k, f"{low[k] / 1e6:.4f}", f"{high[k] / 1e6:.4f}",
+                                 *("" if value is None else f"{value / 1e6:.4f}" for value in read)])
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--hand", metavar="CORNER", help="run by hand at a corner of bench/hand/header.sh")
+    parser.add_argument("--folder", help="run folder of a run by hand")
+    parser.add_argument("--full", action="store_true",
+                        help="every band stepped up and down at both DAC ends; the rows from that sweep, checked "
+                             "against the structure's table")
+    options = parser.parse_args()
+    if options.hand:
+        folder = Path(options.folder or ROOT / "build" / "band" / options.hand)
+        corner = hand_corner(options.hand, folder)
+    else:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        corner = Corner(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                        float(os.environ["SIGNOFF_VDD"]))
+    wall = monotonic()
+    plan, results = run_all(corner, options.full)
+    structures = [r for r in results if r["kind"] == "structure"]
+    vc_low = float(np.median([run["vc"] for run in structures if run["code"] == 0]))
+    vc_high = float(np.median([run["vc"] for run in structures if run["code"] == TOP_CODE]))
+    rows, structure, readings, swing_min = structure_rows(structures)
+    write_structure(folder / "structure.csv", rows, readings)
+    figures, loose = {}, []
+    if options.full:
+        # BANDS FROM THE SWEEP, zone by zone: a band short of full swing at a DAC end has no frequency there
+        sweeps = [r for r in results if r["kind"] == "sweep"]
+        sweep_rows, share_max, swing_min = [], 0.0, np.inf
+        for zone, (first, last) in enumerate(zones()):
+            low, low_residue, low_swing = zone_table(sweeps, 0, first, last)
+            high, high_residue, high_swing = zone_table(sweeps, TOP_CODE, first, last)
+            sweep_rows.append((zone, first, low, high, low_residue, high_residue))
+            for hz, residue in ((low, low_residue), (high, high_residue)):
+                bands, share = loose_bands(hz, residue, first)
+                loose += bands
+                share_max = max(share_max, share)
+            swing_min = min(swing_min, low_swing, high_swing)
+        write_table(folder / "bands.csv", sweep_rows)
+        figures.update(range_figures([row[:4] for row in sweep_rows]))
+        figures.update(residue_max=share_max)
+        figures.update(against_sweep(sweep_rows, rows))
+    else:
+        figures.update(range_figures(rows))
+    figures.update(swing_min_mv=swing_min * 1e3)
+    figures.update(structure_figures(structure))
     figures.update(checked_figures(results, vc_low, vc_high))
     figures.update(vc_low=vc_low, vc_high=vc_high, wall_s=monotonic() - wall, cpu_s=cpu_seconds())
     if loose:

@@ -135,6 +135,112 @@ def reversals(low, high):
     return int(np.count_nonzero(~rises))
 
 
+# BAND TABLE FROM THE BANK'S STRUCTURE
+# Band B switches on B // 16 thermometer segments and the binary bits of B % 16. A structure run reads, in one
+# zone at one DAC code, each segment level (units 0) and its top (units 15), and at the bit levels each binary bit
+# alone; every other band is computed from those.
+
+SEGMENT = 16
+BITS = 4
+
+
+def structure_bands(first, last, bit_levels):
+    """Bands that a structure run reads in the zone (first, last), rising: each level's units 0, its four single
+    bits where the level is a bit level, its units 15, and the zone's last band. first is a level."""
+    if first % SEGMENT:
+        raise ValueError(f"zone starts at band {first}, not at a segment level")
+    bands = []
+    for base in range(first, last + 1, SEGMENT):
+        bands.append(base)
+        if base + SEGMENT - 1 <= last:
+            if base // SEGMENT in bit_levels:
+                bands += [base + (1 << bit) for bit in range(BITS)]
+            bands.append(base + SEGMENT - 1)
+    if bands[-1] != last:
+        raise ValueError(f"zone ({first}, {last}) does not end at a segment level or a segment top")
+    return bands
+
+
+def structure_table(readings, zones, bit_levels, table):
+    """The bands of each zone at one DAC code from that zone's structure run. readings: one {band: Hz} a zone, NaN
+    where the ring was short of full swing; zones: (first, last) each, neighbours sharing their end band; table:
+    a function {band: Hz} -> (256 frequencies, bit weights in units), the bank's shape (model.fit.band_table).
+
+    The shape is read on the levels of all zones, each zone scaled onto its lower neighbour at their shared band
+    (the zones' time steps differ, and trap reads a zone about 0.5 % apart from the next). Inside each zone every
+    segment is pinned to that run's own units 0 and units 15: band 16 s + u is f(16 s) + (f(16 s + 15) - f(16 s))
+    times the shape's share of the way at u. Returns per zone the frequencies of bands first..last (NaN where a
+    pin is missing), and the structure's figures: `residue` (bit bands read against their computed value) and
+    `top_residue` (units 15 against the bare shape), each the largest as a share of the local band step, with
+    the band; `carry` the least step from a segment's top to the next level, also as a share, with the band;
+    and the bit weights."""
+    if len(readings) != len(zones):
+        raise ValueError(f"{len(readings)} runs for {len(zones)} zones")
+    for k, (zone, (first, last)) in enumerate(zip(readings, zones)):
+        wanted = structure_bands(first, last, bit_levels)
+        missing = [band for band in wanted if band not in zone]
+        if missing:
+            raise ValueError(f"zone {k}: bands {missing} not read")
+        garbled = [band for band in wanted if not (np.isnan(zone[band]) or zone[band] > 0)]
+        if garbled:
+            raise ValueError(f"zone {k}: bands {garbled} read as {[zone[band] for band in garbled]} Hz")
+        if k and zones[k - 1][1] != first:
+            raise ValueError(f"zone {k} does not start at the end band of zone {k - 1}")
+    scale = [1.0]
+    for k in range(1, len(zones)):
+        shared = zones[k][0]
+        ratio = readings[k - 1][shared] / readings[k][shared]
+        scale.append(scale[-1] * (ratio if np.isfinite(ratio) else 1.0))
+
+    # the shape: levels, bits and band 255 on one scale; a level short of full swing is dead (0 Hz) to the table
+    shape = {}
+    for zone, factor in zip(readings, scale):
+        for band, hz in zone.items():
+            units = band % SEGMENT
+            if band not in shape and (units == 0 or band == 255 or units in (1, 2, 4, 8)):
+                if units == 0 or band == 255 or np.isfinite(hz):
+                    shape[band] = hz * factor if np.isfinite(hz) else 0.0
+    top = 255
+    if not shape.get(top):
+        # band 255 short: a stand-in from the top levels, so that the shape below keeps its slope
+        shape[top] = shape[240] + (shape[240] - shape[224]) * (SEGMENT - 1) / SEGMENT
+    bare, weights = table(shape)
+
+    rows, residue, top_residue, carry = [], (0.0, None), (0.0, None), (np.inf, None)
+    for zone, factor, (first, last) in zip(readings, scale, zones):
+        bands = np.arange(first, last + 1)
+        hz = np.full(len(bands), np.nan)
+        for k, band in enumerate(bands):
+            base = band - band % SEGMENT
+            if band == last and band % SEGMENT == 0:
+                hz[k] = zone[band]
+                continue
+            low, high = zone[base], zone[base + SEGMENT - 1]
+            span = bare[base + SEGMENT - 1] - bare[base]
+            if span > 0:
+                hz[k] = low + (high - low) * (bare[band] - bare[base]) / span
+        steps = np.full(len(bands), np.nan)
+        running = np.isfinite(hz)
+        if running.sum() >= 2:
+            steps[running] = local_steps(hz[running])
+        for band, measured in zone.items():
+            k = band - first
+            if not (np.isfinite(measured) and np.isfinite(hz[k]) and steps[k] > 0):
+                continue
+            units = band % SEGMENT
+            if units in (1, 2, 4, 8):
+                share = abs(hz[k] - measured) / steps[k]
+                residue = max(residue, (share, band), key=lambda item: item[0])
+            if units == SEGMENT - 1:
+                share = abs(bare[band] / factor - measured) / steps[k]
+                top_residue = max(top_residue, (share, band), key=lambda item: item[0])
+                if band + 1 <= last and np.isfinite(hz[k + 1]):
+                    carry = min(carry, ((hz[k + 1] - hz[k]) / steps[k], band), key=lambda item: item[0])
+        rows.append(hz)
+    figures = {"residue": residue, "top_residue": top_residue, "carry": carry, "weights": weights}
+    return rows, figures
+
+
 def step_ppm(states, hz):
     """Frequency step between the proportional unit's two states, f(q = 0) - f(q = 1), in ppm of their mean.
     states and hz are segments in time order; each q = 1 segment is compared with the mean of the q = 0

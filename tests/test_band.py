@@ -260,11 +260,11 @@ class SyntheticCorner:
         return {"diff": (t, diff), "pa0": (t, np.where(diff > 0.05, VDD, 0.0)), "vc": (t, code / 127 * 1.19)}
 
 
-def run_bench(monkeypatch, tmp_path, corner):
+def run_bench(monkeypatch, tmp_path, corner, full=False):
     bench = bench_module()
     monkeypatch.setattr(bench, "Corner", lambda *args: corner)
     monkeypatch.setattr(bench, "WORKERS", 1)
-    monkeypatch.setattr(sys, "argv", ["band.py"])
+    monkeypatch.setattr(sys, "argv", ["band.py", *(["--full"] if full else [])])
     for name, value in dict(SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER="-", SIGNOFF_NETLIST="-",
                             SIGNOFF_VDD="1.2").items():
         monkeypatch.setenv(name, value)
@@ -289,7 +289,7 @@ def test_bench_known_answers(monkeypatch, tmp_path, capsys):
 
 def test_bench_judges_the_pairs_at_a_zone_end(monkeypatch, tmp_path, capsys):
     # band 128, the end of two zones, 1 % slow: pair (127, 128) falls, pair (128, 129) overlaps least
-    run_bench(monkeypatch, tmp_path, SyntheticCorner(scale={128: 0.99}))
+    run_bench(monkeypatch, tmp_path, SyntheticCorner(scale={128: 0.99}), full=True)
     figures = printed(capsys.readouterr().out)
     assert figures["reversals"] == 1
     assert figures["overlap_band"] == 128
@@ -298,7 +298,7 @@ def test_bench_judges_the_pairs_at_a_zone_end(monkeypatch, tmp_path, capsys):
 
 
 def test_bench_on_stopped_bands(monkeypatch, tmp_path, capsys):
-    run_bench(monkeypatch, tmp_path, SyntheticCorner(stopped={0, 1, 2}))
+    run_bench(monkeypatch, tmp_path, SyntheticCorner(stopped={0, 1, 2}), full=True)
     figures = printed(capsys.readouterr().out)
     assert figures["short_dac0"] == 3 and figures["short_dac0_top"] == 2 and figures["short_dac127"] == 0
     # band 0 is short, so no row figure; the lowest at full swing, from band 3, unjudged; pairs (0, 1) to (2, 3)
@@ -328,7 +328,7 @@ def test_pair_overlaps_and_reversals_of_a_short_band():
 def test_bench_when_the_low_probes_do_not_run(monkeypatch, tmp_path, capsys):
     # bands 0 to 16 stopped at every code, so the probes at bands 0 and 16 fail: the plan's estimate below band 64
     # must not fall so far that a window opens before the run, and the bench reports the short bands
-    run_bench(monkeypatch, tmp_path, SyntheticCorner(dead=range(17)))
+    run_bench(monkeypatch, tmp_path, SyntheticCorner(dead=range(17)), full=True)
     figures = printed(capsys.readouterr().out)
     assert figures["short_dac0"] == 17 and figures["short_dac127"] == 17
     assert figures["low_band"] == 17 and "low_mhz" not in figures
@@ -336,7 +336,7 @@ def test_bench_when_the_low_probes_do_not_run(monkeypatch, tmp_path, capsys):
 
 
 def test_bench_without_the_top_band(monkeypatch, tmp_path, capsys):
-    run_bench(monkeypatch, tmp_path, SyntheticCorner(dead={255}))
+    run_bench(monkeypatch, tmp_path, SyntheticCorner(dead={255}), full=True)
     figures = printed(capsys.readouterr().out)
     assert "high_mhz" not in figures and figures["high_band"] == 254
     assert figures["high_running_mhz"] == pytest.approx(927.0 / 3 ** (1 / 255), rel=1e-3)
