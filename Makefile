@@ -6,7 +6,7 @@ export TMPDIR ?= /tmp
 
 include rtl/Makefile.inc
 
-.PHONY: all venv rtl power cosim test loop loop-review kick signoff corners bringup datasheet clean
+.PHONY: all venv rtl power cosim test loop loop-review kick signoff bands corners bringup datasheet clean
 
 all: rtl cosim
 
@@ -55,13 +55,31 @@ kick: venv
 signoff:
 	signoff run $(SIGNOFF_CONFIG)
 
+# BAND SWEEP outside CI, with the loop sweep: every band stepped up and down at both DAC ends at each corner (the
+# rows from that sweep), and the largest difference of the structure's table, which CI's band bench prints, from it
+BAND_JOBS ?= 2
+bands: venv
+	mkdir -p build/bands
+	for corner in $$(echo $(CORNERS) | tr , ' '); do \
+	  BAND_WORKERS=$(BAND_JOBS) $(PYTHON) bench/band.py --hand $$corner --full --folder build/bands/$$corner \
+	    > build/bands/$$corner.log || echo "band sweep failed: exit $$?" >> build/bands/$$corner.log; \
+	done
+	{ echo "# Band sweep against the structure's table: corners $(CORNERS) (schematic)"; echo; \
+	  echo "Figures of \`bench/band.py --full\` at each corner: the rows from the sweep, sweep_* the largest"; \
+	  echo "difference of the structure's table from the sweep (as a share of the local band step, in MHz, the band)."; \
+	  for corner in $$(echo $(CORNERS) | tr , ' '); do \
+	    echo; echo "## $$corner"; echo; echo '```'; \
+	    grep -E '^(low_mhz|high_mhz|overlap_pct|overlap_band|reversals|residue_max|sweep_|structure_|cpu_s|wall_s|band sweep failed)' \
+	      build/bands/$$corner.log; echo '```'; \
+	  done; } > doc/bands.md
+
 # LOOP SWEEP outside CI: the transistor loop at each N and corner, about 20 min of a core each. Each run
 # appends its figures, or why it failed, to doc/corners.csv; signoff's table of the rows goes to doc/corners.md.
 # One case: make corners CORNERS=tt RATIOS=8
 CORNERS ?= tt,ss_hot,ff_cold
 RATIOS ?= 8,10,12
 CORNER_JOBS ?= 3
-corners: venv cosim power
+corners: venv cosim power bands
 	PATH=$(abspath $(VENV))/bin:$$PATH LOOP_JOBS=1 LOOP_RECORD=$(abspath doc/corners.csv) \
 	  signoff sim $(SIGNOFF_CONFIG) loop --corner $(CORNERS) --at n=$(RATIOS) -j $(CORNER_JOBS) \
 	  --out build/corners | tee build/corners.log

@@ -46,9 +46,10 @@ PROBE_CEILING_HZ = 1.2e9
 # STRUCTURE: one DAC code and one zone a run, at the zone's time step; the band opens at the zone's first band
 # (DAC 0) or its last (DAC 127) and steps through band.structure_bands: units 0 and 15 of each level, the single
 # bits at BIT_LEVELS. A step of 15 bands still creeps by 0.15 to 0.35 MHz after 1.5 periods at tt (DAC 0, bands 16
-# to 47: 0.04 to 0.08 of a band step), hence the longer settling; the reading's cycles average the beat of the
-# fixed time step against the period (about 0.1 MHz a cycle at the top bands).
+# to 47: 0.04 to 0.08 of a band step), hence the longer settling after a step of more than SMALL_STEP bands; the
+# reading's cycles average the beat of the fixed time step against the period (about 0.1 MHz a cycle at the top).
 STRUCTURE_SETTLE = 3  # periods from a code step to the measured cycles
+SMALL_STEP = 2  # bands: a step this small settles in SETTLE_CYCLES periods, as in the sweeps
 STRUCTURE_CYCLES = 4
 
 # SWEEPS (--full only): one DAC code a run, the band stepped by one every dwell, up through a zone and down through it. A zone
@@ -294,18 +295,19 @@ def structure_schedule(plan, code, first, last):
     windows = [(opening, max(RELEASE, RELEASE + start - plan.dwell(opening, START_CYCLES)), RELEASE + start,
                 START_CYCLES)]
     time = RELEASE + start
-    for band_code in bands[1:]:
+    for before, band_code in zip(bands, bands[1:]):
         period = plan.period(band_code)
+        settle = (SETTLE_CYCLES if abs(band_code - before) <= SMALL_STEP else STRUCTURE_SETTLE) * period
         schedule.append((time, state(band_code, code)))
-        windows.append((band_code, time + STRUCTURE_SETTLE * period,
-                        time + (STRUCTURE_SETTLE + STRUCTURE_CYCLES + 1) * period, STRUCTURE_CYCLES))
-        time += (STRUCTURE_SETTLE + STRUCTURE_CYCLES + 1) * period
+        windows.append((band_code, time + settle, time + settle + (STRUCTURE_CYCLES + 1) * period,
+                        STRUCTURE_CYCLES))
+        time += settle + (STRUCTURE_CYCLES + 1) * period
     return schedule, windows, time
 
 
 def structure_run(corner, plan, code, first, last):
-    """One run at one DAC code through a zone's structure bands. Readings {band: (hz, swing)}, and the bands
-    short of full swing {band: text}."""
+    """One run at one DAC code through a zone's structure bands. Readings {band: (hz, swing)}, the bands short
+    of full swing {band: text}, and vc over the opening band's window, before any band step kicks it."""
     schedule, windows, time = structure_schedule(plan, code, first, last)
     name = f"structure{code}_{first}"
     vectors = corner.simulate(name, schedule, time, plan.t_max(range(first, last + 1)))
@@ -319,8 +321,9 @@ def structure_run(corner, plan, code, first, last):
         except band.RingError as error:
             short[band_code] = f"DAC {code}, {name}: {error}"
             print(f"band {band_code}: {short[band_code]}", file=sys.stderr, flush=True)
+    _, begin, end, _ = windows[0]
     return {"kind": "structure", "code": code, "zone": (first, last), "readings": readings, "short": short,
-            "vc": float(np.median(vc))}
+            "vc": float(np.median(vc[(t >= begin) & (t <= end)]))}
 
 
 def prop_start(plan, band_code):

@@ -1,6 +1,7 @@
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 from gelvane.measure import crossings
 
@@ -164,12 +165,15 @@ def structure_bands(first, last, bit_levels):
 def structure_table(readings, zones, bit_levels, table):
     """The bands of each zone at one DAC code from that zone's structure run. readings: one {band: Hz} a zone, NaN
     where the ring was short of full swing; zones: (first, last) each, neighbours sharing their end band; table:
-    a function {band: Hz} -> (256 frequencies, bit weights in units), the bank's shape (model.fit.band_table).
+    a function {band: Hz} -> (256 frequencies, bit weights in units), the bank's bare table (model.fit.band_table).
 
-    The shape is read on the levels of all zones, each zone scaled onto its lower neighbour at their shared band
-    (the zones' time steps differ, and trap reads a zone about 0.5 % apart from the next). Inside each zone every
-    segment is pinned to that run's own units 0 and units 15: band 16 s + u is f(16 s) + (f(16 s + 15) - f(16 s))
-    times the shape's share of the way at u. Returns per zone the frequencies of bands first..last (NaN where a
+    The bit weights come from the bare table, read on the levels of all zones, each zone scaled onto its lower
+    neighbour at their shared band (the zones' time steps differ, and trap reads a zone about 0.5 % apart from the
+    next). The shape is a cubic spline through the same levels: band 16 s + u lies at 16 s + W(u) units, W(u) the
+    weights of its bits. Inside each zone every segment is pinned to that run's own units 0 and units 15: band
+    16 s + u is f(16 s) + (f(16 s + 15) - f(16 s)) times the shape's share of the way at W(u) against W(15). (The
+    bare table's monotone cubic, with end slopes from its end intervals, bends segment 0 by up to 0.15 of a band
+    step on a curve like tt's; the spline by 0.01.) Returns per zone the frequencies of bands first..last (NaN where a
     pin is missing), and the structure's figures: `residue` (bit bands read against their computed value) and
     `top_residue` (units 15 against the bare shape), each the largest as a share of the local band step, with
     the band; `carry` the least step from a segment's top to the next level, also as a share, with the band;
@@ -181,7 +185,7 @@ def structure_table(readings, zones, bit_levels, table):
         missing = [band for band in wanted if band not in zone]
         if missing:
             raise ValueError(f"zone {k}: bands {missing} not read")
-        garbled = [band for band in wanted if not (np.isnan(zone[band]) or zone[band] > 0)]
+        garbled = [band for band in wanted if not (np.isnan(zone[band]) or np.isfinite(zone[band]) and zone[band] > 0)]
         if garbled:
             raise ValueError(f"zone {k}: bands {garbled} read as {[zone[band] for band in garbled]} Hz")
         if k and zones[k - 1][1] != first:
@@ -205,6 +209,9 @@ def structure_table(readings, zones, bit_levels, table):
         # band 255 short: a stand-in from the top levels, so that the shape below keeps its slope
         shape[top] = shape[240] + (shape[240] - shape[224]) * (SEGMENT - 1) / SEGMENT
     bare, weights = table(shape)
+    levels = np.array([SEGMENT * s for s in range(SEGMENT) if shape[SEGMENT * s] > 0])
+    curve = CubicSpline(levels, [shape[level] for level in levels])
+    position = {units: sum(w for bit, w in enumerate(weights) if units >> bit & 1) for units in range(SEGMENT)}
 
     rows, residue, top_residue, carry = [], (0.0, None), (0.0, None), (np.inf, None)
     for zone, factor, (first, last) in zip(readings, scale, zones):
@@ -216,9 +223,10 @@ def structure_table(readings, zones, bit_levels, table):
                 hz[k] = zone[band]
                 continue
             low, high = zone[base], zone[base + SEGMENT - 1]
-            span = bare[base + SEGMENT - 1] - bare[base]
-            if span > 0:
-                hz[k] = low + (high - low) * (bare[band] - bare[base]) / span
+            if shape[base] > 0:
+                way = curve(base + position[band - base]) - curve(base)
+                span = curve(base + position[SEGMENT - 1]) - curve(base)
+                hz[k] = low + (high - low) * way / span if span > 0 else np.nan
         steps = np.full(len(bands), np.nan)
         running = np.isfinite(hz)
         if running.sum() >= 2:

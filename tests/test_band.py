@@ -351,3 +351,134 @@ def test_proportional_run_opens_after_the_release_on_a_slow_band_0():
     assert plan.dwell(0, bench.START_CYCLES) > bench.PROP_START
     assert bench.prop_start(plan, 0) - plan.dwell(0, bench.START_CYCLES) >= 0
     assert bench.prop_start(plan, 255) == bench.PROP_START
+
+
+# TABLE FROM THE BANK'S STRUCTURE
+
+from model.fit import BIT_LEVELS, band_table  # noqa: E402
+
+ZONES = [(0, 64), (64, 128), (128, 192), (192, 255)]
+WEIGHTS = (1.1, 2.0, 3.9, 8.2)  # units of a segment's sixteenth; 15.2 in all, so a carry steps by 0.8
+
+
+def line(units):
+    return 300e6 + 2.5e6 * units
+
+
+def units_of(band_code, weights=WEIGHTS):
+    segment, bits = divmod(band_code, 16)
+    return 16 * segment + sum(w for bit, w in enumerate(weights) if bits >> bit & 1)
+
+
+def structure_readings(curve=line, weights=WEIGHTS, scales=(1.0, 1.0, 1.0, 1.0)):
+    """The bands that each zone's structure run reads, on a bank whose band b runs at curve(units_of(b))."""
+    return [{b: curve(units_of(b, weights)) * scale for b in band.structure_bands(first, last, BIT_LEVELS)}
+            for (first, last), scale in zip(ZONES, scales)]
+
+
+def test_structure_bands_of_a_zone():
+    assert band.structure_bands(0, 64, BIT_LEVELS) == [0, 15, 16, 31, 32, 47, 48, 49, 50, 52, 56, 63, 64]
+    assert band.structure_bands(192, 255, BIT_LEVELS) == [192, 207, 208, 209, 210, 212, 216, 223, 224, 239, 240,
+                                                          255]
+    with pytest.raises(ValueError):
+        band.structure_bands(8, 64, BIT_LEVELS)
+
+
+def test_structure_table_known_answer():
+    rows, figures = band.structure_table(structure_readings(), ZONES, BIT_LEVELS, band_table)
+    assert [len(row) for row in rows] == [65, 65, 65, 64]
+    # band 37: level 2 and bits 0 and 2, 32 + 1.1 + 3.9 units; band 30: level 1 and bits 1 to 3, 16 + 14.1 units
+    assert rows[0][37] == pytest.approx(392.5e6, abs=1e3)
+    assert rows[0][30] == pytest.approx(375.25e6, abs=1e3)
+    assert rows[2][170 - 128] == pytest.approx(line(160 + 2.0 + 8.2), abs=1e3)
+    assert rows[3][-1] == pytest.approx(line(240 + 15.2), abs=1e3)
+    assert np.allclose(figures["weights"], WEIGHTS, atol=1e-3)
+    # the carry from 16 s + 15 to 16 (s + 1): 0.8 units (2 MHz) against a local step of (2.75 + 2) / 2 MHz
+    share, top = figures["carry"]
+    assert share == pytest.approx(2.0 / 2.375, abs=1e-3) and top % 16 == 15
+    assert figures["residue"][0] < 1e-3 and figures["top_residue"][0] < 1e-3
+
+
+def test_structure_table_on_a_bent_curve_and_zones_apart():
+    # a concave curve, and each zone's time step reading it 0.4 % below the zone under it
+    def bent(units):
+        return 270e6 * (1 + units / 60) ** 0.75
+    scales = (1.0, 0.996, 0.992, 0.988)
+    rows, figures = band.structure_table(structure_readings(bent, scales=scales), ZONES, BIT_LEVELS, band_table)
+    for row, (first, last), scale in zip(rows, ZONES, scales):
+        truth = np.array([bent(units_of(b)) * scale for b in range(first, last + 1)])
+        steps = band.local_steps(truth)
+        assert np.max(np.abs(row - truth) / steps) < 0.02
+    assert figures["residue"][0] < 0.05
+
+
+def test_structure_table_shows_a_carry_reversal():
+    readings = structure_readings()
+    readings[1][95] = line(96 + 0.3)  # units 15 of level 5 read above level 6 (96 units)
+    rows, figures = band.structure_table(readings, ZONES, BIT_LEVELS, band_table)
+    assert rows[1][95 - 64] > rows[1][96 - 64]
+    high = [row * 1.03 for row in rows]
+    assert sum(band.reversals(low, up) for low, up in zip(rows, high)) == 1
+    share, top = figures["carry"]
+    assert top == 95 and share < 0
+    # the bare table puts band 95 at 95.2 units, 1.1 units (2.75 MHz) under its reading
+    assert figures["top_residue"][1] == 95 and figures["top_residue"][0] > 0.5
+
+
+@pytest.mark.parametrize("first, second", [(63, 150), (150, 63)])
+def test_zone_rows_give_the_least_overlap_in_either_order(first, second):
+    # 50 % at every pair, then pair (first, first + 1) at 25 % and pair (second, second + 1) at 40 %; pair 63
+    # ends zone 0, whose band 64 opens zone 1
+    low = 100e6 + 10e6 * np.arange(256)
+    for pair, shift in ((first, 5e6), (second, 2e6)):
+        low[pair + 1:] += shift
+    high = low + 20e6
+    rows = [(k, a, low[a:b + 1], high[a:b + 1]) for k, (a, b) in enumerate(ZONES)]
+    figures = bench_module().range_figures(rows)
+    assert figures["overlap_pct"] == pytest.approx(25.0) and figures["overlap_band"] == first
+    assert figures["reversals"] == 0 and figures["short_pairs"] == 0
+    assert figures["low_mhz"] == pytest.approx(100.0) and figures["high_mhz"] == pytest.approx(2677.0)
+
+
+def test_structure_table_refuses_missing_or_garbled_readings():
+    readings = structure_readings()
+    del readings[0][32]
+    with pytest.raises(ValueError, match="not read"):
+        band.structure_table(readings, ZONES, BIT_LEVELS, band_table)
+    for garbled in (-3e8, 0.0, float("inf")):
+        readings = structure_readings()
+        readings[2][136] = garbled
+        with pytest.raises(ValueError, match="read as"):
+            band.structure_table(readings, ZONES, BIT_LEVELS, band_table)
+    with pytest.raises(ValueError, match="runs"):
+        band.structure_table(structure_readings()[:3], ZONES, BIT_LEVELS, band_table)
+    with pytest.raises(ValueError, match="end band"):
+        band.structure_table(structure_readings(), [(0, 64), (80, 128), (128, 192), (192, 255)], BIT_LEVELS,
+                             band_table)
+
+
+def test_structure_table_of_a_short_level():
+    readings = structure_readings()
+    readings[1][80] = np.nan  # level 5 short of full swing: its segment has no frequency
+    rows, _ = band.structure_table(readings, ZONES, BIT_LEVELS, band_table)
+    assert np.all(np.isnan(rows[1][16:32])) and np.all(np.isfinite(rows[1][:16])) and np.isfinite(rows[1][32])
+
+
+def test_bench_structure_known_answers_and_the_check_against_the_sweep(monkeypatch, tmp_path, capsys):
+    run_bench(monkeypatch, tmp_path, SyntheticCorner(), full=True)
+    figures = printed(capsys.readouterr().out)
+    assert figures["low_mhz"] == pytest.approx(300.0, rel=1e-3) and figures["high_mhz"] == pytest.approx(927.0, rel=1e-3)
+    for code in (0, 127):
+        assert figures[f"sweep_step_dac{code}"] < 0.2
+        assert figures[f"structure_residue_dac{code}"] < 0.1
+        assert figures[f"bit3_units_dac{code}"] == pytest.approx(8.0, abs=0.05)
+    assert (tmp_path / "bands.csv").exists() and (tmp_path / "structure.csv").exists()
+
+
+def test_bench_structure_of_a_short_band(monkeypatch, tmp_path, capsys):
+    # band 0 does not swing at DAC 0: segment 0 has no frequency there, so no row figure for the lowest band
+    run_bench(monkeypatch, tmp_path, SyntheticCorner(stopped={0}))
+    figures = printed(capsys.readouterr().out)
+    assert "low_mhz" not in figures and figures["low_band"] == 16
+    assert figures["short_dac0"] == 16 and figures["short_dac127"] == 0
+    assert "overlap_pct" not in figures and figures["reversals"] == 16
