@@ -69,7 +69,7 @@ bands: venv
 	  echo "difference of the structure's table from the sweep (as a share of the local band step, in MHz, the band)."; \
 	  for corner in $$(echo $(CORNERS) | tr , ' '); do \
 	    echo; echo "## $$corner"; echo; echo '```'; \
-	    grep -E '^(low_mhz|high_mhz|overlap_pct|overlap_band|reversals|residue_max|sweep_|structure_|cpu_s|wall_s|band sweep failed)' \
+	    grep -E '^(low_mhz|high_mhz|overlap_|reversals|residue_max|sweep_|structure_|cpu_s|wall_s|band sweep failed)' \
 	      build/bands/$$corner.log; echo '```'; \
 	  done; } > doc/bands.md
 

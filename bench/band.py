@@ -52,9 +52,10 @@ STRUCTURE_SETTLE = 3  # periods from a code step to the measured cycles
 SMALL_STEP = 2  # bands: a step this small settles in SETTLE_CYCLES periods, as in the sweeps
 STRUCTURE_CYCLES = 4
 
-# SWEEPS (--full only): one DAC code a run, the band stepped by one every dwell, up through a zone and down through it. A zone
-# has one time step for its four runs, from its fastest band; zones share their end band, so that every pair of
-# adjacent bands is judged inside one zone, where trap's small frequency error moves smoothly with the band.
+# SWEEPS (--full only): one DAC code a run, the band stepped by one every dwell, up through a zone and down through
+# it. A zone has one time step for its runs, from its fastest band; zones share their end band, so that every pair
+# of adjacent bands is judged inside one zone, where trap's small frequency error moves smoothly with the band. The
+# structure runs keep the zones and their time steps, so that the two tables compare band by band.
 ZONE = 64  # bands a zone
 START = 80e-9  # hold release to the first step; the bias and the ring settle
 END_START = 150e-9  # runs that open at band 0 or 255, whose settled reading is that band's

@@ -467,7 +467,8 @@ def test_structure_table_of_a_short_level():
 def test_bench_structure_known_answers_and_the_check_against_the_sweep(monkeypatch, tmp_path, capsys):
     run_bench(monkeypatch, tmp_path, SyntheticCorner(), full=True)
     figures = printed(capsys.readouterr().out)
-    assert figures["low_mhz"] == pytest.approx(300.0, rel=1e-3) and figures["high_mhz"] == pytest.approx(927.0, rel=1e-3)
+    assert figures["low_mhz"] == pytest.approx(300.0, rel=1e-3)
+    assert figures["high_mhz"] == pytest.approx(927.0, rel=1e-3)
     for code in (0, 127):
         assert figures[f"sweep_step_dac{code}"] < 0.2
         assert figures[f"structure_residue_dac{code}"] < 0.1

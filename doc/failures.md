@@ -386,6 +386,27 @@ and stand in `signoff/pending` or in the README's results where they touch a row
   `high_running_mhz`, unjudged, and no row figure.
 - `drop_repeated_times` lived in `bench/band.py`; it is now part of `gelvane.measure.read_wrdata`, which the loop
   and model benches use too.
+- The bench stepped every one of the 256 bands up and down at both DAC ends: 29 runs and 2292 to 2619 CPU s a
+  corner in the CI run of ea37813, against 15 minutes, in a CI that must end within 220 CPU-min (design review R9).
+  Fix: by default the bench reads the bank's structure, zone by zone at the sweeps' time steps, and computes every
+  band from it (`gelvane.band.structure_table`): each segment level (units 0) and top (units 15), the four bits
+  alone at levels 3, 8 and 13, bands 0 and 255 settled as before; the bit weights from `model.fit.band_table`,
+  each segment pinned to its own run's units 0 and 15, so every carry is two readings one step apart in one run.
+  The full sweep stays as `--full` (`make bands`, called by `make corners`), which prints the largest difference
+  between the two tables. At tt (`signoff sim` of 284dee7, schematic) the structure's table lies within 0.20 of a
+  band step (0.22 MHz, bands 238 and 250) of the sweep of the CI run of ea37813 at every band; the bench's 21 runs
+  took 937 CPU s, on a machine loaded to about 10 runs on 8 cores.
+- After a step of 15 bands the ring creeps on by 0.15 to 0.35 MHz (0.04 to 0.08 of a band step at bands 16 to 47,
+  DAC 0, tt) from 1.5 periods to about 10 ns after the step (scratch run stepping bands 0, 15, 16, 31 and more,
+  held 25 ns each). A structure reading after a step of more than 2 bands now waits 3 periods, and averages 4
+  cycles against the beat of the fixed time step with the period (about 0.1 MHz a cycle at the top bands).
+- A table through `model.fit.band_table`'s monotone cubic alone bent segment 0 by up to 0.15 of a band step on a
+  curve like tt's, since the cubic's end slope is its end interval's secant. The shape is now a not-a-knot cubic
+  spline through the levels (0.01 of a step; pytest case with a bent curve and zones 0.4 % apart).
+- The DAC's end voltages, which map the ramp's vc to codes, were the median of vc over the sweeps, which the band
+  steps kick: 1.1884 V at DAC 127 (tt), against 1.1891 V over the structure runs' static openings and 1.1903 V as
+  the median of the structure runs. `slope_ratio_b255` follows that 2 mV: 12.60, 13.50 and 14.24 from the same
+  ramp run. The ends now come from the openings, before any band step.
 
 ## Loop bench
 
