@@ -46,11 +46,12 @@ PROBE_CEILING_HZ = 1.2e9
 # STRUCTURE: one DAC code and one zone a run, at the zone's time step; the band opens at the zone's first band
 # (DAC 0) or its last (DAC 127) and steps through band.structure_bands: units 0 and 15 of each level, the single
 # bits at BIT_LEVELS. A step of 15 bands still creeps by 0.15 to 0.35 MHz after 1.5 periods at tt (DAC 0, bands 16
-# to 47: 0.04 to 0.08 of a band step), hence the longer settling after a step of more than SMALL_STEP bands; the
-# reading's cycles average the beat of the fixed time step against the period (about 0.1 MHz a cycle at the top).
+# to 47: 0.04 to 0.08 of a band step) and by up to 0.45 MHz after 3 periods at ff_cold, hence the longer settling
+# after a step of more than SMALL_STEP bands and each top between two readings of the next level. The reading's
+# cycles average the beat of the fixed time step against the period (about 0.1 MHz a cycle at the top bands).
 STRUCTURE_SETTLE = 3  # periods from a code step to the measured cycles
 SMALL_STEP = 2  # bands: a step this small settles in SETTLE_CYCLES periods, as in the sweeps
-STRUCTURE_CYCLES = 4
+STRUCTURE_CYCLES = 3
 
 # SWEEPS (--full only): one DAC code a run, the band stepped by one every dwell, up through a zone and down through
 # it. A zone has one time step for its runs, from its fastest band; zones share their end band, so that every pair
@@ -307,8 +308,9 @@ def structure_schedule(plan, code, first, last):
 
 
 def structure_run(corner, plan, code, first, last):
-    """One run at one DAC code through a zone's structure bands. Readings {band: (hz, swing)}, the bands short
-    of full swing {band: text}, and vc over the opening band's window, before any band step kicks it."""
+    """One run at one DAC code through a zone's structure bands. Readings {band: [(hz, swing)]} (a band read
+    twice has two), the bands short of full swing {band: text}, and vc over the opening band's window, before any
+    band step kicks it."""
     schedule, windows, time = structure_schedule(plan, code, first, last)
     name = f"structure{code}_{first}"
     vectors = corner.simulate(name, schedule, time, plan.t_max(range(first, last + 1)))
@@ -318,7 +320,8 @@ def structure_run(corner, plan, code, first, last):
     readings, short = {}, {}
     for band_code, begin, end, cycles in windows:
         try:
-            readings[band_code] = band.segment(t, diff, pa, corner.vdd, begin, end, cycles)
+            reading = band.segment(t, diff, pa, corner.vdd, begin, end, cycles)
+            readings.setdefault(band_code, []).append(reading)
         except band.RingError as error:
             short[band_code] = f"DAC {code}, {name}: {error}"
             print(f"band {band_code}: {short[band_code]}", file=sys.stderr, flush=True)
@@ -494,8 +497,8 @@ def checked_figures(results, vc_low, vc_high):
 
 def structure_rows(runs):
     """Each zone's bands at both DAC ends from the structure runs: rows (zone, first, low, high), the structure's
-    figures {code: figures of band.structure_table}, the readings {code: [{band: Hz} a zone]} and the least
-    swing."""
+    figures {code: figures of band.structure_table}, the readings {code: [{band: Hz} a zone]}, a band read twice
+    as the mean of its readings, and the least swing."""
     figures, readings, swing = {}, {}, []
     for code in (0, TOP_CODE):
         readings[code] = []
@@ -504,9 +507,9 @@ def structure_rows(runs):
             if len(found) != 1:
                 raise RuntimeError(f"DAC {code}: {len(found)} structure runs of zone ({first}, {last})")
             run = found[0]
-            readings[code].append({**{b: hz for b, (hz, _) in run["readings"].items()},
-                                   **{b: np.nan for b in run["short"]}})
-            swing += [value for _, value in run["readings"].values()]
+            means = {b: float(np.mean([hz for hz, _ in found])) for b, found in run["readings"].items()}
+            readings[code].append({**means, **{b: np.nan for b in run["short"]}})
+            swing += [value for found in run["readings"].values() for _, value in found]
     tables = {}
     for code in (0, TOP_CODE):
         tables[code], figures[code] = band.structure_table(readings[code], zones(), BIT_LEVELS, band_table)

@@ -139,26 +139,27 @@ def reversals(low, high):
 # BAND TABLE FROM THE BANK'S STRUCTURE
 # Band B switches on B // 16 thermometer segments and the binary bits of B % 16. A structure run reads, in one
 # zone at one DAC code, each segment level (units 0) and its top (units 15), and at the bit levels each binary bit
-# alone; every other band is computed from those.
+# alone; every other band is computed from those. The ring still creeps for some ns after a long step, so a top is
+# read between two readings of the next level, whose mean takes a steady creep out of the carry.
 
 SEGMENT = 16
 BITS = 4
 
 
 def structure_bands(first, last, bit_levels):
-    """Bands that a structure run reads in the zone (first, last), rising: each level's units 0, its four single
-    bits where the level is a bit level, its units 15, and the zone's last band. first is a level."""
+    """Bands that a structure run reads in the zone (first, last), in rising order of the run: the zone's first
+    level; at a bit level its four single bits; then the next level, the segment's top (units 15) and the next
+    level again; band 255 last where the zone ends there. first is a level."""
     if first % SEGMENT:
         raise ValueError(f"zone starts at band {first}, not at a segment level")
-    bands = []
-    for base in range(first, last + 1, SEGMENT):
-        bands.append(base)
-        if base + SEGMENT - 1 <= last:
-            if base // SEGMENT in bit_levels:
-                bands += [base + (1 << bit) for bit in range(BITS)]
-            bands.append(base + SEGMENT - 1)
-    if bands[-1] != last:
+    if last % SEGMENT not in (0, SEGMENT - 1):
         raise ValueError(f"zone ({first}, {last}) does not end at a segment level or a segment top")
+    bands = [first]
+    for base in range(first, last - SEGMENT + 2, SEGMENT):
+        if base // SEGMENT in bit_levels:
+            bands += [base + (1 << bit) for bit in range(BITS)]
+        top = base + SEGMENT - 1
+        bands += [top] if top == last else [top + 1, top, top + 1]
     return bands
 
 

@@ -377,11 +377,15 @@ def structure_readings(curve=line, weights=WEIGHTS, scales=(1.0, 1.0, 1.0, 1.0))
 
 
 def test_structure_bands_of_a_zone():
-    assert band.structure_bands(0, 64, BIT_LEVELS) == [0, 15, 16, 31, 32, 47, 48, 49, 50, 52, 56, 63, 64]
-    assert band.structure_bands(192, 255, BIT_LEVELS) == [192, 207, 208, 209, 210, 212, 216, 223, 224, 239, 240,
-                                                          255]
+    # each top between two readings of the next level; the bits of levels 3 and 13
+    assert band.structure_bands(0, 64, BIT_LEVELS) == [0, 16, 15, 16, 32, 31, 32, 48, 47, 48, 49, 50, 52, 56, 64,
+                                                       63, 64]
+    assert band.structure_bands(192, 255, BIT_LEVELS) == [192, 208, 207, 208, 209, 210, 212, 216, 224, 223, 224,
+                                                          240, 239, 240, 255]
     with pytest.raises(ValueError):
         band.structure_bands(8, 64, BIT_LEVELS)
+    with pytest.raises(ValueError):
+        band.structure_bands(0, 60, BIT_LEVELS)
 
 
 def test_structure_table_known_answer():
