@@ -391,22 +391,31 @@ and stand in `signoff/pending` or in the README's results where they touch a row
   Fix: by default the bench reads the bank's structure, zone by zone at the sweeps' time steps, and computes every
   band from it (`gelvane.band.structure_table`): each segment level (units 0) and top (units 15), the four bits
   alone at levels 3, 8 and 13, bands 0 and 255 settled as before; the bit weights from `model.fit.band_table`,
-  each segment pinned to its own run's units 0 and 15, so every carry is two readings one step apart in one run.
-  The full sweep stays as `--full` (`make bands`, called by `make corners`), which prints the largest difference
-  between the two tables. At tt (`signoff sim` of 284dee7, schematic) the structure's table lies within 0.20 of a
-  band step (0.22 MHz, bands 238 and 250) of the sweep of the CI run of ea37813 at every band; the bench's 21 runs
-  took 937 CPU s, on a machine loaded to about 10 runs on 8 cores.
+  each segment pinned to its own run's units 0 and 15, so that every carry is read in one run. The full sweep
+  stays as `--full` (`make bands`, called by `make corners`), which prints the largest difference between the two
+  tables. With the structure of 1885a8c (`signoff sim`, schematic) the bench took 751 CPU s at tt and 744 at
+  ff_cold (21 runs, two at once, machine load 4 to 7); its table lies within 0.22 of a band step of the CI run's
+  sweep (ea37813) at every band at tt (0.27 MHz, band 220), and within 0.22 at ff_cold but for band 128 at DAC 0
+  (0.41 of a step, 0.27 MHz low, the last reading of its run); the rows read the same band 0 and 255 as the
+  sweep, overlap 56.2 % (band 14) against 55.9 % at tt and 72.3 % against 72.4 % at ff_cold, no reversal.
 - After a step of 15 bands the ring creeps on by 0.15 to 0.35 MHz (0.04 to 0.08 of a band step at bands 16 to 47,
   DAC 0, tt) from 1.5 periods to about 10 ns after the step (scratch run stepping bands 0, 15, 16, 31 and more,
-  held 25 ns each). A structure reading after a step of more than 2 bands now waits 3 periods, and averages 4
-  cycles against the beat of the fixed time step with the period (about 0.1 MHz a cycle at the top bands).
+  held 25 ns each). A first structure bench read each top 3 periods after the step from its level, then the next
+  level one step on: at ff_cold the tops lay 0.1 to 0.45 MHz under the sweep and the carries at DAC 0 read up to
+  0.28 MHz too large (band 95: 0.96 against 0.68 MHz; band 127: 0.76 against 0.65), which hides a reversal. Fix:
+  the run steps to the next level, back to the top and to the level again, and the carry is taken against the mean
+  of the two level readings; a reading after a step of more than 2 bands waits 3 periods. The carries at DAC 0 then
+  part from the sweep's by -0.33 to +0.26 MHz at ff_cold (band 127: 0.32 against 0.65 MHz, the side that shows a
+  reversal sooner) and by at most 0.21 MHz at tt.
 - A table through `model.fit.band_table`'s monotone cubic alone bent segment 0 by up to 0.15 of a band step on a
   curve like tt's, since the cubic's end slope is its end interval's secant. The shape is now a not-a-knot cubic
-  spline through the levels (0.01 of a step; pytest case with a bent curve and zones 0.4 % apart).
+  spline through the levels (0.01 of a step; pytest case with a bent curve and zones 0.4 % apart). The model's band
+  table at DAC mid still has that end error in segments 0 and 15.
 - The DAC's end voltages, which map the ramp's vc to codes, were the median of vc over the sweeps, which the band
   steps kick: 1.1884 V at DAC 127 (tt), against 1.1891 V over the structure runs' static openings and 1.1903 V as
-  the median of the structure runs. `slope_ratio_b255` follows that 2 mV: 12.60, 13.50 and 14.24 from the same
-  ramp run. The ends now come from the openings, before any band step.
+  the median of the structure runs. `slope_ratio_b255` follows those 2 mV from the same ramp run (12.60, 13.50 and
+  14.24), since the slope scatter of about 10 ppm a code is large against band 255's least slope (19 ppm a code
+  at tt). The ends now come from the openings, before any band step.
 
 ## Loop bench
 
