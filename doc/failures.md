@@ -393,11 +393,12 @@ and stand in `signoff/pending` or in the README's results where they touch a row
   alone at levels 3, 8 and 13, bands 0 and 255 settled as before; the bit weights from `model.fit.band_table`,
   each segment pinned to its own run's units 0 and 15, so that every carry is read in one run. The full sweep
   stays as `--full` (`make bands`, called by `make corners`), which prints the largest difference between the two
-  tables. With the structure of 1885a8c (`signoff sim`, schematic) the bench took 751 CPU s at tt and 744 at
-  ff_cold (21 runs, two at once, machine load 4 to 7); its table lies within 0.22 of a band step of the CI run's
-  sweep (ea37813) at every band at tt (0.27 MHz, band 220), and within 0.22 at ff_cold but for band 128 at DAC 0
-  (0.41 of a step, 0.27 MHz low, the last reading of its run); the rows read the same band 0 and 255 as the
-  sweep, overlap 56.2 % (band 14) against 55.9 % at tt and 72.3 % against 72.4 % at ff_cold, no reversal.
+  tables. With the structure of 1885a8c (`signoff sim`, schematic) the bench took 751, 637 and 744 CPU s at tt,
+  ss_hot and ff_cold (21 runs, two at once, machine load 4 to 7); its table lies within 0.22 of a band step of the
+  CI run's sweep (ea37813) at every band at tt (0.27 MHz, band 220) and within 0.20 at ss_hot, and within 0.22 at
+  ff_cold but for band 128 at DAC 0 (0.41 of a step, 0.27 MHz low, the last reading of its run). The rows read
+  the same band 0 and 255 as the sweep; overlap 56.2 % (band 14), 27.7 % (band 15) and 72.3 % (band 14) against
+  the sweep's 55.9, 26.7 and 72.4 %; no reversal.
 - After a step of 15 bands the ring creeps on by 0.15 to 0.35 MHz (0.04 to 0.08 of a band step at bands 16 to 47,
   DAC 0, tt) from 1.5 periods to about 10 ns after the step (scratch run stepping bands 0, 15, 16, 31 and more,
   held 25 ns each). A first structure bench read each top 3 periods after the step from its level, then the next
