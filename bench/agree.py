@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
 import argparse
 import importlib.util
-import json
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
@@ -17,8 +17,12 @@ from model.plant import Plant  # noqa: E402
 
 N = 12
 START_PS = 42.0
-CYCLES = 40
-JOBS = 1  # ngspice runs at once
+# The loop bench's window, N / 2 d2 cycles: in the CI run of ea37813 at tt its pull-in from 36 ps took 18
+# cycles at about 2 ps a cycle, which leaves over 20 settled cycles in a run of CYCLES. The shipped window
+# (2.875 at N = 12) would slew at under 1 ps a cycle and not settle inside a run of this length.
+K = N // 2
+CYCLES = 45
+JOBS = 2  # ngspice runs at once: the transistor search, then the closed run beside the lock band's fit
 
 
 def bench_module(name):
@@ -80,36 +84,42 @@ def main():
     options = parser.parse_args()
     started = time.time()
     log = lambda text: print(f"# {text}", flush=True)
-    model_bench = bench_module("model")
     loop_bench = bench_module("loop")
-    k = model_bench.SHIPPED[N]["k"]
 
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist, vdd = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"])
     corner = blocks.Corner(folder / "blocks", header, netlist, vdd)
-    # the transistor deck's devices are silent in transient: the model decides without detector noise
-    tables = fit.measure_tables(corner, 0.0, log)
-    (corner.folder / "tables.json").write_text(tables.to_json())
-
     deck_corner = loop_bench.Corner(folder / "loop", header, netlist, vdd, JOBS)
     deck_corner.folder.mkdir(parents=True, exist_ok=True)
     plan = loop_bench.search(deck_corner)
-    result = loop_bench.closed(deck_corner, plan, 0.0, options.start_ps, k, options.cycles)
+    band = plan["band"]
+
+    # The closed run and the fit of its band at once. The transistor deck's devices are silent in transient:
+    # the model decides without detector noise.
+    with ThreadPoolExecutor(2) as pool:
+        closed = pool.submit(loop_bench.closed, deck_corner, plan, 0.0, options.start_ps, K, options.cycles)
+        fitted = pool.submit(fit.lock_band_tables, corner, band, N * loop.F_REF, 0.0, log)
+        result, tables = closed.result(), fitted.result()
     deck = np.array(result["errors_ps"])
 
     tables, scale, slope_ratio = anchored(tables, plan)
-    log(f"model frequency anchored on the transistor search at band {plan['band']}: x {scale:.6f};"
+    (corner.folder / "tables.json").write_text(tables.to_json())
+    log(f"model frequency anchored on the transistor search at band {band}: x {scale:.6f};"
         f" open runs' fine slope / fit's {slope_ratio:.3f}")
-    model = model_step(tables, result, plan, k) * 1e12
+    model = model_step(tables, result, plan, K) * 1e12
     (folder / "agree.csv").write_text("cycle,deck_ps,model_ps\n" + "".join(
         f"{c},{d:.3f},{m:.3f}\n" for c, (d, m) in enumerate(zip(deck, model))))
-    log(f"k {k}, integral step {plan['integral_step']} accumulator LSBs, preset word {result['preset_word']},"
-        f" first error {deck[0]:.1f} ps")
-    print(f"step_error_pct = {step_error_pct(deck, model):.3f}")
+    log(f"k {K}, integral step {plan['integral_step']} accumulator LSBs, preset word {result['preset_word']},"
+        f" first error {deck[0]:.1f} ps, deck's last {loop_bench.LAST} cycles {deck[-loop_bench.LAST:].mean():+.2f} ps"
+        f" mean, model's {model[-loop_bench.LAST:].mean():+.2f} ps")
     print(f"deck_settled = {int(bool(result['settled']))}")
     usage = os.times()
     print(f"cpu_s = {usage.user + usage.system + usage.children_user + usage.children_system:.0f}")
     log(f"wall {time.time() - started:.0f} s")
+    # a run whose transistor loop has not settled did not cover the settling: no figure
+    if not result["settled"]:
+        sys.exit(f"the transistor loop had not settled after {options.cycles} cycles: no step_error_pct")
+    print(f"step_error_pct = {step_error_pct(deck, model):.3f}")
 
 
 if __name__ == "__main__":

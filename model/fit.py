@@ -158,6 +158,24 @@ def measure_tables(corner, detector_sigma_s, log=print):
                   {"view": "schematic", "header": str(corner.header)}, fine_bands, prop_bands)
 
 
+def lock_band_tables(corner, band, target_hz, detector_sigma_s, log=print):
+    """The fit that a step response at one band uses: the DAC's static transfer and pole, the band's fine curve
+    and proportional step, and the detector's threshold. No band table is run: every entry holds target_hz,
+    for a caller that anchors the band on its own measurement and runs the model at that band alone."""
+    vc_of_code, tau = blocks.dac_run(corner)
+    log(f"dac: vc {vc_of_code[0] * 1e3:.1f} / {vc_of_code[MID_CODE] * 1e3:.1f} / {vc_of_code[127] * 1e3:.1f} mV,"
+        f" tau {tau * 1e9:.1f} ns")
+    (_, curve, step), (offset, errors, _) = corner.many([lambda: fine_run(corner, band, vc_of_code),
+                                                         lambda: blocks.detector_threshold(corner)])
+    slope = np.diff(curve)[16:111]
+    log(f"band {band}: fine range {(curve[127] - curve[0]) / 1e4:.2f} %, slope {slope.min():.0f} to {slope.max():.0f}"
+        f" ppm a code, proportional step {step:.0f} ppm; detector threshold {offset * 1e12:.2f} ps over"
+        f" {len(errors)} decisions")
+    return Tables(np.full(BANDS, float(target_hz)), curve, step, tau, offset, detector_sigma_s,
+                  {"view": "schematic", "header": str(corner.header), "bands": f"band {band} alone"},
+                  {band: curve}, {band: step})
+
+
 def band_run(corner, name, plan, vc):
     settle = [BAND_SETTLE] * len(plan)
     steps = [(SLOW_STEP if band < SLOW_SEGMENTS * SEGMENT else BAND_STEP, band, vc, 0) for band in plan]

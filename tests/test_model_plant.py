@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from model import fit
+from model import blocks
 from model.blocks import threshold
 from model.plant import Plant, Tables, load_tables, nominal_tables
 
@@ -262,3 +263,64 @@ def test_bias_fields_round_trip_and_default():
 def test_bad_bias_figures_fail(change):
     with pytest.raises(ValueError):
         replace(linear_tables(), **change)
+
+
+class SyntheticDetector:
+    """Stands in for the detector deck's runs: ref_clk rises LAG after each 50 % point of the reference source,
+    fb rises every reference period from the dividers' reset on, and q decides 1 where t(fb) - t(ref) lies
+    below the given offset, 0 above (or sits at mid-level, for a detector that has not decided)."""
+    LAG = 180e-12
+
+    def __init__(self, offset_s, undecided=False):
+        self.vdd, self.offset, self.undecided = 1.2, offset_s, undecided
+        self.period = 20e-9
+        self.fb = self.period * (blocks.RESET_AT / blocks.RING_PERIODS + 0.3 + np.arange(40))
+
+    def run(self, name, body, control, vectors):
+        import re
+        stop = float(re.search(r"tran \S+ (\S+)", control)[1])
+        if name == "refrx":
+            t0 = 10e-9
+            ref = t0 + self.period * np.arange(3) + self.LAG
+        else:
+            source = re.search(r"Vref ref_src 0 (PWL\(([^)]*)\)|0|PULSE)", body)
+            values = np.array(source[2].split(), float).reshape(-1, 2) if source[2] else np.zeros((0, 2))
+            rises = [(a[0] + b[0]) / 2 for a, b in zip(values[:-1], values[1:]) if a[1] == 0 and b[1] > 0]
+            ref = np.array(rises) + self.LAG
+        fb = self.fb[self.fb < stop - 1e-9]
+        q_levels = []
+        for edge in ref:
+            error = fb[np.argmin(abs(fb - edge))] - edge if len(fb) else 0.0
+            q_levels.append(self.vdd / 2 if self.undecided else self.vdd * (error < self.offset))
+        grid = {0.0, stop}
+        waves = {}
+        for key, edges in (("v(ref_clk)", ref), ("v(fb)", fb)):
+            points = [(0.0, 0.0)]
+            for edge in edges:
+                points += [(edge - 10e-12, 0.0), (edge + 10e-12, self.vdd), (edge + 5e-9, self.vdd), (edge + 5.02e-9, 0.0)]
+            waves[key] = points
+        points = [(0.0, 0.0)]
+        for edge, level in zip(ref, q_levels):
+            points += [(edge + 0.1e-9, points[-1][1]), (edge + 0.2e-9, level)]
+        waves["v(q)"] = points
+        for points in waves.values():
+            grid.update(t for t, _ in points)
+        t = np.array(sorted(grid))
+        signals = {"time": t}
+        for key, points in waves.items():
+            times, levels = np.array(points).T
+            signals[key] = np.interp(t, times, levels)
+        return {"time": t, **{v: signals[v] for v in vectors}}
+
+
+@pytest.mark.parametrize("offset_ps", [1.3, -3.1])
+def test_detector_threshold_from_a_synthetic_run(offset_ps):
+    found, errors, decisions = blocks.detector_threshold(SyntheticDetector(offset_ps * 1e-12))
+    # the fine sweep's steps about the threshold are 0.25 ps
+    assert found == pytest.approx(offset_ps * 1e-12, abs=0.3e-12)
+    assert len(errors) == len(decisions) == len(blocks.COARSE_ERRORS_PS) + len(blocks.FINE_ERRORS_PS)
+
+
+def test_detector_threshold_refuses_an_undecided_detector():
+    with pytest.raises(ValueError, match="undecided"):
+        blocks.detector_threshold(SyntheticDetector(0.0, undecided=True))
