@@ -698,6 +698,20 @@ and stand in `signoff/pending` or in the README's results where they touch a row
   inverters and the top level's loads (clock mux, wire estimates) it read +4.5 ps, and with fb and fbb from
   div2 and div456 on a ring-rate clock +2.19 ps (hand run at tt, schematic). The model's detector run now uses
   the dividers; the agree bench has not been rerun with it.
+- The agree bench in the configuration (lock band's fit alone, the loop bench's window of N / 2 d2 cycles, a
+  42 ps step, 45 cycles; `signoff sim` at tt, tree of 45d6027, schematic): step_error_pct 11.5 %, the model
+  settling at +2.1 ps where the deck holds at 0.0 ps (threshold +2.19 ps against the deck's +0.04 to +0.65), and
+  2637 CPU s. The same comparison made without new runs, the model bench's tables of the CI run of ea37813 against
+  that run's loop records at each corner (agree.py's functions), reads 11.5 % at tt, the same to the digit, and
+  26.1 % at ss_hot and 17.0 % at ff_cold. At ss_hot the deck pulls in at 2.8 ps a cycle, the model at 1.9: the deck
+  behaves as a proportional step of about 240 ppm where every block run reads 155 to 170 (a step of 240 in the
+  model gives 9.7 %); at ff_cold as about 180 where the fit reads 218. Tried, and not the cause: (a) the unit's
+  centre against the window closed (a fine run with neutral states between the q states: -3 ppm at ss_hot band
+  197, -7 at tt band 77: the unit is symmetric); (b) the bank and unit on the bias path itself, opened as in lock,
+  rather than on its copy (ss_hot band 197, 60 ns states: the same 165 ppm step, nbias still within 0.1 mV);
+  (c) the closed run's own frequency at the held code before the logic leaves reset against the open run's at that
+  code: -18, +9 and -26 ppm at tt, ss_hot and ff_cold, 0.2 to 0.5 ps a cycle, too little. Open: the cause of the
+  step's spread between the transistor loop and its block runs at the corners (schematic).
 
 - The model summed each ring node's `.noise` through one node's ISF as independent processes (review R2): the bias
   line drives all four tails and a tail both nodes of its stage, so their parts add in amplitude, and the
