@@ -131,8 +131,8 @@ were built. Each row names the test or run that covers it, or says pending with 
      - A reference lost during ALIGN stops d2 and the state timeout, so LOR never rises.
      - serious
      - A one-shot of about 40 ns (rppd and cap_cmim) releases ring and dividers without a reference edge.
-     - Pending in ``signoff/pending``: the one-shot is analog and not built. Logic bench case ``lor_in_align``
-       passes with the one-shot modelled in its harness only.
+     - ``ana/ref_watch.sp`` (R10); logic bench cases ``lor_in_align`` and ``lor_in_align_longest`` at the widths
+       that its deck measures.
    * - S5
      - a_dead = lor clears the bypass enable while a returning reference pulse is high, a 0.3 ns pulse.
      - serious
@@ -342,9 +342,12 @@ are schematic unless they say model.
    * - R8
      - ``agree`` is not in the configuration, and the model's detector threshold came from ideal edges.
      - serious
-     - The model's detector run drives the detector through refrx, div2, div456, the clock mux and the wire
-       estimates: +2.19 ps at tt.
-     - Model bench's detector threshold; ``agree`` pending (``agreement``).
+     - ``agree`` at tt, ss_hot and ff_cold in ``signoff/gelvane.toml``: the transistor loop from a 42 ps step at
+       the loop bench's window (N / 2), the model from its state on the fit of the lock band alone (DAC,
+       fine curve and proportional step, detector threshold). The detector run drives the detector through
+       refrx, div2, div456, the clock mux, the one-shot's input and the wire estimates: +2.19 ps at tt.
+     - ``agree.step_error_pct`` at three corners (``signoff sim`` at tt: 11.5 %); pytest
+       ``test_detector_threshold_from_a_synthetic_run``. ss_hot pending (``agreement``).
    * - R9
      - CI takes 76 minutes and 354 CPU-min, too long for a machine of 2 cores.
      - serious
@@ -353,8 +356,12 @@ are schematic unless they say model.
    * - R10
      - The ALIGN one-shot exists only in the logic bench's harness.
      - serious
-     - Not yet done.
-     - Pending (``review_s4_align``).
+     - ``ana/ref_watch.sp``: each reference edge empties a timer (rppd 60 kΩ into cap_cmim 0.61 pF) through a
+       0.7 ns edge pulse, and a Schmitt trigger releases ring and div2 33.6 to 59.0 ns after the last edge over the
+       seven corners (schematic); pd holds it empty and the ring held.
+     - Deck bench ``ref_watch`` at the three corners (no release while the reference runs, none in pd); logic
+       bench cases ``lor_in_align`` and ``lor_in_align_longest`` at the shortest and longest widths that its
+       deck measures at tt, ss_hot and ff_cold.
    * - R11
      - The transistor loop has closed only at N = 12 and never at a crossing.
      - serious
