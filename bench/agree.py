@@ -98,7 +98,7 @@ def main():
     # the model decides without detector noise.
     with ThreadPoolExecutor(2) as pool:
         closed = pool.submit(loop_bench.closed, deck_corner, plan, 0.0, options.start_ps, K, options.cycles)
-        fitted = pool.submit(fit.lock_band_tables, corner, band, N * loop.F_REF, 0.0, log)
+        fitted = pool.submit(fit.lock_band_tables, corner, band, int(np.mean(plan["codes"])), N * loop.F_REF, 0.0, log)
         result, tables = closed.result(), fitted.result()
     deck = np.array(result["errors_ps"])
 

@@ -158,19 +158,23 @@ def measure_tables(corner, detector_sigma_s, log=print):
                   {"view": "schematic", "header": str(corner.header)}, fine_bands, prop_bands)
 
 
-def lock_band_tables(corner, band, target_hz, detector_sigma_s, log=print):
-    """The fit that a step response at one band uses: the DAC's static transfer and pole, the band's fine curve
-    and proportional step, and the detector's threshold. No band table is run: every entry holds target_hz,
-    for a caller that anchors the band on its own measurement and runs the model at that band alone."""
+NEAR_CODES = (-12, -8, -4, 0, 4, 8, 12)  # the fine curve about a code: a step response moves it by under a code
+
+
+def lock_band_tables(corner, band, code, target_hz, detector_sigma_s, log=print):
+    """The fit that a step response at one band and code uses: the DAC's static transfer and pole, the band's
+    fine curve about the code (flat beyond the codes run, which the response does not reach) and proportional
+    step, and the detector's threshold. No band table is run: every entry holds target_hz, for a caller that
+    anchors the band on its own measurement and runs the model at that band alone."""
+    codes = sorted({int(np.clip(code + near, 0, CODES - 1)) for near in NEAR_CODES})
     vc_of_code, tau = blocks.dac_run(corner)
     log(f"dac: vc {vc_of_code[0] * 1e3:.1f} / {vc_of_code[MID_CODE] * 1e3:.1f} / {vc_of_code[127] * 1e3:.1f} mV,"
         f" tau {tau * 1e9:.1f} ns")
-    (_, curve, step), (offset, errors, _) = corner.many([lambda: fine_run(corner, band, vc_of_code),
+    (_, curve, step), (offset, errors, _) = corner.many([lambda: fine_run(corner, band, vc_of_code, codes),
                                                          lambda: blocks.detector_threshold(corner)])
-    slope = np.diff(curve)[16:111]
-    log(f"band {band}: fine range {(curve[127] - curve[0]) / 1e4:.2f} %, slope {slope.min():.0f} to {slope.max():.0f}"
-        f" ppm a code, proportional step {step:.0f} ppm; detector threshold {offset * 1e12:.2f} ps over"
-        f" {len(errors)} decisions")
+    slope = np.diff(curve)[codes[0]:codes[-1]]
+    log(f"band {band}: codes {codes[0]} to {codes[-1]} run, slope {slope.min():.0f} to {slope.max():.0f} ppm a code,"
+        f" proportional step {step:.0f} ppm; detector threshold {offset * 1e12:.2f} ps over {len(errors)} decisions")
     return Tables(np.full(BANDS, float(target_hz)), curve, step, tau, offset, detector_sigma_s,
                   {"view": "schematic", "header": str(corner.header), "bands": f"band {band} alone"},
                   {band: curve}, {band: step})
@@ -182,19 +186,19 @@ def band_run(corner, name, plan, vc):
     return reduce_band_runs(plan, oscillator_frequencies(corner, name, steps, settle))
 
 
-def fine_run(corner, band, vc_of_code):
+def fine_run(corner, band, vc_of_code, codes=FINE_CODES):
     """Proportional step at DAC mid, then f(vc) at every eighth code. The step comes from a least-squares
     fit of the alternating q states with a straight drift, since the ring's bias still settles slowly."""
     vc_mid = float(vc_of_code[MID_CODE])
     steps = [(40e-9, band, vc_mid, 0)] + [(PROP_STEP, band, vc_mid, q) for q in PROP_STATES]
-    steps += [(2 * FINE_STEP if k == 0 else FINE_STEP, band, float(vc_of_code[c]), 0) for k, c in enumerate(FINE_CODES)]
-    settle = [PROP_SETTLE] * (1 + len(PROP_STATES)) + [FINE_SETTLE] * len(FINE_CODES)
+    steps += [(2 * FINE_STEP if k == 0 else FINE_STEP, band, float(vc_of_code[c]), 0) for k, c in enumerate(codes)]
+    settle = [PROP_SETTLE] * (1 + len(PROP_STATES)) + [FINE_SETTLE] * len(codes)
     hz = oscillator_frequencies(corner, f"fine{band}", steps, settle)
     prop = np.array(hz[1:1 + len(PROP_STATES)])
     if np.any(prop <= 0) or np.any(np.array(hz[1 + len(PROP_STATES):]) <= 0):
         raise ValueError(f"band {band}: the ring stopped in the fine run")
     step = proportional_step(prop, PROP_STATES)
-    curve = fine_table(vc_of_code, [vc_of_code[c] for c in FINE_CODES], hz[1 + len(PROP_STATES):])
+    curve = fine_table(vc_of_code, [vc_of_code[c] for c in codes], hz[1 + len(PROP_STATES):])
     return band, curve, step
 
 

@@ -324,3 +324,14 @@ def test_detector_threshold_from_a_synthetic_run(offset_ps):
 def test_detector_threshold_refuses_an_undecided_detector():
     with pytest.raises(ValueError, match="undecided"):
         blocks.detector_threshold(SyntheticDetector(0.0, undecided=True))
+
+
+def test_fine_table_about_a_code_is_flat_beyond_the_codes_run():
+    vc_of_code = np.linspace(0.0, 1.2, 128)
+    codes = sorted({int(np.clip(70 + near, 0, 127)) for near in fit.NEAR_CODES})
+    hz = [600e6 * (1 + 400e-6 * (c - 70)) for c in codes]
+    curve = fit.fine_table(vc_of_code, [vc_of_code[c] for c in codes], hz)
+    assert curve[64] == 0
+    slope = np.diff(curve)
+    assert slope[codes[0]:codes[-1]] == pytest.approx(400 / (1 + 400e-6 * (64 - 70)), rel=1e-3)
+    assert np.all(slope[:codes[0]] == 0) and np.all(slope[codes[-1]:] == 0)
