@@ -27,7 +27,9 @@ MAX_STEP = 33e-12  # 50 steps an oscillator cycle; the same in every run, so ope
 # the closed run stopped at 1.078 us, where ref_clk and fb rose 0.4 ps apart and the detector's race began with ck
 # and dk 13 mV apart; the same deck at 32 ps ran through (doc/failures.md, loop bench). The step is printed.
 RETRY_STEP = 32e-12
-CLOSED_CYCLES = 55  # pull-in of a 42 ps start at about 2 ps a cycle, then the two windows of LAST that settling compares
+# The pull-in of a 42 ps start ends near cycle 35 at tt, N = 12, and settling compares two windows of LAST after it:
+# at 55 cycles a pull-in a few cycles slower left the earlier window in it. settled_cycles prints the margin.
+CLOSED_CYCLES = 70
 LAST = 15
 RELEASE = 2e-9  # ring and div2 leave hold (loop.sp)
 REF_DELAY = 5e-9  # first rising edge of the reference source in the open runs
@@ -351,6 +353,7 @@ def closed(corner, plan, preset_ppm, start_ps, k, cycles):
     index = plan["codes"].index(held)
     shift = plan["fb_align"][index] - start_ps * 1e-12 - plan["t_align"]
     t_align = plan["t_align"] + shift
+    cpu_before = children_cpu()
     signals = corner.loop_run("closed", {
         "band": plan["band"], "held": held, "acc_preset": word << 6, "sdm_preset": 0 if word & 7 >= 4 else 7,
         "k": k, "integral_step": plan["integral_step"], "ref_delay": f"{REF_DELAY + shift:.6g}",
@@ -358,9 +361,11 @@ def closed(corner, plan, preset_ppm, start_ps, k, cycles):
         "t_reset": f"{t_align - START_CLOSED_AT * PERIOD:.6g}",
         "t_stop": f"{t_align + (cycles + 0.5) * PERIOD:.6g}"})
 
+    closed_cpu = children_cpu() - cpu_before
     t_from = t_align - 1e-9
     figures = measure.loop_figures(signals, corner.n, corner.vdd, LAST, t_from=t_from, supplies=("idda", "iddd"))
     errors, decisions = figures["errors"], figures["decisions"]
+    settled_cycles = measure.first_settled(errors, decisions, LAST)
     write_cycles(corner.folder / "cycles.csv", errors, decisions)
     logic_mw = logic_power()
     deck = corner.folder / "closed" / "loop.sp"
@@ -369,6 +374,8 @@ def closed(corner, plan, preset_ppm, start_ps, k, cycles):
         "integral_step": plan["integral_step"], "slope_ppm_per_code": plan["slope_ppm_per_code"],
         "max_step_ps": corner.steps["closed"] * 1e12, "phase_ps": figures["phase"] * 1e12, "start_ps": figures["start"] * 1e12,
         "first_error_ps": errors[0] * 1e12, "settled": figures["settled"], "drift_ps": figures["drift"] * 1e12,
+        "cycles": len(errors), **({} if settled_cycles is None else {"settled_cycles": settled_cycles}),
+        "closed_cpu_s": closed_cpu,
         "ones_last": figures["ones"],
         "count_errors": figures["count_errors"], "sign_errors": figures["sign_errors"],
         "analog_power_mw": figures["power"] * 1e3, "logic_power_mw": logic_mw,
@@ -395,6 +402,12 @@ def logic_power():
 
 def included(deck):
     return [os.path.expandvars(path) for path in re.findall(r'(?m)^\.include "?([^"\n]+?)"?$', deck.read_text())]
+
+
+def children_cpu():
+    """CPU seconds of the ngspice runs waited for so far; the closed run is the only one running then."""
+    usage = os.times()
+    return usage.children_user + usage.children_system
 
 
 def corner_cpu():
@@ -463,8 +476,8 @@ def run(options, k):
     return figures
 
 
-RECORD = ["date", "corner", "n", "k", "settled", "phase_ps", "start_ps", "count_errors", "sign_errors", "power_mw",
-          "band", "preset_word", "integral_step", "cpu_s", "result"]
+RECORD = ["date", "corner", "n", "k", "settled", "cycles", "settled_cycles", "phase_ps", "start_ps", "count_errors",
+          "sign_errors", "power_mw", "band", "preset_word", "integral_step", "closed_cpu_s", "cpu_s", "result"]
 
 
 def record(path, n, k, figures, result):

@@ -157,7 +157,11 @@ Cph270 ph270 0 100f
 * KLU: the same equations as the default SPARSE, factored 9 times faster on this deck; load is then 90 % of the
 * run (a CI open run at tt: 170 to 96 CPU s, frequency within 0.2 ppm, fb edge within 0.1 ps; doc/failures.md).
 * Where KLU stops on a singular matrix in the operating point, gelvane/spice.py runs the deck again with SPARSE.
-.options method=trap klu
+* noopalter: XSPICE's operating point takes the first analog solution with the logic's outputs and does not
+* alternate. At ss, 1.14 V, -40 C each alternation failed its continuation from the transient fallback and ran
+* gmin, source stepping and the 1 us fallback again, 7 times in 160 CPU s of a 20 ns open run; at tt the two ways
+* differ by 0.2 mV at most, on the phase buffer's gates (doc/failures.md, loop bench).
+.options method=trap klu noopalter
 .tran {max_step} {t_stop} 0 {max_step}
 .control
 * The operating point often fails gmin and source stepping and converges through the transient fallback: 1 us in

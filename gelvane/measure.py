@@ -183,6 +183,21 @@ def settling(errors, decisions, last, each=3, drift=3e-12):
     return bool(steady), moved, ones
 
 
+def first_settled(errors, decisions, last, **limits):
+    """The fewest cycles from the start after which the run had settled (settling on that much of it) and stayed
+    so for every longer part up to its end; None where the whole run has not settled. The closed run's length less
+    this is its margin."""
+    errors, decisions = np.asarray(errors, float), np.asarray(decisions)
+    if errors.shape != decisions.shape:
+        raise ValueError(f"{len(errors)} errors against {len(decisions)} decisions")
+    found = None
+    for cycles in range(len(errors), 2 * last - 1, -1):
+        if not settling(errors[:cycles], decisions[:cycles], last, **limits)[0]:
+            break
+        found = cycles
+    return found
+
+
 def unsettled_start(errors):
     """Error that an unsettled run removed: the start error less the largest error of the rest of the run."""
     errors = np.asarray(errors, float)

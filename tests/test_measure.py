@@ -282,6 +282,36 @@ def test_settling_needs_two_windows():
         measure.settling(errors, q[:-1], 15)
 
 
+def held_then_dithering(sign, cycles=70, held=20):
+    """+-40 ps for the first cycles, then +-3 ps about 0 (cycle k even: +3); decisions follow the sign."""
+    k = np.arange(cycles)
+    errors = np.where(k < held, sign * 40.0, 3 * (-1.0) ** k) * PS
+    return errors, (errors < 0).astype(int)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_first_settled_after_the_pull_in(sign):
+    # 49 cycles: the earlier window holds one held cycle (cycle 19, 40 / 15 = 2.67 ps against 3); at 48 it holds two
+    errors, q = held_then_dithering(sign)
+    assert measure.first_settled(errors, q, 15) == 49
+    assert measure.first_settled(*held_then_dithering(sign, held=25), 15) == 54
+
+
+def test_first_settled_needs_the_end_settled():
+    errors, q = held_then_dithering(1)
+    assert measure.first_settled(errors[:48], q[:48], 15) is None
+    # settled, then knocked 10 ps off for the last 10 cycles: not settled at the end
+    late = errors.copy()
+    late[-10:] += 10 * PS
+    assert measure.first_settled(late, (late < 0).astype(int), 15) is None
+    # a knock of two cycles in the middle (30 and 31) counts like the pull-in: 61, from one knocked cycle in the window
+    middle = errors.copy()
+    middle[30:32] = 40 * PS
+    assert measure.first_settled(middle, (middle < 0).astype(int), 15) == 61
+    with pytest.raises(ValueError):
+        measure.first_settled(errors, q[:-1], 15)
+
+
 def test_unsettled_start_against_the_largest_later_error():
     assert measure.unsettled_start(np.array([32, 40, 107, 90]) * PS) == pytest.approx(-75 * PS)
     assert measure.unsettled_start(np.array([-435, -300, -20]) * PS) == pytest.approx(135 * PS)
