@@ -55,19 +55,30 @@ kick: venv
 signoff:
 	signoff run $(SIGNOFF_CONFIG)
 
-# LOOP SWEEP outside CI: the transistor loop at each N and corner, about 20 min of a core each. Each run
-# appends its figures, or why it failed, to doc/corners.csv; signoff's table of the rows goes to doc/corners.md.
-# One case: make corners CORNERS=tt RATIOS=8
+# LOOP SWEEP outside CI: the transistor loop at each N and corner, about 35 min of a core each. Each run appends
+# its figures, or why it failed, to doc/corners.csv; signoff's tables of the rows go to doc/corners.md.
+# A crossing runs as the corner it shares process and passives with, at its own supply and temperature
+# (signoff sim --at), in a sweep of its own. One case: make corners CORNERS=tt RATIOS=8 CROSSINGS=
 CORNERS ?= tt,ss_hot,ff_cold
+CROSSINGS ?= ss_cold
 RATIOS ?= 8,10,12
 CORNER_JOBS ?= 3
+CROSSING_ss_cold = --corner ss_hot --at temp=-40
+CROSSING_ff_hot_low = --corner ff_cold --at vdd=1.14 --at temp=125
+comma := ,
+crossings = $(subst $(comma), ,$(CROSSINGS))
+loop_sweep = PATH=$(abspath $(VENV))/bin:$$PATH LOOP_JOBS=1 LOOP_RECORD=$(abspath doc/corners.csv) \
+  signoff sim $(SIGNOFF_CONFIG) loop --at n=$(RATIOS) -j $(CORNER_JOBS)
 corners: venv cosim power
-	PATH=$(abspath $(VENV))/bin:$$PATH LOOP_JOBS=1 LOOP_RECORD=$(abspath doc/corners.csv) \
-	  signoff sim $(SIGNOFF_CONFIG) loop --corner $(CORNERS) --at n=$(RATIOS) -j $(CORNER_JOBS) \
-	  --out build/corners | tee build/corners.log
-	{ echo "# Loop sweep: corners $(CORNERS), N $(RATIOS) (schematic)"; echo; \
-	  echo "Rows as signoff judged them; each run's figures in doc/corners.csv."; echo; \
-	  cat build/corners/spec/table.md; } > doc/corners.md
+	$(foreach c,$(crossings),$(if $(CROSSING_$(c)),,$(error crossing $(c): no corner of signoff/gelvane.toml has its process and passives)))
+	$(if $(CORNERS),$(loop_sweep) --corner $(CORNERS) --out build/corners | tee build/corners.log)
+	$(foreach c,$(crossings),$(loop_sweep) $(CROSSING_$(c)) --out build/corners_$(c) | tee build/corners_$(c).log;)
+	{ echo "# Loop sweep: N $(RATIOS) at corners $(CORNERS) and crossings $(CROSSINGS) (schematic)"; echo; \
+	  echo "Rows as signoff judged them; each run's figures in doc/corners.csv (a crossing under its corner's name,"; \
+	  echo "with its vdd and temp)."; \
+	  $(if $(CORNERS),echo; echo "## $(CORNERS)"; echo; cat build/corners/spec/table.md;) \
+	  $(foreach c,$(crossings),echo; echo "## $(c): $(CROSSING_$(c))"; echo; cat build/corners_$(c)/spec/table.md;) \
+	} > doc/corners.md
 
 bringup datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1

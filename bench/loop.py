@@ -448,6 +448,8 @@ def main():
                         help="append this run's figures, or why it failed, to this CSV file (make corners)")
     options = parser.parse_args()
     k = options.n // 2 if options.k is None else options.k
+    if options.record:
+        check_record(options.record)
     try:
         figures = run(options, k)
     except Exception as failure:
@@ -476,21 +478,31 @@ def run(options, k):
     return figures
 
 
-RECORD = ["date", "corner", "n", "k", "settled", "cycles", "settled_cycles", "phase_ps", "start_ps", "count_errors",
+RECORD = ["date", "corner", "vdd", "temp", "n", "k", "settled", "cycles", "settled_cycles", "phase_ps", "start_ps", "count_errors",
           "sign_errors", "power_mw", "band", "preset_word", "integral_step", "closed_cpu_s", "cpu_s", "result"]
+
+
+def check_record(path):
+    """A record file that exists must have RECORD's columns: a sweep checks it before its runs."""
+    path = Path(path)
+    if path.exists() and path.stat().st_size and path.read_text().split("\n", 1)[0] != ",".join(RECORD):
+        raise RuntimeError(f"{path}: its columns are not {','.join(RECORD)}; start a new file")
 
 
 def record(path, n, k, figures, result):
     """One line for this run, measured or failed, appended in a single write: the runs of a sweep share the file."""
     values = {**figures, "date": time.strftime("%Y-%m-%d %H:%M", time.gmtime()),
-              "corner": os.environ.get("SIGNOFF_CORNER", ""), "n": n, "k": k, "cpu_s": round(corner_cpu()),
+              "corner": os.environ.get("SIGNOFF_CORNER", ""), "vdd": os.environ.get("SIGNOFF_VDD", ""),
+              "temp": os.environ.get("SIGNOFF_TEMP", ""), "n": n, "k": k, "cpu_s": round(corner_cpu()),
               "result": " ".join(result.replace(",", ";").split())}
+    # a crossing runs as its nearest corner with another supply or temperature (make corners), hence vdd and temp
     cells = [f"{values[name]:.2f}" if isinstance(values.get(name), float) else str(values.get(name, ""))
              for name in RECORD]
     path = Path(path)
     if not path.exists() or path.stat().st_size == 0:
         with open(path, "a") as out:
             out.write(",".join(RECORD) + "\n")
+    check_record(path)
     with open(path, "a") as out:
         out.write(",".join(cells) + "\n")
 

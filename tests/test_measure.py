@@ -479,6 +479,23 @@ def test_record_keeps_measured_and_failed_runs(tmp_path, monkeypatch):
     assert all(len(line.split(",")) == len(loop.RECORD) for line in lines)
 
 
+def test_record_keeps_the_crossings_supply_and_temperature(tmp_path, monkeypatch):
+    loop = loop_module()
+    for name, value in {"SIGNOFF_CORNER": "ss_hot", "SIGNOFF_VDD": "1.14", "SIGNOFF_TEMP": "-40.0"}.items():
+        monkeypatch.setenv(name, value)
+    path = tmp_path / "corners.csv"
+    loop.record(path, 12, 6, {"settled_cycles": 52, "cycles": 70}, "measured")
+    row = dict(zip(loop.RECORD, path.read_text().splitlines()[1].split(",")))
+    assert (row["corner"], row["vdd"], row["temp"], row["cycles"], row["settled_cycles"]) == ("ss_hot", "1.14", "-40.0", "70", "52")
+
+
+def test_record_refuses_a_file_of_other_columns(tmp_path):
+    path = tmp_path / "corners.csv"
+    path.write_text("date,corner,n,k,settled\n")
+    with pytest.raises(RuntimeError):
+        loop_module().record(path, 8, 4, {}, "measured")
+
+
 def test_next_edge_inside_the_run():
     assert loop_module().next_edge(np.array([96.0, 116.0, 136.0, 156.0]) * 1e-9, 145e-9) == pytest.approx(156e-9)
     assert loop_module().next_edge(np.array([96.0, 116.0, 136.0]) * 1e-9, 116e-9) == pytest.approx(116e-9)
