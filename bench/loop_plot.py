@@ -9,7 +9,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 
-def main(folder, output):
+def main(folder, output, n="12"):
     table = np.genfromtxt(Path(folder) / "cycles.csv", delimiter=",", names=True)
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.0), sharex=True, height_ratios=[3, 1])
     top.plot(table["cycle"], table["error_ps"], marker=".", linewidth=0.8)
@@ -18,7 +18,7 @@ def main(folder, output):
     top.legend(loc="upper right", fontsize="small")
     top.set_ylabel("t(fb) - t(ref_clk) / ps")
     top.set_xlim(-0.5, table["cycle"][-1] + 0.5)
-    top.set_title(f"Transistor loop, N = 12, {Path(folder).name} (schematic)")
+    top.set_title(f"Transistor loop, N = {n}, {Path(folder).name} (schematic)")
     bottom.step(table["cycle"], table["q"], where="mid")
     bottom.set_ylabel("q")
     bottom.set_xlabel("reference cycle from the alignment")
@@ -27,4 +27,4 @@ def main(folder, output):
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:3])
+    main(*sys.argv[1:4])

@@ -523,6 +523,20 @@ and stand in `signoff/pending` or in the README's results where they touch a row
   ring near 330 MHz. The low band run alone at ss_hot (hand run, schematic) read 359.6 MHz there with the four
   lowest levels at 30 ns, and every level rising; the change is not yet in the bench.
 
+- At ss, 1.14 V, −40 °C (the crossing ss_cold) the loop deck's operating point did not end (design review R11).
+  XSPICE alternates the analog solution with the logic's event solution until no event output changes; at the
+  crossing each alternation after the first failed its continuation from the transient fallback's end, and ngspice
+  ran gmin stepping, source stepping and the 1 µs fallback again: seven times in 160 CPU s of a 20 ns open run
+  (hand run, band 128, code 64, KLU, stopped by hand), where the review's 267 ns run had gone on to SPARSE for
+  55 CPU-min. Nodesets of the ring, bias, vc, detector and divider nodes at the crossing's own levels (from a run
+  started with uic) left the stepping failing and the alternations going on. The cause is not pinned down: the first
+  solution at the crossing holds the detector's latch the other way up from tt's (q = 1 against q = 0), and a latch
+  or flop state that each fallback picks afresh would change the logic's inputs every time. Fix: `noopalter` in the
+  deck's options, the first analog solution with the logic's outputs and no alternation. The 20 ns deck then ran in
+  34 CPU s with one fallback; at tt the operating point with and without it differs by 0.2 mV at most, on the phase
+  buffer's gates. The logic is in reset until the alignment and the divider restarts on its own reset, so a latch's
+  start state does not reach the loop.
+
 ## Logic
 
 - ALIGN left the loop 5 ns (N = 12) to 7.5 ns (N = 8) from lock, not the 1 ns of the plan, and no cold start
