@@ -205,6 +205,17 @@ def scaled_code(curve, hz, code, target_hz):
     return int(np.clip(round(min(roots, key=lambda x: abs(x - code))), 1, 126))
 
 
+def secant_code(hz, target_hz):
+    """The code at which the line through the two open runs nearest the target (settled Hz by code) reaches it;
+    None where the two do not rise. Near the DAC's top the search deck's curve, scaled onto one open run, came up
+    one to three codes short of the loop deck's at each step (tt, N = 8, band 24: codes 105, 111, 114, 116, 117)."""
+    first, second = sorted(hz, key=lambda c: abs(hz[c] - target_hz))[:2]
+    slope = (hz[second] - hz[first]) / (second - first)
+    if not slope > 0:
+        return None
+    return int(np.clip(round(first + (target_hz - hz[first]) / slope), 1, 126))
+
+
 class OutOfBand(RuntimeError):
     """The loop deck's end code misses the target: the search deck's level (0.2 to 0.8 % above the loop deck's) put
     it inside the band's fine range when it is not."""
@@ -216,9 +227,10 @@ class OutOfBand(RuntimeError):
 def choose_word(corner, band, code, curve, span_ppm=0.0, done=None):
     """The two neighbouring held codes whose settled frequencies on the loop deck itself bracket the target,
     and more codes outward until they span the target +- span_ppm. The search deck runs faster than the whole
-    IP and measures its ring before it settles, so its code is only the first guess: the next is where its
-    curve, scaled onto the open run nearest the target, reaches the target, else one code from that run
-    toward the target, always inside the bracket found so far. done: open runs of this band already made."""
+    IP and measures its ring before it settles, so its code is only the first guess: the second is where its
+    curve, scaled onto that open run, reaches the target, and each later one where the line through the two open
+    runs nearest the target reaches it; else one code from the nearest run toward the target, always inside the
+    bracket found so far. done: open runs of this band already made."""
     t_align = REF_DELAY + ALIGN_EDGE * PERIOD
     target = corner.target_hz
     done = dict(done or {})
@@ -232,7 +244,7 @@ def choose_word(corner, band, code, curve, span_ppm=0.0, done=None):
         if below and above and high - low <= 1:
             break
         nearest = min(done, key=lambda c: abs(hz[c] - target))
-        step = scaled_code(curve, hz[nearest], nearest, target)
+        step = secant_code(hz, target) if len(done) >= 2 else scaled_code(curve, hz[nearest], nearest, target)
         if step is None or step in done:
             step = nearest + (1 if hz[nearest] < target else -1)
         code = int(np.clip(step, low + 1, high - 1))

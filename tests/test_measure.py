@@ -595,6 +595,31 @@ def test_choose_word_brackets_the_target(first):
     assert words[0]["hz"] < 600e6 <= words[1]["hz"] and len(corner.runs) == len(set(corner.runs)) <= 4
 
 
+class FlatTop(FakeCorner):
+    """The loop deck 40 % flatter than the search deck's curve near the target, which it reaches at code 118.2."""
+    def word_run(self, band, code, t_align):
+        run = super().word_run(band, code, t_align)
+        return {**run, "hz_open": 600e6 + 0.6 * 0.28e6 * (code - 118.2) + 30e3}
+
+
+@pytest.mark.parametrize("first", [105, 124])
+def test_choose_word_follows_the_loop_decks_own_slope(first):
+    corner = FlatTop()
+    words = loop_module().choose_word(corner, 24, first, SEARCH_CURVE)
+    assert [w["code"] for w in words] == [118, 119] and len(corner.runs) <= 4
+
+
+@pytest.mark.parametrize("hz, expected", [({70: 599.72e6, 74: 600.84e6}, 71), ({74: 600.84e6, 70: 599.72e6}, 71),
+                                          ({60: 596.64e6, 61: 596.92e6, 80: 602.24e6}, 72)])
+def test_secant_code_through_the_two_nearest_runs(hz, expected):
+    # 0.28 MHz a code, 600 MHz at code 71.0 (first two) and 72.0 (third, whose far run 60 stays out of the line)
+    assert loop_module().secant_code(hz, 600e6) == expected
+
+
+def test_secant_code_refuses_a_falling_pair():
+    assert loop_module().secant_code({70: 600.3e6, 71: 599.9e6}, 600e6) is None
+
+
 def test_choose_word_from_a_code_next_to_the_target():
     # a single run lacks vc's remaining move (no Hz a volt yet), so 72 first reads 2 kHz above the target
     corner = FakeCorner()
