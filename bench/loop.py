@@ -27,9 +27,11 @@ MAX_STEP = 33e-12  # 50 steps an oscillator cycle; the same in every run, so ope
 # the closed run stopped at 1.078 us, where ref_clk and fb rose 0.4 ps apart and the detector's race began with ck
 # and dk 13 mV apart; the same deck at 32 ps ran through (doc/failures.md, loop bench). The step is printed.
 RETRY_STEP = 32e-12
-# The pull-in of a 42 ps start ends near cycle 35 at tt, N = 12, and settling compares two windows of LAST after it:
-# at 55 cycles a pull-in a few cycles slower left the earlier window in it. settled_cycles prints the margin.
-CLOSED_CYCLES = 70
+# The pull-in of a 42 ps start ends near cycle 20; the integral then walks out what is left of the preset's error,
+# q held at one level for up to 30 cycles, and settling compares two windows of LAST after that. Runs of 70 cycles
+# first settled at cycle 40 to 43 at tt (N = 8, 10, 12) and 58 at ss, 1.14 V, -40 C (doc/failures.md, loop bench);
+# settled_cycles prints each run's margin.
+CLOSED_CYCLES = 80
 LAST = 15
 RELEASE = 2e-9  # ring and div2 leave hold (loop.sp)
 REF_DELAY = 5e-9  # first rising edge of the reference source in the open runs

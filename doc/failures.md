@@ -534,8 +534,28 @@ and stand in `signoff/pending` or in the README's results where they touch a row
   or flop state that each fallback picks afresh would change the logic's inputs every time. Fix: `noopalter` in the
   deck's options, the first analog solution with the logic's outputs and no alternation. The 20 ns deck then ran in
   34 CPU s with one fallback; at tt the operating point with and without it differs by 0.2 mV at most, on the phase
-  buffer's gates. The logic is in reset until the alignment and the divider restarts on its own reset, so a latch's
-  start state does not reach the loop.
+  buffer's gates. The logic stays in reset until 1.75 reference periods before the alignment and the divider restarts on
+  its own reset, so a latch's start state does not reach the loop.
+- The closed run lasted 55 cycles, and the settling test compares its last two windows of 15: a loop slower to settle
+  than tt's read unsettled while it held (design review R11). Each run now prints `settled_cycles`, the fewest
+  cycles after which the test passes and keeps passing to the end. Runs of 70 cycles on this tree's loop deck
+  (schematic; tt through `signoff sim`, the crossing by hand with signoff's header) first settled at cycle 42, 40 and 43 at tt,
+  N = 8, 10 and 12, and at 58 at ss, 1.14 V, −40 °C, N = 12. There the pull-in ended at cycle 22 and q then stayed
+  1 for 30 cycles, the error at −1 to −3 ps, while the integral (2 LSB, 2.1 ppm a decision at 538 ppm a code)
+  walked out the preset's remaining error; 55 cycles would have read that run unsettled. The closed run now lasts
+  80 cycles. The same run at 80 cycles settled from cycle 58 as well, phase_ps 2.65 against 2.40 at 70, start_ps
+  34.26 against 34.11. A closed run costs about 11 CPU s a cycle (864 to 949 CPU s at 70 cycles, 1057 at 80).
+- At tt, N = 8 the word search took seven open runs of band 24 (codes 105, 111, 114, 116, 117, 118, 119; 1312 of
+  the bench's 2176 CPU s): near the DAC's top the loop deck's slope fell to 0.10 MHz a code, and the search deck's
+  curve, scaled onto the nearest open run, came up one to three codes short at each step. After two open runs the
+  next code now comes from the line through the two runs nearest the target; on the same runs that goes 105, 111,
+  118, 119 (pytest case on a deck 40 % flatter than the search curve). Open: codes 118 and 119 lie beyond the 16 to
+  111 over which Q4 asks the fine slope to hold. The band is accepted on the search deck's curve scaled onto the
+  first open run, which put the target at code 111, and is not moved when the loop deck's own runs put it higher.
+- The alignment stays at edge 13 (265 ns), which is a fifth of the closed run and all of an open run: in the open
+  runs of this sweep the ring's frequency a reference period still moved by about 50 ppm between edges 9 and 13 at
+  tt, N = 8 (band 24, code 105), with vc 3 mV low after the bias path's opening at 150 ns, so an earlier alignment
+  would start the closed run off its preset.
 
 ## Logic
 
