@@ -1,12 +1,21 @@
-# Loop sweep: corners ss_hot, N 12 (schematic)
+# Loop sweep (schematic)
 
-Rows as signoff judged them; each run's figures in doc/corners.csv.
+Not yet the sweep of `make corners`: five runs of the loop bench, ngspice on the schematics, the loop deck and
+blocks of ce51941 (unchanged since). tt through `signoff sim signoff/gelvane.toml loop --corner tt --at n=N`; the
+crossing ss, 1.14 V, −40 °C by hand, `bench/loop.py` with the header and cells that
+`signoff sim --corner ss_hot --at temp=-40` writes (ss, wcs passives, 1.14 V, −40 °C), its search with `--plan-out`
+and its closed runs from that plan with `--plan-in`, so its CPU s are the closed run's alone. The closed runs last 70
+cycles (the bench's length when they ran; 80 now), the last row 80. "From cycle" is `settled_cycles`: the fewest
+cycles after which the settling test passes and keeps passing. Each run's record is in `doc/corners.csv`.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Power at 600 MHz, all blocks (transistor loop run; logic by OpenSTA estimate) | at most 20 |  | mW |  |  |  | not measured |
-| Whole loop on transistors: peak-to-peak phase error over the last 15 reference cycles of the run | at most 20 |  | ps |  |  |  | not measured |
-| Whole loop on transistors at every corner: peak-to-peak phase error once settled | at most 20 |  | ps |  |  |  | not measured |
-| Phase error that the transistor loop removed (start against settled mean) | at least 30 |  | ps |  |  |  | not measured |
-| Reference periods of the transistor loop without exactly N oscillator cycles | at most 0 |  |  |  |  |  | not measured |
-| Phase-detector decisions of the wrong sign in the transistor loop, error beyond 5 ps | at most 0 |  |  |  |  |  | not measured |
+| corner | N | band | held codes | settled | from cycle | phase_ps | start_ps | count_errors | sign_errors | power_mw | closed CPU s | CPU s |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 8 | 24 | 118, 119 | yes | 42 of 70 | 7.11 | 36.90 | 0 | 0 | 4.46 | 864 | 2176 (7 open runs) |
+| tt | 10 | 49 | 64, 65 | yes | 40 of 70 | 2.70 | 37.13 | 0 | 0 | 4.55 | 909 | 1659 (4 open runs) |
+| tt | 12 | 77 | 62, 63 | yes | 43 of 70 | 2.84 | 36.64 | 0 | 0 | 4.70 | 924 | 1615 (4 open runs) |
+| ss, 1.14 V, −40 °C | 12 | 127 | 71, 72 | yes | 58 of 70 | 2.40 | 34.11 | 0 | 0 | 3.50 | 949 | (3 open runs) |
+| ss, 1.14 V, −40 °C | 12 | 127 | 71, 72 | yes | 58 of 80 | 2.65 | 34.26 | 0 | 0 | 3.49 | 1057 | |
+
+Every row of the loop bench is met in these runs (phase_ps ≤ 20 ps, start_ps ≥ 30 ps, no count or sign errors,
+power ≤ 20 mW at tt). Not run: ss_hot and ff_cold at any N, and the crossing at N = 8 and 10. Lock transients:
+`doc/plots/lock_tt_n8.png`, `lock_tt_n10.png`, `lock_ss_cold.png` (the 70-cycle runs).
