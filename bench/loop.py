@@ -482,6 +482,7 @@ def run(options, k):
     (corner.folder / "plan.json").write_text(json.dumps(plan, indent=1) + "\n")
     if options.plan_out:
         Path(options.plan_out).write_text(json.dumps(plan, indent=1) + "\n")
+        print(f"cpu_s = {corner_cpu():.0f}")
         return None
     figures = closed(corner, plan, options.preset_ppm, options.start_ps, k, options.cycles)
     for name, value in {**figures, **block_versions()}.items():
