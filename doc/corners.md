@@ -1,11 +1,13 @@
 # Loop sweep (schematic)
 
-Not yet the sweep of `make corners`: five runs of the loop bench, ngspice on the schematics, the loop deck and
+Not yet the sweep of `make corners`: seven runs of the loop bench, ngspice on the schematics, the loop deck and
 blocks of ce51941 (unchanged since). tt through `signoff sim signoff/gelvane.toml loop --corner tt --at n=N`; the
 crossing ss, 1.14 V, −40 °C by hand, `bench/loop.py` with the header and cells that
 `signoff sim --corner ss_hot --at temp=-40` writes (ss, wcs passives, 1.14 V, −40 °C), its search with `--plan-out`
-and its closed runs from that plan with `--plan-in`, so its CPU s are the closed run's alone. The closed runs last 70
-cycles (the bench's length when they ran; 80 now), the last row 80. "From cycle" is `settled_cycles`: the fewest
+and its closed runs from that plan with `--plan-in`, so its CPU s are the closed run's alone; at N = 8 and 10 the
+crossing ran as `make corners` runs it, `signoff sim signoff/gelvane.toml loop --corner ss_hot --at temp=-40
+--at n=8,10 -j 2` on the tree of 802d18d (80 cycles, the word search's line step). The other closed runs last 70
+cycles (the bench's length when they ran), the fifth row 80 from the same plan as the fourth. "From cycle" is `settled_cycles`: the fewest
 cycles after which the settling test passes and keeps passing. Each run's record is in `doc/corners.csv`.
 
 | corner | N | band | held codes | settled | from cycle | phase_ps | start_ps | count_errors | sign_errors | power_mw | closed CPU s | CPU s |
@@ -15,7 +17,9 @@ cycles after which the settling test passes and keeps passing. Each run's record
 | tt | 12 | 77 | 62, 63 | yes | 43 of 70 | 2.84 | 36.64 | 0 | 0 | 4.70 | 924 | 1615 (4 open runs) |
 | ss, 1.14 V, −40 °C | 12 | 127 | 71, 72 | yes | 58 of 70 | 2.40 | 34.11 | 0 | 0 | 3.50 | 949 | (3 open runs) |
 | ss, 1.14 V, −40 °C | 12 | 127 | 71, 72 | yes | 58 of 80 | 2.65 | 34.26 | 0 | 0 | 3.49 | 1057 | |
+| ss, 1.14 V, −40 °C | 8 | 57 | 68, 69 | yes | 46 of 80 | 2.23 | 32.23 | 0 | 0 | 3.11 | 852 | 1401 (3 open runs) |
+| ss, 1.14 V, −40 °C | 10 | 89 | 67, 68 | yes | 55 of 80 | 3.34 | 35.98 | 0 | 0 | 3.28 | 919 | 1499 (3 open runs) |
 
 Every row of the loop bench is met in these runs (phase_ps ≤ 20 ps, start_ps ≥ 30 ps, no count or sign errors,
-power ≤ 20 mW at tt). Not run: ss_hot and ff_cold at any N, and the crossing at N = 8 and 10. Lock transients:
+power ≤ 20 mW at tt; signoff also judged it at the crossing). Not run: ss_hot and ff_cold at any N. Lock transients:
 `doc/plots/lock_tt_n8.png`, `lock_tt_n10.png`, `lock_ss_cold.png` (the 70-cycle runs).
