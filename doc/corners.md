@@ -7,8 +7,8 @@ crossing ss, 1.14 V, −40 °C by hand, `bench/loop.py` with the header and cell
 and its closed runs from that plan with `--plan-in`, so its CPU s are the closed run's alone; at N = 8 and 10 the
 crossing ran as `make corners` runs it, `signoff sim signoff/gelvane.toml loop --corner ss_hot --at temp=-40
 --at n=8,10 -j 2` on the tree of 802d18d (80 cycles, the word search's line step). The other closed runs last 70
-cycles (the bench's length when they ran), the fifth row 80 from the same plan as the fourth. "From cycle" is `settled_cycles`: the fewest
-cycles after which the settling test passes and keeps passing. Each run's record is in `doc/corners.csv`.
+cycles (the bench's length when they ran), the fifth row 80 from the same plan as the fourth. "From cycle" is
+`settled_cycles`: the fewest cycles after which the settling test passes and keeps passing. Each run's record is in `doc/corners.csv`.
 
 | corner | N | band | held codes | settled | from cycle | phase_ps | start_ps | count_errors | sign_errors | power_mw | closed CPU s | CPU s |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
