@@ -27,7 +27,11 @@ MAX_STEP = 33e-12  # 50 steps an oscillator cycle; the same in every run, so ope
 # the closed run stopped at 1.078 us, where ref_clk and fb rose 0.4 ps apart and the detector's race began with ck
 # and dk 13 mV apart; the same deck at 32 ps ran through (doc/failures.md, loop bench). The step is printed.
 RETRY_STEP = 32e-12
-CLOSED_CYCLES = 55  # pull-in of a 42 ps start at about 2 ps a cycle, then the two windows of LAST that settling compares
+# The pull-in of a 42 ps start ends near cycle 20; the integral then walks out what is left of the preset's error,
+# q held at one level for up to 30 cycles, and settling compares two windows of LAST after that. Runs of 70 cycles
+# first settled at cycle 40 to 43 at tt (N = 8, 10, 12) and 58 at ss, 1.14 V, -40 C (doc/failures.md, loop bench);
+# settled_cycles prints each run's margin.
+CLOSED_CYCLES = 80
 LAST = 15
 RELEASE = 2e-9  # ring and div2 leave hold (loop.sp)
 REF_DELAY = 5e-9  # first rising edge of the reference source in the open runs
@@ -203,6 +207,17 @@ def scaled_code(curve, hz, code, target_hz):
     return int(np.clip(round(min(roots, key=lambda x: abs(x - code))), 1, 126))
 
 
+def secant_code(hz, target_hz):
+    """The code at which the line through the two open runs nearest the target (settled Hz by code) reaches it;
+    None where the two do not rise. Near the DAC's top the search deck's curve, scaled onto one open run, came up
+    one to three codes short of the loop deck's at each step (tt, N = 8, band 24: codes 105, 111, 114, 116, 117)."""
+    first, second = sorted(hz, key=lambda c: abs(hz[c] - target_hz))[:2]
+    slope = (hz[second] - hz[first]) / (second - first)
+    if not slope > 0:
+        return None
+    return int(np.clip(round(first + (target_hz - hz[first]) / slope), 1, 126))
+
+
 class OutOfBand(RuntimeError):
     """The loop deck's end code misses the target: the search deck's level (0.2 to 0.8 % above the loop deck's) put
     it inside the band's fine range when it is not."""
@@ -214,9 +229,10 @@ class OutOfBand(RuntimeError):
 def choose_word(corner, band, code, curve, span_ppm=0.0, done=None):
     """The two neighbouring held codes whose settled frequencies on the loop deck itself bracket the target,
     and more codes outward until they span the target +- span_ppm. The search deck runs faster than the whole
-    IP and measures its ring before it settles, so its code is only the first guess: the next is where its
-    curve, scaled onto the open run nearest the target, reaches the target, else one code from that run
-    toward the target, always inside the bracket found so far. done: open runs of this band already made."""
+    IP and measures its ring before it settles, so its code is only the first guess: the second is where its
+    curve, scaled onto that open run, reaches the target, and each later one where the line through the two open
+    runs nearest the target reaches it; else one code from the nearest run toward the target, always inside the
+    bracket found so far. done: open runs of this band already made."""
     t_align = REF_DELAY + ALIGN_EDGE * PERIOD
     target = corner.target_hz
     done = dict(done or {})
@@ -230,7 +246,7 @@ def choose_word(corner, band, code, curve, span_ppm=0.0, done=None):
         if below and above and high - low <= 1:
             break
         nearest = min(done, key=lambda c: abs(hz[c] - target))
-        step = scaled_code(curve, hz[nearest], nearest, target)
+        step = secant_code(hz, target) if len(done) >= 2 else scaled_code(curve, hz[nearest], nearest, target)
         if step is None or step in done:
             step = nearest + (1 if hz[nearest] < target else -1)
         code = int(np.clip(step, low + 1, high - 1))
@@ -351,6 +367,7 @@ def closed(corner, plan, preset_ppm, start_ps, k, cycles):
     index = plan["codes"].index(held)
     shift = plan["fb_align"][index] - start_ps * 1e-12 - plan["t_align"]
     t_align = plan["t_align"] + shift
+    cpu_before = children_cpu()
     signals = corner.loop_run("closed", {
         "band": plan["band"], "held": held, "acc_preset": word << 6, "sdm_preset": 0 if word & 7 >= 4 else 7,
         "k": k, "integral_step": plan["integral_step"], "ref_delay": f"{REF_DELAY + shift:.6g}",
@@ -358,9 +375,11 @@ def closed(corner, plan, preset_ppm, start_ps, k, cycles):
         "t_reset": f"{t_align - START_CLOSED_AT * PERIOD:.6g}",
         "t_stop": f"{t_align + (cycles + 0.5) * PERIOD:.6g}"})
 
+    closed_cpu = children_cpu() - cpu_before
     t_from = t_align - 1e-9
     figures = measure.loop_figures(signals, corner.n, corner.vdd, LAST, t_from=t_from, supplies=("idda", "iddd"))
     errors, decisions = figures["errors"], figures["decisions"]
+    settled_cycles = measure.first_settled(errors, decisions, LAST)
     write_cycles(corner.folder / "cycles.csv", errors, decisions)
     logic_mw = logic_power()
     deck = corner.folder / "closed" / "loop.sp"
@@ -369,6 +388,8 @@ def closed(corner, plan, preset_ppm, start_ps, k, cycles):
         "integral_step": plan["integral_step"], "slope_ppm_per_code": plan["slope_ppm_per_code"],
         "max_step_ps": corner.steps["closed"] * 1e12, "phase_ps": figures["phase"] * 1e12, "start_ps": figures["start"] * 1e12,
         "first_error_ps": errors[0] * 1e12, "settled": figures["settled"], "drift_ps": figures["drift"] * 1e12,
+        "cycles": len(errors), **({} if settled_cycles is None else {"settled_cycles": settled_cycles}),
+        "closed_cpu_s": closed_cpu,
         "ones_last": figures["ones"],
         "count_errors": figures["count_errors"], "sign_errors": figures["sign_errors"],
         "analog_power_mw": figures["power"] * 1e3, "logic_power_mw": logic_mw,
@@ -395,6 +416,12 @@ def logic_power():
 
 def included(deck):
     return [os.path.expandvars(path) for path in re.findall(r'(?m)^\.include "?([^"\n]+?)"?$', deck.read_text())]
+
+
+def children_cpu():
+    """CPU seconds of the ngspice runs waited for so far; the closed run is the only one running then."""
+    usage = os.times()
+    return usage.children_user + usage.children_system
 
 
 def corner_cpu():
@@ -435,6 +462,8 @@ def main():
                         help="append this run's figures, or why it failed, to this CSV file (make corners)")
     options = parser.parse_args()
     k = options.n // 2 if options.k is None else options.k
+    if options.record:
+        check_record(options.record)
     try:
         figures = run(options, k)
     except Exception as failure:
@@ -453,6 +482,7 @@ def run(options, k):
     (corner.folder / "plan.json").write_text(json.dumps(plan, indent=1) + "\n")
     if options.plan_out:
         Path(options.plan_out).write_text(json.dumps(plan, indent=1) + "\n")
+        print(f"cpu_s = {corner_cpu():.0f}")
         return None
     figures = closed(corner, plan, options.preset_ppm, options.start_ps, k, options.cycles)
     for name, value in {**figures, **block_versions()}.items():
@@ -463,21 +493,31 @@ def run(options, k):
     return figures
 
 
-RECORD = ["date", "corner", "n", "k", "settled", "phase_ps", "start_ps", "count_errors", "sign_errors", "power_mw",
-          "band", "preset_word", "integral_step", "cpu_s", "result"]
+RECORD = ["date", "corner", "vdd", "temp", "n", "k", "settled", "cycles", "settled_cycles", "phase_ps", "start_ps", "count_errors",
+          "sign_errors", "power_mw", "band", "preset_word", "integral_step", "closed_cpu_s", "cpu_s", "result"]
+
+
+def check_record(path):
+    """A record file that exists must have RECORD's columns: a sweep checks it before its runs."""
+    path = Path(path)
+    if path.exists() and path.stat().st_size and path.read_text().split("\n", 1)[0] != ",".join(RECORD):
+        raise RuntimeError(f"{path}: its columns are not {','.join(RECORD)}; start a new file")
 
 
 def record(path, n, k, figures, result):
     """One line for this run, measured or failed, appended in a single write: the runs of a sweep share the file."""
     values = {**figures, "date": time.strftime("%Y-%m-%d %H:%M", time.gmtime()),
-              "corner": os.environ.get("SIGNOFF_CORNER", ""), "n": n, "k": k, "cpu_s": round(corner_cpu()),
+              "corner": os.environ.get("SIGNOFF_CORNER", ""), "vdd": os.environ.get("SIGNOFF_VDD", ""),
+              "temp": os.environ.get("SIGNOFF_TEMP", ""), "n": n, "k": k, "cpu_s": round(corner_cpu()),
               "result": " ".join(result.replace(",", ";").split())}
+    # a crossing runs as its nearest corner with another supply or temperature (make corners), hence vdd and temp
     cells = [f"{values[name]:.2f}" if isinstance(values.get(name), float) else str(values.get(name, ""))
              for name in RECORD]
     path = Path(path)
     if not path.exists() or path.stat().st_size == 0:
         with open(path, "a") as out:
             out.write(",".join(RECORD) + "\n")
+    check_record(path)
     with open(path, "a") as out:
         out.write(",".join(cells) + "\n")
 

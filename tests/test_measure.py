@@ -282,6 +282,36 @@ def test_settling_needs_two_windows():
         measure.settling(errors, q[:-1], 15)
 
 
+def held_then_dithering(sign, cycles=70, held=20):
+    """+-40 ps for the first cycles, then +-3 ps about 0 (cycle k even: +3); decisions follow the sign."""
+    k = np.arange(cycles)
+    errors = np.where(k < held, sign * 40.0, 3 * (-1.0) ** k) * PS
+    return errors, (errors < 0).astype(int)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_first_settled_after_the_pull_in(sign):
+    # 49 cycles: the earlier window holds one held cycle (cycle 19, 40 / 15 = 2.67 ps against 3); at 48 it holds two
+    errors, q = held_then_dithering(sign)
+    assert measure.first_settled(errors, q, 15) == 49
+    assert measure.first_settled(*held_then_dithering(sign, held=25), 15) == 54
+
+
+def test_first_settled_needs_the_end_settled():
+    errors, q = held_then_dithering(1)
+    assert measure.first_settled(errors[:48], q[:48], 15) is None
+    # settled, then knocked 10 ps off for the last 10 cycles: not settled at the end
+    late = errors.copy()
+    late[-10:] += 10 * PS
+    assert measure.first_settled(late, (late < 0).astype(int), 15) is None
+    # a knock of two cycles in the middle (30 and 31) counts like the pull-in: 61, from one knocked cycle in the window
+    middle = errors.copy()
+    middle[30:32] = 40 * PS
+    assert measure.first_settled(middle, (middle < 0).astype(int), 15) == 61
+    with pytest.raises(ValueError):
+        measure.first_settled(errors, q[:-1], 15)
+
+
 def test_unsettled_start_against_the_largest_later_error():
     assert measure.unsettled_start(np.array([32, 40, 107, 90]) * PS) == pytest.approx(-75 * PS)
     assert measure.unsettled_start(np.array([-435, -300, -20]) * PS) == pytest.approx(135 * PS)
@@ -449,6 +479,23 @@ def test_record_keeps_measured_and_failed_runs(tmp_path, monkeypatch):
     assert all(len(line.split(",")) == len(loop.RECORD) for line in lines)
 
 
+def test_record_keeps_the_crossings_supply_and_temperature(tmp_path, monkeypatch):
+    loop = loop_module()
+    for name, value in {"SIGNOFF_CORNER": "ss_hot", "SIGNOFF_VDD": "1.14", "SIGNOFF_TEMP": "-40.0"}.items():
+        monkeypatch.setenv(name, value)
+    path = tmp_path / "corners.csv"
+    loop.record(path, 12, 6, {"settled_cycles": 52, "cycles": 70}, "measured")
+    row = dict(zip(loop.RECORD, path.read_text().splitlines()[1].split(",")))
+    assert (row["corner"], row["vdd"], row["temp"], row["cycles"], row["settled_cycles"]) == ("ss_hot", "1.14", "-40.0", "70", "52")
+
+
+def test_record_refuses_a_file_of_other_columns(tmp_path):
+    path = tmp_path / "corners.csv"
+    path.write_text("date,corner,n,k,settled\n")
+    with pytest.raises(RuntimeError):
+        loop_module().record(path, 8, 4, {}, "measured")
+
+
 def test_next_edge_inside_the_run():
     assert loop_module().next_edge(np.array([96.0, 116.0, 136.0, 156.0]) * 1e-9, 145e-9) == pytest.approx(156e-9)
     assert loop_module().next_edge(np.array([96.0, 116.0, 136.0]) * 1e-9, 116e-9) == pytest.approx(116e-9)
@@ -546,6 +593,31 @@ def test_choose_word_brackets_the_target(first):
     words = loop_module().choose_word(corner, 202, first, SEARCH_CURVE)
     assert [w["code"] for w in words] == [72, 73]
     assert words[0]["hz"] < 600e6 <= words[1]["hz"] and len(corner.runs) == len(set(corner.runs)) <= 4
+
+
+class FlatTop(FakeCorner):
+    """The loop deck 40 % flatter than the search deck's curve near the target, which it reaches at code 118.2."""
+    def word_run(self, band, code, t_align):
+        run = super().word_run(band, code, t_align)
+        return {**run, "hz_open": 600e6 + 0.6 * 0.28e6 * (code - 118.2) + 30e3}
+
+
+@pytest.mark.parametrize("first", [105, 124])
+def test_choose_word_follows_the_loop_decks_own_slope(first):
+    corner = FlatTop()
+    words = loop_module().choose_word(corner, 24, first, SEARCH_CURVE)
+    assert [w["code"] for w in words] == [118, 119] and len(corner.runs) <= 4
+
+
+@pytest.mark.parametrize("hz, expected", [({70: 599.72e6, 74: 600.84e6}, 71), ({74: 600.84e6, 70: 599.72e6}, 71),
+                                          ({60: 596.64e6, 61: 596.92e6, 80: 602.24e6}, 72)])
+def test_secant_code_through_the_two_nearest_runs(hz, expected):
+    # 0.28 MHz a code, 600 MHz at code 71.0 (first two) and 72.0 (third, whose far run 60 stays out of the line)
+    assert loop_module().secant_code(hz, 600e6) == expected
+
+
+def test_secant_code_refuses_a_falling_pair():
+    assert loop_module().secant_code({70: 600.3e6, 71: 599.9e6}, 600e6) is None
 
 
 def test_choose_word_from_a_code_next_to_the_target():
