@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model import blocks, fit, loop, noise  # noqa: E402
 from model.plant import Plant, load_tables  # noqa: E402
+from gelvane import spice  # noqa: E402
 
 DIVIDERS = (8, 10, 12)
 STARTS = 100
@@ -304,6 +305,42 @@ def narrow_figures(tables, n, corner_noise_model, seed=1):
             "run_f_hz": run_f.tolist(), "run_psd": run_psd.real.tolist()}
 
 
+# CPU BY PART
+# ngspice decks of the corner's folder by part: (part, subfolder, deck name prefixes)
+PARTS = (("detector noise", "noise/detector", ("",)), ("DAC", "", ("dac",)), ("bands", "", ("bands_",)),
+         ("detector threshold", "", ("refrx", "detector_")), ("fine runs", "", ("fine",)),
+         ("oscillator noise", "noise/oscillator", ("",)), ("reference jitter", "noise/reference", ("",)),
+         ("bias path", "noise/bias", ("",)))
+
+
+def cpu_by_part(folder, runs):
+    """{part: CPU s} of the ngspice runs {deck path: CPU s} under folder; raises on a run of no part."""
+    folder = Path(folder).resolve()
+    parts = {name: 0.0 for name, _, _ in PARTS}
+    for path, cpu in runs.items():
+        path = Path(path)
+        if not path.is_relative_to(folder):
+            continue
+        where = path.parent.relative_to(folder).as_posix()
+        where = "" if where == "." else where
+        found = [name for name, under, prefixes in PARTS
+                 if where == under and any(path.name.startswith(prefix) for prefix in prefixes)]
+        if len(found) != 1:
+            raise ValueError(f"{path}: in {len(found)} parts of the bench")
+        parts[found[0]] += cpu
+    return parts
+
+
+def log_cpu(folder, own_s, log):
+    parts = cpu_by_part(folder, spice.CPU_S)
+    for name, cpu in parts.items():
+        log(f"{name}: {cpu:.0f} CPU s")
+    log(f"loop model and the fits' Python: {own_s:.0f} CPU s")
+    runs = {str(Path(path).relative_to(Path(folder).resolve())): round(cpu, 1) for path, cpu in spice.CPU_S.items()
+            if Path(path).is_relative_to(Path(folder).resolve())}
+    (Path(folder) / "cpu.json").write_text(json.dumps(runs, indent=1) + "\n")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--hand", metavar="CORNER", help="run by hand at a corner of bench/hand/header.sh")
@@ -349,6 +386,7 @@ def main():
     (corner.folder / "noise.json").write_text(json.dumps({"sources": saved, "reference_s": reference}) + "\n")
     figures(tables, sources, reference, corner.folder, log)
     usage = os.times()
+    log_cpu(corner.folder, usage.user + usage.system, log)
     print(f"cpu_s = {usage.user + usage.system + usage.children_user + usage.children_system:.0f}")
     log(f"wall {time.time() - started:.0f} s")
 

@@ -1,5 +1,7 @@
+import os
 import re
 import subprocess
+import tempfile
 from pathlib import Path
 
 FATAL = ("error", "timestep too small", "aborted")
@@ -8,6 +10,7 @@ FATAL = ("error", "timestep too small", "aborted")
 # time step too small, or warns of one where a deck holds that warning fatal (doc/failures.md, loop bench);
 # SPARSE then solves the same deck.
 KLU = re.compile(r"(?mi)^(\.options?\s[^\n]*?)\bklu\b")
+CPU_S = {}  # CPU seconds of each ngspice run, by its deck's path, for a bench's time by part
 
 
 def run_batch(folder, name, text, fatal=(), marker=None):
@@ -38,13 +41,31 @@ def run_batch(folder, name, text, fatal=(), marker=None):
 def run_once(folder, name, text, fatal=(), marker=None):
     """One ngspice run of text as NAME.sp in folder; its log (see run_batch)."""
     (folder / f"{name}.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
+    returncode, log = ngspice(folder, name)
     (folder / f"{name}.log").write_text(log)
     words = "|".join(re.escape(word) for word in (*FATAL, *fatal))
     # The kit's OSDI models print debug lines that may hold the word error.
     found = re.search(rf"(?mi)^(?!OSDI\(debug\)).*({words}).*$", log)
-    if done.returncode or found or (marker is not None and marker not in log):
-        reason = found[0] if found else f"exit {done.returncode}" if done.returncode else f"no '{marker}'"
+    if returncode or found or (marker is not None and marker not in log):
+        reason = found[0] if found else f"exit {returncode}" if returncode else f"no '{marker}'"
         raise RuntimeError(f"ngspice failed in {folder / name}.sp: {reason}")
     return log
+
+
+def ngspice(folder, name):
+    """Runs ngspice -b NAME.sp in folder; its exit code and its output (stdout, then stderr). The run's own CPU
+    seconds, from its rusage, go to CPU_S."""
+    with tempfile.TemporaryFile("w+") as out, tempfile.TemporaryFile("w+") as err:
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out, stderr=err, text=True)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        CPU_S[str(Path(folder).resolve() / f"{name}.sp")] = usage.ru_utime + usage.ru_stime
+        out.seek(0)
+        err.seek(0)
+        return process.returncode, out.read() + err.read()
+
+
+def cpu_under(folder):
+    """CPU seconds of the ngspice runs whose decks lie in folder or below it."""
+    top = Path(folder).resolve()
+    return sum(cpu for path, cpu in CPU_S.items() if Path(path).is_relative_to(top))

@@ -268,17 +268,31 @@ def detector_lines(vdd, period, reference):
     ]
 
 
+# fb's period held within 4.1 fs of 20 ns over 13 edges at tt, ss_hot and ff_cold (CI run of ea37813): three edges
+# run, the rest extrapolated from their mean period, place the reference within 1 fs of the full run's edges
+FB_RUN_EDGES = 3
+
+
 def fb_edges(corner, cycles, period=20e-9):
-    """Rising fb edges of the dividers alone (reference held low), from the first after the reset."""
+    """Rising fb edges from the first after the reset: FB_RUN_EDGES of them from a run of the dividers alone
+    (reference held low), the rest at their mean period."""
     vdd = corner.vdd
-    stop = (RESET_AT / RING_PERIODS + cycles + 2) * period
+    run = min(cycles, FB_RUN_EDGES)
+    stop = (RESET_AT / RING_PERIODS + run + 1) * period
     signals = corner.run("detector_fb", "\n".join(detector_lines(vdd, period, "0")), f"tran 2p {stop:.6e} 0 5p",
                          ["v(fb)"])
     edges = rising(signals["time"], signals["v(fb)"], vdd / 2)
     edges = edges[edges > RESET_AT / RING_PERIODS * period]
-    if len(edges) < cycles or np.any(abs(np.diff(edges[:cycles]) - period) > 1e-12):
-        raise ValueError(f"the dividers gave {len(edges)} fb edges, not {cycles} a reference period apart")
-    return edges[:cycles]
+    return periodic_edges(edges, run, cycles, period)
+
+
+def periodic_edges(edges, run, cycles, period):
+    """cycles edges continuing the first run of edges at their mean period; raises unless there are run edges,
+    at least two, a period apart within 1 ps."""
+    if run < 2 or len(edges) < run or np.any(abs(np.diff(edges[:run]) - period) > 1e-12):
+        raise ValueError(f"the dividers gave {len(edges)} fb edges, not {run} a reference period apart")
+    step = float(np.mean(np.diff(edges[:run])))
+    return edges[0] + step * np.arange(cycles)
 
 
 def detector_run(corner, name, errors_ps, lag, edges, period=20e-9):

@@ -905,7 +905,9 @@ REFRX_NODES = {"pin": "pin{k}", "top": "xrx{k}.top", "upper": "xrx{k}.upper", "s
 REFRX_CHARGE = {"pin": 10e-15}       # 10 mV on the pin's 1 pF
 REFRX_INTERNAL_CHARGE = 0.3e-15      # a few mV on an internal node
 REFRX_EDGE = 2e-9                    # start of the rising input edge
-REFRX_OFFSETS = np.arange(-400e-12, 41e-12, 10e-12)  # kick times against the output's crossing
+# kick times against the output's crossing; every third of the 10 ps grid moved the jitter 0.4, 0.8 and 0.5 % at
+# tt, ss_hot and ff_cold (CI run of ea37813): within 2 % on this grid
+REFRX_OFFSETS = np.arange(-400e-12, 41e-12, 30e-12)
 
 
 def refrx_run(folder, corner, vdd, name, jobs, t_stop):
@@ -974,10 +976,12 @@ BBPD_NODES = {"ckn": "xpd{k}.ckn", "ck": "xpd{k}.ck", "dn": "xpd{k}.dn", "dk": "
 BBPD_DECISION = ("ga", "gb")
 BBPD_INPUTS = {"clk": "clk{k}", "d": "d{k}", "db": "db{k}"}
 BBPD_CLOCK = 1e-9                            # clock's 50 % point
-BBPD_TIMINGS = np.arange(-50, 51, 2) * 1e-12  # fb against clk, probe copies
+BBPD_TIMINGS = np.arange(-30, 31, 2) * 1e-12  # fb against clk, probe copies; the bracket sat at 0 to 8 ps at three corners (CI run of ea37813)
 BBPD_CHARGE = 0.05e-15                       # about 0.1 ps of input timing at the sense nodes
 BBPD_GAIN_MV = 20e-3                         # observed when 1 ps of timing gives this differential
-BBPD_FIRST_KICK = -600e-12                   # the latch's side nodes hold a kick some 300 ps and more
+# The latch's side nodes hold a kick some 300 ps and more, but the kicks before -100 ps gave under 0.01 % of the
+# variance at tt, ss_hot and ff_cold (CI run of ea37813, kicks from -600 ps): the sigma holds within 1 % from here
+BBPD_FIRST_KICK = -160e-12
 BBPD_KICK_STEP = 20e-12                      # the sensitivities are smooth on this grid
 BBPD_DECIDED = 2.5e-9                        # q read this long after the clock
 BBPD_SLOW = 3e-12                            # copies nearer the threshold may still be resolving then

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from model import fit
-from model.blocks import threshold
+from model.blocks import periodic_edges, threshold
 from model.plant import Plant, Tables, load_tables, nominal_tables
 
 
@@ -152,6 +152,24 @@ def test_detector_threshold_wrong_sign_fails():
     errors = np.array([-8, 8]) * 1e-12
     with pytest.raises(ValueError):
         threshold(errors, np.array([0, 1]))
+
+
+def test_fb_edges_continue_at_the_run_period():
+    period = 20e-9 + 4e-15
+    edges = 40e-9 + period * np.arange(3)
+    found = periodic_edges(edges, 3, 13, 20e-9)
+    assert len(found) == 13
+    assert found[12] == pytest.approx(40e-9 + 12 * period, abs=1e-16)
+    assert found[0] == edges[0]
+
+
+def test_fb_edges_too_few_or_irregular_fail():
+    with pytest.raises(ValueError):
+        periodic_edges(np.array([40e-9, 60e-9]), 3, 13, 20e-9)
+    with pytest.raises(ValueError):
+        periodic_edges(np.array([40e-9, 60e-9, 80.002e-9]), 3, 13, 20e-9)
+    with pytest.raises(ValueError):
+        periodic_edges(np.array([40e-9]), 1, 13, 20e-9)
 
 
 def test_proportional_step_under_drift():

@@ -14,6 +14,7 @@ case "$(cat "$2")" in
   *midrun*) echo "doAnalyses: TRAN:  Timestep too small; time = 1.07836e-06, timestep = 4.125e-23: cause unrecorded." ;;
   *klu*) echo "Warning: singular matrix:  check node n.xr.nr1#i2"; echo "Error: Transient op failed, timestep too small" ;;
   *sparse*) echo "done = 2" ;;
+  *busy*) i=0; while [ $i -lt 300000 ]; do i=$((i + 1)); done; echo "done = 3" ;;
 esac
 """
 
@@ -77,3 +78,18 @@ def test_a_klu_transient_stopped_after_its_start_is_not_run_again(fake_ngspice):
     with pytest.raises(RuntimeError, match="1.07836e-06"):
         spice.run_batch(fake_ngspice, "late", "* midrun\n.options method=trap klu\n", marker="done = ")
     assert not (fake_ngspice / "late.klu.log").exists()
+
+
+def test_each_run_records_its_cpu_under_its_folder(fake_ngspice):
+    inner = fake_ngspice / "inner"
+    inner.mkdir()
+    before = os.times()
+    spice.run_batch(inner, "busy", "* busy\n", marker="done = 3")
+    after = os.times()
+    deck = str((inner / "busy.sp").resolve())
+    assert 0.05 < spice.CPU_S[deck] <= after.elapsed - before.elapsed + 0.01
+    spice.run_batch(fake_ngspice, "clean", "* quiet\n", marker="done = ")
+    outer = spice.CPU_S[str((fake_ngspice / "clean.sp").resolve())]
+    assert spice.cpu_under(fake_ngspice) == pytest.approx(spice.CPU_S[deck] + outer)
+    assert spice.cpu_under(inner) == pytest.approx(spice.CPU_S[deck])
+    assert spice.cpu_under(fake_ngspice / "tools") == 0
