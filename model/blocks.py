@@ -239,6 +239,7 @@ def refrx_delay(corner, t0=10e-9, period=20e-9):
 
 
 RING_PERIODS = 12            # the detector runs fb and fbb from the real dividers at N = 12
+DETECTOR_MAX_STEP = 5e-12
 HOLD_AT, RESET_AT = 1.4, 21.4  # hold and reset releases, ring periods (as bench/div_tb.sp)
 PRE_EDGES = 2                # reference edges before the decisions, so that refrx runs as in the loop
 
@@ -279,7 +280,7 @@ def fb_edges(corner, cycles, period=20e-9):
     vdd = corner.vdd
     run = min(cycles, FB_RUN_EDGES)
     stop = (RESET_AT / RING_PERIODS + run + 1) * period
-    signals = corner.run("detector_fb", "\n".join(detector_lines(vdd, period, "0")), f"tran 2p {stop:.6e} 0 5p",
+    signals = corner.run("detector_fb", "\n".join(detector_lines(vdd, period, "0")), f"tran 2p {stop:.6e} 0 {DETECTOR_MAX_STEP:.3e}",
                          ["v(fb)"])
     edges = rising(signals["time"], signals["v(fb)"], vdd / 2)
     edges = edges[edges > RESET_AT / RING_PERIODS * period]
@@ -307,7 +308,7 @@ def detector_run(corner, name, errors_ps, lag, edges, period=20e-9):
         points += [(mid - 0.25e-9, 0), (mid + 0.25e-9, vdd), (mid + period / 2 - 0.25e-9, vdd), (mid + period / 2 + 0.25e-9, 0)]
     reference = "PWL(" + " ".join(f"{t:.12e} {v:.6g}" for t, v in points) + ")"
     stop = edges[len(wanted) - 1] + period / 2
-    signals = corner.run(name, "\n".join(detector_lines(vdd, period, reference)), f"tran 2p {stop:.6e} 0 5p",
+    signals = corner.run(name, "\n".join(detector_lines(vdd, period, reference)), f"tran 2p {stop:.6e} 0 {DETECTOR_MAX_STEP:.3e}",
                          ["v(ref_clk)", "v(fb)", "v(q)"])
     t = signals["time"]
     ref = rising(t, signals["v(ref_clk)"], vdd / 2)

@@ -13,17 +13,36 @@ DECKS = ROOT / "bench" / "noise"
 JOBS = int(os.environ.get("MODEL_JOBS", "2"))  # ngspice runs at once: two, as the model bench is the longest of a sign-off run
 
 RING_NODES = ("r0", "r90", "r180", "r270")
-BIAS_POINTS = 24            # bias points over one cycle for .noise
-KICKS = 32                  # charge kicks over the cycle, two runs of 16
+# bias points over one cycle for .noise: either half of 24 moved the ring's white L 0.03 dB and its flicker corner
+# 0.3 % at tt (the 24 points of a hand run of the oscillator part, exp/osc_tt, through the CI run of ea37813's
+# ISF); a third of them moved the corner 13 %
+BIAS_POINTS = 12
+# Charge kicks into r0 over the cycle, evenly placed, in one run. Against the CI run of ea37813 (32 kicks in two
+# runs, at tt) 24 gave white L +0.04 dB and the flicker corner 278 kHz against 306 (ring flicker -0.42 dB), the
+# ISF within 0.01 but where it rises steepest, at 0.87 to 0.96 of the cycle, which the CI run's phases left a gap
+# of 0.074 over and 24 sample every 0.042 (hand run exp/osc2_tt). Tolerance 0.5 dB on each source's L at 100 kHz
+# and 1 MHz; 16 kicks read again from the CI run's ISF at even phases moved the corner 8 to 12 % more
+KICKS = 24
+KICK_RUNS = 1               # transients that share the kicks: one, whose settling the kicks share
 KICK_CHARGE = 2e-15         # about 3 % of r0's charge swing at tt
 KICK_WIDTH = 20e-12         # triangle, 1.2 % of the period at 600 MHz
 KICK_SPACING = 8            # cycles from one kick to the next
 KICK_SKIP = 4               # cycles after a kick left out of the phase fit (amplitude recovery)
-TAIL_KICKS = 16             # charge kicks into tail_a over the cycle, after the ring's in the same two runs
+# charge kicks into tail_a over the cycle, after the ring's in the same runs: 8 put the tail's ISF -0.19 dB off
+# its static step (CI run of ea37813 with 16: -0.07; exp/osc2_tt), a check of 2 dB
+TAIL_KICKS = 8
 TAIL_KICK_CHARGE = 1e-15    # about 10 mV on the tail's 0.1 pF, a phase step near 1 ps at tt
 SETTLE = 300e-9             # hold release at 2 ns; the release kicks nbias, which recovers over about 200 ns with the 41 uA bias: the free run of band 78 at tt drifted 397 ppm from 120 ns, 45 from 200 ns, 3 from 300 ns (hand run of the model bench's ring_free.sp, doc/failures.md)
+# Steps a cycle of the kick runs. At 50 the ring's phase fit left 21 fs rms against 2.8 at 100, and the ISF's mean
+# moved 1 dB (hand run exp/osc_tt)
 STEPS_PER_CYCLE = 100
-PROBE_STEP = 10e-12         # the free-running probe, at any frequency up to 1 GHz
+# the static step run: nbias, tail_a, tail_b and vc within 0.30, 0.23, 0.35 and 0.55 % of the CI run of ea37813's
+# gains at 100 (exp/osc2_tt); tolerance 1 % (0.09 dB of a source's L)
+STATIC_STEPS_PER_CYCLE = 50
+# The free-running probe at the kick runs' step at the noise band (600 MHz): a probe at 20 ps read the ring
+# 0.1 % faster than the kick run at 33 ps, so the kicks slid 0.13 of a cycle off their planned phases (exp/osc_tt).
+# At 16.5 ps the ring read 231 ppm under the CI run of ea37813's probe at 10 ps, with its .noise points unmoved
+PROBE_STEP = 16.5e-12
 WHITE_BAND = (1e8, 1e9)     # .noise points taken as white
 FLICKER_AT = 1e4            # .noise point for the flicker coefficient
 
@@ -351,22 +370,23 @@ def free_running(run, vdd):
             "tail_current_a": power / vdd / 2}
 
 
-def kick_plans(ring):
-    """Two transients' kicks: each with half of the ring's kicks into r0, then half of the tail's into tail_a;
-    (name, kicks, tail kicks) of each and the runs' end."""
+def kick_plans(ring, runs=None):
+    """Kicks of KICK_RUNS transients (or runs): each with its share of the ring's kicks into r0, then its share of
+    the tail's into tail_a, the runs' phases interleaved; (name, kicks, tail kicks) of each and the runs' end."""
+    runs = runs or KICK_RUNS
     period = 1 / ring["f_hz"]
     first = ring["last_up"] + 2 * period
     plans = []
-    for run in range(2):
+    for run in range(runs):
         kicks, tail_kicks = [], []
-        for j in range(KICKS // 2):
-            phase = (2 * j + run + 0.5) / KICKS
+        for j in range(KICKS // runs):
+            phase = (runs * j + run + 0.5) / KICKS
             kicks.append((first + (j * KICK_SPACING + phase) * period, KICK_CHARGE))
-        for j in range(TAIL_KICKS // 2):
-            phase = (2 * j + run + 0.5) / TAIL_KICKS
-            tail_kicks.append((first + ((KICKS // 2 + j) * KICK_SPACING + phase) * period, TAIL_KICK_CHARGE))
+        for j in range(TAIL_KICKS // runs):
+            phase = (runs * j + run + 0.5) / TAIL_KICKS
+            tail_kicks.append((first + ((KICKS // runs + j) * KICK_SPACING + phase) * period, TAIL_KICK_CHARGE))
         plans.append((f"ring_kicks{run}", kicks, tail_kicks))
-    t_stop = first + ((KICKS + TAIL_KICKS) // 2 * KICK_SPACING + KICK_SKIP + 4) * period
+    t_stop = first + ((KICKS + TAIL_KICKS) // runs * KICK_SPACING + KICK_SKIP + 4) * period
     return plans, t_stop
 
 
@@ -462,7 +482,8 @@ def oscillator_noise(folder, header, netlist, vdd, band, code):
         kick_jobs = [pool.submit(ring_run, folder, corner, vdd, band, code, name, t_stop, t_step, kicks, tail_kicks)
                      for name, kicks, tail_kicks in plans]
         noise_job = pool.submit(ring_bias_noise, folder, corner, vdd, band, code, ring)
-        step_job = pool.submit(static_steps, folder, corner, vdd, band, code, ring, t_step)
+        step_job = pool.submit(static_steps, folder, corner, vdd, band, code, ring,
+                               1 / ring["f_hz"] / STATIC_STEPS_PER_CYCLE)
         slow_job = pool.submit(slow_noise, folder, corner, vdd, band, code, ring)
         isf, residual = kick_isf(ring, plans, [job.result() for job in kick_jobs])
         white, flicker, capacitance, left_out = noise_job.result()

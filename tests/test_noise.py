@@ -552,3 +552,18 @@ def test_frozen_noise_known_answer():
 def test_frozen_noise_refuses_bad_spectra(spectra):
     with pytest.raises(ValueError):
         noise.frozen_noise(*spectra)
+
+
+def test_kick_plans_interleave_the_runs_phases():
+    ring = {"f_hz": 500e6, "last_up": 300e-9}
+    for runs in (1, 2):
+        plans, t_stop = noise.kick_plans(ring, runs)
+        assert len(plans) == runs
+        phases = sorted(np.mod((t - ring["last_up"]) * ring["f_hz"], 1.0) for _, kicks, _ in plans for t, _ in kicks)
+        assert np.allclose(phases, (np.arange(noise.KICKS) + 0.5) / noise.KICKS)
+        tails = sorted(np.mod((t - ring["last_up"]) * ring["f_hz"], 1.0) for _, _, kicks in plans for t, _ in kicks)
+        assert np.allclose(tails, (np.arange(noise.TAIL_KICKS) + 0.5) / noise.TAIL_KICKS)
+        for _, kicks, tail_kicks in plans:
+            times = [t for t, _ in kicks + tail_kicks]
+            assert np.all(np.diff(times) > (noise.KICK_SPACING - 1) / ring["f_hz"])
+            assert times[-1] + noise.KICK_SKIP / ring["f_hz"] < t_stop
