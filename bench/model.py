@@ -344,6 +344,7 @@ def log_cpu(folder, own_s, log):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--hand", metavar="CORNER", help="run by hand at a corner of bench/hand/header.sh")
+    parser.add_argument("--folder", help="with --hand: the run's folder (build/model/bench_CORNER unless given)")
     parser.add_argument("--tables-out", help="also write the fitted tables here")
     parser.add_argument("--reuse", metavar="DIR", help="design iterations only: the model on a finished run's"
                         " tables.json and noise.json, no simulation")
@@ -361,7 +362,7 @@ def main():
         return
 
     if options.hand:
-        corner = blocks.hand_corner(options.hand, ROOT / "build" / "model" / f"bench_{options.hand}")
+        corner = blocks.hand_corner(options.hand, options.folder or ROOT / "build" / "model" / f"bench_{options.hand}")
     else:
         corner = blocks.Corner(Path(os.environ["SIGNOFF_DIR"]) / "blocks", os.environ["SIGNOFF_HEADER"],
                                os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]))

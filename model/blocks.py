@@ -239,7 +239,7 @@ def refrx_delay(corner, t0=10e-9, period=20e-9):
 
 
 RING_PERIODS = 12            # the detector runs fb and fbb from the real dividers at N = 12
-DETECTOR_MAX_STEP = 5e-12
+DETECTOR_MAX_STEP = 5e-12   # at 10 ps every error read 0.3 to 0.5 ps lower and the threshold 1.73 ps, not 2.19 (tt, exp/thr10_tt)
 HOLD_AT, RESET_AT = 1.4, 21.4  # hold and reset releases, ring periods (as bench/div_tb.sp)
 PRE_EDGES = 2                # reference edges before the decisions, so that refrx runs as in the loop
 
