@@ -148,3 +148,26 @@ def test_bias_figures_in_ppm_of_the_noise_run(monkeypatch):
     osc["gains"]["nbias"] = -1.645e9
     with pytest.raises(ValueError):
         model.bias_figures(Path("bias"), corner, osc, 77, 60, lambda text: None)
+
+
+def test_cpu_by_part_sums_each_part_and_leaves_other_folders(tmp_path):
+    runs = {str(tmp_path / "noise" / "detector" / "bbpd_kicks.sp"): 30.0,
+            str(tmp_path / "noise" / "detector" / "bbpd_probe.sp"): 12.0,
+            str(tmp_path / "bands_low.sp"): 7.0, str(tmp_path / "bands_high.sp"): 5.0,
+            str(tmp_path / "detector_fb.sp"): 3.0, str(tmp_path / "refrx.sp"): 1.0,
+            str(tmp_path / "noise" / "reference" / "refrx_kicks.sp"): 2.0,
+            str(tmp_path.parent / "elsewhere" / "fine77.sp"): 99.0}
+    parts = model.cpu_by_part(tmp_path, runs)
+    assert parts["detector noise"] == 42.0
+    assert parts["bands"] == 12.0
+    assert parts["detector threshold"] == 4.0
+    assert parts["reference jitter"] == 2.0
+    assert parts["fine runs"] == 0.0
+    assert sum(parts.values()) == 60.0
+
+
+def test_cpu_by_part_refuses_a_run_of_no_part(tmp_path):
+    with pytest.raises(ValueError):
+        model.cpu_by_part(tmp_path, {str(tmp_path / "loop.sp"): 1.0})
+    with pytest.raises(ValueError):
+        model.cpu_by_part(tmp_path, {str(tmp_path / "noise" / "ring_free.sp"): 1.0})

@@ -742,3 +742,21 @@ and stand in `signoff/pending` or in the README's results where they touch a row
   The CI run of 4bfcc01 got through because its ss_hot bench had stopped in the band fit. Fixed: the deck
   destroys its plots at every point (0.9 GB at most; the raw files of a three-point run the same but for their
   date line).
+- The model bench's CPU (R9; 4579 to 4802 CPU s a corner in the CI run of ea37813). Cuts that moved a figure
+  too far, each tried at tt on one part by hand (runs in the run folder's exp/) or on the CI run's own data, and
+  each left at its old setting:
+  - the oscillator deck's step at 40 ps, not 20 (model/blocks.py MAX_STEP): bands 128 and 255 read 0.19 and
+    0.31 % slow, the bit weights moved 0.03 to 0.05 units, and the proportional step of band 26 read 117 ppm
+    against 139 and of band 49 205 against 188. The band runs took 37 % less CPU; the ring's truncation error
+    holds most steps under 40 ps anyway;
+  - the band fit from two of its three bit levels (the CI run's band data read again): the table moved up to
+    850 ppm and a band step up to 0.14 %; the fine curve from every sixteenth code moved 400 to 1700 ppm; the
+    proportional step from its first four or six q states moved up to 7.7 % (band 5 at ff_cold);
+  - the ring's kicks, 16 in one run at 50 steps a cycle: the flicker corner read 186 kHz against 306 (the
+    ring's flicker 2.5 dB low). The free-running probe at 20 ps read the ring 0.1 % faster than the kick run at
+    33 ps, so the kicks slid off their planned phases and left a gap of 0.19 of a cycle where the ISF rises
+    steepest, and the phase fit's residual grew from 2.8 to 21 fs. Fixed: the probe runs at the kick run's step,
+    the kick run at 100 steps a cycle, with 24 kicks (flicker corner 278 kHz, ring flicker −0.42 dB);
+  - the static step run at 25 steps a cycle: vc's gain read 21 % low and the run took as long as at 50;
+  - the detector threshold's runs at a 10 ps step, not 5: every error read 0.3 to 0.5 ps lower and the
+    threshold 1.73 ps against 2.19.
