@@ -21,7 +21,9 @@ BIAS_POINTS = 12
 # runs, at tt) 24 gave white L +0.04 dB and the flicker corner 278 kHz against 306 (ring flicker -0.42 dB), the
 # ISF within 0.01 but where it rises steepest, at 0.87 to 0.96 of the cycle, which the CI run's phases left a gap
 # of 0.074 over and 24 sample every 0.042 (hand run exp/osc2_tt). Tolerance 0.5 dB on each source's L at 100 kHz
-# and 1 MHz; 16 kicks read again from the CI run's ISF at even phases moved the corner 8 to 12 % more
+# and 1 MHz where it lies within 15 dB of the sum. At ss_hot the ring's flicker, 19 dB under the sum at 100 kHz
+# with a corner of 1.7 kHz, read 1.6 dB lower (corner 1.2 kHz; the noise part on the CI run's ss_hot tables, hand
+# run noise_ss_hot). 16 kicks read again from the CI run's ISF at even phases moved the corner 8 to 12 % more
 KICKS = 24
 KICK_RUNS = 1               # transients that share the kicks: one, whose settling the kicks share
 KICK_CHARGE = 2e-15         # about 3 % of r0's charge swing at tt
@@ -926,8 +928,9 @@ REFRX_NODES = {"pin": "pin{k}", "top": "xrx{k}.top", "upper": "xrx{k}.upper", "s
 REFRX_CHARGE = {"pin": 10e-15}       # 10 mV on the pin's 1 pF
 REFRX_INTERNAL_CHARGE = 0.3e-15      # a few mV on an internal node
 REFRX_EDGE = 2e-9                    # start of the rising input edge
-# kick times against the output's crossing; every third of the 10 ps grid moved the jitter 0.4, 0.8 and 0.5 % at
-# tt, ss_hot and ff_cold (CI run of ea37813): within 2 % on this grid
+# kick times against the output's crossing: every third of the 10 ps grid moved the jitter 0.4, 0.8 and 0.5 % at
+# tt, ss_hot and ff_cold (the CI run of ea37813's sensitivities read again), and runs on this grid +0.8 % at tt
+# (exp/ref_tt) and +2.0 % at ss_hot (noise_ss_hot); tolerance 3 %, a part of 0.05 ps in rj_ps's 8
 REFRX_OFFSETS = np.arange(-400e-12, 41e-12, 30e-12)
 
 
