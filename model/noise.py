@@ -20,11 +20,12 @@ BIAS_POINTS = 12
 # Charge kicks into r0 over the cycle, evenly placed, in one run. Against the CI run of ea37813 (32 kicks in two
 # runs, at tt) 24 gave white L +0.04 dB and the flicker corner 278 kHz against 306 (ring flicker -0.42 dB), the
 # ISF within 0.01 but where it rises steepest, at 0.87 to 0.96 of the cycle, which the CI run's phases left a gap
-# of 0.074 over and 24 sample every 0.042 (hand run exp/osc2_tt). Tolerance 0.5 dB on each source's L at 100 kHz
-# and 1 MHz where it lies within 15 dB of the sum. At ss_hot the ring's flicker, 19 dB under the sum at 100 kHz
-# with a corner of 1.7 kHz, read 1.6 dB lower (corner 1.2 kHz; the noise part on the CI run's ss_hot tables, hand
-# run noise_ss_hot); at ff_cold the corner read 217 kHz against 235 (-0.35 dB, noise_ff_cold). 16 kicks read again
-# from the CI run's ISF at even phases moved the corner 8 to 12 % more
+# of 0.074 over and 24 sample every 0.042 (hand run exp/osc2_tt); 32 even kicks in one run read 277 kHz and
+# -104.15 dBc/Hz (exp/osc32_tt), so the move is the CI run's placement, not the count. Tolerance 0.5 dB on each
+# source's L at 100 kHz and 1 MHz where it lies within 15 dB of the sum. At ss_hot the ring's flicker, 19 dB under
+# the sum at 100 kHz with a corner of 1.7 kHz, read 1.6 dB lower (corner 1.2 kHz; the noise part on the CI run's
+# ss_hot tables, hand run noise_ss_hot); at ff_cold the corner read 217 kHz against 235 (-0.35 dB, noise_ff_cold).
+# 16 kicks read again from the CI run's ISF at even phases moved the corner 8 to 12 % more
 KICKS = 24
 KICK_RUNS = 1               # transients that share the kicks: one, whose settling the kicks share
 KICK_CHARGE = 2e-15         # about 3 % of r0's charge swing at tt

@@ -760,3 +760,12 @@ and stand in `signoff/pending` or in the README's results where they touch a row
   - the static step run at 25 steps a cycle: vc's gain read 21 % low and the run took as long as at 50;
   - the detector threshold's runs at a 10 ps step, not 5: every error read 0.3 to 0.5 ps lower and the
     threshold 1.73 ps against 2.19.
+- The ring's ISF in the CI run of ea37813 (tt) came from kicks placed by a free-running probe at 10 ps while the
+  kick runs stepped at 16.7 ps, in which the ring ran slower: the kicks slid off their planned phases and left a
+  gap from 0.89 to 0.97 of the cycle, where the ISF rises steepest. Kicks placed by a probe at the kick runs' own
+  step cover the cycle evenly; 24 and 32 of them read the flicker corner at 278 and 277 kHz against the CI run's
+  306 (the ring's flicker 0.4 dB lower) and the white level within 0.05 dB, and rj_ps at tt moved from 8.13 (CI)
+  and 8.00 (the same settings by hand) to 7.71 (model bench by hand, tree of 15e25ea). Open for review: the
+  model's own spread at unchanged settings (the CI run's tables and noise through `--reuse`, the hand run with
+  tables equal to the CI run's within 1e-5) is 8.00 to 8.34 ps for rj_ps, up to 6 % for bw_mhz and 29.9 to
+  32.4 µs for lock_us.
