@@ -365,5 +365,10 @@ are schematic unless they say model.
    * - R11
      - The transistor loop has closed only at N = 12 and never at a crossing.
      - serious
-     - Not yet done.
-     - Pending (``review_r11_every_n``).
+     - The loop deck's operating point at ss, 1.14 V, −40 °C looped between XSPICE's analog and event solutions,
+       each alternation running gmin, source stepping and the transient fallback again: ``noopalter`` takes the
+       first analog solution (at tt within 0.2 mV of the other way). The closed run lasts 80 cycles and prints
+       ``settled_cycles``, the cycle from which its settling test passes (42 to 58 in the runs below).
+     - ``doc/corners.md``: the loop at N = 8, 10 and 12 at tt and at ss, 1.14 V, −40 °C, every row met
+       (schematic, tree of ce51941 to 802d18d). ``make corners`` runs every N at tt, ss_hot, ff_cold and the
+       crossing; not yet run whole: ss_hot and ff_cold at N = 8 and 10 pending (``review_r11_every_n``).
