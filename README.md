@@ -19,6 +19,7 @@ proportional path. The analog blocks are hand-written SPICE on the kit's devices
                              └─▶ cmux ◀── pa0 ◀── qbuf stage A ◀── ring nodes r0 r90 r180 r270
                                   └─▶ clk_out      qbuf stage B (gated) ─▶ ph0 ph90 ph180 ph270
  cgm_bias ─pbias─▶ bias_filter (driver, 500 kΩ, 80 pF, bypass on bias_fast) ─nbias_q─▶ bank, proportional unit
+ logic hold ──▶ ref_watch (released 34 to 59 ns after the last ref_clk edge) ──hold_ring──▶ dco, div2
 ```
 
 Conventions: the phase error is e = t(fb↑) − t(ref_clk↑) at the detector's inputs. The detector gives q = 1 when
@@ -29,7 +30,7 @@ neutral) and steps the integral down. The logic captures q on the falling edge o
 
 | folder | contents |
 |---|---|
-| `ana/` | one subcircuit a file: the twelve leaf blocks, the `dco` level, the top level `gelvane_ana` and the estimated wire loads (`*_wires`) |
+| `ana/` | one subcircuit a file: the thirteen leaf blocks, the `dco` level, the top level `gelvane_ana` and the estimated wire loads (`*_wires`) |
 | `rtl/` | the logic: top `gv_logic` (register port, sequencer, search, FREQ, filter with its gears and sigma-delta, lock detector, watchdog) and `gv_loop`, the loop part that the transistor loop deck runs through d_cosim |
 | `model/` | the sampled loop model, its block fits and noise |
 | `bench/` | ngspice decks of the blocks, the loop deck (`loop.sp`) and its command (`loop.py`), the model, band and logic commands, the d_cosim fragment (`cosim/`), bench aids (`behav/`, `hand/`) |
@@ -52,7 +53,8 @@ design against the specification's rows; its last line is the verdict, and only 
 |---|---|
 | `make test` | builds the logic for d_cosim, runs the RTL testbenches (loop, whole logic, reset) and the pytest tests; this is the test command of CI |
 | `make loop` | runs the whole loop on transistors at tt (`CORNER=` for another) and writes `doc/plots/lock_tt.png` |
-| `make corners` | the loop at each N and corner (`CORNERS=`, `RATIOS=` for fewer), appended to `doc/corners.csv`, failures too |
+| `make corners` | the band sweep (`make bands`) and the loop at each N, at each corner and at the crossing ss, 1.14 V, −40 °C (`CORNERS=`, `RATIOS=`, `CROSSINGS=` for fewer), appended to `doc/corners.csv` with supply and temperature, failures too |
+| `make bands` | every band stepped at both DAC ends at each corner (`CORNERS=`), against the band bench's table from the bank's structure, into `doc/bands.md` (outside CI) |
 | `make rtl` | lint of the whole logic and synthesis to kit cells |
 | `make power` | logic power from OpenSTA at the typical Liberty |
 | `make kick` | the proportional unit's phase kick at each change of q and its static step (`KICK_CORNERS=`, `KICK_BANDS=`; outside CI) |
@@ -61,8 +63,8 @@ design against the specification's rows; its last line is the verdict, and only 
 
 `make bringup` and `make datasheet` are not built yet and stand in `signoff/pending`. The crossing runs are hand
 runs (`bench/hand/run.sh CORNER DECK FOLDER`), recorded in `doc/crossings.md`. The band bench is in the
-sign-off configuration and also runs by hand (`python3 bench/band.py --hand CORNER`); the agreement bench
-(`bench/agree.py`) is not yet in the configuration (see `signoff/pending`). On a fresh machine `make test` and `make loop` do all the
+sign-off configuration and also runs by hand (`python3 bench/band.py --hand CORNER`, `--full` for the sweep of
+every band that `make bands` runs); the agreement bench (`bench/agree.py`) runs at the three corners in CI. On a fresh machine `make test` and `make loop` do all the
 set-up: they install the Python packages of `requirements.txt` into `build/venv` and build the logic first.
 `.ci/run` runs `make test` and then `signoff run`.
 
@@ -95,8 +97,10 @@ cycles at the end of every window (ones 64 ± 16 in each, the word at least 16 L
 both within 128 N ± 1). A divider change acts only through RELOCK, and every entry to SEARCH first puts the
 clock mux on bypass and gates the phases. Loss of reference is flagged by the watchdog after three missing
 reference periods; it freezes the codes through a kit clock gate and holds the outputs on the loop. A reference
-lost during ALIGN stops d2, so a one-shot of about 40 ns (rppd and cap_cmim) must release the ring and dividers;
-it is not built yet and stands in `signoff/pending`.
+lost during ALIGN stops d2, so a one-shot (`ana/ref_watch.sp`: rppd and cap_cmim behind a Schmitt trigger)
+releases the ring and div2 33.6 to 59.0 ns after the last reference edge (schematic, its deck at seven corners;
+`bench/ref_watch.sp` at tt, ss_hot and ff_cold in CI); the logic bench runs that case at the shortest and longest
+widths that the deck measures.
 
 Synthesised to kit cells (`make rtl`, typical Liberty): 3759 cells and 63 542 µm² for `gv_logic`, with 659 flops
 and one clock gate; 310 cells and 4 541 µm² for `gv_loop`. It has not been through the kit's OpenROAD flow yet.
