@@ -351,8 +351,14 @@ are schematic unless they say model.
    * - R9
      - CI takes 76 minutes and 354 CPU-min, too long for a machine of 2 cores.
      - serious
-     - Not yet done.
-     - Pending (``loop_q7_cpu``).
+     - The band bench computes every band from the bank's structure (segment levels, tops and bit weights a zone,
+       at both DAC ends): 637 to 751 CPU s a corner against 2292 to 2619, the same band 0 and band 255, the
+       structure within 0.22 of a band step of the sweep of every band (``make bands`` keeps that sweep). The
+       model bench's noise runs are lighter (2647 CPU s at tt by hand against 4069). The loop's word search
+       takes its next code from the two open runs nearest the target. ``agree`` fits the lock band alone.
+       Not met: CI's whole CPU stays above 220 CPU-min (README, CI time).
+     - Every command bench prints ``cpu_s``; README records CI's time. Pending (``loop_q7_cpu``,
+       ``model_noise_cpu``).
    * - R10
      - The ALIGN one-shot exists only in the logic bench's harness.
      - serious
