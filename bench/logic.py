@@ -230,6 +230,8 @@ def main():
     if unknowns is not None:
         print(f"reset_unknowns = {unknowns}")
     print(f"wall_s = {time.monotonic() - started:.1f}")
+    usage = os.times()  # this command and the simulators that it waited for
+    print(f"cpu_s = {usage.user + usage.system + usage.children_user + usage.children_system:.0f}")
 
     if broken or unknowns is None or result["lor_periods"] is None:
         for line in broken:
