@@ -775,8 +775,12 @@ and stand in `signoff/pending` or in the README's results where they touch a row
   197, -7 at tt band 77: the unit is symmetric); (b) the bank and unit on the bias path itself, opened as in lock,
   rather than on its copy (ss_hot band 197, 60 ns states: the same 165 ppm step, nbias still within 0.1 mV);
   (c) the closed run's own frequency at the held code before the logic leaves reset against the open run's at that
-  code: -18, +9 and -26 ppm at tt, ss_hot and ff_cold, 0.2 to 0.5 ps a cycle, too little. Open: the cause of the
-  step's spread between the transistor loop and its block runs at the corners (schematic).
+  code: -18, +9 and -26 ppm at tt, ss_hot and ff_cold, 0.2 to 0.5 ps a cycle, too little. The bench's own runs
+  then read 14.4 % at ss_hot (`signoff sim`, tree of 0fd7e31, with the one-shot) and 15.7 % at ff_cold (tree of
+  37e0e0e): there the fit is the lock band's own (band 197 about its code, where the estimate above took the
+  model bench's band 199), whose fine slope is 1 / 1.45 of the open runs' between the held codes, and the
+  model's pull-in comes within 5 ps of the deck's. Row met at the three corners in these runs; the spread of the
+  proportional step between the transistor loop and its block runs stays unexplained (schematic).
 
 - The model summed each ring node's `.noise` through one node's ISF as independent processes (review R2): the bias
   line drives all four tails and a tail both nodes of its stage, so their parts add in amplitude, and the
