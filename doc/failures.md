@@ -779,7 +779,7 @@ and stand in `signoff/pending` or in the README's results where they touch a row
   then read 14.4 % at ss_hot (`signoff sim`, tree of 0fd7e31, with the one-shot) and 15.7 % at ff_cold (tree of
   37e0e0e): there the fit is the lock band's own (band 197 about its code, where the estimate above took the
   model bench's band 199), whose fine slope is 1 / 1.45 of the open runs' between the held codes, and the
-  model's pull-in comes within 5 ps of the deck's. Row met at the three corners in these runs; the spread of the
+  model's pull-in stays within 6 ps of the deck's. Row met at the three corners in these runs; the spread of the
   proportional step between the transistor loop and its block runs stays unexplained (schematic).
 
 - The model summed each ring node's `.noise` through one node's ISF as independent processes (review R2): the bias
