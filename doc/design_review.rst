@@ -346,8 +346,8 @@ are schematic unless they say model.
        the loop bench's window (N / 2), the model from its state on the fit of the lock band alone (DAC,
        fine curve and proportional step, detector threshold). The detector run drives the detector through
        refrx, div2, div456, the clock mux, the one-shot's input and the wire estimates: +2.19 ps at tt.
-     - ``agree.step_error_pct`` at three corners (``signoff sim`` at tt: 11.5 %); pytest
-       ``test_detector_threshold_from_a_synthetic_run``. ss_hot pending (``agreement``).
+     - ``agree.step_error_pct`` at three corners: 12.4 / 14.4 / 15.7 % at tt, ss_hot and ff_cold (CI run of
+       261cf8b, schematic deck, model); pytest ``test_detector_threshold_from_a_synthetic_run``.
    * - R9
      - CI takes 76 minutes and 354 CPU-min, too long for a machine of 2 cores.
      - serious

@@ -135,51 +135,61 @@ have no bench yet stand in `signoff/pending`.
 
 ### Rows of the specification
 
-The figures below come from the CI run of ea37813 (`.ci/run` on a clean clone with an empty HOME, `signoff run`
-with every bench at tt, ss_hot and ff_cold, quad's 16 samples at tt; SIGNOFF OPEN), unless a cell names another
-run. Loop, mux, start, quad and band figures are schematic (ngspice); model figures are the loop model's, fitted
-from block runs that the model bench made at that corner.
+The figures below come from the CI run of 261cf8b (`.ci/run` on a clean clone with an empty HOME, `signoff run`
+with every bench at tt, ss_hot and ff_cold, quad's 16 samples at tt; SIGNOFF OPEN, spec 21 of 25, only the four
+flow rows open), unless a cell names another run. Loop, agree's deck, mux, start, quad and band figures are
+schematic (ngspice); model figures are the loop model's, fitted from block runs that the bench made at that corner.
 
 | row | figure | limit | tt | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
-| lock_typical | `loop.phase_ps` | ≤ 20 ps | 2.95 (settled, band 77) ¹ | | | met |
-| lock_corners | `loop.phase_ps` | ≤ 20 ps | 2.95 ¹ | 1.91 (settled, band 197) ¹ | 3.77 (settled, band 45) ¹ | met |
-| lock_start | `loop.start_ps` | ≥ 30 ps | 36.7 ¹ | 37.1 ¹ | 46.0 ¹ | met |
+| lock_typical | `loop.phase_ps` | ≤ 20 ps | 3.39 (settled from cycle 42 of 80, band 77) ¹ | | | met |
+| lock_corners | `loop.phase_ps` | ≤ 20 ps | 3.39 ¹ | 2.08 (settled from 39, band 197) ¹ | 7.50 (settled from 42, band 45) ¹ | met |
+| lock_start | `loop.start_ps` | ≥ 30 ps | 34.2 ¹ | 37.6 ¹ | 36.5 ¹ | met |
 | lock_count | `loop.count_errors` | 0 | 0 | 0 | 0 | met |
 | lock_sign | `loop.sign_errors` | 0 | 0 | 0 | 0 | met |
-| power | `loop.power_mw` | ≤ 20 mW | 4.70 (logic 0.31 of it, OpenSTA) ¹ | (3.65, not a row there) ¹ | (6.66, not a row there) ¹ | met |
+| power | `loop.power_mw` | ≤ 20 mW | 4.73 (logic 0.31 of it, OpenSTA) ¹ | (3.67, not a row there) ¹ | (6.70, not a row there) ¹ | met |
+| agreement | `agree.step_error_pct` | ≤ 20 % | 12.4 ³ | 14.4 ³ | 15.7 ³ | met |
 | mux_pulse | `mux.min_pulse_pct` | ≥ 40 % | 45.4 | 43.9 | 47.3 | met |
 | quadrature | `quad.error_deg`, worst of 16 | ≤ 4° | 3.66 (sample 15) | | | met; stretch (≤ 2°) missed by 6 of 16 |
 | start_up | `start.dco_us` | ≤ 1 µs | 0.302 | 0.302 | 0.301 | met |
 | band_low | `band.low_mhz` | ≤ 400 MHz | 266.9 | 188.4 | 368.2 | met |
 | band_high | `band.high_mhz` | ≥ 600 MHz | 950.6 | 639.1 | 1241.7 | met |
-| band_overlap | `band.overlap_pct` | ≥ 20 % | 55.9 | 26.7 (band 15) | 72.4 | met |
-| band_order | `band.reversals` | 0 | 0 | 0 | 0 | met |
-| lock_time | `model.lock_us`, N = 8 / 10 / 12 | ≤ 40 µs | 29.9 / 27.9 / 28.6 ² | 38.2 / 37.5 / 35.0 ² | 31.8 / 28.6 / 27.9 ² | met |
-| bandwidth | `model.bw_mhz`, N = 8 / 10 / 12 | 0.5 to 2 MHz | 1.52 / 1.33 / 1.21 ² | 1.15 / 0.94 / 1.36 ² | 1.38 / 1.35 / 1.64 ² | met |
-| jitter | `model.rj_ps`, 600 MHz | ≤ 15 ps | 8.13 ² | (3.40, not a row there) ² | (8.06, not a row there) ² | met (stretch ≤ 12 met) |
-| loss_of_reference | `logic.lor_periods` | ≤ 8 | 4.92 (no corners) | | | met |
-| logic_bench, logic_cases | `logic.failures`, `logic.cases` | 0, ≥ 10 | 0 of 19 | | | met |
+| band_overlap | `band.overlap_pct` | ≥ 20 % | 56.2 ⁴ | 27.7 (band 15) ⁴ | 72.3 ⁴ | met |
+| band_order | `band.reversals` | 0 | 0 ⁴ | 0 ⁴ | 0 ⁴ | met |
+| lock_time | `model.lock_us`, N = 8 / 10 / 12 | ≤ 40 µs | 29.2 / 32.4 / 27.9 ² | 38.2 / 37.5 / 35.0 ² | 31.8 / 28.6 / 28.6 ² | met |
+| bandwidth | `model.bw_mhz`, N = 8 / 10 / 12 | 0.5 to 2 MHz | 1.55 / 1.32 / 1.23 ² | 1.18 / 0.92 / 1.35 ² | 1.36 / 1.40 / 1.67 ² | met |
+| jitter | `model.rj_ps`, 600 MHz | ≤ 15 ps | 7.63 ² | (3.40, not a row there) ² | (7.79, not a row there) ² | met (stretch ≤ 12 met) |
+| loss_of_reference | `logic.lor_periods` | ≤ 8 | 5.56 (no corners; the one-shot's longest width) | | | met |
+| logic_bench, logic_cases | `logic.failures`, `logic.cases` | 0, ≥ 10 | 0 of 20 | | | met |
 | logic_reset | `logic.reset_unknowns` | 0 | 0 | | | met |
-| agreement | `agree.step_error_pct` | ≤ 20 % | 23.5 (signoff sim with the bench added, tree of 8ed589e) | | | pending, bench not in the configuration |
 | slack rows | | | | | | pending, no flow yet |
 
-¹ Loop bench, schematic; the loop closes with the filter open, opened at 150 ns after the ring's release. The
-analog blocks and the loop part of the logic have not changed since the CI run of 4bfcc01, whose figures these
-repeat to the digit.
+¹ Loop bench, schematic, N = 12, closed run of 80 cycles; the loop closes with the filter open, opened at 150 ns
+after the ring's release; the one-shot (ref_watch) is in the top level. The other N and the crossing ss, 1.14 V,
+−40 °C ran outside CI (`doc/corners.md`).
 ² Model bench in the same CI run: the loop model fitted from block runs that the bench made at that corner
 (schematic), with the noise by source and the bias path's figures of that corner; 100 seeded cold starts a
 corner and N, the worst printed.
+³ Agree bench: the loop deck (schematic) from a 42 ps step at the loop bench's window (6 d2 cycles), 45 cycles,
+against the model from the same state on the fit of the lock band alone; the largest difference as a share of
+the step.
+⁴ From the bank's structure (segment levels, tops and bit weights at both DAC ends); the sweep of every band
+(`make bands`, outside CI) read 55.9 / 26.7 / 72.4 % in the CI run of ea37813, and the structure lies within
+0.22 of a band step of that sweep (band bench runs by `signoff sim`, schematic).
 
 ### Noise by source at tt (model)
 
-The model bench at tt in the CI run of ea37813 (model on schematic runs, band 76, code 76) reads L(1 MHz) −104.2 dBc/Hz from the ring's thermal noise, −109.3 from its flicker (corner 306 kHz),
-−108.1 from the tails, −128.3 from the bias line, −131.0 from vc, and −101.9 from all of them.
-The ring's own devices read FoM 159.9 dBc/Hz at 0.98 mW (ss_hot 158.8 at 1.06 mW, ff_cold 160.1 at 1.04 mW). rj_ps 8.13 ps at 600 MHz (10 kHz to 25 MHz), of which, linearised about
-the run with all sources: ring thermal 3.71 ps, ring flicker 2.09, tails 2.39, bias line 0.30, vc 0.16,
-reference and receiver 0.05, detector 0.05, sigma-delta and limit cycle 0.62, bang-bang dither 6.46. The bang-bang dither leads: the windows that hold the bandwidth row at
-ff_cold leave the detector some 8 ps rms at tt. The tail's ISF agrees with its static step within 0.07 dB.
-`doc/plots/phase_noise_tt.png` shows each source from that run.
+The model bench at tt in the CI run of 261cf8b (model on schematic runs, band 76, code 76) reads L(1 MHz) −104.2
+dBc/Hz from the ring's thermal noise, −109.7 from its flicker (corner 278 kHz), −108.2 from the tails, −128.3 from
+the bias line, −131.1 from vc, and −101.9 from all of them. The ring's own devices read FoM 159.8 dBc/Hz at
+0.98 mW (ss_hot 158.8 at 1.06 mW, ff_cold 160.1 at 1.04 mW). rj_ps 7.63 ps at 600 MHz (10 kHz to 25 MHz), of
+which, linearised about the run with all sources: ring thermal 3.68 ps, ring flicker 1.94, tails 2.33, bias line
+0.30, vc 0.15, reference and receiver 0.06, detector 0.05, sigma-delta and limit cycle 0.63, bang-bang dither
+5.91. The bang-bang dither leads: the windows that hold the bandwidth row at ff_cold leave the detector some 8 ps
+rms at tt. The tail's ISF agrees with its static step within 0.19 dB (0.45 at ss_hot). The ring noise run now
+places its kicks at its own time step; in the CI run of ea37813 they slid off their phases, which read the
+flicker 0.4 dB higher and rj_ps 8.13 (`doc/failures.md`). `doc/plots/phase_noise_tt.png` is drawn from that
+earlier run and not redrawn for this tree.
 
 ### Bias path
 
@@ -189,7 +199,7 @@ schematic) reads 0.349 / 0.358 / 0.383 / 0.564 nV/√Hz at 1 MHz at tt, ss_hot, 
 bias line's L(1 MHz) −127.5 / −136.4 / −126.1 / −130.2 dBc/Hz against the ring's thermal −104 (at least 20 dB
 under it), and a kick from the ring's release that settles within 0.1 mV in 72 ns with the bypass closed. The
 model bench measures the path at its noise band at each corner (`bench/noise/bias_open.sp`, ring held) and the
-loop model runs with it: in the CI run of ea37813, a step at the opening of −17.4 / −1.1 / −65.2 µV (−46.9 / −1.1 / −191.6 ppm) at tt, ss_hot and ff_cold,
+loop model runs with it: in the CI run of ea37813 (the same within 0.5 % in that of 261cf8b), a step at the opening of −17.4 / −1.1 / −65.2 µV (−46.9 / −1.1 / −191.6 ppm) at tt, ss_hot and ff_cold,
 frozen noise of 44.1 / 25.3 / 41.0 µV rms (118.6 / 24.5 / 120.6 ppm rms, drawn at each opening), a
 settled sag of −0.303 / +1.189 / −0.211 mV (−814 / +1153 / −621 ppm) and a time constant of 46.4 / 50.6 /
 36.5 µs; under 1 ppm a reference cycle of drift, which the narrow integral's 5 ppm tracks.
@@ -200,10 +210,14 @@ The shipped windows (3.125, 2.25 and 2.875 d2 cycles for N = 8, 10, 12, with a 5
 refitted on the quiet bias line at three corners (`bench/model.py` SHIPPED, `doc/failures.md`); a window that
 the logic would calibrate from the rate of sign changes of q was tried in the model and not built, since at one
 rate the bandwidth differs two to one between tt and ff_cold. FREQ hands over after 512 cycles, which took a
-start at ss_hot, N = 8, out of CAL_FAIL and costs 5 µs of lock time. In the CI run of ea37813 the band bench took 2597 / 2292 /
-2619 CPU s at tt, ss_hot and ff_cold, the loop 1953 / 1521 / 1862 CPU s and the model bench 4802 / 4579 / 4778 CPU
-s; the spec check took 78 minutes on 8 cores and the whole `.ci/run` 90.5 minutes and 538 CPU-min (faults check:
-3 of 3 passed, 456 s), against 45 minutes and 220 CPU-min (`signoff/pending`).
+start at ss_hot, N = 8, out of CAL_FAIL and costs 5 µs of lock time. CPU in the CI run of 261cf8b (each command bench prints its `cpu_s`; tt / ss_hot / ff_cold): band 944 / 782 /
+940 s (from the bank's structure; 2597 / 2292 / 2619 with the sweep of every band in the CI run of ea37813), loop
+2921 / 1674 / 2159 s (closed runs of 80 cycles: 1992 / 1176 / 1513 s), model 3249 / 3100 / 3284 s (4802 / 4579 /
+4778 before its noise runs were cut), agree 2974 / 2086 / 2464 s, logic 129 s. The spec check took 78 minutes on
+8 cores, the faults check 571 s (3 of 3), and the whole `.ci/run` 91.9 minutes and 531 CPU-min, against 45 minutes
+and 220 CPU-min: not met (`signoff/pending`, design review R9). The deck benches (start, quad, mux) print no CPU
+figure. The one-shot's deck bench (`ref_watch`) is configured but judged by no row, so `signoff run` does not run
+it; the logic bench runs its deck at tt, ss_hot and ff_cold (widths 33.6 to 52.9 ns).
 
 ### How the rows came to be met
 
