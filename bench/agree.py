@@ -113,8 +113,7 @@ def main():
         f" first error {deck[0]:.1f} ps, deck's last {loop_bench.LAST} cycles {deck[-loop_bench.LAST:].mean():+.2f} ps"
         f" mean, model's {model[-loop_bench.LAST:].mean():+.2f} ps")
     print(f"deck_settled = {int(bool(result['settled']))}")
-    usage = os.times()
-    print(f"cpu_s = {usage.user + usage.system + usage.children_user + usage.children_system:.0f}")
+    print(f"cpu_s = {loop_bench.corner_cpu():.0f}")
     log(f"wall {time.time() - started:.0f} s")
     # a run whose transistor loop has not settled did not cover the settling: no figure
     if not result["settled"]:

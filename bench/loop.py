@@ -367,7 +367,6 @@ def closed(corner, plan, preset_ppm, start_ps, k, cycles):
     index = plan["codes"].index(held)
     shift = plan["fb_align"][index] - start_ps * 1e-12 - plan["t_align"]
     t_align = plan["t_align"] + shift
-    cpu_before = children_cpu()
     signals = corner.loop_run("closed", {
         "band": plan["band"], "held": held, "acc_preset": word << 6, "sdm_preset": 0 if word & 7 >= 4 else 7,
         "k": k, "integral_step": plan["integral_step"], "ref_delay": f"{REF_DELAY + shift:.6g}",
@@ -375,7 +374,8 @@ def closed(corner, plan, preset_ppm, start_ps, k, cycles):
         "t_reset": f"{t_align - START_CLOSED_AT * PERIOD:.6g}",
         "t_stop": f"{t_align + (cycles + 0.5) * PERIOD:.6g}"})
 
-    closed_cpu = children_cpu() - cpu_before
+    # its own runs' CPU: the agree bench runs its fit beside it
+    closed_cpu = spice.cpu_under(corner.folder / "closed")
     t_from = t_align - 1e-9
     figures = measure.loop_figures(signals, corner.n, corner.vdd, LAST, t_from=t_from, supplies=("idda", "iddd"))
     errors, decisions = figures["errors"], figures["decisions"]
@@ -416,12 +416,6 @@ def logic_power():
 
 def included(deck):
     return [os.path.expandvars(path) for path in re.findall(r'(?m)^\.include "?([^"\n]+?)"?$', deck.read_text())]
-
-
-def children_cpu():
-    """CPU seconds of the ngspice runs waited for so far; the closed run is the only one running then."""
-    usage = os.times()
-    return usage.children_user + usage.children_system
 
 
 def corner_cpu():

@@ -10,7 +10,7 @@ FATAL = ("error", "timestep too small", "aborted")
 # time step too small, or warns of one where a deck holds that warning fatal (doc/failures.md, loop bench);
 # SPARSE then solves the same deck.
 KLU = re.compile(r"(?mi)^(\.options?\s[^\n]*?)\bklu\b")
-CPU_S = {}  # CPU seconds of each ngspice run, by its deck's path, for a bench's time by part
+CPU_S = {}  # CPU seconds of the ngspice runs of each deck, by its path (a retry adds), for a bench's time by part
 
 
 def run_batch(folder, name, text, fatal=(), marker=None):
@@ -54,12 +54,13 @@ def run_once(folder, name, text, fatal=(), marker=None):
 
 def ngspice(folder, name):
     """Runs ngspice -b NAME.sp in folder; its exit code and its output (stdout, then stderr). The run's own CPU
-    seconds, from its rusage, go to CPU_S."""
+    seconds, from its rusage, are added to its deck's in CPU_S."""
     with tempfile.TemporaryFile("w+") as out, tempfile.TemporaryFile("w+") as err:
         process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out, stderr=err, text=True)
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
-        CPU_S[str(Path(folder).resolve() / f"{name}.sp")] = usage.ru_utime + usage.ru_stime
+        deck = str(Path(folder).resolve() / f"{name}.sp")
+        CPU_S[deck] = CPU_S.get(deck, 0.0) + usage.ru_utime + usage.ru_stime
         out.seek(0)
         err.seek(0)
         return process.returncode, out.read() + err.read()

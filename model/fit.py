@@ -187,8 +187,9 @@ def band_run(corner, name, plan, vc):
 
 
 def fine_run(corner, band, vc_of_code, codes=FINE_CODES):
-    """Proportional step at DAC mid, then f(vc) at every eighth code. The step comes from a least-squares
-    fit of the alternating q states with a straight drift, since the ring's bias still settles slowly."""
+    """Proportional step at DAC mid, then f(vc) at the given codes (every eighth by default). The step comes from
+    a least-squares fit of the alternating q states with a straight drift, since the ring's bias still settles
+    slowly."""
     vc_mid = float(vc_of_code[MID_CODE])
     steps = [(40e-9, band, vc_mid, 0)] + [(PROP_STEP, band, vc_mid, q) for q in PROP_STATES]
     steps += [(2 * FINE_STEP if k == 0 else FINE_STEP, band, float(vc_of_code[c]), 0) for k, c in enumerate(codes)]
