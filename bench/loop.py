@@ -14,6 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from gelvane import measure, netlist, spice  # noqa: E402
+from model import blocks, fit, step  # noqa: E402
 
 DECK = ROOT / "bench" / "loop.sp"
 SEARCH_DECK = ROOT / "bench" / "loop_search.sp"
@@ -22,10 +23,12 @@ F_REF = 50e6
 TARGET_HZ = N * F_REF
 PERIOD = 1 / F_REF
 MAX_STEP = 33e-12  # 50 steps an oscillator cycle; the same in every run, so open and closed runs agree
-# A run whose solver stops on a time step too small (gelvane/spice.py runs SPARSE again only where the stop lies
-# in the operating point or meets a singular matrix) runs once more at this step: at tt
+# A loop deck run whose solver stops on a time step too small (gelvane/spice.py runs SPARSE again only where the
+# stop lies in the operating point or meets a singular matrix) moves the corner's loop runs to this step: at tt
 # the closed run stopped at 1.078 us, where ref_clk and fb rose 0.4 ps apart and the detector's race began with ck
-# and dk 13 mV apart; the same deck at 32 ps ran through (doc/failures.md, loop bench). The step is printed.
+# and dk 13 mV apart; the same deck at 32 ps ran through (doc/failures.md, loop bench). Trap's frequency error at
+# 50 points a cycle is of order (wh)^2/12, so 3 % of step moves the ring by tens of ppm: the open runs that the
+# closed run is preset from run again at the new step before it. The step is printed.
 RETRY_STEP = 32e-12
 # The pull-in of a 42 ps start ends near cycle 20; the integral then walks out what is left of the preset's error,
 # q held at one level for up to 30 cycles, and settling compares two windows of LAST after that. Runs of 70 cycles
@@ -92,6 +95,7 @@ class Corner:
             raise ValueError(f"division ratio {n}: the divider has 8, 10 and 12")
         self.folder, self.header, self.cells, self.vdd, self.jobs = Path(folder), header, cells, vdd, jobs
         self.n, self.target_hz = n, n * F_REF
+        self.step = MAX_STEP  # the loop deck's time step, s, for every run from here on
         self.steps = {}  # each loop run's time step, s
 
     def loop_run(self, name, params):
@@ -99,7 +103,7 @@ class Corner:
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
         copy_logic(folder)
-        settings = {"n_div": self.n, "max_step": f"{MAX_STEP:.4g}", **params}
+        settings = {"n_div": self.n, "max_step": f"{self.step:.4g}", **params}
         try:
             data = simulate(folder, "loop", render(DECK, settings, self.header, self.cells, "loop.data"))
         except RuntimeError as failure:
@@ -107,10 +111,9 @@ class Corner:
                 raise
             for kept in ("loop.sp", "loop.log"):
                 if (folder / kept).exists():
-                    (folder / kept).replace(folder / kept.replace("loop.", f"loop.step{MAX_STEP * 1e12:.0f}ps."))
-            settings["max_step"] = f"{RETRY_STEP:.4g}"
-            data = simulate(folder, "loop", render(DECK, settings, self.header, self.cells, "loop.data"))
-        self.steps[name] = float(settings["max_step"])
+                    (folder / kept).replace(folder / kept.replace("loop.", f"loop.step{self.step * 1e12:.0f}ps."))
+            raise StepTooSmall(str(failure)) from failure
+        self.steps[name] = self.step
         return measure.read_wrdata(data, VECTORS)
 
     def search_run(self, name, band, code):
@@ -146,6 +149,22 @@ class Corner:
     def many(self, function, jobs):
         with ThreadPoolExecutor(self.jobs) as pool:
             return list(pool.map(lambda job: function(*job), jobs))
+
+
+class StepTooSmall(RuntimeError):
+    """A loop deck run stopped on a time step too small."""
+
+
+def at_retry_step(corner, attempt, replan):
+    """attempt(), and where a loop run in it stops on the time step, replan() at RETRY_STEP and attempt() again
+    on the new plan, once."""
+    try:
+        return attempt(None)
+    except StepTooSmall:
+        if corner.step == RETRY_STEP:
+            raise
+    corner.step = RETRY_STEP
+    return attempt(replan())
 
 
 def copy_logic(folder):
@@ -304,6 +323,24 @@ def search(corner, span_ppm=0.0):
     except OutOfBand as miss:  # once, to the neighbouring band on the side of the target
         band, centre, curve = choose_code(corner, band + miss.direction, band_fit)
         words = choose_word(corner, band, centre, curve, span_ppm)
+    return plan_of(corner, band, words, span_ppm)
+
+
+def replan(corner, plan):
+    """The plan's open runs again at the corner's present step, and more codes if they no longer bracket the
+    target."""
+    codes = plan["codes"]
+    t_align = REF_DELAY + ALIGN_EDGE * PERIOD
+    done = {run["code"]: run for run in corner.many(corner.word_run, [(plan["band"], c, t_align) for c in codes])}
+    if len(done) < 2:
+        raise RuntimeError(f"a plan of {len(done)} open run cannot be made again")
+    words = choose_word(corner, plan["band"], codes[0], None, plan.get("span_ppm", 0.0), done)
+    return plan_of(corner, plan["band"], words, plan.get("span_ppm", 0.0))
+
+
+def plan_of(corner, band, words, span_ppm):
+    """The loop settings from the open runs around the target: held codes, frequencies, fb edges at the alignment
+    and the integral step from the fine gain between the two codes that bracket the target."""
     t_align = float(words[0]["ref_clk"][ALIGN_EDGE])
     # the first fb edge from the alignment on, so that the reference moves later, never before its start
     fb = [next_edge(r["fb"], t_align) for r in words]
@@ -312,7 +349,8 @@ def search(corner, span_ppm=0.0):
     slope_ppm = (hz[pair + 1] - hz[pair]) / corner.target_hz * 1e6
     return {"band": band, "codes": [r["code"] for r in words], "hz": hz, "fb_align": fb, "t_align": t_align,
             "slope_ppm_per_code": slope_ppm, "integral_step": integral_step(slope_ppm),
-            "hz_open": [float(r["hz_open"]) for r in words], "vc_shift_mv": [float(r["vc_shift"]) * 1e3 for r in words]}
+            "hz_open": [float(r["hz_open"]) for r in words], "vc_shift_mv": [float(r["vc_shift"]) * 1e3 for r in words],
+            "span_ppm": span_ppm, "step_ps": corner.step * 1e12}
 
 
 def loop_level(corner, band, band_fit, code, curve):
@@ -353,7 +391,13 @@ def integral_step(slope_ppm_per_code):
 # CLOSED RUN
 
 def closed(corner, plan, preset_ppm, start_ps, k, cycles):
-    """The closed run from the plan's preset, its figures and the per-cycle phase error and decisions."""
+    """The closed run from the plan's preset: its figures with the per-cycle phase error and decisions, and the
+    plan that it ran on (made again where the run moved to the retry step)."""
+    return at_retry_step(corner, lambda new: (closed_once(corner, new or plan, preset_ppm, start_ps, k, cycles), new or plan),
+                         lambda: replan(corner, plan))
+
+
+def closed_once(corner, plan, preset_ppm, start_ps, k, cycles):
     codes, hz = np.array(plan["codes"], float), np.array(plan["hz"])
     code = float(np.interp(corner.target_hz * (1 + preset_ppm * 1e-6), hz, codes, left=np.nan, right=np.nan))
     if np.isnan(code):
@@ -374,7 +418,7 @@ def closed(corner, plan, preset_ppm, start_ps, k, cycles):
         "t_reset": f"{t_align - START_CLOSED_AT * PERIOD:.6g}",
         "t_stop": f"{t_align + (cycles + 0.5) * PERIOD:.6g}"})
 
-    # its own runs' CPU: the agree bench runs its fit beside it
+    # its own runs' CPU: the lock band's fit runs beside it
     closed_cpu = spice.cpu_under(corner.folder / "closed")
     t_from = t_align - 1e-9
     figures = measure.loop_figures(signals, corner.n, corner.vdd, LAST, t_from=t_from, supplies=("idda", "iddd"))
@@ -390,6 +434,9 @@ def closed(corner, plan, preset_ppm, start_ps, k, cycles):
         "first_error_ps": errors[0] * 1e12, "settled": figures["settled"], "drift_ps": figures["drift"] * 1e12,
         "cycles": len(errors), **({} if settled_cycles is None else {"settled_cycles": settled_cycles}),
         "closed_cpu_s": closed_cpu,
+        # the solver guard: SPARSE where KLU stopped, and the KLU attempt's cost
+        "closed_sparse": spice.sparse_under(corner.folder / "closed"),
+        "closed_klu_lost_cpu_s": spice.cpu_under(corner.folder / "closed", spice.KLU_LOST_S),
         "ones_last": figures["ones"],
         "count_errors": figures["count_errors"], "sign_errors": figures["sign_errors"],
         "analog_power_mw": figures["power"] * 1e3, "logic_power_mw": logic_mw,
@@ -452,6 +499,8 @@ def main():
                         help="held codes to span the target by this much, for a preset error (review runs)")
     parser.add_argument("--plan-out", help="write the search's result here and stop (review runs)")
     parser.add_argument("--plan-in", help="take the search's result from here (review runs)")
+    parser.add_argument("--no-agreement", dest="agreement", action="store_false",
+                        help="the closed run alone, without the lock band's fit and the model (review runs)")
     parser.add_argument("--record", default=os.environ.get("LOOP_RECORD"),
                         help="append this run's figures, or why it failed, to this CSV file (make corners)")
     options = parser.parse_args()
@@ -466,25 +515,75 @@ def main():
         raise
     if options.record and figures:
         record(options.record, options.n, k, figures, "measured")
+    if figures and options.agreement and not figures["settled"]:
+        sys.exit(f"the transistor loop had not settled after {options.cycles} cycles: no step_error_pct")
 
 
 def run(options, k):
     """The search (or the given plan) and the closed run; prints the figures and returns them."""
     corner = Corner(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                     float(os.environ["SIGNOFF_VDD"]), options.jobs, options.n)
-    plan = json.loads(Path(options.plan_in).read_text()) if options.plan_in else search(corner, options.span_ppm)
+    if options.plan_in:
+        plan = json.loads(Path(options.plan_in).read_text())
+        corner.step = plan.get("step_ps", MAX_STEP * 1e12) * 1e-12
+    else:
+        plan = at_retry_step(corner, lambda _: search(corner, options.span_ppm), lambda: None)
     (corner.folder / "plan.json").write_text(json.dumps(plan, indent=1) + "\n")
     if options.plan_out:
         Path(options.plan_out).write_text(json.dumps(plan, indent=1) + "\n")
         print(f"cpu_s = {corner_cpu():.0f}")
         return None
-    figures = closed(corner, plan, options.preset_ppm, options.start_ps, k, options.cycles)
+    if not options.agreement:
+        figures, plan = closed(corner, plan, options.preset_ppm, options.start_ps, k, options.cycles)
+        print_figures({**figures, "sparse_runs": spice.sparse_under(corner.folder)})
+        return figures
+
+    # The closed run and the fit of its lock band at once; the model then starts from the closed run's state.
+    fit_corner = blocks.Corner(corner.folder / "blocks", corner.header, corner.cells, corner.vdd)
+    log = lambda text: print(f"# {text}", flush=True)
+    with ThreadPoolExecutor(2) as pool:
+        closed_job = pool.submit(closed, corner, plan, options.preset_ppm, options.start_ps, k, options.cycles)
+        fit_job = pool.submit(fit.lock_band_tables, fit_corner, plan["band"], int(np.mean(plan["codes"])),
+                              corner.target_hz, 0.0, log)
+        (figures, plan), tables = closed_job.result(), fit_job.result()
+    if corner.step != MAX_STEP:
+        (corner.folder / "plan.json").write_text(json.dumps(plan, indent=1) + "\n")
+    figures = {**figures, **agreement(corner, plan, figures, tables, k, log),
+               "sparse_runs": spice.sparse_under(corner.folder)}
+    print_figures(figures)
+    # a transistor loop that has not settled did not cover the settling, so its step response is no figure
+    if figures["settled"]:
+        print(f"step_error_pct = {figures['step_error']:.3f}")
+    return figures
+
+
+def agreement(corner, plan, figures, tables, k, log):
+    """The model against the closed run: the fitted tables anchored on the open runs' frequency, started from the
+    closed run's band, preset word and first error. The model's record and the figures of the comparison."""
+    tables, scale, slope_ratio = step.anchored(tables, plan, corner.target_hz)
+    (corner.folder / "blocks" / "tables.json").write_text(tables.to_json())
+    deck = np.array(figures["errors_ps"]) * 1e-12
+    model = step.step_response(tables, corner.n, plan["band"], figures["preset_word"], plan["integral_step"], k,
+                               deck[0], len(deck))
+    (corner.folder / "agreement.csv").write_text("cycle,deck_ps,model_ps\n" + "".join(
+        f"{c},{d * 1e12:.3f},{m * 1e12:.3f}\n" for c, (d, m) in enumerate(zip(deck, model))))
+    log(f"model: band {plan['band']} from the search, its frequency x {scale:.6f} onto the open run nearest the"
+        f" target, open runs' fine slope / fit's {slope_ratio:.3f}; preset word {figures['preset_word']} and first"
+        f" error {deck[0] * 1e12:.1f} ps from the closed run; window {k}, integral step {plan['integral_step']}")
+    deck_rate, model_rate = measure.pull_in_rate(deck), measure.pull_in_rate(model)
+    if not model_rate > 0:
+        raise RuntimeError(f"the model does not pull in from {deck[0] * 1e12:.1f} ps: {model_rate * 1e12:.3f} ps a cycle")
+    return {"fit_cpu_s": spice.cpu_under(corner.folder / "blocks"), "anchor_scale": scale,
+            "pull_in_deck_ps": deck_rate * 1e12, "pull_in_model_ps": model_rate * 1e12,
+            "pull_in_ratio": deck_rate / model_rate, "step_error": measure.step_error_pct(deck, model)}
+
+
+def print_figures(figures):
     for name, value in {**figures, **block_versions()}.items():
-        if isinstance(value, list):
+        if isinstance(value, list) or name == "step_error":
             continue
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     print(f"cpu_s = {corner_cpu():.0f}")
-    return figures
 
 
 RECORD = ["date", "corner", "vdd", "temp", "n", "k", "settled", "cycles", "settled_cycles", "phase_ps", "start_ps", "count_errors",

@@ -223,6 +223,27 @@ def unsettled_start(errors):
     return float(abs(errors[0]) - np.abs(errors[1:]).max())
 
 
+def step_error_pct(deck, model):
+    """Largest difference of two per-cycle phase error records of a step response, as a share of the step (the
+    deck's first error)."""
+    deck, model = np.asarray(deck, float), np.asarray(model, float)
+    if len(deck) < 2 or deck.shape != model.shape or not np.all(np.isfinite(deck + model)):
+        raise ValueError(f"records of {len(deck)} and {len(model)} cycles cannot be compared")
+    if abs(deck[0]) < 1e-12:
+        raise ValueError(f"a step of {deck[0] * 1e12:.2f} ps is no step")
+    return float(np.max(np.abs(model - deck)) / abs(deck[0]) * 100)
+
+
+def pull_in_rate(errors, cycles=10):
+    """Mean phase error removed a cycle over the first cycles of a step response, toward zero (s a cycle)."""
+    errors = np.asarray(errors, float)
+    if len(errors) <= cycles or not np.all(np.isfinite(errors[:cycles + 1])):
+        raise ValueError(f"{len(errors)} cycles: a pull-in over {cycles} needs {cycles + 1} finite errors")
+    if abs(errors[0]) < 1e-12:
+        raise ValueError(f"a step of {errors[0] * 1e12:.2f} ps is no step")
+    return float((errors[0] - errors[cycles]) * np.sign(errors[0]) / cycles)
+
+
 def phase_kick(ref_cross, pulse_cross, on, off, settle=8e-9):
     """Static step (ppm, positive when the pulsed run is slower) and the phase kick (s, positive: later) at each
     change of q, from the ring's zero crossings in a reference run and a run with one q pulse from on to off, the two

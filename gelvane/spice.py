@@ -11,6 +11,7 @@ FATAL = ("error", "timestep too small", "aborted")
 # SPARSE then solves the same deck.
 KLU = re.compile(r"(?mi)^(\.options?\s[^\n]*?)\bklu\b")
 CPU_S = {}  # CPU seconds of the ngspice runs of each deck, by its path (a retry adds), for a bench's time by part
+KLU_LOST_S = {}  # CPU seconds of the KLU attempt of each deck that SPARSE then solved, by its path
 
 
 def run_batch(folder, name, text, fatal=(), marker=None):
@@ -35,6 +36,8 @@ def run_batch(folder, name, text, fatal=(), marker=None):
             raise
         (folder / f"{name}.sp").replace(folder / f"{name}.klu.sp")
         log.replace(folder / f"{name}.klu.log")
+        deck = str(folder.resolve() / f"{name}.sp")
+        KLU_LOST_S[deck] = CPU_S.get(deck, 0.0)
         return run_once(folder, name, sparse, fatal, marker)
 
 
@@ -66,7 +69,14 @@ def ngspice(folder, name):
         return process.returncode, out.read() + err.read()
 
 
-def cpu_under(folder):
-    """CPU seconds of the ngspice runs whose decks lie in folder or below it."""
+def cpu_under(folder, runs=CPU_S):
+    """CPU seconds of the ngspice runs whose decks lie in folder or below it (runs: KLU_LOST_S for the KLU attempts
+    that SPARSE replaced)."""
     top = Path(folder).resolve()
-    return sum(cpu for path, cpu in CPU_S.items() if Path(path).is_relative_to(top))
+    return sum(cpu for path, cpu in runs.items() if Path(path).is_relative_to(top))
+
+
+def sparse_under(folder):
+    """Decks in folder or below it that KLU could not solve and SPARSE did."""
+    top = Path(folder).resolve()
+    return sum(1 for path in KLU_LOST_S if Path(path).is_relative_to(top))

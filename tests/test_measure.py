@@ -609,6 +609,30 @@ def test_choose_word_follows_the_loop_decks_own_slope(first):
     assert [w["code"] for w in words] == [118, 119] and len(corner.runs) <= 4
 
 
+class SlowerAtRetry(FakeCorner):
+    """FakeCorner with edges, whose ring runs 1.5 codes slower at the retry step."""
+    target_hz = 600e6
+    n = 12
+
+    def __init__(self, step):
+        super().__init__(offset_codes=1.5)
+        self.step = step
+
+    def word_run(self, band, code, t_align):
+        run = super().word_run(band, code, t_align)
+        ref = 5e-9 + 20e-9 * np.arange(16)
+        return {**run, "ref_clk": ref, "fb": ref[:-1] + 9e-9}
+
+
+def test_replan_runs_the_held_codes_again_and_brackets_the_target_at_the_new_step():
+    loop = loop_module()
+    corner = SlowerAtRetry(loop.RETRY_STEP)
+    plan = {"band": 202, "codes": [72, 73], "span_ppm": 0.0}
+    new = loop.replan(corner, plan)
+    assert corner.runs[:2] == [72, 73] and new["codes"] == [73, 74]
+    assert new["hz"][0] < 600e6 <= new["hz"][1] and new["step_ps"] == pytest.approx(32)
+
+
 @pytest.mark.parametrize("hz, expected", [({70: 599.72e6, 74: 600.84e6}, 71), ({74: 600.84e6, 70: 599.72e6}, 71),
                                           ({60: 596.64e6, 61: 596.92e6, 80: 602.24e6}, 72)])
 def test_secant_code_through_the_two_nearest_runs(hz, expected):
@@ -735,24 +759,50 @@ def test_loop_level_keeps_a_band_whose_decks_agree(level):
     assert band == 77 and abs(corner.loop_hz(band, centre) / 600e6 - 1) < 100e-6 and list(done) == [code]
 
 
-def test_a_loop_run_stopped_by_the_solver_runs_once_more_at_the_retry_step(tmp_path, monkeypatch):
+def test_a_loop_run_stopped_by_the_solver_keeps_its_files_and_says_so(tmp_path, monkeypatch):
     loop = loop_module()
-    steps = []
 
     def simulate(folder, name, text):
-        steps.append(float(re.search(r"(?m)^\.param max_step=(\S+)", text)[1]))
         (folder / "loop.sp").write_text(text)
-        if len(steps) == 1:
-            raise RuntimeError("ngspice failed in loop.sp: doAnalyses: TRAN:  Timestep too small; time = 1.07836e-06")
-        return folder / "loop.data"
+        raise RuntimeError("ngspice failed in loop.sp: doAnalyses: TRAN:  Timestep too small; time = 1.07836e-06")
 
     monkeypatch.setattr(loop, "simulate", simulate)
     monkeypatch.setattr(loop, "copy_logic", lambda folder: None)
-    monkeypatch.setattr(loop.measure, "read_wrdata", lambda data, vectors: {"data": str(data)})
     corner = loop.Corner(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 1.2)
-    corner.loop_run("closed", {})
-    assert steps == [loop.MAX_STEP, loop.RETRY_STEP] and corner.steps["closed"] == loop.RETRY_STEP
-    assert (tmp_path / "closed" / "loop.step33ps.sp").exists()
+    with pytest.raises(loop.StepTooSmall):
+        corner.loop_run("closed", {})
+    assert (tmp_path / "closed" / "loop.step33ps.sp").exists() and "closed" not in corner.steps
+
+
+def test_a_closed_run_stopped_by_the_solver_runs_again_on_open_runs_at_the_retry_step(tmp_path):
+    loop = loop_module()
+    corner = loop.Corner(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 1.2)
+    calls = []
+
+    def attempt(plan):
+        calls.append((corner.step, plan))
+        if len(calls) == 1:
+            raise loop.StepTooSmall("timestep too small")
+        return "figures"
+
+    def replan():
+        calls.append((corner.step, "replanned"))
+        return "new plan"
+
+    assert loop.at_retry_step(corner, attempt, replan) == "figures"
+    # the open runs first, at the new step, then the closed run on their plan
+    assert calls == [(loop.MAX_STEP, None), (loop.RETRY_STEP, "replanned"), (loop.RETRY_STEP, "new plan")]
+
+
+def test_a_second_stop_at_the_retry_step_fails(tmp_path):
+    loop = loop_module()
+    corner = loop.Corner(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 1.2)
+
+    def attempt(plan):
+        raise loop.StepTooSmall("timestep too small")
+
+    with pytest.raises(loop.StepTooSmall):
+        loop.at_retry_step(corner, attempt, lambda: "new plan")
 
 
 def test_a_loop_run_with_another_failure_stops(tmp_path, monkeypatch):
@@ -820,3 +870,48 @@ def test_release_width_without_an_edge_fails():
     t, _, hold, out, _ = one_shot_run()
     with pytest.raises(ValueError, match="no reference edge"):
         measure.release_widths(t, np.zeros_like(t), hold, out, VDD)
+
+
+PS = 1e-12
+
+
+def test_step_error_known_answer():
+    deck = np.array([42.0, 30.0, 20.0, 10.0]) * PS
+    simulated = np.array([42.0, 31.0, 25.5, 9.0]) * PS
+    assert measure.step_error_pct(deck, simulated) == pytest.approx(5.5 / 42 * 100)
+    # the step is the deck's first error; the worst difference in either order of the records
+    assert measure.step_error_pct(simulated, deck) == pytest.approx(5.5 / 42 * 100)
+
+
+def test_step_error_of_a_negative_step():
+    assert measure.step_error_pct(np.array([-40.0, -20.0]) * PS, np.array([-40.0, -30.0]) * PS) == pytest.approx(25.0)
+
+
+@pytest.mark.parametrize("deck, simulated", [
+    ([42.0, 30.0], [42.0]),
+    ([0.2, 0.1], [0.2, 0.1]),
+    ([42.0, float("nan")], [42.0, 1.0]),
+    ([42.0], [42.0]),
+])
+def test_step_error_refuses_bad_records(deck, simulated):
+    with pytest.raises(ValueError):
+        measure.step_error_pct(np.array(deck) * PS, np.array(simulated) * PS)
+
+
+def test_pull_in_rate_known_answer():
+    errors = (42.0 - 2.5 * np.arange(15)) * PS
+    assert measure.pull_in_rate(errors) == pytest.approx(2.5 * PS)
+    # toward zero from either side: the same rate from a negative step
+    assert measure.pull_in_rate(-errors) == pytest.approx(2.5 * PS)
+    assert measure.pull_in_rate(errors, cycles=4) == pytest.approx(2.5 * PS)
+
+
+def test_pull_in_rate_of_a_loop_running_away_is_negative():
+    errors = (42.0 + 1.0 * np.arange(12)) * PS
+    assert measure.pull_in_rate(errors) == pytest.approx(-1.0 * PS)
+
+
+@pytest.mark.parametrize("errors", [[42.0] * 10, [0.1] * 12, [42.0, float("nan")] + [30.0] * 10])
+def test_pull_in_rate_refuses_bad_records(errors):
+    with pytest.raises(ValueError):
+        measure.pull_in_rate(np.array(errors) * PS)

@@ -14,31 +14,7 @@ def bench(name):
     return module
 
 
-agree = bench("agree")
 model = bench("model")
-
-
-def test_step_error_known_answer():
-    deck = [42.0, 30.0, 20.0, 10.0]
-    simulated = [42.0, 31.0, 25.5, 9.0]
-    assert agree.step_error_pct(deck, simulated) == pytest.approx(5.5 / 42 * 100)
-    # the worst difference in either order of the records
-    assert agree.step_error_pct(simulated, deck) == pytest.approx(5.5 / 42 * 100)
-
-
-def test_step_error_of_a_negative_step():
-    assert agree.step_error_pct([-40.0, -20.0], [-40.0, -30.0]) == pytest.approx(25.0)
-
-
-@pytest.mark.parametrize("deck, simulated", [
-    ([42.0, 30.0], [42.0]),
-    ([0.2, 0.1], [0.2, 0.1]),
-    ([42.0, float("nan")], [42.0, 1.0]),
-    ([42.0], [42.0]),
-])
-def test_step_error_refuses_bad_records(deck, simulated):
-    with pytest.raises(ValueError):
-        agree.step_error_pct(deck, simulated)
 
 
 def test_worst_lock_time_both_orders():
