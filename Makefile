@@ -23,9 +23,10 @@ rtl: rtl-lint rtl-synth
 
 power: $(LOGIC_BUILD)/power.log
 
-$(LOGIC_BUILD)/power.log: $(LOGIC_BUILD)/gv_loop.v flow/power.tcl
-	sta -no_init -no_splash -exit flow/power.tcl > $@
-	grep '^logic_power_mw = ' $@
+$(LOGIC_BUILD)/power.log: $(LOGIC_BUILD)/gv_logic.v flow/power.tcl
+	sta -no_init -no_splash -exit flow/power.tcl > $@.tmp
+	grep '^logic_power_mw = ' $@.tmp
+	mv $@.tmp $@
 
 cosim: build/logic/gv_loop.vvp
 
@@ -33,7 +34,7 @@ build/logic/gv_loop.vvp: $(RTL_SOURCES) bench/cosim/build.sh
 	bash bench/cosim/build.sh
 
 # TESTS
-test: venv cosim rtl-test
+test: venv cosim rtl-test power
 	$(PYTHON) -m pytest -q tests
 
 # LOOP ON TRANSISTORS

@@ -29,7 +29,7 @@ $(LOGIC_BUILD)/gv_logic.v: $(LOGIC_SOURCES) flow/synth.tcl
 rtl-synth: $(LOGIC_BUILD)/gv_loop.v $(LOGIC_BUILD)/gv_logic.v
 	grep -E ' cells$$|Chip area' $(LOGIC_BUILD)/gv_loop_cells.txt $(LOGIC_BUILD)/gv_logic_cells.txt
 
-rtl-power: $(LOGIC_BUILD)/gv_loop.v flow/power.tcl
+rtl-power: $(LOGIC_BUILD)/gv_logic.v flow/power.tcl
 	sta -no_init -no_splash -exit flow/power.tcl | grep '^logic_power_mw = '
 
 # TESTBENCHES
