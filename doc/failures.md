@@ -339,6 +339,19 @@ and stand in `signoff/pending` or in the README's results where they touch a row
   to 0.
 - OpenSTA's `set_power_activity -activity` scales by the fastest clock whatever clock is named, which set q six
   times too high. Fixed with `-density`.
+- The power row's logic was OpenSTA on `gv_loop` alone (310 of 3759 cells, 0.31 mW): the register block,
+  sequencer, search, FREQ, lock detector, Johnson counter and watchdog were not counted. Fixed: `flow/power.tcl`
+  runs on the whole `gv_logic` with each register's rate and held value stated for lock at N = 12, 2.93 mW at the
+  typical Liberty, 87 % of it in the 659 flops (`make power`, working tree of logic-power).
+- OpenSTA propagates activity by adding the densities of a gate's inputs, so along FREQ's adders it reached
+  hundreds of changes a reference cycle and the gates 10 mW. Fixed: each gate, in logic order, is held to one
+  change per clock edge that reaches it (zero delay): gates 0.29 mW, against 0.15 mW from a gate-level simulation
+  of the locked logic (`tests/test_power.py`, which gives 2.75 mW in all).
+- The kit's flop takes half as much again clock energy holding 1 as holding 0, and with D, Q and reset left at
+  duty 0.5 OpenSTA counted D ≠ Q and reset low half the time: static registers were 5 to 10 % off. Fixed by
+  stating the value each static register holds.
+- A flop that resets to one keeps no net name where abc folds its two inversions into the logic (51 here). The
+  power script finds them by clock, counts them, and fails when their number changes.
 - Icarus sets d_cosim inputs to 0 before its processes wait, so a reset held low from time 0 was never seen and
   the logic stayed unknown. Fixed with a power-on reset edge inside the d_cosim fragment.
 - A run folder held a link to the compiled logic, and a clean build removed it. ngspice only warned
