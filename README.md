@@ -52,11 +52,11 @@ design against the specification's rows; its last line is the verdict, and only 
 | command | what it does |
 |---|---|
 | `make test` | builds the logic for d_cosim, runs the RTL testbenches (loop, whole logic, reset) and the pytest tests; this is the test command of CI |
-| `make loop` | runs the whole loop on transistors at tt (`CORNER=` for another) and writes `doc/plots/lock_tt.png` |
+| `make loop` | runs the loop bench at tt (`CORNER=` for another): the whole loop on transistors from a phase step, the fit of its lock band and the model from the same state; writes `doc/plots/lock_tt.png` |
 | `make corners` | the band sweep (`make bands`) and the loop at each N, at each corner and at the crossing ss, 1.14 V, −40 °C (`CORNERS=`, `RATIOS=`, `CROSSINGS=` for fewer), appended to `doc/corners.csv` with supply and temperature, failures too |
 | `make bands` | every band stepped at both DAC ends at each corner (`CORNERS=`), against the band bench's table from the bank's structure, into `doc/bands.md` (outside CI) |
 | `make rtl` | lint of the whole logic and synthesis to kit cells |
-| `make power` | logic power from OpenSTA at the typical Liberty |
+| `make power` | power of the whole logic locked at N = 12, OpenSTA at the typical Liberty |
 | `make kick` | the proportional unit's phase kick at each change of q and its static step (`KICK_CORNERS=`, `KICK_BANDS=`; outside CI) |
 | `make loop-review` | the loop at preset errors 0 and ±40 ppm and both signs of start error (outside CI) |
 | `make signoff` | `signoff run signoff/gelvane.toml`, every check |
@@ -64,8 +64,7 @@ design against the specification's rows; its last line is the verdict, and only 
 `make bringup` and `make datasheet` are not built yet and stand in `signoff/pending`. The crossing runs are hand
 runs (`bench/hand/run.sh CORNER DECK FOLDER`), recorded in `doc/crossings.md`. The band bench is in the
 sign-off configuration and also runs by hand (`python3 bench/band.py --hand CORNER`, `--full` for the sweep of
-every band that `make bands` runs); the agreement bench (`bench/agree.py`) runs at the three corners in CI. On a fresh machine `make test` and `make loop` do all the
-set-up: they install the Python packages of `requirements.txt` into `build/venv` and build the logic first.
+every band that `make bands` runs). On a fresh machine `make test` and `make loop` do all the set-up: they install the Python packages of `requirements.txt` into `build/venv` and build the logic first.
 `.ci/run` runs `make test` and then `signoff run`.
 
 Planted faults (`tests/faults/`, each a patch whose first lines say it is a deliberate test bug; `signoff run`

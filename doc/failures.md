@@ -611,6 +611,31 @@ and stand in `signoff/pending` or in the README's results where they touch a row
   tt, N = 8 (band 24, code 105), with vc 3 mV low after the bias path's opening at 150 ns, so an earlier alignment
   would start the closed run off its preset.
 
+- At tt the closed run stops in KLU at 636.125 ns with a time step of 4e-23 s ("timestep too small, cause
+  unrecorded"), and gelvane/spice.py then runs it whole again in SPARSE, which passes that point: the closed run
+  cost 1992 CPU s at tt against 1176 at ss_hot in the CI run of 261cf8b (design review T2). Reproduced by hand on
+  the loop deck of cbb71ef at tt (band 77, codes 62 and 63, the closed run cut at 642 ns, 407 CPU s to the stop).
+  ref_clk and fb crossed mid-supply 1.2 ps apart at 636.084 ns; 40 ps later the detector's mutex had both requests
+  at 0.72 and 0.70 V and both NAND outputs at 1.24 V, about to regenerate from a near tie, when the step collapsed.
+  The singular-matrix warnings in the same log (the one-shot's XOR, a dummy device's noise node) come from the
+  operating point's gmin stepping, not from the stop. On the same deck cut at 642 ns: pivrel 0.1 in KLU stops at
+  the same time; the logic's output delay at 101 ps against 100 stops there too; the input bridges' delay at 10 ps
+  against 1 ps, input bridges with 0.45 to 0.55 vdd hysteresis, and a 32 ps step each run through, the first two on
+  time points identical to the failing run's up to 124.74 ps after 636 ns. So the stop is a numerical fragility of
+  KLU at the mutex's near tie that a small change of the event or time step sequence avoids, not a fault that a
+  block or deck change was shown to mend; none of those changes was kept, since each only moves the trajectory.
+  Open (T2): the SPARSE guard stays and the loop bench now prints what it took (`closed_sparse`,
+  `closed_klu_lost_cpu_s`, `sparse_runs`). A stop on the time step no longer reruns only the closed run at 32 ps:
+  it moves the corner's loop runs to 32 ps, runs the plan's open runs again at that step (more codes if they no
+  longer bracket the target) and presets the closed run from them.
+- One transistor loop run a corner (design review T1): the agree bench ran the same search, window and deck as the
+  loop bench and 45 of its 80 closed cycles. The loop bench now fits the lock band (DAC, fine curve about the
+  held codes, proportional step, detector threshold) beside its closed run and runs the model from the closed
+  run's band, preset word and first error. Its first run at ss_hot (`signoff sim` of 6e67eea, schematic) read
+  step_error_pct 14.41 over all 80 cycles, as agree's 14.4 over 45 (the largest difference lies in the pull-in),
+  pull-in 2.77 ps a cycle on transistors against 2.24 in the model (ratio 1.24, T9 unmended), cpu_s 1906 of which
+  the closed run 966 and the fit 585, 18 minutes of wall.
+
 ## Logic
 
 - ALIGN left the loop 5 ns (N = 12) to 7.5 ns (N = 8) from lock, not the 1 ns of the plan, and no cold start
