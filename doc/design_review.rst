@@ -378,3 +378,80 @@ are schematic unless they say model.
      - ``doc/corners.md``: the loop at N = 8, 10 and 12 at tt and at ss, 1.14 V, −40 °C, every row met
        (schematic, tree of ce51941 to 802d18d). ``make corners`` runs every N at tt, ss_hot, ff_cold and the
        crossing; not yet run whole: ss_hot and ff_cold at N = 8 and 10 pending (``review_r11_every_n``).
+
+Review of the bias path and agreement
+-------------------------------------
+
+The landing of the bias path, the noise by source, the agreement bench and the ALIGN one-shot was read as
+netlists, logic and waveforms, its CI run was repeated on a clean clone, and 1000 seeded cold starts were run on
+that run's tables. T5 to T7 concern the drawn core and stand open until it is drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - CI took 107 minutes and 643 CPU-min; the loop and agree benches ran the same search, window and deck at
+       each corner.
+     - serious
+     - One transistor run a corner: the loop bench fits the lock band (DAC, fine curve near the held codes,
+       proportional step, detector threshold) beside its closed run, runs the model from the closed run's band,
+       preset word and first error, and prints ``step_error_pct`` over the whole closed run; the row
+       ``agreement`` reads ``loop.step_error_pct``; ``agree`` is gone. Each bench prints ``cpu_s``.
+     - ``loop.step_error_pct`` at tt, ss_hot and ff_cold in CI; ``tests/test_model_step.py``,
+       ``tests/test_measure.py`` (step error and pull-in rate). CI time and CPU by bench in the README; the
+       budget lines stand in ``signoff/pending`` where missed (``loop_q7_cpu``).
+   * - T2
+     - At tt the closed run stops in KLU at 636 ns and runs whole again in SPARSE; a retry at 32 ps reran the
+       closed run alone, whose preset came from open runs at 33 ps.
+     - serious
+     - Not mended: the stop lies at the detector's mutex regenerating from a near tie (ref_clk and fb 1.2 ps
+       apart), and only changes that move the trajectory (bridge timing, step) avoid it (``doc/failures.md``).
+       The SPARSE guard stays and is printed (``closed_sparse``, ``closed_klu_lost_cpu_s``, ``sparse_runs``); a
+       stop on the time step moves every later loop run of the corner to 32 ps, runs the plan's open runs again
+       at that step and presets the closed run from them.
+     - ``tests/test_measure.py`` (a stop keeps its files, the retry replans first, a second stop fails); the
+       loop bench's solver figures in CI. Pending (``review_t2_klu``).
+   * - T3
+     - The quadrature bench costs 173 CPU s a sample.
+     - serious
+     - See ``doc/failures.md`` (phase buffers) and the README's CPU figures.
+     - ``quad.error_deg`` of the 16 seeds before and after; its CPU in the README.
+   * - T4
+     - Lock time has no margin at ss_hot: the worst of 100 starts 38.2 µs, one of 1000 at 40.1 µs.
+     - serious
+     - See ``doc/failures.md`` (loop model).
+     - Model ``lock_us`` in CI; 1000 seeded starts by hand. Pending where missed (``review_t4_lock_margin``).
+   * - T5
+     - The quadrature margin is a draw of 16 seeds that every netlist change redraws.
+     - serious
+     - Not built: sizing the carriers for half the spread before the core is drawn, 64 seeds by hand.
+     - Pending (``review_t5_quad_margin``).
+   * - T6
+     - Band 255 at ss_hot and band 0 at ff_cold leave 6.5 and 8 % for extraction.
+     - serious
+     - Not built: placement first, routes in ``dco_wires``, re-centring, XCL trimmed on the extracted core.
+     - Pending (``dco_layout``, ``review_t6_range_margin``).
+   * - T7
+     - The model's noise sorts devices by instance path, which a flat extracted netlist does not keep.
+     - serious
+     - Not built: devices mapped through the LVS cross-reference, a test that fails on an empty group.
+     - Pending (``review_t7_noise_map``).
+   * - T8
+     - ``power_mw`` counted the logic's loop part alone (0.31 mW of 3759 cells).
+     - minor
+     - OpenSTA on the whole ``gv_logic`` locked at N = 12, each register's rate and held value stated, gates held
+       to one change per clock edge: 2.93 mW at the typical Liberty.
+     - ``tests/test_power.py`` (within 15 % of a gate-level simulation of the locked logic, 2.75 mW; an extra
+       flop and a missing netlist fail); ``loop.logic_power_mw`` in CI.
+   * - T9
+     - At ss_hot the transistor loop pulls in 1.24 times faster than the model.
+     - serious
+     - Not mended: the loop bench prints both pull-in rates over the first 10 cycles and their ratio at every
+       corner; the model's proportional step still comes from a static block run.
+     - ``loop.pull_in_ratio`` in CI. Pending (``review_t9_loop_gain``).
