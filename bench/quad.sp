@@ -11,8 +11,8 @@ quad: oscillator with its phase buffers near 600 MHz, quadrature error of the fo
 .include $ROOT/ana/qbuf.sp
 .include $ROOT/ana/div2.sp
 
-* band: the first guess of the band search in the control block; the DAC sits at mid code
-.param band=68 dac=64
+* band: the first guess of the band search, the nominal code nearest 600 MHz at tt (598.9 MHz); the DAC sits at mid code
+.param band=76 dac=64
 .csparam band_start={band}
 
 * SUPPLIES, oscillator and buffers apart, each through 1 ohm
@@ -115,57 +115,109 @@ Cph90 ph90 0 100f
 Cph180 ph180 0 100f
 Cph270 ph270 0 100f
 
-.options method=trap
+.options method=trap klu
 .control
-* Some mismatch draws fail gmin and source stepping: a 1 us transient operating point in 1 ns steps instead.
-optran 1 1 1 1n 1u 0
 let half = @vsupd[dc] / 2
 let target = 600e6
-* BAND SEARCH: each run is a whole measurement; the band moves by the measured slope until the ring is
-* within 1 % of 600 MHz, four runs at most
+* BAND SEARCH from the nominal code. The measured band is the one nearest 600 MHz: the error moves by up to
+* 0.13 degrees from one band to the next, so the band must not depend on where the search starts. A run is
+* taken within half a band step of 600 MHz (the step between its last two measured bands, else 3.35 MHz, the
+* mean step near band 76 at tt), or as the nearer of two measured neighbours. Five runs at most.
 let code = band_start
-let f_previous = 0
-let code_previous = 0
+let band_step = 3.35e6
+let f_band = vector(256) * 0
+let code_full = -1
+let f_full = 0
 let run = 1
 let running = 1
-while run < 5
+let nearest = 0
+while run < 6
   alterparam band = $&code
   reset
+  * Gmin and source stepping fail in some mismatch draws, after 6 to 13 s: straight to a 1 us transient
+  * operating point in 1 ns steps (300 ns leaves the ring 0.7 % fast). reset drops optran: it is set each run.
+  optran 0 0 0 1n 1u 0
+  delete all
+  * probe: four periods of ph0 from 8 ns, which read about 0.1 % fast; a band more than 1.5 MHz beyond the
+  * half step is left at 17.5 ns
+  let probing = 0
+  if nearest eq 0 and run < 5
+    let probing = 1
+    stop when time > 17.5n
+  end
   tran 8p 33n 0 8p
-  let band_code = code
-  * frequency from ph0 over 8 periods after the ring has settled; a measure that fails leaves -1
-  let f_first = -1
-  let f_last = -1
-  meas tran f_first when v(ph0)=$&half rise=1 from=14n
-  meas tran f_last when v(ph0)=$&half rise=9 from=14n
-  if f_first < 0 or f_last < 0
-    echo "quad: ph0 does not run"
-    let running = 0
-    break
-  end
-  let freq = 8 / (f_last - f_first)
-  let f_mhz = freq / 1e6
-  echo "run $&run: band $&code at $&f_mhz MHz"
-  if abs(freq - target) < 0.01 * target
-    break
-  end
-  * the slope between the last two runs, or 0.4 % a band before there are two
-  let slope = 0.004 * freq
-  if f_previous > 0
-    if code ne code_previous
-      let slope = (freq - f_previous) / (code - code_previous)
+  let moved = 0
+  if probing eq 1
+    let p_first = -1
+    let p_last = -1
+    meas tran p_first when v(ph0)=$&half rise=1 from=8n
+    meas tran p_last when v(ph0)=$&half rise=5 from=8n
+    if p_first > 0 and p_last > p_first
+      let d_probe = target - 4 / (p_last - p_first)
+      if abs(d_probe) > band_step / 2 + 1.5e6
+        let moved = 1
+        let p_mhz = 4 / (p_last - p_first) / 1e6
+        echo "run $&run: band $&code probed at $&p_mhz MHz, left"
+        let code = code + floor(d_probe / band_step + 0.5)
+      end
+    end
+    if moved eq 0
+      delete all
+      resume
     end
   end
-  if slope le 0
-    break
+  if moved eq 0
+    let band_code = code
+    * frequency from ph0 over 8 periods after the ring has settled; a measure that fails leaves -1
+    let f_first = -1
+    let f_last = -1
+    meas tran f_first when v(ph0)=$&half rise=1 from=14n
+    meas tran f_last when v(ph0)=$&half rise=9 from=14n
+    if f_first < 0 or f_last < 0
+      echo "quad: ph0 does not run"
+      let running = 0
+      break
+    end
+    let freq = 8 / (f_last - f_first)
+    let f_mhz = freq / 1e6
+    echo "run $&run: band $&code at $&f_mhz MHz"
+    if nearest eq 1
+      break
+    end
+    let f_band[$&code] = freq
+    let d = target - freq
+    if code_full ge 0
+      if code ne code_full
+        if (freq - f_full) / (code - code_full) > 0
+          let band_step = (freq - f_full) / (code - code_full)
+        end
+      end
+    end
+    let side = 1
+    if d < 0
+      let side = -1
+    end
+    let other = code + side
+    let f_other = 0
+    if other ge 0 and other le 255
+      let f_other = f_band[$&other]
+    end
+    if f_other > 0
+      if abs(target - f_other) < abs(d)
+        let code = other
+        let nearest = 1
+      else
+        break
+      end
+    else
+      if abs(d) le band_step / 2
+        break
+      end
+      let code_full = code
+      let f_full = freq
+      let code = code + floor(d / band_step + 0.5)
+    end
   end
-  let f_previous = freq
-  let code_previous = code
-  let step = floor((target - freq) / slope + 0.5)
-  if step eq 0
-    break
-  end
-  let code = code + step
   if code > 255
     let code = 255
   end

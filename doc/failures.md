@@ -273,6 +273,20 @@ and stand in `signoff/pending` or in the README's results where they touch a row
   c06c138) to 3.66° at sample 15 (CI run of 4bfcc01, schematic), still inside the 4° row; 6 of 16 samples miss
   the 2° stretch row, against 3 before. The nominal deck reads 0.095° (hand run). The cause was not looked
   for; a run with the filter's devices free of mismatch would tell whether they carry it.
+- The quad bench took 93 to 157 CPU s a sample, each sample three runs of 33 ns (`signoff sim` quad at tt on the
+  working tree of quad-cpu before the change, schematic; CPU of 12 of the 16 ngspice processes, read from /proc
+  on a shared machine). Two causes. The `optran` before the band search
+  was dropped by each `reset`, so every run tried gmin and source stepping first (6 to 13 s of its 35 to 45);
+  and the search started at band 68, about 8 bands below 600 MHz, with a 0.4 % band slope where it is nearer
+  0.55 %. Fixed: `optran 0 0 0 1n 1u 0` after each `reset` (300 ns left the ring 0.7 % fast), KLU, the search
+  from band 76 (nominal, 598.9 MHz), and a probe of four periods from 8 ns that leaves a far band at 17.5 ns:
+  26 to 63 CPU s a sample, mean 45 (the same run after the change), every sample on its old band and within
+  0.003 degrees of its old error.
+- A search from band 76 that took the first band within 1 % of 600 MHz moved sample 15, the worst, from 3.66
+  to 3.78 degrees (band 76 for 75) and sample 3 from 1.60 to 1.52 (hand runs of the quad deck, tt, schematic).
+  The error moves by up to 0.13 degrees from one band to the next, so where a search stops inside the window
+  sets the figure. Fixed: the search measures the band nearest 600 MHz (within half a band step, or the
+  nearer of two measured neighbours), which is where the old search had stopped on all 16 samples.
 
 ## Phase detector and clock mux
 
