@@ -420,8 +420,13 @@ that run's tables. T5 to T7 concern the drawn core and stand open until it is dr
    * - T3
      - The quadrature bench costs 173 CPU s a sample.
      - serious
-     - See ``doc/failures.md`` (phase buffers) and the README's CPU figures.
-     - ``quad.error_deg`` of the 16 seeds before and after; its CPU in the README.
+     - The operating point by the transient fallback alone after each ``reset`` (gmin and source stepping failed
+       in many draws and cost 6 to 13 s a run), KLU, and a search from the nominal band that takes the band
+       nearest 600 MHz, with a short probe that stops a run early where the band is far. Netlist untouched.
+     - ``signoff sim`` of the quad bench at tt before and after (16 seeds): every ``error_deg`` within 0.003°
+       (worst 3.657° before, 3.659° after, sample 15); 93 to 157 CPU s a sample before, 26 to 63 after (mean
+       45), read from the ngspice processes on a shared machine; ``tests/test_quad_deck.py`` (the search from
+       below, from above and between two neighbours). Three samples take two full runs and read 58 to 63 s.
    * - T4
      - Lock time has no margin at ss_hot: the worst of 100 starts 38.2 µs, one of 1000 at 40.1 µs.
      - serious
