@@ -26,6 +26,100 @@ Conventions: the phase error is e = t(fb↑) − t(ref_clk↑) at the detector's
 fb was already high (e < 0, oscillator fast); q = 1 switches the proportional unit's current off (0.01 % slower than
 neutral) and steps the integral down. The logic captures q on the falling edge of ref_clk, half a cycle after the decision.
 
+## Results
+
+Every figure below comes from ngspice on the schematics (junction areas on every device, estimated wire loads
+in the `*_wires` subcircuits), unless it says model. Nothing is extracted yet. Rows of the specification that
+have no bench yet stand in `signoff/pending`.
+
+### Rows of the specification
+
+The figures below come from the CI run of 261cf8b (`.ci/run` on a clean clone with an empty HOME, `signoff run`
+with every bench at tt, ss_hot and ff_cold, quad's 16 samples at tt; SIGNOFF OPEN, spec 21 of 25, only the four
+flow rows open), unless a cell names another run. Loop, agree's deck, mux, start, quad and band figures are
+schematic (ngspice); model figures are the loop model's, fitted from block runs that the bench made at that corner.
+
+| row | figure | limit | tt | ss_hot | ff_cold | status |
+|---|---|---|---|---|---|---|
+| lock_typical | `loop.phase_ps` | ≤ 20 ps | 3.39 (settled from cycle 42 of 80, band 77) ¹ | | | met |
+| lock_corners | `loop.phase_ps` | ≤ 20 ps | 3.39 ¹ | 2.08 (settled from 39, band 197) ¹ | 7.50 (settled from 42, band 45) ¹ | met |
+| lock_start | `loop.start_ps` | ≥ 30 ps | 34.2 ¹ | 37.6 ¹ | 36.5 ¹ | met |
+| lock_count | `loop.count_errors` | 0 | 0 | 0 | 0 | met |
+| lock_sign | `loop.sign_errors` | 0 | 0 | 0 | 0 | met |
+| power | `loop.power_mw` | ≤ 20 mW | 4.73 (logic 0.31 of it, OpenSTA) ¹ | (3.67, not a row there) ¹ | (6.70, not a row there) ¹ | met |
+| agreement | `agree.step_error_pct` | ≤ 20 % | 12.4 ³ | 14.4 ³ | 15.7 ³ | met |
+| mux_pulse | `mux.min_pulse_pct` | ≥ 40 % | 45.4 | 43.9 | 47.3 | met |
+| quadrature | `quad.error_deg`, worst of 16 | ≤ 4° | 3.66 (sample 15) | | | met; stretch (≤ 2°) missed by 6 of 16 |
+| start_up | `start.dco_us` | ≤ 1 µs | 0.302 | 0.302 | 0.301 | met |
+| band_low | `band.low_mhz` | ≤ 400 MHz | 266.9 | 188.4 | 368.2 | met |
+| band_high | `band.high_mhz` | ≥ 600 MHz | 950.6 | 639.1 | 1241.7 | met |
+| band_overlap | `band.overlap_pct` | ≥ 20 % | 56.2 ⁴ | 27.7 (band 15) ⁴ | 72.3 ⁴ | met |
+| band_order | `band.reversals` | 0 | 0 ⁴ | 0 ⁴ | 0 ⁴ | met |
+| lock_time | `model.lock_us`, N = 8 / 10 / 12 | ≤ 40 µs | 29.2 / 32.4 / 27.9 ² | 38.2 / 37.5 / 35.0 ² | 31.8 / 28.6 / 28.6 ² | met |
+| bandwidth | `model.bw_mhz`, N = 8 / 10 / 12 | 0.5 to 2 MHz | 1.55 / 1.32 / 1.23 ² | 1.18 / 0.92 / 1.35 ² | 1.36 / 1.40 / 1.67 ² | met |
+| jitter | `model.rj_ps`, 600 MHz | ≤ 15 ps | 7.63 ² | (3.40, not a row there) ² | (7.79, not a row there) ² | met (stretch ≤ 12 met) |
+| loss_of_reference | `logic.lor_periods` | ≤ 8 | 5.56 (no corners; the one-shot's longest width) | | | met |
+| logic_bench, logic_cases | `logic.failures`, `logic.cases` | 0, ≥ 10 | 0 of 20 | | | met |
+| logic_reset | `logic.reset_unknowns` | 0 | 0 | | | met |
+| slack rows | | | | | | pending, no flow yet |
+
+¹ Loop bench, schematic, N = 12, closed run of 80 cycles; the loop closes with the filter open, opened at 150 ns
+after the ring's release; the one-shot (ref_watch) is in the top level. The other N and the crossing ss, 1.14 V,
+−40 °C ran outside CI (`doc/corners.md`).
+² Model bench in the same CI run: the loop model fitted from block runs that the bench made at that corner
+(schematic), with the noise by source and the bias path's figures of that corner; 100 seeded cold starts a
+corner and N, the worst printed.
+³ Agree bench: the loop deck (schematic) from a 42 ps step at the loop bench's window (6 d2 cycles), 45 cycles,
+against the model from the same state on the fit of the lock band alone; the largest difference as a share of
+the step.
+⁴ From the bank's structure (segment levels, tops and bit weights at both DAC ends); the sweep of every band
+(`make bands`, outside CI) read 55.9 / 26.7 / 72.4 % in the CI run of ea37813, and the structure lies within
+0.22 of a band step of that sweep (band bench runs by `signoff sim`, schematic).
+
+### Noise by source at tt (model)
+
+The model bench at tt in the CI run of 261cf8b (model on schematic runs, band 76, code 76) reads L(1 MHz) −104.2
+dBc/Hz from the ring's thermal noise, −109.7 from its flicker (corner 278 kHz), −108.2 from the tails, −128.3 from
+the bias line, −131.1 from vc, and −101.9 from all of them. The ring's own devices read FoM 159.8 dBc/Hz at
+0.98 mW (ss_hot 158.8 at 1.06 mW, ff_cold 160.1 at 1.04 mW). rj_ps 7.63 ps at 600 MHz (10 kHz to 25 MHz), of
+which, linearised about the run with all sources: ring thermal 3.68 ps, ring flicker 1.94, tails 2.33, bias line
+0.30, vc 0.15, reference and receiver 0.06, detector 0.05, sigma-delta and limit cycle 0.63, bang-bang dither
+5.91. The bang-bang dither leads: the windows that hold the bandwidth row at ff_cold leave the detector some 8 ps
+rms at tt. The tail's ISF agrees with its static step within 0.19 dB (0.45 at ss_hot). The ring noise run now
+places its kicks at its own time step; in the CI run of ea37813 they slid off their phases, which read the
+flicker 0.4 dB higher and rj_ps 8.13 (`doc/failures.md`). `doc/plots/phase_noise_tt.png` is drawn from that
+earlier run and not redrawn for this tree.
+
+### Bias path
+
+`ana/bias_filter.sp`: a copy of the nbias diode at sixteen times its current on pbias, 500 kΩ rhigh into 80 pF
+of cap_cmim (53 800 µm²), and a bypass that `bias_fast` closes. Its bench (`bench/bias_filter_tb.sp`, hand runs,
+schematic) reads 0.349 / 0.358 / 0.383 / 0.564 nV/√Hz at 1 MHz at tt, ss_hot, ff_cold and ff, 1.14 V, 125 °C, the
+bias line's L(1 MHz) −127.5 / −136.4 / −126.1 / −130.2 dBc/Hz against the ring's thermal −104 (at least 20 dB
+under it), and a kick from the ring's release that settles within 0.1 mV in 72 ns with the bypass closed. The
+model bench measures the path at its noise band at each corner (`bench/noise/bias_open.sp`, ring held) and the
+loop model runs with it: in the CI run of ea37813 (the same within 0.5 % in that of 261cf8b), a step at the opening of −17.4 / −1.1 / −65.2 µV (−46.9 / −1.1 / −191.6 ppm) at tt, ss_hot and ff_cold,
+frozen noise of 44.1 / 25.3 / 41.0 µV rms (118.6 / 24.5 / 120.6 ppm rms, drawn at each opening), a
+settled sag of −0.303 / +1.189 / −0.211 mV (−814 / +1153 / −621 ppm) and a time constant of 46.4 / 50.6 /
+36.5 µs; under 1 ppm a reference cycle of drift, which the narrow integral's 5 ppm tracks.
+
+### Narrow settings and CI time
+
+The shipped windows (3.125, 2.25 and 2.875 d2 cycles for N = 8, 10, 12, with a 5 ppm narrow integral) were
+refitted on the quiet bias line at three corners (`bench/model.py` SHIPPED, `doc/failures.md`); a window that
+the logic would calibrate from the rate of sign changes of q was tried in the model and not built, since at one
+rate the bandwidth differs two to one between tt and ff_cold. FREQ hands over after 512 cycles, which took a
+start at ss_hot, N = 8, out of CAL_FAIL and costs 5 µs of lock time. CPU in the CI run of 261cf8b (each command bench prints its `cpu_s`; tt / ss_hot / ff_cold): band 944 / 782 /
+940 s (from the bank's structure; 2597 / 2292 / 2619 with the sweep of every band in the CI run of ea37813), loop
+2921 / 1674 / 2159 s (closed runs of 80 cycles: 1992 / 1176 / 1513 s), model 3249 / 3100 / 3284 s (4802 / 4579 /
+4778 before its noise runs were cut), agree 2974 / 2086 / 2464 s, logic 129 s. The spec check took 78 minutes on
+8 cores, the faults check 571 s (3 of 3), and the whole `.ci/run` 91.9 minutes and 531 CPU-min, against 45 minutes
+and 220 CPU-min: not met (`signoff/pending`, design review R9). The deck benches (start, quad, mux) print no CPU
+figure. The one-shot's deck bench (`ref_watch`) is configured but judged by no row, so `signoff run` does not run
+it; the logic bench runs its deck at tt, ss_hot and ff_cold (widths 33.6 to 52.9 ns).
+
+How the rows were first met, and the loop's review runs of design review finding 10, are in `doc/history.md`.
+
 ## Layout of the repository
 
 | folder | contents |
@@ -126,135 +220,7 @@ phases four cycles later and powers down two cycles after that. The window and g
 the model's shipped settings (WIN8, WIN10 and WIN12 0x23, 0x42 and 0xE2: windows of 3.125, 2.25 and 2.875 d2
 cycles; a narrow integral of 5 ppm; the same at every corner); their reset values are not those settings.
 
-## Results
-
-Every figure below comes from ngspice on the schematics (junction areas on every device, estimated wire loads
-in the `*_wires` subcircuits), unless it says model. Nothing is extracted yet. Rows of the specification that
-have no bench yet stand in `signoff/pending`.
-
-### Rows of the specification
-
-The figures below come from the CI run of 261cf8b (`.ci/run` on a clean clone with an empty HOME, `signoff run`
-with every bench at tt, ss_hot and ff_cold, quad's 16 samples at tt; SIGNOFF OPEN, spec 21 of 25, only the four
-flow rows open), unless a cell names another run. Loop, agree's deck, mux, start, quad and band figures are
-schematic (ngspice); model figures are the loop model's, fitted from block runs that the bench made at that corner.
-
-| row | figure | limit | tt | ss_hot | ff_cold | status |
-|---|---|---|---|---|---|---|
-| lock_typical | `loop.phase_ps` | ≤ 20 ps | 3.39 (settled from cycle 42 of 80, band 77) ¹ | | | met |
-| lock_corners | `loop.phase_ps` | ≤ 20 ps | 3.39 ¹ | 2.08 (settled from 39, band 197) ¹ | 7.50 (settled from 42, band 45) ¹ | met |
-| lock_start | `loop.start_ps` | ≥ 30 ps | 34.2 ¹ | 37.6 ¹ | 36.5 ¹ | met |
-| lock_count | `loop.count_errors` | 0 | 0 | 0 | 0 | met |
-| lock_sign | `loop.sign_errors` | 0 | 0 | 0 | 0 | met |
-| power | `loop.power_mw` | ≤ 20 mW | 4.73 (logic 0.31 of it, OpenSTA) ¹ | (3.67, not a row there) ¹ | (6.70, not a row there) ¹ | met |
-| agreement | `agree.step_error_pct` | ≤ 20 % | 12.4 ³ | 14.4 ³ | 15.7 ³ | met |
-| mux_pulse | `mux.min_pulse_pct` | ≥ 40 % | 45.4 | 43.9 | 47.3 | met |
-| quadrature | `quad.error_deg`, worst of 16 | ≤ 4° | 3.66 (sample 15) | | | met; stretch (≤ 2°) missed by 6 of 16 |
-| start_up | `start.dco_us` | ≤ 1 µs | 0.302 | 0.302 | 0.301 | met |
-| band_low | `band.low_mhz` | ≤ 400 MHz | 266.9 | 188.4 | 368.2 | met |
-| band_high | `band.high_mhz` | ≥ 600 MHz | 950.6 | 639.1 | 1241.7 | met |
-| band_overlap | `band.overlap_pct` | ≥ 20 % | 56.2 ⁴ | 27.7 (band 15) ⁴ | 72.3 ⁴ | met |
-| band_order | `band.reversals` | 0 | 0 ⁴ | 0 ⁴ | 0 ⁴ | met |
-| lock_time | `model.lock_us`, N = 8 / 10 / 12 | ≤ 40 µs | 29.2 / 32.4 / 27.9 ² | 38.2 / 37.5 / 35.0 ² | 31.8 / 28.6 / 28.6 ² | met |
-| bandwidth | `model.bw_mhz`, N = 8 / 10 / 12 | 0.5 to 2 MHz | 1.55 / 1.32 / 1.23 ² | 1.18 / 0.92 / 1.35 ² | 1.36 / 1.40 / 1.67 ² | met |
-| jitter | `model.rj_ps`, 600 MHz | ≤ 15 ps | 7.63 ² | (3.40, not a row there) ² | (7.79, not a row there) ² | met (stretch ≤ 12 met) |
-| loss_of_reference | `logic.lor_periods` | ≤ 8 | 5.56 (no corners; the one-shot's longest width) | | | met |
-| logic_bench, logic_cases | `logic.failures`, `logic.cases` | 0, ≥ 10 | 0 of 20 | | | met |
-| logic_reset | `logic.reset_unknowns` | 0 | 0 | | | met |
-| slack rows | | | | | | pending, no flow yet |
-
-¹ Loop bench, schematic, N = 12, closed run of 80 cycles; the loop closes with the filter open, opened at 150 ns
-after the ring's release; the one-shot (ref_watch) is in the top level. The other N and the crossing ss, 1.14 V,
-−40 °C ran outside CI (`doc/corners.md`).
-² Model bench in the same CI run: the loop model fitted from block runs that the bench made at that corner
-(schematic), with the noise by source and the bias path's figures of that corner; 100 seeded cold starts a
-corner and N, the worst printed.
-³ Agree bench: the loop deck (schematic) from a 42 ps step at the loop bench's window (6 d2 cycles), 45 cycles,
-against the model from the same state on the fit of the lock band alone; the largest difference as a share of
-the step.
-⁴ From the bank's structure (segment levels, tops and bit weights at both DAC ends); the sweep of every band
-(`make bands`, outside CI) read 55.9 / 26.7 / 72.4 % in the CI run of ea37813, and the structure lies within
-0.22 of a band step of that sweep (band bench runs by `signoff sim`, schematic).
-
-### Noise by source at tt (model)
-
-The model bench at tt in the CI run of 261cf8b (model on schematic runs, band 76, code 76) reads L(1 MHz) −104.2
-dBc/Hz from the ring's thermal noise, −109.7 from its flicker (corner 278 kHz), −108.2 from the tails, −128.3 from
-the bias line, −131.1 from vc, and −101.9 from all of them. The ring's own devices read FoM 159.8 dBc/Hz at
-0.98 mW (ss_hot 158.8 at 1.06 mW, ff_cold 160.1 at 1.04 mW). rj_ps 7.63 ps at 600 MHz (10 kHz to 25 MHz), of
-which, linearised about the run with all sources: ring thermal 3.68 ps, ring flicker 1.94, tails 2.33, bias line
-0.30, vc 0.15, reference and receiver 0.06, detector 0.05, sigma-delta and limit cycle 0.63, bang-bang dither
-5.91. The bang-bang dither leads: the windows that hold the bandwidth row at ff_cold leave the detector some 8 ps
-rms at tt. The tail's ISF agrees with its static step within 0.19 dB (0.45 at ss_hot). The ring noise run now
-places its kicks at its own time step; in the CI run of ea37813 they slid off their phases, which read the
-flicker 0.4 dB higher and rj_ps 8.13 (`doc/failures.md`). `doc/plots/phase_noise_tt.png` is drawn from that
-earlier run and not redrawn for this tree.
-
-### Bias path
-
-`ana/bias_filter.sp`: a copy of the nbias diode at sixteen times its current on pbias, 500 kΩ rhigh into 80 pF
-of cap_cmim (53 800 µm²), and a bypass that `bias_fast` closes. Its bench (`bench/bias_filter_tb.sp`, hand runs,
-schematic) reads 0.349 / 0.358 / 0.383 / 0.564 nV/√Hz at 1 MHz at tt, ss_hot, ff_cold and ff, 1.14 V, 125 °C, the
-bias line's L(1 MHz) −127.5 / −136.4 / −126.1 / −130.2 dBc/Hz against the ring's thermal −104 (at least 20 dB
-under it), and a kick from the ring's release that settles within 0.1 mV in 72 ns with the bypass closed. The
-model bench measures the path at its noise band at each corner (`bench/noise/bias_open.sp`, ring held) and the
-loop model runs with it: in the CI run of ea37813 (the same within 0.5 % in that of 261cf8b), a step at the opening of −17.4 / −1.1 / −65.2 µV (−46.9 / −1.1 / −191.6 ppm) at tt, ss_hot and ff_cold,
-frozen noise of 44.1 / 25.3 / 41.0 µV rms (118.6 / 24.5 / 120.6 ppm rms, drawn at each opening), a
-settled sag of −0.303 / +1.189 / −0.211 mV (−814 / +1153 / −621 ppm) and a time constant of 46.4 / 50.6 /
-36.5 µs; under 1 ppm a reference cycle of drift, which the narrow integral's 5 ppm tracks.
-
-### Narrow settings and CI time
-
-The shipped windows (3.125, 2.25 and 2.875 d2 cycles for N = 8, 10, 12, with a 5 ppm narrow integral) were
-refitted on the quiet bias line at three corners (`bench/model.py` SHIPPED, `doc/failures.md`); a window that
-the logic would calibrate from the rate of sign changes of q was tried in the model and not built, since at one
-rate the bandwidth differs two to one between tt and ff_cold. FREQ hands over after 512 cycles, which took a
-start at ss_hot, N = 8, out of CAL_FAIL and costs 5 µs of lock time. CPU in the CI run of 261cf8b (each command bench prints its `cpu_s`; tt / ss_hot / ff_cold): band 944 / 782 /
-940 s (from the bank's structure; 2597 / 2292 / 2619 with the sweep of every band in the CI run of ea37813), loop
-2921 / 1674 / 2159 s (closed runs of 80 cycles: 1992 / 1176 / 1513 s), model 3249 / 3100 / 3284 s (4802 / 4579 /
-4778 before its noise runs were cut), agree 2974 / 2086 / 2464 s, logic 129 s. The spec check took 78 minutes on
-8 cores, the faults check 571 s (3 of 3), and the whole `.ci/run` 91.9 minutes and 531 CPU-min, against 45 minutes
-and 220 CPU-min: not met (`signoff/pending`, design review R9). The deck benches (start, quad, mux) print no CPU
-figure. The one-shot's deck bench (`ref_watch`) is configured but judged by no row, so `signoff run` does not run
-it; the logic bench runs its deck at tt, ss_hot and ff_cold (widths 33.6 to 52.9 ns).
-
-### How the rows came to be met
-
-Since the CI run of 871bfe5 the band bench meets every range row at the three corners: the binary bits are
-trimmed to 0.98 of a segment's sixteenth, the bias is 41 µA at tt (XRS 16.5 µm), which spreads less over the
-corners, the node capacitor is 7.5 µm and the proportional slices 0.765 of their width; `bench/dco_ends.sp`, on the
-real bias, starts bands 0 and 255 at the seven corners (`doc/crossings.md`). The loop bench closes the loop after
-the bias line's recovery from the ring's release, with the bias filter open. The model's band runs use the band
-bench's unit copy of nbias, and its four lowest segment levels step for 30 ns, so that the slow levels at ss_hot
-read rising. Before the bias filter, the noise by source at tt read the bias line at −87.4 dBc/Hz at 1 MHz, 17 dB
-over the ring's thermal noise, and the model's loop did not track (rj_ps 978; `doc/failures.md`).
-
-`doc/plots/phase_noise_tt.png` and `doc/plots/tuning_curves.png` are drawn by `model/plots.py` from the model
-bench's folders of the CI run of ea37813 (model); the lock transients (`bench/loop_plot.py`) are from the loop
-runs of 0ecf02e at tt and ss_hot and the CI run of 35b5885 at ff_cold (schematic), and are not redrawn for this
-tree.
-
-### Review runs of the loop (design review finding 10, outside CI, blocks before the Q2, Q4 and Q5 repairs)
-
-`bench/loop_review.py` (the script behind `make loop-review`) ran the six closed runs at tt once, side by side,
-from one search made with `bench/loop.py`'s own search functions (band 63, codes 74 to 76); `doc/loop_review.csv`
-holds what it wrote. Schematic, ngspice. The lock transient of the first case is `doc/plots/lock_tt_review.png`.
-
-| preset error | start error set | phase_ps (last 15) | start_ps | sign_errors | count_errors |
-|---|---|---|---|---|---|
-| 0 ppm | +42 ps | 7.4 | 2.1 | 29 | 0 |
-| 0 ppm | −42 ps | 24.5 | 121.2 | 4 | 0 |
-| +40 ppm | +42 ps | 7.4 | 2.1 | 29 | 0 |
-| +40 ppm | −42 ps | 24.5 | 121.2 | 4 | 0 |
-| −40 ppm | +42 ps | 10.1 | 10.0 | 20 | 0 |
-| −40 ppm | −42 ps | 15.9 | 164.4 | 3 | 0 |
-
-At this code a word LSB is worth about 137 ppm, so +40 ppm rounds to the same word as 0 ppm and repeats its run.
-Every run kept exactly 12 oscillator cycles a reference period. The start lands 14 ps nearer zero than set, and
-the loop settles about 25 ps late against fb because div456 drives fbb 37 ps ahead of fb; both count against
-lock_start and lock_sign, and from −42 ps the loop overshoots to +77 ps (`doc/failures.md`).
-
-### Blocks at tt (plan budgets, not rows)
+## Blocks at tt (plan budgets, not rows)
 
 Figures from the block benches under `bench/`, run by hand with `bench/hand/run.sh tt BENCH FOLDER`, schematic.
 Rows marked earlier were run on the blocks before this revision and are kept where the block did not change.
