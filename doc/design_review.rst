@@ -403,9 +403,11 @@ that run's tables. T5 to T7 concern the drawn core and stand open until it is dr
        proportional step, detector threshold) beside its closed run, runs the model from the closed run's band,
        preset word and first error, and prints ``step_error_pct`` over the whole closed run; the row
        ``agreement`` reads ``loop.step_error_pct``; ``agree`` is gone. Each bench prints ``cpu_s``.
-     - ``loop.step_error_pct`` at tt, ss_hot and ff_cold in CI; ``tests/test_model_step.py``,
-       ``tests/test_measure.py`` (step error and pull-in rate). CI time and CPU by bench in the README; the
-       budget lines stand in ``signoff/pending`` where missed (``loop_q7_cpu``).
+     - ``loop.step_error_pct`` 12.4 / 14.4 / 15.7 % at tt, ss_hot and ff_cold (CI run of 862f25c, schematic
+       deck, model), every lock figure as in the CI run of 261cf8b; ``tests/test_model_step.py``,
+       ``tests/test_measure.py`` (step error and pull-in rate). That CI run took 71.0 minutes and 346.6 CPU-min
+       against 55 and 350; CPU by bench in the README; the missed lines stand in ``signoff/pending``
+       (``loop_q7_cpu``, ``model_noise_cpu``).
    * - T2
      - At tt the closed run stops in KLU at 636 ns and runs whole again in SPARSE; a retry at 32 ps reran the
        closed run alone, whose preset came from open runs at 33 ps.
@@ -415,8 +417,9 @@ that run's tables. T5 to T7 concern the drawn core and stand open until it is dr
        The SPARSE guard stays and is printed (``closed_sparse``, ``closed_klu_lost_cpu_s``, ``sparse_runs``); a
        stop on the time step moves every later loop run of the corner to 32 ps, runs the plan's open runs again
        at that step and presets the closed run from them.
-     - ``tests/test_measure.py`` (a stop keeps its files, the retry replans first, a second stop fails); the
-       loop bench's solver figures in CI. Pending (``review_t2_klu``).
+     - ``tests/test_measure.py`` (a stop keeps its files, the retry replans first, a second stop fails); in the
+       CI run of 862f25c tt fell back (``closed_sparse`` 1, 423 CPU s lost), ss_hot and ff_cold did not.
+       Pending (``review_t2_klu``).
    * - T3
      - The quadrature bench costs 173 CPU s a sample.
      - serious
@@ -459,4 +462,5 @@ that run's tables. T5 to T7 concern the drawn core and stand open until it is dr
      - serious
      - Not mended: the loop bench prints both pull-in rates over the first 10 cycles and their ratio at every
        corner; the model's proportional step still comes from a static block run.
-     - ``loop.pull_in_ratio`` in CI. Pending (``review_t9_loop_gain``).
+     - ``loop.pull_in_ratio`` 0.98 / 1.24 / 0.79 at tt, ss_hot and ff_cold (CI run of 862f25c). Pending
+       (``review_t9_loop_gain``).

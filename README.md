@@ -34,9 +34,9 @@ have no bench yet stand in `signoff/pending`.
 
 ### Rows of the specification
 
-The figures below come from the CI run of 261cf8b (`.ci/run` on a clean clone with an empty HOME, `signoff run`
+The figures below come from the CI run of 862f25c (`.ci/run` on a clean clone with an empty HOME, `signoff run`
 with every bench at tt, ss_hot and ff_cold, quad's 16 samples at tt; SIGNOFF OPEN, spec 21 of 25, only the four
-flow rows open), unless a cell names another run. Loop, agree's deck, mux, start, quad and band figures are
+flow rows open; faults 3 of 3), unless a cell names another run. Loop, mux, start, quad and band figures are
 schematic (ngspice); model figures are the loop model's, fitted from block runs that the bench made at that corner.
 
 | row | figure | limit | tt | ss_hot | ff_cold | status |
@@ -46,17 +46,17 @@ schematic (ngspice); model figures are the loop model's, fitted from block runs 
 | lock_start | `loop.start_ps` | ≥ 30 ps | 34.2 ¹ | 37.6 ¹ | 36.5 ¹ | met |
 | lock_count | `loop.count_errors` | 0 | 0 | 0 | 0 | met |
 | lock_sign | `loop.sign_errors` | 0 | 0 | 0 | 0 | met |
-| power | `loop.power_mw` | ≤ 20 mW | 4.73 (logic 0.31 of it, OpenSTA) ¹ | (3.67, not a row there) ¹ | (6.70, not a row there) ¹ | met |
-| agreement | `agree.step_error_pct` | ≤ 20 % | 12.4 ³ | 14.4 ³ | 15.7 ³ | met |
+| power | `loop.power_mw` | ≤ 20 mW | 7.35 (logic 2.93 of it, OpenSTA on the whole `gv_logic`) ¹ | (6.29, not a row there) ¹ | (9.32, not a row there) ¹ | met |
+| agreement | `loop.step_error_pct` | ≤ 20 % | 12.4 ³ | 14.4 ³ | 15.7 ³ | met |
 | mux_pulse | `mux.min_pulse_pct` | ≥ 40 % | 45.4 | 43.9 | 47.3 | met |
-| quadrature | `quad.error_deg`, worst of 16 | ≤ 4° | 3.66 (sample 15) | | | met; stretch (≤ 2°) missed by 6 of 16 |
+| quadrature | `quad.error_deg`, worst of 16 | ≤ 4° | 3.659 (sample 15) | | | met; stretch (≤ 2°) missed by 6 of 16 |
 | start_up | `start.dco_us` | ≤ 1 µs | 0.302 | 0.302 | 0.301 | met |
 | band_low | `band.low_mhz` | ≤ 400 MHz | 266.9 | 188.4 | 368.2 | met |
 | band_high | `band.high_mhz` | ≥ 600 MHz | 950.6 | 639.1 | 1241.7 | met |
 | band_overlap | `band.overlap_pct` | ≥ 20 % | 56.2 ⁴ | 27.7 (band 15) ⁴ | 72.3 ⁴ | met |
 | band_order | `band.reversals` | 0 | 0 ⁴ | 0 ⁴ | 0 ⁴ | met |
 | lock_time | `model.lock_us`, N = 8 / 10 / 12 | ≤ 40 µs | 29.2 / 32.4 / 27.9 ² | 38.2 / 37.5 / 35.0 ² | 31.8 / 28.6 / 28.6 ² | met |
-| bandwidth | `model.bw_mhz`, N = 8 / 10 / 12 | 0.5 to 2 MHz | 1.55 / 1.32 / 1.23 ² | 1.18 / 0.92 / 1.35 ² | 1.36 / 1.40 / 1.67 ² | met |
+| bandwidth | `model.bw_mhz`, N = 8 / 10 / 12 | 0.5 to 2 MHz | 1.55 / 1.32 / 1.23 ² | 1.19 / 0.92 / 1.38 ² | 1.36 / 1.40 / 1.68 ² | met |
 | jitter | `model.rj_ps`, 600 MHz | ≤ 15 ps | 7.63 ² | (3.40, not a row there) ² | (7.79, not a row there) ² | met (stretch ≤ 12 met) |
 | loss_of_reference | `logic.lor_periods` | ≤ 8 | 5.56 (no corners; the one-shot's longest width) | | | met |
 | logic_bench, logic_cases | `logic.failures`, `logic.cases` | 0, ≥ 10 | 0 of 20 | | | met |
@@ -69,9 +69,12 @@ after the ring's release; the one-shot (ref_watch) is in the top level. The othe
 ² Model bench in the same CI run: the loop model fitted from block runs that the bench made at that corner
 (schematic), with the noise by source and the bias path's figures of that corner; 100 seeded cold starts a
 corner and N, the worst printed.
-³ Agree bench: the loop deck (schematic) from a 42 ps step at the loop bench's window (6 d2 cycles), 45 cycles,
-against the model from the same state on the fit of the lock band alone; the largest difference as a share of
-the step.
+³ Loop bench, the same closed run (schematic) from its 42 ps step at a window of 6 d2 cycles, all 80 cycles,
+against the model started from that run's band, preset word and first error, on the fit of the lock band that
+the bench runs beside the closed run (DAC, fine curve about the held codes, proportional step, detector
+threshold), its frequency anchored on the bench's open run nearest the target; the largest difference as a share
+of the step. The pull-in over the first 10 cycles reads 1.89 / 2.77 / 1.54 ps a cycle on transistors against
+1.94 / 2.24 / 1.95 in the model (`pull_in_ratio` 0.98 / 1.24 / 0.79, design review T9, pending).
 ⁴ From the bank's structure (segment levels, tops and bit weights at both DAC ends); the sweep of every band
 (`make bands`, outside CI) read 55.9 / 26.7 / 72.4 % in the CI run of ea37813, and the structure lies within
 0.22 of a band step of that sweep (band bench runs by `signoff sim`, schematic).
@@ -109,13 +112,16 @@ The shipped windows (3.125, 2.25 and 2.875 d2 cycles for N = 8, 10, 12, with a 5
 refitted on the quiet bias line at three corners (`bench/model.py` SHIPPED, `doc/failures.md`); a window that
 the logic would calibrate from the rate of sign changes of q was tried in the model and not built, since at one
 rate the bandwidth differs two to one between tt and ff_cold. FREQ hands over after 512 cycles, which took a
-start at ss_hot, N = 8, out of CAL_FAIL and costs 5 µs of lock time. CPU in the CI run of 261cf8b (each command bench prints its `cpu_s`; tt / ss_hot / ff_cold): band 944 / 782 /
-940 s (from the bank's structure; 2597 / 2292 / 2619 with the sweep of every band in the CI run of ea37813), loop
-2921 / 1674 / 2159 s (closed runs of 80 cycles: 1992 / 1176 / 1513 s), model 3249 / 3100 / 3284 s (4802 / 4579 /
-4778 before its noise runs were cut), agree 2974 / 2086 / 2464 s, logic 129 s. The spec check took 78 minutes on
-8 cores, the faults check 571 s (3 of 3), and the whole `.ci/run` 91.9 minutes and 531 CPU-min, against 45 minutes
-and 220 CPU-min: not met (`signoff/pending`, design review R9). The deck benches (start, quad, mux) print no CPU
-figure. The one-shot's deck bench (`ref_watch`) is configured but judged by no row, so `signoff run` does not run
+start at ss_hot, N = 8, out of CAL_FAIL and costs 5 µs of lock time. CPU in the CI run of 862f25c (each command bench prints its `cpu_s`; tt / ss_hot / ff_cold, against the
+budget of each line): loop 3142 / 2182 / 2548 s with its fit (2700), of which the closed run 1704 / 1096 / 1347
+and the lock band's fit 707 / 696 / 690 beside it; at tt KLU stopped at 636 ns and SPARSE ran the closed run again
+(423 s of it lost, `closed_sparse` 1; design review T2, pending); model 2615 / 2500 / 2678 s (2200, pending);
+band 768 / 647 / 758 s (1000); logic 107 s (200). The quad deck took 26 to 63 CPU s a sample, 716 s for its 16
+(`signoff sim` of the quad bench on the tree of 81a9e87, CPU read from the ngspice processes; 93 to 157 s a sample
+before, against 60); the deck benches (start, quad, mux) print no CPU figure of their own. The spec check took
+60.7 minutes on 8 cores and the faults check 363 s (3 of 3); the whole `.ci/run` took 71.0 minutes and 346.6
+CPU-min, against 55 minutes and 350 CPU-min: the time is not met (`signoff/pending`). With three ngspice runs of
+the loop bench's search and two of each model bench at once, up to 12 ngspice runs shared the 8 cores. The one-shot's deck bench (`ref_watch`) is configured but judged by no row, so `signoff run` does not run
 it; the logic bench runs its deck at tt, ss_hot and ff_cold (widths 33.6 to 52.9 ns).
 
 How the rows were first met, and the loop's review runs of design review finding 10, are in `doc/history.md`.
@@ -235,4 +241,4 @@ Rows marked earlier were run on the blocks before this revision and are kept whe
 | qbuf | `quad.sp` | stage A compares each ring pair: ph0 duty 49.7 to 51.0 % over the 16 samples at tt, 47.9 to 52.3 % at the four crossings (no mismatch); 2.17 mW with 4 × 100 fF in `qbuf_tb.sp` (budget 2 mW), whose sine stand-in no longer matches the ring's levels |
 | div2, div456 | `div_tb.sp` | counts 8 / 10 / 12; fb/fbb skew 1.97 ps (3.02 ss_hot, 2.04 ff_cold) |
 | bbpd | `bbpd_tb.sp` | clocked through refrx: offset 0.09 / 0.10 ps with 0.3 / 2 ns source edges, memory 0 ps, ±1 ps decided to full swing in 0.53 ns; 0.03 to 0.27 ps, memory ≤ 0.17 ps, ≤ 0.84 ns at the other six corners (doc/crossings.md) |
-| logic | `make rtl power` | `gv_logic` 3329 kit cells, 58 109 µm²; `gv_loop` 310 cells, 4 541 µm², 0.31 mW at the typical Liberty (activity stated in `flow/power.tcl`) |
+| logic | `make rtl power` | `gv_logic` 3759 kit cells, 63 542 µm², 2.93 mW at the typical Liberty locked at N = 12 (activity stated in `flow/power.tcl`: flops 2.54, gates 0.29, clock network 0.09; 2.75 from a gate-level simulation of the locked logic, `tests/test_power.py`); `gv_loop` 310 cells, 4 541 µm² |
