@@ -533,26 +533,24 @@ def run(options, k):
         Path(options.plan_out).write_text(json.dumps(plan, indent=1) + "\n")
         print(f"cpu_s = {corner_cpu():.0f}")
         return None
-    if not options.agreement:
-        figures, plan = closed(corner, plan, options.preset_ppm, options.start_ps, k, options.cycles)
-        print_figures({**figures, "sparse_runs": spice.sparse_under(corner.folder)})
-        return figures
-
     # The closed run and the fit of its lock band at once; the model then starts from the closed run's state.
-    fit_corner = blocks.Corner(corner.folder / "blocks", corner.header, corner.cells, corner.vdd)
     log = lambda text: print(f"# {text}", flush=True)
-    with ThreadPoolExecutor(2) as pool:
-        closed_job = pool.submit(closed, corner, plan, options.preset_ppm, options.start_ps, k, options.cycles)
-        fit_job = pool.submit(fit.lock_band_tables, fit_corner, plan["band"], int(np.mean(plan["codes"])),
-                              corner.target_hz, 0.0, log)
-        (figures, plan), tables = closed_job.result(), fit_job.result()
+    closed_run = lambda: closed(corner, plan, options.preset_ppm, options.start_ps, k, options.cycles)
+    if options.agreement:
+        fit_corner = blocks.Corner(corner.folder / "blocks", corner.header, corner.cells, corner.vdd)
+        with ThreadPoolExecutor(2) as pool:
+            closed_job = pool.submit(closed_run)
+            fit_job = pool.submit(fit.lock_band_tables, fit_corner, plan["band"], int(np.mean(plan["codes"])),
+                                  corner.target_hz, 0.0, log)
+            (figures, plan), tables = closed_job.result(), fit_job.result()
+        figures = {**figures, **agreement(corner, plan, figures, tables, k, log)}
+    else:
+        figures, plan = closed_run()
     if corner.step != MAX_STEP:
         (corner.folder / "plan.json").write_text(json.dumps(plan, indent=1) + "\n")
-    figures = {**figures, **agreement(corner, plan, figures, tables, k, log),
-               "sparse_runs": spice.sparse_under(corner.folder)}
-    print_figures(figures)
+    print_figures({**figures, "sparse_runs": spice.sparse_under(corner.folder)})
     # a transistor loop that has not settled did not cover the settling, so its step response is no figure
-    if figures["settled"]:
+    if options.agreement and figures["settled"]:
         print(f"step_error_pct = {figures['step_error']:.3f}")
     return figures
 

@@ -69,14 +69,18 @@ def ngspice(folder, name):
         return process.returncode, out.read() + err.read()
 
 
+def under(folder, runs):
+    """The entries of runs (by deck path) whose decks lie in folder or below it."""
+    top = Path(folder).resolve()
+    return {path: value for path, value in runs.items() if Path(path).is_relative_to(top)}
+
+
 def cpu_under(folder, runs=CPU_S):
     """CPU seconds of the ngspice runs whose decks lie in folder or below it (runs: KLU_LOST_S for the KLU attempts
     that SPARSE replaced)."""
-    top = Path(folder).resolve()
-    return sum(cpu for path, cpu in runs.items() if Path(path).is_relative_to(top))
+    return sum(under(folder, runs).values())
 
 
 def sparse_under(folder):
     """Decks in folder or below it that KLU could not solve and SPARSE did."""
-    top = Path(folder).resolve()
-    return sum(1 for path in KLU_LOST_S if Path(path).is_relative_to(top))
+    return len(under(folder, KLU_LOST_S))
