@@ -5,6 +5,7 @@ import json
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
@@ -17,7 +18,7 @@ from model.plant import Plant, load_tables  # noqa: E402
 from gelvane import spice  # noqa: E402
 
 DIVIDERS = (8, 10, 12)
-STARTS = 100
+STARTS = 300            # seeded cold starts a corner and N
 LOCK_LIMIT_US = 40
 RUN_CYCLES = 1 << 16         # jitter and noise-by-source runs
 BW_CYCLES = 1 << 20          # the probe's run: at 2^16 the -3 dB point of one setting read 0.9 to 2.7 MHz by seed
@@ -84,7 +85,15 @@ def corner_noise(corner, tables, log):
     plant = Plant(tables)
     # the ring at the code that FREQ hands over, a few hundred ppm from lock: the same noise
     band, word = loop.handover_point(plant, JITTER_N, shipped_gains(JITTER_N))
-    osc = noise.oscillator_noise(folder / "oscillator", corner.header, corner.netlist, corner.vdd, band, word // 8)
+    # the three parts side by side; blocks.SLOTS bounds their ngspice runs
+    with ThreadPoolExecutor(3) as pool:
+        reference_job = pool.submit(noise.reference_jitter, folder / "reference", corner.header, corner.netlist,
+                                    corner.vdd)
+        path_job = pool.submit(noise.bias_path, folder / "bias", corner.header, corner.netlist, corner.vdd, band,
+                               word // 8)
+        osc = noise.oscillator_noise(folder / "oscillator", corner.header, corner.netlist, corner.vdd, band,
+                                     word // 8)
+        reference, path = reference_job.result(), path_job.result()
     log(f"oscillator at band {band}, code {word // 8}: {osc['f_hz'] / 1e6:.1f} MHz, {osc['power_w'] * 1e3:.2f} mW,"
         f" ring's own devices L(1 MHz) {osc['white_dbc_1mhz']:.1f} dBc/Hz, flicker corner"
         f" {osc['flicker_corner_hz'] / 1e3:.0f} kHz, FoM {osc['fom_dbc']:.1f} dBc/Hz")
@@ -97,15 +106,13 @@ def corner_noise(corner, tables, log):
         f_n = n * loop.F_REF
         scale = f_n / osc["f_hz"]
         sources[n] = {**osc, "f_hz": f_n, "white_dbc_1mhz": osc["white_dbc_1mhz"] + 10 * np.log10(scale), "l_scale": scale}
-    reference = noise.reference_jitter(folder / "reference", corner.header, corner.netlist, corner.vdd)
     log(f"reference and receiver: {reference * 1e12:.3f} ps rms")
-    return sources, reference, bias_figures(folder / "bias", corner, osc, band, word // 8, log)
+    return sources, reference, bias_figures(path, osc, band, word // 8, log)
 
 
-def bias_figures(folder, corner, osc, band, code, log):
-    """The plant's bias path figures from a run of the path at the noise run's band and code, in ppm through
-    that run's static step on nbias."""
-    path = noise.bias_path(folder, corner.header, corner.netlist, corner.vdd, band, code)
+def bias_figures(path, osc, band, code, log):
+    """The plant's bias path figures from a run of the path (noise.bias_path) at the noise run's band and code,
+    in ppm through that run's static step on nbias."""
     k, f0 = osc["gains"]["nbias"], osc["f_hz"]
     figures = {"bias_open_ppm": noise.bias_ppm(path["step_mv"], k, f0),
                "bias_sag_ppm": noise.bias_ppm(path["sag_mv"], k, f0), "bias_tau_s": path["tau_s"],
@@ -229,12 +236,13 @@ def search_residual_pct(tables, n):
     return 100 * (tables.band_hz[band] / (n * loop.F_REF) - 1)
 
 
-def lock_times(tables, n, noise_model, starts=STARTS, seed=1):
+def lock_times(tables, n, noise_model, starts=STARTS, seed=1, records=None):
     """Cold starts with the corner's noise over the start phase, the alignment error and the search residual.
     The first start runs the corner's own table, whose SEARCH leaves the measured residual; the others shift
     the table by up to the larger of one band step about the target and that residual, so that SEARCH ends
     anywhere within a band and the measured residual is covered. Returns the times, the band step, the
-    measured residual, the largest residual the starts met (%) and the timeouts."""
+    measured residual, the largest residual the starts met (%) and the timeouts; each start's sequence record
+    (loop.Loop.marks) is appended to records if given."""
     band = int(np.argmin(abs(tables.band_hz - n * loop.F_REF)))
     step_pct = 100 * abs(tables.band_hz[min(band + 1, 255)] / tables.band_hz[band] - 1)
     measured = search_residual_pct(tables, n)
@@ -254,9 +262,32 @@ def lock_times(tables, n, noise_model, starts=STARTS, seed=1):
         # band away (at tt, N = 10, in the CI run of 35b5885 it did at shift 0), and FREQ may move the band on
         met = max(met, abs(search_residual_pct(shifted, n)))
         timeouts.update(cold.failures)
+        if records is not None:
+            records.append(cold.marks)
     if measured > -100 and met < abs(measured) - 1e-9:
         raise RuntimeError(f"N = {n}: starts met a search residual of {met:.2f} %, below the measured {measured:.2f} %")
     return np.array(times), step_pct, measured, met, timeouts
+
+
+PHASES = ("START", "SEARCH", "FREQ", "ALIGN", "WIDE", "GEAR", "NARROW")
+
+
+def phase_cycles(marks):
+    """{state: reference cycles} of one cold start's sequence record (loop.Loop.marks), each state's stays
+    added up over retries and FREQ's restarts; WIDE is its pull-in, GEAR the wide gear after it. OPEN, the bias
+    opening, is an event inside WIDE: its cycle after ALIGN's release goes under "OPEN"."""
+    if not marks or marks[0][0] != "START" or marks[-1][0] not in ("LOCKED", "CAL_FAIL"):
+        raise ValueError(f"not a whole cold start: {marks[:1]} to {marks[-1:]}")
+    states = [(state, cycle) for state, cycle in marks if state != "OPEN"]
+    found = {state: 0 for state in PHASES}
+    for (state, cycle), (_, after) in zip(states[:-1], states[1:]):
+        if state not in found or after < cycle:
+            raise ValueError(f"sequence record out of order at {state}, cycle {cycle}")
+        found[state] += after - cycle
+    opened = [cycle for state, cycle in marks if state == "OPEN"]
+    released = [cycle for state, cycle in marks if state == "WIDE"]
+    found["OPEN"] = opened[-1] - released[-1] if opened and released else None
+    return found
 
 
 def worst_lock_us(times):
@@ -308,7 +339,7 @@ def narrow_figures(tables, n, corner_noise_model, seed=1):
 # CPU BY PART
 # ngspice decks of the corner's folder by part: (part, subfolder, deck name prefixes)
 PARTS = (("detector noise", "noise/detector", ("",)), ("DAC", "", ("dac",)), ("bands", "", ("bands_",)),
-         ("detector threshold", "", ("refrx", "detector_")), ("fine runs", "", ("fine",)),
+         ("detector threshold", "", ("detector_",)), ("fine runs", "", ("fine",)),
          ("oscillator noise", "noise/oscillator", ("",)), ("reference jitter", "noise/reference", ("",)),
          ("bias path", "noise/bias", ("",)))
 
@@ -350,7 +381,11 @@ def main():
                         " tables.json and noise.json, no simulation")
     parser.add_argument("--noise-on", metavar="DIR", help="the noise part alone, with --hand: the noise runs again"
                         " on a finished run's tables.json (its blocks and detector), then the model")
+    parser.add_argument("--starts", type=int, default=STARTS, help="with --reuse: cold starts a corner and N")
+    parser.add_argument("--lock-only", action="store_true", help="with --reuse: the cold starts alone")
     options = parser.parse_args()
+    if (options.starts != STARTS or options.lock_only) and not options.reuse:
+        parser.error("--starts and --lock-only go with --reuse")
     started = time.time()
     log = lambda text: print(f"# {text}", flush=True)
     if options.reuse:
@@ -358,7 +393,8 @@ def main():
         tables = load_tables(folder / "tables.json")
         saved = json.loads((folder / "noise.json").read_text())
         log(f"model only, on the tables and noise of {folder}")
-        figures(tables, {int(n): osc for n, osc in saved["sources"].items()}, saved["reference_s"], folder, log)
+        figures(tables, {int(n): osc for n, osc in saved["sources"].items()}, saved["reference_s"], folder, log,
+                options.starts, options.lock_only)
         return
 
     if options.hand:
@@ -373,8 +409,11 @@ def main():
         tables = load_tables(Path(options.noise_on) / "tables.json")
         log(f"noise part alone, on the tables of {options.noise_on}")
     else:
-        sigma = detector_sigma(corner, log)
-        tables = fit.measure_tables(corner, sigma, log)
+        # the detector's noise beside the block runs of the fit, which take its sigma into the tables
+        with ThreadPoolExecutor(2) as pool:
+            sigma_job = pool.submit(detector_sigma, corner, log)
+            tables = fit.measure_tables(corner, 0.0, log)
+            tables = replace(tables, bbpd_sigma_s=sigma_job.result())
     (corner.folder / "tables.json").write_text(tables.to_json())
     sources, reference, bias = corner_noise(corner, tables, log)
     tables = replace(tables, **bias)
@@ -392,14 +431,30 @@ def main():
     log(f"wall {time.time() - started:.0f} s")
 
 
-def figures(tables, sources, reference, folder, log):
+def log_phases(n, times, records, log, slowest=3):
+    """Median reference cycles of each state over the starts, and the states of the slowest starts."""
+    phases = [phase_cycles(marks) for marks in records]
+    line = lambda found: ", ".join(f"{state} {found[state]}" for state in PHASES) + f"; opening at {found['OPEN']}"
+    medians = {state: int(np.median([found[state] for found in phases])) for state in PHASES}
+    opened = [found["OPEN"] for found in phases if found["OPEN"] is not None]
+    log(f"N {n}: median cycles " + line({**medians, "OPEN": int(np.median(opened)) if opened else None}))
+    for k in np.argsort(times)[::-1][:slowest]:
+        log(f"N {n}: start {k}, {times[k] * 1e6:.2f} us: " + line(phases[k]))
+
+
+def figures(tables, sources, reference, folder, log, starts=STARTS, lock_only=False):
     for n in DIVIDERS:
-        times, step_pct, measured, met, timeouts = lock_times(tables, n, noise_of(sources[n], reference))
+        records = []
+        times, step_pct, measured, met, timeouts = lock_times(tables, n, noise_of(sources[n], reference), starts,
+                                                              records=records)
         failed = int(np.sum(~np.isfinite(times)))
         log(f"N {n}: {len(times)} cold starts, band step {step_pct:.2f} %, search residual {measured:+.2f} %"
             f" (starts met up to {met:.2f} %), {failed} without lock,"
             f" median {np.median(times) * 1e6:.1f} us, timeouts {dict(timeouts) or 'none'}")
+        log_phases(n, times, records, log)
         print(f"lock_us = {worst_lock_us(times):.3f}")
+    if lock_only:
+        return
     for n in DIVIDERS:
         gains = SHIPPED[n]
         try:

@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -16,6 +17,9 @@ RELEASE = 2e-9
 START = 80e-9       # ring, bias and RC node settled after release
 MAX_STEP = 20e-12   # 50 steps a cycle at the top band
 WORKERS = int(os.environ.get("MODEL_JOBS", "2"))  # ngspice runs at once: two, as the model bench is the longest of a sign-off run
+# held by every ngspice run of the blocks and the noise (model/noise.py), so that WORKERS bounds them however
+# many parts of a bench run side by side
+SLOTS = threading.BoundedSemaphore(WORKERS)
 LEVELS = ("dco.sp", "dco_wires.sp", "gelvane_wires.sp")  # levels above the leaf blocks, which the netlist does not hold
 CELLS = ("refrx", "cgm_bias", "bias_filter", "dco_cell", "dco_bank", "dco_prop", "dac_r2r", "qbuf", "div2", "div456", "bbpd", "cmux")
 
@@ -46,7 +50,8 @@ class Corner:
             ".endc",
             ".end",
         ]) + "\n"
-        spice.run_batch(self.folder, name, text, fatal=("no such", "unknown subckt"))
+        with SLOTS:
+            spice.run_batch(self.folder, name, text, fatal=("no such", "unknown subckt"))
         return read_columns(data, vectors)
 
     def many(self, jobs):
@@ -203,8 +208,16 @@ def dac_run(corner):
 # The reference through refrx, fb and fbb with real edges through 100 ohm at set errors; q and qb loaded as in
 # the loop. Each decision is the opposite of the one before it, the worst case for the latch's memory.
 
-COARSE_ERRORS_PS = [-40, 40, -24, 24, -12, 12, -6, 6, -3, 3, 0]
+# One sweep: the two ends far out, then steps closing in on the thresholds that the three corners read (2.15, 3.23
+# and 1.19 ps at tt, ss_hot and ff_cold, model bench of cbb71ef, schematic). The errors are placed through the lag
+# that the fb run measures on this deck's own loads: at tt they fell within 0.2 ps of where they were placed, where
+# the lag of a receiver run on other loads left them 14.3 ps off. A sweep that leaves the threshold between two
+# decisions more than FINE_GAP apart is followed by the fine sweep about it.
+SWEEP_ENDS_PS = [-40, 40]
+SWEEP_ABOUT_PS = 2.2
+SWEEP_STEPS_PS = [-3, 3, -1.5, 1.5, -0.75, 0.75, -0.25, 0.25, 0]
 FINE_ERRORS_PS = [-4, 4, -2, 2, -1, 1, -0.5, 0.5, -0.25, 0.25, 0]
+FINE_GAP = 1e-12
 
 
 def receiver_lines(vdd, source):
@@ -217,25 +230,6 @@ def receiver_lines(vdd, source):
         "Rref ref_src ref_in 50", "Cpin ref_in 0 1p",
         "Xrefrx vdda 0 pd ref_in ref_clk refrx",
     ]
-
-
-def reference_lines(vdd, t0, period):
-    return [
-        *receiver_lines(vdd, f"PULSE(0 {vdd} {t0 - 0.25e-9:.6e} 0.5n 0.5n {period / 2 - 0.5e-9:.6e} {period:.6e})"),
-        "* bbpd clock input and cmux reference input",
-        "Xc1 cl1 ref_clk vddd 0 sg13g2_inv_2", "Xc2 cl2 ref_clk vddd 0 sg13g2_inv_1",
-    ]
-
-
-def refrx_delay(corner, t0=10e-9, period=20e-9):
-    """Delay of ref_clk's rise after the source's 50 % point, so that the detector run can place fb on it."""
-    control = f"tran 5p {t0 + 2.2 * period:.6e} 0 5p"
-    signals = corner.run("refrx", "\n".join(reference_lines(corner.vdd, t0, period)), control, ["v(ref_clk)"])
-    edges = rising(signals["time"], signals["v(ref_clk)"], corner.vdd / 2)
-    edges = edges[edges > t0 + 0.5 * period]
-    if len(edges) == 0:
-        raise ValueError("refrx gave no rising edge")
-    return float(edges[0] - (t0 + period))
 
 
 RING_PERIODS = 12            # the detector runs fb and fbb from the real dividers at N = 12
@@ -275,17 +269,37 @@ def detector_lines(vdd, period, reference):
 FB_RUN_EDGES = 3
 
 
-def fb_edges(corner, cycles, period=20e-9):
-    """Rising fb edges from the first after the reset: FB_RUN_EDGES of them from a run of the dividers alone
-    (reference held low), the rest at their mean period."""
+LAG_AT = 0.5                 # reference edges of the fb run, in periods after each of the reset's: 5 ns from fb's edges at tt
+
+
+def reference_wave(vdd, mids, period):
+    """PWL text of a reference source whose rising 50 % points fall at mids, half a period high, 0.5 ns edges."""
+    points = [(0, 0)]
+    for mid in mids:
+        points += [(mid - 0.25e-9, 0), (mid + 0.25e-9, vdd), (mid + period / 2 - 0.25e-9, vdd),
+                   (mid + period / 2 + 0.25e-9, 0)]
+    return "PWL(" + " ".join(f"{t:.12e} {v:.6g}" for t, v in points) + ")"
+
+
+def fb_run(corner, cycles, period=20e-9):
+    """Rising fb edges from the first after the reset, FB_RUN_EDGES of them from a run of the detector deck and
+    the rest at their mean period, and the lag of ref_clk's rise after the source's 50 % point on this deck's
+    loads, from reference edges between fb's (PRE_EDGES of them before the one read, as in the sweeps)."""
     vdd = corner.vdd
     run = min(cycles, FB_RUN_EDGES)
-    stop = (RESET_AT / RING_PERIODS + run + 1) * period
-    signals = corner.run("detector_fb", "\n".join(detector_lines(vdd, period, "0")), f"tran 2p {stop:.6e} 0 {DETECTOR_MAX_STEP:.3e}",
-                         ["v(fb)"])
-    edges = rising(signals["time"], signals["v(fb)"], vdd / 2)
-    edges = edges[edges > RESET_AT / RING_PERIODS * period]
-    return periodic_edges(edges, run, cycles, period)
+    reset = RESET_AT / RING_PERIODS * period
+    stop = reset + run * period
+    mids = reset + (np.arange(PRE_EDGES + 1) + LAG_AT) * period
+    signals = corner.run("detector_fb", "\n".join(detector_lines(vdd, period, reference_wave(vdd, mids, period))),
+                         f"tran 2p {stop:.6e} 0 {DETECTOR_MAX_STEP:.3e}", ["v(fb)", "v(ref_clk)"])
+    t = signals["time"]
+    edges = rising(t, signals["v(fb)"], vdd / 2)
+    edges = edges[edges > reset]
+    ref = rising(t, signals["v(ref_clk)"], vdd / 2)
+    ref = ref[ref > mids[-1]]
+    if len(ref) == 0 or ref[0] - mids[-1] > 0.25 * period:
+        raise ValueError(f"the fb run's reference edge at {mids[-1] * 1e9:.1f} ns gave no ref_clk edge after it")
+    return periodic_edges(edges, run, cycles, period), float(ref[0] - mids[-1])
 
 
 def periodic_edges(edges, run, cycles, period):
@@ -303,11 +317,7 @@ def detector_run(corner, name, errors_ps, lag, edges, period=20e-9):
     wanted = [0.0] * PRE_EDGES + list(errors_ps)
     if len(edges) < len(wanted):
         raise ValueError(f"{len(edges)} fb edges for {len(wanted)} reference edges")
-    points = [(0, 0)]
-    for edge, e in zip(edges, wanted):
-        mid = edge - e * 1e-12 - lag
-        points += [(mid - 0.25e-9, 0), (mid + 0.25e-9, vdd), (mid + period / 2 - 0.25e-9, vdd), (mid + period / 2 + 0.25e-9, 0)]
-    reference = "PWL(" + " ".join(f"{t:.12e} {v:.6g}" for t, v in points) + ")"
+    reference = reference_wave(vdd, [edge - e * 1e-12 - lag for edge, e in zip(edges, wanted)], period)
     stop = edges[len(wanted) - 1] + period / 2
     signals = corner.run(name, "\n".join(detector_lines(vdd, period, reference)), f"tran 2p {stop:.6e} 0 {DETECTOR_MAX_STEP:.3e}",
                          ["v(ref_clk)", "v(fb)", "v(q)"])
@@ -338,6 +348,12 @@ def threshold(errors, decisions):
     return 0.5 * (lowest_zero + highest_one)
 
 
+def gap(errors, decisions):
+    """Width of the span where the decisions disagree (threshold() takes its middle)."""
+    low, high = span(errors, decisions)
+    return high - low
+
+
 def hand_corner(corner_name, folder):
     """A corner for a run by hand: bench/hand/header.sh's header and the leaf blocks of ana/ as the netlist."""
     folder = Path(folder)
@@ -349,14 +365,29 @@ def hand_corner(corner_name, folder):
 
 
 def detector_threshold(corner):
-    """Coarse sweep, then a fine one about its result; the threshold and the decisions of both."""
-    lag = refrx_delay(corner)
-    edges = fb_edges(corner, PRE_EDGES + max(len(COARSE_ERRORS_PS), len(FINE_ERRORS_PS)))
-    errors, decisions = detector_run(corner, "detector_coarse", COARSE_ERRORS_PS, lag, edges)
-    coarse = threshold(errors, decisions)
-    # refrx_delay's loads differ from this deck's, so the errors sit a few ps off where they were placed
-    placed = float(np.median(errors - 1e-12 * np.array(COARSE_ERRORS_PS)))
-    fine_at = [(coarse - placed) * 1e12 + e for e in FINE_ERRORS_PS]
-    fine_errors, fine_decisions = detector_run(corner, "detector_fine", fine_at, lag, edges)
-    errors, decisions = np.append(errors, fine_errors), np.append(decisions, fine_decisions)
+    """One sweep, then, while it leaves the threshold coarse, a sweep of the span where the decisions disagree:
+    the fine sweep about its middle, or eleven even steps across a span wider than the fine sweep; the
+    threshold and every decision."""
+    sweep = SWEEP_ENDS_PS + [SWEEP_ABOUT_PS + e for e in SWEEP_STEPS_PS]
+    edges, lag = fb_run(corner, PRE_EDGES + max(len(sweep), len(FINE_ERRORS_PS)))
+    errors, decisions = detector_run(corner, "detector_sweep", sweep, lag, edges)
+    placed = float(np.median(errors - 1e-12 * np.array(sweep)))
+    for run in range(3):
+        if gap(errors, decisions) <= FINE_GAP:
+            break
+        low, high = span(errors, decisions)
+        if high - low <= 2e-12 * max(FINE_ERRORS_PS):
+            wanted = [(0.5 * (low + high) - placed) * 1e12 + e for e in FINE_ERRORS_PS]
+        else:
+            inside = list((np.linspace(low, high, 13)[1:-1] - placed) * 1e12)
+            wanted = [inside[k // 2] if k % 2 == 0 else inside[-1 - k // 2] for k in range(len(inside))]
+        more_errors, more_decisions = detector_run(corner, f"detector_fine{run or ''}", wanted, lag, edges)
+        errors, decisions = np.append(errors, more_errors), np.append(decisions, more_decisions)
     return threshold(errors, decisions), errors, decisions
+
+
+def span(errors, decisions):
+    """Highest error decided 1 and lowest decided 0: the span where the decisions disagree."""
+    order = np.argsort(errors)
+    e, q = np.asarray(errors)[order], np.asarray(decisions)[order]
+    return float(e[np.flatnonzero(q == 1)[-1]]), float(e[np.flatnonzero(q == 0)[0]])

@@ -112,6 +112,7 @@ class Loop:
         self.samples = []
         self.failures = []
         self.railed = 0
+        self.marks = []           # (state, cycle) at each state's entry in a cold start: the sequence record
 
     # OSCILLATOR
 
@@ -132,7 +133,7 @@ class Loop:
             vc = self.plant.filter_code(vc, target, half)
         self.vc, self.dac = vc, new_dac
         f = self.frequency(self.vc)
-        step = 1e-6 * self.plant.tables.prop_step(self.band)
+        step = 1e-6 * self.plant.prop_step(self.band)
         # window in oscillator cycles: 2 a d2 cycle; the part past the next fb edge acts in the next cycle
         inside = min(window, self.n // 2 - 1)
         extra = (step / 2) * 2 * (prop_dir * inside) + self.carry_prop
@@ -190,12 +191,12 @@ class Loop:
         narrow, wide, wide_prop = self.gains.steps(self.dac)
         beta = 0 if pull else narrow if gear == "NARROW" else wide
         sign = -1 if self.q else 1
-        self.acc = int(np.clip(self.acc + sign * beta, 0, ACC_MAX))
+        self.acc = min(max(self.acc + sign * beta, 0), ACC_MAX)
         word = self.acc >> ACC_SHIFT
         if gear == "WIDE":
             # whole word LSBs, as the logic's filter adds them
             prop = min((PULL_STEPS * wide_prop + 32) >> ACC_SHIFT, 63) if pull else (wide_prop + 32) >> ACC_SHIFT
-            word = int(np.clip(word + sign * prop, 0, WORD_MAX))
+            word = min(max(word + sign * prop, 0), WORD_MAX)
         dac = self.sdm_step(word)
         window = self.window_cycles() if gear == "NARROW" else self.n // 2
         self.advance(dac, sign, window)
@@ -290,6 +291,7 @@ class Loop:
         self.plant.open_bias()
         self.bias_pending = False
         self.opening_cycle = self.cycle
+        self.marks.append(("OPEN", self.cycle))  # an event inside WIDE, not a state
         return True
 
     def wide(self):
@@ -303,6 +305,7 @@ class Loop:
                 break
         else:
             return False
+        self.marks.append(("GEAR", self.cycle))  # pull-in ended: the wide gear proper
         last, changes, good, cycle = self.q, 0, 0, 0
         while cycle < WIDE_TIMEOUT:
             if self.open_when_due():
@@ -340,13 +343,21 @@ class Loop:
                 ones, count, word_good = 0, 0, True
         return None
 
+    def mark(self, state):
+        self.marks.append((state, self.cycle))
+
     def cold_start(self, start_error_s):
-        """START to LOCKED; the reference cycles taken, or None for CAL_FAIL (one retry from SEARCH)."""
+        """START to LOCKED; the reference cycles taken, or None for CAL_FAIL (one retry from SEARCH). Each
+        state's entry is marked in self.marks."""
+        self.marks = []
+        self.mark("START")
         for _ in range(START_CYCLES):
             self.step_dac(self.dac)
         self.failures = []
         for attempt in range(2):
+            self.mark("SEARCH")
             self.search()
+            self.mark("FREQ")
             settled = self.frequency_loop()
             if not settled and self.railed and 0 <= self.band + self.railed < BANDS:
                 # a railed word moves the band once towards the rail: SEARCH keeps the highest band whose mid
@@ -355,17 +366,23 @@ class Loop:
                 self.band += self.railed
                 self.close_bias()
                 self.acc = MID_WORD << ACC_SHIFT
+                self.mark("FREQ")
                 settled = self.frequency_loop()
             if not settled:
                 self.failures.append("FREQ")
                 continue
+            self.mark("ALIGN")
             self.align(start_error_s)
+            self.mark("WIDE")
             if not self.wide():
                 self.failures.append("WIDE")
                 continue
+            self.mark("NARROW")
             if self.narrow_until_lock() is not None:
+                self.mark("LOCKED")
                 return self.cycle
             self.failures.append("NARROW")
+        self.mark("CAL_FAIL")
         return None
 
 

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from gelvane import spice
+from model.blocks import SLOTS
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "bench" / "noise"
@@ -30,23 +31,31 @@ KICKS = 24
 KICK_RUNS = 1               # transients that share the kicks: one, whose settling the kicks share
 KICK_CHARGE = 2e-15         # about 3 % of r0's charge swing at tt
 KICK_WIDTH = 20e-12         # triangle, 1.2 % of the period at 600 MHz
-KICK_SPACING = 8            # cycles from one kick to the next
+# cycles from one kick to the next: 6 against 8 moved the flicker corner 1 % and the tail's ISF against its step
+# 0.06 dB (tt, the noise part by hand on the chain of runs, exp/sp6_tt)
+KICK_SPACING = 6
 KICK_SKIP = 4               # cycles after a kick left out of the phase fit (amplitude recovery)
 # charge kicks into tail_a over the cycle, after the ring's in the same runs: 8 put the tail's ISF -0.19 dB off
 # its static step (CI run of ea37813 with 16: -0.07; exp/osc2_tt), a check of 2 dB
 TAIL_KICKS = 8
 TAIL_KICK_CHARGE = 1e-15    # about 10 mV on the tail's 0.1 pF, a phase step near 1 ps at tt
 SETTLE = 300e-9             # hold release at 2 ns; the release kicks nbias, which recovers over about 200 ns with the 41 uA bias: the free run of band 78 at tt drifted 397 ppm from 120 ns, 45 from 200 ns, 3 from 300 ns (hand run of the model bench's ring_free.sp, doc/failures.md)
-# Steps a cycle of the kick runs. At 50 the ring's phase fit left 21 fs rms against 2.8 at 100, and the ISF's mean
-# moved 1 dB (hand run exp/osc_tt)
-STEPS_PER_CYCLE = 100
-# the static step run: nbias, tail_a, tail_b and vc within 0.30, 0.23, 0.35 and 0.55 % of the CI run of ea37813's
-# gains at 100 (exp/osc2_tt); tolerance 1 % (0.09 dB of a source's L)
-STATIC_STEPS_PER_CYCLE = 50
-# The free-running probe at the kick runs' step at the noise band (600 MHz): a probe at 20 ps read the ring
-# 0.1 % faster than the kick run at 33 ps, so the kicks slid 0.13 of a cycle off their planned phases (exp/osc_tt).
-# At 16.5 ps the ring read 231 ppm under the CI run of ea37813's probe at 10 ps, with its .noise points unmoved
+# The free-running probe and the kick runs at one step, 100 steps a cycle at the noise band (600 MHz). At 50 the
+# ring's phase fit left 21 fs rms against 2.8 at 100, and the ISF's mean moved 1 dB (hand run exp/osc_tt). A probe at
+# 20 ps read the ring 0.1 % faster than a kick run at 33 ps, so the kicks slid 0.13 of a cycle off their planned
+# phases (exp/osc_tt). At 16.5 ps the ring read 231 ppm under the CI run of ea37813's probe at 10 ps, with its
+# .noise points unmoved
 PROBE_STEP = 16.5e-12
+# The static step run at 50 steps a cycle: nbias, tail_a, tail_b and vc within 0.30, 0.23, 0.35 and 0.55 % of the
+# CI run of ea37813's gains at 100 (exp/osc2_tt); tolerance 1 % (0.09 dB of a source's L)
+# The runs form a chain, each continuing the state that the one before it saved (ngspice's wrnodev, taken as .ic):
+# the settling run from the hold's release to SETTLE at the static step run's step, then the probe, then the kick
+# run at the probe's step. A run continued at its own step crossed zero within 40 fs of the same run unbroken
+# (hand run at tt, exp/cont); one continued at a finer step settles its amplitude within RESTART.
+SETTLE_STEP = 2 * PROBE_STEP   # 50 steps a cycle at 600 MHz: the settling run's and the static step run's
+PROBE_TIME = 40e-9
+RESTART = 10e-9             # left out of the probe's figures after its start
+KICK_LEAD = 8               # cycles from the probe's last rising crossing to the first kick: the kick run's own lead
 WHITE_BAND = (1e8, 1e9)     # .noise points taken as white
 FLICKER_AT = 1e4            # .noise point for the flicker coefficient
 
@@ -101,7 +110,8 @@ def simulate(folder, name, text, marker):
     fatal: at ff_cold the DAC's R-2R taps met one in a gmin step of ring_noise.sp and source stepping then
     converged (doc/failures.md, model bench). The transient fallback, which follows a failed source stepping,
     would leave a floating node where it happens to stop, so that is fatal."""
-    return spice.run_batch(folder, name, text, fatal=("source stepping failed", "no such vector"), marker=marker)
+    with SLOTS:
+        return spice.run_batch(folder, name, text, fatal=("source stepping failed", "no such vector"), marker=marker)
 
 
 def read_table(path, columns):
@@ -317,11 +327,21 @@ def kick_source(name, node, kicks):
     return f"V{name} {name}_probe 0 0\nI{name} {name}_probe {node} {wave}"
 
 
-def ring_run(folder, corner, vdd, band, code, name, t_stop, step, kicks=(), tail_kicks=()):
-    """Transient of the free-running ring; kicks and tail_kicks are (time, charge) triangles into r0 and
-    tail_a."""
+def hold_lines(folder, start):
+    """The hold's source: released at 2 ns, or, continuing the state that run `start` saved, released already."""
+    if start is None:
+        return "VHOLD holds 0 PULSE({vsupply} 0 2n 100p 100p 1 2)\nRHOLD holds hold 2k"
+    state = (Path(folder) / f"{start}.ic").resolve()
+    if not state.is_file() or ".ic v(r0)" not in state.read_text():
+        raise FileNotFoundError(f"no saved ring state at {state}")
+    return f'VHOLD holds 0 0\nRHOLD holds hold 2k\n.include "{state}"'
+
+
+def ring_run(folder, corner, vdd, band, code, name, t_stop, step, kicks=(), tail_kicks=(), start=None):
+    """Transient of the free-running ring from the hold's release, or continuing the state that run `start`
+    saved; kicks and tail_kicks are (time, charge) triangles into r0 and tail_a. The run saves its end state."""
     source = kick_source("kick", "r0", kicks) + "\n" + kick_source("kicktail", "tail_a", tail_kicks)
-    text = fill("ring_tran.sp", {"CORNER": corner, "NAME": name, "KICKS": source,
+    text = fill("ring_tran.sp", {"CORNER": corner, "NAME": name, "KICKS": source, "HOLD": hold_lines(folder, start),
                                  "SETTINGS": settings_line(vdd, band=band, code=code, tstep=step, tstop=t_stop,
                                                            bias_fast=1)})
     simulate(folder, name, text, "ring_tran_done")
@@ -343,11 +363,12 @@ def differential_events(run):
     return up, down, quarter
 
 
-def free_running(run, vdd):
-    """Frequency, core power, node lags and the node voltages at BIAS_POINTS phases of the last full cycle."""
+def free_running(run, vdd, after=SETTLE):
+    """Frequency, core power, node lags and the node voltages at BIAS_POINTS phases of the last full cycle, from
+    the run's crossings after `after`."""
     t = run["t"]
     up, down, quarter = differential_events(run)
-    up = up[up > SETTLE]
+    up = up[up > after]
     if len(up) < 10:
         raise RuntimeError("the ring did not run after hold release")
     half = len(up) // 2
@@ -374,12 +395,13 @@ def free_running(run, vdd):
             "tail_current_a": power / vdd / 2}
 
 
-def kick_plans(ring, runs=None):
+def kick_plans(ring, runs=None, lead=2):
     """Kicks of KICK_RUNS transients (or runs): each with its share of the ring's kicks into r0, then its share of
-    the tail's into tail_a, the runs' phases interleaved; (name, kicks, tail kicks) of each and the runs' end."""
+    the tail's into tail_a, the runs' phases interleaved, the first kick `lead` cycles after the ring's last rising
+    crossing; (name, kicks, tail kicks) of each and the runs' end."""
     runs = runs or KICK_RUNS
     period = 1 / ring["f_hz"]
-    first = ring["last_up"] + 2 * period
+    first = ring["last_up"] + lead * period
     plans = []
     for run in range(runs):
         kicks, tail_kicks = [], []
@@ -394,15 +416,15 @@ def kick_plans(ring, runs=None):
     return plans, t_stop
 
 
-def kick_isf(ring, plans, runs):
+def kick_isf(ring, plans, runs, after=SETTLE):
     """Phase per charge, rad/C, at r0 (KICKS phases of the cycle) and at tail_a (TAIL_KICKS phases) from the
-    kick runs, and the phase fit's worst residual."""
+    kick runs' crossings after `after`, and the phase fit's worst residual."""
     period = 1 / ring["f_hz"]
     found = {"r0": ([], []), "tail_a": ([], [])}
     residuals = []
     for (name, kicks, tail_kicks), run in zip(plans, runs):
         up, down, _ = differential_events(run)
-        up, down = up[up > SETTLE], down[down > SETTLE]
+        up, down = up[up > after], down[down > after]
         times = np.concatenate([up, down])
         rising = np.concatenate([np.ones(len(up), bool), np.zeros(len(down), bool)])
         charge = np.concatenate([check_kicks(run["t"], run["i_kick"], kicks),
@@ -435,30 +457,47 @@ def check_kicks(t, i, kicks):
     return np.array(charge)
 
 
+# Each stage's second node is its first half a cycle on: r180 at bias point m + 6 read r0's noise at m within 0.3 %
+# (white) and 0.6 % (flicker), r270 r90's within 0.7 and 1.2 % (tt, hand run of the deck with every node,
+# exp/rn). The deck runs .noise at r0 and r90 alone, half the run.
+RUN_NODES = ("r0", "r90")
+MIRROR = {"r180": "r0", "r270": "r90"}
+
+
+def mirrored(values):
+    """{node: values at the bias points} of every ring node from those of RUN_NODES: the other node of each stage
+    is its run node half a cycle on (BIAS_POINTS even, evenly over the cycle)."""
+    if BIAS_POINTS % 2 or set(values) != set(RUN_NODES):
+        raise ValueError(f"{BIAS_POINTS} bias points or nodes {sorted(values)}: no half-cycle mirror")
+    half = BIAS_POINTS // 2
+    return {**values, **{node: np.roll(np.asarray(values[run]), -half) for node, run in MIRROR.items()}}
+
+
 def ring_bias_noise(folder, corner, vdd, band, code, ring):
     """Short-circuit noise of each ring node from the ring's own devices, and r0's capacitance, at the bias
     points. The bias line's, the tails' and the DAC's devices are left out: they are sources of their own."""
     fields = {"CORNER": corner, "NAME": "ring_noise", "F0": f"{ring['f_hz']:.6e}",
+              "NODES": " ".join(node[1:] for node in RUN_NODES),
               "SETTINGS": settings_line(vdd, band=band, code=code, bias_fast=0)}
     for node in RING_NODES:
         fields[f"LIST{node[1:]}"] = " ".join(f"{v:.6f}" for v in ring["held"][node])
     simulate(folder, "ring_noise", fill("ring_noise.sp", fields), "ring_noise_done")
-    white = {node: np.zeros(BIAS_POINTS) for node in RING_NODES}
-    flicker = {node: np.zeros(BIAS_POINTS) for node in RING_NODES}
+    white = {node: np.zeros(BIAS_POINTS) for node in RUN_NODES}
+    flicker = {node: np.zeros(BIAS_POINTS) for node in RUN_NODES}
     left_out = {name: 0.0 for name in GROUPS}
     capacitance = np.zeros(BIAS_POINTS)
     for m in range(BIAS_POINTS):
-        for node in RING_NODES:
+        for node in RUN_NODES:
             raw = Path(folder) / f"ring_noise_noise_{node[1:]}_{m}.raw"
             f, devices = device_noise(read_raw(raw))
             raw.unlink()  # 1 MB a point and node, each device's share
             spectra = ring_only(group_spectra(devices))
             white[node][m], flicker[node][m] = split_spectrum(f, spectra[RING])
             for name in GROUPS:
-                left_out[name] += float(spectra[name][np.argmin(np.abs(f - FLICKER_AT))]) / (4 * BIAS_POINTS)
+                left_out[name] += float(spectra[name][np.argmin(np.abs(f - FLICKER_AT))]) / (2 * BIAS_POINTS)
         admittance = read_table(Path(folder) / f"ring_noise_admittance_{m}.data", 3)
         capacitance[m] = abs(admittance[0, 2]) / (2 * np.pi * admittance[0, 0])
-    return white, flicker, capacitance, left_out
+    return mirrored(white), mirrored(flicker), capacitance, left_out
 
 
 def ring_only(spectra):
@@ -477,19 +516,20 @@ def oscillator_noise(folder, header, netlist, vdd, band, code):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     corner = corner_lines(header, netlist)
-    probe = ring_run(folder, corner, vdd, band, code, "ring_free", SETTLE + 40e-9, PROBE_STEP)
-    ring = free_running(probe, vdd)
-    t_step = 1 / ring["f_hz"] / STEPS_PER_CYCLE
-    plans, t_stop = kick_plans(ring)
+    # the chain: the settling run, the probe continuing it at the kick runs' step, the kick runs continuing the
+    # probe (their time counted from its end), and the static steps continuing the settling run at its own step
+    ring_run(folder, corner, vdd, band, code, "ring_settle", SETTLE, SETTLE_STEP)
+    probe = ring_run(folder, corner, vdd, band, code, "ring_free", PROBE_TIME, PROBE_STEP, start="ring_settle")
+    ring = free_running(probe, vdd, after=RESTART)
+    plans, t_stop = kick_plans(dict(ring, last_up=ring["last_up"] - probe["t"][-1]), lead=KICK_LEAD)
     # every ngspice run of the part in one pool, so that JOBS bounds them
     with ThreadPoolExecutor(JOBS) as pool:
-        kick_jobs = [pool.submit(ring_run, folder, corner, vdd, band, code, name, t_stop, t_step, kicks, tail_kicks)
-                     for name, kicks, tail_kicks in plans]
+        kick_jobs = [pool.submit(ring_run, folder, corner, vdd, band, code, name, t_stop, PROBE_STEP, kicks,
+                                 tail_kicks, "ring_free") for name, kicks, tail_kicks in plans]
         noise_job = pool.submit(ring_bias_noise, folder, corner, vdd, band, code, ring)
-        step_job = pool.submit(static_steps, folder, corner, vdd, band, code, ring,
-                               1 / ring["f_hz"] / STATIC_STEPS_PER_CYCLE)
+        step_job = pool.submit(static_steps, folder, corner, vdd, band, code, ring, SETTLE_STEP, "ring_settle")
         slow_job = pool.submit(slow_noise, folder, corner, vdd, band, code, ring)
-        isf, residual = kick_isf(ring, plans, [job.result() for job in kick_jobs])
+        isf, residual = kick_isf(ring, plans, [job.result() for job in kick_jobs], after=2 / ring["f_hz"])
         white, flicker, capacitance, left_out = noise_job.result()
         gains = step_job.result()
         slow = slow_job.result()
@@ -517,9 +557,9 @@ STEP_SETTLE = {"nbias": 10e-9, "tail_a": 10e-9, "tail_b": 10e-9, "vc": 10e-9}
 SLOW_SOURCES = ("nbias", "tail_a", "tail_b", "vc")
 
 
-def step_windows():
-    """(source, sign, start, stop) of each step, + then -, each source in turn after SETTLE."""
-    windows, start = [], SETTLE
+def step_windows(start=SETTLE):
+    """(source, sign, start, stop) of each step, + then -, each source in turn from start."""
+    windows = []
     for source in SLOW_SOURCES:
         for sign in (1, -1):
             stop = start + STEP_SETTLE[source] + STEP_MEASURE
@@ -571,13 +611,14 @@ def step_gains(t, difference, applied, windows):
     return found
 
 
-def static_steps(folder, corner, vdd, band, code, ring, t_step):
+def static_steps(folder, corner, vdd, band, code, ring, t_step, start=None):
     """Frequency per unit of nbias (Hz/V at the oscillator's port), each tail (Hz/A drawn from it) and vc
-    (Hz/V), from one transient that steps each in turn."""
-    windows = step_windows()
+    (Hz/V), from one transient that steps each in turn: after SETTLE from the hold's release, or from its start
+    where it continues the settled state that run `start` saved."""
+    windows = step_windows(SETTLE if start is None else 0.0)
     tail = STEP_TAIL * ring["tail_current_a"]
     amounts = {"nbias": STEP_NBIAS_V, "tail_a": tail, "tail_b": tail, "vc": STEP_VC_CODES * vdd / 128}
-    fields = {"CORNER": corner, "NAME": "ring_step",
+    fields = {"CORNER": corner, "NAME": "ring_step", "HOLD": hold_lines(folder, start),
               "SETTINGS": settings_line(vdd, band=band, code=code, tstep=t_step, tstop=windows[-1][3], bias_fast=1),
               "NBIAS_STEP": step_wave(windows, "nbias", amounts["nbias"]),
               "TAIL_A_STEP": step_wave(windows, "tail_a", amounts["tail_a"]),
@@ -1002,12 +1043,14 @@ BBPD_NODES = {"ckn": "xpd{k}.ckn", "ck": "xpd{k}.ck", "dn": "xpd{k}.dn", "dk": "
 BBPD_DECISION = ("ga", "gb")
 BBPD_INPUTS = {"clk": "clk{k}", "d": "d{k}", "db": "db{k}"}
 BBPD_CLOCK = 1e-9                            # clock's 50 % point
-BBPD_TIMINGS = np.arange(-30, 31, 2) * 1e-12  # fb against clk, probe copies; the bracket sat at 0 to 8 ps at three corners (CI run of ea37813)
+# fb against clk, probe copies; the bracket sat at 0 to 8 ps at three corners (CI run of ea37813; 2 to 4, 6 to 8 and
+# 0 to 2 ps at tt, ss_hot and ff_cold in the model bench of cbb71ef), so 16 ps either side of that span hold it
+BBPD_TIMINGS = np.arange(-16, 25, 2) * 1e-12
 BBPD_CHARGE = 0.05e-15                       # about 0.1 ps of input timing at the sense nodes
 BBPD_GAIN_MV = 20e-3                         # observed when 1 ps of timing gives this differential
 # The latch's side nodes hold a kick some 300 ps and more, but the kicks before -100 ps gave under 0.01 % of the
 # variance at tt, ss_hot and ff_cold (CI run of ea37813, kicks from -600 ps): the sigma holds within 1 % from here
-BBPD_FIRST_KICK = -160e-12
+BBPD_FIRST_KICK = -100e-12
 BBPD_KICK_STEP = 20e-12                      # the sensitivities are smooth on this grid
 BBPD_DECIDED = 2.5e-9                        # q read this long after the clock
 BBPD_SLOW = 3e-12                            # copies nearer the threshold may still be resolving then

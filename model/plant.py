@@ -114,6 +114,7 @@ class Plant:
         self.tables = tables
         self.rng = np.random.default_rng(seed)
         self._codes = np.arange(CODES, dtype=float)
+        self._looked_up = (None, None, None)
         self.bias_fast = True     # bypass closed: the bank sees nbias
         self.bias_ppm = 0.0       # frequency offset of the filtered node against nbias
 
@@ -140,8 +141,31 @@ class Plant:
             sag = self.tables.bias_sag_ppm
             self.bias_ppm = sag + (self.bias_ppm - sag) * np.exp(-dt / self.tables.bias_tau_s)
 
+    def _band(self, band):
+        """The fine curve and the proportional step of a band, looked up once a band (a cold start runs
+        millions of cycles on a few bands)."""
+        tables = self.tables
+        found, curve, step = self._looked_up
+        if found is None or found[0] is not tables or found[1] != band:
+            curve, step = [float(ppm) for ppm in tables.fine_curve(band)], tables.prop_step(band)
+            self._looked_up = ((tables, band), curve, step)
+        return curve, step
+
     def fine_ppm(self, band, vc_code):
-        return float(np.interp(vc_code, self._codes, self.tables.fine_curve(band)))
+        """The band's fine curve at a code between the codes, linear: np.interp's arithmetic on the unit grid of
+        codes, to the last bit, without its cost a call."""
+        curve = self._band(band)[0]
+        if not vc_code < CODES - 1:
+            return curve[-1]
+        if not vc_code > 0:
+            return curve[0]
+        below = int(vc_code)
+        if vc_code == below:
+            return curve[below]
+        return (curve[below + 1] - curve[below]) * (vc_code - below) + curve[below]
+
+    def prop_step(self, band):
+        return self._band(band)[1]
 
     def frequency_hz(self, band, vc_code, prop):
         """prop: +1 q = 0 in the window, -1 q = 1 in the window, 0 neutral."""
@@ -149,7 +173,7 @@ class Plant:
             raise ValueError(f"band {band} or prop {prop} out of range")
         fine = 1 + 1e-6 * self.fine_ppm(band, vc_code)
         bias = 1 + 1e-6 * self.bias_ppm
-        return self.tables.band_hz[band] * fine * bias * (1 + 0.5e-6 * prop * self.tables.prop_step(band))
+        return self.tables.band_hz[band] * fine * bias * (1 + 0.5e-6 * prop * self.prop_step(band))
 
     def filter_code(self, vc_code, dac, dt):
         """The DAC's RC node after dt with the code held at dac."""

@@ -134,27 +134,25 @@ def test_shipped_narrow_gains_follow_the_narrow_ppm():
             assert abs(narrow - wide * model.NARROW_PPM / model.WIDE_PPM) <= 1, (n, narrow, wide)
 
 
-def test_bias_figures_in_ppm_of_the_noise_run(monkeypatch):
+def test_bias_figures_in_ppm_of_the_noise_run():
     path = {"closed_v": 0.6027, "sag_mv": -0.307, "step_mv": 0.0174, "drive_offset_mv": -0.307, "tau_s": 46e-6,
             "frozen_mv": 0.0441}
-    monkeypatch.setattr(model.noise, "bias_path", lambda *args: dict(path))
-    corner = type("Corner", (), {"header": "h", "netlist": "n", "vdd": 1.2})()
     osc = {"gains": {"nbias": 1.645e9}, "f_hz": 600.2e6}
-    figures = model.bias_figures(Path("bias"), corner, osc, 77, 60, lambda text: None)
+    figures = model.bias_figures(dict(path), osc, 77, 60, lambda text: None)
     assert figures["bias_sag_ppm"] == pytest.approx(-841.41, abs=0.05)
     assert figures["bias_open_ppm"] == pytest.approx(47.69, abs=0.01)
     assert figures["bias_tau_s"] == 46e-6
     assert figures["bias_frozen_ppm"] == pytest.approx(120.87, abs=0.01)
     osc["gains"]["nbias"] = -1.645e9
     with pytest.raises(ValueError):
-        model.bias_figures(Path("bias"), corner, osc, 77, 60, lambda text: None)
+        model.bias_figures(dict(path), osc, 77, 60, lambda text: None)
 
 
 def test_cpu_by_part_sums_each_part_and_leaves_other_folders(tmp_path):
     runs = {str(tmp_path / "noise" / "detector" / "bbpd_kicks.sp"): 30.0,
             str(tmp_path / "noise" / "detector" / "bbpd_probe.sp"): 12.0,
             str(tmp_path / "bands_low.sp"): 7.0, str(tmp_path / "bands_high.sp"): 5.0,
-            str(tmp_path / "detector_fb.sp"): 3.0, str(tmp_path / "refrx.sp"): 1.0,
+            str(tmp_path / "detector_fb.sp"): 3.0, str(tmp_path / "detector_sweep.sp"): 1.0,
             str(tmp_path / "noise" / "reference" / "refrx_kicks.sp"): 2.0,
             str(tmp_path.parent / "elsewhere" / "fine77.sp"): 99.0}
     parts = model.cpu_by_part(tmp_path, runs)

@@ -297,14 +297,10 @@ class SyntheticDetector:
     def run(self, name, body, control, vectors):
         import re
         stop = float(re.search(r"tran \S+ (\S+)", control)[1])
-        if name == "refrx":
-            t0 = 10e-9
-            ref = t0 + self.period * np.arange(3) + self.LAG
-        else:
-            source = re.search(r"Vref ref_src 0 (PWL\(([^)]*)\)|0|PULSE)", body)
-            values = np.array(source[2].split(), float).reshape(-1, 2) if source[2] else np.zeros((0, 2))
-            rises = [(a[0] + b[0]) / 2 for a, b in zip(values[:-1], values[1:]) if a[1] == 0 and b[1] > 0]
-            ref = np.array(rises) + self.LAG
+        source = re.search(r"Vref ref_src 0 (PWL\(([^)]*)\)|0|PULSE)", body)
+        values = np.array(source[2].split(), float).reshape(-1, 2) if source[2] else np.zeros((0, 2))
+        rises = [(a[0] + b[0]) / 2 for a, b in zip(values[:-1], values[1:]) if a[1] == 0 and b[1] > 0]
+        ref = np.array(rises) + self.LAG
         fb = self.fb[self.fb < stop - 1e-9]
         q_levels = []
         for edge in ref:
@@ -331,12 +327,24 @@ class SyntheticDetector:
         return {"time": t, **{v: signals[v] for v in vectors}}
 
 
-@pytest.mark.parametrize("offset_ps", [1.3, -3.1])
-def test_detector_threshold_from_a_synthetic_run(offset_ps):
-    found, errors, decisions = blocks.detector_threshold(SyntheticDetector(offset_ps * 1e-12))
-    # the fine sweep's steps about the threshold are 0.25 ps
-    assert found == pytest.approx(offset_ps * 1e-12, abs=0.3e-12)
-    assert len(errors) == len(decisions) == len(blocks.COARSE_ERRORS_PS) + len(blocks.FINE_ERRORS_PS)
+SWEEP = len(blocks.SWEEP_ENDS_PS) + len(blocks.SWEEP_STEPS_PS)
+
+
+# 1.3 ps lies between sweep decisions 0.75 ps apart; -3.1 ps between two 39 ps apart, which takes the even steps
+# across them and then the fine sweep
+FINE = len(blocks.FINE_ERRORS_PS)
+@pytest.mark.parametrize("offset_ps, decisions", [(1.3, SWEEP), (-3.1, SWEEP + 11 + FINE)])
+def test_detector_threshold_from_a_synthetic_run(offset_ps, decisions):
+    found, errors, decided = blocks.detector_threshold(SyntheticDetector(offset_ps * 1e-12))
+    assert found == pytest.approx(offset_ps * 1e-12, abs=0.4e-12)
+    assert len(errors) == len(decided) == decisions
+    assert blocks.gap(errors, decided) <= blocks.FINE_GAP
+
+
+def test_fb_run_reads_the_lag_on_its_own_loads():
+    edges, lag = blocks.fb_run(SyntheticDetector(0.0), 13)
+    assert lag == pytest.approx(SyntheticDetector.LAG, abs=1e-15)
+    assert len(edges) == 13 and np.allclose(np.diff(edges), 20e-9)
 
 
 def test_detector_threshold_refuses_an_undecided_detector():

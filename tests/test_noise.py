@@ -567,3 +567,15 @@ def test_kick_plans_interleave_the_runs_phases():
             times = [t for t, _ in kicks + tail_kicks]
             assert np.all(np.diff(times) > (noise.KICK_SPACING - 1) / ring["f_hz"])
             assert times[-1] + noise.KICK_SKIP / ring["f_hz"] < t_stop
+
+
+def test_mirror_puts_each_stage_s_second_node_half_a_cycle_on():
+    run = {"r0": np.arange(noise.BIAS_POINTS, dtype=float), "r90": 100 + np.arange(noise.BIAS_POINTS, dtype=float)}
+    nodes = noise.mirrored(run)
+    half = noise.BIAS_POINTS // 2
+    assert set(nodes) == set(noise.RING_NODES)
+    # r180 at point m is r0 at point m + half
+    assert nodes["r180"][0] == half and nodes["r180"][half] == 0
+    assert nodes["r270"][1] == 100 + half + 1
+    with pytest.raises(ValueError):
+        noise.mirrored({"r0": run["r0"]})

@@ -36,7 +36,7 @@ while k < points
   alter vh180 dc = list180[k]
   alter vh270 dc = list270[k]
   set kk = "$&k"
-  foreach node 0 90 180 270
+  foreach node @NODES@
     noise v(s$node) vcore dec 1 10k 1g 1
     setplot const
     let plots = plots + 2

@@ -4,9 +4,8 @@
 @SETTINGS@
 .include $ROOT/bench/noise/ring_setup.sp
 
-* HOLD RELEASED AT 2 NS
-VHOLD holds 0 PULSE({vsupply} 0 2n 100p 100p 1 2)
-RHOLD holds hold 2k
+* HOLD: released at 2 ns from a fresh start, or released already where the run continues a saved state
+@HOLD@
 
 .option method=trap
 .tran {tstep} {tstop} 0 {tstep}

@@ -3,9 +3,8 @@
 @SETTINGS@
 .include $ROOT/bench/noise/ring_setup.sp
 
-* HOLD RELEASED AT 2 NS
-VHOLD holds 0 PULSE({vsupply} 0 2n 100p 100p 1 2)
-RHOLD holds hold 2k
+* HOLD: released at 2 ns from a fresh start, or released already where the run continues a saved state
+@HOLD@
 
 * KICKS
 @KICKS@
@@ -18,6 +17,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
+* the state at the end, for a run that continues it
+wrnodev @NAME@.ic
 wrdata @NAME@.data v(r0) v(r90) v(r180) v(r270) i(vcore) i(vkick) i(vkicktail) v(tail_a) v(tail_b)
 + v(nbias_dco) v(vc)
 echo ring_tran_done
