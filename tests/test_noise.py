@@ -579,3 +579,21 @@ def test_mirror_puts_each_stage_s_second_node_half_a_cycle_on():
     assert nodes["r270"][1] == 100 + half + 1
     with pytest.raises(ValueError):
         noise.mirrored({"r0": run["r0"]})
+
+
+def test_a_continued_run_needs_the_state_it_continues(tmp_path):
+    assert "PULSE" in noise.hold_lines(tmp_path, None)
+    with pytest.raises(FileNotFoundError):
+        noise.hold_lines(tmp_path, "ring_settle")
+    (tmp_path / "ring_settle.ic").write_text("* Intermediate Transient Solution\n.ic v(vdda) = 1.2\n")
+    with pytest.raises(FileNotFoundError):
+        noise.hold_lines(tmp_path, "ring_settle")  # a state without the ring's nodes
+    (tmp_path / "ring_settle.ic").write_text(".ic v(r0) = 0.41\n")
+    lines = noise.hold_lines(tmp_path, "ring_settle")
+    assert "VHOLD holds 0 0" in lines and str((tmp_path / "ring_settle.ic").resolve()) in lines
+
+
+def test_static_step_windows_start_where_asked():
+    windows = noise.step_windows(0.0)
+    assert windows[0][2] == 0.0 and len(windows) == 2 * len(noise.SLOW_SOURCES)
+    assert noise.step_windows()[0][2] == noise.SETTLE

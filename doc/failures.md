@@ -862,3 +862,57 @@ and stand in `signoff/pending` or in the README's results where they touch a row
   model's own spread at unchanged settings (the CI run's tables and noise through `--reuse`, the hand run with
   tables equal to the CI run's within 1e-5) is 8.00 to 8.34 ps for rj_ps, up to 6 % for bw_mhz and 29.9 to
   32.4 µs for lock_us.
+- The model bench took 2261 / 2161 / 2213 CPU s at tt / ss_hot / ff_cold by hand (`signoff sim`, tree of cbb71ef,
+  schematic; 3249 / 3100 / 3284 in the CI run of 261cf8b under load), over plan rev 5's 2200. Work done twice,
+  and what was cut (runs in /work/runs/model_base_CORNER and model_cut1_CORNER, hand runs of parts in model_exp):
+  - the ring's free-running probe, its kick run and its static step run each settled the ring from its release
+    for 300 ns. They now form a chain that continues saved states (ngspice's `wrnodev` taken as `.ic`): one
+    settling run at the static step's 33 ps, the probe and the kick run continuing it at 16.5 ps, the static
+    steps continuing the settled state at 33 ps. A run continued at its own step crossed zero within 40 fs of
+    the same run unbroken (tt, exp/cont). Oscillator noise 742 to 394 CPU s at tt, with the two changes below;
+  - `.noise` at every ring node: each stage's second node is its first half a cycle on (r180 at bias point
+    m + 6 read r0 at m within 0.3 % white and 0.6 % flicker, r270 r90 within 0.7 and 1.2 %, tt, exp/rn), so the
+    deck runs r0 and r90 alone (86 to 48 CPU s). Fewer `.noise` frequencies saved nothing (three points took
+    47 s against 44 for six);
+  - kicks 6 cycles apart, not 8 (KICK_SKIP stays 4);
+  - the detector threshold ran a receiver deck on other loads for its lag, which placed every decision 14.3 ps
+    off (tt), so a coarse sweep of ±40 ps and a fine one followed, and the fine one sat 1.6 ps off the
+    threshold (span left 1.0 ps at tt, 2.0 at ss_hot, 0.9 at ff_cold). The fb run now also reads the lag on
+    the detector deck itself (decisions within 0.2 ps of where placed), and one sweep of 11 decisions closes in
+    on the three corners' thresholds; a span over 1 ps is swept again. 442 to 242 CPU s at tt, the span 0.25 ps
+    at each corner, the threshold 2.08 / 2.70 / X ps against 2.15 / 3.23 / 1.19 (inside the old spans);
+  - the detector noise's probe copies span -16 to +24 ps (brackets at 2 to 4, 6 to 8 and 0 to 2 ps), its kicks
+    start at -100 ps (under 0.01 % of the variance before it); sigma 0.155 to 0.154 ps at tt, 0.236 at ss_hot;
+  - every ngspice run of the bench now holds one of MODEL_JOBS slots, so the detector's noise runs beside the
+    fit and the reference and bias path runs beside the oscillator's (wall 1678 to 1062 s at tt); the plant
+    looks each band's curve up once and interpolates it with np.interp's own arithmetic (equal to the last bit
+    over 1.2 million codes), the Python's time halved; 300 cold starts a corner and N, not 100.
+  After: 1616 / 1746 / X CPU s. Figures before and after (tt / ss_hot / ff_cold): osc_fom_dbc 159.83 / 158.81 /
+  160.11 and 159.80 / 158.83 / X; osc_power_mw unchanged; tail_isf_vs_step_db -0.19 / -0.45 / -0.02 and
+  -0.21 / -0.42 / X (a check of 2 dB); each source's L at 100 kHz and 1 MHz within 0.3 dB (tolerance 0.5);
+  static steps within 0.25 % (tolerance 1 %); bw_mhz within 2.8 % (model's own spread up to 6 %); rj_ps 7.63 /
+  3.40 / 7.79 and 7.86 / 3.37 / X (own spread 4 %). limit_cycle_ps 0.629 / 0.493 / 2.187 and 0.698 / 0.500 / X:
+  the noiseless run is a pattern of the sigma-delta that a 1 ppm change of the plant moves; at tt the old tables
+  with the bias sag of the new run (-813 ppm against -812, from nbias's static step 0.12 % larger) read 0.698,
+  and the new tables with the old sag 0.625, so the 11 % is that, not a cut. Not taken: fine runs merged into one
+  deck (53 CPU s, on the fit's critical path), a 20 ps lead in the fine runs, shorter slow band steps.
+- Lock time with margin (review T4). The cold starts now record each state's entry (`loop.Loop.marks`; the
+  bench logs the median cycles by state and the slowest starts; `bench/model.py --reuse DIR --starts 1000
+  --lock-only` by hand). A start's floor is 1365 cycles (27.3 us): START 15, SEARCH 417, FREQ 512, WIDE 164
+  (the opening 100 cycles after ALIGN's release, then two gear windows of 32), NARROW 256. 1000 starts on the
+  model benches' own tables (model, schematic fits), worst of N = 8 / 10 / 12 in us:
+  tables of cbb71ef: tt 32.42 / 32.42 / 32.42, ss_hot 38.18 / 42.66 / 40.10, ff_cold 34.98 / 32.42 / 29.22;
+  tables of this tree: tt 32.42 / 29.86 / 32.42, ss_hot 38.18 / 69.66 / 37.54, ff_cold X.
+  Where the time goes at ss_hot: in the slowest 1 % NARROW takes 845 cycles at N = 10 and 614 at N = 12 (22 and
+  11 % of starts need more than 256), and FREQ 830 at N = 8 (a second hand-over window). Every failed lock
+  judgement at N = 10 (114 over 300 starts) failed on a window's ones count, none on the d2 count: the ones run
+  at 72.5 ± 6.3 a window against 64 ± 16, at tt 60.8 ± 4.7. The bias line's sag (+1150 ppm at ss_hot, time
+  constant 50.6 us) drifts the ring 0.45 ppm a cycle through NARROW, and the narrow integral that tracks it is
+  3.4 ppm a step at ss_hot's lock codes (6.1 to 7.4 at tt, 10.8 to 14.4 at ff_cold), since GAIN0..7 follow the
+  tt fine curve by DAC code: the ones sit 0.45 / 3.4 × 64 = 8.5 over 64. One start of 300 at N = 10 then timed
+  out in NARROW and locked after the retry, 69.66 us: the bench's lock_time row fails at ss_hot with 300 starts.
+  Tried in the model, not taken: the narrow field of GAIN0..7 × 1.5 (ones 70.2 ± 5.5; worst of 300 at N = 10
+  34.98 us on this tree's tables but 42.66 on cbb71ef's, and ff_cold's narrow step would rise to 16 to 22 ppm,
+  whose bandwidth and jitter were not run); FREQ's window at 256 (N = 8 at ss_hot: 1 start of 300 in CAL_FAIL, 5 WIDE timeouts).
+  The fixed parts (FREQ 512, the opening's 164) are not the tail. Open: the sag itself (R4) or a narrow integral
+  that keeps its ppm at every corner; the lock detector's ones window was left as it is.
