@@ -269,7 +269,8 @@ def detector_lines(vdd, period, reference):
 FB_RUN_EDGES = 3
 
 
-LAG_AT = 0.5                 # reference edges of the fb run, in periods after each of the reset's: 5 ns from fb's edges at tt
+# reference edges of the fb run, in periods after each of the reset's: 5 ns from fb's rising and falling edges at tt
+LAG_AT = 0.5
 
 
 def reference_wave(vdd, mids, period):

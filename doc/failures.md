@@ -880,21 +880,22 @@ and stand in `signoff/pending` or in the README's results where they touch a row
     threshold (span left 1.0 ps at tt, 2.0 at ss_hot, 0.9 at ff_cold). The fb run now also reads the lag on
     the detector deck itself (decisions within 0.2 ps of where placed), and one sweep of 11 decisions closes in
     on the three corners' thresholds; a span over 1 ps is swept again. 442 to 242 CPU s at tt, the span 0.25 ps
-    at each corner, the threshold 2.08 / 2.70 / X ps against 2.15 / 3.23 / 1.19 (inside the old spans);
+    at each corner, the threshold 2.08 / 2.70 / 1.49 ps against 2.15 / 3.23 / 1.19 (inside the old spans);
   - the detector noise's probe copies span -16 to +24 ps (brackets at 2 to 4, 6 to 8 and 0 to 2 ps), its kicks
     start at -100 ps (under 0.01 % of the variance before it); sigma 0.155 to 0.154 ps at tt, 0.236 at ss_hot;
   - every ngspice run of the bench now holds one of MODEL_JOBS slots, so the detector's noise runs beside the
     fit and the reference and bias path runs beside the oscillator's (wall 1678 to 1062 s at tt); the plant
     looks each band's curve up once and interpolates it with np.interp's own arithmetic (equal to the last bit
     over 1.2 million codes), the Python's time halved; 300 cold starts a corner and N, not 100.
-  After: 1616 / 1746 / X CPU s. Figures before and after (tt / ss_hot / ff_cold): osc_fom_dbc 159.83 / 158.81 /
-  160.11 and 159.80 / 158.83 / X; osc_power_mw unchanged; tail_isf_vs_step_db -0.19 / -0.45 / -0.02 and
-  -0.21 / -0.42 / X (a check of 2 dB); each source's L at 100 kHz and 1 MHz within 0.3 dB (tolerance 0.5);
-  static steps within 0.25 % (tolerance 1 %); bw_mhz within 2.8 % (model's own spread up to 6 %); rj_ps 7.63 /
-  3.40 / 7.79 and 7.86 / 3.37 / X (own spread 4 %). limit_cycle_ps 0.629 / 0.493 / 2.187 and 0.698 / 0.500 / X:
+  After: 1616 / 1746 / 1759 CPU s (tree of 646e06d). Figures before and after (tt / ss_hot / ff_cold): osc_fom_dbc 159.83 / 158.81 /
+  160.11 and 159.80 / 158.83 / 160.10; osc_power_mw unchanged; tail_isf_vs_step_db -0.19 / -0.45 / -0.02 and
+  -0.21 / -0.42 / +0.04 (a check of 2 dB); each source's L at 100 kHz and 1 MHz within 0.3 dB (tolerance 0.5);
+  static steps within 0.25 % (tolerance 1 %); bw_mhz within 3.7 % (model's own spread up to 6 %); rj_ps 7.63 /
+  3.40 / 7.79 and 7.86 / 3.37 / 7.52 (own spread 4 %). limit_cycle_ps 0.629 / 0.493 / 2.187 and 0.698 / 0.500 / 2.535:
   the noiseless run is a pattern of the sigma-delta that a 1 ppm change of the plant moves; at tt the old tables
   with the bias sag of the new run (-813 ppm against -812, from nbias's static step 0.12 % larger) read 0.698,
-  and the new tables with the old sag 0.625, so the 11 % is that, not a cut. Not taken: fine runs merged into one
+  and the new tables with the old sag 0.625, so the 11 % is that, not a cut; at ff_cold a sag 0.25 ppm apart
+  moves it from 2.17 to 2.49 (the old tables with the new threshold read the old figure). Not taken: fine runs merged into one
   deck (53 CPU s, on the fit's critical path), a 20 ps lead in the fine runs, shorter slow band steps.
 - Lock time with margin (review T4). The cold starts now record each state's entry (`loop.Loop.marks`; the
   bench logs the median cycles by state and the slowest starts; `bench/model.py --reuse DIR --starts 1000
@@ -902,7 +903,8 @@ and stand in `signoff/pending` or in the README's results where they touch a row
   (the opening 100 cycles after ALIGN's release, then two gear windows of 32), NARROW 256. 1000 starts on the
   model benches' own tables (model, schematic fits), worst of N = 8 / 10 / 12 in us:
   tables of cbb71ef: tt 32.42 / 32.42 / 32.42, ss_hot 38.18 / 42.66 / 40.10, ff_cold 34.98 / 32.42 / 29.22;
-  tables of this tree: tt 32.42 / 29.86 / 32.42, ss_hot 38.18 / 69.66 / 37.54, ff_cold X.
+  tables of this tree: tt 32.42 / 29.86 / 32.42, ss_hot 38.18 / 69.66 / 37.54, ff_cold 33.70 / 29.22 / 29.22 (its slowest
+  1 % in WIDE after the opening's step of -191 ppm and 120 ppm rms).
   Where the time goes at ss_hot: in the slowest 1 % NARROW takes 845 cycles at N = 10 and 614 at N = 12 (22 and
   11 % of starts need more than 256), and FREQ 830 at N = 8 (a second hand-over window). Every failed lock
   judgement at N = 10 (114 over 300 starts) failed on a window's ones count, none on the d2 count: the ones run
@@ -913,6 +915,6 @@ and stand in `signoff/pending` or in the README's results where they touch a row
   out in NARROW and locked after the retry, 69.66 us: the bench's lock_time row fails at ss_hot with 300 starts.
   Tried in the model, not taken: the narrow field of GAIN0..7 × 1.5 (ones 70.2 ± 5.5; worst of 300 at N = 10
   34.98 us on this tree's tables but 42.66 on cbb71ef's, and ff_cold's narrow step would rise to 16 to 22 ppm,
-  whose bandwidth and jitter were not run); FREQ's window at 256 (N = 8 at ss_hot: 1 start of 300 in CAL_FAIL, 5 WIDE timeouts).
-  The fixed parts (FREQ 512, the opening's 164) are not the tail. Open: the sag itself (R4) or a narrow integral
+  whose bandwidth and jitter were not run); FREQ's window at 256 (N = 8 at ss_hot: 1 start of 300 in CAL_FAIL,
+  5 WIDE timeouts). The fixed parts (FREQ 512, the opening's 164) are not the tail. Open: the sag itself (R4) or a narrow integral
   that keeps its ppm at every corner; the lock detector's ones window was left as it is.
