@@ -6,7 +6,7 @@ export TMPDIR ?= /tmp
 
 include rtl/Makefile.inc
 
-.PHONY: all venv rtl power cosim test loop loop-review kick signoff bands corners bringup datasheet clean
+.PHONY: all venv rtl power cosim test loop loop-review kick signoff signoff-jobs spice-pool bands corners bringup datasheet clean
 
 all: rtl cosim
 
@@ -53,8 +53,21 @@ KICK_JOBS ?= 8
 kick: venv
 	$(PYTHON) bench/prop_kick.py --corners $(KICK_CORNERS) --bands $(KICK_BANDS) --out build/kick -j $(KICK_JOBS)
 
-signoff:
-	signoff run $(SIGNOFF_CONFIG)
+# SHARED CORES: signoff's jobs take three quarters of the cores, and the benches' further ngspice runs at once wait
+# for the rest as tokens of build/spice_pool (gelvane/spice.py), so that no more ngspice run at once than there are cores
+CORES := $(shell nproc)
+SIGNOFF_JOBS := $(shell c=$(CORES); j=$$((c * 3 / 4)); [ $$j -ge 1 ] || j=1; echo $$j)
+SPICE_POOL = $(abspath build/spice_pool)
+
+signoff-jobs:
+	@echo $(SIGNOFF_JOBS)
+
+spice-pool:
+	rm -rf $(SPICE_POOL) && mkdir -p $(SPICE_POOL)
+	for i in $$(seq 1 $$(($(CORES) - $(SIGNOFF_JOBS)))); do touch $(SPICE_POOL)/token$$i; done
+
+signoff: spice-pool
+	GELVANE_SPICE_POOL=$(SPICE_POOL) signoff run -j $(SIGNOFF_JOBS) $(SIGNOFF_CONFIG)
 
 # BAND SWEEP outside CI, with the loop sweep: every band stepped up and down at both DAC ends at each corner (the
 # rows from that sweep), and the largest difference of the structure's table, which CI's band bench prints, from it

@@ -99,5 +99,7 @@ echo "pause_pulse_pct = $&pause_pulse_pct"
 meas tran iavg avg i(Vsup) from=40n to=1080n
 let power_uw = -iavg * v(vsup)[0] * 1e6
 echo "power_uw = $&power_uw"
+* this run's CPU seconds as a figure (cpu.sh reads them from /proc)
+shell sh $ROOT/bench/cpu.sh
 .endc
 .end

@@ -282,5 +282,7 @@ if abs(mean(steps) - 90) > 1
 end
 let error_deg = vecmax(errors)
 print error_deg
+* this run's CPU seconds as a figure (cpu.sh reads them from /proc)
+shell sh $ROOT/bench/cpu.sh
 .endc
 .end

@@ -113,5 +113,7 @@ echo "power_uw = $&power_uw"
 
 * waveforms for the logic bench's widths (bench/logic.py)
 wrdata ref_watch.data v(ref_clk) v(hold) v(hold_ring)
+* this run's CPU seconds as a figure (cpu.sh reads them from /proc)
+shell sh $ROOT/bench/cpu.sh
 .endc
 .end

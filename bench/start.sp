@@ -225,5 +225,7 @@ end
 if failed gt 0
   quit 1
 end
+* this run's CPU seconds as a figure (cpu.sh reads them from /proc)
+shell sh $ROOT/bench/cpu.sh
 .endc
 .end

@@ -1,7 +1,10 @@
+import fcntl
 import os
 import re
 import subprocess
 import tempfile
+import threading
+import time
 from pathlib import Path
 
 FATAL = ("error", "timestep too small", "aborted")
@@ -12,6 +15,16 @@ FATAL = ("error", "timestep too small", "aborted")
 KLU = re.compile(r"(?mi)^(\.options?\s[^\n]*?)\bklu\b")
 CPU_S = {}  # CPU seconds of the ngspice runs of each deck, by its path (a retry adds), for a bench's time by part
 KLU_LOST_S = {}  # CPU seconds of the KLU attempt of each deck that SPARSE then solved, by its path
+
+# SHARED CORES
+# Under a sign-off run each bench holds one of signoff's cores (-j) and may want more ngspice runs at once: a
+# process's first run at a time goes on its own core, every further one waits for a token of the pool, a folder of
+# token files that .ci/run sizes to the cores that it leaves out of signoff's -j. Signoff's jobs and the tokens
+# together then never run more ngspice at once than the machine has cores. Without GELVANE_SPICE_POOL (a bench by
+# hand) each bench's own bound of runs at once is all.
+POOL = os.environ.get("GELVANE_SPICE_POOL")
+POLL_S = 0.2
+_own_core = threading.Lock()  # this process's own core: held by the run on it
 
 
 def run_batch(folder, name, text, fatal=(), marker=None):
@@ -55,9 +68,45 @@ def run_once(folder, name, text, fatal=(), marker=None):
     return log
 
 
+def tokens(pool):
+    """The pool's token files; a pool folder that is missing fails (an empty one holds no token: one run at a time)."""
+    pool = Path(pool)
+    if not pool.is_dir():
+        raise RuntimeError(f"GELVANE_SPICE_POOL {pool} is not a folder")
+    return sorted(pool.glob("token*"))
+
+
+def take_core(pool=None):
+    """Waits for this process's own core or a token of the pool; returns a release function."""
+    pool = POOL if pool is None else pool
+    if not pool:
+        return lambda: None
+    files = tokens(pool)
+    while True:
+        if _own_core.acquire(blocking=False):
+            return _own_core.release
+        for path in files:
+            handle = open(path, "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            return handle.close  # closing the file drops its lock
+        time.sleep(POLL_S)
+
+
 def ngspice(folder, name):
-    """Runs ngspice -b NAME.sp in folder; its exit code and its output (stdout, then stderr). The run's own CPU
-    seconds, from its rusage, are added to its deck's in CPU_S."""
+    """Runs ngspice -b NAME.sp in folder on a core of its own (take_core); its exit code and its output (stdout,
+    then stderr). The run's own CPU seconds, from its rusage, are added to its deck's in CPU_S."""
+    release = take_core()
+    try:
+        return ngspice_on_core(folder, name)
+    finally:
+        release()
+
+
+def ngspice_on_core(folder, name):
     with tempfile.TemporaryFile("w+") as out, tempfile.TemporaryFile("w+") as err:
         process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out, stderr=err, text=True)
         _, status, usage = os.wait4(process.pid, 0)

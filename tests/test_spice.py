@@ -93,3 +93,41 @@ def test_each_run_records_its_cpu_under_its_folder(fake_ngspice):
     assert spice.cpu_under(fake_ngspice) == pytest.approx(spice.CPU_S[deck] + outer)
     assert spice.cpu_under(inner) == pytest.approx(spice.CPU_S[deck])
     assert spice.cpu_under(fake_ngspice / "tools") == 0
+
+
+def test_a_process_runs_one_ngspice_on_its_own_core_and_more_only_on_tokens(tmp_path):
+    import threading
+    pool = tmp_path / "pool"
+    pool.mkdir()
+    (pool / "token0").touch()
+    own = spice.take_core(pool)
+    token = spice.take_core(pool)  # the own core is taken: the one token
+    third = []
+    waiter = threading.Thread(target=lambda: third.append(spice.take_core(pool)))
+    waiter.start()
+    waiter.join(1.0)
+    assert waiter.is_alive() and not third  # no core and no token left: it waits
+    token()
+    waiter.join(2.0)
+    assert third and not waiter.is_alive()
+    third[0]()
+    own()
+    assert spice._own_core.acquire(blocking=False)
+    spice._own_core.release()
+
+
+def test_an_empty_pool_runs_one_at_a_time_and_a_missing_one_fails(tmp_path):
+    import threading
+    (tmp_path / "pool").mkdir()
+    own = spice.take_core(tmp_path / "pool")
+    second = []
+    waiter = threading.Thread(target=lambda: second.append(spice.take_core(tmp_path / "pool")))
+    waiter.start()
+    waiter.join(0.6)
+    assert not second
+    own()
+    waiter.join(2.0)
+    assert second
+    second[0]()
+    with pytest.raises(RuntimeError, match="not a folder"):
+        spice.take_core(tmp_path / "none")
