@@ -18,7 +18,7 @@ from model.plant import Plant, load_tables  # noqa: E402
 from gelvane import spice  # noqa: E402
 
 DIVIDERS = (8, 10, 12)
-STARTS = 100            # seeded cold starts a corner and N (300 wait for the mend of design review T4)
+STARTS = 300            # seeded cold starts a corner and N
 LOCK_LIMIT_US = 40
 RUN_CYCLES = 1 << 16         # jitter and noise-by-source runs
 BW_CYCLES = 1 << 20          # the probe's run: at 2^16 the -3 dB point of one setting read 0.9 to 2.7 MHz by seed

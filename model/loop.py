@@ -38,6 +38,15 @@ LOCK_ONES = (48, 80)
 DROP_ONES = (24, 104)
 COUNT_WINDOW = 256
 RAIL_MARGIN = 16
+# DRIFT PATH, a third integrator: the bias line's sag after the opening ramps the ring (ss_hot +1150 ppm over
+# 50.6 us: 0.45 ppm a cycle at NARROW's first windows), which the narrow integral alone follows with its ones off
+# the middle by ramp / step x 64 a lock window. Each decision moves a rate by one; rate / 2^RATE_SHIFT accumulator
+# LSBs join the integral every cycle, from the opening in WIDE through NARROW. In LOCKED the rate stops learning
+# and leaks towards 0: learning on, the third integrator sets a bang-bang loop into a slow limit cycle of
+# nanoseconds (ss_hot, N = 10, at 1/32) or spoils the bandwidth (ff_cold at 1/64 and 1/128), see doc/failures.md.
+RATE_SHIFT = 5           # at 4 the rate overshoots and the ones spread grows window by window (ss_hot)
+RATE_MAX = 255           # 9-bit signed: 8 accumulator LSBs a cycle, about ten times the sag's ramp
+RATE_LEAK = 64           # LOCKED: the rate no longer learns and moves one towards 0 every RATE_LEAK cycles
 STATES = ("OFF", "START", "SEARCH", "FREQ", "ALIGN", "WIDE", "NARROW", "LOCKED", "RELOCK", "CAL_FAIL")
 
 
@@ -113,6 +122,10 @@ class Loop:
         self.failures = []
         self.railed = 0
         self.marks = []           # (state, cycle) at each state's entry in a cold start: the sequence record
+        self.rate = 0             # drift path, 1 / 2^RATE_SHIFT accumulator LSB a cycle
+        self.rate_frac = 0
+        self.locked_state = False # LOCKED: the drift path holds and leaks
+        self.leak = 0
 
     # OSCILLATOR
 
@@ -191,7 +204,17 @@ class Loop:
         narrow, wide, wide_prop = self.gains.steps(self.dac)
         beta = 0 if pull else narrow if gear == "NARROW" else wide
         sign = -1 if self.q else 1
-        self.acc = min(max(self.acc + sign * beta, 0), ACC_MAX)
+        drift = 0
+        if gear == "NARROW" or not (pull or self.plant.bias_fast):
+            if not self.locked_state:
+                self.rate = min(max(self.rate + sign, -RATE_MAX), RATE_MAX)
+            else:
+                self.leak = (self.leak + 1) % RATE_LEAK
+                if self.leak == 0:
+                    self.rate -= int(np.sign(self.rate))
+            total = self.rate_frac + self.rate
+            drift, self.rate_frac = total >> RATE_SHIFT, total & ((1 << RATE_SHIFT) - 1)
+        self.acc = min(max(self.acc + sign * beta + drift, 0), ACC_MAX)
         word = self.acc >> ACC_SHIFT
         if gear == "WIDE":
             # whole word LSBs, as the logic's filter adds them
@@ -235,6 +258,7 @@ class Loop:
         over a window in which the phase neither wandered nor drifted. False for a railed word or timeout;
         self.railed is then +1 for a word railed at the top (ring too slow), -1 at the bottom, else 0."""
         self.railed = 0
+        self.rate, self.rate_frac, self.locked_state, self.leak = 0, 0, False, 0  # filter held until WIDE
         base = self.acc
         phase = 0
         window, words, first, second = 0, 0, 0, 0
@@ -338,6 +362,7 @@ class Loop:
             if cycle % LOCK_WINDOW == 0:
                 good = word_good and LOCK_ONES[0] <= ones <= LOCK_ONES[1]
                 if good and last_good and abs(last_count + count - COUNT_WINDOW * self.n // 2) <= 1:
+                    self.locked_state = True
                     return cycle
                 last_good, last_count = good, count
                 ones, count, word_good = 0, 0, True
@@ -391,6 +416,7 @@ class Loop:
 def locked(plant, n, gains, noise, cycles, seed, band, word, probe=None, settle=2000):
     """NARROW from lock at a given band and word; per cycle e, the reference's edge error and the word."""
     loop = Loop(plant, n, gains, noise, seed)
+    loop.locked_state = True
     loop.band = band
     plant.open_bias(settled=True)
     loop.set_word(word)

@@ -85,6 +85,7 @@ module gv_logic (
   logic [9:0]      sdm_word;
   logic [9:0]      word_taken;
   logic            filter_prop_en;
+  logic            drift_en;
 
   // CLOCKS AND RESETS
   // The loop runs on the falling reference edge, half a cycle after the bbpd decides.
@@ -213,12 +214,17 @@ module gv_logic (
   assign proportional_step    = pull ? (pull_step[6] ? 6'd63 : pull_step[5:0])
                                      : 6'(({1'b0, gain_now[23:16]} + 9'd32) >> 6);  // nearest word LSB
 
+  // The drift path follows the ring's ramp from the bias opening on: not in the pull-in, nor while bypassed.
+  assign drift_en             = !(gear && (pull || bias_fast));
+
   // FILTER AND MODULATOR
   gv_filter filter (
     .clock             (filter_clock),
     .reset_n           (filter_run),
     .q                 (q),
     .gear              (gear),
+    .drift_en          (drift_en),
+    .drift_hold        (state == 4'd7),  // LOCKED
     .integral_step     (integral_step),
     .proportional_step (proportional_step),
     .acc_preset        (freq_word),

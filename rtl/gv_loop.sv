@@ -39,6 +39,8 @@ module gv_loop (
     .reset_n           (filter_reset_n),
     .q                 (q),
     .gear              (NARROW),
+    .drift_en          (1'b1),
+    .drift_hold        (1'b0),
     .integral_step     (integral_step),
     .proportional_step (NARROW_PROPORTIONAL),
     .acc_preset        (acc_preset),

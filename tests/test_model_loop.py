@@ -345,3 +345,41 @@ def test_settled_word_follows_the_bias_sag(sag_ppm):
     assert (settled > word) if sag_ppm < 0 else (settled < word)
     errors = loop.locked(Plant(tables), 12, gains, loop.Noise(), 2048, 1, band, settled, settle=0)[0]
     assert np.std(errors) < 5e-12
+
+
+# DRIFT PATH
+
+def held_decisions(model, q, cycles, gear="NARROW"):
+    """cycles of the gear with every decision forced to q; the accumulator's change."""
+    model.plant.decide = lambda error: q
+    model.plant.open_bias(settled=True)
+    before = model.acc
+    for _ in range(cycles):
+        model.bang_bang(gear)
+    return model.acc - before
+
+
+def test_drift_path_ramps_the_integral():
+    model = loop_at(0.0)
+    model.acc = 512 << loop.ACC_SHIFT
+    beta = model.gains.steps(model.dac)[0]
+    # 64 slow decisions: the rate climbs 1..64, and its sum over 32 (2080 / 32) joins the steps
+    assert held_decisions(model, 0, 64) == 64 * beta + 2080 // 32
+    assert model.rate == 64
+    # fast decisions walk it back down with the opposite sign
+    held_decisions(model, 1, 128)
+    assert model.rate == -64
+
+
+def test_drift_path_holds_and_leaks_in_lock():
+    model = loop_at(0.0)
+    model.acc = 512 << loop.ACC_SHIFT
+    held_decisions(model, 0, 40)
+    model.locked_state = True
+    held_decisions(model, 0, 3 * loop.RATE_LEAK)
+    assert model.rate == 40 - 3
+    # idle while the bias path is bypassed in WIDE
+    model = loop_at(0.0)
+    model.plant.decide = lambda error: 0
+    model.bang_bang("WIDE")
+    assert model.rate == 0

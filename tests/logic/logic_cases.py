@@ -989,3 +989,46 @@ async def bad_writes_body(bench, case):
 @cocotb.test()
 async def bad_writes(dut):
     await run(dut, "bad_writes", bad_writes_body, seed=101)
+
+
+# DRIFT PATH
+
+SAG_PPM = 1500.0             # the filtered bias node settles this far above the bypassed one: a rising ring
+SAG_TAU = 40e-6
+
+
+def rate_of(bench):
+    return bench.dut.logic_top.filter.rate.value.to_signed()
+
+
+async def drift_path_body(bench, case):
+    """The ring ramps up after the opening (the bias line's sag); the drift path learns a falling rate from the
+    opening on, holds none before it, and in LOCKED stops learning and leaks one step each 64 periods."""
+    rates = []
+
+    async def watch_rate():
+        while True:
+            await FallingEdge(bench.dut.ref_clk)
+            rates.append((now(), rate_of(bench)))
+
+    cocotb.start_soon(watch_rate())
+    locked = await bench.cold_start(case, 12)
+    if locked is None:
+        return
+    opened = figures.openings(bench.changes["bias_fast"], 0.0, locked)
+    before = [rate for time, rate in rates if opened and time < opened[0]]
+    case.expect("drift path idle until the opening", before and not any(before), f"{sorted(set(before))[:5]}")
+    at_lock = rate_of(bench)
+    case.expect("a falling rate learned by the lock", at_lock < 0, f"rate {at_lock}")
+    await bench.after_lock(case, locked)
+    await bench.cycles(512 - AFTER_LOCK)
+    later = rate_of(bench)
+    case.expect("LOCKED: the rate leaks one step each 64 periods", at_lock < later <= 0 and later - at_lock in (7, 8, 9),
+                f"rate {at_lock} at lock, {later} 512 periods on")
+    case.figures["rate_at_lock"] = at_lock
+
+
+@cocotb.test()
+async def drift_tracked(dut):
+    tables = replace(nominal_tables(), bias_sag_ppm=SAG_PPM, bias_tau_s=SAG_TAU)
+    await run(dut, "drift_tracked", drift_path_body, tables, seed=121)

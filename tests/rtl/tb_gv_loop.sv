@@ -39,9 +39,22 @@ module tb_gv_loop;
     return (coarse == 7'h7F) ? 7'h7F : coarse + {6'd0, carry};
   endfunction
 
+  // integral of 4 and the drift path: the rate moves by one a decision, rate / 32 joins each step
+  int rate_model;
+  int frac_model;
+
   function automatic logic [15:0] accumulator_step(input logic [15:0] value, input logic fast);
-    if (fast) return (value < 16'd4) ? 16'h0000 : value - 16'd4;
-    return (value > 16'hFFFB) ? 16'hFFFF : value + 16'd4;
+    int total;
+    int sum;
+    rate_model = fast ? rate_model - 1 : rate_model + 1;
+    if (rate_model > 255) rate_model = 255;
+    if (rate_model < -255) rate_model = -255;
+    total      = frac_model + rate_model;
+    frac_model = total & 31;
+    sum        = int'(value) + (fast ? -4 : 4) + (total >>> 5);
+    if (sum < 0) return 16'h0000;
+    if (sum > 16'hFFFF) return 16'hFFFF;
+    return 16'(sum);
   endfunction
 
   function automatic logic [6:0] implied_dac(input logic [15:0] accumulator, input logic [2:0] state);
@@ -171,6 +184,8 @@ module tb_gv_loop;
     .reset_n           (rst_n),
     .q                 (q),
     .gear              (1'b1),
+    .drift_en          (1'b0),
+    .drift_hold        (1'b0),
     .integral_step     (WIDE_BETA),
     .proportional_step (WIDE_PROPORTION),
     .acc_preset        (acc_preset),
@@ -245,6 +260,8 @@ module tb_gv_loop;
     dac_errors    = 0;
     hold_errors   = 0;
     first_updates = 0;
+    rate_model    = 0;
+    frac_model    = 0;
     window_rises  = 0;
     window_falls  = 0;
     width_errors  = 0;
@@ -312,6 +329,8 @@ module tb_gv_loop;
       end
     join
     check_filter("narrow", 400);
+    check("drift path: rate 0 to 100 slow, back by 100 fast, then a random walk",
+          dut.filter.rate == 9'(rate_model) && rate_model != 0);
     check("window 3: count", window_rises >= 390 && window_falls >= 390);
     check("window 3: start one d2 cycle after fb", start_errors == 0);
     check("window 3: width", width_errors == 0);
@@ -341,6 +360,7 @@ module tb_gv_loop;
     run_phase(16'hFFE8, 3'd0, 4'd5, 40);
     check_filter("top", 40);
     check("accumulator saturates high", dut.filter.accumulator == 16'hFFFF);
+    check("drift path: rate climbs one a slow decision", dut.filter.rate > 9'sd30);
     check("dac saturates at 127", dac == 7'd127);
     check("window 5: width", width_errors == 0 && window_falls >= 35);
 
@@ -349,6 +369,7 @@ module tb_gv_loop;
     run_phase(16'h000A, 3'd3, 4'd0, 40);
     check_filter("bottom", 40);
     check("accumulator saturates low", dut.filter.accumulator == 16'h0000);
+    check("drift path: rate falls one a fast decision", dut.filter.rate < -9'sd30);
     check("dac saturates at 0", dac == 7'd0);
     check("window 0: never opens", window_rises == 0 && win == 1'b0);
 

@@ -971,3 +971,26 @@ and stand in `signoff/pending` or in the README's results where they touch a row
   whose bandwidth and jitter were not run); FREQ's window at 256 (N = 8 at ss_hot: 1 start of 300 in CAL_FAIL,
   5 WIDE timeouts). The fixed parts (FREQ 512, the opening's 164) are not the tail. Open: the sag itself (R4) or a narrow integral
   that keeps its ppm at every corner; the lock detector's ones window was left as it is.
+  Mended in the logic and the model by a drift path (`rtl/gv_filter.sv`, `model/loop.py`): a third integrator
+  whose rate moves by one a decision and adds rate / 32 accumulator LSBs every cycle, from the bias opening in
+  WIDE through NARROW; in LOCKED it stops learning and leaks one step each 64 cycles. It follows the sag's ramp
+  whatever its sign or the corner's fine slope (ss_hot's rate at lock about -25, the logic case `drift_tracked`
+  -24 on a +1500 ppm sag), one register set, the lock detector as it was. Ones a window at ss_hot, N = 10 (300
+  starts, NARROW held past the lock): 73.3 / 72.3 / 72.8 / 71.3 in windows 1 to 4 without it, 71.0 / 67.1 /
+  65.8 / 63.8 with it. 1000 seeded starts on this tree's tables (model_cut1 runs, model, schematic fits, working
+  tree of t4-lock), worst / 99th percentile / starts over 37.5 us, N = 8, 10, 12:
+  ss_hot 38.18 / 33.38 / 4, 37.54 / 32.42 / 1, 32.42 / 29.86 / 0 (before: 38.18 / 34.38 / 4, 69.66 / 37.54 / 11,
+  37.54 / 32.42 / 2); tt 30.50 / 29.22 / 0, 32.42 / 27.94 / 0, 32.42 / 28.58 / 0; ff_cold 34.34 / 31.78 / 0,
+  32.42 / 28.58 / 0, 29.22 / 28.58 / 0. The bench runs 300 starts again.
+  Tried, not taken: (1) the narrow step raised a quarter at a time (to 2x) on a lock window whose ones stray
+  over 8 from 64: the ones' spread grows with the step (2x: 68.0 +- 6.7 a window against 73 +- 6), worst of
+  1000 at ss_hot, N = 10 42.66 us, 6 over 37.5. (2) The drift path learning in LOCKED too: at 1/32 a noisy
+  locked run at ss_hot, N = 10 falls into a slow limit cycle of nanoseconds (5.3 ns rms at the detector, rate
+  swinging between its rails); at 1/64 ff_cold's jitter transfer never falls through -3 dB at N = 10 (detector
+  input 12.6 ps against 10.4) nor at 1/128 at N = 8, and tt's rj_ps rises from 7.86 to 8.88 at 1/64. (3) Learning at 1/16 or faster in
+  NARROW's first window or WIDE: the rate overshoots and the ones spread grows to 8 to 10.
+  Open: at ss_hot, N = 8, 4 of 1000 starts still take 37.54 to 38.18 us, all in FREQ (second hand-over window,
+  675 to 1024 cycles): where the target word lies near one of FREQ's levels (512 + 256 k), the counted phase sits
+  on one count for 100 to 300 cycles before it dithers, then steps two counts from the window's start (a restart)
+  or the half-window slope check fails at cycle 512. And N = 10 at ss_hot keeps 1 of 1000 at 37.54 us (NARROW
+  768 cycles).
