@@ -137,6 +137,11 @@ foreach port {paddr* pwdata*} {
 # registers read (word_taken, named regs.word) follows accumulator bit j + 6. The window counter runs 2, 1, 0 after
 # each fb rise.
 set_bus loop filter.acc_state [powers_of_two 2 16 1.0 0.5]
+# Drift path in LOCKED: the leak counter counts every cycle (bit j at 2^-j); the rate steps once in 64 cycles
+# until it reaches 0, and its fraction follows it: 1/64 and 0.5, upper bounds.
+set_bus loop filter.leak_count [powers_of_two 0 6 1.0 0.5]
+set_bus loop filter.rate [powers_of_two 0 9 [expr {1.0 / 64}] 0.5]
+set_transitions loop {filter.rate_frac*} 0.5
 set_transitions loop {sdm.state_reg*} 0.5
 set_bus loop sdm.dac_reg [powers_of_two 0 7 0.5 0.5]
 set_bus loop regs.word [powers_of_two 0 10 [expr {pow(2.0, -4)}] 0.5]
