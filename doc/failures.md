@@ -965,7 +965,7 @@ and stand in `signoff/pending` or in the README's results where they touch a row
   3.4 ppm a step at ss_hot's lock codes (6.1 to 7.4 at tt, 10.8 to 14.4 at ff_cold), since GAIN0..7 follow the
   tt fine curve by DAC code: the ones sit 0.45 / 3.4 × 64 = 8.5 over 64. One start of 300 at N = 10 then timed
   out in NARROW and locked after the retry, 69.66 us: the bench's lock_time row fails at ss_hot with 300 starts,
-  so the bench runs 100 starts a corner and N until this is mended.
+  so the bench ran 100 starts a corner and N until the drift path below.
   Tried in the model, not taken: the narrow field of GAIN0..7 × 1.5 (ones 70.2 ± 5.5; worst of 300 at N = 10
   34.98 us on this tree's tables but 42.66 on cbb71ef's, and ff_cold's narrow step would rise to 16 to 22 ppm,
   whose bandwidth and jitter were not run); FREQ's window at 256 (N = 8 at ss_hot: 1 start of 300 in CAL_FAIL,
