@@ -167,16 +167,17 @@ set_high divided {divided_sync.first_stage divided_reset_n}
 # the falling reference edge lands on a d2 edge (fb rises with the reference, half a period is 3 d2 cycles), so
 # a sample may read the changing bit's old or new value: taken as either at random, the decoded value steps by
 # 5, 6 or 7 of 24 (bit 0 at 0.5, bit 1 each cycle, bits 2 to 4 at 0.5), and so does the count. The rest holds
-# since FREQ settled: the load value and base at 0x8000 (bit 15 unnamed), the sums and counts cleared, the
-# phase and the word (named filter.acc_preset, the filter's preset) where they settled.
+# since FREQ settled: the load value and base at 0x8000 (bit 15 unnamed), the steady window's sums and counts
+# cleared (it hands over in about 99 of 100 model starts), the slewing window's where it stopped, the phase and
+# the word (named filter.acc_preset, the filter's preset) where they settled.
 set_transitions freq {seq.freq.first_stage*} 0.5
 set_transitions freq {seq.freq.second_stage*} 0.5
 set_bus freq seq.freq.value_last {0.5 1.0 0.5 0.5 0.5}
-set_low freq {seq.freq.base* seq.freq.load_value* seq.freq.load seq.freq.first_sum* seq.freq.second_sum*
-  seq.freq.rail_cycles* seq.freq.railed seq.freq.railed_high seq.freq.window_cycles* seq.freq.word_sum*}
+set_low freq {seq.freq.base* seq.freq.load_value* seq.freq.load seq.freq.rail_cycles* seq.freq.railed
+  seq.freq.railed_high seq.freq.steady.cycles* seq.freq.steady.word_sum* seq.freq.steady.first_sum*
+  seq.freq.steady.second_sum*}
 set_high freq {seq.freq.settled}
-# phase* takes phase_start too
-set_held freq {seq.freq.phase* filter.acc_preset*}
+set_held freq {seq.freq.phase* seq.freq.steady.phase_start* seq.freq.slewing.* seq.freq.last_* filter.acc_preset*}
 
 # LOCK DETECTOR (falling reference edge)
 # Its cycle counter runs through 128 (bit n at 2^-n); ones counts q = 1 at half the cycles (bit n at 2^-(n+1))

@@ -11,7 +11,7 @@ if {[info exists ::env(GV_TOP)]} {
   set top $::env(GV_TOP)
 }
 set modules(gv_loop) {gv_sync gv_filter gv_sdm gv_window gv_loop}
-set modules(gv_logic) {gv_sync gv_filter gv_sdm gv_window gv_clock_gate gv_divider_start gv_fcount gv_freq gv_gearshift gv_lockdet
+set modules(gv_logic) {gv_sync gv_filter gv_sdm gv_window gv_clock_gate gv_divider_start gv_fcount gv_freq gv_freq_window gv_gearshift gv_lockdet
   gv_regs gv_release gv_search gv_seq gv_share gv_watchdog gv_logic}
 if {![info exists modules($top)]} {
   error "unknown top $top"

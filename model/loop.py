@@ -86,6 +86,38 @@ class Noise:
     label: str = "none"
 
 
+class HandOver:
+    """A hand-over window of FREQ: the mean word over FREQ_WINDOW cycles in which the counted phase stayed within
+    FREQ_SPAN of the window's first count and the two half windows' phase sums differ by at most FREQ_SLOPE N/2.
+    Where the target word lies near one of FREQ's levels (512 + 256 k at one count a level), the phase crosses
+    the count of that level slowly, edge to edge, and sits still on it meanwhile: a window that holds part of
+    that crossing and the dither after it fails the slope check, though the count never wandered. FREQ runs a
+    second window that opens again at each step of the phase that does not reverse the step before it, so
+    that one window starts where the dither starts (doc/failures.md, review T4)."""
+
+    def __init__(self, n):
+        self.n = n
+        self.cycles, self.words, self.first, self.second, self.start = 0, 0, 0, 0, 0
+
+    def cycle(self, phase, acc, restart=False):
+        """One reference cycle at this phase and accumulator word; the averaged word when the window passes."""
+        deviation = phase - self.start
+        if restart or abs(deviation) > FREQ_SPAN:
+            self.cycles, self.words, self.first, self.second, self.start = 0, 0, 0, 0, phase
+        elif self.cycles == FREQ_WINDOW - 1:
+            if abs(self.second + deviation - self.first) <= FREQ_SLOPE * self.n // 2:
+                return (self.words + acc) // FREQ_WINDOW
+            self.cycles, self.words, self.first, self.second, self.start = 0, 0, 0, 0, phase
+        else:
+            self.cycles += 1
+            self.words += acc
+            if self.cycles <= FREQ_WINDOW // 2:
+                self.first += deviation
+            else:
+                self.second += deviation
+        return None
+
+
 class Loop:
     """One reference cycle per step. e = t(fb) - t(ref_clk) at the detector; the oscillator's phase is
     counted in its own cycles at each reference edge."""
@@ -255,16 +287,20 @@ class Loop:
 
     def frequency_loop(self):
         """Proportional on the counted phase (integral on the frequency); the word handed over is the mean
-        over a window in which the phase neither wandered nor drifted. False for a railed word or timeout;
-        self.railed is then +1 for a word railed at the top (ring too slow), -1 at the bottom, else 0."""
+        over a window in which the phase neither wandered nor drifted. Two windows run side by side: the steady
+        one opens at the entry and after each restart, the slewing one also opens again at every step of the
+        counted phase that does not reverse the step before it, and the first to pass hands over. False for a
+        railed word or timeout; self.railed is then +1 for a word railed at the top (ring too slow), -1 at the
+        bottom, else 0."""
         self.railed = 0
         self.rate, self.rate_frac, self.locked_state, self.leak = 0, 0, False, 0  # filter held until WIDE
         base = self.acc
         phase = 0
-        window, words, first, second = 0, 0, 0, 0
-        phase_start = 0
+        steady, slewing = HandOver(self.n), HandOver(self.n)
+        last_step = 0
         railed = 0
         for _ in range(FREQ_TIMEOUT):
+            previous = phase
             phase = int(np.clip(phase + self.d2_count() - self.n // 2, -2048, 2047))
             acc = int(np.clip(base - phase * FREQ_GAIN, 0, ACC_MAX))
             self.acc = acc
@@ -272,23 +308,15 @@ class Loop:
             if railed >= FREQ_RAIL:
                 self.railed = 1 if acc == ACC_MAX else -1
                 return False
-            deviation = phase - phase_start
-            if abs(deviation) > FREQ_SPAN:
-                window, words, first, second, phase_start = 0, 0, 0, 0, phase
-            elif window == FREQ_WINDOW - 1:
-                drift = second + deviation - first
-                if abs(drift) <= FREQ_SLOPE * self.n // 2:
-                    self.acc = (words + acc) // FREQ_WINDOW
-                    self.step_dac(self.sdm_step(self.word()))
-                    return True
-                window, words, first, second, phase_start = 0, 0, 0, 0, phase
-            else:
-                window += 1
-                words += acc
-                if window <= FREQ_WINDOW // 2:
-                    first += deviation
-                else:
-                    second += deviation
+            step = int(np.sign(phase - previous))
+            onward = step != 0 and step != -last_step
+            last_step = step or last_step
+            handed = steady.cycle(phase, acc)
+            slewed = slewing.cycle(phase, acc, restart=onward)
+            if handed is not None or slewed is not None:
+                self.acc = handed if handed is not None else slewed
+                self.step_dac(self.sdm_step(self.word()))
+                return True
             self.step_dac(self.sdm_step(self.word()))
         return False
 

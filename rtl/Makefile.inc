@@ -1,6 +1,6 @@
 RTL_MODULES := gv_sync gv_filter gv_sdm gv_window gv_loop
 RTL_SOURCES := $(RTL_MODULES:%=rtl/%.sv)
-LOGIC_MODULES := gv_sync gv_filter gv_sdm gv_window gv_clock_gate gv_divider_start gv_fcount gv_freq \
+LOGIC_MODULES := gv_sync gv_filter gv_sdm gv_window gv_clock_gate gv_divider_start gv_fcount gv_freq gv_freq_window \
                  gv_gearshift gv_lockdet gv_regs gv_release gv_search gv_seq gv_share gv_watchdog gv_logic
 LOGIC_SOURCES := $(LOGIC_MODULES:%=rtl/%.sv)
 LOGIC_BUILD := build/logic
@@ -37,6 +37,10 @@ $(LOGIC_BUILD)/tb_gv_loop.vvp: $(RTL_SOURCES) tests/rtl/tb_gv_loop.sv
 	mkdir -p $(LOGIC_BUILD)
 	iverilog -g2012 -Wall -o $@ $(RTL_SOURCES) tests/rtl/tb_gv_loop.sv
 
+$(LOGIC_BUILD)/tb_gv_freq.vvp: rtl/gv_freq.sv rtl/gv_freq_window.sv tests/rtl/tb_gv_freq.sv
+	mkdir -p $(LOGIC_BUILD)
+	iverilog -g2012 -Wall -s tb_gv_freq -o $@ rtl/gv_freq.sv rtl/gv_freq_window.sv tests/rtl/tb_gv_freq.sv
+
 $(LOGIC_BUILD)/tb_gv_logic.vvp: $(LOGIC_SOURCES) tests/rtl/tb_plant.sv tests/rtl/tb_gv_logic.sv
 	mkdir -p $(LOGIC_BUILD)
 	iverilog -g2012 -Wall -s tb_gv_logic -o $@ $(LOGIC_SOURCES) tests/rtl/tb_plant.sv tests/rtl/tb_gv_logic.sv
@@ -46,7 +50,8 @@ $(LOGIC_BUILD)/tb_gv_logic_reset.vvp: $(LOGIC_SOURCES) tests/rtl/tb_gv_logic_res
 	iverilog -g2012 -Wall -s tb_gv_logic_reset -o $@ $(LOGIC_SOURCES) tests/rtl/tb_gv_logic_reset.sv
 
 # each testbench ends in $$fatal, so a non-zero exit, on a failed check
-rtl-test: $(LOGIC_BUILD)/tb_gv_loop.vvp $(LOGIC_BUILD)/tb_gv_logic.vvp $(LOGIC_BUILD)/tb_gv_logic_reset.vvp
+rtl-test: $(LOGIC_BUILD)/tb_gv_loop.vvp $(LOGIC_BUILD)/tb_gv_freq.vvp $(LOGIC_BUILD)/tb_gv_logic.vvp $(LOGIC_BUILD)/tb_gv_logic_reset.vvp
 	vvp -n $(LOGIC_BUILD)/tb_gv_loop.vvp
+	vvp -n $(LOGIC_BUILD)/tb_gv_freq.vvp
 	vvp -n $(LOGIC_BUILD)/tb_gv_logic.vvp
 	vvp -n $(LOGIC_BUILD)/tb_gv_logic_reset.vvp

@@ -24,9 +24,6 @@ module gv_freq #(
 );
 
   localparam int STATES      = 2 * WIDTH;
-  localparam int WINDOW_BITS = $clog2(WINDOW);
-  localparam int SUM_BITS    = 16 + WINDOW_BITS;
-  localparam int HALF_SUM    = $clog2(WINDOW / 2 + 1) + 1;
 
   // SAMPLING
   // The code changes one bit per d2 edge, so a sample caught mid-change reads the old or the new value.
@@ -83,60 +80,94 @@ module gv_freq #(
                      : word_wide[15:0];
   assign word_railed = (word_next == 16'h0000) || (word_next == 16'hFFFF);
 
-  // HAND-OVER WINDOW
+  // HAND-OVER WINDOWS
   // The average word over a window in which the phase neither wandered nor drifted holds the frequency
   // to within the phase resolution of the window, far finer than a single word under the dither.
-  logic [WINDOW_BITS-1:0]    window_cycles;
-  logic [SUM_BITS-1:0]       word_sum;
-  logic [SUM_BITS-1:0]       word_sum_next;
-  logic signed [11:0]        phase_start;
-  logic signed [12:0]        deviation;
-  logic signed [HALF_SUM-1:0] first_sum;
-  logic signed [HALF_SUM-1:0] second_sum;
-  logic signed [HALF_SUM:0]   drift;
-  logic signed [HALF_SUM:0]   drift_limit;
-  logic                      wandered;
-  logic                      window_end;
+  // Where the target lies near one of the word's levels (one a count of phase), the phase crosses that
+  // level's count slowly and sits still on it meanwhile; a window that holds part of the crossing and the
+  // dither after it fails the slope check. The slewing window opens again at every step of the phase that
+  // does not reverse the step before it, so that one window starts where the dither starts; the first
+  // window to pass hands over.
+  logic                      step_up;
+  logic                      step_down;
+  logic                      last_up;     // direction of the last step; neither before the first
+  logic                      last_down;
+  logic                      onward;      // a first step, or a step on in the last step's direction
+  logic                      window_run;
+  logic                      steady_passed;
+  logic                      slewing_passed;
+  logic [15:0]               steady_mean;
+  logic [15:0]               slewing_mean;
   logic [$clog2(RAIL_CYCLES+1)-1:0] rail_cycles;
 
-  assign deviation     = 13'(phase_next) - 13'(phase_start);
-  assign wandered      = (deviation > 13'(SPAN)) || (deviation < -13'(SPAN));
-  assign window_end    = window_cycles == WINDOW_BITS'(WINDOW - 1);
-  assign word_sum_next = word_sum + SUM_BITS'(word_next);
-  assign drift         = (HALF_SUM+1)'(second_sum + HALF_SUM'(deviation))
-                       - (HALF_SUM+1)'(first_sum);
-  assign drift_limit   = (HALF_SUM+1)'(SLOPE * half);
+  assign step_up    = phase_next > phase;
+  assign step_down  = phase_next < phase;
+  assign onward     = (step_up && !last_down) || (step_down && !last_up);
+  assign window_run = run && !settled;
+
+  gv_freq_window #(
+    .WINDOW (WINDOW),
+    .SPAN   (SPAN),
+    .SLOPE  (SLOPE)
+  ) steady (
+    .clock   (clock),
+    .reset_n (reset_n),
+    .clear   (load),
+    .run     (window_run),
+    .restart (1'b0),
+    .half    (half),
+    .phase   (phase_next),
+    .word    (word_next),
+    .passed  (steady_passed),
+    .mean    (steady_mean)
+  );
+
+  gv_freq_window #(
+    .WINDOW (WINDOW),
+    .SPAN   (SPAN),
+    .SLOPE  (SLOPE)
+  ) slewing (
+    .clock   (clock),
+    .reset_n (reset_n),
+    .clear   (load),
+    .run     (window_run),
+    .restart (onward),
+    .half    (half),
+    .phase   (phase_next),
+    .word    (word_next),
+    .passed  (slewing_passed),
+    .mean    (slewing_mean)
+  );
 
   always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n) begin
-      phase         <= 12'sd0;
-      base          <= 16'h8000;
-      word          <= 16'h8000;
-      settled       <= 1'b0;
-      railed        <= 1'b0;
-      railed_high   <= 1'b0;
-      rail_cycles   <= '0;
-      window_cycles <= '0;
-      word_sum      <= '0;
-      phase_start   <= 12'sd0;
-      first_sum     <= '0;
-      second_sum    <= '0;
+      phase       <= 12'sd0;
+      base        <= 16'h8000;
+      word        <= 16'h8000;
+      settled     <= 1'b0;
+      railed      <= 1'b0;
+      railed_high <= 1'b0;
+      rail_cycles <= '0;
+      last_up     <= 1'b0;
+      last_down   <= 1'b0;
     end else if (load) begin
-      phase         <= 12'sd0;
-      base          <= load_value;
-      word          <= load_value;
-      settled       <= 1'b0;
-      railed        <= 1'b0;
-      railed_high   <= 1'b0;
-      rail_cycles   <= '0;
-      window_cycles <= '0;
-      word_sum      <= '0;
-      phase_start   <= 12'sd0;
-      first_sum     <= '0;
-      second_sum    <= '0;
-    end else if (run && !settled) begin
+      phase       <= 12'sd0;
+      base        <= load_value;
+      word        <= load_value;
+      settled     <= 1'b0;
+      railed      <= 1'b0;
+      railed_high <= 1'b0;
+      rail_cycles <= '0;
+      last_up     <= 1'b0;
+      last_down   <= 1'b0;
+    end else if (window_run) begin
       phase <= phase_next;
       word  <= word_next;
+
+      if (step_up || step_down) begin
+        last_up   <= step_up;
+        last_down <= step_down;
+      end
 
       if (!word_railed) begin
         rail_cycles <= '0;
@@ -147,27 +178,12 @@ module gv_freq #(
         rail_cycles <= rail_cycles + 1'b1;
       end
 
-      if (wandered) begin
-        window_cycles <= '0;
-        word_sum      <= '0;
-        phase_start   <= phase_next;
-        first_sum     <= '0;
-        second_sum    <= '0;
-      end else if (window_end) begin
-        window_cycles <= '0;
-        word_sum      <= '0;
-        phase_start   <= phase_next;
-        first_sum     <= '0;
-        second_sum    <= '0;
-        if ((drift <= drift_limit) && (drift >= -drift_limit)) begin
-          settled <= 1'b1;
-          word    <= word_sum_next[SUM_BITS-1:WINDOW_BITS];
-        end
-      end else begin
-        window_cycles <= window_cycles + 1'b1;
-        word_sum      <= word_sum_next;
-        if (window_cycles < WINDOW_BITS'(WINDOW / 2)) first_sum  <= first_sum + HALF_SUM'(deviation);
-        else                                          second_sum <= second_sum + HALF_SUM'(deviation);
+      if (steady_passed) begin
+        settled <= 1'b1;
+        word    <= steady_mean;
+      end else if (slewing_passed) begin
+        settled <= 1'b1;
+        word    <= slewing_mean;
       end
     end
   end

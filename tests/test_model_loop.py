@@ -383,3 +383,53 @@ def test_drift_path_holds_and_leaks_in_lock():
     model.plant.decide = lambda error: 0
     model.bang_bang("WIDE")
     assert model.rate == 0
+
+
+# FREQ'S HAND-OVER WINDOWS
+
+def scripted_freq(phases, n=8):
+    """frequency_loop on a scripted counted phase (one entry a cycle); the cycles it ran, its result and the
+    accumulator it handed over."""
+    model = loop_at(0.0, n=n)
+    model.acc = loop.MID_WORD << loop.ACC_SHIFT
+    counts = iter(np.diff(np.concatenate([[0], phases])) + n // 2)
+    ran = []
+    model.d2_count = lambda: (ran.append(1), int(next(counts)))[1]
+    model.step_dac = lambda dac: None
+    settled = model.frequency_loop()
+    return len(ran), settled, model.acc
+
+
+def still_start(still, pattern, cycles=1024):
+    """Phase 0 for `still` cycles, then the pattern over and over."""
+    return np.array([0] * still + (pattern * cycles)[:cycles - still])
+
+
+def test_still_start_hands_over_from_the_slewing_window():
+    # a count that sits still for 150 cycles, then a dither with a third of the cycles one count down
+    phases = still_start(150, [-1, -1, 0, 0, 0, 0])
+    first, second = phases[:256].sum(), phases[256:512].sum()
+    assert abs(second - first) > loop.FREQ_SLOPE * 8 // 2    # the steady window fails at its end
+    ran, settled, acc = scripted_freq(phases)
+    # the slewing window opens at the first step (cycle 151) and ends 512 cycles on
+    assert settled and ran == 151 + loop.FREQ_WINDOW
+    words = (loop.MID_WORD << loop.ACC_SHIFT) - phases[151:ran] * loop.FREQ_GAIN
+    assert len(words) == loop.FREQ_WINDOW and acc == words.sum() // loop.FREQ_WINDOW
+    assert acc >> loop.ACC_SHIFT == 512 + 256 // 3
+
+
+def test_short_still_start_hands_over_from_the_steady_window():
+    # still for 20 cycles: the steady window at the entry passes at its end with the still cycles in its mean
+    phases = still_start(20, [-1, -1, 0, 0, 0, 0])
+    ran, settled, acc = scripted_freq(phases)
+    words = (loop.MID_WORD << loop.ACC_SHIFT) - phases[:loop.FREQ_WINDOW] * loop.FREQ_GAIN
+    assert settled and ran == loop.FREQ_WINDOW and acc == words.sum() // loop.FREQ_WINDOW
+
+
+def test_slewing_window_opens_again_on_a_step_onwards_only():
+    # dither about 0 / -1 from cycle 11, then a step on to -2 at cycle 301 and a dither about -1 / -2: the
+    # steady window wanders there and the slewing one opens there, so both end at 813; a reversing step opens
+    # neither
+    phases = np.concatenate([still_start(10, [-1, -1, 0, 0, 0, 0], 300), still_start(0, [-2, -1, -1, -1], 724)])
+    ran, settled, _ = scripted_freq(phases)
+    assert settled and ran == 300 + 1 + loop.FREQ_WINDOW
