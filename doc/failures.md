@@ -994,3 +994,32 @@ and stand in `signoff/pending` or in the README's results where they touch a row
   on one count for 100 to 300 cycles before it dithers, then steps two counts from the window's start (a restart)
   or the half-window slope check fails at cycle 512. And N = 10 at ss_hot keeps 1 of 1000 at 37.54 us (NARROW
   768 cycles).
+  Mended in the logic and the model (`rtl/gv_freq.sv`, `rtl/gv_freq_window.sv`, `model/loop.py` `HandOver`).
+  Cause: in those starts the counted phase sits still on the count of a level whose frequency lies close to the target.
+  When FREQ enters, the ring's d2 phase lies anywhere within count 0. If the target is near level 512, the phase
+  crosses the rest of that count at the small error of that level (113 to 155 cycles in starts 84, 94, 270 and 383)
+  before it dithers between 0 and -1. The window that opened at the entry then holds the still part and the dither.
+  The still part is a real error of its mean word, about (still cycles / 512) of one level. Its slope check fails
+  by 1 to 3 (drift -33 to -35 against 32), so the second window hands over at 1024. A still start of t cycles fails
+  only when t times the dither's duty passes SLOPE N/2, which needs a level spacing below about 1 / (N/2 x 32):
+  7700 ppm at ss_hot, N = 8, against 8000 or more elsewhere. Fix: a second window runs beside the first and
+  uses the same span and slope tests. It also opens again at every step of the counted phase that does not
+  reverse the step before it (the first step, or the phase moving on). One window therefore starts where the
+  dither starts. The first window to pass hands over. The window that opens at the entry is unchanged, so FREQ
+  never takes longer than before. The testbench `tests/rtl/tb_gv_freq.sv` runs a still start of 202 cycles
+  (target 560, 7.8 ppm a word LSB): it hands over at 714 with the target's word, where the logic before took 1024.
+  The model's tests run scripted phases. 1000 seeded starts on this tree's tables (t4b_tables, copied to
+  /work/runs/t4c_tables_CORNER; model, schematic fits; `bench/model.py --reuse --starts 1000 --lock-only`,
+  commit 2dcdefa against the working tree of t4-freq), worst / 99th percentile / over 37.5 us, N = 8, 10, 12:
+  ss_hot 38.18 / 33.38 / 4 -> 36.06 / 32.43 / 0, 37.54 / 32.42 / 1 (unchanged), 32.42 / 29.86 / 0 (unchanged);
+  tt 30.50 / 29.22 / 0, 32.42 / 27.94 / 0, 32.42 / 28.58 / 0, unchanged; ff_cold 34.34 / 31.78 / 0,
+  32.42 / 28.58 / 0, 29.22 / 28.58 / 0, unchanged. The change moved only the four starts at ss_hot, N = 8
+  (38.18, 37.54 ×3 -> 30.86, 31.06, 30.66, 28.12 us). The median is 27.30 us everywhere, 27.94 at ff_cold, N = 8.
+  Tried, not taken: one window that opens again at the phase's first step. At ss_hot, N = 8 that cost every start
+  the first step's wait (median 27.30 -> 28.88 us, 945 of 1000 FREQ stays over 512). One start took a second
+  window past FREQ's timeout and had to retry (58.16 us). Dither or a level offset does not shorten a crossing:
+  the phase crosses a count at the mean error of the level either way.
+  Open: (1) the phase also crosses a whole count slowly after a first quick step (the target just past level
+  768). No window may hold that crossing: its mean would be one count off, 488 ppm at N = 8. FREQ there takes
+  823 to 950 cycles in 14 of 1000 starts at ss_hot, N = 8 (worst 36.06 us). (2) ss_hot, N = 10: start 373 still
+  takes 37.54 us, all of it in NARROW (768 cycles), outside FREQ.
