@@ -433,8 +433,16 @@ that run's tables. T5 to T7 concern the drawn core and stand open until it is dr
    * - T4
      - Lock time has no margin at ss_hot: the worst of 100 starts 38.2 µs, one of 1000 at 40.1 µs.
      - serious
-     - See ``doc/failures.md`` (loop model).
-     - Model ``lock_us`` in CI; 1000 seeded starts by hand. Pending where missed (``review_t4_lock_margin``).
+     - Where the time went at ss_hot: NARROW's lock windows failed on the ones count, the bias line's sag
+       drifting the ring 0.45 ppm a cycle against a narrow integral of 3.4 ppm a step; and FREQ's first hand-over
+       window opening while the counted phase sat still on a count. Fixed in the logic and the model: a drift
+       path in the filter (a third integrator from the bias opening through NARROW, holding and leaking in
+       LOCKED) and a second hand-over window in FREQ that opens again at each onward step of the counted
+       phase. The lock detector and the register set are as they were; the CI bench runs 300 starts.
+     - 1000 seeded starts by hand on the model bench's tables (``doc/failures.md``): worst 36.06 µs or less at
+       every corner and N but ss_hot, N = 10 (37.54 µs, one start, 768 cycles in NARROW); logic case
+       ``drift_tracked``, ``tests/rtl/tb_gv_freq.sv``, ``tests/test_model_loop.py``. Pending
+       (``review_t4_lock_margin``).
    * - T5
      - The quadrature margin is a draw of 16 seeds that every netlist change redraws.
      - serious
