@@ -180,8 +180,10 @@ applies each to a copy and expects the named item to fail):
 
 The logic runs on ref_clk, except the free-running Gray counter, the proportional window and the watchdog, which
 run on the divided oscillator clock d2. After enable the sequencer goes START, SEARCH (binary band search by
-frequency count), FREQ (a counter loop on the integral word, which hands over the word's mean over 512 cycles
-in which the counted phase held within a count), ALIGN (ring and dividers held and released on a
+frequency count), FREQ (a counter loop on the integral word, which hands over the word's mean over a window of 512 cycles
+in which the counted phase held within a count; a second window beside the first opens again at each onward step
+of the counted phase, so that a start in which the phase sat still on a count hands over without waiting a whole
+second window), ALIGN (ring and dividers held and released on a
 reference edge), WIDE (a proportional-only pull-in, then the wide gear), NARROW and LOCKED. Every state has a
 timeout; expiry gives one retry from SEARCH and then CAL_FAIL. The `bias_fast` line, a flop of its own (reset 1),
 bypasses the oscillator's bias filter: it is set in OFF, START, SEARCH and RELOCK and on FREQ's band step, and
@@ -191,7 +193,9 @@ over to NARROW only after the opening and two windows of 6 sign changes after it
 opening it does not time out. A loss of reference and its return leave `bias_fast` as it is; an opening still due
 then waits for the WIDE that follows holdover. A word railed in FREQ first moves the band one
 step towards the rail and restarts FREQ, since a band step can be wider than the fine range at a segment
-boundary of the bank; a second rail counts as a timeout. The lock detector judges the last two windows of 128
+boundary of the bank; a second rail counts as a timeout. The filter's drift path, a third integrator, follows a slow ramp of the ring (the bias line's sag after
+the opening) from the opening through NARROW, so that the narrow integral's ones stay balanced at every corner; in
+LOCKED it learns no more and leaks to zero. The lock detector judges the last two windows of 128
 cycles at the end of every window (ones 64 ± 16 in each, the word at least 16 LSB from a rail, the d2 count over
 both within 128 N ± 1). A divider change acts only through RELOCK, and every entry to SEARCH first puts the
 clock mux on bypass and gates the phases. Loss of reference is flagged by the watchdog after three missing
@@ -201,8 +205,9 @@ releases the ring and div2 33.6 to 59.0 ns after the last reference edge (schema
 `bench/ref_watch.sp` at tt, ss_hot and ff_cold in CI); the logic bench runs that case at the shortest and longest
 widths that the deck measures.
 
-Synthesised to kit cells (`make rtl`, typical Liberty): 3759 cells and 63 542 µm² for `gv_logic`, with 659 flops
-and one clock gate; 310 cells and 4 541 µm² for `gv_loop`. It has not been through the kit's OpenROAD flow yet.
+Synthesised to kit cells (`make rtl`, typical Liberty, this tree): 4643 cells and 76 136 µm² for `gv_logic`, with
+747 flops; 458 cells and 6 751 µm² for `gv_loop`. `make power` states 3.44 mW for the whole `gv_logic` locked at
+N = 12. It has not been through the kit's OpenROAD flow yet.
 
 The register port is APB on ref_clk (paddr[5:0], 32-bit data, pready always high). A write to a read-only
 register, an address that is not word-aligned, or nsel = 3 is refused with pslverr and changes nothing. Reads
