@@ -206,7 +206,7 @@ releases the ring and div2 33.6 to 59.0 ns after the last reference edge (schema
 widths that the deck measures.
 
 Synthesised to kit cells (`make rtl`, typical Liberty, this tree): 4643 cells and 76 136 µm² for `gv_logic`, with
-747 flops; 458 cells and 6 751 µm² for `gv_loop`. `make power` states 3.44 mW for the whole `gv_logic` locked at
+747 flops and one clock gate; 458 cells and 6 751 µm² for `gv_loop`. `make power` states 3.44 mW for the whole `gv_logic` locked at
 N = 12. It has not been through the kit's OpenROAD flow yet.
 
 The register port is APB on ref_clk (paddr[5:0], 32-bit data, pready always high). A write to a read-only
