@@ -642,6 +642,45 @@ and stand in `signoff/pending` or in the README's results where they touch a row
   `closed_klu_lost_cpu_s`, `sparse_runs`). A stop on the time step no longer reruns only the closed run at 32 ps:
   it moves the corner's loop runs to 32 ps, runs the plan's open runs again at that step (more codes if they no
   longer bracket the target) and presets the closed run from them.
+- The cause of the KLU stop (T2), found and not yet mended in this tree. Plain trapezoidal integration of stiff
+  nodes at the loop deck's 25 to 33 ps steps: on the CI closed deck of 862f25c (cut at 642 ns, every node saved),
+  50 to 700 ps after each reference edge ck alternated by ±15 mV and the mutex's stack node xa by ±25 mV at every
+  time point, falling by 0.87 a step, with the kit devices' gate-resistance nodes ringing likewise across the
+  detector, the proportional unit and the one-shot (a mode of about 1 ps: trap's factor a step,
+  (1 + λh/2) / (1 − λh/2), is −0.87 at λh = −29). The error test lets it pass; at the near tie the mutex's
+  regeneration started inside it. No node of the mutex or its filter lacks capacitance, and the logic's bridges
+  meet the analog side only at wired nodes (12, 6 and 8 fF) and kit gate inputs. `bench/bbpd_tie.sp` (a hand
+  bench, not in the configuration) bisects the fb edge onto the mutex's own tie at the loop deck's solver and
+  step: ringing 20.5 mV with plain trap, 3.4 with gear, 4.4 with trap damped by xmu 0.4, 0.0006 at a 1 ps step;
+  the tie −8.8, −9.5 and −0.45 ps from the 1 ps run's (tt, schematic). It does not stop in any of them: the stop
+  needs the loop's own trajectory. Tried in both loop decks (`signoff sim` of the loop bench, schematic):
+  - trap with xmu 0.4 at tt: no SPARSE rerun, but phase_ps 10.7 and step_error_pct 26.9, over the row's 20 (the
+    deck's error moved up to 8.7 ps a cycle once settled);
+  - gear at tt: no SPARSE rerun, phase_ps 3.10, start_ps 47.7, step_error_pct 11.75, pull_in_ratio 0.86, closed
+    run 1593 CPU s (loop 2793) against trap's 1704 with the rerun; gear's cut deck took 573 CPU s against trap's
+    352 to the stop, and the ring ran 0.29 % slower at the same code than with trap, 0.27 % faster with xmu 0.4;
+  - gear with the fit of T9 below at ss_hot: step_error_pct 19.33 against the row's 20, pull-in 1.65 ps a cycle
+    on transistors (2.77 with trap), start_ps 46.7 (37.3), closed run 1367 CPU s (1002).
+  Not taken: gear moves the transistor loop's pull-in by a factor 1.7 at tt and 0.6 at ss_hot and the ring by
+  0.29 %, so the deck's figures at its 33 ps step depend on the integration by more than the rows' margins; the
+  deck's own accuracy (T9's time grid below) comes first. The SPARSE guard stays.
+- The loop gain of T9, found in measurement, not in the unit. The closed run of the CI run of 862f25c at ss_hot,
+  read as the phase that the ring gains over each reference period, has the unit at 158 ppm (153 without the cycle
+  after each change of q) against 167 from the static run: no kick and no extra gain. Three measurement errors
+  made most of the gap: (1) the open runs read the held codes over 23 periods inside two reference periods while
+  the dividers load the ring once a reference period, 17 ppm low, so the model's preset ran 17 ppm slow;
+  (2) the fit's fine runs read each code over an odd or even count of periods, which div2's load makes differ by
+  1.2 to 1.5 ps, scattering the slope from 61 to 169 ppm a code (the "open runs' fine slope 1.45 times the fit's");
+  (3) the static step read 20 ns states from 4 ns after each change. The fourth is the deck's time grid: the
+  logic's events re-phase ngspice's time points against the edges, so the detector's error moves about 4 ps with
+  the grid during the pull-in; a receiver deck at ss_hot read its delay over a span of 3.9 ps at a 33 ps step
+  with trtol 7, 0.40 ps with trtol 1 and 0.02 ps at a 4 ps step, and the closed run at trtol 1 ran its ring about
+  470 ppm faster than at trtol 7. Tried on a branch (fit from a run that drives the unit with q and the window as
+  the loop does, frequencies over even counts of periods, open runs over whole reference periods): at ss_hot
+  step_error_pct 11.57 (14.41) and pull_in_ratio 1.19 (1.24) with trap; but the model bench at tt on that fit
+  read bw_mhz 1.93 / 2.38 / 2.74 at N = 8 / 10 / 12, over the bandwidth row's 2 MHz (1.51 / 1.31 / 1.21 on this
+  tree), and rj_ps 2.80 against 7.86: not taken. Open: the loop deck at a step and tolerance at which its edge
+  times hold within a fraction of a ps, then the fit's changes again with the bandwidth judged at every corner.
 - One transistor loop run a corner (design review T1): the agree bench ran the same search, window and deck as the
   loop bench and 45 of its 80 closed cycles. The loop bench now fits the lock band (DAC, fine curve about the
   held codes, proportional step, detector threshold) beside its closed run and runs the model from the closed
