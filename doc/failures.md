@@ -659,10 +659,9 @@ and stand in `signoff/pending` or in the README's results where they touch a row
   - gear at tt: no SPARSE rerun, phase_ps 3.10, start_ps 47.7, step_error_pct 11.75, pull_in_ratio 0.86, closed
     run 1593 CPU s (loop 2793) against trap's 1704 with the rerun; gear's cut deck took 573 CPU s against trap's
     352 to the stop, and the ring ran 0.29 % slower at the same code than with trap, 0.27 % faster with xmu 0.4;
-  - gear with the fit of T9 below at ss_hot: step_error_pct 19.33 against the row's 20, pull-in 1.65 ps a cycle
-    on transistors (2.77 with trap), start_ps 46.7 (37.3), closed run 1367 CPU s (1002).
-  Not taken: gear moves the transistor loop's pull-in by a factor 1.7 at tt and 0.6 at ss_hot and the ring by
-  0.29 %, so the deck's figures at its 33 ps step depend on the integration by more than the rows' margins; the
+  - gear with the fit and open-run changes of T9 below at ss_hot: step_error_pct 19.33 against the row's 20,
+    pull-in 1.65 ps a cycle on transistors (2.77 with trap alone), start_ps 46.7 (37.3), closed run 1367 CPU s (1002).
+  Not taken: gear moves the transistor loop's pull-in by a factor 1.7 at tt and the ring by 0.29 %, so the deck's figures at its 33 ps step depend on the integration by more than the rows' margins; the
   deck's own accuracy (T9's time grid below) comes first. The SPARSE guard stays.
 - The loop gain of T9, found in measurement, not in the unit. The closed run of the CI run of 862f25c at ss_hot,
   read as the phase that the ring gains over each reference period, has the unit at 158 ppm (153 without the cycle
