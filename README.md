@@ -159,13 +159,13 @@ design against the specification's rows; its last line is the verdict, and only 
 | `make power` | power of the whole logic locked at N = 12, OpenSTA at the typical Liberty |
 | `make kick` | the proportional unit's phase kick at each change of q and its static step (`KICK_CORNERS=`, `KICK_BANDS=`; outside CI) |
 | `make loop-review` | the loop at preset errors 0 and ±40 ppm and both signs of start error (outside CI) |
-| `make signoff` | `signoff run signoff/gelvane.toml`, every check |
+| `make signoff` | `signoff run signoff/gelvane.toml`, every check, with three quarters of the cores as signoff's jobs and the rest as a pool of tokens for the benches' further ngspice runs, so that no more ngspice run at once than there are cores |
 
 `make bringup` and `make datasheet` are not built yet and stand in `signoff/pending`. The crossing runs are hand
 runs (`bench/hand/run.sh CORNER DECK FOLDER`), recorded in `doc/crossings.md`. The band bench is in the
 sign-off configuration and also runs by hand (`python3 bench/band.py --hand CORNER`, `--full` for the sweep of
 every band that `make bands` runs). On a fresh machine `make test` and `make loop` do all the set-up: they install the Python packages of `requirements.txt` into `build/venv` and build the logic first.
-`.ci/run` runs `make test` and then `signoff run`.
+`.ci/run` runs `make test` and then `signoff run` as `make signoff` sets it up.
 
 Planted faults (`tests/faults/`, each a patch whose first lines say it is a deliberate test bug; `signoff run`
 applies each to a copy and expects the named item to fail):
