@@ -33,17 +33,17 @@ rtl-power: $(LOGIC_BUILD)/gv_logic.v flow/power.tcl
 	sta -no_init -no_splash -exit flow/power.tcl | grep '^logic_power_mw = '
 
 # TESTBENCHES
-$(LOGIC_BUILD)/tb_gv_loop.vvp: $(RTL_SOURCES) tests/rtl/tb_gv_loop.sv
+$(LOGIC_BUILD)/tb_gv_loop.vvp: $(RTL_SOURCES) tests/rtl/tb_gv_loop.sv tests/rtl/check.svh
 	mkdir -p $(LOGIC_BUILD)
-	iverilog -g2012 -Wall -o $@ $(RTL_SOURCES) tests/rtl/tb_gv_loop.sv
+	iverilog -g2012 -Wall -I tests/rtl -o $@ $(RTL_SOURCES) tests/rtl/tb_gv_loop.sv
 
-$(LOGIC_BUILD)/tb_gv_freq.vvp: rtl/gv_freq.sv rtl/gv_freq_window.sv tests/rtl/tb_gv_freq.sv
+$(LOGIC_BUILD)/tb_gv_freq.vvp: rtl/gv_freq.sv rtl/gv_freq_window.sv tests/rtl/tb_gv_freq.sv tests/rtl/check.svh
 	mkdir -p $(LOGIC_BUILD)
-	iverilog -g2012 -Wall -s tb_gv_freq -o $@ rtl/gv_freq.sv rtl/gv_freq_window.sv tests/rtl/tb_gv_freq.sv
+	iverilog -g2012 -Wall -I tests/rtl -s tb_gv_freq -o $@ rtl/gv_freq.sv rtl/gv_freq_window.sv tests/rtl/tb_gv_freq.sv
 
-$(LOGIC_BUILD)/tb_gv_logic.vvp: $(LOGIC_SOURCES) tests/rtl/tb_plant.sv tests/rtl/tb_gv_logic.sv
+$(LOGIC_BUILD)/tb_gv_logic.vvp: $(LOGIC_SOURCES) tests/rtl/tb_plant.sv tests/rtl/tb_gv_logic.sv tests/rtl/check.svh
 	mkdir -p $(LOGIC_BUILD)
-	iverilog -g2012 -Wall -s tb_gv_logic -o $@ $(LOGIC_SOURCES) tests/rtl/tb_plant.sv tests/rtl/tb_gv_logic.sv
+	iverilog -g2012 -Wall -I tests/rtl -s tb_gv_logic -o $@ $(LOGIC_SOURCES) tests/rtl/tb_plant.sv tests/rtl/tb_gv_logic.sv
 
 $(LOGIC_BUILD)/tb_gv_logic_reset.vvp: $(LOGIC_SOURCES) tests/rtl/tb_gv_logic_reset.sv
 	mkdir -p $(LOGIC_BUILD)

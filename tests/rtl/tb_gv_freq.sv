@@ -34,14 +34,7 @@ module tb_gv_freq;
     .RAIL_CYCLES (64)
   ) dut (.*);
 
-  task automatic check(input string name, input bit condition);
-    if (condition) begin
-      passed++;
-    end else begin
-      failed++;
-      $display("FAIL %s at %0t ps", name, $time);
-    end
-  endtask
+  `include "check.svh"
 
   function automatic logic [11:0] johnson(input int state);
     int s;

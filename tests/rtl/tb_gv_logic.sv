@@ -46,14 +46,7 @@ module tb_gv_logic;
   int passed;
   int failed;
 
-  task automatic check(input string name, input bit condition);
-    if (condition) begin
-      passed++;
-    end else begin
-      failed++;
-      $display("FAIL %s at %0t ps", name, $time);
-    end
-  endtask
+  `include "check.svh"
 
   // REFERENCE
   real ref_period  = 20000.0;

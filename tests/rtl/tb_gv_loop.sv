@@ -26,14 +26,7 @@ module tb_gv_loop;
   gv_loop dut (.*);
 
   // CHECK BOOKKEEPING
-  task automatic check(input string name, input bit condition);
-    if (condition) begin
-      passed++;
-    end else begin
-      failed++;
-      $display("FAIL %s at %0t ps", name, $time);
-    end
-  endtask
+  `include "check.svh"
 
   function automatic logic [6:0] add_carry(input logic [6:0] coarse, input logic carry);
     return (coarse == 7'h7F) ? 7'h7F : coarse + {6'd0, carry};
