@@ -661,6 +661,7 @@ and stand in `signoff/pending` or in the README's results where they touch a row
     352 to the stop, and the ring ran 0.29 % slower at the same code than with trap, 0.27 % faster with xmu 0.4;
   - gear with the fit and open-run changes of T9 below at ss_hot: step_error_pct 19.33 against the row's 20,
     pull-in 1.65 ps a cycle on transistors (2.77 with trap alone), start_ps 46.7 (37.3), closed run 1367 CPU s (1002).
+    At tt the same pair read step_error_pct 47.2 (pull_in_ratio 1.67), far over the row.
   Not taken: gear moves the transistor loop's pull-in by a factor 1.7 at tt and the ring by 0.29 %, so the deck's figures at its 33 ps step depend on the integration by more than the rows' margins; the
   deck's own accuracy (T9's time grid below) comes first. The SPARSE guard stays.
 - The loop gain of T9, found in measurement, not in the unit. The closed run of the CI run of 862f25c at ss_hot,
