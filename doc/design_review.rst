@@ -377,7 +377,9 @@ are schematic unless they say model.
        ``settled_cycles``, the cycle from which its settling test passes (42 to 58 in the runs below).
      - ``doc/corners.md``: the loop at N = 8, 10 and 12 at tt and at ss, 1.14 V, −40 °C, every row met
        (schematic, tree of ce51941 to 802d18d). ``make corners`` runs every N at tt, ss_hot, ff_cold and the
-       crossing; not yet run whole: ss_hot and ff_cold at N = 8 and 10 pending (``review_r11_every_n``).
+       crossing; not yet run whole on one tree. ss_hot and ff_cold at N = 8 and 10 ran first on 417d14d: each
+       settled with every lock row met, and agreement missed at ss_hot, N = 10 (25.19 %, T9). Pending
+       (``review_r11_every_n``).
 
 Review of the bias path and agreement
 -------------------------------------
@@ -412,14 +414,19 @@ that run's tables. T5 to T7 concern the drawn core and stand open until it is dr
      - At tt the closed run stops in KLU at 636 ns and runs whole again in SPARSE; a retry at 32 ps reran the
        closed run alone, whose preset came from open runs at 33 ps.
      - serious
-     - Not mended: the stop lies at the detector's mutex regenerating from a near tie (ref_clk and fb 1.2 ps
-       apart), and only changes that move the trajectory (bridge timing, step) avoid it (``doc/failures.md``).
+     - Cause found, not mended: trapezoidal integration leaves the stiff nodes of the detector (and the kit
+       devices' gate-resistance nodes) ringing from step to step at the deck's 25 to 33 ps, and the mutex's
+       regeneration from a near tie started inside that ringing. Gear in the loop decks ran through at tt
+       (step_error_pct 11.75) but moves the transistor loop's pull-in 1.7 times and the ring 0.29 %, and costs
+       1.5 times the CPU; trap damped with xmu 0.4 missed agreement (26.9 %); neither is taken until the deck's
+       accuracy at its step is settled (T9, ``doc/failures.md``).
        The SPARSE guard stays and is printed (``closed_sparse``, ``closed_klu_lost_cpu_s``, ``sparse_runs``); a
        stop on the time step moves every later loop run of the corner to 32 ps, runs the plan's open runs again
        at that step and presets the closed run from them.
-     - ``tests/test_measure.py`` (a stop keeps its files, the retry replans first, a second stop fails); in the
-       CI run of 862f25c tt fell back (``closed_sparse`` 1, 423 CPU s lost), ss_hot and ff_cold did not.
-       Pending (``review_t2_klu``).
+     - ``tests/test_measure.py`` (a stop keeps its files, the retry replans first, a second stop fails);
+       ``bench/bbpd_tie.sp`` (hand bench: the mutex bisected onto its tie, ringing 20.5 mV with trap, 3.4 with
+       gear); in the CI run of 862f25c tt fell back (``closed_sparse`` 1, 423 CPU s lost), ss_hot and ff_cold
+       did not. Pending (``review_t2_klu``).
    * - T3
      - The quadrature bench costs 173 CPU s a sample.
      - serious
@@ -468,7 +475,11 @@ that run's tables. T5 to T7 concern the drawn core and stand open until it is dr
    * - T9
      - At ss_hot the transistor loop pulls in 1.24 times faster than the model.
      - serious
-     - Not mended: the loop bench prints both pull-in rates over the first 10 cycles and their ratio at every
-       corner; the model's proportional step still comes from a static block run.
-     - ``loop.pull_in_ratio`` 0.98 / 1.24 / 0.79 at tt, ss_hot and ff_cold (CI run of 862f25c). Pending
-       (``review_t9_loop_gain``).
+     - Not mended. The transistor loop carries no more proportional gain than the fit: in lock its unit steps
+       158 ppm at ss_hot against the static run's 167. Three measurement errors made most of the gap (open runs
+       over 23 periods where the dividers repeat every N, the fit's fine runs over odd and even period counts,
+       the static step's late start) and the deck's edge times move about 4 ps with its 33 ps time grid. The fix
+       of the three, tried on a branch, took ss_hot to 11.6 % but the model bench at tt to 2.74 MHz, over the
+       bandwidth row, and is not in this tree (``doc/failures.md``).
+     - ``loop.pull_in_ratio`` at every corner in CI; 1.30 at ss_hot, N = 10, where agreement reads 25.19 %
+       (``doc/corners.md``). Pending (``review_t9_loop_gain``).
