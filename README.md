@@ -34,19 +34,19 @@ have no bench yet stand in `signoff/pending`.
 
 ### Rows of the specification
 
-The figures below come from the CI run of 862f25c (`.ci/run` on a clean clone with an empty HOME, `signoff run`
+The figures below come from the CI run of 0b9fb3f (`.ci/run` on a clean clone with an empty HOME, `signoff run`
 with every bench at tt, ss_hot and ff_cold, quad's 16 samples at tt; SIGNOFF OPEN, spec 21 of 25, only the four
 flow rows open; faults 3 of 3), unless a cell names another run. Loop, mux, start, quad and band figures are
 schematic (ngspice); model figures are the loop model's, fitted from block runs that the bench made at that corner.
 
 | row | figure | limit | tt | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
-| lock_typical | `loop.phase_ps` | ≤ 20 ps | 3.39 (settled from cycle 42 of 80, band 77) ¹ | | | met |
-| lock_corners | `loop.phase_ps` | ≤ 20 ps | 3.39 ¹ | 2.08 (settled from 39, band 197) ¹ | 7.50 (settled from 42, band 45) ¹ | met |
-| lock_start | `loop.start_ps` | ≥ 30 ps | 34.2 ¹ | 37.6 ¹ | 36.5 ¹ | met |
+| lock_typical | `loop.phase_ps` | ≤ 20 ps | 3.14 (settled from cycle 42 of 80, band 77) ¹ | | | met |
+| lock_corners | `loop.phase_ps` | ≤ 20 ps | 3.14 ¹ | 1.95 (settled from 39, band 197) ¹ | 7.50 (settled from 42, band 45) ¹ | met |
+| lock_start | `loop.start_ps` | ≥ 30 ps | 34.5 ¹ | 37.3 ¹ | 36.5 ¹ | met |
 | lock_count | `loop.count_errors` | 0 | 0 | 0 | 0 | met |
 | lock_sign | `loop.sign_errors` | 0 | 0 | 0 | 0 | met |
-| power | `loop.power_mw` | ≤ 20 mW | 7.35 (logic 2.93 of it, OpenSTA on the whole `gv_logic`) ¹ | (6.29, not a row there) ¹ | (9.32, not a row there) ¹ | met |
+| power | `loop.power_mw` | ≤ 20 mW | 7.86 (logic 3.44 of it, OpenSTA on the whole `gv_logic`) ¹ | (6.81, not a row there) ¹ | (9.83, not a row there) ¹ | met |
 | agreement | `loop.step_error_pct` | ≤ 20 % | 12.4 ³ | 14.4 ³ | 15.7 ³ | met |
 | mux_pulse | `mux.min_pulse_pct` | ≥ 40 % | 45.4 | 43.9 | 47.3 | met |
 | quadrature | `quad.error_deg`, worst of 16 | ≤ 4° | 3.659 (sample 15) | | | met; stretch (≤ 2°) missed by 6 of 16 |
@@ -55,11 +55,11 @@ schematic (ngspice); model figures are the loop model's, fitted from block runs 
 | band_high | `band.high_mhz` | ≥ 600 MHz | 950.6 | 639.1 | 1241.7 | met |
 | band_overlap | `band.overlap_pct` | ≥ 20 % | 56.2 ⁴ | 27.7 (band 15) ⁴ | 72.3 ⁴ | met |
 | band_order | `band.reversals` | 0 | 0 ⁴ | 0 ⁴ | 0 ⁴ | met |
-| lock_time | `model.lock_us`, N = 8 / 10 / 12 | ≤ 40 µs | 29.2 / 32.4 / 27.9 ² | 38.2 / 37.5 / 35.0 ² | 31.8 / 28.6 / 28.6 ² | met |
-| bandwidth | `model.bw_mhz`, N = 8 / 10 / 12 | 0.5 to 2 MHz | 1.55 / 1.32 / 1.23 ² | 1.19 / 0.92 / 1.38 ² | 1.36 / 1.40 / 1.68 ² | met |
-| jitter | `model.rj_ps`, 600 MHz | ≤ 15 ps | 7.63 ² | (3.40, not a row there) ² | (7.79, not a row there) ² | met (stretch ≤ 12 met) |
+| lock_time | `model.lock_us`, N = 8 / 10 / 12 | ≤ 40 µs | 30.5 / 32.4 / 32.4 ² | 34.9 / 35.0 / 32.4 ² | 32.4 / 35.0 / 29.2 ² | met |
+| bandwidth | `model.bw_mhz`, N = 8 / 10 / 12 | 0.5 to 2 MHz | 1.51 / 1.31 / 1.21 ² | 1.18 / 0.93 / 1.38 ² | 1.32 / 1.42 / 1.74 ² | met |
+| jitter | `model.rj_ps`, 600 MHz | ≤ 15 ps | 7.86 ² | (3.37, not a row there) ² | (7.52, not a row there) ² | met (stretch ≤ 12 met) |
 | loss_of_reference | `logic.lor_periods` | ≤ 8 | 5.56 (no corners; the one-shot's longest width) | | | met |
-| logic_bench, logic_cases | `logic.failures`, `logic.cases` | 0, ≥ 10 | 0 of 20 | | | met |
+| logic_bench, logic_cases | `logic.failures`, `logic.cases` | 0, ≥ 10 | 0 of 21 | | | met |
 | logic_reset | `logic.reset_unknowns` | 0 | 0 | | | met |
 | slack rows | | | | | | pending, no flow yet |
 
@@ -67,14 +67,18 @@ schematic (ngspice); model figures are the loop model's, fitted from block runs 
 after the ring's release; the one-shot (ref_watch) is in the top level. The other N and the crossing ss, 1.14 V,
 −40 °C ran outside CI (`doc/corners.md`).
 ² Model bench in the same CI run: the loop model fitted from block runs that the bench made at that corner
-(schematic), with the noise by source and the bias path's figures of that corner; 100 seeded cold starts a
-corner and N, the worst printed.
+(schematic), with the noise by source and the bias path's figures of that corner; 300 seeded cold starts a
+corner and N, the worst printed. 1000 seeded starts by hand on the model bench's tables (design review T4,
+`doc/failures.md`), worst / 99th percentile in µs, N = 8 / 10 / 12: tt 30.50 / 29.22, 32.42 / 27.94, 32.42 /
+28.58; ss_hot 36.06 / 32.43, 37.54 / 32.42, 32.42 / 29.86; ff_cold 34.34 / 31.78, 32.42 / 28.58, 29.22 / 28.58;
+one start of 1000 over 37.5, at ss_hot, N = 10 (pending).
 ³ Loop bench, the same closed run (schematic) from its 42 ps step at a window of 6 d2 cycles, all 80 cycles,
 against the model started from that run's band, preset word and first error, on the fit of the lock band that
 the bench runs beside the closed run (DAC, fine curve about the held codes, proportional step, detector
 threshold), its frequency anchored on the bench's open run nearest the target; the largest difference as a share
 of the step. The pull-in over the first 10 cycles reads 1.89 / 2.77 / 1.54 ps a cycle on transistors against
-1.94 / 2.24 / 1.95 in the model (`pull_in_ratio` 0.98 / 1.24 / 0.79, design review T9, pending).
+1.94 / 2.24 / 1.95 in the model (`pull_in_ratio` 0.98 / 1.24 / 0.79, design review T9, pending; its causes in
+`doc/failures.md`).
 ⁴ From the bank's structure (segment levels, tops and bit weights at both DAC ends); the sweep of every band
 (`make bands`, outside CI) read 55.9 / 26.7 / 72.4 % in the CI run of ea37813, and the structure lies within
 0.22 of a band step of that sweep (band bench runs by `signoff sim`, schematic).
@@ -112,17 +116,22 @@ The shipped windows (3.125, 2.25 and 2.875 d2 cycles for N = 8, 10, 12, with a 5
 refitted on the quiet bias line at three corners (`bench/model.py` SHIPPED, `doc/failures.md`); a window that
 the logic would calibrate from the rate of sign changes of q was tried in the model and not built, since at one
 rate the bandwidth differs two to one between tt and ff_cold. FREQ hands over after 512 cycles, which took a
-start at ss_hot, N = 8, out of CAL_FAIL and costs 5 µs of lock time. CPU in the CI run of 862f25c (each command bench prints its `cpu_s`; tt / ss_hot / ff_cold, against the
-budget of each line): loop 3142 / 2182 / 2548 s with its fit (2700), of which the closed run 1704 / 1096 / 1347
-and the lock band's fit 707 / 696 / 690 beside it; at tt KLU stopped at 636 ns and SPARSE ran the closed run again
-(423 s of it lost, `closed_sparse` 1; design review T2, pending); model 2615 / 2500 / 2678 s (2200, pending);
-band 768 / 647 / 758 s (1000); logic 107 s (200). The quad deck took 26 to 63 CPU s a sample, 716 s for its 16
-(`signoff sim` of the quad bench on the tree of 81a9e87, CPU read from the ngspice processes; 93 to 157 s a sample
-before, against 60); the deck benches (start, quad, mux) print no CPU figure of their own. The spec check took
-60.7 minutes on 8 cores and the faults check 363 s (3 of 3); the whole `.ci/run` took 71.0 minutes and 346.6
-CPU-min, against 55 minutes and 350 CPU-min: the time is not met (`signoff/pending`). With three ngspice runs of
-the loop bench's search and two of each model bench at once, up to 12 ngspice runs shared the 8 cores. The one-shot's deck bench (`ref_watch`) is configured but judged by no row, so `signoff run` does not run
-it; the logic bench runs its deck at tt, ss_hot and ff_cold (widths 33.6 to 52.9 ns).
+start at ss_hot, N = 8, out of CAL_FAIL and costs 5 µs of lock time.
+
+CI time in the CI run of 0b9fb3f (`.ci/run` on a clean clone with an empty HOME, 8 cores): 59.3 minutes and
+286.7 CPU-min for the whole run (spec check 49.3 minutes, faults 366 s, 3 of 3), against 55 minutes and
+350 CPU-min: the time is not met (`signoff/pending`). Signoff ran 6 jobs and the benches' further ngspice runs
+took the other 2 cores as tokens (`make signoff`), so at most 8 ngspice ran at once. CPU s by bench (each prints
+`cpu_s`; tt / ss_hot / ff_cold, against the budget of each line): loop 2837 / 1809 / 2213 with its fit (2700),
+of which the closed run 1679 / 1025 / 1321 and the lock band's fit 410 / 402 / 369 beside it; at tt KLU
+stopped and SPARSE ran the closed run again (413 s of it lost, `closed_sparse` 1; design review T2, pending);
+model 1791 / 1719 / 1884 (2200), with 300 cold starts a corner and N; band 721 / 580 / 712 (1000); start 236 /
+227 / 275 and mux 67 / 66 / 66 (300); logic 119 (200); quad 34 to 91 a sample, 10 of 16 over 60 under the run's
+load (the same deck read 26 to 63 on a quieter machine, `signoff sim` of 81a9e87). Signoff queues the benches in
+the order of the rows that read them, so the loop at ss_hot and ff_cold starts only after the quad and mux runs,
+17 minutes in, and its closed runs end the spec check with five cores idle. The one-shot's deck bench
+(`ref_watch`) is configured but judged by no row, so `signoff run` does not run it; the logic bench runs its deck
+at tt, ss_hot and ff_cold (widths 33.6 to 52.9 ns).
 
 How the rows were first met, and the loop's review runs of design review finding 10, are in `doc/history.md`.
 
