@@ -357,8 +357,8 @@ are schematic unless they say model.
        model bench's noise runs are lighter (2647 CPU s at tt by hand against 4069). The loop's word search
        takes its next code from the two open runs nearest the target. ``agree`` fits the lock band alone.
        Not met: CI's whole CPU stays above 220 CPU-min (README, CI time).
-     - Every command bench prints ``cpu_s``; README records CI's time. Pending (``loop_q7_cpu``,
-       ``model_noise_cpu``).
+     - Every bench prints ``cpu_s`` (the deck benches through ``bench/cpu.sh``); README records CI's time.
+       Pending (``loop_q7_cpu``).
    * - R10
      - The ALIGN one-shot exists only in the logic bench's harness.
      - serious
@@ -407,9 +407,11 @@ that run's tables. T5 to T7 concern the drawn core and stand open until it is dr
        ``agreement`` reads ``loop.step_error_pct``; ``agree`` is gone. Each bench prints ``cpu_s``.
      - ``loop.step_error_pct`` 12.4 / 14.4 / 15.7 % at tt, ss_hot and ff_cold (CI run of 862f25c, schematic
        deck, model), every lock figure as in the CI run of 261cf8b; ``tests/test_model_step.py``,
-       ``tests/test_measure.py`` (step error and pull-in rate). That CI run took 71.0 minutes and 346.6 CPU-min
-       against 55 and 350; CPU by bench in the README; the missed lines stand in ``signoff/pending``
-       (``loop_q7_cpu``, ``model_noise_cpu``).
+       ``tests/test_measure.py`` (step error and pull-in rate). The CI run of 0b9fb3f, with signoff's jobs and
+       the benches' token pool sharing the cores (``tests/test_spice.py``) and the model bench's cuts, took 59.3
+       minutes and 286.7 CPU-min against 55 and 350 (71.0 and 346.6 in that of 862f25c); the model bench 1719
+       to 1884 CPU s against 2200; CPU by bench in the README; the missed lines stand in ``signoff/pending``
+       (``loop_q7_cpu``).
    * - T2
      - At tt the closed run stops in KLU at 636 ns and runs whole again in SPARSE; a retry at 32 ps reran the
        closed run alone, whose preset came from open runs at 33 ps.
