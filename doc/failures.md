@@ -688,6 +688,14 @@ and stand in `signoff/pending` or in the README's results where they touch a row
   step_error_pct 14.41 over all 80 cycles, as agree's 14.4 over 45 (the largest difference lies in the pull-in),
   pull-in 2.77 ps a cycle on transistors against 2.24 in the model (ratio 1.24, T9 unmended), cpu_s 1906 of which
   the closed run 966 and the fit 585, 18 minutes of wall.
+- CI's time (design review T1, plan rev 5's 55 minutes), attempts: (1) CI run of 862f25c, the agree bench folded
+  into the loop bench: 71.0 minutes, 346.6 CPU-min, up to 12 ngspice runs on 8 cores. (2) CI run of 0b9fb3f, with
+  the model bench's cuts, 300 cold starts, and signoff's 6 jobs sharing the cores with a pool of 2 tokens for the
+  benches' further runs: 59.3 minutes, 286.7 CPU-min, at most 8 ngspice at once. What holds it over: signoff queues
+  the benches by the rows that read them, so the loop at ss_hot and ff_cold (rows lock_corners onwards) waits
+  behind the 16 quad samples and the mux runs and starts 17 minutes in, and its closed runs, one ngspice each,
+  end the check 32 minutes later with five cores idle; at tt the closed run still runs twice (KLU stop, T2). Under
+  that load the quad deck read 34 to 91 CPU s a sample against 26 to 63 on a quieter machine.
 
 ## Logic
 
