@@ -679,8 +679,14 @@ and stand in `signoff/pending` or in the README's results where they touch a row
   the loop does, frequencies over even counts of periods, open runs over whole reference periods): at ss_hot
   step_error_pct 11.57 (14.41) and pull_in_ratio 1.19 (1.24) with trap; but the model bench at tt on that fit
   read bw_mhz 1.93 / 2.38 / 2.74 at N = 8 / 10 / 12, over the bandwidth row's 2 MHz (1.51 / 1.31 / 1.21 on this
-  tree), and rj_ps 2.80 against 7.86: not taken. Open: the loop deck at a step and tolerance at which its edge
-  times hold within a fraction of a ps, then the fit's changes again with the bandwidth judged at every corner.
+  tree), and rj_ps 2.80 against 7.86: not taken. The loop decks (open runs and closed run) at trtol 1 in place of
+  the default 7, nothing else changed (`signoff sim` of the loop bench at ss_hot, branch deck-trtol on the tree of
+  this note, schematic): step_error_pct 8.17 (14.41 in the CI run of 0b9fb3f), pull_in_ratio 1.01 (1.24), the
+  ring about 600 ppm faster at the same code (held codes 84 and 85 against 89 and 90), phase_ps 3.37, start_ps
+  40.9, settled from cycle 45, no SPARSE rerun; but the closed run took 2002 CPU s against 1025 and the bench
+  3082 against its 2700. So the gap of T9 at ss_hot is the deck's time grid, not the unit and not the model.
+  Open: a deck setting that holds the edges at a cost inside the loop bench's line, then T2's stop looked for
+  again on it.
 - One transistor loop run a corner (design review T1): the agree bench ran the same search, window and deck as the
   loop bench and 45 of its 80 closed cycles. The loop bench now fits the lock band (DAC, fine curve about the
   held codes, proportional step, detector threshold) beside its closed run and runs the model from the closed
