@@ -684,9 +684,12 @@ and stand in `signoff/pending` or in the README's results where they touch a row
   this note, schematic): step_error_pct 8.17 (14.41 in the CI run of 0b9fb3f), pull_in_ratio 1.01 (1.24), the
   ring about 600 ppm faster at the same code (held codes 84 and 85 against 89 and 90), phase_ps 3.37, start_ps
   40.9, settled from cycle 45, no SPARSE rerun; but the closed run took 2002 CPU s against 1025 and the bench
-  3082 against its 2700. So the gap of T9 at ss_hot is the deck's time grid, not the unit and not the model.
-  Open: a deck setting that holds the edges at a cost inside the loop bench's line, then T2's stop looked for
-  again on it.
+  3082 against its 2700. At tt the same decks ran without a KLU stop (closed_sparse 0) but read step_error_pct
+  24.73 (12.40), pull_in_ratio 1.43 (0.98), settled only from cycle 77 of 80 (42), phase_ps 3.27, start_ps 44.9,
+  closed run 2318 CPU s, bench 3892. So the deck's time grid carries most of T9's gap at ss_hot, but at tt the
+  tighter tolerance moves the deck away from the model, and neither setting is taken. Open: the deck's edge
+  accuracy judged against a small-step reference run at each corner (not only against the model), at a cost
+  inside the loop bench's line, then T2's stop looked for again on it.
 - One transistor loop run a corner (design review T1): the agree bench ran the same search, window and deck as the
   loop bench and 45 of its 80 closed cycles. The loop bench now fits the lock band (DAC, fine curve about the
   held codes, proportional step, detector threshold) beside its closed run and runs the model from the closed
