@@ -97,17 +97,21 @@ class HandOver:
 
     def __init__(self, n):
         self.n = n
-        self.cycles, self.words, self.first, self.second, self.start = 0, 0, 0, 0, 0
+        self.open(0)
+
+    def open(self, phase):
+        """A new window from this phase, nothing summed."""
+        self.cycles, self.words, self.first, self.second, self.start = 0, 0, 0, 0, phase
 
     def cycle(self, phase, acc, restart=False):
         """One reference cycle at this phase and accumulator word; the averaged word when the window passes."""
         deviation = phase - self.start
         if restart or abs(deviation) > FREQ_SPAN:
-            self.cycles, self.words, self.first, self.second, self.start = 0, 0, 0, 0, phase
+            self.open(phase)
         elif self.cycles == FREQ_WINDOW - 1:
             if abs(self.second + deviation - self.first) <= FREQ_SLOPE * self.n // 2:
                 return (self.words + acc) // FREQ_WINDOW
-            self.cycles, self.words, self.first, self.second, self.start = 0, 0, 0, 0, phase
+            self.open(phase)
         else:
             self.cycles += 1
             self.words += acc
