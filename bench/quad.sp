@@ -10,6 +10,7 @@ quad: oscillator with its phase buffers near 600 MHz, quadrature error of the fo
 .include $ROOT/ana/dco.sp
 .include $ROOT/ana/qbuf.sp
 .include $ROOT/ana/div2.sp
+.include $ROOT/ana/cmux.sp
 
 * band: the first guess of the band search, the nominal code nearest 600 MHz at tt (598.9 MHz); the DAC sits at mid code
 .param band=76 dac=64
@@ -101,15 +102,22 @@ Xdco vdda 0 nbias_q t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b
 + r0 r90 r180 r270 dco
 Xqbuf vddd 0 r0 r90 r180 r270 qbuf_en pa0 pa90 pa180 pa270 ph0 ph90 ph180 ph270 qbuf
 
-* LOADS: div2 and the clock mux input on pa0, equal dummies on the other three; 100 fF on each phase
-Xdiv0 vddd 0 pa0 hold dd0 ddb0 div2
-Xdiv90 vddd 0 pa90 hold dd90 ddb90 div2
-Xdiv180 vddd 0 pa180 hold dd180 ddb180 div2
-Xdiv270 vddd 0 pa270 hold dd270 ddb270 div2
-Xmux0 mux0 pa0 vddd 0 sg13g2_inv_1
-Xmux90 mux90 pa90 vddd 0 sg13g2_inv_1
-Xmux180 mux180 pa180 vddd 0 sg13g2_inv_1
-Xmux270 mux270 pa270 vddd 0 sg13g2_inv_1
+* LOADS AS IN gelvane_ana: div2, the clock mux's loop input and their route on pa0, nothing else on pa90,
+* pa180 and pa270; 100 fF on each phase and on the mux output. The mux's reference side is cleared through a_dead, so
+* that its loop side is enabled within two cycles, as in lock.
+Xdiv2 vddd 0 pa0 hold d2 d2b div2
+Cd2 d2 0 6f $ route to div456 and the logic
+Vmux_sel mux_sel_src 0 {vdd}
+Rmux_sel mux_sel_src mux_sel 1k
+Va_dead a_dead_src 0 {vdd}
+Ra_dead a_dead_src a_dead 1k
+Vb_dead b_dead_src 0 0
+Rb_dead b_dead_src b_dead 1k
+Vref ref_src 0 0
+Rref ref_src ref_clk 1k
+Xcmux vddd 0 ref_clk pa0 mux_sel a_dead b_dead clk_out cmux
+Cclk_out clk_out 0 100f
+Cpa0 pa0 0 8f $ route to the divider and the mux (gelvane_wires)
 Cph0 ph0 0 100f
 Cph90 ph90 0 100f
 Cph180 ph180 0 100f
