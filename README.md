@@ -206,8 +206,10 @@ boundary of the bank; a second rail counts as a timeout. The filter's drift path
 the opening) from the opening through NARROW, so that the narrow integral's ones stay balanced at every corner; in
 LOCKED it learns no more and leaks to zero. The lock detector judges the last two windows of 128
 cycles at the end of every window (ones 64 ± 16 in each, the word at least 16 LSB from a rail, the d2 count over
-both within 128 N ± 1). A divider change acts only through RELOCK, and every entry to SEARCH first puts the
-clock mux on bypass and gates the phases. Loss of reference is flagged by the watchdog after three missing
+both within 128 N ± 1). The band is held after calibration, so lock follows supply and temperature only
+within the fine range (DAC codes 0 to 127). A larger drift takes the word to a rail and drops lock, and RELOCK
+then puts the output on the 50 MHz bypass, gates the phases and runs a new search. A divider change acts only
+through RELOCK, and every entry to SEARCH first puts the clock mux on bypass and gates the phases. Loss of reference is flagged by the watchdog after three missing
 reference periods; it freezes the codes through a kit clock gate and holds the outputs on the loop. A reference
 lost during ALIGN stops d2, so a one-shot (`ana/ref_watch.sp`: rppd and cap_cmim behind a Schmitt trigger)
 releases the ring and div2 33.6 to 59.0 ns after the last reference edge (schematic, its deck at seven corners;
@@ -232,13 +234,31 @@ never fail; an unmapped word reads 0.
 | 0x14 | WIN10 | RW | as WIN8, for N = 10 | 0x82 |
 | 0x18 | WIN12 | RW | as WIN8, for N = 12 | 0x03 |
 | 0x1C | COUNT | RO | 15:0 d2 count of the last two lock windows (NARROW, LOCKED) or of the last search step | 0 |
-| 0x20–0x3C | GAIN0–GAIN7 | RW | gains for DAC codes 16 i to 16 i + 15, in 1/64 word LSB: 7:0 narrow integral; 15:8 wide integral; 23:16 wide proportional (whole LSB) | 0x80_09_04 |
+| 0x20–0x3C | GAIN0–GAIN7 | RW | gains for DAC codes 16 i to 16 i + 15, each field in 1/64 word LSB: 7:0 narrow integral; 15:8 wide integral; 23:16 wide proportional, which the logic rounds to the nearest word LSB | 0x80_09_04 |
 
 State codes: 0 OFF, 1 START, 2 SEARCH, 3 FREQ, 4 ALIGN, 5 WIDE, 6 NARROW, 7 LOCKED, 8 RELOCK, 9 CAL_FAIL.
 Writing a new nsel while enabled starts RELOCK. Writing enable = 0 sends the mux to bypass at once, gates the
-phases four cycles later and powers down two cycles after that. The window and gain registers are written from
-the model's shipped settings (WIN8, WIN10 and WIN12 0x23, 0x42 and 0xE2: windows of 3.125, 2.25 and 2.875 d2
-cycles; a narrow integral of 5 ppm; the same at every corner); their reset values are not those settings.
+phases four cycles later and powers down two cycles after that.
+
+The window and gain registers must be written with the model's shipped settings, since their reset values are
+not those settings. WIN8, WIN10 and WIN12 take 0x23, 0x42 and 0xE2 (windows of 3.125, 2.25 and 2.875 d2 cycles).
+GAIN0–GAIN7 take one set of words for each N, below (`bench/model.py`, `SHIPPED_GAIN`). The set depends on N and
+RELOCK uses whatever is written, so the gains are written before enable and again before a divider change. The
+same words serve every corner. Their narrow field aims at a narrow integral of 5 ppm on the tt fine curve from
+which the fit took them, so on each corner's own fine curve the same words give other steps at the lock codes:
+6.1 to 7.4 ppm at tt, 3.4 ppm at ss_hot and 10.8 to 14.4 ppm at ff_cold (model on the model benches' schematic
+fits, `doc/failures.md`).
+
+| register | address | DAC codes | N = 8 | N = 10 | N = 12 |
+|---|---|---|---|---|---|
+| GAIN0 | 0x20 | 0–15 | 0xFF_40_1B | 0xFF_30_14 | 0xFF_58_25 |
+| GAIN1 | 0x24 | 16–31 | 0xFF_1E_0C | 0xFF_18_0A | 0xFF_1F_0D |
+| GAIN2 | 0x28 | 32–47 | 0xFF_1A_0B | 0xFF_15_09 | 0xFF_18_0A |
+| GAIN3 | 0x2C | 48–63 | 0xEC_13_08 | 0xC6_10_07 | 0xFF_15_09 |
+| GAIN4 | 0x30 | 64–79 | 0xD2_11_07 | 0xCB_10_07 | 0xFF_16_09 |
+| GAIN5 | 0x34 | 80–95 | 0xFF_18_0A | 0xFF_15_09 | 0xFF_1D_0C |
+| GAIN6 | 0x38 | 96–111 | 0xFF_1A_0B | 0xFF_18_0A | 0xFF_24_0F |
+| GAIN7 | 0x3C | 112–127 | 0xFF_1D_0C | 0xFF_1C_0C | 0xFF_25_10 |
 
 ## Blocks at tt (plan budgets, not rows)
 
