@@ -485,3 +485,24 @@ that run's tables. T5 to T7 concern the drawn core and stand open until it is dr
        bandwidth row, and is not in this tree (``doc/failures.md``).
      - ``loop.pull_in_ratio`` at every corner in CI; 1.30 at ss_hot, N = 10, where agreement reads 25.19 %
        (``doc/corners.md``). Pending (``review_t9_loop_gain``).
+
+Later findings
+--------------
+
+Faults found in the landed design by runs outside the reviews, each with its case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - The top level loaded pa0 alone with the divider and the mux, and stage B forms ph180 from pa0: 4.80° at
+       tt with no mismatch.
+     - serious
+     - A two-inverter tap in qbuf feeds both, an equal tap on each other pa node.
+     - ``bench/quad.sp``, loaded as ``gelvane_ana``: 0.14° nominal, 3.12° worst of 16 at tt.

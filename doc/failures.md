@@ -288,6 +288,21 @@ and stand in `signoff/pending` or in the README's results where they touch a row
   sets the figure. Fixed: the search measures the band nearest 600 MHz (within half a band step, or the
   nearer of two measured neighbours), which is where the old search had stopped on all 16 samples.
 
+- The top level loaded pa0 alone with the divider, the clock mux's loop input and their route, while the quad
+  deck put a div2 and a kit inverter on every pa node. Stage B forms each phase's edges from the opposite pa node,
+  so pa0's load made ph180 late. With the deck loading qbuf as `gelvane_ana` does, the steps read 90.06 / 94.72 /
+  85.20 / 90.03°, an error of 4.80° at tt with no mismatch against the row's 4 (hand run, schematic). Fixed at the
+  cause in qbuf: the divider and the mux take phase 0 through a tap of two inverters (0.5/0.75 µm into 2/3 µm),
+  and pa90, pa180 and pa270 each drive an equal tap whose output is unused, so the four pa nodes carry the same
+  load. Hand runs of the quad deck with no mismatch (schematic): 0.141° at tt (band 76, 598.9 MHz), 0.130° at
+  ss_hot (band 196, 597.8 MHz), 0.109° at ff_cold (band 46, 600.9 MHz), 0.138° at ss, 1.14 V, 125 °C on bcs
+  passives (band 138, 591.2 MHz) and 0.102° at ff, 1.14 V, 125 °C (band 74, 599.5 MHz). At ss_hot the deck was
+  started from band 190: its nominal start, band 76, runs at 429 MHz there, where the eight periods that it
+  measures end after its 33 ns, so it reads no frequency (the same without the tap). With mismatch at tt, 16
+  samples (`signoff sim` quad of this tree): 0.71 to 3.12° (sample 14), 6 over the 2° stretch. Through the tap
+  div2 divides at band 255 and DAC code 127: 1258 MHz at ff_cold, 646 at ss_hot and 809 at ss, 1.14 V, −40 °C
+  (hand runs). The tap delays fb by two inverters, which the loop bench's open runs measure with its closed run.
+
 ## Phase detector and clock mux
 
 - With full-swing inputs the StrongARM decided near the end of the clock ramp, a +58 ps threshold. Fixed by equal
