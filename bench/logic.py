@@ -55,7 +55,7 @@ def run_case(name, build, folder):
     runner.test(test_module="logic_cases", hdl_toplevel=TOP, hdl_toplevel_lang="verilog", build_dir=build, test_dir=folder, testcase=name,
                 results_xml=str(folder / "results.xml"),
                 extra_env={"LOGIC_RESULTS": str(folder / "record.jsonl"),
-                           **{key: os.environ[key] for key in ("ONE_SHOT_SHORTEST", "ONE_SHOT_LONGEST") if key in os.environ}},
+                           **{key: value for key, value in os.environ.items() if key.startswith("ONE_SHOT_")}},
                 seed=1, log_file=folder / "sim.log")
 
 
@@ -182,9 +182,12 @@ def main():
     shortest, longest = width_range(widths)
     os.environ["ONE_SHOT_SHORTEST"] = f"{shortest:.6e}"
     os.environ["ONE_SHOT_LONGEST"] = f"{longest:.6e}"
+    for corner, found in widths.items():
+        os.environ[f"ONE_SHOT_{corner.upper()}"] = f"{max(found):.6e}"
     print("one-shot widths from bench/ref_watch.sp (ngspice on the schematic, reference stopped high and low): "
           + ", ".join(f"{corner} {' / '.join(f'{w * 1e9:.2f}' for w in found)} ns" for corner, found in widths.items()))
-    print("lor_in_align runs at the shortest, lor_in_align_longest at the longest")
+    print("lor_in_align runs at the shortest, lor_in_align_longest at the longest, each lor_early case at its"
+          " corner's longest")
 
     build = work / "sim"
     try:

@@ -1,3 +1,4 @@
+import importlib.util
 import json
 import os
 import sys
@@ -15,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import figures  # noqa: E402
-from model.plant import Plant, nominal_tables  # noqa: E402
+from model.plant import Plant, load_tables, nominal_tables  # noqa: E402
 
 T_REF = 20e-9
 LOCK_LIMIT = 40e-6
@@ -1032,3 +1033,118 @@ async def drift_path_body(bench, case):
 async def drift_tracked(dut):
     tables = replace(nominal_tables(), bias_sag_ppm=SAG_PPM, bias_tau_s=SAG_TAU)
     await run(dut, "drift_tracked", drift_path_body, tables, seed=121)
+
+
+# LOSS OF REFERENCE BEFORE THE RING IS NEAR ITS TARGET
+# The watchdog counts d2 cycles, and in START and SEARCH the ring runs at the bands that the search tries, far
+# from N/2 d2 cycles a period: these cases lose the reference in START and in each search step for N = 8, on
+# the band tables of the three corners, with that corner's widest one-shot.
+CORNER_TABLES = ROOT / "tests" / "cases"
+EARLY_CORNERS = ("tt", "ss_hot", "ff_cold")
+EARLY_N = 8
+START_LOSS = 3               # reference cycles into START
+COUNT_LOSS = 10              # reference cycles into a search step's count
+EARLY_OUTAGE = 20            # reference periods
+SEARCH_STEPS = 8
+
+
+def corner_tables(corner):
+    return load_tables(CORNER_TABLES / f"tables_{corner}.json")
+
+
+def shipped_registers(n):
+    """{address: word} of the window and gain registers as the model bench ships them for N = n."""
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "bench" / "model.py")
+    shipped = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(shipped)
+    window = shipped.SHIPPED[n]
+    words = {WIN8 + 4 * (n - 8) // 2: window["k"] | window["share"] << 4}
+    for group, (narrow, wide, proportional) in enumerate(shipped.SHIPPED_GAIN[n]):
+        words[GAIN0 + 4 * group] = proportional << 16 | wide << 8 | narrow
+    return words
+
+
+async def enable_as_shipped(bench, case, n):
+    """The window and gain registers written as shipped, then enable; the writes outlast the reset's stop delay,
+    as they do on a chip."""
+    for address, word in shipped_registers(n).items():
+        error = await bench.write(address, word)
+        case.expect(f"write of {address:#x} accepted", error == 0, f"pslverr {error}")
+    await bench.enable(case, n)
+
+
+def state_now(bench):
+    value = bench.dut.logic_top.state.value
+    return int(value) if value.is_resolvable else None
+
+
+def search_step(bench):
+    """(step, counting) of the band search."""
+    search = bench.dut.logic_top.seq.search
+    return int(search.step.value), int(search.counting.value)
+
+
+async def early_loss(bench, case, label):
+    """Stops the reference low, restarts it EARLY_OUTAGE periods later, waits for lor to clear; the periods from
+    the last edge to lor with the codes frozen."""
+    band = bench.band
+    hz = bench.plant.frequency_hz(band, bench.dac, 0)
+    last = await bench.stop_reference(high=False)
+    await bench.restart_reference(last, EARLY_OUTAGE)
+    back = now()
+    await bench.wait_until(lambda: bench.level("lor") == 0, 2e-6)
+    cleared = (bench.change_times("lor", 0, back) or [None])[0]
+    rises = bench.change_times("lor", 1, last)
+    periods = figures.lor_periods(last, rises[0] if rises else None, cleared, bench.code_changes, T_REF)
+    case.expect(f"{label} (band {band}, {hz / 1e6:.1f} MHz): lor with codes frozen within {LOR_LIMIT} periods",
+                periods <= LOR_LIMIT, f"{periods:.2f} periods" if periods != figures.NEVER else "lor never rose")
+    case.expect(f"{label}: lor clears after the return", cleared is not None)
+    case.figures[f"lor_periods_{label}"] = None if periods == figures.NEVER else round(periods, 3)
+    return periods
+
+
+def early_lor_body(corner):
+    async def body(bench, case):
+        worst = []
+
+        async def lose(label):
+            worst.append(await early_loss(bench, case, label))
+            case.figures["lor_periods"] = None if max(worst) == figures.NEVER else round(max(worst), 3)
+
+        await bench.reset()
+        await enable_as_shipped(bench, case, EARLY_N)
+        entered = await bench.wait_until(lambda: state_now(bench) == START, 2e-6)
+        case.expect("START reached", entered is not None)
+        if entered is None:
+            return
+        await bench.cycles(START_LOSS)
+        await lose("start")
+        for step in range(SEARCH_STEPS):
+            await bench.reset()
+            await enable_as_shipped(bench, case, EARLY_N)
+            counting = await bench.wait_until(
+                lambda: state_now(bench) == SEARCH and search_step(bench) == (step, 1), LOCK_LIMIT)
+            case.expect(f"search step {step} counts", counting is not None)
+            if counting is None:
+                return
+            await bench.cycles(COUNT_LOSS)
+            case.expect(f"search step {step} still counting at the loss", search_step(bench) == (step, 1))
+            await lose(f"step{step}")
+    return body
+
+
+@cocotb.test()
+async def lor_early_tt(dut):
+    await run(dut, "lor_early_tt", early_lor_body("tt"), corner_tables("tt"), seed=131, one_shot="ONE_SHOT_TT")
+
+
+@cocotb.test()
+async def lor_early_ss_hot(dut):
+    await run(dut, "lor_early_ss_hot", early_lor_body("ss_hot"), corner_tables("ss_hot"), seed=132,
+              one_shot="ONE_SHOT_SS_HOT")
+
+
+@cocotb.test()
+async def lor_early_ff_cold(dut):
+    await run(dut, "lor_early_ff_cold", early_lor_body("ff_cold"), corner_tables("ff_cold"), seed=133,
+              one_shot="ONE_SHOT_FF_COLD")
