@@ -506,3 +506,9 @@ Faults found in the landed design by runs outside the reviews, each with its cas
      - serious
      - A two-inverter tap in qbuf feeds both, an equal tap on each other pa node.
      - ``bench/quad.sp``, loaded as ``gelvane_ana``: 0.14° nominal, 3.12° worst of 16 at tt.
+   * - L2
+     - Outside FREQ the watchdog waited a fixed 30 d2 cycles: a reference lost in START or at slow search bands
+       flagged up to 9.27 periods late.
+     - serious
+     - The watchdog counts periods that it measures itself; a held ring that runs flags after 8 d2 cycles.
+     - Logic cases ``lor_early_tt``, ``lor_early_ss_hot``, ``lor_early_ff_cold``: worst 4.77 periods.

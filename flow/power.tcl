@@ -153,12 +153,14 @@ set_bus loop window_unit.remaining {2.0 2.0 0.0 0.0}
 # DIVIDED DOMAIN (d2)
 # The Johnson counter flips one of its 12 bits each d2 cycle: 6 a reference cycle, each bit 0.5. The watchdog's
 # synchroniser carries the sequencer's toggle (1 each); its gap counts 0 to 5 between toggles (bit 0 6, bits 1
-# and 2 twice); its good count and LOR stay 0, the near-target stages 1, and the divider start is done.
+# and 2 twice); its good count, held count and LOR stay 0, the near-target stages, the hold synchroniser and
+# the second edge bit 1, and its measured period holds 6.
 set_transitions fcount {code[*]} 0.5
 set_transitions watchdog {watchdog.toggle_stages*} 1.0
-set_bus watchdog watchdog.gap {6.0 2.0 2.0 0.0 0.0}
-set_low watchdog {watchdog.good* lor}
-set_high watchdog {watchdog.target_stages*}
+set_bus watchdog watchdog.gap {6.0 2.0 2.0 0.0 0.0 0.0}
+set_low watchdog {watchdog.good* watchdog.held_count* watchdog.edges[0] lor}
+set_high watchdog {watchdog.target_stages* watchdog.held_sync.first_stage watchdog.held_sync.sync_reset_n watchdog.edges[1]}
+set_held watchdog {watchdog.span*}
 set_low divided {divider_start.remaining*}
 set_high divided {divided_sync.first_stage divided_reset_n}
 

@@ -37,7 +37,9 @@ module gv_logic (
 
   // WATCHDOG CONSTANTS
   localparam int LOR_PERIODS     = 3;   // reference periods without a toggle
-  localparam int LOR_LOOSE_LIMIT = 30;  // d2 cycles in SEARCH, 3 periods of the fastest ring
+  localparam int LOR_SLACK       = 2;   // d2 cycles over three measured periods (START, SEARCH, RELOCK)
+  localparam int LOR_HELD_LIMIT  = 8;   // d2 cycles of a ring that runs while held: ref_watch let it go
+  localparam int LOR_LOOSE_LIMIT = 30;  // d2 cycles until a period is measured, 2.4 periods of the fastest ring
   localparam int LOR_CLEAR       = 16;  // good periods that clear LOR
 
   logic            core_clock;
@@ -273,6 +275,8 @@ module gv_logic (
 
   gv_watchdog #(
     .PERIODS     (LOR_PERIODS),
+    .SLACK       (LOR_SLACK),
+    .HELD_LIMIT  (LOR_HELD_LIMIT),
     .LOOSE_LIMIT (LOR_LOOSE_LIMIT),
     .CLEAR       (LOR_CLEAR)
   ) watchdog (
@@ -280,6 +284,7 @@ module gv_logic (
     .reset_n     (divided_reset_n),
     .toggle      (toggle),
     .near_target (near_target),
+    .held        (hold),
     .half        (half),
     .lor         (lor)
   );

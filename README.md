@@ -58,7 +58,7 @@ schematic (ngspice); model figures are the loop model's, fitted from block runs 
 | lock_time | `model.lock_us`, N = 8 / 10 / 12 | ≤ 40 µs | 30.5 / 32.4 / 32.4 ² | 34.9 / 35.0 / 32.4 ² | 32.4 / 35.0 / 29.2 ² | met |
 | bandwidth | `model.bw_mhz`, N = 8 / 10 / 12 | 0.5 to 2 MHz | 1.51 / 1.31 / 1.21 ² | 1.18 / 0.93 / 1.38 ² | 1.32 / 1.42 / 1.74 ² | met |
 | jitter | `model.rj_ps`, 600 MHz | ≤ 15 ps | 7.86 ² | (3.37, not a row there) ² | (7.52, not a row there) ² | met (stretch ≤ 12 met) |
-| loss_of_reference | `logic.lor_periods` | ≤ 8 | 5.56 (no corners; the one-shot's longest width) | | | met |
+| loss_of_reference | `logic.lor_periods` | ≤ 8 | 4.77 (no corners; worst of every case: search step 4 on the ss_hot tables, band 72, 419 MHz; logic bench by hand on the tree of the watchdog's measured period) | | | met |
 | logic_bench, logic_cases | `logic.failures`, `logic.cases` | 0, ≥ 10 | 0 of 21 | | | met |
 | logic_reset | `logic.reset_unknowns` | 0 | 0 | | | met |
 | slack rows | | | | | | pending, no flow yet |
@@ -209,16 +209,26 @@ cycles at the end of every window (ones 64 ± 16 in each, the word at least 16 L
 both within 128 N ± 1). The band is held after calibration, so lock follows supply and temperature only
 within the fine range (DAC codes 0 to 127). A larger drift takes the word to a rail and drops lock, and RELOCK
 then puts the output on the 50 MHz bypass, gates the phases and runs a new search. A divider change acts only
-through RELOCK, and every entry to SEARCH first puts the clock mux on bypass and gates the phases. Loss of reference is flagged by the watchdog after three missing
-reference periods; it freezes the codes through a kit clock gate and holds the outputs on the loop. A reference
-lost during ALIGN stops d2, so a one-shot (`ana/ref_watch.sp`: rppd and cap_cmim behind a Schmitt trigger)
-releases the ring and div2 33.6 to 59.0 ns after the last reference edge (schematic, its deck at seven corners;
-`bench/ref_watch.sp` at tt, ss_hot and ff_cold in CI); the logic bench runs that case at the shortest and longest
-widths that the deck measures.
+through RELOCK, and every entry to SEARCH first puts the clock mux on bypass and gates the phases.
 
-Synthesised to kit cells (`make rtl`, typical Liberty, this tree): 4643 cells and 76 136 µm² for `gv_logic`, with
-747 flops and one clock gate; 458 cells and 6 751 µm² for `gv_loop`. `make power` states 3.44 mW for the whole `gv_logic` locked at
-N = 12. It has not been through the kit's OpenROAD flow yet.
+Loss of reference is flagged by the watchdog, which runs on d2, after three missing reference periods. From FREQ
+on a period is N/2 d2 cycles. In START, SEARCH and RELOCK the ring runs at whatever band the search tries, so the
+watchdog counts three of the periods that it measures itself between the last two toggles of the reference
+domain, plus two d2 cycles; until it has measured a whole period since the ring last started, it counts 30 d2
+cycles, 2.4 periods of the fastest ring. The flag freezes the codes through a kit clock gate and holds the outputs
+on the loop. A reference lost while the logic holds the ring (START, ALIGN) would leave d2 stopped, so a one-shot
+(`ana/ref_watch.sp`: rppd and cap_cmim behind a Schmitt trigger) releases the ring and div2 33.6 to 59.0 ns after
+the last reference edge (schematic, its deck at seven corners; `bench/ref_watch.sp` at tt, ss_hot and ff_cold in
+CI). A ring that runs while the logic holds it has been let go by the one-shot, and the watchdog flags after 8 d2
+cycles of it. The logic bench runs ALIGN's case at the shortest and longest widths that the deck measures, and
+loses the reference in START and in each of the eight search steps at N = 8 on the band tables of tt, ss_hot and
+ff_cold (`tests/cases`), each at that corner's longest width. A reference lost within 12 reference cycles of
+the release of rst_n finds the ring still powered down by the reset's stop delay, and is not flagged until it
+returns; the register writes that precede enable take longer than that.
+
+Synthesised to kit cells (`make rtl`, typical Liberty, this tree): 4747 cells and 77 599 µm² for `gv_logic`, with
+760 flops and one clock gate; 458 cells and 6 751 µm² for `gv_loop`. `make power` states 3.70 mW for the whole
+`gv_logic` locked at N = 12. It has not been through the kit's OpenROAD flow yet.
 
 The register port is APB on ref_clk (paddr[5:0], 32-bit data, pready always high). A write to a read-only
 register, an address that is not word-aligned, or nsel = 3 is refused with pslverr and changes nothing. Reads

@@ -765,6 +765,27 @@ and stand in `signoff/pending` or in the README's results where they touch a row
 - The lock detector judged fixed frames of two windows, so one window that missed 64 ± 16 cost a whole frame.
   It now judges the last two windows at every window end, with the same conditions; the count drop is judged
   there too, over the last two windows.
+- The watchdog flagged a lost reference up to 9.27 reference periods late in START and SEARCH (limit 8). Outside
+  FREQ, ALIGN, WIDE, NARROW and LOCKED it waited a fixed 30 d2 cycles, sized for the fastest ring, and the
+  search tries bands of 355 to 430 MHz for 400 MHz, where 30 d2 cycles take 7 to 8.5 periods before the
+  synchronisers. In START the ring is held until the one-shot lets it go, and only then does d2 count. Logic bench
+  cases lor_early_tt, lor_early_ss_hot and lor_early_ff_cold (N = 8, the model bench's band tables of each corner,
+  the registers written as shipped, the one-shot at the corner's longest width) read, before the fix: tt search
+  step 3 (band 16, 355 MHz) 9.12, steps 4 and 6 8.29 and 8.12; ss_hot START (band 128, 521 MHz, one-shot
+  52.9 ns) 9.27, steps 1, 6 and 7 8.02 to 8.11; ff_cold steps 5 and 7 8.30 and 8.16. Fixed in `gv_watchdog`
+  (first attempt): away from the target it counts three of the periods that it measures itself between toggles,
+  plus two d2 cycles, and 30 cycles only until a whole period has been measured since the ring last started; the
+  logic's hold clears that knowledge asynchronously (d2 stands still while held) through a reset synchroniser,
+  and a ring that runs while the logic holds it flags after 8 d2 cycles. The first version measured a period of 1
+  d2 cycle after a release in `tests/rtl/tb_gv_logic.sv` (a toggle that moved while d2 stood still showed as an
+  edge right after the restart, and a real edge followed) and flagged falsely; the toggle's last two stages now
+  both take the first until the ring is free. After the fix (logic bench by hand): worst 4.20 at tt (step 4),
+  4.77 at ss_hot (step 4, band 72, 419 MHz), 4.27 at ff_cold (step 5); START 3.40 / 4.47 / 2.74. The other
+  cases: LOCKED 3.00 and 3.33, ALIGN 2.93 and 3.90 at the one-shot's shortest and longest width (5.56 before).
+  The 13 flops more raise `make power` from 3.44 to 3.70 mW.
+- Open: a reference lost within 12 reference cycles of the release of rst_n finds pd still held by the reset's
+  stop delay (`gv_release`), so the ring does not run and nothing flags until the reference returns. The logic
+  cases write the window and gain registers before enable, as a user must, which outlasts the delay.
 
 ## Loop model
 
