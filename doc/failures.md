@@ -299,7 +299,9 @@ and stand in `signoff/pending` or in the README's results where they touch a row
   passives (band 138, 591.2 MHz) and 0.102° at ff, 1.14 V, 125 °C (band 74, 599.5 MHz). At ss_hot the deck was
   started from band 190: its nominal start, band 76, runs at 429 MHz there, where the eight periods that it
   measures end after its 33 ns, so it reads no frequency (the same without the tap). With mismatch at tt, 16
-  samples (`signoff sim` quad of this tree): 0.71 to 3.12° (sample 14), 6 over the 2° stretch. Through the tap
+  samples (`signoff sim` quad of this tree): 0.71 to 3.12° (sample 14), 6 over the 2° stretch; over 64 samples
+  0.35 to 4.59° (mean 1.77, sd 0.80), one over 4° (sample 19) and 23 over 2°, the random spread that design
+  review T5 asks to halve by device area (pending). Through the tap
   div2 divides at band 255 and DAC code 127: 1258 MHz at ff_cold, 646 at ss_hot and 809 at ss, 1.14 V, −40 °C
   (hand runs). The tap delays fb by two inverters, which the loop bench's open runs measure with its closed run.
 
