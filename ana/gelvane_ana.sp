@@ -17,11 +17,11 @@ Xdco vdda vss nbias_q t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2
 + r0 r90 r180 r270 dco
 
 * PHASES AND FEEDBACK
-Xqbuf vddd vss r0 r90 r180 r270 qbuf_en pa0 pa90 pa180 pa270 ph0 ph90 ph180 ph270 tap0 qbuf
-Xdiv2 vddd vss tap0 hold_ring d2 d2b div2
+Xqbuf vddd vss r0 r90 r180 r270 qbuf_en pa0 pa90 pa180 pa270 ph0 ph90 ph180 ph270 qbuf
+Xdiv2 vddd vss pa0 hold_ring d2 d2b div2
 Xdiv456 vddd vss d2 sel0 sel1 div_rst fb fbb div456
 Xbbpd vddd vss ref_clk fb fbb q qb bbpd
-Xcmux vddd vss ref_clk tap0 mux_sel a_dead b_dead clk_out cmux
+Xcmux vddd vss ref_clk pa0 mux_sel a_dead b_dead clk_out cmux
 
-Xwires vss ref_clk fb fbb q qb tap0 d2 d2b vc nbias pbias nbias_q hold_ring gelvane_wires
+Xwires vss ref_clk fb fbb q qb pa0 d2 d2b vc nbias pbias nbias_q hold_ring gelvane_wires
 .ends gelvane_ana

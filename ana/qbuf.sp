@@ -1,4 +1,4 @@
-.subckt qbuf vddd vss r0 r90 r180 r270 en pa0 pa90 pa180 pa270 ph0 ph90 ph180 ph270 tap0
+.subckt qbuf vddd vss r0 r90 r180 r270 en pa0 pa90 pa180 pa270 ph0 ph90 ph180 ph270
 
 * STAGE A, PAIR 0/180
 * Two current-mirror comparators, one for each sign of r0 - r180: sense0 pulls up through the mirror while r0
@@ -18,7 +18,7 @@ XMP_latch0 sense0 sense180 vddd vddd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p
 XMN_latch180 sense180 sense0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMP_latch180 sense180 sense0 vddd vddd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
 * ungated outputs; they also clock the gates, so the latch carries no heavy load
-XMN_clock0 pa0 sense180 vss vss sg13_lv_nmos w=5u l=0.26u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u $ its fall starts ph: 2 x Lmin halves the kit's 2 nm length mismatch (1.5 % of current at 0.13 um); drives a gate input, its flops and a tap
+XMN_clock0 pa0 sense180 vss vss sg13_lv_nmos w=5u l=0.26u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u $ its fall starts ph: 2 x Lmin halves the kit's 2 nm length mismatch (1.5 % of current at 0.13 um); drives a gate input, its flops, div2 and a cmux input
 XMP_clock0 pa0 sense180 vddd vddd sg13_lv_pmos w=7.5u l=0.13u ng=2 as=2.55p ad=1.425p ps=16.36u pd=8.26u $ rise as fast as the fall: 3.75u gave 53 % ph duty at tt
 XMN_clock180 pa180 sense0 vss vss sg13_lv_nmos w=5u l=0.26u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
 XMP_clock180 pa180 sense0 vddd vddd sg13_lv_pmos w=7.5u l=0.13u ng=2 as=2.55p ad=1.425p ps=16.36u pd=8.26u
@@ -42,27 +42,6 @@ XMP_clock90 pa90 sense270 vddd vddd sg13_lv_pmos w=7.5u l=0.13u ng=2 as=2.55p ad
 XMN_clock270 pa270 sense90 vss vss sg13_lv_nmos w=5u l=0.26u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
 XMP_clock270 pa270 sense90 vddd vddd sg13_lv_pmos w=7.5u l=0.13u ng=2 as=2.55p ad=1.425p ps=16.36u pd=8.26u
 
-
-* TAPS
-* The divider and the clock mux take phase 0 through a buffer of their own, and the other three phases drive
-* equal buffers. The gated stage forms each phase's edges from the opposite pa node, so a load on one pa node
-* alone moves the opposite phase (ph180 for pa0).
-XMN_tapin0 tapmid0 pa0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small, about 2 fF on pa0
-XMP_tapin0 tapmid0 pa0 vddd vddd sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
-XMN_tapout0 tap0 tapmid0 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ div2's clock, the mux's loop input and 8 fF of route, about 25 fF
-XMP_tapout0 tap0 tapmid0 vddd vddd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMN_tapin90 tapmid90 pa90 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ the same load on pa90, its output unused
-XMP_tapin90 tapmid90 pa90 vddd vddd sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
-XMN_tapout90 tap90 tapmid90 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMP_tapout90 tap90 tapmid90 vddd vddd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMN_tapin180 tapmid180 pa180 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMP_tapin180 tapmid180 pa180 vddd vddd sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
-XMN_tapout180 tap180 tapmid180 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMP_tapout180 tap180 tapmid180 vddd vddd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMN_tapin270 tapmid270 pa270 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMP_tapin270 tapmid270 pa270 vddd vddd sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
-XMN_tapout270 tap270 tapmid270 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMP_tapout270 tap270 tapmid270 vddd vddd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * PHASE 0: en RETIMED ON THE FALLING EDGE OF pa0
 * first flop: pass-gate master, so en needs no inverter

@@ -113,12 +113,12 @@ Xpath vdda vss pd pbias fast nbias_q bias_filter
 Xdac vdda vss d0 d1 d2 d3 d4 d5 d6 vc dac_r2r
 Xdco vdda vss nbias_q t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 vc q prop_en win hold
 + r0 r90 r180 r270 dco
-Xqbuf vddd vss r0 r90 r180 r270 qbuf_en pa0 pa90 pa180 pa270 ph0 ph90 ph180 ph270 tap0 qbuf
-Xdiv2 vddd vss tap0 hold d2 d2b div2
+Xqbuf vddd vss r0 r90 r180 r270 qbuf_en pa0 pa90 pa180 pa270 ph0 ph90 ph180 ph270 qbuf
+Xdiv2 vddd vss pa0 hold d2 d2b div2
 
 * LOADS: top-level wires (gelvane_wires) and the stages left out
-Ctap0 tap0 0 8f $ wire to divider and mux
-Cmux tap0 0 3f $ cmux input gate, in place of the mux
+Cpa0 pa0 0 8f $ wire to divider and mux
+Cmux pa0 0 3f $ cmux input gate, in place of the mux
 Cd2 d2 0 12f $ wire and div456 clock gates
 Cvc vc 0 10f $ wire to both delay cells
 Cnbias_q nbias_q 0 10f $ wire to bank and proportional unit

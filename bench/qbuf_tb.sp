@@ -42,12 +42,17 @@ Ven en_logic 0 pwl(0 0 3n 0 3.1n {vdd}
 Xen en en_logic vddl 0 sg13g2_buf_1
 
 * DEVICE UNDER TEST
-Xqbuf vddq 0 r0 r90 r180 r270 en pa0 pa90 pa180 pa270 ph0 ph90 ph180 ph270 tap0 qbuf
+Xqbuf vddq 0 r0 r90 r180 r270 en pa0 pa90 pa180 pa270 ph0 ph90 ph180 ph270 qbuf
 
-* LOADS: div2 and a cmux input on the tap
-Xdiv0 vddl 0 tap0 0 d2_0 d2b_0 div2
-Xmux0 mux0 tap0 vddl 0 sg13g2_inv_1
-Ctap0 tap0 0 8f
+* LOADS: div2 and a cmux input on pa0, the same dummies on the other three
+Xdiv0 vddl 0 pa0 0 d2_0 d2b_0 div2
+Xdiv90 vddl 0 pa90 0 d2_90 d2b_90 div2
+Xdiv180 vddl 0 pa180 0 d2_180 d2b_180 div2
+Xdiv270 vddl 0 pa270 0 d2_270 d2b_270 div2
+Xmux0 mux0 pa0 vddl 0 sg13g2_inv_1
+Xmux90 mux90 pa90 vddl 0 sg13g2_inv_1
+Xmux180 mux180 pa180 vddl 0 sg13g2_inv_1
+Xmux270 mux270 pa270 vddl 0 sg13g2_inv_1
 Cph0 ph0 0 100f
 Cph90 ph90 0 100f
 Cph180 ph180 0 100f
@@ -101,7 +106,7 @@ let skews[1] = abs(skew_ps_180)
 let skews[2] = abs(skew_ps_270)
 let quad_error_deg = 360*1e-12*vecmax(skews)/t_period
 print skew_ps_90 skew_ps_180 skew_ps_270 quad_error_deg
-* cycle-to-cycle spread of the rising edges (the divider on the tap must not show here)
+* cycle-to-cycle spread of the rising edges (a divider on pa0 must not show here)
 print spread_ps_ph0 spread_ps_ph90 spread_ps_ph180 spread_ps_ph270 spread_ps_pa0
 let low_level = 0.1*vdd_value
 let high_level = 0.9*vdd_value

@@ -100,12 +100,12 @@ XHOLD hold holdlogic vddd 0 sg13g2_buf_1
 Xdac vdda 0 d0 d1 d2code d3 d4 d5 d6 vc dac_r2r
 Xdco vdda 0 nbias_q t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 vc q prop_en win hold
 + r0 r90 r180 r270 dco
-Xqbuf vddd 0 r0 r90 r180 r270 qbuf_en pa0 pa90 pa180 pa270 ph0 ph90 ph180 ph270 tap0 qbuf
+Xqbuf vddd 0 r0 r90 r180 r270 qbuf_en pa0 pa90 pa180 pa270 ph0 ph90 ph180 ph270 qbuf
 
-* LOADS AS IN gelvane_ana: div2, the clock mux's loop input and their route on the tap, nothing on pa90, pa180
-* and pa270 but the buffer itself; 100 fF on each phase and on the mux output. The mux's reference side is cleared through a_dead, so
-* that its loop side is enabled within two cycles, as in lock.
-Xdiv2 vddd 0 tap0 hold d2 d2b div2
+* LOADS AS IN gelvane_ana: div2, the clock mux's loop input and their route on pa0, nothing on pa90, pa180 and
+* pa270 outside the buffer; 100 fF on each phase and on the mux output. The mux's reference side is cleared
+* through a_dead, so that its loop side is enabled within two cycles, as in lock.
+Xdiv2 vddd 0 pa0 hold d2 d2b div2
 Cd2 d2 0 6f $ route to div456 and the logic
 Vmux_sel mux_sel_src 0 {vdd}
 Rmux_sel mux_sel_src mux_sel 1k
@@ -115,9 +115,9 @@ Vb_dead b_dead_src 0 0
 Rb_dead b_dead_src b_dead 1k
 Vref ref_src 0 0
 Rref ref_src ref_clk 1k
-Xcmux vddd 0 ref_clk tap0 mux_sel a_dead b_dead clk_out cmux
+Xcmux vddd 0 ref_clk pa0 mux_sel a_dead b_dead clk_out cmux
 Cclk_out clk_out 0 100f
-Ctap0 tap0 0 8f $ route to the divider and the mux (gelvane_wires)
+Cpa0 pa0 0 8f $ route to the divider and the mux (gelvane_wires)
 Cph0 ph0 0 100f
 Cph90 ph90 0 100f
 Cph180 ph180 0 100f

@@ -109,8 +109,11 @@ Cnbias_q nbias_q 0 10f
 Cvc vc 0 10f
 
 * PHASE BUFFERS, GATED
-Xqbuf vddd 0 r0 r90 r180 r270 qbuf_en pa0 pa90 pa180 pa270 ph0 ph90 ph180 ph270 tap0 qbuf
-Ctap0 tap0 0 8f
+Xqbuf vddd 0 r0 r90 r180 r270 qbuf_en pa0 pa90 pa180 pa270 ph0 ph90 ph180 ph270 qbuf
+Cpa0 pa0 0 8f
+Cpa90 pa90 0 8f
+Cpa180 pa180 0 8f
+Cpa270 pa270 0 8f
 Cph0 ph0 0 100f
 Cph90 ph90 0 100f
 Cph180 ph180 0 100f

@@ -504,8 +504,9 @@ Faults found in the landed design by runs outside the reviews, each with its cas
      - The top level loaded pa0 alone with the divider and the mux, and stage B forms ph180 from pa0: 4.80° at
        tt with no mismatch.
      - serious
-     - A two-inverter tap in qbuf feeds both, an equal tap on each other pa node.
-     - ``bench/quad.sp``, loaded as ``gelvane_ana``: 0.14° nominal, 3.12° worst of 16 at tt.
+     - Not in this tree: a tap for both, then pa0's loads copied onto the other pa nodes, each moved the loop's
+       agreement past 20 %.
+     - ``bench/quad.sp``, loaded as ``gelvane_ana``. Pending (``quadrature``).
    * - L2
      - Outside FREQ the watchdog waited a fixed 30 d2 cycles: a reference lost in START or at slow search bands
        flagged up to 9.27 periods late.

@@ -140,8 +140,8 @@ def oscillator_deck(corner, steps):
         "* OSCILLATOR AND ITS BUFFERS",
         "Xdco vdda 0 nbias t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 vc q en win hold"
         " r0 r90 r180 r270 dco",
-        "Xqbuf vddd 0 r0 r90 r180 r270 vddd pa0 pa90 pa180 pa270 ph0 ph90 ph180 ph270 tap0 qbuf",
-        "Xdiv2 vddd 0 tap0 0 d2 d2b div2", "Ctap0 tap0 0 8f",
+        "Xqbuf vddd 0 r0 r90 r180 r270 vddd pa0 pa90 pa180 pa270 ph0 ph90 ph180 ph270 qbuf",
+        "Xdiv2 vddd 0 pa0 0 d2 d2b div2",
         *(f"Cload_{p} {p} 0 100f" for p in ("ph0", "ph90", "ph180", "ph270")),
         f".ic v(vc)={steps[0][2]}",
     ]
@@ -249,18 +249,18 @@ def detector_lines(vdd, period, reference):
                                 f"X{name} {name} {name}_logic vddd 0 sg13g2_buf_1"]
     return [
         *receiver_lines(vdd, reference),
-        f"Vring ring_src 0 PULSE(0 {vdd} 0 100p 100p {ring / 2 - 100e-12:.6e} {ring:.6e})", "Rring ring_src tap0 100",
+        f"Vring ring_src 0 PULSE(0 {vdd} 0 100p 100p {ring / 2 - 100e-12:.6e} {ring:.6e})", "Rring ring_src pa0 100",
         *release("hold", HOLD_AT), *release("rst", RESET_AT),
         "Vsel0 sel0 0 0", f"Vsel1 sel1_src 0 {vdd}", "Rsel1 sel1_src sel1 2k",
-        "Xdiv2 vddd 0 tap0 hold d2 d2b div2",
+        "Xdiv2 vddd 0 pa0 hold d2 d2b div2",
         "Xdiv456 vddd 0 d2 sel0 sel1 rst fb fbb div456",
         "Xbbpd vddd 0 ref_clk fb fbb q qb bbpd",
         "Xq1 ql1 q vddd 0 sg13g2_inv_1", "Xq2 ql2 q vddd 0 sg13g2_inv_1",
         "Xb1 bl1 qb vddd 0 sg13g2_inv_1", "Xb2 bl2 qb vddd 0 sg13g2_inv_1",
         f"Vmux_sel mux_sel 0 {vdd}", "Vdead dead 0 0",
-        "Xcmux vddd 0 ref_clk tap0 mux_sel dead dead clk_out cmux",
+        "Xcmux vddd 0 ref_clk pa0 mux_sel dead dead clk_out cmux",
         "Xwatch_in watch_in ref_clk vddd 0 sg13g2_inv_1",  # ref_watch's input, its only load on ref_clk
-        "Xwires 0 ref_clk fb fbb q qb tap0 d2 d2b 0 0 0 0 0 gelvane_wires",
+        "Xwires 0 ref_clk fb fbb q qb pa0 d2 d2b 0 0 0 0 0 gelvane_wires",
     ]
 
 

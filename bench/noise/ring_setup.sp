@@ -103,12 +103,15 @@ Xdco vdda 0 nbias_dco t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2
 * PHASE BUFFER AND ITS LOADS
 VQBEN qbens 0 {vsupply}
 RQBEN qbens qben 2k
-Xqbuf vddd 0 r0 r90 r180 r270 qben pa0 pa90 pa180 pa270 ph0 ph90 ph180 ph270 tap0 qbuf
+Xqbuf vddd 0 r0 r90 r180 r270 qben pa0 pa90 pa180 pa270 ph0 ph90 ph180 ph270 qbuf
 Vdivhold divholds 0 0
 Rdivhold divholds divhold 2k
-Xdiv vddd 0 tap0 divhold d2 d2b div2
-Ctap0 tap0 0 8f $ wire to divider and mux
-Xmux0 mux0 tap0 vddd 0 sg13g2_inv_1 $ cmux input
+Xdiv vddd 0 pa0 divhold d2 d2b div2
+Cpa0 pa0 0 8f $ wire to divider and mux
+Xmux0 mux0 pa0 vddd 0 sg13g2_inv_1 $ cmux input
+Xpa90 pa90load pa90 vddd 0 sg13g2_inv_1 $ dummies as on pa0
+Xpa180 pa180load pa180 vddd 0 sg13g2_inv_1
+Xpa270 pa270load pa270 vddd 0 sg13g2_inv_1
 Cph0 ph0 0 100f
 Cph90 ph90 0 100f
 Cph180 ph180 0 100f

@@ -13,10 +13,10 @@ proportional path. The analog blocks are hand-written SPICE on the kit's devices
  ref_in ──▶ refrx ──ref_clk──┬──────────────▶ bbpd (StrongARM + SR) ──q──┬──────────▶ dco_prop (direct path)
  (50 Ω, 1 pF)                │                   ▲ fb/fbb                 └▶ logic on ref_clk↓: integral, SDM
                              │                   │                            │ dac[6:0]      │ prop_en, win
-                             │  div456 ◀── d2 ◀── div2 (TSPC) ◀── tap0        ▼               ▼
+                             │  div456 ◀── d2 ◀── div2 (TSPC) ◀── pa0         ▼               ▼
                              │  (÷4/5/6)  └──────▶ logic ÷2 domain    dac_r2r ──vc──▶ dco: 2 × dco_cell
                              │                     (window)                        tails: dco_bank + dco_prop
-                             └─▶ cmux ◀── tap0 ◀── qbuf stage A ◀── ring nodes r0 r90 r180 r270
+                             └─▶ cmux ◀── pa0 ◀── qbuf stage A ◀── ring nodes r0 r90 r180 r270
                                   └─▶ clk_out      qbuf stage B (gated) ─▶ ph0 ph90 ph180 ph270
  cgm_bias ─pbias─▶ bias_filter (driver, 500 kΩ, 80 pF, bypass on bias_fast) ─nbias_q─▶ bank, proportional unit
  logic hold ──▶ ref_watch (released 34 to 59 ns after the last ref_clk edge) ──hold_ring──▶ dco, div2
@@ -49,7 +49,7 @@ schematic (ngspice); model figures are the loop model's, fitted from block runs 
 | power | `loop.power_mw` | ≤ 20 mW | 7.86 (logic 3.44 of it, OpenSTA on the whole `gv_logic`) ¹ | (6.81, not a row there) ¹ | (9.83, not a row there) ¹ | met |
 | agreement | `loop.step_error_pct` | ≤ 20 % | 12.4 ³ | 14.4 ³ | 15.7 ³ | met |
 | mux_pulse | `mux.min_pulse_pct` | ≥ 40 % | 45.4 | 43.9 | 47.3 | met |
-| quadrature | `quad.error_deg`, worst of 16 | ≤ 4° | 3.116 (sample 14; `signoff sim` by hand of the tree with the phase buffer's tap) | | | met; stretch (≤ 2°) missed by 6 of 16 |
+| quadrature | `quad.error_deg`, worst of 16 | ≤ 4° | 4.80 with no mismatch (hand run of the quad deck, schematic) | | | pending: the deck loads qbuf as the top level does, and pa0 alone carries the divider and the mux; two fixes recorded in `doc/failures.md` |
 | start_up | `start.dco_us` | ≤ 1 µs | 0.302 | 0.302 | 0.301 | met |
 | band_low | `band.low_mhz` | ≤ 400 MHz | 266.9 | 188.4 | 368.2 | met |
 | band_high | `band.high_mhz` | ≥ 600 MHz | 950.6 | 639.1 | 1241.7 | met |
@@ -282,7 +282,7 @@ Rows marked earlier were run on the blocks before this revision and are kept whe
 | dac_r2r | `dac_tb.sp` | vc at codes 0 / 64 / 127: 0 / 600.0 / 1190.6 mV; worst DNL 0.010 LSB; 0.04 mW (earlier) |
 | cgm_bias | `cgm_bias_tb.sp` | 41.2 µA in the nbias diode (33.8 at ss_hot, 39.8 at ff_cold), the pbias diode within 1.7 %; 0.10 mW; starts from pd release in 160 ns (196 ss_hot, 115 ff_cold) and from a 1 µs supply ramp (PMOS pair 4 µm long) |
 | refrx | `refrx_tb.sp` | duty 50.2 %, edges 53 / 43 ps, delay 252 ps, 0.014 mW with 0.3 ns input edges; edges 53 / 43 ps, delay 607 ps with 2 ns edges; pd: ref_clk below 0.1 mV |
-| qbuf | `quad.sp` | stage A compares each ring pair; the divider and the mux take phase 0 through a tap, and each other pa node drives an equal one; quadrature error with no mismatch 0.14° at tt, 0.10 to 0.14° at ss_hot, ff_cold and two crossings; ph0 duty 49.6 to 51.1 % over the 16 samples at tt; 2.17 mW with 4 × 100 fF in `qbuf_tb.sp` before the taps (budget 2 mW), whose sine stand-in no longer matches the ring's levels |
+| qbuf | `quad.sp` | stage A compares each ring pair: ph0 duty 49.7 to 51.0 % over the 16 samples at tt, 47.9 to 52.3 % at the four crossings (no mismatch); 2.17 mW with 4 × 100 fF in `qbuf_tb.sp` (budget 2 mW), whose sine stand-in no longer matches the ring's levels |
 | div2, div456 | `div_tb.sp` | counts 8 / 10 / 12; fb/fbb skew 1.97 ps (3.02 ss_hot, 2.04 ff_cold) |
 | bbpd | `bbpd_tb.sp` | clocked through refrx: offset 0.09 / 0.10 ps with 0.3 / 2 ns source edges, memory 0 ps, ±1 ps decided to full swing in 0.53 ns; 0.03 to 0.27 ps, memory ≤ 0.17 ps, ≤ 0.84 ns at the other six corners (doc/crossings.md) |
 | logic | `make rtl power` | `gv_logic` 3759 kit cells, 63 542 µm², 2.93 mW at the typical Liberty locked at N = 12 (activity stated in `flow/power.tcl`: flops 2.54, gates 0.29, clock network 0.09; 2.75 from a gate-level simulation of the locked logic, `tests/test_power.py`); `gv_loop` 310 cells, 4 541 µm² |

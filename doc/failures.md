@@ -288,22 +288,33 @@ and stand in `signoff/pending` or in the README's results where they touch a row
   sets the figure. Fixed: the search measures the band nearest 600 MHz (within half a band step, or the
   nearer of two measured neighbours), which is where the old search had stopped on all 16 samples.
 
-- The top level loaded pa0 alone with the divider, the clock mux's loop input and their route, while the quad
-  deck put a div2 and a kit inverter on every pa node. Stage B forms each phase's edges from the opposite pa node,
-  so pa0's load made ph180 late. With the deck loading qbuf as `gelvane_ana` does, the steps read 90.06 / 94.72 /
-  85.20 / 90.03°, an error of 4.80° at tt with no mismatch against the row's 4 (hand run, schematic). Fixed at the
-  cause in qbuf: the divider and the mux take phase 0 through a tap of two inverters (0.5/0.75 µm into 2/3 µm),
-  and pa90, pa180 and pa270 each drive an equal tap whose output is unused, so the four pa nodes carry the same
-  load. Hand runs of the quad deck with no mismatch (schematic): 0.141° at tt (band 76, 598.9 MHz), 0.130° at
-  ss_hot (band 196, 597.8 MHz), 0.109° at ff_cold (band 46, 600.9 MHz), 0.138° at ss, 1.14 V, 125 °C on bcs
-  passives (band 138, 591.2 MHz) and 0.102° at ff, 1.14 V, 125 °C (band 74, 599.5 MHz). At ss_hot the deck was
-  started from band 190: its nominal start, band 76, runs at 429 MHz there, where the eight periods that it
-  measures end after its 33 ns, so it reads no frequency (the same without the tap). With mismatch at tt, 16
-  samples (`signoff sim` quad of this tree): 0.71 to 3.12° (sample 14), 6 over the 2° stretch; over 64 samples
-  0.35 to 4.59° (mean 1.77, sd 0.80), one over 4° (sample 19) and 23 over 2°, the random spread that design
-  review T5 asks to halve by device area (pending). Through the tap
-  div2 divides at band 255 and DAC code 127: 1258 MHz at ff_cold, 646 at ss_hot and 809 at ss, 1.14 V, −40 °C
-  (hand runs). The tap delays fb by two inverters, which the loop bench's open runs measure with its closed run.
+- The top level loaded pa0 alone with the divider, the clock mux's loop input and their route, while the quad deck
+  put a div2 and a kit inverter on every pa node. Stage B forms each phase's edges from the opposite pa node, so
+  pa0's load made ph180 late. With the deck loading qbuf as `gelvane_ana` does, the steps read 90.06 / 94.72 / 85.20
+  / 90.03°, an error of 4.80° at tt with no mismatch against the row's 4 (hand run, schematic). Attempt 1 (e40a09f):
+  the divider and the mux took phase 0 through a tap of two inverters inside qbuf, and the other pa nodes drove
+  equal taps. The quad deck read 0.10 to 0.14° with no mismatch at tt, ss_hot, ff_cold and two crossings, and 0.71
+  to 3.12° over the 16 samples at tt (0.35 to 4.59° over 64, one over 4), but the transistor loop changed with the
+  divider behind the tap: in the CI run of 84580f9 ss_hot did not settle in 80 cycles (its mean error moved 3.17 ps
+  between the last two windows of 15, against 3) and ff_cold's agreement read 36.7 %, where the same tree without
+  the tap settled at ss_hot (1.95 ps) and read 15.7 % at ff_cold (loop bench by hand on f85b2b7). The deck's pull-in
+  at ss_hot fell from 2.8 to about 1.7 ps a cycle, near the model's, and its first cycle stepped by +3.7 ps at
+  ss_hot and −6.2 ps at tt; the cause was not found. Not kept. Attempt 2 (branch quad-equal-loads, not in this
+  tree): pa0 and the loop as they were, and the top level puts on pa90, pa180 and pa270 what pa0 carries, as the
+  plan has it: a running div2 each, the mux's loop input as the kit cells that it enters (its clock inverter, its
+  output gate with the inv_8 behind it, and an inv_1 for the eight clocked gates of its two flops) and the 8 fF
+  route. An inv_2 for the flops' gates, their whole width, made ph180 0.5° early at every corner (0.52 to 0.66°),
+  since about half of those gates never turn on. Quad deck by hand with no mismatch (schematic): 0.106° at tt,
+  0.160° at ss_hot (band 196, started from band 190: from band 76, 429 MHz there, the deck's eight measured periods
+  end after its 33 ns and it reads no frequency, with or without the fix), 0.060° at ff_cold, 0.160° at ss, 1.14 V,
+  125 °C on bcs passives and 0.104° at ff, 1.14 V, 125 °C; 0.43 to 3.72° over 64 samples at tt (sample 15; 0.43 to
+  3.72 over the 16 that CI draws). The equal loads take the loop deck from 1032 to 1103 devices. But the loop bench
+  by hand on that tree read agreement 19.75 % at ss_hot (14.4 before) and 27.7 % at ff_cold (15.7 before), against
+  20, with the lock rows met at both; tt was not run. The equal loads do not touch pa0, fb or the ring, so the
+  deck's step response moved with the netlist alone, as design review T9 found of its 33 ps time grid (edge times
+  move about 4 ps). Open: the quadrature row stands in `signoff/pending` with the deck loaded as the top level
+  (4.80° at tt with no mismatch), until a fix leaves the agreement inside its row at every corner or the deck's
+  accuracy (T2, T9) is mended.
 
 ## Phase detector and clock mux
 
