@@ -34,9 +34,9 @@ have no bench yet stand in `signoff/pending`.
 
 ### Rows of the specification
 
-The figures below come from the CI run of 0b9fb3f (`.ci/run` on a clean clone with an empty HOME, `signoff run`
-with every bench at tt, ss_hot and ff_cold, quad's 16 samples at tt; SIGNOFF OPEN, spec 21 of 25, only the four
-flow rows open; faults 3 of 3), unless a cell names another run. Loop, mux, start, quad and band figures are
+The figures below come from the CI run of 80ac0ba (`.ci/run` on a clean clone with an empty HOME, `signoff run`
+with every bench at tt, ss_hot and ff_cold, quad's 16 samples at tt; SIGNOFF OPEN, spec 20 of 25, the four flow
+rows and quadrature open; faults 3 of 3), unless a cell names another run. Loop, mux, start, quad and band figures are
 schematic (ngspice); model figures are the loop model's, fitted from block runs that the bench made at that corner.
 
 | row | figure | limit | tt | ss_hot | ff_cold | status |
@@ -46,20 +46,20 @@ schematic (ngspice); model figures are the loop model's, fitted from block runs 
 | lock_start | `loop.start_ps` | ≥ 30 ps | 34.5 ¹ | 37.3 ¹ | 36.5 ¹ | met |
 | lock_count | `loop.count_errors` | 0 | 0 | 0 | 0 | met |
 | lock_sign | `loop.sign_errors` | 0 | 0 | 0 | 0 | met |
-| power | `loop.power_mw` | ≤ 20 mW | 7.86 (logic 3.44 of it, OpenSTA on the whole `gv_logic`) ¹ | (6.81, not a row there) ¹ | (9.83, not a row there) ¹ | met |
+| power | `loop.power_mw` | ≤ 20 mW | 8.12 (logic 3.70 of it, OpenSTA on the whole `gv_logic`) ¹ | (7.06, not a row there) ¹ | (10.09, not a row there) ¹ | met |
 | agreement | `loop.step_error_pct` | ≤ 20 % | 12.4 ³ | 14.4 ³ | 15.7 ³ | met |
 | mux_pulse | `mux.min_pulse_pct` | ≥ 40 % | 45.4 | 43.9 | 47.3 | met |
-| quadrature | `quad.error_deg`, worst of 16 | ≤ 4° | 4.80 with no mismatch (hand run of the quad deck, schematic) | | | pending: the deck loads qbuf as the top level does, and pa0 alone carries the divider and the mux; two fixes recorded in `doc/failures.md` |
+| quadrature | `quad.error_deg`, worst of 16 | ≤ 4° | 8.07 (sample 5; 3.35 to 8.07, 11 of 16 over 4; 4.80 with no mismatch, hand run) | | | pending: the deck loads qbuf as the top level does, and pa0 alone carries the divider and the mux; two fixes recorded in `doc/failures.md` |
 | start_up | `start.dco_us` | ≤ 1 µs | 0.302 | 0.302 | 0.301 | met |
 | band_low | `band.low_mhz` | ≤ 400 MHz | 266.9 | 188.4 | 368.2 | met |
 | band_high | `band.high_mhz` | ≥ 600 MHz | 950.6 | 639.1 | 1241.7 | met |
 | band_overlap | `band.overlap_pct` | ≥ 20 % | 56.2 ⁴ | 27.7 (band 15) ⁴ | 72.3 ⁴ | met |
 | band_order | `band.reversals` | 0 | 0 ⁴ | 0 ⁴ | 0 ⁴ | met |
 | lock_time | `model.lock_us`, N = 8 / 10 / 12 | ≤ 40 µs | 30.5 / 32.4 / 32.4 ² | 34.9 / 35.0 / 32.4 ² | 32.4 / 35.0 / 29.2 ² | met |
-| bandwidth | `model.bw_mhz`, N = 8 / 10 / 12 | 0.5 to 2 MHz | 1.51 / 1.31 / 1.21 ² | 1.18 / 0.93 / 1.38 ² | 1.32 / 1.42 / 1.74 ² | met |
+| bandwidth | `model.bw_mhz`, N = 8 / 10 / 12 | 0.5 to 2 MHz | 1.51 / 1.31 / 1.21 ² | 1.18 / 0.93 / 1.38 ² | 1.34 / 1.42 / 1.74 ² | met |
 | jitter | `model.rj_ps`, 600 MHz | ≤ 15 ps | 7.86 ² | (3.37, not a row there) ² | (7.52, not a row there) ² | met (stretch ≤ 12 met) |
-| loss_of_reference | `logic.lor_periods` | ≤ 8 | 4.77 (no corners; worst of every case: search step 4 on the ss_hot tables, band 72, 419 MHz; logic bench by hand on the tree of the watchdog's measured period) | | | met |
-| logic_bench, logic_cases | `logic.failures`, `logic.cases` | 0, ≥ 10 | 0 of 21 | | | met |
+| loss_of_reference | `logic.lor_periods` | ≤ 8 | 4.77 (no corners; worst of every case: SEARCH step 4 on the ss_hot tables, band 72, 419 MHz; START 2.74 to 4.47) | | | met |
+| logic_bench, logic_cases | `logic.failures`, `logic.cases` | 0, ≥ 10 | 0 of 24 | | | met |
 | logic_reset | `logic.reset_unknowns` | 0 | 0 | | | met |
 | slack rows | | | | | | pending, no flow yet |
 
@@ -118,16 +118,16 @@ the logic would calibrate from the rate of sign changes of q was tried in the mo
 rate the bandwidth differs two to one between tt and ff_cold. FREQ hands over after 512 cycles, which took a
 start at ss_hot, N = 8, out of CAL_FAIL and costs 5 µs of lock time.
 
-CI time in the CI run of 0b9fb3f (`.ci/run` on a clean clone with an empty HOME, 8 cores): 59.3 minutes and
-286.7 CPU-min for the whole run (spec check 49.3 minutes, faults 366 s, 3 of 3), against 55 minutes and
-350 CPU-min: the time is not met (`signoff/pending`). Signoff ran 6 jobs and the benches' further ngspice runs
-took the other 2 cores as tokens (`make signoff`), so at most 8 ngspice ran at once. CPU s by bench (each prints
-`cpu_s`; tt / ss_hot / ff_cold, against the budget of each line): loop 2837 / 1809 / 2213 with its fit (2700),
-of which the closed run 1679 / 1025 / 1321 and the lock band's fit 410 / 402 / 369 beside it; at tt KLU
-stopped and SPARSE ran the closed run again (413 s of it lost, `closed_sparse` 1; design review T2, pending);
-model 1791 / 1719 / 1884 (2200), with 300 cold starts a corner and N; band 721 / 580 / 712 (1000); start 236 /
-227 / 275 and mux 67 / 66 / 66 (300); logic 119 (200); quad 34 to 91 a sample, 10 of 16 over 60 under the run's
-load (the same deck read 26 to 63 on a quieter machine, `signoff sim` of 81a9e87). Signoff queues the benches in
+CI time in the CI run of 80ac0ba (`.ci/run` on a clean clone with an empty HOME, 8 cores): 64.5 minutes and
+about 299 CPU-min for the whole run (the machine's busy time over the run; spec check 53.2 minutes, faults
+432 s, 3 of 3), against 55 minutes and 350 CPU-min: the time is not met (`signoff/pending`). Signoff ran 6 jobs
+and the benches' further ngspice runs took the other 2 cores as tokens (`make signoff`), so at most 8 ngspice
+ran at once. CPU s by bench (each prints `cpu_s`; tt / ss_hot / ff_cold, against the budget of each line): loop
+2853 / 1948 / 2489 with its fit (2700), of which the closed run 1691 / 1109 / 1526 and the lock band's fit 419 /
+460 / 458 beside it; at tt KLU stopped and SPARSE ran the closed run again (`closed_sparse` 1; design review T2,
+pending); model 1819 / 1746 / 1887 (2200), with 300 cold starts a corner and N; band 700 / 568 / 695 (1000);
+start 234 / 225 / 266 and mux 71 / 72 / 71 (300); logic 109 (200); quad 43 to 90 a sample, 10 of 16 over 60
+under the run's load. Signoff queues the benches in
 the order of the rows that read them, so the loop at ss_hot and ff_cold starts only after the quad and mux runs,
 17 minutes in, and its closed runs end the spec check with five cores idle. The one-shot's deck bench
 (`ref_watch`) is configured but judged by no row, so `signoff run` does not run it; the logic bench runs its deck
