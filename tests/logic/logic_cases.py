@@ -1040,7 +1040,6 @@ async def drift_tracked(dut):
 # from N/2 d2 cycles a period: these cases lose the reference in START and in each search step for N = 8, on
 # the band tables of the three corners, with that corner's widest one-shot.
 CORNER_TABLES = ROOT / "tests" / "cases"
-EARLY_CORNERS = ("tt", "ss_hot", "ff_cold")
 EARLY_N = 8
 START_LOSS = 3               # reference cycles into START
 COUNT_LOSS = 10              # reference cycles into a search step's count
@@ -1064,10 +1063,10 @@ def shipped_registers(n):
     return words
 
 
-async def enable_as_shipped(bench, case, n):
-    """The window and gain registers written as shipped, then enable; the writes outlast the reset's stop delay,
-    as they do on a chip."""
-    for address, word in shipped_registers(n).items():
+async def enable_as_shipped(bench, case, n, words):
+    """The window and gain registers written as shipped (words from shipped_registers(n)), then enable; the
+    writes outlast the reset's stop delay, as they do on a chip."""
+    for address, word in words.items():
         error = await bench.write(address, word)
         case.expect(f"write of {address:#x} accepted", error == 0, f"pslverr {error}")
     await bench.enable(case, n)
@@ -1106,13 +1105,14 @@ async def early_loss(bench, case, label):
 def early_lor_body(corner):
     async def body(bench, case):
         worst = []
+        words = shipped_registers(EARLY_N)
 
         async def lose(label):
             worst.append(await early_loss(bench, case, label))
             case.figures["lor_periods"] = None if max(worst) == figures.NEVER else round(max(worst), 3)
 
         await bench.reset()
-        await enable_as_shipped(bench, case, EARLY_N)
+        await enable_as_shipped(bench, case, EARLY_N, words)
         entered = await bench.wait_until(lambda: state_now(bench) == START, 2e-6)
         case.expect("START reached", entered is not None)
         if entered is None:
@@ -1121,7 +1121,7 @@ def early_lor_body(corner):
         await lose("start")
         for step in range(SEARCH_STEPS):
             await bench.reset()
-            await enable_as_shipped(bench, case, EARLY_N)
+            await enable_as_shipped(bench, case, EARLY_N, words)
             counting = await bench.wait_until(
                 lambda: state_now(bench) == SEARCH and search_step(bench) == (step, 1), LOCK_LIMIT)
             case.expect(f"search step {step} counts", counting is not None)
