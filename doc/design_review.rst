@@ -501,12 +501,10 @@ Faults found in the landed design by runs outside the reviews, each with its cas
      - Fix
      - Test or run
    * - L1
-     - The top level loaded pa0 alone with the divider and the mux, and stage B forms ph180 from pa0: 4.80° at
-       tt with no mismatch.
+     - Only pa0 carries the divider and mux; stage B forms ph180 from it: 4.80° at tt, no mismatch.
      - serious
-     - Not in this tree: a tap for both, then pa0's loads copied onto the other pa nodes, each moved the loop's
-       agreement past 20 %.
-     - ``bench/quad.sp``, loaded as ``gelvane_ana``. Pending (``quadrature``).
+     - Three fixes met the row; each moved the loop's agreement past 20 %. None taken.
+     - ``bench/quad.sp``. Unmet (``quadrature``).
    * - L2
      - Outside FREQ the watchdog waited a fixed 30 d2 cycles: a reference lost in START or at slow search bands
        flagged up to 9.27 periods late.

@@ -49,7 +49,7 @@ schematic (ngspice); model figures are the loop model's, fitted from block runs 
 | power | `loop.power_mw` | ≤ 20 mW | 8.12 (logic 3.70 of it, OpenSTA on the whole `gv_logic`) ¹ | (7.06, not a row there) ¹ | (10.09, not a row there) ¹ | met |
 | agreement | `loop.step_error_pct` | ≤ 20 % | 12.4 ³ | 14.4 ³ | 15.7 ³ | met |
 | mux_pulse | `mux.min_pulse_pct` | ≥ 40 % | 45.4 | 43.9 | 47.3 | met |
-| quadrature | `quad.error_deg`, worst of 16 | ≤ 4° | 8.07 (sample 5; 3.35 to 8.07, 11 of 16 over 4; 4.80 with no mismatch, hand run) | | | pending: the deck loads qbuf as the top level does, and pa0 alone carries the divider and the mux; two fixes recorded in `doc/failures.md` |
+| quadrature | `quad.error_deg`, worst of 16 | ≤ 4° | 8.07 (sample 5; 3.35 to 8.07, 11 of 16 over 4; 4.80 with no mismatch, hand run) | | | unmet after three recorded attempts (`signoff/pending`): pa0 alone carries the divider and the mux; each fix that met the row (best: 3.72 worst of 64 samples, 0.06 to 0.16 with no mismatch, hand runs on the branches named in `doc/failures.md`) moved the loop bench's agreement past 20 % at ff_cold |
 | start_up | `start.dco_us` | ≤ 1 µs | 0.302 | 0.302 | 0.301 | met |
 | band_low | `band.low_mhz` | ≤ 400 MHz | 266.9 | 188.4 | 368.2 | met |
 | band_high | `band.high_mhz` | ≥ 600 MHz | 950.6 | 639.1 | 1241.7 | met |

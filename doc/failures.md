@@ -312,9 +312,20 @@ and stand in `signoff/pending` or in the README's results where they touch a row
   by hand on that tree read agreement 19.75 % at ss_hot (14.4 before) and 27.7 % at ff_cold (15.7 before), against
   20, with the lock rows met at both; tt was not run. The equal loads do not touch pa0, fb or the ring, so the
   deck's step response moved with the netlist alone, as design review T9 found of its 33 ps time grid (edge times
-  move about 4 ps). Open: the quadrature row stands in `signoff/pending` with the deck loaded as the top level
-  (4.80° at tt with no mismatch), until a fix leaves the agreement inside its row at every corner or the deck's
-  accuracy (T2, T9) is mended.
+  move about 4 ps). Attempt 3 (branch quad-attempt3, 99573e9, not in this tree): attempt 2's loads, and the
+  oscillator deck from which the loop bench fits the lock band (`model/blocks.py`) loaded as `gelvane_ana` loads
+  qbuf, so that the model's fine curve and proportional step come from the oscillator that the deck closes (that
+  deck had div2 alone on pa0). Loop bench (`signoff sim`, schematic, N = 12): step_error_pct 12.11 at tt, 19.86 at
+  ss_hot, 34.53 at ff_cold against 20; the closed runs repeat attempt 2's figure for figure (every lock row met),
+  and the loaded fit moved the model's pull-in from 1.83 to 1.80 ps a cycle at ss_hot and from 1.45 to 1.55 at
+  ff_cold, where the deck reads 0.92. The largest difference at ff_cold is 13.2 ps at cycle 25 (deck 15.5 ps,
+  model 2.4): there one word LSB is about 85 ppm, 1.7 ps of phase a reference cycle, so the comparison hangs on
+  the deck's and the model's frequency agreeing to a few tens of ppm, which the deck's time grid does not hold.
+  Not taken. Unmet after three attempts: the quadrature row stands in `signoff/pending` with this tree's figure
+  (8.07° worst of 16 in the CI run of 80ac0ba, 4.80° at tt with no mismatch) and the best of the attempts (3.72°
+  worst of 64 samples, 0.06 to 0.16° with no mismatch at three corners and two crossings, the loads of attempts 2
+  and 3). What would reopen it: the loop deck's accuracy (T2, T9) mended, so that its step response is the
+  circuit's and not the grid's; the loads of attempt 2 then go in.
 
 ## Phase detector and clock mux
 
